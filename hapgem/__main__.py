@@ -1,0 +1,3 @@
+from hapgem.cli import main
+
+raise SystemExit(main())

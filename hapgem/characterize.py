@@ -1,0 +1,253 @@
+"""`hapgem characterize`: kit + operating condition + cells -> decks -> ngspice -> tables -> Liberty.
+
+Per cell: a DC deck finds the truth table (hence the Liberty `function`) and the state-dependent
+leakage; the function gives the arcs (every input and side state that flips an output) and the
+non-switching toggles (hidden power); one transient deck per arc runs all its grid points.
+All decks of all cells go through one joblib pool.
+"""
+from __future__ import annotations
+
+import itertools
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+from joblib import Parallel, delayed
+
+from hapgem import HapgemError
+from hapgem import liberty_read as lr
+from hapgem import logic, measure, spice
+from hapgem.kit import Corner, Kit, load_corner, load_kit
+from hapgem.measure import Setup
+
+
+@dataclass
+class CellPlan:
+    """What is known about a cell before its transients run."""
+    cell: str
+    subckt: object
+    grids: lr.CellGrids
+    truth: dict                      # output -> {input bits: 0/1}
+    leakage: list                    # [(when, value in leakage_power_unit)]
+    arcs: list                       # [logic.Sensitisation]
+    hidden: list                     # [(pin, side state)]
+    decks: list = field(default_factory=list)   # [(spice.Deck, kind, pin, senses, side, points)]
+
+
+# --- conventions that need a measurement ------------------------------------------------------
+
+def load_split_fall(shipped_lib, inverter: str) -> float:
+    """Fraction of C*V^2 that the kit's own tables count as load energy on a falling output.
+
+    Read from the shipped reference inverter: the slope of fall_power against load at the fastest
+    input, divided by V^2 (0 where fall energy does not depend on load, -0.5 where half of C*V^2 was
+    taken out of each edge). The rising edge then takes the rest, so rise + fall = C*V^2.
+    """
+    cell = shipped_lib.get_group("cell", inverter)
+    v = lr.attr(shipped_lib, "nom_voltage")
+    for pin in lr.pins(cell, "output"):
+        for ip in pin.get_groups("internal_power"):
+            tab = lr.table(ip, "fall_power")
+            if tab is not None and tab[1] is not None:
+                slope = np.polyfit(tab[1], tab[2][0], 1)[0]  # energy unit per cap unit
+                return float(-slope / (v * v))
+    raise HapgemError(f"shipped Liberty has no fall_power table on {inverter} to read the load-energy convention from")
+
+
+def make_setup(kit: Kit, corner: Corner, shipped_lib, slew_scale: float = 1.0) -> Setup:
+    conv = lr.conventions(shipped_lib)
+    max_slew = max(lr.cell_grids(shipped_lib, kit.reference_inverter).delay_slew)
+    # Long enough for the slowest output to settle (checked on every point, never assumed).
+    settle = max(2e-9, 4 * max_slew * slew_scale * conv.time)
+    return Setup(kit, corner, conv, settle, load_split_fall(shipped_lib, kit.reference_inverter), slew_scale)
+
+
+def slew_ratio(kit: Kit, corner: Corner, shipped_lib, jobs: int, use_cache: bool) -> tuple[float, str]:
+    """Output slew of the reference inverter at this corner over that at signoff-check (mid grid point).
+
+    At sensor-sleep the slew grid is the shipped one times this ratio; at signoff-check it is 1.
+    """
+    if corner.shipped:
+        return 1.0, "slew grid as shipped"
+    signoff = load_corner(kit, "signoff-check")
+    grids = lr.cell_grids(shipped_lib, kit.reference_inverter)
+    sub = kit.subckt(kit.reference_inverter)
+    out, pin = sub.outputs[0], sub.inputs[0]
+    i, j = len(grids.delay_slew) // 2, len(grids.delay_load[out]) // 2
+    decks = []
+    for c in (signoff, corner):
+        setup = make_setup(kit, c, shipped_lib, 1.0 if c is signoff else 3.0)
+        senses = ((out, "negative_unate"),)
+        pts = measure.arc_points(setup, pin, sub.outputs, senses, [grids.delay_slew[i]],
+                                 {out: (grids.delay_load[out][j],)})
+        decks.append((setup, pts, _arc_deck(setup, sub, pin, {}, pts, "slew_ratio")))
+    runs = Parallel(n_jobs=min(jobs, 2))(delayed(spice.run)(d, use_cache) for _, _, d in decks)
+    slews = []
+    for (setup, pts, deck), run in zip(decks, runs):
+        df = measure.reduce_arc(setup, sub.cell, pin, sub.outputs, ((out, "negative_unate"),), {},
+                                run.points, pts, f"slew ratio, deck {deck.path}")
+        slews.append(df[df.table.str.endswith("_transition")].value.mean())
+    ratio = slews[1] / slews[0]
+    note = (f"slew grid = shipped {signoff.shipped} grid x {ratio:.4f}, the ratio of "
+            f"{kit.reference_inverter} output transition (mean of rise and fall, input "
+            f"{grids.delay_slew[i]:g}, load {grids.delay_load[out][j]:g}) at {corner.voltage:g} V "
+            f"to that at {signoff.voltage:g} V")
+    return ratio, note
+
+
+# --- decks --------------------------------------------------------------------------------------
+
+def _supplies(kit: Kit, corner: Corner):
+    return [(p, kit.pg_voltage(p, corner)) for p in kit.pg_pins]
+
+
+def _arc_deck(setup: Setup, sub, pin: str, side: dict, points, arc: str) -> spice.Deck:
+    v = setup.vdd
+    return spice.render(setup.kit, setup.corner, sub.cell, arc, "arc_tran.sp.j2",
+                        title=f"{sub.cell} {arc}", subckt_text=sub.text, pins=sub.pins,
+                        supplies=_supplies(setup.kit, setup.corner),
+                        side=[(p, v * b) for p, b in side.items()], pin=pin,
+                        outputs=sub.outputs, points=points, vdd=v)
+
+
+def dc_states(setup: Setup, sub, use_cache: bool):
+    """Truth table and leakage of every input state, from one DC deck."""
+    kit, corner, v = setup.kit, setup.corner, setup.vdd
+    sts = logic.states(sub.inputs)
+    deck = spice.render(kit, corner, sub.cell, "dc_states", "dc_states.sp.j2", title=f"{sub.cell} DC states",
+                        subckt_text=sub.text, pins=sub.pins, supplies=_supplies(kit, corner),
+                        inputs=sub.inputs, outputs=sub.outputs,
+                        states=[{"id": str(k), "levels": [(p, v * b) for p, b in s.items()]}
+                                for k, s in enumerate(sts)])
+    run = spice.run(deck, use_cache)
+    truth = {o: {} for o in sub.outputs}
+    leakage = []
+    for k, s in enumerate(sts):
+        res = run.points[str(k)]
+        bits = tuple(s.values())
+        for o in sub.outputs:
+            vo = res[f"v_{o}".lower()]
+            if vo > 0.9 * v:
+                truth[o][bits] = 1
+            elif vo < 0.1 * v:
+                truth[o][bits] = 0
+            else:
+                raise HapgemError(f"cell {sub.cell} is not functional at {kit.name}/{corner.name}: "
+                                  f"output {o} sits at {vo:.3g} V of {v:g} V in state "
+                                  f"{logic.when_string(s)} (deck {deck.path})")
+        power = sum(-kit.pg_voltage(p, corner) * res[f"i_{p}".lower()] for p in setup.powered_sources())
+        leakage.append((logic.when_string(s), power / setup.conv.leakage))
+    return truth, leakage, run
+
+
+def plan_cell(setup: Setup, shipped_lib, cell: str, slew_scale: float, use_cache: bool) -> CellPlan:
+    sub = setup.kit.subckt(cell)
+    if not sub.outputs or not sub.inputs:
+        raise HapgemError(f"cell {cell}: no inputs or outputs found in its netlist; not a combinational cell")
+    shipped = lr.cell_grids(shipped_lib, cell, lr.attr(shipped_lib, "default_max_transition"))
+    grids = _scaled(shipped, slew_scale)
+    truth, leakage, _ = dc_states(setup, sub, use_cache)
+    arcs, hidden = logic.sensitisations(sub.inputs, sub.outputs, truth)
+    if not arcs:
+        raise HapgemError(f"cell {cell}: no input flips any output; the engine supports combinational cells only")
+    plan = CellPlan(cell, sub, grids, truth, leakage, arcs, hidden)
+    for a in arcs:
+        pts = measure.arc_points(setup, a.related_pin, sub.outputs, a.senses, grids.delay_slew,
+                                 {o: grids.delay_load[o] for o in sub.outputs})
+        plan.decks.append((_arc_deck(setup, sub, a.related_pin, a.side_dict, pts, a.tag),
+                           a.related_pin, a.senses, a.side_dict, pts))
+    for pin, side in hidden:
+        side = dict(side)
+        pts = measure.arc_points(setup, pin, sub.outputs, (), grids.hidden_slew,
+                                 {o: grids.delay_load[o][:1] for o in sub.outputs})
+        tag = "hidden:" + logic.Sensitisation(pin, tuple(side.items()), ()).tag
+        plan.decks.append((_arc_deck(setup, sub, pin, side, pts, tag), pin, (), side, pts))
+    return plan
+
+
+def _scaled(g: lr.CellGrids, k: float) -> lr.CellGrids:
+    if k == 1.0:
+        return g
+    s = lambda t: tuple(round(x * k, 6) for x in t)
+    return lr.CellGrids(s(g.delay_slew), g.delay_load, s(g.power_slew), g.power_load, s(g.hidden_slew),
+                        {p: round(v * k, 6) for p, v in g.max_transition.items()}, g.max_capacitance,
+                        (s(g.constraint[0]), s(g.constraint[1])) if g.constraint else None)
+
+
+# --- the pool -------------------------------------------------------------------------------------
+
+def run_decks(decks: list[spice.Deck], jobs: int, use_cache: bool) -> list[spice.Run]:
+    """All decks through one joblib pool, with progress (decks, points, time left) on stderr."""
+    total_pts = sum(d.n_points for d in decks)
+    results, done_pts, t0 = {}, 0, time.time()
+    gen = Parallel(n_jobs=jobs, return_as="generator_unordered")(
+        delayed(_run_indexed)(k, d, use_cache) for k, d in enumerate(decks))
+    for k, run in gen:
+        results[k] = run
+        done_pts += run.deck.n_points
+        el = time.time() - t0
+        left = el / done_pts * (total_pts - done_pts) if done_pts else 0
+        print(f"  decks {len(results)}/{len(decks)}  points {done_pts}/{total_pts}  "
+              f"{'cached' if run.cache_hit else f'{run.seconds:5.1f} s'}  {run.deck.cell} {run.deck.arc}"
+              f"  elapsed {el:5.0f} s, left ~{left:4.0f} s", file=sys.stderr, flush=True)
+    return [results[k] for k in range(len(decks))]
+
+
+def _run_indexed(k, deck, use_cache):
+    return k, spice.run(deck, use_cache)
+
+
+def characterize(kit_name: str, corner_name: str, cells: list[str], out: Path, jobs: int = 1,
+                 use_cache: bool = True, netlist: str | None = None) -> list[Path]:
+    from hapgem import liberty_write
+
+    t0 = time.time()
+    kit = load_kit(kit_name, netlist)
+    corner = load_corner(kit, corner_name)
+    for cell in cells:
+        kit.subckt(cell)  # unknown cells fail here, before any simulation
+    shipped_path = kit.shipped_liberty(corner)
+    shipped_lib = lr.read_library(shipped_path, sorted(set(cells) | {kit.reference_inverter}))
+    ratio, grid_note = slew_ratio(kit, corner, shipped_lib, jobs, use_cache)
+    setup = make_setup(kit, corner, shipped_lib, ratio)
+    plans = Parallel(n_jobs=min(jobs, len(cells)))(
+        delayed(plan_cell)(setup, shipped_lib, c, ratio, use_cache) for c in cells)
+    decks = [d[0] for p in plans for d in p.decks]
+    print(f"{kit.name}/{corner.name}: {len(cells)} cells, {len(decks)} decks, "
+          f"{sum(d.n_points for d in decks)} points", file=sys.stderr)
+    runs = iter(run_decks(decks, jobs, use_cache))
+    hits = misses = 0
+    written = []
+    for plan in plans:
+        frames = []
+        for deck, pin, senses, side, pts in plan.decks:
+            run = next(runs)
+            hits, misses = hits + run.cache_hit, misses + (not run.cache_hit)
+            where = f"cell {plan.cell}, arc {deck.arc}, deck {deck.path}"
+            df = measure.reduce_arc(setup, plan.cell, pin, plan.subckt.outputs, senses, side,
+                                    run.points, pts, where)
+            df["arc"] = deck.arc
+            frames.append(df)
+        table = pd.concat(frames, ignore_index=True)
+        path = Path(out) / kit.name / corner.name / f"{plan.cell}.lib"
+        liberty_write.write_cell(path, setup, plan, table, grid_note)
+        written.append(path)
+    print(f"{kit.name}/{corner.name}: wrote {len(written)} Liberty files in {time.time() - t0:.1f} s; "
+          f"cache hits {hits}, misses {misses}", file=sys.stderr)
+    return written
+
+
+def register(sub):
+    p = sub.add_parser("characterize", help="characterise cells of a kit at an operating condition")
+    p.add_argument("--kit", required=True, choices=["sky130", "sg13g2"])
+    p.add_argument("--corner", required=True, choices=["signoff-check", "sensor-sleep"])
+    p.add_argument("--cells", required=True, nargs="+")
+    p.add_argument("--out", required=True, type=Path)
+    p.add_argument("--jobs", type=int, default=1)
+    p.add_argument("--no-cache", action="store_true")
+    p.add_argument("--netlist", help="another cell netlist to read instead of the kit's (a planted-fault copy)")
+    p.set_defaults(func=lambda a: characterize(a.kit, a.corner, a.cells, a.out, a.jobs,
+                                               not a.no_cache, a.netlist))

@@ -1,0 +1,187 @@
+"""Measurement: the `meas` statements an arc deck runs, and the reduction of their results into a
+pandas table of Liberty quantities (one row per table, output, related_pin, `when` and grid point).
+
+Conventions used (all stated again in the deck template and the README):
+- delay: input crossing input_threshold_pct_* to output crossing output_threshold_pct_*;
+- transition: output between slew_lower/upper_threshold_pct_*, divided by slew_derate_from_library;
+  the input ramp is linear 0-100% of the supply, its threshold-to-threshold time being the index value
+  times slew_derate_from_library;
+- energy: charge from every powered supply source (primary_power, nwell) integrated from the start of
+  the input ramp to the start of the next ramp, times its voltage, minus the settled supply current at
+  the end of the window times the window (leakage), minus the load's share of C*V^2 (load_split,
+  read from the shipped library), divided among the outputs that switch in that window;
+- pin capacitance: charge through the input source over the window divided by the supply voltage.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+import pandas as pd
+
+from hapgem import HapgemError
+from hapgem.kit import Corner, Kit
+from hapgem.liberty_read import Conventions
+from hapgem.logic import when_string
+
+T_START = 50e-12  # the first ramp starts here, after the operating point
+# Time-step cap at signoff speed. Measured on sky130 inv_1 (49 points) against a 0.5 ps fixed step:
+# 20 ps gave 9.6% worst transition error, 5 ps 3.4%, 2 ps 2.7% (median 0.01%) for 1.4x the time of 20 ps.
+TMAX_CAP = 2e-12
+
+
+@dataclass(frozen=True)
+class Setup:
+    """Everything a deck needs besides the cell: kit, operating condition, measuring conventions."""
+    kit: Kit
+    corner: Corner
+    conv: Conventions
+    settle: float          # seconds after a ramp for the output to settle (checked, not assumed)
+    load_split_fall: float  # fraction of C*V^2 counted as load energy on a falling output
+    slew_scale: float = 1.0  # slew grid scale of this operating condition against the shipped one
+
+    @property
+    def vdd(self) -> float:
+        return self.corner.voltage
+
+    def ramp(self, slew: float, edge: str) -> float:
+        """Full-swing ramp time (s) of an index value `slew` (library time units)."""
+        lo = getattr(self.conv, f"slew_lower_threshold_pct_{edge}")
+        hi = getattr(self.conv, f"slew_upper_threshold_pct_{edge}")
+        return slew * self.conv.time * self.conv.slew_derate_from_library / ((hi - lo) / 100.0)
+
+    def tmax(self, ramp: float) -> float:
+        """Largest time step: a twentieth of the ramp, between 0.5 ps and TMAX_CAP x the slew scale."""
+        return max(0.5e-12, min(ramp / 20, TMAX_CAP * self.slew_scale))
+
+    def powered_sources(self) -> list[str]:
+        return [p for p in self.kit.pg_pins if self.kit.pg_voltage(p, self.corner) > 0]
+
+
+def _edge_meas(setup: Setup, pin: str, out: str, w: int, in_edge: str, out_edge: str, ws: float):
+    c = setup.conv
+    v = setup.vdd
+    vin = getattr(c, f"input_threshold_pct_{in_edge}") / 100 * v
+    vout = getattr(c, f"output_threshold_pct_{out_edge}") / 100 * v
+    lo = getattr(c, f"slew_lower_threshold_pct_{out_edge}") / 100 * v
+    hi = getattr(c, f"slew_upper_threshold_pct_{out_edge}") / 100 * v
+    first, second = (lo, hi) if out_edge == "rise" else (hi, lo)
+    d, t = f"d_{out}_{w}".lower(), f"t_{out}_{w}".lower()
+    return [
+        (d, f"{d} trig v({pin}) val={vin:.6g} {in_edge}=1 td={ws:.9g} "
+            f"targ v({out}) val={vout:.6g} {out_edge}=1 td={ws:.9g}"),
+        (t, f"{t} trig v({out}) val={first:.6g} {out_edge}=1 td={ws:.9g} "
+            f"targ v({out}) val={second:.6g} {out_edge}=1 td={ws:.9g}"),
+    ]
+
+
+def _window_meas(setup: Setup, pin: str, outputs, w: int, ws: float, we: float):
+    """Per-window charge and settling measurements common to switching and hidden decks."""
+    tail = min(1e-9, 0.1 * (we - ws))
+    items = []
+    for src in setup.kit.pg_pins:
+        q, il = f"q_{src}_{w}".lower(), f"il_{src}_{w}".lower()
+        items.append((q, f"{q} integ i(V{src}) from={ws:.9g} to={we:.9g}"))
+        items.append((il, f"{il} avg i(V{src}) from={we - tail:.9g} to={we:.9g}"))
+    qin = f"qin_{w}"
+    items.append((qin, f"{qin} integ i(V{pin}) from={ws:.9g} to={we:.9g}"))
+    for o in outputs:
+        vf = f"v_{o}_{w}".lower()
+        items.append((vf, f"{vf} find v({o}) at={we - 1e-12:.9g}"))
+    return items
+
+
+def arc_points(setup: Setup, pin: str, all_outputs, senses: tuple, slews,
+               loads: dict[str, tuple[float, ...]]):
+    """Points of one arc deck: `senses` are the (output, timing_sense) pairs the toggle switches;
+    none for a hidden-power deck (one load, outputs stay)."""
+    points = []
+    n_loads = len(next(iter(loads.values())))
+    for i, slew in enumerate(slews):
+        for j in range(n_loads):
+            r_rise, r_fall = setup.ramp(slew, "rise"), setup.ramp(slew, "fall")
+            t1 = T_START
+            t2 = t1 + r_rise + setup.settle
+            tstop = t2 + r_fall + setup.settle
+            windows = []
+            for w, (ws, we, in_edge) in enumerate(((t1, t2, "rise"), (t2, tstop, "fall")), start=1):
+                items = []
+                for out, sense in senses:
+                    rising_out = (in_edge == "rise") == (sense == "positive_unate")
+                    items += _edge_meas(setup, pin, out, w, in_edge,
+                                        "rise" if rising_out else "fall", ws)
+                items += _window_meas(setup, pin, all_outputs, w, ws, we)
+                windows.append({"names": [n for n, _ in items], "meas": [m for _, m in items]})
+            ramp_min = min(r_rise, r_fall)
+            points.append({
+                "id": f"{i}_{j}", "i": i, "j": j, "slew": slew,
+                "loads": [(o, loads[o][j] * setup.conv.cap) for o in all_outputs],
+                "t1": t1, "t2": t2, "tstop": tstop, "ramp": r_rise, "ramp_fall": r_fall,
+                # Adaptive step with the ramp corners as breakpoints, capped at tmax: the local
+                # truncation-error control alone let a fast output edge under a slow input ramp
+                # through with 5-10% error in sky130 (see TMAX_CAP).
+                "tstep": max(ramp_min / 50, 0.2e-12), "tmax": setup.tmax(ramp_min),
+                "windows": windows,
+            })
+    return points
+
+
+def reduce_arc(setup: Setup, cell: str, pin: str, all_outputs, senses: tuple, side: dict,
+               run_points: dict, points: list, where: str) -> pd.DataFrame:
+    """Turn one arc deck's results into rows of Liberty quantities, in the library's units."""
+    c, v = setup.conv, setup.vdd
+    rows = []
+    when = when_string(side)
+    for pt in points:
+        res = run_points[pt["id"]]
+        base = {"cell": cell, "related_pin": pin, "when": when, "i": pt["i"], "j": pt["j"],
+                "index_1": pt["slew"]}
+        loads = dict(pt["loads"])
+        for w, in_edge, (ws, we) in ((1, "rise", (pt["t1"], pt["t2"])),
+                                     (2, "fall", (pt["t2"], pt["tstop"]))):
+            switching = dict(senses)
+            # Settled and rail to rail: a cell that does not switch fully is an error, not a table.
+            final_in = v if in_edge == "rise" else 0.0
+            for o in all_outputs:
+                vf = res[f"v_{o}_{w}".lower()]
+                if o in switching:
+                    rising = (in_edge == "rise") == (switching[o] == "positive_unate")
+                    target = v if rising else 0.0
+                    if abs(vf - target) > 0.02 * v:
+                        raise HapgemError(
+                            f"output {o} did not switch rail to rail (ends at {vf:.4g} V, expected "
+                            f"{target:.4g} V) at point {pt['id']} window {w}; {where}")
+            energy = 0.0
+            for src in setup.powered_sources():
+                vs = setup.kit.pg_voltage(src, setup.corner)
+                q = res[f"q_{src}_{w}".lower()]
+                il = res[f"il_{src}_{w}".lower()]
+                energy += -vs * (q - il * (we - ws))   # source current is negative when delivering
+            qin = abs(res[f"qin_{w}"])
+            rows.append({**base, "pin": pin, "table": f"pin_charge_{in_edge}", "index_2": np.nan,
+                         "value": qin / v / c.cap})
+            if not switching:
+                for o in all_outputs:  # a hidden-power toggle must leave every output where it was
+                    v1, v2 = res[f"v_{o}_1".lower()], res[f"v_{o}_2".lower()]
+                    if abs(v1 - v2) > 0.02 * v or min(abs(v1), abs(v1 - v)) > 0.02 * v:
+                        raise HapgemError(f"output {o} moved ({v1:.4g} V, {v2:.4g} V) in a "
+                                          f"non-switching toggle at point {pt['id']}; {where}")
+                rows.append({**base, "pin": pin, "table": f"{in_edge}_power", "index_2": np.nan,
+                             "value": energy / c.energy})
+                continue
+            load_energy = 0.0
+            for o, sense in switching.items():
+                rising = (in_edge == "rise") == (sense == "positive_unate")
+                share = (1 - setup.load_split_fall) if rising else setup.load_split_fall
+                load_energy += share * loads[o] * v * v
+            internal = (energy - load_energy) / len(switching)
+            for o, sense in switching.items():
+                rising = (in_edge == "rise") == (sense == "positive_unate")
+                edge = "rise" if rising else "fall"
+                out = {**base, "pin": o, "index_2": loads[o] / c.cap, "sense": sense}
+                rows.append({**out, "table": f"cell_{edge}",
+                             "value": res[f"d_{o}_{w}".lower()] / c.time})
+                rows.append({**out, "table": f"{edge}_transition",
+                             "value": res[f"t_{o}_{w}".lower()] / c.slew_derate_from_library / c.time})
+                rows.append({**out, "table": f"{edge}_power", "value": internal / c.energy})
+    return pd.DataFrame(rows)

@@ -1,0 +1,61 @@
+/* {{ name }}: written by Hapgem from its own ngspice runs of {{ kit.library }} ({{ kit.name }}).
+ * Operating condition {{ corner.name }}: process section {{ corner.section }}, {{ corner.voltage }} V, {{ corner.temperature }} C.
+ * Conventions (thresholds, units, index grids, limits) follow the kit's shipped Liberty {{ shipped_name }};
+ * every value table comes from our simulations.
+ * {{ grid_note }}
+ * Energy: supply charge x voltage from the start of the input ramp to the start of the next ramp,
+ * minus settled leakage x window, minus the load share of C*V^2 ({{ '%.3f' % (1 - split_fall) }} on a rising output,
+ * {{ '%.3f' % split_fall }} on a falling one, read from the shipped library's {{ kit.reference_inverter }} fall_power slope).
+{% for line in notes %}
+ * {{ line }}
+{% endfor %}
+ */
+library ("{{ name }}") {
+  technology (cmos);
+  delay_model : table_lookup;
+  time_unit : "{{ conv.time_unit }}";
+  voltage_unit : "{{ conv.voltage_unit }}";
+  current_unit : "{{ conv.current_unit }}";
+  leakage_power_unit : "{{ conv.leakage_power_unit }}";
+  pulling_resistance_unit : "{{ conv.pulling_resistance_unit }}";
+  capacitive_load_unit ({{ conv.capacitive_load_unit[0] | num }}, {{ conv.capacitive_load_unit[1] }});
+  input_threshold_pct_rise : {{ conv.input_threshold_pct_rise | num }};
+  input_threshold_pct_fall : {{ conv.input_threshold_pct_fall | num }};
+  output_threshold_pct_rise : {{ conv.output_threshold_pct_rise | num }};
+  output_threshold_pct_fall : {{ conv.output_threshold_pct_fall | num }};
+  slew_lower_threshold_pct_rise : {{ conv.slew_lower_threshold_pct_rise | num }};
+  slew_lower_threshold_pct_fall : {{ conv.slew_lower_threshold_pct_fall | num }};
+  slew_upper_threshold_pct_rise : {{ conv.slew_upper_threshold_pct_rise | num }};
+  slew_upper_threshold_pct_fall : {{ conv.slew_upper_threshold_pct_fall | num }};
+  slew_derate_from_library : {{ conv.slew_derate_from_library | num }};
+  nom_process : 1;
+  nom_voltage : {{ corner.voltage | num }};
+  nom_temperature : {{ corner.temperature | num }};
+  default_max_transition : {{ default_max_transition | num }};
+  default_fanout_load : 1;
+  default_cell_leakage_power : 0;
+  default_inout_pin_cap : 0;
+  default_input_pin_cap : 0;
+  default_output_pin_cap : 0;
+  default_leakage_power_density : 0;
+  operating_conditions ("{{ opc }}") {
+    process : 1;
+    voltage : {{ corner.voltage | num }};
+    temperature : {{ corner.temperature | num }};
+  }
+  default_operating_conditions : "{{ opc }}";
+{% for pin, volts in voltage_map %}
+  voltage_map ("{{ pin }}", {{ volts | num }});
+{% endfor %}
+{% for t in templates %}
+  {{ t.group }} ("{{ t.name }}") {
+{% for var in t.variables %}
+    variable_{{ loop.index }} : {{ var }};
+{% endfor %}
+{% for idx in t.indices %}
+    index_{{ loop.index }} ("{{ idx | join(', ') }}");
+{% endfor %}
+  }
+{% endfor %}
+{{ cells }}
+}
