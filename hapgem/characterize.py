@@ -34,7 +34,8 @@ class CellPlan:
     leakage: list                    # [(when, value in leakage_power_unit)]
     arcs: list                       # [logic.Sensitisation]
     hidden: list                     # [(pin, side state)]
-    decks: list = field(default_factory=list)   # [(spice.Deck, kind, pin, senses, side, points)]
+    dc_cache_hit: bool = False
+    decks: list = field(default_factory=list)   # [(spice.Deck, related_pin, senses, side, points)]
 
 
 # --- conventions that need a measurement ------------------------------------------------------
@@ -149,11 +150,11 @@ def plan_cell(setup: Setup, shipped_lib, cell: str, slew_scale: float, use_cache
         raise HapgemError(f"cell {cell}: no inputs or outputs found in its netlist; not a combinational cell")
     shipped = lr.cell_grids(shipped_lib, cell, lr.attr(shipped_lib, "default_max_transition"))
     grids = _scaled(shipped, slew_scale)
-    truth, leakage, _ = dc_states(setup, sub, use_cache)
+    truth, leakage, dc_run = dc_states(setup, sub, use_cache)
     arcs, hidden = logic.sensitisations(sub.inputs, sub.outputs, truth)
     if not arcs:
         raise HapgemError(f"cell {cell}: no input flips any output; the engine supports combinational cells only")
-    plan = CellPlan(cell, sub, grids, truth, leakage, arcs, hidden)
+    plan = CellPlan(cell, sub, grids, truth, leakage, arcs, hidden, dc_run.cache_hit)
     for a in arcs:
         pts = measure.arc_points(setup, a.related_pin, sub.outputs, a.senses, grids.delay_slew,
                                  {o: grids.delay_load[o] for o in sub.outputs})
@@ -200,8 +201,16 @@ def _run_indexed(k, deck, use_cache):
     return k, spice.run(deck, use_cache)
 
 
+@dataclass
+class Result:
+    written: list[Path]
+    cache_hits: int
+    cache_misses: int
+    seconds: float
+
+
 def characterize(kit_name: str, corner_name: str, cells: list[str], out: Path, jobs: int = 1,
-                 use_cache: bool = True, netlist: str | None = None) -> list[Path]:
+                 use_cache: bool = True, netlist: str | None = None) -> Result:
     from hapgem import liberty_write
 
     t0 = time.time()
@@ -219,7 +228,8 @@ def characterize(kit_name: str, corner_name: str, cells: list[str], out: Path, j
     print(f"{kit.name}/{corner.name}: {len(cells)} cells, {len(decks)} decks, "
           f"{sum(d.n_points for d in decks)} points", file=sys.stderr)
     runs = iter(run_decks(decks, jobs, use_cache))
-    hits = misses = 0
+    hits = sum(p.dc_cache_hit for p in plans)
+    misses = len(plans) - hits
     written = []
     for plan in plans:
         frames = []
@@ -237,7 +247,7 @@ def characterize(kit_name: str, corner_name: str, cells: list[str], out: Path, j
         written.append(path)
     print(f"{kit.name}/{corner.name}: wrote {len(written)} Liberty files in {time.time() - t0:.1f} s; "
           f"cache hits {hits}, misses {misses}", file=sys.stderr)
-    return written
+    return Result(written, hits, misses, time.time() - t0)
 
 
 def register(sub):

@@ -6,7 +6,8 @@ import sys
 from hapgem import HapgemError
 
 # Each module has register(subparsers), which adds its sub-command with func=... set.
-SUBCOMMAND_MODULES = ["characterize", "merge", "summary", "bench", "estimate"]
+SUBCOMMAND_MODULES = ["characterize", "merge", "summary", "bench", "estimate", "compare", "verify",
+                      "paths", "power_study"]
 
 
 def build_parser() -> argparse.ArgumentParser:

@@ -107,7 +107,9 @@ class Kit:
         return files
 
     def models_digest(self, corner: Corner) -> str:
-        return _digest(tuple(str(p) for p in self.model_files(corner)))
+        # Keyed on size and mtime too, so an edited model file is re-read within one process.
+        files = self.model_files(corner)
+        return _digest(tuple((str(p), p.stat().st_size, p.stat().st_mtime_ns) for p in files))
 
     def _resolve(self, name: str, here: Path | None) -> Path:
         name = name.strip("'\"")
@@ -158,9 +160,9 @@ def _lib_section(lines: list[str], section: str) -> list[str]:
 
 
 @functools.cache
-def _digest(paths: tuple[str, ...]) -> str:
+def _digest(files: tuple[tuple[str, int, int], ...]) -> str:
     h = hashlib.sha256()
-    for p in paths:
+    for p, _, _ in files:
         h.update(p.encode())
         h.update(Path(p).read_bytes())
     return h.hexdigest()

@@ -200,7 +200,7 @@ def cell_grids(lib, cell_name: str, default_max_transition: float | None = None)
                     constraint = (_floats(tab[0]), _floats(tab[1]) if tab[1] is not None else ())
         for ip in p.get_groups("internal_power"):
             tab = table(ip, "rise_power") or table(ip, "fall_power")
-            if tab is None:
+            if tab is None or tab[0] is None:   # a `scalar` table has no grid to take
                 continue
             if tab[1] is not None and name not in power_load:
                 power_slew = power_slew or _floats(tab[0])

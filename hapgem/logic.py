@@ -6,6 +6,7 @@ side-input state in which flipping that input flips the output.
 from __future__ import annotations
 
 import itertools
+import re
 from dataclasses import dataclass
 
 
@@ -124,3 +125,63 @@ def overall_sense(arcs: list[Sensitisation], output: str, pin: str) -> str:
 
 def _bits(inputs, values: dict[str, int]) -> tuple[int, ...]:
     return tuple(values[p] for p in inputs)
+
+
+def evaluate(function: str, values: dict[str, int]) -> int:
+    """Value of a Liberty function string ('!', "'", '&', '*', space, '|', '+', '^', parentheses, 0/1)."""
+    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_\[\]]*|[01]|[!'&*|+^()]", function)
+    pos = 0
+
+    def peek():
+        return tokens[pos] if pos < len(tokens) else None
+
+    def take():
+        nonlocal pos
+        pos += 1
+        return tokens[pos - 1]
+
+    def primary():
+        tok = take()
+        if tok == "!":
+            v = 1 - primary()
+        elif tok == "(":
+            v = disjunction()
+            if take() != ")":
+                raise ValueError(f"unbalanced parentheses in '{function}'")
+        elif tok in ("0", "1"):
+            v = int(tok)
+        elif tok in values:
+            v = values[tok]
+        else:
+            raise ValueError(f"unknown pin '{tok}' in '{function}'")
+        while peek() == "'":
+            take()
+            v = 1 - v
+        return v
+
+    def conjunction():
+        v = primary()
+        while peek() is not None and peek() not in ("|", "+", "^", ")"):
+            if peek() in ("&", "*"):
+                take()
+            v &= primary()   # juxtaposition is AND too
+        return v
+
+    def exclusive():
+        v = conjunction()
+        while peek() == "^":
+            take()
+            v ^= conjunction()
+        return v
+
+    def disjunction():
+        v = exclusive()
+        while peek() in ("|", "+"):
+            take()
+            v |= exclusive()
+        return v
+
+    result = disjunction()
+    if pos != len(tokens):
+        raise ValueError(f"trailing tokens in '{function}'")
+    return result

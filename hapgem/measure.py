@@ -26,8 +26,9 @@ from hapgem.logic import when_string
 
 T_START = 50e-12  # the first ramp starts here, after the operating point
 # Time-step cap at signoff speed. Measured on sky130 inv_1 (49 points) against a 0.5 ps fixed step:
-# 20 ps gave 9.6% worst transition error, 5 ps 3.4%, 2 ps 2.7% (median 0.01%) for 1.4x the time of 20 ps.
-TMAX_CAP = 2e-12
+# 20 ps gave 9.6% worst transition error, 5 ps 3.4% (median 0.03%), 2 ps 2.7%. 2 ps made sg13g2's PSP
+# model abort with "timestep too small" at the end of the slowest input ramps (inv_1, 2.5 ns); 5 ps ran.
+TMAX_CAP = 5e-12
 
 
 @dataclass(frozen=True)
@@ -120,7 +121,11 @@ def arc_points(setup: Setup, pin: str, all_outputs, senses: tuple, slews,
                 # Adaptive step with the ramp corners as breakpoints, capped at tmax: the local
                 # truncation-error control alone let a fast output edge under a slow input ramp
                 # through with 5-10% error in sky130 (see TMAX_CAP).
-                "tstep": max(ramp_min / 50, 0.2e-12), "tmax": setup.tmax(ramp_min),
+                # tstep no larger than tmax: with tstep > tmax ngspice 45 stopped with "timestep
+                # too small" at a ramp corner (sg13g2_nand2_1 B, slew 2.5074, 65 fF); the results
+                # of every point that ran before are unchanged by this.
+                "tstep": min(max(ramp_min / 50, 0.2e-12), setup.tmax(ramp_min)),
+                "tmax": setup.tmax(ramp_min),
                 "windows": windows,
             })
     return points

@@ -17,7 +17,7 @@ import shutil
 import subprocess
 import tempfile
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import jinja2
@@ -59,7 +59,14 @@ class Deck:
     arc: str          # e.g. 'dc_states', 'A1__A2_0_B1_0', 'hidden:B1__A1_1_A2_1'
     template: str
     text: str
-    n_points: int
+    point_ids: tuple[str, ...]
+    # Resolved when rendered (in the parent process): pool workers may not see later env changes.
+    cache_root: Path = field(default_factory=lambda: cache_dir())
+    work_root: Path = field(default_factory=lambda: work_dir())
+
+    @property
+    def n_points(self) -> int:
+        return len(self.point_ids)
 
     @property
     def key(self) -> str:
@@ -74,15 +81,15 @@ class Deck:
     def path(self) -> Path:
         """Where the deck is kept for reading and re-running by hand (git-ignored)."""
         safe = re.sub(r"[^A-Za-z0-9_.-]+", "_", self.arc)
-        return work_dir() / self.kit.name / self.corner.name / self.cell / f"{safe}.sp"
+        return self.work_root / self.kit.name / self.corner.name / self.cell / f"{safe}.sp"
 
 
 def render(kit: Kit, corner: Corner, cell: str, arc: str, template: str, **values) -> Deck:
     text = DECKS.get_template(template).render(
         template=template, kit=kit.name, corner=corner.name, model_line=kit.model_line(corner),
         temperature=corner.temperature, cell=cell, **values)
-    n_points = len(values.get("points", values.get("states", [])))
-    return Deck(kit, corner, cell, arc, template, text, n_points)
+    ids = tuple(str(p["id"]) for p in values.get("points", values.get("states", [])))
+    return Deck(kit, corner, cell, arc, template, text, ids)
 
 
 @dataclass
@@ -100,7 +107,7 @@ def run(deck: Deck, use_cache: bool = True) -> Run:
     A failed run, a missing measurement or a point that is not a number is an error naming the
     cell, arc, point and deck path; nothing is defaulted.
     """
-    cached = cache_dir() / deck.key[:2] / f"{deck.key}.json"
+    cached = deck.cache_root / deck.key[:2] / f"{deck.key}.json"
     if use_cache and cached.is_file():
         return Run(deck, json.loads(cached.read_text()), True, 0.0)
     deck.path.parent.mkdir(parents=True, exist_ok=True)
@@ -120,7 +127,7 @@ def run(deck: Deck, use_cache: bool = True) -> Run:
     log = proc.stdout + proc.stderr
     deck.path.with_suffix(".log").write_text(log)
     where = f"cell {deck.cell}, arc {deck.arc}, {deck.kit.name}/{deck.corner.name}, deck {deck.path}"
-    results = {}
+    results, failed = {}, {}
     for line in proc.stdout.splitlines():
         m = _RES.match(line.strip())
         if not m:
@@ -128,18 +135,20 @@ def run(deck: Deck, use_cache: bool = True) -> Run:
         values = {}
         for item in m.group(2).split():
             name, _, value = item.partition("=")
-            if not _NUM.match(value):
-                raise HapgemError(f"measurement {name} failed at point {m.group(1)} ({where})")
-            values[name.lower()] = float(value)
+            if _NUM.match(value):
+                values[name.lower()] = float(value)
+            else:
+                failed.setdefault(m.group(1), name)
         results[m.group(1)] = values
-    problems = [l for l in log.splitlines()
+    # Name the first point that did not give every measurement.
+    bad = next((p for p in deck.point_ids if p not in results or p in failed), None)
+    problems = [l.strip() for l in log.splitlines()
                 if re.search(r"\berror\b|timestep too small|singular matrix|no convergence", l, re.I)]
-    if proc.returncode != 0 or problems:
-        first = problems[0].strip() if problems else f"ngspice exit {proc.returncode}"
-        raise HapgemError(f"ngspice failed: {first} ({where})")
-    if len(results) != deck.n_points:
-        missing = deck.n_points - len(results)
-        raise HapgemError(f"{missing} of {deck.n_points} points gave no result ({where})")
+    if proc.returncode != 0 or problems or bad is not None:
+        what = problems[0] if problems else f"ngspice exit {proc.returncode}"
+        if bad in failed:
+            what = f"measurement {failed[bad]} failed; first ngspice complaint: {what}"
+        raise HapgemError(f"ngspice failed at point {bad}: {what} ({where})")
     cached.parent.mkdir(parents=True, exist_ok=True)
     tmp_json = cached.with_suffix(".tmp")
     tmp_json.write_text(json.dumps(results))

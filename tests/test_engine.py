@@ -1,0 +1,249 @@
+"""The characterisation engine on the CI sample: written from scratch (no cache), read back by
+OpenSTA and Yosys without a warning, functions and senses right, cache and time step checked,
+bad input refused with one line."""
+import dataclasses
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hapgem import HapgemError, flows, logic, measure, spice
+from hapgem import characterize as ch
+from hapgem import liberty_read as lr
+from hapgem.kit import load_corner, load_kit
+from hapgem.merge import merge
+
+CASES = Path(__file__).parent / "cases"
+JOBS = max(2, os.cpu_count() or 2)
+# The fixed CI sample per kit: what abc needs to map (an inverter, a buffer, a NAND) and a gate
+# with several sensitising side states (hence `when` arcs).
+SAMPLE = {
+    "sky130": ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__nand2_1",
+               "sky130_fd_sc_hd__o21ai_2"],
+    "sg13g2": ["sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_a21oi_1"],
+}
+
+
+@pytest.fixture(scope="session")
+def sample(tmp_path_factory):
+    """Characterise the sample at signoff-check (plus one cell at sensor-sleep) with an empty cache."""
+    root = tmp_path_factory.mktemp("engine")
+    os.environ["HAPGEM_CACHE"] = str(root / "cache")
+    os.environ["HAPGEM_WORK"] = str(root / "decks")
+    out = root / "lib"
+    results = {}
+    for kit, cells in SAMPLE.items():
+        results[kit] = ch.characterize(kit, "signoff-check", cells, out, jobs=JOBS, use_cache=False)
+        results[kit, "merged"] = merge(out, kit, "signoff-check")
+    results["sleep"] = ch.characterize("sg13g2", "sensor-sleep", ["sg13g2_nand2_1"], out, jobs=JOBS)
+    results["sleep", "merged"] = merge(out, "sg13g2", "sensor-sleep")
+    return out, results
+
+
+# --- logic --------------------------------------------------------------------------------------
+
+def test_function_string_is_minimal_and_equivalent():
+    ins = ("A1", "A2", "B1")
+    truth = {b: int(not ((b[0] and b[1]) or b[2])) for b in np.ndindex(2, 2, 2)}
+    f = logic.function_string(ins, truth)
+    assert f == "(!A1&!B1) | (!A2&!B1)"
+    for b, v in truth.items():
+        assert logic.evaluate(f, dict(zip(ins, b))) == v
+
+
+def test_arcs_come_from_the_function():
+    ins = ("A", "B", "S")
+    mux = {b: (b[1] if b[2] else b[0]) for b in np.ndindex(2, 2, 2)}
+    arcs, hidden = logic.sensitisations(ins, ("X",), {"X": mux})
+    s_arcs = [a for a in arcs if a.related_pin == "S"]
+    assert {a.senses[0][1] for a in s_arcs} == {"positive_unate", "negative_unate"}
+    assert logic.overall_sense(arcs, "X", "S") == "non_unate"
+    assert logic.overall_sense(arcs, "X", "A") == "positive_unate"
+    assert ("S", (("A", 0), ("B", 0))) in hidden
+
+
+# --- the written libraries -------------------------------------------------------------------------
+
+def test_every_written_liberty_reads_clean_in_opensta_and_yosys(sample):
+    out, results = sample
+    files = [p for r in results.values() if isinstance(r, ch.Result) for p in r.written]
+    files += [r for r in results.values() if isinstance(r, Path)]
+    assert len(files) == 4 + 4 + 1 + 3
+    for f in files:
+        assert flows.count_problems(flows.sta_read_liberty([f])) == [], f
+        assert flows.count_problems(flows.yosys_read_liberty(f)) == [], f
+
+
+def test_functions_and_senses_match_the_kit(sample):
+    """Our function (found by DC simulation) is the kit's function; default-arc senses agree."""
+    out, results = sample
+    for kit_name, cells in SAMPLE.items():
+        kit = load_kit(kit_name)
+        ours = lr.read_library(results[kit_name, "merged"])
+        shipped = lr.read_library(kit.shipped_liberty(load_corner(kit, "signoff-check")), cells)
+        for cell in cells:
+            oc, sc = ours.get_group("cell", cell), shipped.get_group("cell", cell)
+            inputs = [str(p.args[0]).strip('"') for p in lr.pins(oc, "input")]
+            for pin in lr.pins(oc, "output"):
+                name = str(pin.args[0]).strip('"')
+                spin = sc.get_group("pin", name)
+                for bits in np.ndindex(*(2,) * len(inputs)):
+                    values = dict(zip(inputs, bits))
+                    assert logic.evaluate(lr.attr(pin, "function"), values) == \
+                        logic.evaluate(lr.attr(spin, "function"), values), (cell, values)
+                for t in pin.get_groups("timing"):
+                    rel = lr.attr(t, "related_pin")
+                    shipped_senses = {lr.attr(s, "timing_sense") for s in spin.get_groups("timing")
+                                      if lr.attr(s, "related_pin") == rel}
+                    assert lr.attr(t, "timing_sense") in shipped_senses, (cell, rel)
+
+
+def test_library_holds_what_a_library_engineer_expects(sample):
+    out, results = sample
+    lib = lr.read_library(results["sky130", "merged"])
+    cell = lib.get_group("cell", "sky130_fd_sc_hd__o21ai_2")
+    assert {str(g.args[0]).strip('"') for g in cell.get_groups("pg_pin")} == {"VPWR", "VGND", "VPB", "VNB"}
+    assert len(cell.get_groups("leakage_power")) == 8 and lr.attr(cell, "cell_leakage_power") > 0
+    assert lr.attr(cell, "area") == pytest.approx(8.7584)
+    b1 = cell.get_group("pin", "B1")
+    assert [lr.attr(g, "when") for g in b1.get_groups("internal_power")] == ["!A1&!A2"]  # hidden power
+    y = cell.get_group("pin", "Y")
+    b1_arcs = [t for t in y.get_groups("timing") if lr.attr(t, "related_pin") == "B1"]
+    assert len(b1_arcs) == 3 and sum(lr.attr(t, "when") is None for t in b1_arcs) == 1
+    for t in y.get_groups("timing"):
+        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            _, _, v = lr.table(t, kind)
+            assert v.shape == (7, 7) and np.all(np.isfinite(v))
+            if kind.endswith("transition"):
+                assert np.all(v > 0)
+    for p in ("A1", "A2", "B1"):
+        c = lr.attr(cell.get_group("pin", p), "capacitance")
+        assert 0.001 < c < 0.02  # pF: a few fF per input, as the kit's gate areas give
+
+
+def test_sensor_sleep_grid_is_scaled_and_the_header_says_by_what(sample):
+    out, results = sample
+    text = results["sleep", "merged"].read_text()
+    assert "slew grid = shipped typ_1p20V_25C grid x" in text
+    lib = lr.read_library(results["sleep", "merged"])
+    assert lr.attr(lib, "nom_voltage") == pytest.approx(0.8)
+    t = lib.get_group("cell", "sg13g2_nand2_1").get_group("pin", "Y").get_groups("timing")[0]
+    idx1 = lr.table(t, "cell_rise")[0]
+    ratio = float(text.split("grid x ")[1].split(",")[0])
+    assert ratio > 1.2
+    assert idx1[0] == pytest.approx(0.0186 * ratio, rel=1e-4)
+
+
+def test_yosys_maps_a_small_design_on_each_written_library(sample, tmp_path):
+    out, results = sample
+    for kit in SAMPLE:
+        counts = flows.yosys_map(results[kit, "merged"], [CASES / "comb_small.v"], "comb_small",
+                                 tmp_path / f"{kit}.v")
+        assert sum(counts.values()) > 10 and set(counts) <= set(SAMPLE[kit])
+
+
+# --- cache --------------------------------------------------------------------------------------
+
+def test_rerun_is_served_from_the_cache(sample):
+    out, results = sample
+    again = ch.characterize("sky130", "signoff-check", SAMPLE["sky130"], out, jobs=JOBS)
+    assert again.cache_misses == 0 and again.cache_hits == results["sky130"].cache_misses
+
+
+def test_changing_a_model_file_invalidates_its_results(tmp_path, sample):
+    """A run-time copy of the sg13g2 models: edit one file and exactly the decks that read it miss."""
+    kit = load_kit("sg13g2")
+    models = tmp_path / "models"
+    shutil.copytree(kit.model_path, models)
+    copy = dataclasses.replace(kit, model_path=models)
+    corner = load_corner(copy, "signoff-check")
+    sky = load_kit("sky130")
+    decks = []
+    for k in (copy, sky):
+        c = load_corner(k, "signoff-check")
+        sub = k.subckt(k.reference_inverter)
+        setup = measure.Setup(k, c, None, 2e-9, 0.5)
+        decks.append(spice.render(k, c, sub.cell, "dc_states", "dc_states.sp.j2", title="t",
+                                  subckt_text=sub.text, pins=sub.pins, supplies=ch._supplies(k, c),
+                                  inputs=sub.inputs, outputs=sub.outputs,
+                                  states=[{"id": "0", "levels": [(sub.inputs[0], 0.0)]}]))
+    keys = [d.key for d in decks]
+    for d in decks:
+        spice.run(d)
+    assert all(spice.run(d).cache_hit for d in decks)
+    with open(models / "sg13g2_moslv_mod.lib", "a") as f:
+        f.write("\n* edited\n")
+    assert decks[0].key != keys[0] and decks[1].key == keys[1]
+    assert not spice.run(decks[0]).cache_hit and spice.run(decks[1]).cache_hit
+
+
+# --- numerics ------------------------------------------------------------------------------------
+
+def test_adaptive_step_agrees_with_a_fine_fixed_step(sample):
+    """The chosen step (TMAX_CAP) against a 0.5 ps fixed step, on the points where it is hardest:
+    fast output edges under slow input ramps at the smallest load."""
+    kit = load_kit("sky130")
+    corner = load_corner(kit, "signoff-check")
+    shipped = lr.read_library(kit.shipped_liberty(corner), [kit.reference_inverter])
+    setup = ch.make_setup(kit, corner, shipped)
+    sub = kit.subckt(kit.reference_inverter)
+    grids = lr.cell_grids(shipped, kit.reference_inverter)
+    senses = (("Y", "negative_unate"),)
+    pts = measure.arc_points(setup, "A", sub.outputs, senses, grids.delay_slew[2:6], {"Y": grids.delay_load["Y"][:2]})
+    fine = [dict(p, tstep=0.5e-12, tmax=0.5e-12) for p in pts]
+    runs = [spice.run(ch._arc_deck(setup, sub, "A", {}, p, f"step_{k}")) for k, p in enumerate((pts, fine))]
+    errors = []
+    for pid in runs[1].points:
+        for name in ("d_y_1", "t_y_1", "d_y_2", "t_y_2"):
+            a, b = runs[0].points[pid][name], runs[1].points[pid][name]
+            errors.append(abs(a - b) / max(abs(b), 5e-12))
+    print(f"adaptive vs 0.5 ps fixed step: median {np.median(errors):.2%}, worst {max(errors):.2%}")
+    # Bound from the measurement in measure.TMAX_CAP (worst 3.4% at 5 ps on sky130 inv_1).
+    assert np.median(errors) < 0.005 and max(errors) < 0.04
+
+
+# --- bad input -------------------------------------------------------------------------------------
+
+def _cli(*args, env=None):
+    return subprocess.run([sys.executable, "-m", "hapgem", *args], capture_output=True, text=True,
+                          env=dict(os.environ, **(env or {})))
+
+
+def test_unknown_cell_is_one_line_and_writes_nothing(tmp_path):
+    keep = tmp_path / "sky130" / "signoff-check" / "sky130_fd_sc_hd__inv_1.lib"
+    keep.parent.mkdir(parents=True)
+    keep.write_text("earlier result\n")
+    r = _cli("characterize", "--kit", "sky130", "--corner", "signoff-check", "--cells",
+             "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nosuch_1", "--out", str(tmp_path))
+    assert r.returncode == 1
+    assert r.stderr.strip().splitlines() == [
+        "hapgem: error: kit sky130: unknown cell 'sky130_fd_sc_hd__nosuch_1' "
+        f"(not in {load_kit('sky130').netlist})"]
+    assert keep.read_text() == "earlier result\n"
+    assert sorted(p.name for p in tmp_path.rglob("*") if p.is_file()) == ["sky130_fd_sc_hd__inv_1.lib"]
+
+
+def test_missing_kit_is_one_line(tmp_path):
+    r = _cli("characterize", "--kit", "sg13g2", "--corner", "signoff-check", "--cells", "sg13g2_inv_1",
+             "--out", str(tmp_path), env={"PDK_ROOT": str(tmp_path / "nowhere")})
+    assert r.returncode == 1 and len(r.stderr.strip().splitlines()) == 1
+    assert "cell netlist" in r.stderr and "is missing" in r.stderr
+
+
+def test_malformed_liberty_header_is_one_line():
+    with pytest.raises(HapgemError) as exc:
+        lr.read_library(CASES / "malformed_header.lib")
+    assert str(exc.value).startswith("malformed Liberty") and "\n" not in str(exc.value)
+
+
+def test_cell_that_does_not_switch_at_a_corner_is_an_error():
+    kit = load_kit("sg13g2")
+    corner = dataclasses.replace(load_corner(kit, "sensor-sleep"), voltage=0.12)
+    shipped = lr.read_library(kit.shipped_liberty(corner), ["sg13g2_nand2_1", kit.reference_inverter])
+    setup = ch.make_setup(kit, corner, shipped)
+    with pytest.raises(HapgemError, match=r"cell sg13g2_nand2_1 is not functional at sg13g2/sensor-sleep"):
+        ch.dc_states(setup, kit.subckt("sg13g2_nand2_1"), use_cache=False)
