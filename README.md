@@ -1,0 +1,117 @@
+# Hapgem
+
+Hapgem re-characterises standard cells of the open kits with ngspice and writes NLDM Liberty, so that a
+sensor chip running from a supply below anything the kits ship can quote power per gate per MHz before
+any RTL exists. Every number in a library it writes comes from its own ngspice runs; the kits' shipped
+Liberty is read only for conventions (thresholds, units, index grids, limits) and for comparison.
+
+Kits (read where they lie under `$PDK_ROOT`, default `/opt/pdk`): sky130 `sky130_fd_sc_hd` and IHP
+`sg13g2_stdcell`. Operating conditions (`hapgem/corners.toml`, the one place the supplies live):
+
+| kit | `signoff-check` (a shipped corner, compared with its tables) | `sensor-sleep` (our low supply) |
+|---|---|---|
+| sky130 | tt, 25 C, 1.80 V (`tt_025C_1v80`) | tt, 25 C, 1.00 V |
+| sg13g2 | tt, 25 C, 1.20 V (`typ_1p20V_25C`) | tt, 25 C, 0.80 V |
+
+## Set-up: two commands
+
+```
+make        # installs what is missing (a venv in .venv), characterises the default cells of both kits at
+            # both operating conditions, merges one library per kit and condition, prints a summary
+make test   # installs what is missing and runs the tests (what CI runs, through .ci/run)
+```
+
+Outputs go to `build/lib/` (per-cell files in `build/lib/<kit>/<corner>/`, merged libraries beside them,
+`build/lib/summary.md`); rendered decks and ngspice logs to `build/decks/`; the result cache to `cache/`.
+All three are git-ignored. Other targets: `make bench` (cost of one cell against one process per point),
+`make references` (copies `../shared/references/` into `docs/references/`).
+
+Python packages: numpy, scipy, pandas, jinja2, joblib, liberty-parser, matplotlib, pytest, all served
+by PyPI as named (none replaced).
+
+## Command line
+
+```
+hapgem characterize --kit {sky130,sg13g2} --corner {signoff-check,sensor-sleep} --cells CELL [CELL ...] \
+                    --out DIR [--jobs N] [--no-cache]        # writes DIR/<kit>/<corner>/<cell>.lib
+hapgem merge DIR --kit K --corner C                          # writes DIR/<library>.lib
+hapgem summary DIR
+hapgem bench --kit K --corner C --cell CELL [--jobs N]
+hapgem estimate LIB ...                                      # the liberty-based power figure
+```
+(`python -m hapgem` is the same entry point.) Any combinational cell of a kit's netlist can be named; an
+unknown cell, a missing kit or a malformed Liberty is a one-line error, and nothing already written is
+lost (every file is written to a temporary name and renamed).
+
+## How a cell is characterised
+
+The data flow is one way, one module a stage:
+
+kit + operating condition + cell (`kit.py`, `kits/*.toml`, `corners.toml`) → truth table and leakage from
+a DC deck, arcs from the function (`logic.py`) → rendered decks (`spice.py`, `decks/*.sp.j2`) → ngspice →
+measurements in a pandas table (`measure.py`) → Liberty groups (`liberty_write.py`, `templates/*.j2`) →
+merged library (`merge.py`) → OpenSTA/Yosys checks (`flows.py`) → summary and power estimate
+(`summary.py`, `estimate.py`).
+
+- **Function and arcs.** One DC deck sets every input state and reads the outputs (hence the Liberty
+  `function`, a minimal sum of products) and the current of every supply source (hence one
+  `leakage_power` with `when` per state, and `cell_leakage_power`, their mean). An input is related to
+  an output under every side-input state in which flipping it flips the output; `timing_sense` follows
+  from the function and is confirmed by the simulated edge (the `meas` looks for the output edge the
+  function predicts; if it is not there the run fails). Where several side states sensitise an arc,
+  all are characterised: the worst (largest mean delay) is the default `timing` group, the others carry
+  `when` and `sdf_cond`; `internal_power` then has one group per side state with `when`. Input toggles
+  that switch no output give hidden power: `internal_power` on the input pin with `when`.
+- **Grids and limits** are each cell's own, read from the kit's shipped Liberty (`index_1`/`index_2` per
+  table kind, `max_transition`, `max_capacitance`). At `sensor-sleep` the load grid stays and the slew
+  grid is scaled by a measured ratio: the kit's `inv_1` output transition at the low supply over that
+  at signoff, at the mid grid point; the ratio is stated in the library's header comment.
+- **Measurement conventions** (`measure.py`, stated in the deck template too): delay between the
+  library's `input_threshold_pct_*` and `output_threshold_pct_*`; transition between
+  `slew_lower/upper_threshold_pct_*`, divided by `slew_derate_from_library`; the input is a linear
+  full-swing ramp whose threshold-to-threshold time is the index value times the derate.
+- **Energy** (`internal_power`, in voltage_unit × capacitive_load_unit): each transient has two windows,
+  the input rising then falling. Supply-integration window: from the start of the input ramp to the start
+  of the next ramp (the window is long enough for the output to settle, which is checked). The charge from
+  every powered supply source (`primary_power`, `nwell`) times its voltage, minus the settled supply
+  current at the window's end times the window (leakage), minus the load's share of C·V²: the share is
+  read from the kit's own tables (slope of the shipped `inv_1` `fall_power` against load, over V²), so
+  sky130 takes out half of C·V² on each edge and sg13g2 all of it on the rising edge. Where one toggle
+  switches two outputs (`fa_1`), the internal energy is split equally between them. The accuracy issue
+  studies these choices.
+- **Pin capacitance** by charge integration: the charge through the input source over each window, at
+  the middle slew and smallest load of the pin's default arc, over the supply voltage
+  (`rise_capacitance`, `fall_capacitance`, `capacitance` their mean).
+- **Liberty** also carries `pg_pin` groups (`voltage_name`, `pg_type`), `related_power_pin`/
+  `related_ground_pin` on every pin, `voltage_map`, `area` from the kit's LEF.
+
+## Simulation and job control
+
+- One ngspice batch process per cell, arc and operating condition loads the models once and runs all
+  grid points in a `.control` block (`alter` of the input PWL and the load capacitors, `tran`, `meas`),
+  printing `RES` lines that Python parses. A failed run, a missing `meas` or a non-converged point is an
+  error naming the cell, arc, point and deck path; never a default.
+- A joblib pool runs decks in parallel, one ngspice thread each (`set num_threads=1` in the
+  `.spiceinit` written beside every deck; for sg13g2 the kit's `.spiceinit` is copied there first and
+  `PDK=ihp-sg13g2` is set).
+- Time step: adaptive with the ramp corners as breakpoints, capped at a twentieth of the ramp and at
+  5 ps (times the slew scale at `sensor-sleep`); a test checks it against a 0.5 ps fixed step.
+- Result cache (`cache/`, or `$HAPGEM_CACHE`): keyed by a hash of the rendered deck (which inlines the
+  cell's subcircuit), the contents of every model file the deck's `.lib` line reaches (followed through
+  `.lib`/`.include`, plus the `.spiceinit` and its OSDI files) and the ngspice version. A re-run with
+  nothing changed is served from the cache; an edited model file invalidates exactly the decks that read
+  it. Hits and misses are printed.
+- Progress on long runs: decks and points done, elapsed and time left, on stderr.
+
+## Tests
+
+`make test` runs pytest. The engine tests characterise a fixed sample from scratch (no cache): per kit an
+inverter, a buffer, a NAND2 and a gate with several sensitising side states (`o21ai_2`, `a21oi_1`) at
+`signoff-check`, and `sg13g2_nand2_1` at `sensor-sleep`. They require every written Liberty (per cell
+and merged) to be read by OpenSTA and Yosys with no warning, functions and senses to match the kit's,
+Yosys to map a small design of ours onto each merged library, the cache to hit on a re-run and to miss
+exactly where a model file changed, the time step to agree with a fine fixed step, and bad input to give
+one line and write nothing. The OpenSTA `report_power` arithmetic from the reference guide (1.50e-07 W)
+is reproduced on a hand-written one-cell library.
+
+Reference documents: `docs/references/` is a copy of `../shared/references/`, made by `make references`.
