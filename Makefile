@@ -15,6 +15,10 @@ CORNERS := signoff-check sensor-sleep
 CELLS_sky130 := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1 \
                 sky130_fd_sc_hd__o21ai_2 sky130_fd_sc_hd__mux2_4 sky130_fd_sc_hd__fa_1
 CELLS_sg13g2 := sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_1 sg13g2_a21oi_1 sg13g2_mux2_1
+# Sequential cells (a spec each in hapgem/cells/): clock gates, latch, scan flop, plain flop.
+SEQ_CELLS_sky130 := sky130_fd_sc_hd__dlclkp_1 sky130_fd_sc_hd__sdlclkp_2 sky130_fd_sc_hd__dlxtp_1 \
+                    sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__dfxtp_1
+SEQ_CELLS_sg13g2 := sg13g2_slgcp_1 sg13g2_dlhq_1 sg13g2_sdfbbp_1 sg13g2_dfrbpq_1
 
 .PHONY: all install test characterize merge summary references bench clean
 
@@ -30,7 +34,8 @@ install: $(VENV)/.installed
 
 characterize: install
 	$(foreach k,$(KITS),$(foreach c,$(CORNERS),\
-	  $(HAPGEM) characterize --kit $(k) --corner $(c) --cells $(CELLS_$(k)) --out $(OUT) --jobs $(JOBS) &&)) true
+	  $(HAPGEM) characterize --kit $(k) --corner $(c) --cells $(CELLS_$(k)) $(SEQ_CELLS_$(k)) \
+	    --out $(OUT) --jobs $(JOBS) &&)) true
 
 merge: install
 	$(foreach k,$(KITS),$(foreach c,$(CORNERS),$(HAPGEM) merge $(OUT) --kit $(k) --corner $(c) &&)) true
@@ -51,3 +56,39 @@ bench: install
 
 clean:
 	rm -rf build cache
+
+# Accuracy (issue 3), on the signoff-check libraries that `make` writes; reports under reports/.
+# At most ACC_JOBS ngspice processes, so that other work keeps cores.
+ACC_JOBS ?= 4
+ACC_REPORTS := reports/accuracy
+.PHONY: compare verify paths power-study
+
+compare: characterize merge
+	$(foreach k,$(KITS),$(HAPGEM) compare $(OUT)/$(k)/signoff-check --kit $(k) --corner signoff-check \
+	  --report $(ACC_REPORTS)/compare_$(k).md --check &&) true
+
+verify: characterize merge
+	$(foreach k,$(KITS),$(HAPGEM) verify $(OUT)/$(k)/signoff-check --kit $(k) --corner signoff-check \
+	  --jobs $(ACC_JOBS) --report $(ACC_REPORTS)/verify_$(k).md &&) true
+
+paths: characterize merge
+	$(HAPGEM) paths --lib-dir $(OUT) --report $(ACC_REPORTS)/paths.md
+
+power-study: install
+	$(HAPGEM) power-study --jobs $(ACC_JOBS) --report reports/internal_power_study.md
+
+# Sequential cells (issue 4), on the merged signoff-check libraries: timing against the kits' tables,
+# and the OpenSTA checks of tests/cases/seq_sta.tcl (borrowing through each latch, gating checks on
+# each clock gate) with the full tables. Reports under reports/sequential/.
+SEQ_REPORTS := reports/sequential
+SIGNOFF_LIB_sky130 := $(OUT)/sky130_fd_sc_hd__hapgem_tt_025C_1v80.lib
+SIGNOFF_LIB_sg13g2 := $(OUT)/sg13g2_stdcell__hapgem_tt_025C_1v20.lib
+.PHONY: sequential
+sequential: characterize merge
+	mkdir -p $(SEQ_REPORTS)
+	$(foreach k,$(KITS),$(PY) -m hapgem.seqcompare --report $(OUT) $(k) signoff-check \
+	  $(SEQ_REPORTS)/timing_$(k).md > /dev/null &&) true
+	$(foreach k,$(KITS),$(foreach c,borrow gate,\
+	  HAPGEM_LIBS=$(SIGNOFF_LIB_$(k)) \
+	  HAPGEM_NETLIST=tests/cases/seq_$(c)_$(k).v HAPGEM_TOP=seq_$(c) HAPGEM_CHECK=$(c) \
+	  sta -no_init -no_splash -exit tests/cases/seq_sta.tcl > $(SEQ_REPORTS)/sta_$(c)_$(k).log &&)) true

@@ -7,6 +7,7 @@ All decks of all cells go through one joblib pool.
 """
 from __future__ import annotations
 
+import dataclasses
 import itertools
 import sys
 import time
@@ -58,12 +59,37 @@ def load_split_fall(shipped_lib, inverter: str) -> float:
     raise HapgemError(f"shipped Liberty has no fall_power table on {inverter} to read the load-energy convention from")
 
 
+def load_share(shipped_lib, inverter: str) -> tuple[float, float]:
+    """Shares of C*V^2 to take out of a rising and a falling output's energy, as the kit did.
+
+    Read from the shipped reference inverter: the slopes of rise_power and fall_power against load
+    at the fastest input, per V^2. The energy Hapgem reads (the mean of supply and ground charge,
+    times V) grows by C*V^2/2 per edge, so the share is 0.5 less that slope: sky130 (+0.5 / -0.5)
+    gives about 0 / 1, sg13g2 (0 / 0) gives 0.5 / 0.5. The internal-power study measured this
+    against every table of the default cells (reports/internal_power_study.md).
+    """
+    cell = shipped_lib.get_group("cell", inverter)
+    v = lr.attr(shipped_lib, "nom_voltage")
+    slopes = {}
+    for pin in lr.pins(cell, "output"):
+        for ip in pin.get_groups("internal_power"):
+            for kind in ("rise_power", "fall_power"):
+                tab = lr.table(ip, kind)
+                if tab is not None and tab[1] is not None and kind not in slopes:
+                    slopes[kind] = float(np.polyfit(tab[1], tab[2][0], 1)[0]) / (v * v)
+    if len(slopes) != 2:
+        raise HapgemError(f"shipped Liberty has no 2-D rise_power and fall_power on {inverter} to read "
+                          f"the load-energy convention from")
+    return 0.5 - slopes["rise_power"], 0.5 - slopes["fall_power"]
+
+
 def make_setup(kit: Kit, corner: Corner, shipped_lib, slew_scale: float = 1.0) -> Setup:
     conv = lr.conventions(shipped_lib)
     max_slew = max(lr.cell_grids(shipped_lib, kit.reference_inverter).delay_slew)
     # Long enough for the slowest output to settle (checked on every point, never assumed).
     settle = max(2e-9, 4 * max_slew * slew_scale * conv.time)
-    return Setup(kit, corner, conv, settle, load_split_fall(shipped_lib, kit.reference_inverter), slew_scale)
+    return Setup(kit, corner, conv, settle, load_split_fall(shipped_lib, kit.reference_inverter), slew_scale,
+                 load_share(shipped_lib, kit.reference_inverter))
 
 
 def slew_ratio(kit: Kit, corner: Corner, shipped_lib, jobs: int, use_cache: bool) -> tuple[float, str]:
@@ -149,7 +175,7 @@ def plan_cell(setup: Setup, shipped_lib, cell: str, slew_scale: float, use_cache
     if not sub.outputs or not sub.inputs:
         raise HapgemError(f"cell {cell}: no inputs or outputs found in its netlist; not a combinational cell")
     shipped = lr.cell_grids(shipped_lib, cell, lr.attr(shipped_lib, "default_max_transition"))
-    grids = _scaled(shipped, slew_scale)
+    grids = refined(_scaled(shipped, slew_scale), setup.kit.refine)
     truth, leakage, dc_run = dc_states(setup, sub, use_cache)
     arcs, hidden = logic.sensitisations(sub.inputs, sub.outputs, truth)
     if not arcs:
@@ -169,6 +195,42 @@ def plan_cell(setup: Setup, shipped_lib, cell: str, slew_scale: float, use_cache
     return plan
 
 
+def _insert(grid: tuple, points: dict) -> tuple:
+    """Geometric points inserted into grid intervals: points[k] of them between index k and k+1."""
+    out = [grid[0]]
+    for k, (a, b) in enumerate(zip(grid, grid[1:])):
+        n = points.get(k, 0)
+        out += [round(a * (b / a) ** (m / (n + 1)), 6) for m in range(1, n + 1)]
+        out.append(b)
+    return tuple(out)
+
+
+def refined(g: lr.CellGrids, rules) -> lr.CellGrids:
+    """The grids with the kit's [[refine]] rules applied: {variable, intervals, points}, where
+    variable is input_net_transition (the delay and power slew index) or
+    total_output_net_capacitance (every output's load index), and the intervals are counted on the
+    shipped index (0: between its first and second value)."""
+    per = {}
+    for r in rules:
+        if r["variable"] not in ("input_net_transition", "total_output_net_capacitance"):
+            raise HapgemError(f"[[refine]] variable {r['variable']} is not an index Hapgem refines")
+        for k in r["intervals"]:
+            per.setdefault(r["variable"], {})[k] = int(r["points"])
+    if "input_net_transition" in per:
+        ins = lambda t: _insert(t, per["input_net_transition"])
+        g = dataclasses.replace(g, delay_slew=ins(g.delay_slew), power_slew=ins(g.power_slew))
+    if "total_output_net_capacitance" in per:
+        ins = lambda t: _insert(t, per["total_output_net_capacitance"])
+        g = dataclasses.replace(g, delay_load={p: ins(t) for p, t in g.delay_load.items()},
+                                power_load={p: ins(t) for p, t in g.power_load.items()})
+    return g
+
+
+def refine_note(rules) -> str:
+    return "; ".join(f"{r['variable']} index refined: {r['points']} geometric point(s) in interval(s) "
+                     f"{', '.join(str(k) for k in r['intervals'])} (0 = first)" for r in rules)
+
+
 def _scaled(g: lr.CellGrids, k: float) -> lr.CellGrids:
     if k == 1.0:
         return g
@@ -183,6 +245,10 @@ def _scaled(g: lr.CellGrids, k: float) -> lr.CellGrids:
 def run_decks(decks: list[spice.Deck], jobs: int, use_cache: bool) -> list[spice.Run]:
     """All decks through one joblib pool, with progress (decks, points, time left) on stderr."""
     total_pts = sum(d.n_points for d in decks)
+    # Decks planned in pool workers took the cache folder of the worker's environment, which is
+    # the one it was spawned with (joblib reuses workers): this process's is the one meant.
+    for d in decks:
+        d.cache_root, d.work_root = spice.cache_dir(), spice.work_dir()
     results, done_pts, t0 = {}, 0, time.time()
     gen = Parallel(n_jobs=jobs, return_as="generator_unordered")(
         delayed(_run_indexed)(k, d, use_cache) for k, d in enumerate(decks))
@@ -211,7 +277,7 @@ class Result:
 
 def characterize(kit_name: str, corner_name: str, cells: list[str], out: Path, jobs: int = 1,
                  use_cache: bool = True, netlist: str | None = None) -> Result:
-    from hapgem import liberty_write
+    from hapgem import liberty_write, seq_liberty, seqchar, seqspec
 
     t0 = time.time()
     kit = load_kit(kit_name, netlist)
@@ -221,10 +287,18 @@ def characterize(kit_name: str, corner_name: str, cells: list[str], out: Path, j
     shipped_path = kit.shipped_liberty(corner)
     shipped_lib = lr.read_library(shipped_path, sorted(set(cells) | {kit.reference_inverter}))
     ratio, grid_note = slew_ratio(kit, corner, shipped_lib, jobs, use_cache)
+    if kit.refine:
+        grid_note += "; " + refine_note(kit.refine)
     setup = make_setup(kit, corner, shipped_lib, ratio)
-    plans = Parallel(n_jobs=min(jobs, len(cells)))(
-        delayed(plan_cell)(setup, shipped_lib, c, ratio, use_cache) for c in cells)
-    decks = [d[0] for p in plans for d in p.decks]
+    # Cells with a sequential spec (hapgem/cells/<cell>.toml) go through hapgem/seqchar.py; their
+    # decks share the pool and run after the combinational ones.
+    sequential = [c for c in cells if seqspec.has_spec(c)]
+    combinational = [c for c in cells if c not in sequential]
+    plans = Parallel(n_jobs=max(1, min(jobs, len(combinational))))(
+        delayed(plan_cell)(setup, shipped_lib, c, ratio, use_cache) for c in combinational)
+    seq_plans = Parallel(n_jobs=max(1, min(jobs, len(sequential))))(
+        delayed(seqchar.plan_cell)(setup, shipped_lib, c, ratio, use_cache) for c in sequential)
+    decks = [d[0] for p in plans for d in p.decks] + [d.deck for p in seq_plans for d in p.decks]
     print(f"{kit.name}/{corner.name}: {len(cells)} cells, {len(decks)} decks, "
           f"{sum(d.n_points for d in decks)} points", file=sys.stderr)
     runs = iter(run_decks(decks, jobs, use_cache))
@@ -244,6 +318,13 @@ def characterize(kit_name: str, corner_name: str, cells: list[str], out: Path, j
         table = pd.concat(frames, ignore_index=True)
         path = Path(out) / kit.name / corner.name / f"{plan.cell}.lib"
         liberty_write.write_cell(path, setup, plan, table, grid_note)
+        written.append(path)
+    for plan in seq_plans:
+        seq_runs = [next(runs) for _ in plan.decks]
+        hits += sum(r.cache_hit for r in seq_runs)
+        misses += sum(not r.cache_hit for r in seq_runs)
+        path = Path(out) / kit.name / corner.name / f"{plan.cell}.lib"
+        seq_liberty.write_cell(path, setup, plan, seq_runs, grid_note)
         written.append(path)
     print(f"{kit.name}/{corner.name}: wrote {len(written)} Liberty files in {time.time() - t0:.1f} s; "
           f"cache hits {hits}, misses {misses}", file=sys.stderr)

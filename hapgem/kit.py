@@ -51,6 +51,9 @@ class Kit:
     spiceinit: Path | None = None
     env: dict = field(default_factory=dict, hash=False)
     model_path: Path | None = None
+    # Index points added to the shipped grids where the off-grid error said so ([[refine]] in the
+    # kit's TOML; characterize.refined applies them).
+    refine: tuple = field(default=(), hash=False)
 
     # --- supplies -------------------------------------------------------------------------
     def pg_pin(self, pg_type: str) -> str:
@@ -221,6 +224,7 @@ def load_kit(name: str, netlist: str | Path | None = None) -> Kit:
         spiceinit=Path(fmt(raw["spiceinit"])) if "spiceinit" in raw else None,
         env=dict(raw.get("env", {})),
         model_path=Path(fmt(raw["model_path"])) if "model_path" in raw else None,
+        refine=tuple(raw.get("refine", ())),
     )
     if not kit.netlist.is_file():
         raise HapgemError(f"kit {name}: cell netlist {kit.netlist} is missing (is PDK_ROOT={root} right?)")

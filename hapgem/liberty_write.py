@@ -91,7 +91,9 @@ def _templates(tables) -> list[dict]:
         if name in seen:
             continue
         n = [int(x) for x in re.findall(r"\d+", name.rsplit("_", 1)[-1])]
-        if name.startswith("hapgem_delay"):
+        if "variables" in t:   # a table that names its own axes (sequential constraints)
+            seen[name] = {"group": "lu_table_template", "name": name, "variables": list(t["variables"])}
+        elif name.startswith("hapgem_delay"):
             seen[name] = {"group": "lu_table_template", "name": name,
                           "variables": ["input_net_transition", "total_output_net_capacitance"]}
         elif name.startswith("hapgem_power"):
@@ -169,10 +171,13 @@ def cell_context(setup, plan, table: pd.DataFrame) -> tuple[dict, list]:
 
 
 def header_context(setup, templates, grid_note: str, notes=()) -> dict:
+    from hapgem.constraint import criterion_note
     kit, corner = setup.kit, setup.corner
+    # The constraint criterion is a library-wide statement: every file carries it, so that
+    # sequential and combinational per-cell files merge under one header.
     return {"name": library_name(kit, corner), "kit": kit, "corner": corner, "conv": setup.conv,
             "shipped_name": kit.shipped_liberty(corner).name, "grid_note": grid_note,
-            "split_fall": setup.load_split_fall, "notes": list(notes),
+            "share": setup.load_share, "notes": [*notes, criterion_note(setup)],
             "opc": operating_condition_name(corner),
             "default_max_transition": max(setup_max_transitions(templates)),
             "voltage_map": [(p, kit.pg_voltage(p, corner)) for p in kit.pg_pins],

@@ -6,10 +6,13 @@ Conventions used (all stated again in the deck template and the README):
 - transition: output between slew_lower/upper_threshold_pct_*, divided by slew_derate_from_library;
   the input ramp is linear 0-100% of the supply, its threshold-to-threshold time being the index value
   times slew_derate_from_library;
-- energy: charge from every powered supply source (primary_power, nwell) integrated from the start of
-  the input ramp to the start of the next ramp, times its voltage, minus the settled supply current at
-  the end of the window times the window (leakage), minus the load's share of C*V^2 (load_split,
-  read from the shipped library), divided among the outputs that switch in that window;
+- energy (chosen by the internal-power study, reports/internal_power_study.md): the mean of the
+  charge drawn from the powered supply sources (primary_power, nwell) and the charge returned to the
+  grounded ones (primary_ground, pwell), times the supply voltage, integrated from the start of the
+  input ramp to the start of the next ramp, each less its settled current at the end of the window
+  times the window (leakage); minus the load's share of C*V^2 on that edge (Setup.load_share, set so
+  that the energy's slope against load is the shipped reference inverter's); divided among the
+  outputs that switch in that window;
 - pin capacitance: charge through the input source over the window divided by the supply voltage.
 """
 from __future__ import annotations
@@ -38,8 +41,12 @@ class Setup:
     corner: Corner
     conv: Conventions
     settle: float          # seconds after a ramp for the output to settle (checked, not assumed)
-    load_split_fall: float  # fraction of C*V^2 counted as load energy on a falling output
+    load_split_fall: float  # VDD-only reading's share of C*V^2 on a falling output (the convention
+                            # before the power study; kept for code that still reads VDD alone)
     slew_scale: float = 1.0  # slew grid scale of this operating condition against the shipped one
+    # Shares of C*V^2 taken out of the energy of a rising and a falling output (the default
+    # EnergyMethod, which reads the mean of supply and ground charge).
+    load_share: tuple[float, float] | None = None
 
     @property
     def vdd(self) -> float:
@@ -57,6 +64,62 @@ class Setup:
 
     def powered_sources(self) -> list[str]:
         return [p for p in self.kit.pg_pins if self.kit.pg_voltage(p, self.corner) > 0]
+
+
+@dataclass(frozen=True)
+class EnergyMethod:
+    """How a window's supply charge becomes a Liberty energy. The defaults are what the engine writes
+    (chosen by the internal-power study); the other settings exist for that study.
+
+    window: 'full' is the ramp start to the next ramp start; any other name is a study window whose
+      charges (q<window>_<source>_<w>) and bounds (a<window>_<w>, b<window>_<w>) the deck measured;
+    supplies: 'power' integrates the powered pg_pins (primary_power, nwell) times their voltage;
+      'ground' the charge into the grounded pg_pins times the supply; 'both' the mean of the two;
+    subtract_leakage: take out the settled supply current x the window;
+    input_energy: times the energy the input source delivers (study decks only), added;
+    load_split_rise/fall: share of C*V^2 taken out on a rising/falling output (None: Setup.load_share).
+    """
+    window: str = "full"
+    supplies: str = "both"
+    subtract_leakage: bool = True
+    input_energy: float = 0.0
+    load_split_rise: float | None = None
+    load_split_fall: float | None = None
+
+
+DEFAULT_ENERGY = EnergyMethod()
+
+
+def window_energy(setup: "Setup", res: dict, w: int, ws: float, we: float,
+                  method: EnergyMethod = DEFAULT_ENERGY) -> float:
+    """Energy drawn from the supplies in window w of one point (J), leakage taken out if asked."""
+    tag = "" if method.window == "full" else method.window
+    if tag:
+        ws, we = res[f"a{tag}_{w}"], res[f"b{tag}_{w}"]
+    v = setup.vdd
+    power = ground = 0.0
+    for src in setup.kit.pg_pins:
+        q = res[f"q{tag}_{src}_{w}".lower()]
+        il = res[f"il_{src}_{w}".lower()] if method.subtract_leakage else 0.0
+        vs = setup.kit.pg_voltage(src, setup.corner)
+        if vs > 0:
+            power += -vs * (q - il * (we - ws))   # source current is negative when delivering
+        else:
+            ground += v * (q - il * (we - ws))    # charge into the grounded source, at the supply
+    energy = {"power": power, "ground": ground, "both": (power + ground) / 2}[method.supplies]
+    if method.input_energy:
+        energy += method.input_energy * -res[f"ein{tag}_{w}"]
+    return energy
+
+
+def load_shares(setup: "Setup", method: EnergyMethod = DEFAULT_ENERGY) -> tuple[float, float]:
+    """(rise, fall) shares of C*V^2 a method takes out of an output's energy."""
+    if method.load_split_rise is not None and method.load_split_fall is not None:
+        return method.load_split_rise, method.load_split_fall
+    if setup.load_share is None:
+        raise HapgemError("internal: Setup has no load_share (make it with characterize.make_setup)")
+    return (method.load_split_rise if method.load_split_rise is not None else setup.load_share[0],
+            method.load_split_fall if method.load_split_fall is not None else setup.load_share[1])
 
 
 def _edge_meas(setup: Setup, pin: str, out: str, w: int, in_edge: str, out_edge: str, ws: float):
@@ -132,7 +195,8 @@ def arc_points(setup: Setup, pin: str, all_outputs, senses: tuple, slews,
 
 
 def reduce_arc(setup: Setup, cell: str, pin: str, all_outputs, senses: tuple, side: dict,
-               run_points: dict, points: list, where: str) -> pd.DataFrame:
+               run_points: dict, points: list, where: str,
+               energy_method: EnergyMethod = DEFAULT_ENERGY) -> pd.DataFrame:
     """Turn one arc deck's results into rows of Liberty quantities, in the library's units."""
     c, v = setup.conv, setup.vdd
     rows = []
@@ -156,12 +220,7 @@ def reduce_arc(setup: Setup, cell: str, pin: str, all_outputs, senses: tuple, si
                         raise HapgemError(
                             f"output {o} did not switch rail to rail (ends at {vf:.4g} V, expected "
                             f"{target:.4g} V) at point {pt['id']} window {w}; {where}")
-            energy = 0.0
-            for src in setup.powered_sources():
-                vs = setup.kit.pg_voltage(src, setup.corner)
-                q = res[f"q_{src}_{w}".lower()]
-                il = res[f"il_{src}_{w}".lower()]
-                energy += -vs * (q - il * (we - ws))   # source current is negative when delivering
+            energy = window_energy(setup, res, w, ws, we, energy_method)
             qin = abs(res[f"qin_{w}"])
             rows.append({**base, "pin": pin, "table": f"pin_charge_{in_edge}", "index_2": np.nan,
                          "value": qin / v / c.cap})
@@ -175,9 +234,10 @@ def reduce_arc(setup: Setup, cell: str, pin: str, all_outputs, senses: tuple, si
                              "value": energy / c.energy})
                 continue
             load_energy = 0.0
+            split_rise, split_fall = load_shares(setup, energy_method)
             for o, sense in switching.items():
                 rising = (in_edge == "rise") == (sense == "positive_unate")
-                share = (1 - setup.load_split_fall) if rising else setup.load_split_fall
+                share = split_rise if rising else split_fall
                 load_energy += share * loads[o] * v * v
             internal = (energy - load_energy) / len(switching)
             for o, sense in switching.items():

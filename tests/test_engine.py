@@ -16,34 +16,9 @@ from hapgem import characterize as ch
 from hapgem import liberty_read as lr
 from hapgem.kit import load_corner, load_kit
 from hapgem.merge import merge
+from conftest import JOBS, SAMPLE
 
 CASES = Path(__file__).parent / "cases"
-JOBS = max(2, os.cpu_count() or 2)
-# The fixed CI sample per kit: what abc needs to map (an inverter, a buffer, a NAND) and a gate
-# with several sensitising side states (hence `when` arcs).
-SAMPLE = {
-    "sky130": ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__nand2_1",
-               "sky130_fd_sc_hd__o21ai_2"],
-    "sg13g2": ["sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_a21oi_1"],
-}
-
-
-@pytest.fixture(scope="session")
-def sample(tmp_path_factory):
-    """Characterise the sample at signoff-check (plus one cell at sensor-sleep) with an empty cache."""
-    root = tmp_path_factory.mktemp("engine")
-    os.environ["HAPGEM_CACHE"] = str(root / "cache")
-    os.environ["HAPGEM_WORK"] = str(root / "decks")
-    out = root / "lib"
-    results = {}
-    for kit, cells in SAMPLE.items():
-        results[kit] = ch.characterize(kit, "signoff-check", cells, out, jobs=JOBS, use_cache=False)
-        results[kit, "merged"] = merge(out, kit, "signoff-check")
-    results["sleep"] = ch.characterize("sg13g2", "sensor-sleep", ["sg13g2_nand2_1"], out, jobs=JOBS)
-    results["sleep", "merged"] = merge(out, "sg13g2", "sensor-sleep")
-    return out, results
-
-
 # --- logic --------------------------------------------------------------------------------------
 
 def test_function_string_is_minimal_and_equivalent():
@@ -114,10 +89,15 @@ def test_library_holds_what_a_library_engineer_expects(sample):
     y = cell.get_group("pin", "Y")
     b1_arcs = [t for t in y.get_groups("timing") if lr.attr(t, "related_pin") == "B1"]
     assert len(b1_arcs) == 3 and sum(lr.attr(t, "when") is None for t in b1_arcs) == 1
+    # The shipped 7x7 grid with the kit's [[refine]] points added (hapgem/kits/sky130.toml).
+    added = {v: sum(r["points"] * len(r["intervals"]) for r in load_kit("sky130").refine if r["variable"] == v)
+             for v in ("input_net_transition", "total_output_net_capacitance")}
+    refined = (7 + added["input_net_transition"], 7 + added["total_output_net_capacitance"])
+    assert refined == (12, 13)
     for t in y.get_groups("timing"):
         for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             _, _, v = lr.table(t, kind)
-            assert v.shape == (7, 7) and np.all(np.isfinite(v))
+            assert v.shape == refined and np.all(np.isfinite(v))
             if kind.endswith("transition"):
                 assert np.all(v > 0)
     for p in ("A1", "A2", "B1"):

@@ -10,6 +10,17 @@
 * through the input source (pin capacitance).
 * Supply-integration window: from the start of the input ramp to the start of the next ramp
 * (or tstop). Leakage x window is subtracted in Python; the load-energy convention too.
+{#
+  Internal energy (measure.window_energy, chosen by reports/internal_power_study.md): the mean of
+  the charge drawn from the powered sources (primary_power, nwell) and the charge returned to the
+  grounded ones (primary_ground, pwell), times the supply voltage, over that window, each less its
+  settled end-of-window current x the window; minus the load share of C*V^2 on the output's edge,
+  set so that the energy's slope against load is the shipped reference inverter's (sky130 about
+  0 on a rising and 1 on a falling output, sg13g2 0.5 and 0.5). Of the variants studied it is the one
+  that holds on both kits' tables (median error sky130 rise 8% / fall 7%, sg13g2 15% / 12%); the
+  previous VDD-only reading gave sky130 9% / 30% and sg13g2 109% / 106%. This note is a template
+  comment, so the rendered decks (and the result cache) are unchanged by it.
+#}
 {% for p, volts in side %}
 V{{ p }} {{ p }} 0 {{ volts }}
 {% endfor %}
@@ -33,6 +44,8 @@ tran {{ pt.tstep }} {{ pt.tstop }} 0 {{ pt.tmax }}
 meas tran {{ m }}
 {% endfor %}
 {% endfor %}
+{# Extra control lines per point for decks that extend this one (the internal-power study). #}
+{% block point_extra scoped %}{% endblock %}
 echo "RES {{ pt.id }}{% for w in pt.windows %}{% for n in w.names %} {{ n }}=${{ '&' }}{{ n }}{% endfor %}{% endfor %}"
 destroy all
 {% endfor %}

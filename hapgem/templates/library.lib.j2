@@ -3,9 +3,10 @@
  * Conventions (thresholds, units, index grids, limits) follow the kit's shipped Liberty {{ shipped_name }};
  * every value table comes from our simulations.
  * {{ grid_note }}
- * Energy: supply charge x voltage from the start of the input ramp to the start of the next ramp,
- * minus settled leakage x window, minus the load share of C*V^2 ({{ '%.3f' % (1 - split_fall) }} on a rising output,
- * {{ '%.3f' % split_fall }} on a falling one, read from the shipped library's {{ kit.reference_inverter }} fall_power slope).
+ * Energy: the mean of the charge drawn from the supplies and returned to the grounds, times the supply
+ * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
+ * minus the load share of C*V^2 ({{ '%.3f' % share[0] }} on a rising output, {{ '%.3f' % share[1] }} on a falling one:
+ * the shipped {{ kit.reference_inverter }}'s rise_power and fall_power slopes against load).
 {% for line in notes %}
  * {{ line }}
 {% endfor %}

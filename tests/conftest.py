@@ -1,0 +1,48 @@
+"""One result cache and one deck folder for the whole test session, set before any worker starts.
+
+joblib's workers copy the environment when they are spawned and are reused across calls, so a
+cache folder changed between test modules would be seen by some workers and not others."""
+import os
+
+import pytest
+
+
+@pytest.fixture(scope="session", autouse=True)
+def session_cache(tmp_path_factory):
+    root = tmp_path_factory.mktemp("hapgem")
+    saved = {k: os.environ.get(k) for k in ("HAPGEM_CACHE", "HAPGEM_WORK")}
+    os.environ["HAPGEM_CACHE"] = str(root / "cache")
+    os.environ["HAPGEM_WORK"] = str(root / "decks")
+    yield root
+    for k, v in saved.items():
+        if v is None:
+            os.environ.pop(k, None)
+        else:
+            os.environ[k] = v
+
+
+from hapgem import characterize as ch  # noqa: E402
+from hapgem.merge import merge  # noqa: E402
+
+JOBS = max(2, len(os.sched_getaffinity(0)))
+# The fixed CI sample per kit: what abc needs to map (an inverter, a buffer, a NAND) and a gate
+# with several sensitising side states (hence `when` arcs). Characterised once per session with
+# an empty cache; every test module reads these files.
+SAMPLE = {
+    "sky130": ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__nand2_1",
+               "sky130_fd_sc_hd__o21ai_2"],
+    "sg13g2": ["sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_a21oi_1"],
+}
+
+
+@pytest.fixture(scope="session")
+def sample(tmp_path_factory):
+    """The sample at signoff-check (plus one cell at sensor-sleep), written with an empty cache."""
+    out = tmp_path_factory.mktemp("engine") / "lib"
+    results = {}
+    for kit, cells in SAMPLE.items():
+        results[kit] = ch.characterize(kit, "signoff-check", cells, out, jobs=JOBS, use_cache=False)
+        results[kit, "merged"] = merge(out, kit, "signoff-check")
+    results["sleep"] = ch.characterize("sg13g2", "sensor-sleep", ["sg13g2_nand2_1"], out, jobs=JOBS)
+    results["sleep", "merged"] = merge(out, "sg13g2", "sensor-sleep")
+    return out, results

@@ -1,0 +1,236 @@
+"""Sequential cells (issue 4) on the CI sample: a flop, a latch and the clock gates of each kit, written
+from scratch on the first point of every grid (fastest slews, smallest load; the header says so),
+plus the engine's combinational sample, which the netlists and the mapping need (tests/conftest.py).
+
+Checked: the spec's model and a planted wrong spec; the Liberty groups a library engineer expects;
+OpenSTA borrowing through each written latch and clock-gating checks on each written gate; Yosys
+mapping with each written library and read_liberty without -lib; the setup bisection re-simulated outside its deck."""
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from hapgem import HapgemError, flows, seqchar, seqcheck, seqcompare, seqspec
+from hapgem import characterize as ch
+from hapgem import liberty_read as lr
+from hapgem.kit import load_corner, load_kit
+from hapgem.merge import merge
+from conftest import JOBS, SAMPLE
+
+CASES = Path(__file__).parent / "cases"
+SEQ = {"sky130": ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_1",
+                  "sky130_fd_sc_hd__sdlclkp_2"],
+       "sg13g2": ["sg13g2_dfrbpq_1", "sg13g2_dlhq_1", "sg13g2_slgcp_1"]}
+SHIPPED = {"sky130": "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib",
+           "sg13g2": "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"}
+
+
+@pytest.fixture(scope="module")
+def libs(tmp_path_factory, sample):
+    """The sequential sample of each kit, written afresh and merged into its own library, beside the
+    engine's merged combinational sample (tests/conftest.py), which the netlists and abc need."""
+    root = tmp_path_factory.mktemp("sequential")
+    _, results = sample
+    written = {}
+    for kit in SEQ:
+        seq = seqchar.characterize(kit, "signoff-check", SEQ[kit], root / "seq", jobs=JOBS, use_cache=False,
+                                   sample=True)
+        written[kit] = {"seq": dict(zip(SEQ[kit], seq)), "seq_lib": merge(root / "seq", kit, "signoff-check"),
+                        "comb_lib": results[kit, "merged"]}
+    return written
+
+
+# --- the spec and its model ------------------------------------------------------------------------
+
+def test_model_follows_liberty_semantics():
+    kit = load_kit("sg13g2")
+    sub = kit.subckt("sg13g2_sdfbbp_1")
+    m = seqspec.Model(seqspec.load_spec(sub.cell, sub.inputs, sub.outputs), sub.inputs)
+    rest = m.rest()
+    assert rest == {"CLK": 0, "D": 0, "RESET_B": 1, "SCD": 0, "SCE": 0, "SET_B": 1}
+    # The scan mux at the capturing edge, then clear and preset together give H, L.
+    seq = [{**rest, "SCE": 1, "SCD": 1}, {**rest, "SCE": 1, "SCD": 1, "CLK": 1}]
+    assert m.run(seq)[-1] == ((1, 0), {"Q": 1, "Q_N": 0})
+    both = {**rest, "RESET_B": 0, "SET_B": 0}
+    assert m.run([both])[-1][1] == {"Q": 1, "Q_N": 0}
+    # A state the inputs forbid is unreachable: Q=1 while RESET_B holds the flop clear.
+    assert m.prepare({**rest, "RESET_B": 0}, 1) is None
+    gate = load_kit("sky130").subckt("sky130_fd_sc_hd__sdlclkp_2")
+    g = seqspec.Model(seqspec.load_spec(gate.cell, gate.inputs, gate.outputs), gate.inputs)
+    # GCLK follows CLK only when GATE|SCE was high as CLK rose; GATE moving under a high CLK is held off.
+    v = [{"CLK": 0, "GATE": 1, "SCE": 0}, {"CLK": 1, "GATE": 1, "SCE": 0}, {"CLK": 1, "GATE": 0, "SCE": 0}]
+    assert [o["GCLK"] for _, o in g.run(v)] == [0, 1, 1]
+
+
+def test_spec_must_name_every_netlist_pin(tmp_path):
+    sub = load_kit("sky130").subckt("sky130_fd_sc_hd__sdfxtp_1")
+    bad = tmp_path / "s.toml"
+    bad.write_text('kind = "ff"\nclocked_on = "CLK"\nnext_state = "D"\n[outputs]\nQ = "IQ"\n')
+    with pytest.raises(HapgemError, match="SCD, SCE are not in the spec"):
+        seqspec.load_spec(sub.cell, sub.inputs, sub.outputs, bad)
+
+
+def test_a_spec_that_does_not_match_the_netlist_is_an_error(tmp_path):
+    kit = load_kit("sky130")
+    corner = load_corner(kit, "signoff-check")
+    cell = "sky130_fd_sc_hd__dfxtp_1"
+    shipped = lr.read_library(kit.shipped_liberty(corner), [cell, kit.reference_inverter])
+    setup = ch.make_setup(kit, corner, shipped, 1.0)
+    with pytest.raises(HapgemError, match=r"output Q is .* the spec says .*does not behave as its spec"):
+        seqchar.plan_cell(setup, shipped, cell, 1.0, use_cache=False, spec_path=CASES / "bad_spec_dfxtp.toml")
+
+
+# --- the written libraries ---------------------------------------------------------------------------
+
+def test_written_sequential_liberty_reads_clean(libs):
+    for kit, w in libs.items():
+        for path in w["seq"].values():
+            assert flows.count_problems(flows.sta_read_liberty([path])) == [], path
+            assert flows.count_problems(flows.yosys_read_liberty(path)) == [], path
+            assert "CI sample" in path.read_text()
+
+
+def _cell_text(path: Path, cell: str) -> str:
+    text, spans = lr._text_and_cells(path)
+    return text[slice(*spans[cell])]
+
+
+def test_library_groups_a_library_engineer_expects(libs):
+    sky = libs["sky130"]["seq"]
+    ff = _cell_text(sky["sky130_fd_sc_hd__dfxtp_1"], "sky130_fd_sc_hd__dfxtp_1")
+    assert re.search(r'ff \("IQ", "IQN"\) \{\s+clocked_on : "CLK";\s+next_state : "D";', ff)
+    for ttype in ("rising_edge", "setup_rising", "hold_rising", "min_pulse_width"):
+        assert f"timing_type : {ttype};" in ff
+    assert re.search(r'leakage_power \(\) \{\s+when : "CLK&D&Q";', ff)   # state in the `when`
+    assert re.search(r'internal_power \(\) \{\s+when : "D&Q";', ff)        # clock toggling, Q stays
+    latch = _cell_text(sky["sky130_fd_sc_hd__dlxtp_1"], "sky130_fd_sc_hd__dlxtp_1")
+    assert re.search(r'latch \("IQ", "IQN"\) \{\s+enable : "GATE";\s+data_in : "D";', latch)
+    for ttype in ("combinational", "rising_edge", "setup_falling", "hold_falling"):
+        assert f"timing_type : {ttype};" in latch
+    gate = _cell_text(sky["sky130_fd_sc_hd__dlclkp_1"], "sky130_fd_sc_hd__dlclkp_1")
+    assert 'clock_gating_integrated_cell : "latch_posedge";' in gate
+    for flag in ("clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin"):
+        assert f"{flag} : true;" in gate
+    assert 'statetable ("CLK GATE", "M0")' in gate and 'state_function : "CLK&M0";' in gate
+    assert re.search(r'internal_power \(\) \{\s+when : "!GATE&!GCLK";', gate)   # CLK, gate closed
+    sg = _cell_text(libs["sg13g2"]["seq"]["sg13g2_slgcp_1"], "sg13g2_slgcp_1")
+    assert 'clock_gating_integrated_cell : "latch_posedge_precontrol";' in sg
+    assert "clock_gate_test_pin : true;" in sg
+    flop = _cell_text(libs["sg13g2"]["seq"]["sg13g2_dfrbpq_1"], "sg13g2_dfrbpq_1")
+    assert 'clear : "!RESET_B";' in flop
+    for ttype in ("clear", "recovery_rising", "removal_rising"):
+        assert f"timing_type : {ttype};" in flop
+    assert "pg_pin (\"VDD\")" in flop
+
+
+def _sta(kit: str, check: str, libs_for_kit, tmp_path: Path, monkeypatch) -> str:
+    files = [libs_for_kit["seq_lib"], libs_for_kit["comb_lib"]]
+    monkeypatch.setenv("HAPGEM_LIBS", " ".join(str(f) for f in files))
+    monkeypatch.setenv("HAPGEM_NETLIST", str(CASES / f"seq_{check}_{kit}.v"))
+    monkeypatch.setenv("HAPGEM_TOP", f"seq_{check}")
+    monkeypatch.setenv("HAPGEM_CHECK", check)
+    log = flows.run_tool(["sta", "-no_init", "-no_splash", "-exit", str(CASES / "seq_sta.tcl")], tmp_path,
+                         f"sta {check} {kit}", log_path=tmp_path / f"{kit}_{check}.log")
+    assert flows.count_problems(log) == [], log
+    return log
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_opensta_borrows_time_through_the_written_latch(libs, kit, tmp_path, monkeypatch):
+    log = _sta(kit, "borrow", libs[kit], tmp_path, monkeypatch)
+    assert "Endpoint: l1 (positive level-sensitive latch clocked by clk)" in log
+    borrowed = re.search(r"^\s+(\d+\.\d+)\s+\d+\.\d+\s+time borrowed from endpoint", log, re.M)
+    assert borrowed and float(borrowed.group(1)) > 0, log
+    assert "time given to startpoint" in log
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_opensta_checks_gating_on_the_written_clock_gate(libs, kit, tmp_path, monkeypatch):
+    log = _sta(kit, "gate", libs[kit], tmp_path, monkeypatch)
+    ends = re.findall(r"Endpoint: (icg\d) \(rising clock gating-check end-point clocked by clk\)", log)
+    gates = sum(1 for c in SEQ[kit] if "clkp" in c or "lgcp" in c)   # every written clock gate
+    assert sorted(ends) == sorted([f"icg{k + 1}" for k in range(gates)] * 2), log   # a max and a min each
+    assert log.count("library setup time") == gates and log.count("library hold time") == gates, log
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_yosys_maps_a_sequential_design_on_the_written_library(libs, kit, tmp_path):
+    flop = SEQ[kit][0]
+    files = [libs[kit]["seq_lib"], libs[kit]["comb_lib"]]
+    counts = flows.yosys_map(files, [CASES / f"seq_small_{kit}.v"], "seq_small", tmp_path / "mapped.v")
+    assert counts.get(flop) == 2, counts                  # both bits on the written plain flop
+    assert set(counts) <= {flop, *SAMPLE[kit]}, counts      # the logic on the written gates only
+
+
+def test_yosys_read_liberty_without_lib(libs, tmp_path):
+    """Without -lib Yosys builds a behavioural module from each cell: it does for the flop and the
+    latch (ff and latch groups), and stops on the clock gate, whose internal node and GCLK have a
+    statetable and a state_function but no function (Yosys reads neither; the kit's own
+    sky130_fd_sc_hd__dlclkp_1 stops the same way, on GCLK): the result this test holds."""
+    sky = libs["sky130"]["seq"]
+    for cell, want in (("sky130_fd_sc_hd__dfxtp_1", "$_DFF_P_"), ("sky130_fd_sc_hd__dlxtp_1", "$_DLATCH_P_")):
+        ys = tmp_path / f"{cell}.ys"
+        ys.write_text(f"read_liberty {sky[cell]}\nhierarchy -top {cell}\nstat\n")
+        log = flows.run_tool(["yosys", "-s", str(ys)], tmp_path, f"yosys read_liberty {cell}")
+        assert want in log, log
+    ys = tmp_path / "gate.ys"
+    ys.write_text(f"read_liberty {sky['sky130_fd_sc_hd__dlclkp_1']}\n")
+    with pytest.raises(HapgemError, match=r"Missing function on output (M0|GCLK) of cell sky130_fd_sc_hd__dlclkp_1"):
+        flows.run_tool(["yosys", "-s", str(ys)], tmp_path, "yosys read_liberty clock gate")
+
+
+# --- numbers ------------------------------------------------------------------------------------------
+
+def _capture_delay(kit: str, flop: str, offset: float, tmp_path: Path):
+    """Clock-to-Q delay (s) when D rises `offset` before CLK (input-threshold crossings), simulated
+    outside the bisection deck; None where Q does not end high."""
+    from hapgem import measure, spice, stimulus
+    from hapgem.stimulus import Step
+    k = load_kit(kit)
+    corner = load_corner(k, "signoff-check")
+    shipped = lr.read_library(k.shipped_liberty(corner), [flop, k.reference_inverter])
+    setup = ch.make_setup(k, corner, shipped, 1.0)
+    sub = k.subckt(flop)
+    model = seqspec.Model(seqspec.load_spec(flop, sub.inputs, sub.outputs), sub.inputs)
+    grid = lr.cell_grids(shipped, flop)
+    slew = grid.delay_slew[0]
+    ramp = setup.ramp(slew, "rise")
+    before = {**model.rest(), "D": 0}
+    prep = model.prepare(before, 0)
+    # D's step lasts (offset) between the two 50% crossings: equal ramps, so settle = offset - ramp.
+    steps = [Step(v, slew) for v in prep]
+    steps.append(Step({**before, "D": 1}, slew, settle=offset - ramp))
+    steps.append(Step({**before, "D": 1, "CLK": 1}, slew, measure=True, settle=setup.settle))
+    loads = {o: grid.delay_load[o][0] * setup.conv.cap for o in sub.outputs}
+    pt = stimulus.sequence_point(setup, model, steps, loads, "0")
+    pt["tmax"] = stimulus.tmax(setup, ramp)
+    deck = seqcheck.render(setup, sub, model, [pt], f"capture_{offset * 1e12:.1f}ps")
+    w = len(steps) - 1
+    try:
+        res = spice.run(deck, use_cache=False).points["0"]
+    except HapgemError as exc:
+        if f"measurement d_q_{w} failed" in str(exc):   # Q never crossed: missed
+            return None
+        raise
+    if abs(res[f"v_q_{w}"] - setup.vdd) > 0.02 * setup.vdd:
+        return None
+    return res[f"d_q_{w}"]
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_setup_bisection_holds_up_outside_its_deck(libs, kit, tmp_path):
+    """The written setup (D rise, fastest slews) re-simulated in a plain transient: D 5 ps earlier
+    captures within the 10% delay pushout, D 5 ps later does not (pushed out further, or missed).
+    5 ps: the bisection step is 1 ps and the step cap moved answers by up to 3.3 ps."""
+    flop = SEQ[kit][0]
+    info = seqcompare.compare.read_tables(libs[kit]["seq"][flop])[flop]
+    (setup_t,) = [t for t in info.tables if t.pin == "D" and t.timing_type == "setup_rising"
+                  and t.table == "rise_constraint"]
+    value = float(setup_t.values.ravel()[0])
+    relaxed = _capture_delay(kit, flop, value + 500e-12, tmp_path)
+    early = _capture_delay(kit, flop, value + 5e-12, tmp_path)
+    late = _capture_delay(kit, flop, value - 5e-12, tmp_path)
+    assert relaxed is not None and early is not None
+    assert early <= 1.1 * relaxed, (value, relaxed, early)
+    assert late is None or late > 1.1 * relaxed, (value, relaxed, late)

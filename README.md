@@ -38,7 +38,13 @@ hapgem merge DIR --kit K --corner C                          # writes DIR/<libra
 hapgem summary DIR
 hapgem bench --kit K --corner C --cell CELL [--jobs N]
 hapgem estimate LIB ...                                      # the liberty-based power figure
+hapgem compare LIB|DIR ... --kit K --corner signoff-check [--report MD] [--check]   # vs shipped tables
+hapgem verify LIB|DIR ... --kit K --corner C [--jobs N]      # re-simulate grid and off-grid points
+hapgem paths [--kits K ...]                                  # whole paths: OpenSTA vs ngspice
+hapgem power-study [--kits K ...]                            # internal-energy conventions
 ```
+`make compare`, `make verify`, `make paths` and `make power-study` run them on the default cells and write
+their reports under `reports/` (`reports/accuracy.md` and `reports/internal_power_study.md` explain them).
 (`python -m hapgem` is the same entry point.) Any combinational cell of a kit's netlist can be named; an
 unknown cell, a missing kit or a malformed Liberty is a one-line error, and nothing already written is
 lost (every file is written to a temporary name and renamed).
@@ -63,22 +69,29 @@ merged library (`merge.py`) → OpenSTA/Yosys checks (`flows.py`) → summary an
   `when` and `sdf_cond`; `internal_power` then has one group per side state with `when`. Input toggles
   that switch no output give hidden power: `internal_power` on the input pin with `when`.
 - **Grids and limits** are each cell's own, read from the kit's shipped Liberty (`index_1`/`index_2` per
-  table kind, `max_transition`, `max_capacitance`). At `sensor-sleep` the load grid stays and the slew
+  table kind, `max_transition`, `max_capacitance`), with index points added where the off-grid check
+  measured more than 5% error (`[[refine]]` in `kits/*.toml`, stated in each library's header): sky130
+  gets points in its slow slew intervals and its light load intervals, sg13g2 in its first slew and
+  first load interval (reports/accuracy.md has the measurements). At `sensor-sleep` the load grid stays and the slew
   grid is scaled by a measured ratio: the kit's `inv_1` output transition at the low supply over that
   at signoff, at the mid grid point; the ratio is stated in the library's header comment.
 - **Measurement conventions** (`measure.py`, stated in the deck template too): delay between the
   library's `input_threshold_pct_*` and `output_threshold_pct_*`; transition between
   `slew_lower/upper_threshold_pct_*`, divided by `slew_derate_from_library`; the input is a linear
   full-swing ramp whose threshold-to-threshold time is the index value times the derate.
-- **Energy** (`internal_power`, in voltage_unit × capacitive_load_unit): each transient has two windows,
-  the input rising then falling. Supply-integration window: from the start of the input ramp to the start
-  of the next ramp (the window is long enough for the output to settle, which is checked). The charge from
-  every powered supply source (`primary_power`, `nwell`) times its voltage, minus the settled supply
-  current at the window's end times the window (leakage), minus the load's share of C·V²: the share is
-  read from the kit's own tables (slope of the shipped `inv_1` `fall_power` against load, over V²), so
-  sky130 takes out half of C·V² on each edge and sg13g2 all of it on the rising edge. Where one toggle
-  switches two outputs (`fa_1`), the internal energy is split equally between them. The accuracy issue
-  studies these choices.
+- **Energy** (`internal_power`, in voltage_unit × capacitive_load_unit), chosen by the internal-power
+  study (`reports/internal_power_study.md`): each transient has two windows, the input rising then
+  falling. Supply-integration window: from the start of the input ramp to the start of the next ramp
+  (long enough for the output to settle, which is checked). The energy is the mean of the charge drawn
+  from the powered supply sources (`primary_power`, `nwell`) and the charge returned to the grounded ones
+  (`primary_ground`, `pwell`), times the supply voltage, each less its settled current at the window's
+  end times the window (leakage), minus the load's share of C·V² on that edge. The shares are read from
+  the kit's own tables (slopes of the shipped `inv_1` `rise_power` and `fall_power` against load, over
+  V²; the mean reading grows by C·V²/2 per edge, so share = 0.5 − slope): sky130 takes out about 0 on a
+  rising and all of C·V² on a falling output, sg13g2 half on each. Against the shipped tables this gave
+  median errors of 8% / 7% (sky130 rise / fall) and 15% / 12% (sg13g2), where the VDD-only reading
+  gave 9% / 30% and 109% / 106%. Where one toggle switches two outputs (`fa_1`), the internal energy is
+  split equally between them.
 - **Pin capacitance** by charge integration: the charge through the input source over each window, at
   the middle slew and smallest load of the pin's default arc, over the supply voltage
   (`rise_capacitance`, `fall_capacitance`, `capacitance` their mean).
@@ -113,5 +126,13 @@ Yosys to map a small design of ours onto each merged library, the cache to hit o
 exactly where a model file changed, the time step to agree with a fine fixed step, and bad input to give
 one line and write nothing. The OpenSTA `report_power` arithmetic from the reference guide (1.50e-07 W)
 is reproduced on a hand-written one-cell library.
+
+The accuracy tests (`tests/test_accuracy.py`) characterise `inv_1` and `nand2_1` of each kit from scratch
+and hold them to the accuracy bounds: median error against the shipped tables (delay and slew 25%,
+internal power 35%), worst error at points the grid never saw (`hapgem verify`: 5% or 1 ps for delay
+and slew), and the arrival time of a six-stage path of those cells in OpenSTA against ngspice (10%,
+`tests/cases/ci_path_*.v` and `.tcl`). They also plant faults in a copy of a written library (one value
+x1.3, rise and fall power swapped, energies x1000, `timing_sense` flipped, a wrong `function`) and
+require `hapgem verify` to name each on its arc.
 
 Reference documents: `docs/references/` is a copy of `../shared/references/`, made by `make references`.
