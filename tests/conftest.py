@@ -22,6 +22,7 @@ def session_cache(tmp_path_factory):
 
 
 from hapgem import characterize as ch  # noqa: E402
+from hapgem import seqchar  # noqa: E402
 from hapgem.merge import merge  # noqa: E402
 
 JOBS = max(2, len(os.sched_getaffinity(0)))
@@ -46,3 +47,25 @@ def sample(tmp_path_factory):
     results["sleep"] = ch.characterize("sg13g2", "sensor-sleep", ["sg13g2_nand2_1"], out, jobs=JOBS)
     results["sleep", "merged"] = merge(out, "sg13g2", "sensor-sleep")
     return out, results
+
+
+# The sequential CI sample: a flop, a latch and the clock gates of each kit, on the first point
+# of every grid (fastest slews, smallest load; the header says so).
+SEQ = {"sky130": ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_1",
+                  "sky130_fd_sc_hd__sdlclkp_2"],
+       "sg13g2": ["sg13g2_dfrbpq_1", "sg13g2_dlhq_1", "sg13g2_slgcp_1"]}
+
+
+@pytest.fixture(scope="session")
+def seq_sample(tmp_path_factory, sample):
+    """The sequential sample of each kit, written afresh and merged into its own library, beside the
+    merged combinational sample above, which the netlists and abc need."""
+    root = tmp_path_factory.mktemp("sequential")
+    _, results = sample
+    written = {}
+    for kit in SEQ:
+        seq = seqchar.characterize(kit, "signoff-check", SEQ[kit], root / "seq", jobs=JOBS, use_cache=False,
+                                   sample=True)
+        written[kit] = {"seq": dict(zip(SEQ[kit], seq)), "seq_lib": merge(root / "seq", kit, "signoff-check"),
+                        "comb_lib": results[kit, "merged"]}
+    return written

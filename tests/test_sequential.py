@@ -16,29 +16,11 @@ from hapgem import characterize as ch
 from hapgem import liberty_read as lr
 from hapgem.kit import load_corner, load_kit
 from hapgem.merge import merge
-from conftest import JOBS, SAMPLE
+from conftest import JOBS, SAMPLE, SEQ
 
 CASES = Path(__file__).parent / "cases"
-SEQ = {"sky130": ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_1",
-                  "sky130_fd_sc_hd__sdlclkp_2"],
-       "sg13g2": ["sg13g2_dfrbpq_1", "sg13g2_dlhq_1", "sg13g2_slgcp_1"]}
 SHIPPED = {"sky130": "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib",
            "sg13g2": "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"}
-
-
-@pytest.fixture(scope="module")
-def libs(tmp_path_factory, sample):
-    """The sequential sample of each kit, written afresh and merged into its own library, beside the
-    engine's merged combinational sample (tests/conftest.py), which the netlists and abc need."""
-    root = tmp_path_factory.mktemp("sequential")
-    _, results = sample
-    written = {}
-    for kit in SEQ:
-        seq = seqchar.characterize(kit, "signoff-check", SEQ[kit], root / "seq", jobs=JOBS, use_cache=False,
-                                   sample=True)
-        written[kit] = {"seq": dict(zip(SEQ[kit], seq)), "seq_lib": merge(root / "seq", kit, "signoff-check"),
-                        "comb_lib": results[kit, "merged"]}
-    return written
 
 
 # --- the spec and its model ------------------------------------------------------------------------
@@ -83,8 +65,8 @@ def test_a_spec_that_does_not_match_the_netlist_is_an_error(tmp_path):
 
 # --- the written libraries ---------------------------------------------------------------------------
 
-def test_written_sequential_liberty_reads_clean(libs):
-    for kit, w in libs.items():
+def test_written_sequential_liberty_reads_clean(seq_sample):
+    for kit, w in seq_sample.items():
         for path in w["seq"].values():
             assert flows.count_problems(flows.sta_read_liberty([path])) == [], path
             assert flows.count_problems(flows.yosys_read_liberty(path)) == [], path
@@ -96,8 +78,8 @@ def _cell_text(path: Path, cell: str) -> str:
     return text[slice(*spans[cell])]
 
 
-def test_library_groups_a_library_engineer_expects(libs):
-    sky = libs["sky130"]["seq"]
+def test_library_groups_a_library_engineer_expects(seq_sample):
+    sky = seq_sample["sky130"]["seq"]
     ff = _cell_text(sky["sky130_fd_sc_hd__dfxtp_1"], "sky130_fd_sc_hd__dfxtp_1")
     assert re.search(r'ff \("IQ", "IQN"\) \{\s+clocked_on : "CLK";\s+next_state : "D";', ff)
     for ttype in ("rising_edge", "setup_rising", "hold_rising", "min_pulse_width"):
@@ -114,18 +96,18 @@ def test_library_groups_a_library_engineer_expects(libs):
         assert f"{flag} : true;" in gate
     assert 'statetable ("CLK GATE", "M0")' in gate and 'state_function : "CLK&M0";' in gate
     assert re.search(r'internal_power \(\) \{\s+when : "!GATE&!GCLK";', gate)   # CLK, gate closed
-    sg = _cell_text(libs["sg13g2"]["seq"]["sg13g2_slgcp_1"], "sg13g2_slgcp_1")
+    sg = _cell_text(seq_sample["sg13g2"]["seq"]["sg13g2_slgcp_1"], "sg13g2_slgcp_1")
     assert 'clock_gating_integrated_cell : "latch_posedge_precontrol";' in sg
     assert "clock_gate_test_pin : true;" in sg
-    flop = _cell_text(libs["sg13g2"]["seq"]["sg13g2_dfrbpq_1"], "sg13g2_dfrbpq_1")
+    flop = _cell_text(seq_sample["sg13g2"]["seq"]["sg13g2_dfrbpq_1"], "sg13g2_dfrbpq_1")
     assert 'clear : "!RESET_B";' in flop
     for ttype in ("clear", "recovery_rising", "removal_rising"):
         assert f"timing_type : {ttype};" in flop
     assert "pg_pin (\"VDD\")" in flop
 
 
-def _sta(kit: str, check: str, libs_for_kit, tmp_path: Path, monkeypatch) -> str:
-    files = [libs_for_kit["seq_lib"], libs_for_kit["comb_lib"]]
+def _sta(kit: str, check: str, kit_libs, tmp_path: Path, monkeypatch) -> str:
+    files = [kit_libs["seq_lib"], kit_libs["comb_lib"]]
     monkeypatch.setenv("HAPGEM_LIBS", " ".join(str(f) for f in files))
     monkeypatch.setenv("HAPGEM_NETLIST", str(CASES / f"seq_{check}_{kit}.v"))
     monkeypatch.setenv("HAPGEM_TOP", f"seq_{check}")
@@ -137,8 +119,8 @@ def _sta(kit: str, check: str, libs_for_kit, tmp_path: Path, monkeypatch) -> str
 
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
-def test_opensta_borrows_time_through_the_written_latch(libs, kit, tmp_path, monkeypatch):
-    log = _sta(kit, "borrow", libs[kit], tmp_path, monkeypatch)
+def test_opensta_borrows_time_through_the_written_latch(seq_sample, kit, tmp_path, monkeypatch):
+    log = _sta(kit, "borrow", seq_sample[kit], tmp_path, monkeypatch)
     assert "Endpoint: l1 (positive level-sensitive latch clocked by clk)" in log
     borrowed = re.search(r"^\s+(\d+\.\d+)\s+\d+\.\d+\s+time borrowed from endpoint", log, re.M)
     assert borrowed and float(borrowed.group(1)) > 0, log
@@ -146,8 +128,8 @@ def test_opensta_borrows_time_through_the_written_latch(libs, kit, tmp_path, mon
 
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
-def test_opensta_checks_gating_on_the_written_clock_gate(libs, kit, tmp_path, monkeypatch):
-    log = _sta(kit, "gate", libs[kit], tmp_path, monkeypatch)
+def test_opensta_checks_gating_on_the_written_clock_gate(seq_sample, kit, tmp_path, monkeypatch):
+    log = _sta(kit, "gate", seq_sample[kit], tmp_path, monkeypatch)
     ends = re.findall(r"Endpoint: (icg\d) \(rising clock gating-check end-point clocked by clk\)", log)
     gates = sum(1 for c in SEQ[kit] if "clkp" in c or "lgcp" in c)   # every written clock gate
     assert sorted(ends) == sorted([f"icg{k + 1}" for k in range(gates)] * 2), log   # a max and a min each
@@ -155,20 +137,20 @@ def test_opensta_checks_gating_on_the_written_clock_gate(libs, kit, tmp_path, mo
 
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
-def test_yosys_maps_a_sequential_design_on_the_written_library(libs, kit, tmp_path):
+def test_yosys_maps_a_sequential_design_on_the_written_library(seq_sample, kit, tmp_path):
     flop = SEQ[kit][0]
-    files = [libs[kit]["seq_lib"], libs[kit]["comb_lib"]]
+    files = [seq_sample[kit]["seq_lib"], seq_sample[kit]["comb_lib"]]
     counts = flows.yosys_map(files, [CASES / f"seq_small_{kit}.v"], "seq_small", tmp_path / "mapped.v")
     assert counts.get(flop) == 2, counts                  # both bits on the written plain flop
     assert set(counts) <= {flop, *SAMPLE[kit]}, counts      # the logic on the written gates only
 
 
-def test_yosys_read_liberty_without_lib(libs, tmp_path):
+def test_yosys_read_liberty_without_lib(seq_sample, tmp_path):
     """Without -lib Yosys builds a behavioural module from each cell: it does for the flop and the
     latch (ff and latch groups), and stops on the clock gate, whose internal node and GCLK have a
     statetable and a state_function but no function (Yosys reads neither; the kit's own
     sky130_fd_sc_hd__dlclkp_1 stops the same way, on GCLK): the result this test holds."""
-    sky = libs["sky130"]["seq"]
+    sky = seq_sample["sky130"]["seq"]
     for cell, want in (("sky130_fd_sc_hd__dfxtp_1", "$_DFF_P_"), ("sky130_fd_sc_hd__dlxtp_1", "$_DLATCH_P_")):
         ys = tmp_path / f"{cell}.ys"
         ys.write_text(f"read_liberty {sky[cell]}\nhierarchy -top {cell}\nstat\n")
@@ -219,12 +201,12 @@ def _capture_delay(kit: str, flop: str, offset: float, tmp_path: Path):
 
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
-def test_setup_bisection_holds_up_outside_its_deck(libs, kit, tmp_path):
+def test_setup_bisection_holds_up_outside_its_deck(seq_sample, kit, tmp_path):
     """The written setup (D rise, fastest slews) re-simulated in a plain transient: D 5 ps earlier
     captures within the 10% delay pushout, D 5 ps later does not (pushed out further, or missed).
     5 ps: the bisection step is 1 ps and the step cap moved answers by up to 3.3 ps."""
     flop = SEQ[kit][0]
-    info = seqcompare.compare.read_tables(libs[kit]["seq"][flop])[flop]
+    info = seqcompare.compare.read_tables(seq_sample[kit]["seq"][flop])[flop]
     (setup_t,) = [t for t in info.tables if t.pin == "D" and t.timing_type == "setup_rising"
                   and t.table == "rise_constraint"]
     value = float(setup_t.values.ravel()[0])
