@@ -32,7 +32,7 @@ from hapgem.seqarcs import sides
 from hapgem.seqspec import Model
 
 _DEGRADE_RE = re.compile(r"violation_delay_degrade_pct\s*:\s*\"?([0-9.]+)")
-BISECTION_STEP = 1e-12       # s
+BISECTION_STEP = 1e-12       # s, at the shipped slew grid; x the slew scale at other conditions
 DEFAULT_DEGRADE_PCT = 10.0   # where the library states no violation_delay_degrade_pct
 # A point starts within +-GUESS_WINDOW (x the slew scale) of the previous related slew's answer;
 # neighbouring related slews moved sky130 setup/hold by up to ~70 ps.
@@ -56,6 +56,12 @@ def degrade_pct(setup: Setup) -> float:
     return stated[0] if stated else DEFAULT_DEGRADE_PCT
 
 
+def bisection_step(setup: Setup) -> float:
+    """The bisection step: 1 ps on the shipped slew grid, scaled with the slew grid elsewhere (at
+    sky130 sensor-sleep, x8.5: its transients run to 130 ns, where a 6-digit time resolves 1 ps)."""
+    return BISECTION_STEP * setup.slew_scale
+
+
 def resolution(t: float) -> float:
     """Time resolution of a 6-significant-digit number near t (ngspice's $& substitution)."""
     return 10 ** (math.floor(math.log10(t)) - 5)
@@ -65,7 +71,7 @@ def criterion_note(setup: Setup) -> str:
     pct = degrade_pct(setup)
     src = "as the shipped library's violation_delay_degrade_pct" \
         if _stated_degrade(setup.kit.shipped_liberty(setup.corner)) else "the shipped library states none"
-    return (f"Setup, hold, recovery, removal, min_pulse_width: bisection to {BISECTION_STEP * 1e12:g} ps on "
+    return (f"Setup, hold, recovery, removal, min_pulse_width: bisection to {bisection_step(setup) * 1e12:.3g} ps on "
             f"a {pct:g}% clock-to-output delay pushout ({src}), or the output failing to switch, "
             f"or glitching through its threshold where it should hold.")
 
@@ -231,10 +237,10 @@ def check_points(setup: Setup, model: Model, chk: Check, related_slews, constrai
             vth = _th(setup, "output", "fall" if chk.level else "rise") * v
         else:
             vth = _th(setup, "output", out_edge) * v
-        if resolution(tstop) > BISECTION_STEP / 2:
+        if resolution(tstop) > bisection_step(setup) / 2:
             raise HapgemError(f"{model.spec.cell} {chk.name}: a {tstop * 1e9:.0f} ns bisection transient "
                               f"places its edges to {resolution(tstop) * 1e12:.2g} ps, coarser than half "
-                              f"the {BISECTION_STEP * 1e12:g} ps step")
+                              f"the {bisection_step(setup) * 1e12:.3g} ps step")
         # Step cap from the slower edge: with one edge fast and one slow the transient is long and
         # the fast edge's twentieth made it slow (0.83 ps over 26 ns). Measured on sky130 sdfxtp_1
         # (18 points, setup SCE fall and hold D fall): against the fast edge's cap, results moved
@@ -263,7 +269,7 @@ def render(setup: Setup, sub, model: Model, chk: Check, points) -> spice.Deck:
                         title=f"{sub.cell} {chk.name}", subckt_text=sub.text, pins=sub.pins,
                         supplies=_supplies(setup.kit, setup.corner), inputs=model.inputs,
                         outputs=list(model.spec.outputs), points=points,
-                        degrade_pct=degrade_pct(setup), step=BISECTION_STEP,
+                        degrade_pct=degrade_pct(setup), step=bisection_step(setup),
                         resolution=resolution(max(p["tstop"] for p in points)))
 
 
@@ -284,7 +290,7 @@ def reduce(setup: Setup, cell: str, chk: Check, run_points: dict, points: list, 
         if not floor and not res["failing"] < value:
             raise HapgemError(f"{chk.name}: the failing offset {res['failing'] * 1e12:.2f} ps is not below the "
                               f"passing {value * 1e12:.2f} ps (not monotonic); {at}")
-        if not floor and value - res["failing"] > 1.01 * BISECTION_STEP:
+        if not floor and value - res["failing"] > 1.01 * bisection_step(setup):
             raise HapgemError(f"{chk.name}: bisection ended {abs(value - res['failing']) * 1e12:.2f} ps apart; {at}")
         rows.append({"cell": cell, "table": f"{chk.edge}_constraint", "check": chk.name,
                      "timing_type": chk.timing_type, "pin": chk.pin, "related_pin": chk.related_pin,

@@ -80,69 +80,103 @@ def leakage_deck(setup: Setup, sub, model: Model, loads: dict, prep_slew: float)
     return SeqDeck(deck, "leakage", points)
 
 
-SAMPLE_NOTE = ("CI sample: sequential cells on the first point of every index only (fastest "
-               "slews, smallest load), not a library to sign off with.")
+def sample_note(n: int) -> str:
+    first = "the first point" if n == 1 else f"the first {n} points"
+    return (f"CI sample: sequential cells on {first} of every delay, power and hidden-power index and the first "
+            f"point of every constraint index only (fastest slews, smallest loads), not a library to sign off with.")
 
 
-def _first_points(g: lr.CellGrids, c: constraint.ConstraintGrids):
-    """The CI sample: every index cut to its first point."""
-    one = lambda t: tuple(t[:1])
-    return (lr.CellGrids(one(g.delay_slew), {o: one(v) for o, v in g.delay_load.items()}, one(g.power_slew),
-                         {o: one(v) for o, v in g.power_load.items()}, one(g.hidden_slew), g.max_transition,
+def _first_points(g: lr.CellGrids, c: constraint.ConstraintGrids, n: int = 1):
+    """The CI sample: every delay, power and hidden-power index cut to its first n points, every
+    constraint index to its first point."""
+    cut, one = (lambda t: tuple(t[:n])), (lambda t: tuple(t[:1]))
+    return (lr.CellGrids(cut(g.delay_slew), {o: cut(v) for o, v in g.delay_load.items()}, cut(g.power_slew),
+                         {o: cut(v) for o, v in g.power_load.items()}, cut(g.hidden_slew), g.max_transition,
                          g.max_capacitance, g.constraint),
             constraint.ConstraintGrids(one(c.related), one(c.constrained), {k: one(v) for k, v in c.mpw.items()}))
 
 
-def plan_cell(setup: Setup, shipped_lib, cell: str, slew_scale: float, use_cache: bool,
-              spec_path=None, sample: bool = False) -> SeqPlan:
+def cell_grids(setup: Setup, shipped_lib, cell: str, slew_scale: float, sample: int = 0):
+    """The delay, power and constraint grids of a cell: the combinational cells' (shipped, scaled,
+    refined) and the kit's constraint grids; sample (n > 0): the CI sample's first n points."""
     from hapgem.characterize import _scaled, refined
-    kit = setup.kit
-    sub = kit.subckt(cell)
+    grids = refined(_scaled(lr.cell_grids(shipped_lib, cell, lr.attr(shipped_lib, "default_max_transition")),
+                            slew_scale), setup.kit.refine)
+    cgrids = constraint.scaled(constraint.shipped_grids(shipped_lib, cell), slew_scale)
+    return _first_points(grids, cgrids, int(sample)) if sample else (grids, cgrids)
+
+
+def plan_cell(setup: Setup, shipped_lib, cell: str, slew_scale: float, use_cache: bool,
+              spec_path=None, sample: int = 0) -> SeqPlan:
+    sub = setup.kit.subckt(cell)
     spec = load_spec(cell, sub.inputs, sub.outputs, spec_path)
     model = Model(spec, sub.inputs)
-    # The same delay and power grids as the combinational cells (shipped, scaled, refined).
-    grids = refined(_scaled(lr.cell_grids(shipped_lib, cell, lr.attr(shipped_lib, "default_max_transition")),
-                            slew_scale), kit.refine)
-    cgrids = constraint.scaled(constraint.shipped_grids(shipped_lib, cell), slew_scale)
-    if sample:
-        grids, cgrids = _first_points(grids, cgrids)
+    grids, cgrids = cell_grids(setup, shipped_lib, cell, slew_scale, sample)
     prep_slew = grids.delay_slew[0]
     small = _loads(grids, sub.outputs, 0, setup)
     seqcheck.check(setup, sub, model, small, prep_slew, use_cache)   # a wrong spec stops here
     arcs = seqarcs.delay_arcs(model)
     checks = constraint.checks_for(model, sorted(cgrids.mpw))
     plan = SeqPlan(cell, sub, spec, model, grids, cgrids, arcs, checks)
-    plan.decks.append(leakage_deck(setup, sub, model, small, prep_slew))
-    for arc in arcs:
-        points = []
-        for i, slew in enumerate(grids.delay_slew):
-            for j in range(len(grids.delay_load[sub.outputs[0]])):
-                steps = seqarcs.arc_steps(arc, slew, prep_slew, setup.settle)
-                points.append(stimulus.sequence_point(setup, model, steps, _loads(grids, sub.outputs, j, setup),
-                                                      f"{i}_{j}", output_settle=setup.settle, i=i, j=j,
-                                                      note=arc.label))
-        plan.decks.append(SeqDeck(seqcheck.render(setup, sub, model, points, arc.label), "arc", points, arc))
+    plan.decks = plan_decks(setup, plan, prep_slew)
+    return plan
+
+
+def arc_point(setup: Setup, model: Model, arc: seqarcs.Arc, slew: float, loads: dict, prep_slew: float,
+              pid: str, **meta) -> dict:
+    """One transient of a delay arc: its toggles (with preconditioning) at one slew and loads (F)."""
+    steps = seqarcs.arc_steps(arc, slew, prep_slew, setup.settle)
+    return stimulus.sequence_point(setup, model, steps, loads, pid, output_settle=setup.settle,
+                                   note=arc.label, **meta)
+
+
+def hidden_points(setup: Setup, model: Model, edges: list, slews, loads: dict, prep_slew: float,
+                  prefix: str = "") -> list[dict]:
+    """The hidden-power transients of one pin: every non-switching toggle (rise then fall) at every slew."""
+    points = []
+    for k, edge in enumerate(edges):
+        for i, slew in enumerate(slews):
+            # No output moves and the load is the smallest: the window settles after this
+            # point's own ramp (the engine's rule with this slew for the grid's slowest).
+            settle = max(2e-9, 4 * slew * setup.conv.time)
+            steps = seqarcs.hidden_steps(edge, slew, prep_slew, settle)
+            points.append(stimulus.sequence_point(setup, model, steps, loads, f"{prefix}{k}_{i}", i=i, j=0,
+                                                  note=f"hidden {edge.pin} when {edge.when}"))
+    return points
+
+
+def chunked(setup: Setup, sub, model: Model, points: list, name: str, kind: str, what) -> list[SeqDeck]:
+    """Points in decks of at most HIDDEN_CHUNK (one model load serves them)."""
+    out = []
+    for c in range(0, len(points), HIDDEN_CHUNK):
+        chunk = points[c:c + HIDDEN_CHUNK]
+        label = name + (f"_{c // HIDDEN_CHUNK}" if len(points) > HIDDEN_CHUNK else "")
+        out.append(SeqDeck(seqcheck.render(setup, sub, model, chunk, label), kind, chunk, what))
+    return out
+
+
+def plan_decks(setup: Setup, plan: SeqPlan, prep_slew: float) -> list[SeqDeck]:
+    """Every deck of a planned cell on its grids: leakage, delay arcs, hidden power, constraints.
+    prep_slew: the slew of the preconditioning steps (the first of the full delay grid)."""
+    sub, model, grids, cgrids = plan.subckt, plan.model, plan.grids, plan.cgrids
+    small = _loads(grids, sub.outputs, 0, setup)
+    decks = [leakage_deck(setup, sub, model, small, prep_slew)]
+    for arc in plan.arcs:
+        points = [arc_point(setup, model, arc, slew, _loads(grids, sub.outputs, j, setup), prep_slew,
+                            f"{i}_{j}", i=i, j=j)
+                  for i, slew in enumerate(grids.delay_slew)
+                  for j in range(len(grids.delay_load[sub.outputs[0]]))]
+        decks.append(SeqDeck(seqcheck.render(setup, sub, model, points, arc.label), "arc", points, arc))
     for pin, edges in seqarcs.hidden_toggles(model).items():
-        points = []
-        for k, edge in enumerate(edges):
-            for i, slew in enumerate(grids.hidden_slew):
-                # No output moves and the load is the smallest: the window settles after this
-                # point's own ramp (the engine's rule with this slew for the grid's slowest).
-                settle = max(2e-9, 4 * slew * setup.conv.time)
-                steps = seqarcs.hidden_steps(edge, slew, prep_slew, settle)
-                points.append(stimulus.sequence_point(setup, model, steps, small, f"{k}_{i}", i=i, j=0,
-                                                      note=f"hidden {pin} when {edge.when}"))
-        for c in range(0, len(points), HIDDEN_CHUNK):
-            chunk = points[c:c + HIDDEN_CHUNK]
-            name = f"hidden:{pin}" + (f"_{c // HIDDEN_CHUNK}" if len(points) > HIDDEN_CHUNK else "")
-            plan.decks.append(SeqDeck(seqcheck.render(setup, sub, model, chunk, name), "hidden", chunk, pin))
-    for chk in checks:
+        points = hidden_points(setup, model, edges, grids.hidden_slew, small, prep_slew)
+        decks += chunked(setup, sub, model, points, f"hidden:{pin}", "hidden", pin)
+    for chk in plan.checks:
         mpw = chk.timing_type == "min_pulse_width"
         points = constraint.check_points(setup, model, chk, None if mpw else cgrids.related,
                                          cgrids.mpw[(chk.pin, chk.edge)] if mpw else cgrids.constrained,
                                          small, prep_slew)
-        plan.decks.append(SeqDeck(constraint.render(setup, sub, model, chk, points), "constraint", points, chk))
-    return plan
+        decks.append(SeqDeck(constraint.render(setup, sub, model, chk, points), "constraint", points, chk))
+    return decks
 
 
 # --- reduction ------------------------------------------------------------------------------------
@@ -182,21 +216,23 @@ def tables(setup: Setup, plan: SeqPlan, runs: list[spice.Run]) -> dict:
 
 
 def characterize(kit_name: str, corner_name: str, cells: list[str], out, jobs: int = 1,
-                 use_cache: bool = True, sample: bool = False) -> list:
+                 use_cache: bool = True, sample: int = 0, netlist=None) -> list:
     """Sequential cells alone (the tests' entry; `hapgem characterize` takes them with the rest).
-    sample: the CI sample, every grid cut to its first point (said so in the header)."""
+    sample: the CI sample, every grid cut to its first point (True or 1) or first n points (said so
+    in the header);
+    netlist: another cell netlist to read instead of the kit's (a planted-fault copy)."""
     from pathlib import Path
     from joblib import Parallel, delayed
     from hapgem import characterize as ch, seq_liberty
     from hapgem.kit import load_corner, load_kit
-    kit = load_kit(kit_name)
+    kit = load_kit(kit_name, netlist)
     corner = load_corner(kit, corner_name)
     shipped_lib = lr.read_library(kit.shipped_liberty(corner), sorted(set(cells) | {kit.reference_inverter}))
     ratio, grid_note = ch.slew_ratio(kit, corner, shipped_lib, jobs, use_cache)
     if kit.refine:
         grid_note += "; " + ch.refine_note(kit.refine)
     if sample:
-        grid_note += "; " + SAMPLE_NOTE
+        grid_note += "; " + sample_note(int(sample))
     setup = ch.make_setup(kit, corner, shipped_lib, ratio)
     plans = Parallel(n_jobs=max(1, min(jobs, len(cells))))(
         delayed(plan_cell)(setup, shipped_lib, c, ratio, use_cache, sample=sample) for c in cells)

@@ -21,8 +21,9 @@ Grid points re-run the characterisation's own decks when the written grid is the
 characterisation uses (shipped, refined by the kit's [[refine]] rules): they come from the result
 cache if characterisation filled it; --no-cache runs them again.
 
-The measuring side is chosen per cell kind (MEASURERS); sequential kinds register their own, which
-return rows in the same form, so the comparison and the report need nothing new for them.
+The measuring side is chosen per cell kind (MEASURERS); sequential kinds (ff, latch, statetable: the
+clock gates) use hapgem/verify_seq.py, which
+returns rows in the same form, so the comparison and the report need nothing new for them.
 """
 from __future__ import annotations
 
@@ -57,8 +58,20 @@ TOLERANCES = {"cell_rise": 0.05, "cell_fall": 0.05, "rise_transition": 0.05, "fa
 ABSOLUTE = {"time": 1e-12, "energy": 0.5e-15, "cap": 0.1e-15, "leakage": 1e-12}
 
 
+# Setup, hold, recovery, removal and min_pulse_width (issue 3): |written - measured| <= twice the
+# bisection step (constraint.bisection_step, which scales with the slew grid), re-simulated at the
+# grid points (hapgem/verify_seq.py says why not off the grid). The measurer gives the bound per row.
+CONSTRAINT_STEPS = 2
+
+
 def _error(written: float, measured: float, tol: float, quantity: str) -> float:
     return (written - measured) / max(abs(measured), ABSOLUTE[quantity] / tol)
+
+
+def tolerance(group: str) -> float:
+    """The relative tolerance of an arc type; a delay or transition table of a sequential arc
+    (clock_to_q, enable_to_q, clear, preset) takes its table's."""
+    return TOLERANCES[group] if group in TOLERANCES else TOLERANCES[group.partition(" ")[2]]
 
 
 SLEW = "input_transition"
@@ -224,7 +237,13 @@ def _si(table: str, value: float, c) -> float:
     return value * c.time
 
 
-MEASURERS = {"combinational": plan_combinational}
+def _plan_sequential(ctx: Context, info: compare.CellInfo):
+    from hapgem import verify_seq   # it builds on this module's helpers
+    return verify_seq.plan_sequential(ctx, info)
+
+
+MEASURERS = {"combinational": plan_combinational, "ff": _plan_sequential, "latch": _plan_sequential,
+             "statetable": _plan_sequential}
 
 
 # --- comparison -------------------------------------------------------------------------------------
@@ -243,12 +262,16 @@ class Finding:
     tolerance: float | None
     out: bool
     absolute: str = ""      # the absolute part of the tolerance, in library units, for the line
+    bound_only: bool = False  # an absolute bound alone (constraints): error is the difference / bound
 
     def line(self) -> str:
         at = f" at {self.point}" if self.point else ""
         kind = f" ({self.where})" if self.where else ""
         if self.error is None:
             return f"{self.cell} {self.arc}{at}: written {self.written}, simulated {self.measured}"
+        if self.bound_only:
+            return (f"{self.cell} {self.arc}{at}{kind}: measured {self.measured:.6g}, written "
+                    f"{self.written:.6g} (difference {self.written - self.measured:+.4g}, bound {self.absolute})")
         return (f"{self.cell} {self.arc}{at}{kind}: measured {self.measured:.6g}, written "
                 f"{self.written:.6g} ({100 * self.error:+.1f}%, tolerance {100 * self.tolerance:.0f}%"
                 f"{' or ' + self.absolute if self.absolute else ''})")
@@ -291,9 +314,17 @@ def _point_text(t: compare.LibTable, point: dict, info: compare.CellInfo) -> str
 
 def check_table(t: compare.LibTable, info: compare.CellInfo, meas: pd.DataFrame, group: str) -> list[Finding]:
     """The written table against the measured points of one candidate sensitisation."""
-    tol = TOLERANCES[group]
     unit = info.units[t.quantity]
     out = []
+    if t.table.endswith("_constraint"):      # an absolute bound per row (r.bound, SI)
+        for _, r in meas.iterrows():
+            point = {v: r[v] for v in t.variables}
+            written = compare.lookup(t, point)
+            err = (written - r.value) / r.bound
+            out.append(Finding(info.name, t.arc, group, r["where"], _point_text(t, point, info), r.value / unit,
+                               written / unit, err, 1.0, abs(err) > 1.0, f"{r.bound / unit:.3g}", True))
+        return out
+    tol = tolerance(group)
     for _, r in meas.iterrows():
         point = {v: r[v] for v in t.variables}
         written = compare.lookup(t, point)
@@ -401,7 +432,7 @@ def check_cell(info: compare.CellInfo, m: Measured) -> tuple[list[Finding], list
 
 def _scalar(info, t, measured: float, group: str) -> Finding:
     written = float(t.values)
-    tol = TOLERANCES[group]
+    tol = tolerance(group)
     err = _error(written, measured, tol, t.quantity)
     unit = info.units[t.quantity]
     return Finding(info.name, t.arc, group, "", "", measured / unit, written / unit, err, tol, abs(err) > tol,
@@ -415,9 +446,11 @@ def _absolute(quantity: str, info) -> str:
 # --- the command --------------------------------------------------------------------------------------
 
 def verify(lib_paths, kit_name: str, corner_name: str, cells=None, jobs: int = 1,
-           use_cache: bool = True, seed: int = SEED, random_points: int = RANDOM_POINTS):
-    """Findings for every cell of the Liberty files (or directories of them); (findings, notes)."""
-    kit = load_kit(kit_name)
+           use_cache: bool = True, seed: int = SEED, random_points: int = RANDOM_POINTS,
+           netlist=None):
+    """Findings for every cell of the Liberty files (or directories of them); (findings, notes).
+    netlist: the cell netlist to simulate instead of the kit's."""
+    kit = load_kit(kit_name, netlist)
     corner = load_corner(kit, corner_name)
     infos = {}
     for f in compare.liberty_files([lib_paths] if isinstance(lib_paths, (str, Path)) else lib_paths):
@@ -485,7 +518,7 @@ def run(args) -> None:
     from hapgem.liberty_write import atomic_write
 
     findings, notes = verify(args.liberty, args.kit, args.corner, args.cells, args.jobs,
-                             not args.no_cache, args.seed, args.random_points)
+                             not args.no_cache, args.seed, args.random_points, args.netlist)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     pd.DataFrame([{**f.__dict__, "line": f.line()} for f in findings]).to_csv(
@@ -516,6 +549,7 @@ def register(sub):
     p.add_argument("--no-cache", action="store_true")
     p.add_argument("--seed", type=int, default=SEED)
     p.add_argument("--random-points", type=int, default=RANDOM_POINTS)
+    p.add_argument("--netlist", help="the cell netlist to simulate instead of the kit's")
     p.add_argument("--out", default="build/verify", help="where the CSV of every check goes")
     p.add_argument("--report", help="markdown summary to write")
     p.add_argument("-v", "--verbose", action="store_true")

@@ -98,6 +98,43 @@ merged library (`merge.py`) → OpenSTA/Yosys checks (`flows.py`) → summary an
 - **Liberty** also carries `pg_pin` groups (`voltage_name`, `pg_type`), `related_power_pin`/
   `related_ground_pin` on every pin, `voltage_map`, `area` from the kit's LEF.
 
+## Sequential cells
+
+Clock gates, latches and flip-flops cannot be read off a DC truth table, so each has a short spec in
+`hapgem/cells/<cell>.toml`, in Liberty's own terms (`kind` = `ff`, `latch` or `clock_gate`;
+`clocked_on`/`next_state`, `enable`/`data_in`, `clear`/`preset`/`clear_preset_var1/2`, the scan pins'
+`nextstate_type`, the clock gate's `clock`, `enable`, `test` and `internal_node`, and each output's
+function of the state). `seqspec.py` turns the spec into a behavioural model; `seqcheck.py` runs one
+functional transient of the netlist (a seeded vector walk through every clock phase, until every input
+has toggled and every output taken both values) and stops with an error if any output disagrees with
+the model. Then (`seqarcs.py`, `seqchar.py`, `constraint.py`, `seq_liberty.py`):
+
+- **Arcs** are found from the model, not written by hand: clock → Q/Q_N (`rising_edge`), clear/preset
+  → outputs (`clear`, `preset`), latch D → Q with the latch open (`combinational`) and enable → Q
+  (`rising_edge`), clock gate CLK → GCLK with the latch holding 1 (`combinational`, `positive_unate`),
+  all with delay, transition and `internal_power` over the same grids as the combinational cells.
+- **Hidden power**: every input toggle that moves no output, in every side state, `internal_power`
+  with a `when` naming the side inputs and the state (as the outputs show it).
+- **Leakage**: every input vector with every state the cell can hold, set by a clocked
+  preconditioning and held 1 ms (stacked nodes settle through leakage itself), checked settled.
+- **Constraints** by bisection on the kit's constraint grids (`related_pin_transition` ×
+  `constrained_pin_transition`): setup/hold of every data, scan and enable pin, recovery/removal of
+  asynchronous pins, `min_pulse_width` where the kit's library has it. Criterion: the constrained edge
+  moves toward the clock until the clock-to-output delay exceeds its relaxed value by the kit's
+  `violation_delay_degrade_pct` (sky130 states 10; sg13g2 states none, so 10), or the output fails to
+  switch (or glitches through its threshold where it should hold). Step: 1 ps on the shipped slew
+  grid, times the slew scale at `sensor-sleep` (there the transients are 8× longer and a 6-digit time
+  resolves 1 ps only). All points of one constraint run in one ngspice process (`decks/seq_bisect.sp.j2`,
+  a `.control` loop of `alter`, `tran`, `meas`), so the models load once. The header states the
+  criterion and the step.
+- **Liberty**: `ff`/`latch` groups, the clock gate's `clock_gating_integrated_cell` (`latch_posedge`,
+  or `latch_posedge_precontrol` with a scan enable), its `clock_gate_*_pin` flags, a `statetable` with
+  the internal node and `state_function` on GCLK; `pg_pin`, pin capacitance, `when` leakage.
+
+`make sequential` compares the sequential timing with the kits' tables (`reports/sequential/`) and runs
+the OpenSTA checks of `tests/cases/seq_sta.tcl` (time borrowed through each written latch, clock-gating
+setup and hold on each written clock gate).
+
 ## Simulation and job control
 
 - One ngspice batch process per cell, arc and operating condition loads the models once and runs all
