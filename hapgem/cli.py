@@ -7,7 +7,7 @@ from hapgem import HapgemError
 
 # Each module has register(subparsers), which adds its sub-command with func=... set.
 SUBCOMMAND_MODULES = ["characterize", "merge", "summary", "bench", "estimate", "compare", "verify",
-                      "paths", "power_study"]
+                      "paths", "power_study", "playback"]
 
 
 def build_parser() -> argparse.ArgumentParser:
