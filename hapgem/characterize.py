@@ -250,8 +250,11 @@ def run_decks(decks: list[spice.Deck], jobs: int, use_cache: bool) -> list[spice
     for d in decks:
         d.cache_root, d.work_root = spice.cache_dir(), spice.work_dir()
     results, done_pts, t0 = {}, 0, time.time()
+    # Longest first, so that no slow deck starts last and runs alone: a bisection deck runs a
+    # transient per trial (about 15 per point), the others one per point.
+    cost = lambda k: decks[k].n_points * (15 if decks[k].template == "seq_bisect.sp.j2" else 1)
     gen = Parallel(n_jobs=jobs, return_as="generator_unordered")(
-        delayed(_run_indexed)(k, d, use_cache) for k, d in enumerate(decks))
+        delayed(_run_indexed)(k, decks[k], use_cache) for k in sorted(range(len(decks)), key=cost, reverse=True))
     for k, run in gen:
         results[k] = run
         done_pts += run.deck.n_points

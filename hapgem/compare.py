@@ -223,10 +223,13 @@ def grid_points(t: LibTable):
 # --- matching arcs by their conditions ---------------------------------------------------------------
 
 def when_states(when: str, info: CellInfo) -> frozenset:
-    """The input states (tuples of 0/1 in info.inputs order) in which a `when` holds."""
+    """The states (tuples of 0/1 in info.inputs order, then any output that is state, not a
+    function of the inputs: a flop's Q, a clock gate's GCLK) in which a `when` holds."""
     states = set()
-    for bits in itertools.product((0, 1), repeat=len(info.inputs)):
-        values = dict(zip(info.inputs, bits))
+    held = tuple(o for o, f in info.functions.items() if not _pins_of(f) <= set(info.inputs))
+    held += tuple(o for o in info.outputs if o not in info.functions and o not in held)
+    for bits in itertools.product((0, 1), repeat=len(info.inputs) + len(held)):
+        values = dict(zip(info.inputs + held, bits))
         for o, f in info.functions.items():   # a leakage `when` may name the output
             if all(p in values for p in _pins_of(f)):
                 values[o] = logic.evaluate(f, values)
@@ -252,7 +255,9 @@ def arc_type(t: LibTable, info: CellInfo) -> str:
         return "hidden_power" if t.pin in info.inputs else f"internal_power {t.table}"
     tt = t.timing_type or "combinational"
     if tt.startswith("combinational"):
-        return t.table
+        # Through a sequential cell: the open latch's D to Q, the clock gate's CLK to GCLK.
+        return {"latch": f"d_to_q {t.table}", "statetable": f"clock_to_gclk {t.table}",
+                "ff": f"ff combinational {t.table}"}.get(info.kind, t.table)
     if tt in ("rising_edge", "falling_edge"):
         return f"{'enable_to_q' if info.kind == 'latch' else 'clock_to_q'} {t.table}"
     return f"{tt} {t.table}"      # setup_rising rise_constraint, hold_falling ..., recovery, removal
