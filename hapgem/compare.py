@@ -311,7 +311,13 @@ def compare_cell(ours: CellInfo, shipped: CellInfo) -> tuple[pd.DataFrame, list]
             continue
         group = arc_type(t, ours)
         for point, value in grid_points(t):
-            ref = lookup(s, point) if s.variables else float(s.values)
+            if t.timing_type == "min_pulse_width" and len(s.variables) == len(point) == 1:
+                # One axis, the pulsed pin's own transition: sky130 calls it
+                # related_pin_transition, sg13g2 constrained_pin_transition.
+                point_s = {s.variables[0]: next(iter(point.values()))}
+            else:
+                point_s = point
+            ref = lookup(s, point_s) if s.variables else float(s.values)
             err, floored = rel_error(value, ref, t.quantity)
             rows.append({"cell": t.cell, "arc_type": group, "arc": t.arc, "matched": how,
                          "point": " ".join(f"{k}={v:.4g}" for k, v in point.items()),
