@@ -155,21 +155,35 @@ setup and hold on each written clock gate).
 
 ## Tests
 
-`make test` runs pytest. The engine tests characterise a fixed sample from scratch (no cache): per kit an
-inverter, a buffer, a NAND2 and a gate with several sensitising side states (`o21ai_2`, `a21oi_1`) at
-`signoff-check`, and `sg13g2_nand2_1` at `sensor-sleep`. They require every written Liberty (per cell
-and merged) to be read by OpenSTA and Yosys with no warning, functions and senses to match the kit's,
-Yosys to map a small design of ours onto each merged library, the cache to hit on a re-run and to miss
-exactly where a model file changed, the time step to agree with a fine fixed step, and bad input to give
-one line and write nothing. The OpenSTA `report_power` arithmetic from the reference guide (1.50e-07 W)
-is reproduced on a hand-written one-cell library.
+`make test` runs pytest (what CI runs, through `.ci/run`). One fixed sample is characterised from
+scratch (no cache) once per session (`tests/conftest.py`), and every test module reads it:
+- combinational, full grids: per kit an inverter, a buffer, a NAND2 and a gate with several
+  sensitising side states (`o21ai_2`, `a21oi_1`) at `signoff-check`, and `sg13g2_nand2_1` at
+  `sensor-sleep`;
+- sequential, on the first point of every grid (the header says so): sky130 `dfxtp_1`, `dlxtp_1`,
+  `dlclkp_1`, `sdlclkp_2`; sg13g2 `dfrbpq_1`, `dlhq_1`, `slgcp_1`.
 
-The accuracy tests (`tests/test_accuracy.py`) characterise `inv_1` and `nand2_1` of each kit from scratch
-and hold them to the accuracy bounds: median error against the shipped tables (delay and slew 25%,
-internal power 35%), worst error at points the grid never saw (`hapgem verify`: 5% or 1 ps for delay
-and slew), and the arrival time of a six-stage path of those cells in OpenSTA against ngspice (10%,
-`tests/cases/ci_path_*.v` and `.tcl`). They also plant faults in a copy of a written library (one value
-x1.3, rise and fall power swapped, energies x1000, `timing_sense` flipped, a wrong `function`) and
-require `hapgem verify` to name each on its arc.
+What is held (each test prints its figure and bound; `-rA` shows them):
+- `test_engine.py`: every written Liberty (per cell and merged) read by OpenSTA and Yosys with no
+  warning; functions and senses as the kit's; Yosys maps a small design onto each merged library;
+  the cache hits on a re-run and misses exactly where a model file changed; the time step agrees with a
+  fine fixed step; bad input gives one line and writes nothing.
+- `test_accuracy.py`: median error against the shipped tables (delay and slew 25%, internal power
+  35%); worst error at points the grid never saw (`hapgem verify` on the inverter and NAND2: 5% or
+  1 ps); a six-stage path of those cells in OpenSTA against ngspice (10%, `tests/cases/ci_path_*`);
+  faults planted in a copy of a written library caught on their arcs.
+- `test_sequential.py`: the spec model and a wrong spec refused; the Liberty groups (`ff`, `latch`,
+  `clock_gating_integrated_cell`, `statetable`, constraint and `when` groups); OpenSTA borrows time
+  through each written latch and checks gating on each written clock gate; Yosys maps a flop design;
+  the setup bisection re-simulated outside its deck.
+- `test_faults.py` (issue 6): `hapgem verify` catches, as an out-of-tolerance line on the arc it
+  touches, rise and fall power swapped on `sg13g2_slgcp_1` CLK→GCLK, energies off by 1000, CLK→GCLK
+  marked `negative_unate`, the GCLK pull-up's length doubled in a run-time copy of the
+  `sky130_fd_sc_hd__dlclkp_1` netlist (re-characterised, then verified against the pristine netlist),
+  and one latch D→Q value ×1.3; the unplanted sample verifies clean.
+- `test_playback.py`: the estimate's per-cell figures played back in ngspice against the netlist (5%
+  per point and per figure), and a library with energies ×1.3 refused.
+- `test_estimate.py`, `test_flows.py`: the six-point arithmetic on a hand-written library, the
+  OpenSTA `report_power` figure of the reference guide (1.50e-07 W), the estimate end to end.
 
 Reference documents: `docs/references/` is a copy of `../shared/references/`, made by `make references`.
