@@ -148,6 +148,18 @@ attribute changes no deck and shows up only as a line on its arc. Planted in a c
 - a wrong `function`:
   `sky130_fd_sc_hd__nand2_1 pin Y function "!A & !B" at A=0 B=1: written 0, simulated 1`
 
-Sequential cells slot in through `verify.MEASURERS` (per cell kind, returning rows in the same form) and
-`compare.arc_type` (setup_*/hold_* constraint tables, clock-to-Q and enable-to-Q groups); until the
-sequential measurers exist, verify refuses an ff/latch/statetable cell with a one-line error.
+Sequential cells (ff, latch, clock gate) are measured by `hapgem/verify_seq.py`, registered in
+`verify.MEASURERS`: it rebuilds the characterisation's own decks from the spec and the netlist over
+the written grids (delay arcs, clear/preset, hidden power, leakage, pin capacitance, constraints), adds
+grid-cell midpoints and 4 random points where a table has more than one point on an axis, and holds
+constraints to twice the bisection step at grid points. The faults of issue 6 it catches are in
+`tests/test_faults.py` and the closing note of issue 6.
+
+## 6. Sequential cells against the kits' tables
+
+`make compare` now also groups the sequential arcs (`clock_to_q`, `enable_to_q`, `d_to_q`,
+`clock_to_gclk`, `clear`, `preset`, `setup_*`, `hold_*`, `recovery_*`, `removal_*`,
+`min_pulse_width`); the 25% and 35% bounds above are on the combinational arc types and are
+unchanged. Summary and explanation in [sequential.md](sequential.md): sg13g2's sequential delays agree
+with its tables to 1–5% (median); sky130's clock-to-Q and enable-to-Q are 29–38% faster than its
+tables (median), which we attribute to its netlists carrying no parasitics.
