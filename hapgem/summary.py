@@ -14,14 +14,13 @@ from hapgem.liberty_write import atomic_write, library_name
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
-def _default_timing(pin, related):
-    for t in pin.get_groups("timing"):
-        if lr.attr(t, "related_pin") == related and lr.attr(t, "when") is None:
+def _default_timing(pin, related, timing_type):
+    same = [t for t in pin.get_groups("timing") if lr.attr(t, "related_pin") == related
+            and lr.attr(t, "timing_type", "combinational") == timing_type]
+    for t in same:
+        if lr.attr(t, "when") is None:
             return t
-    for t in pin.get_groups("timing"):  # a kit may only ship `when` arcs (sg13g2 a21oi B1)
-        if lr.attr(t, "related_pin") == related:
-            return t
-    return None
+    return same[0] if same else None   # a kit may only ship `when` arcs (sg13g2 a21oi B1)
 
 
 def sanity_rows(ours_path: Path, shipped_path: Path):
@@ -39,14 +38,20 @@ def sanity_rows(ours_path: Path, shipped_path: Path):
                 if lr.attr(t, "when") is not None:
                     continue
                 rel = lr.attr(t, "related_pin")
-                st = _default_timing(spin, rel)
-                for kind in KINDS:
+                st = _default_timing(spin, rel, lr.attr(t, "timing_type", "combinational"))
+                for kind in KINDS:   # delay arcs only: constraint groups have none of these tables
+                    if st is None or lr.table(t, kind) is None or lr.table(st, kind) is None:
+                        continue
                     i1, i2, v = lr.table(t, kind)
                     s1, s2, sv = lr.table(st, kind)
-                    i, j = len(i1) // 2, len(i2) // 2
-                    if abs(i1[i] - s1[i]) > 1e-6 * abs(s1[i]) or abs(i2[j] - s2[j]) > 1e-6 * abs(s2[j]):
-                        continue  # grids differ: the compare report interpolates; here we only sample
-                    rows.append((name, pname, rel, kind, i1[i], i2[j], v[i][j], sv[i][j]))
+                    # The shipped grid's middle point, which ours holds too (refining only adds
+                    # points); where it does not, skip: the compare report interpolates.
+                    si, sj = len(s1) // 2, len(s2) // 2
+                    i = next((k for k, x in enumerate(i1) if abs(x - s1[si]) <= 1e-6 * abs(s1[si])), None)
+                    j = next((k for k, x in enumerate(i2) if abs(x - s2[sj]) <= 1e-6 * abs(s2[sj])), None)
+                    if i is None or j is None:
+                        continue
+                    rows.append((name, pname, rel, kind, i1[i], i2[j], v[i][j], sv[si][sj]))
     return rows
 
 
