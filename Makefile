@@ -91,4 +91,11 @@ sequential: characterize merge
 	$(foreach k,$(KITS),$(foreach c,borrow gate,\
 	  HAPGEM_LIBS=$(SIGNOFF_LIB_$(k)) \
 	  HAPGEM_NETLIST=tests/cases/seq_$(c)_$(k).v HAPGEM_TOP=seq_$(c) HAPGEM_CHECK=$(c) \
-	  sta -no_init -no_splash -exit tests/cases/seq_sta.tcl > $(SEQ_REPORTS)/sta_$(c)_$(k).log &&)) true
+	  sta -no_init -no_splash -exit tests/cases/seq_sta.tcl > $(SEQ_REPORTS)/sta_$(c)_$(k).rpt &&)) true
+
+# The early power estimate (issue 5), on the merged libraries `make` writes: pe_mix mapped onto the
+# shipped sky130 tt library (the mature reference) and onto each of ours; reports/power_estimate.md
+# and its plot.
+.PHONY: estimate
+estimate: characterize merge
+	$(HAPGEM) estimate --report reports/power_estimate.md --lib-dir $(OUT) --workdir build/estimate

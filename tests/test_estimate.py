@@ -5,12 +5,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hapgem import HapgemError, cli, estimate, pdk_root
+from hapgem import HapgemError, cli, estimate, liberty_read
 
 CASES = Path(__file__).parent / "cases"
 SIX = CASES / "six_point.lib"
-SKY130 = pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
-SG13G2 = pdk_root() / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 
 # Expected figures of six_point.lib at S = 0.1, f = 1 MHz, V = 2 V, energies in pJ (s in ns, l in pF).
 #
@@ -81,17 +79,54 @@ def test_mix_from_weights_and_cli(capsys):
         estimate.mix_figure(figs, {"hg_xor9": 1})
 
 
-def test_reference_flow_end_to_end(tmp_path):
-    # The mature reference (pe_mix on shipped sky130) and, standing in for our library until it
-    # exists, shipped sg13g2: exercises the prediction as one call. Not a result of ours.
-    pred = estimate.predict([SG13G2], SKY130, tmp_path)
-    for design in (pred.reference, pred.new):
-        assert 300 <= design.cells <= 5000
-        for key in ("internal", "switching", "leakage", "total"):
-            assert math.isfinite(design.report[key]) and design.report[key] > 0
-        assert math.isfinite(design.pref_w_per_mhz) and design.pref_w_per_mhz > 0
-        assert math.isfinite(design.mix.w_per_mhz) and design.mix.w_per_mhz > 0
-    assert not any("lpflow" in c for c in pred.reference.counts)
-    assert math.isfinite(pred.predicted_w_per_mhz) and pred.predicted_w_per_mhz > 0
-    print(f"reference: {pred.reference.cells} cells, {pred.reference.report}, "
-          f"Pref-mat {pred.reference.pref_w_per_mhz:.4e} W/MHz, Plib-mat {pred.reference.mix.w_per_mhz:.4e} W/MHz")
+FLOPS = {"sky130": "sky130_fd_sc_hd__dfxtp_1", "sg13g2": "sg13g2_dfrbpq_1"}
+
+
+def _finite_positive(*values):
+    return all(math.isfinite(v) and v > 0 for v in values)
+
+
+def test_prediction_end_to_end_on_the_ci_sample(seq_sample, tmp_path):
+    # The CI sample (combinational cells and the sequential sample, signoff-check) stands in for the
+    # libraries `make estimate` reads: pe_mix is mapped onto the shipped sky130 library and onto each
+    # sample, report_power runs on every mapping, and the report and its plot are written.
+    new = {(kit, "signoff-check"): [w["comb_lib"], w["seq_lib"]] for kit, w in seq_sample.items()}
+    s = estimate.study(new, estimate.shipped_reference(), tmp_path / "work")
+    ref = s.reference
+    assert 300 <= ref.cells <= 5000
+    assert not any("lpflow" in c or "clkbuf" in c for c in ref.counts)
+    assert ref.dont_used["sky130_fd_sc_hd__lpflow_*"]          # the shipped library has them: kept out
+    assert _finite_positive(ref.pref_w_per_mhz, ref.mix.w_per_mhz, *ref.report.values())
+    assert len(s.conditions) == 2
+    for c in s.conditions:
+        p = c.prediction
+        ours = {n for lib in c.libs for n in liberty_read.cell_names(lib)}
+        assert set(p.new.counts) <= ours and FLOPS[c.kit] in p.new.counts
+        assert _finite_positive(p.new.pref_w_per_mhz, p.new.mix.w_per_mhz, p.predicted_w_per_mhz,
+                                *p.new.report.values())
+        assert math.isclose(p.predicted_w_per_mhz,
+                            p.new.mix.w_per_mhz * ref.pref_w_per_mhz / ref.mix.w_per_mhz, rel_tol=1e-12)
+        assert all(f is not None and _finite_positive(f.w_per_mhz) for f in c.figures.values())
+        # The reference cut down to our cells: only sky130's cells are all in the reference library.
+        assert (c.restricted is not None) == (c.kit == "sky130")
+        if c.restricted is not None:
+            assert set(c.restricted.reference.counts) <= ours
+            assert _finite_positive(c.restricted.predicted_w_per_mhz)
+    md, png = tmp_path / "report" / "power_estimate.md", tmp_path / "report" / "power_estimate.png"
+    estimate.write_report(s, md, png)
+    text = md.read_text()
+    assert f"Pref-mat = {ref.pref_w_per_mhz:.4g} W/MHz" in text and f"Plib-mat = {ref.mix.w_per_mhz:.4g} W/MHz" in text
+    for c in s.conditions:
+        assert f"| {c.kit} | {c.corner} |" in text and f"{c.prediction.predicted_w_per_mhz:.4g}" in text
+    assert "![per-cell figures](power_estimate.png)" in text
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_report_command_line_errors(tmp_path, capsys):
+    assert cli.main(["estimate"]) == 1
+    assert cli.main(["estimate", "--report", str(tmp_path / "r.md"), str(SIX)]) == 1
+    assert cli.main(["estimate", "--report", str(tmp_path / "r.md"), "--lib-dir", str(tmp_path)]) == 1
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 3 and all(line.startswith("hapgem: error: ") for line in err)
+    assert "no merged library" in err[2]
+    assert not (tmp_path / "r.md").exists()
