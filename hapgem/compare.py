@@ -256,8 +256,7 @@ def arc_type(t: LibTable, info: CellInfo) -> str:
     tt = t.timing_type or "combinational"
     if tt.startswith("combinational"):
         # Through a sequential cell: the open latch's D to Q, the clock gate's CLK to GCLK.
-        return {"latch": f"d_to_q {t.table}", "statetable": f"clock_to_gclk {t.table}",
-                "ff": f"ff combinational {t.table}"}.get(info.kind, t.table)
+        return {"latch": f"d_to_q {t.table}", "statetable": f"clock_to_gclk {t.table}"}.get(info.kind, t.table)
     if tt in ("rising_edge", "falling_edge"):
         return f"{'enable_to_q' if info.kind == 'latch' else 'clock_to_q'} {t.table}"
     return f"{tt} {t.table}"      # setup_rising rise_constraint, hold_falling ..., recovery, removal

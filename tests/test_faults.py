@@ -127,7 +127,7 @@ def test_the_unplanted_sample_verifies_clean(seq_sample):
             worst = "" if r.worst != r.worst else f", worst {100 * r.worst:.3f}%"
             print(f"{kit} {r.arc_type} {r['where']}: {r.checked} checked, {r.out} out{worst}")
         kinds = {f.arc_type for f in findings}
-        assert {"clock_to_q cell_rise", "enable_to_q cell_rise", "cell_rise", "timing_sense",
+        assert {"clock_to_q cell_rise", "enable_to_q cell_rise", "d_to_q cell_rise", "timing_sense",
                 "internal_power rise_power", "hidden_power", "leakage_power", "pin capacitance",
                 "setup_rising rise_constraint"} <= kinds, kinds
         assert not [f.line() for f in findings if f.out]
@@ -242,7 +242,7 @@ def test_latch_off_grid_points_within_tolerance(tmp_path):
                                    use_cache=False, sample=2)
     findings, _ = verify.verify(written, "sky130", "signoff-check", jobs=JOBS)
     off = [f for f in findings if f.where in ("midpoint", "random")]
-    for arc_type in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+    for arc_type in ("d_to_q cell_rise", "d_to_q cell_fall", "d_to_q rise_transition", "d_to_q fall_transition",
                      "internal_power rise_power", "internal_power fall_power", "enable_to_q cell_rise",
                      "enable_to_q cell_fall", "enable_to_q rise_transition", "enable_to_q fall_transition",
                      "hidden_power"):
@@ -251,7 +251,7 @@ def test_latch_off_grid_points_within_tolerance(tmp_path):
         print(f"{LATCH} {arc_type}: {len(mine)} off-grid values, worst {100 * abs(worst.error):.2f}% "
               f"(bound {100 * worst.tolerance:.0f}% or {worst.absolute}): {worst.line()}")
         assert len(mine) >= 5          # 1 midpoint + 4 random points per table
-    assert {f.arc.split(" table ")[0] for f in off if f.arc_type == "cell_rise"} == \
+    assert {f.arc.split(" table ")[0] for f in off if f.arc_type == "d_to_q cell_rise"} == \
         {"pin Q related_pin D timing_type combinational"}
     bad = [f.line() for f in findings if f.out]
     assert not bad, "\n".join(bad)
