@@ -27,6 +27,8 @@ Predicted = Plib-new x Pref-mat / Plib-mat; report_power is of the same design m
 |---|---|---:|---:|---:|---:|---:|---:|
 | sky130 | sensor-sleep | 1 V | 1946 | 4.298e-09 | 2.228e-09 | 3.393e-10 | 6.566 |
 | sky130 | signoff-check | 1.8 V | 1946 | 1.403e-08 | 7.271e-09 | 1.283e-09 | 5.669 |
+| sg13g2 | sensor-sleep | 0.8 V | 1749 | 4.991e-09 | 2.587e-09 | 4.475e-10 | 5.782 |
+| sg13g2 | signoff-check | 1.2 V | 1749 | 1.142e-08 | 5.92e-09 | 1.042e-09 | 5.681 |
 
 - sky130 sensor-sleep (`sky130_fd_sc_hd__hapgem_tt_025C_1v00.lib`): report_power internal 3.537e-05 W, switching 3.066e-05 W, leakage 3.961e-09 W; mix: nand2_1 1148, inv_1 589, o21ai_2 138, dfxtp_1 69, mux2_4 2
   - dont_use `sky130_fd_sc_hd__dlclkp_*`: dlclkp_1
@@ -34,8 +36,13 @@ Predicted = Plib-new x Pref-mat / Plib-mat; report_power is of the same design m
 - sky130 signoff-check (`sky130_fd_sc_hd__hapgem_tt_025C_1v80.lib`): report_power internal 0.0001279 W, switching 0.0001217 W, leakage 1.692e-08 W; mix: nand2_1 1148, inv_1 589, o21ai_2 138, dfxtp_1 69, mux2_4 2
   - dont_use `sky130_fd_sc_hd__dlclkp_*`: dlclkp_1
   - dont_use `sky130_fd_sc_hd__sdlclkp_*`: sdlclkp_2
+- sg13g2 sensor-sleep (`sg13g2_stdcell__hapgem_tt_025C_0v80.lib`): report_power internal 4.287e-05 W, switching 3.539e-05 W, leakage 4.607e-08 W; mix: nand2_1 925, inv_1 466, a21oi_1 283, dfrbpq_1 69, mux2_1 6
+  - dont_use `sg13g2_slgcp_*`: slgcp_1
+- sg13g2 signoff-check (`sg13g2_stdcell__hapgem_tt_025C_1v20.lib`): report_power internal 9.796e-05 W, switching 8.429e-05 W, leakage 1.289e-07 W; mix: nand2_1 925, inv_1 466, a21oi_1 283, dfrbpq_1 69, mux2_1 6
+  - dont_use `sg13g2_slgcp_*`: slgcp_1
 
 - sky130, sensor-sleep / signoff-check: predicted 0.306, report_power 0.265
+- sg13g2, sensor-sleep / signoff-check: predicted 0.437, report_power 0.429
 
 For orientation, the mix difference taken out: the reference library cut down to the cells of our library (every other cell dont_use), so that both mappings use the same cells. Pref-mat' and Plib-mat' are that mapping's figures; predicted' = Plib-new x Pref-mat' / Plib-mat'.
 
@@ -72,5 +79,23 @@ Slews fast / mid / slow in the library's time unit, loads min / max per output i
 | sky130 | o21ai_2 | signoff-check | 0.01 / 0.2823 / 1.5 | Y 0.0005 / 0.1392 | 0.958 / 23.4 / 0.864 / 23.3 / 1.17 / 23.3 | 1.216e-08 | 138 |
 | sky130 | sdfxtp_1 | signoff-check | 0.01 / 0.2823 / 1.5 | Q 0.0005 / 0.163 | 4.51 / 30.6 / 4.33 / 30.4 / 4.83 / 31.1 | 1.762e-08 | 0 |
 | sky130 | sdlclkp_2 | signoff-check | 0.01 / 0.2823 / 1.5 | GCLK 0.0005 / 0.3012 | 3.04 / 51.5 / 2.89 / 51.4 / 3.41 / 52 | 2.737e-08 | 0 |
+| sg13g2 | a21oi_1 | sensor-sleep | 0.04835 / 0.4523 / 6.517 | Y 0.001 / 0.3 | 0.204 / 9.76 / 0.189 / 9.76 / 0.199 / 9.75 | 4.976e-09 | 283 |
+| sg13g2 | buf_1 | sensor-sleep | 0.04835 / 0.4523 / 6.517 | X 0.001 / 0.3 | 0.278 / 9.85 / 0.258 / 9.84 / 0.267 / 9.84 | 5.055e-09 | 0 |
+| sg13g2 | dfrbpq_1 | sensor-sleep | 0.04835 / 0.4523 / 6.517 | Q 0.001 / 0.3 | 1.53 / 11.1 / 1.48 / 11.1 / 1.5 / 11.1 | 6.292e-09 | 69 |
+| sg13g2 | dlhq_1 | sensor-sleep | 0.04835 / 0.4523 / 6.517 | Q 0.001 / 0.3 | 1.32 / 10.9 / 1.27 / 10.8 / 1.3 / 10.9 | 6.082e-09 | 0 |
+| sg13g2 | inv_1 | sensor-sleep | 0.04835 / 0.4523 / 6.517 | Y 0.001 / 0.3 | 0.103 / 9.68 / 0.0916 / 9.67 / 0.122 / 9.66 | 4.888e-09 | 466 |
+| sg13g2 | mux2_1 | sensor-sleep | 0.04835 / 0.4523 / 6.517 | X 0.001 / 0.3 | 0.598 / 10.2 / 0.564 / 10.1 / 0.585 / 10.2 | 5.371e-09 | 6 |
+| sg13g2 | nand2_1 | sensor-sleep | 0.04835 / 0.4523 / 6.517 | Y 0.001 / 0.3 | 0.171 / 9.74 / 0.155 / 9.73 / 0.172 / 9.72 | 4.948e-09 | 925 |
+| sg13g2 | sdfbbp_1 | sensor-sleep | 0.04835 / 0.4523 / 6.517 | Q 0.001 / 0.3; Q_N 0.001 / 0.3 | 2.2 / 21.3 / 2.13 / 21.3 / 2.18 / 21.3 | 1.174e-08 | 0 |
+| sg13g2 | slgcp_1 | sensor-sleep | 0.04835 / 0.4523 / 6.517 | GCLK 0.001 / 0.3 | 1.22 / 10.8 / 1.16 / 10.7 / 1.19 / 10.8 | 5.979e-09 | 0 |
+| sg13g2 | a21oi_1 | signoff-check | 0.0186 / 0.174 / 2.507 | Y 0.001 / 0.3 | 0.473 / 21.9 / 0.448 / 21.9 / 1.15 / 22.1 | 1.133e-08 | 283 |
+| sg13g2 | buf_1 | signoff-check | 0.0186 / 0.174 / 2.507 | X 0.001 / 0.3 | 0.622 / 22.2 / 0.603 / 22.2 / 1.32 / 22.8 | 1.161e-08 | 0 |
+| sg13g2 | dfrbpq_1 | signoff-check | 0.0186 / 0.174 / 2.507 | Q 0.001 / 0.3 | 3.5 / 25.1 / 3.43 / 25 / 5.43 / 27 | 1.489e-08 | 69 |
+| sg13g2 | dlhq_1 | signoff-check | 0.0186 / 0.174 / 2.507 | Q 0.001 / 0.3 | 3.02 / 24.6 / 2.97 / 24.5 / 5.11 / 26.7 | 1.448e-08 | 0 |
+| sg13g2 | inv_1 | signoff-check | 0.0186 / 0.174 / 2.507 | Y 0.001 / 0.3 | 0.223 / 21.8 / 0.236 / 21.8 / 1.2 / 21.9 | 1.119e-08 | 466 |
+| sg13g2 | mux2_1 | signoff-check | 0.0186 / 0.174 / 2.507 | X 0.001 / 0.3 | 1.39 / 22.9 / 1.34 / 22.9 / 2.8 / 24.3 | 1.261e-08 | 6 |
+| sg13g2 | nand2_1 | signoff-check | 0.0186 / 0.174 / 2.507 | Y 0.001 / 0.3 | 0.385 / 21.9 / 0.37 / 21.9 / 1.19 / 22 | 1.13e-08 | 925 |
+| sg13g2 | sdfbbp_1 | signoff-check | 0.0186 / 0.174 / 2.507 | Q 0.001 / 0.3; Q_N 0.001 / 0.3 | 5.1 / 48.2 / 5 / 48.1 / 7.97 / 51 | 2.757e-08 | 0 |
+| sg13g2 | slgcp_1 | signoff-check | 0.0186 / 0.174 / 2.507 | GCLK 0.001 / 0.3 | 2.78 / 24.3 / 2.7 / 24.3 / 5.5 / 27 | 1.443e-08 | 0 |
 
 ![per-cell figures](power_estimate.png)
