@@ -18,6 +18,8 @@ Kits (read where they lie under `$PDK_ROOT`, default `/opt/pdk`): sky130 `sky130
 ```
 make        # installs what is missing (a venv in .venv), characterises the default cells of both kits at
             # both operating conditions, merges one library per kit and condition, prints a summary
+            # (about 4 h on 8 cores from an empty cache: sky130 30 min per condition, sg13g2 ~90 min,
+            # its PSP bisection decks run 5-15 min each; a re-run with nothing changed is cache hits)
 make test   # installs what is missing and runs the tests (what CI runs, through .ci/run)
 ```
 
@@ -37,13 +39,21 @@ hapgem characterize --kit {sky130,sg13g2} --corner {signoff-check,sensor-sleep} 
 hapgem merge DIR --kit K --corner C                          # writes DIR/<library>.lib
 hapgem summary DIR
 hapgem bench --kit K --corner C --cell CELL [--jobs N]
-hapgem estimate LIB ...                                      # the liberty-based power figure
+hapgem estimate LIB ... [--mix NETLIST|CSV]                 # per-cell six-point figures (and a mix)
+hapgem estimate --report MD [--lib-dir build/lib] [--kits K ...] [--plot PNG]
+    # pe_mix mapped onto shipped sky130 tt_025C_1v80 (Pref-mat, Plib-mat) and onto our merged library
+    # of each kit at both conditions; prediction Plib-new x Pref-mat / Plib-mat beside report_power
+hapgem playback LIB --kit K --corner C [--cells ...] [--check]   # estimate's figures vs ngspice
 hapgem compare LIB|DIR ... --kit K --corner signoff-check [--report MD] [--check]   # vs shipped tables
-hapgem verify LIB|DIR ... --kit K --corner C [--jobs N]      # re-simulate grid and off-grid points
+hapgem verify LIB|DIR ... --kit K --corner C [--jobs N] [--netlist F]   # re-simulate grid and off-grid points
 hapgem paths [--kits K ...]                                  # whole paths: OpenSTA vs ngspice
 hapgem power-study [--kits K ...]                            # internal-energy conventions
 ```
-`make compare`, `make verify`, `make paths` and `make power-study` run them on the default cells and write
+`make estimate` writes `reports/power_estimate.md` and its plot (the mature reference: pe_mix on shipped
+sky130 tt, with lpflow, probe, delay, clock-tree and clock-gate cells `dont_use`; the prediction for each
+kit at both conditions beside OpenSTA `report_power` of the design on our library, reported, not a pass
+mark; `reports/power_estimate_findings.md` explains the ratio). `make sequential` writes
+`reports/sequential/`. `make compare`, `make verify`, `make paths` and `make power-study` run them on the default cells and write
 their reports under `reports/` (`reports/accuracy.md` and `reports/internal_power_study.md` explain them).
 (`python -m hapgem` is the same entry point.) Any combinational cell of a kit's netlist can be named; an
 unknown cell, a missing kit or a malformed Liberty is a one-line error, and nothing already written is
