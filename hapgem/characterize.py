@@ -279,7 +279,10 @@ class Result:
 
 
 def characterize(kit_name: str, corner_name: str, cells: list[str], out: Path, jobs: int = 1,
-                 use_cache: bool = True, netlist: str | None = None) -> Result:
+                 use_cache: bool = True, netlist: str | None = None, sample: int = 0) -> Result:
+    """netlist: another cell netlist to read instead of the kit's (a planted-fault copy);
+    sample: the CI sample, every grid of the sequential cells cut to its first n points (the header
+    and the library name say so)."""
     from hapgem import liberty_write, seq_liberty, seqchar, seqspec
 
     t0 = time.time()
@@ -300,7 +303,7 @@ def characterize(kit_name: str, corner_name: str, cells: list[str], out: Path, j
     plans = Parallel(n_jobs=max(1, min(jobs, len(combinational))))(
         delayed(plan_cell)(setup, shipped_lib, c, ratio, use_cache) for c in combinational)
     seq_plans = Parallel(n_jobs=max(1, min(jobs, len(sequential))))(
-        delayed(seqchar.plan_cell)(setup, shipped_lib, c, ratio, use_cache) for c in sequential)
+        delayed(seqchar.plan_cell)(setup, shipped_lib, c, ratio, use_cache, sample=sample) for c in sequential)
     decks = [d[0] for p in plans for d in p.decks] + [d.deck for p in seq_plans for d in p.decks]
     print(f"{kit.name}/{corner.name}: {len(cells)} cells, {len(decks)} decks, "
           f"{sum(d.n_points for d in decks)} points", file=sys.stderr)
@@ -327,7 +330,8 @@ def characterize(kit_name: str, corner_name: str, cells: list[str], out: Path, j
         hits += sum(r.cache_hit for r in seq_runs)
         misses += sum(not r.cache_hit for r in seq_runs)
         path = Path(out) / kit.name / corner.name / f"{plan.cell}.lib"
-        seq_liberty.write_cell(path, setup, plan, seq_runs, grid_note)
+        seq_note = grid_note + ("; " + seqchar.sample_note(int(sample)) if sample else "")
+        seq_liberty.write_cell(path, setup, plan, seq_runs, seq_note, sample)
         written.append(path)
     print(f"{kit.name}/{corner.name}: wrote {len(written)} Liberty files in {time.time() - t0:.1f} s; "
           f"cache hits {hits}, misses {misses}", file=sys.stderr)

@@ -213,33 +213,3 @@ def tables(setup: Setup, plan: SeqPlan, runs: list[spice.Run]) -> dict:
             checks.append(constraint.reduce(setup, plan.cell, sd.what, run.points, sd.points, where))
     return {"leakage": leak, "windows": pd.concat(windows, ignore_index=True),
             "constraints": pd.concat(checks, ignore_index=True) if checks else pd.DataFrame()}
-
-
-def characterize(kit_name: str, corner_name: str, cells: list[str], out, jobs: int = 1,
-                 use_cache: bool = True, sample: int = 0, netlist=None) -> list:
-    """Sequential cells alone (the tests' entry; `hapgem characterize` takes them with the rest).
-    sample: the CI sample, every grid cut to its first point (True or 1) or first n points (said so
-    in the header);
-    netlist: another cell netlist to read instead of the kit's (a planted-fault copy)."""
-    from pathlib import Path
-    from joblib import Parallel, delayed
-    from hapgem import characterize as ch, seq_liberty
-    from hapgem.kit import load_corner, load_kit
-    kit = load_kit(kit_name, netlist)
-    corner = load_corner(kit, corner_name)
-    shipped_lib = lr.read_library(kit.shipped_liberty(corner), sorted(set(cells) | {kit.reference_inverter}))
-    ratio, grid_note = ch.slew_ratio(kit, corner, shipped_lib, jobs, use_cache)
-    if kit.refine:
-        grid_note += "; " + ch.refine_note(kit.refine)
-    if sample:
-        grid_note += "; " + sample_note(int(sample))
-    setup = ch.make_setup(kit, corner, shipped_lib, ratio)
-    plans = Parallel(n_jobs=max(1, min(jobs, len(cells))))(
-        delayed(plan_cell)(setup, shipped_lib, c, ratio, use_cache, sample=sample) for c in cells)
-    runs = iter(ch.run_decks([d.deck for p in plans for d in p.decks], jobs, use_cache))
-    written = []
-    for plan in plans:
-        path = Path(out) / kit.name / corner.name / f"{plan.cell}.lib"
-        seq_liberty.write_cell(path, setup, plan, [next(runs) for _ in plan.decks], grid_note, sample)
-        written.append(path)
-    return written

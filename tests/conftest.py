@@ -22,7 +22,6 @@ def session_cache(tmp_path_factory):
 
 
 from hapgem import characterize as ch  # noqa: E402
-from hapgem import seqchar  # noqa: E402
 from hapgem.merge import merge  # noqa: E402
 
 JOBS = max(2, len(os.sched_getaffinity(0)))
@@ -64,8 +63,8 @@ def seq_sample(tmp_path_factory, sample):
     _, results = sample
     written = {}
     for kit in SEQ:
-        seq = seqchar.characterize(kit, "signoff-check", SEQ[kit], root / "seq", jobs=JOBS, use_cache=False,
-                                   sample=True)
+        seq = ch.characterize(kit, "signoff-check", SEQ[kit], root / "seq", jobs=JOBS, use_cache=False,
+                                   sample=True).written
         written[kit] = {"seq": dict(zip(SEQ[kit], seq)), "seq_lib": merge(root / "seq", kit, "signoff-check"),
                         "comb_lib": results[kit, "merged"]}
     return written

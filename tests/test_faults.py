@@ -12,7 +12,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from hapgem import compare, seqchar, verify
+from hapgem import characterize as ch
+from hapgem import compare, verify
 from hapgem.kit import load_kit
 from conftest import JOBS
 
@@ -223,8 +224,8 @@ def test_gclk_pull_up_twice_as_long_is_caught(seq_sample, tmp_path):
     netlist = tmp_path / kit.netlist.name       # a run-time copy, never committed
     netlist.write_text(text[:k] + longer + text[k + len(line):])
     print(f"planted in {netlist}:\n  {line}\n  {longer}")
-    written = seqchar.characterize("sky130", "signoff-check", [GATE_SKY], tmp_path / "lib", jobs=JOBS,
-                                   use_cache=False, sample=True, netlist=netlist)
+    written = ch.characterize("sky130", "signoff-check", [GATE_SKY], tmp_path / "lib", jobs=JOBS,
+                                   use_cache=False, sample=True, netlist=netlist).written
     assert len(written) == 1
     bad = _out_lines(written[0], "sky130")          # against the pristine netlist
     arc = "pin GCLK related_pin CLK timing_type combinational"
@@ -238,8 +239,8 @@ def test_latch_off_grid_points_within_tolerance(tmp_path):
     """The latch on the first two points of each delay, power and hidden-power index (the sample's
     single point leaves nothing off the grid): midpoints and random points of D->Q and GATE->Q,
     run afresh, against the bilinear lookup of the written tables."""
-    written = seqchar.characterize("sky130", "signoff-check", [LATCH], tmp_path / "lib", jobs=JOBS,
-                                   use_cache=False, sample=2)
+    written = ch.characterize("sky130", "signoff-check", [LATCH], tmp_path / "lib", jobs=JOBS,
+                                   use_cache=False, sample=2).written
     findings, _ = verify.verify(written, "sky130", "signoff-check", jobs=JOBS)
     off = [f for f in findings if f.where in ("midpoint", "random")]
     for arc_type in ("d_to_q cell_rise", "d_to_q cell_fall", "d_to_q rise_transition", "d_to_q fall_transition",
