@@ -41,24 +41,6 @@ class CellPlan:
 
 # --- conventions that need a measurement ------------------------------------------------------
 
-def load_split_fall(shipped_lib, inverter: str) -> float:
-    """Fraction of C*V^2 that the kit's own tables count as load energy on a falling output.
-
-    Read from the shipped reference inverter: the slope of fall_power against load at the fastest
-    input, divided by V^2 (0 where fall energy does not depend on load, -0.5 where half of C*V^2 was
-    taken out of each edge). The rising edge then takes the rest, so rise + fall = C*V^2.
-    """
-    cell = shipped_lib.get_group("cell", inverter)
-    v = lr.attr(shipped_lib, "nom_voltage")
-    for pin in lr.pins(cell, "output"):
-        for ip in pin.get_groups("internal_power"):
-            tab = lr.table(ip, "fall_power")
-            if tab is not None and tab[1] is not None:
-                slope = np.polyfit(tab[1], tab[2][0], 1)[0]  # energy unit per cap unit
-                return float(-slope / (v * v))
-    raise HapgemError(f"shipped Liberty has no fall_power table on {inverter} to read the load-energy convention from")
-
-
 def load_share(shipped_lib, inverter: str) -> tuple[float, float]:
     """Shares of C*V^2 to take out of a rising and a falling output's energy, as the kit did.
 
@@ -88,8 +70,7 @@ def make_setup(kit: Kit, corner: Corner, shipped_lib, slew_scale: float = 1.0) -
     max_slew = max(lr.cell_grids(shipped_lib, kit.reference_inverter).delay_slew)
     # Long enough for the slowest output to settle (checked on every point, never assumed).
     settle = max(2e-9, 4 * max_slew * slew_scale * conv.time)
-    return Setup(kit, corner, conv, settle, load_split_fall(shipped_lib, kit.reference_inverter), slew_scale,
-                 load_share(shipped_lib, kit.reference_inverter))
+    return Setup(kit, corner, conv, settle, slew_scale, load_share(shipped_lib, kit.reference_inverter))
 
 
 def slew_ratio(kit: Kit, corner: Corner, shipped_lib, jobs: int, use_cache: bool) -> tuple[float, str]:

@@ -41,8 +41,6 @@ class Setup:
     corner: Corner
     conv: Conventions
     settle: float          # seconds after a ramp for the output to settle (checked, not assumed)
-    load_split_fall: float  # VDD-only reading's share of C*V^2 on a falling output (the convention
-                            # before the power study; kept for code that still reads VDD alone)
     slew_scale: float = 1.0  # slew grid scale of this operating condition against the shipped one
     # Shares of C*V^2 taken out of the energy of a rising and a falling output (the default
     # EnergyMethod, which reads the mean of supply and ground charge).

@@ -83,10 +83,13 @@ def variants(slopes: tuple[float, float], setup) -> list[tuple[str, str, EnergyM
     dimension at a time from the previous one (VDD only), then combinations with VDD and VSS."""
     split = lambda s: dict(zip(("load_split_rise", "load_split_fall"), matched_split(s, slopes)))
     base = EnergyMethod(supplies="power", **split("power"))
+    # The previous engine took -(fall slope / V^2) out of a falling output; load_share's fall share
+    # is 0.5 less that slope, so the same number is load_share[1] - 0.5.
+    previous_fall = setup.load_share[1] - 0.5
     out = [("previous engine", "ramp start to next ramp, VDD only, leakage out, load shares from the "
                                "shipped inverter's fall slope",
-            EnergyMethod(supplies="power", load_split_rise=1 - setup.load_split_fall,
-                         load_split_fall=setup.load_split_fall)),
+            EnergyMethod(supplies="power", load_split_rise=1 - previous_fall,
+                         load_split_fall=previous_fall)),
            ("engine (chosen)", "as 'both', load shares from the shipped inverter's rise and fall slopes",
             EnergyMethod())]
     out.append(("slopes", "VDD only, load shares matched to the median shipped rise and fall slopes", base))

@@ -146,7 +146,7 @@ def test_changing_a_model_file_invalidates_its_results(tmp_path, sample):
     for k in (copy, sky):
         c = load_corner(k, "signoff-check")
         sub = k.subckt(k.reference_inverter)
-        setup = measure.Setup(k, c, None, 2e-9, 0.5)
+        setup = measure.Setup(k, c, None, 2e-9)
         decks.append(spice.render(k, c, sub.cell, "dc_states", "dc_states.sp.j2", title="t",
                                   subckt_text=sub.text, pins=sub.pins, supplies=ch._supplies(k, c),
                                   inputs=sub.inputs, outputs=sub.outputs,
