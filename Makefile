@@ -15,7 +15,7 @@ CORNERS := signoff-check sensor-sleep
 CELLS_sky130 := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1 \
                 sky130_fd_sc_hd__o21ai_2 sky130_fd_sc_hd__mux2_4 sky130_fd_sc_hd__fa_1
 CELLS_sg13g2 := sg13g2_inv_1 sg13g2_buf_1 sg13g2_nand2_1 sg13g2_a21oi_1 sg13g2_mux2_1
-# Sequential cells (a spec each in hapgem/cells/): clock gates, latch, scan flop, plain flop.
+# Sequential cells (a spec each in hapgem/cells/specs/): clock gates, latch, scan flop, plain flop.
 SEQ_CELLS_sky130 := sky130_fd_sc_hd__dlclkp_1 sky130_fd_sc_hd__sdlclkp_2 sky130_fd_sc_hd__dlxtp_1 \
                     sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__dfxtp_1
 SEQ_CELLS_sg13g2 := sg13g2_slgcp_1 sg13g2_dlhq_1 sg13g2_sdfbbp_1 sg13g2_dfrbpq_1
@@ -86,7 +86,7 @@ SIGNOFF_LIB_sg13g2 := $(OUT)/sg13g2_stdcell__hapgem_tt_025C_1v20.lib
 .PHONY: sequential
 sequential: characterize merge
 	mkdir -p $(SEQ_REPORTS)
-	$(foreach k,$(KITS),$(PY) -m hapgem.seqcompare --report $(OUT) $(k) signoff-check \
+	$(foreach k,$(KITS),$(PY) -m hapgem.checks.seqcompare --report $(OUT) $(k) signoff-check \
 	  $(SEQ_REPORTS)/timing_$(k).md > /dev/null &&) true
 	$(foreach k,$(KITS),$(foreach c,borrow gate,\
 	  HAPGEM_LIBS=$(SIGNOFF_LIB_$(k)) \

@@ -6,8 +6,9 @@ import sys
 from hapgem import HapgemError
 
 # Each module has register(subparsers), which adds its sub-command with func=... set.
-SUBCOMMAND_MODULES = ["characterize", "merge", "summary", "bench", "estimate", "compare", "verify",
-                      "paths", "power_study", "playback"]
+SUBCOMMAND_MODULES = ["characterize.pipeline", "liberty.merge", "checks.summary", "characterize.bench",
+                      "estimate.figure", "checks.compare", "checks.verify", "checks.paths",
+                      "checks.power_study", "estimate.playback"]
 
 
 def build_parser() -> argparse.ArgumentParser:

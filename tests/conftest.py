@@ -21,8 +21,8 @@ def session_cache(tmp_path_factory):
             os.environ[k] = v
 
 
-from hapgem import characterize as ch  # noqa: E402
-from hapgem.merge import merge  # noqa: E402
+from hapgem.characterize import pipeline as ch  # noqa: E402
+from hapgem.liberty.merge import merge  # noqa: E402
 
 JOBS = max(2, len(os.sched_getaffinity(0)))
 # The fixed CI sample per kit: what abc needs to map (an inverter, a buffer, a NAND) and a gate

@@ -12,9 +12,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hapgem import HapgemError, compare, paths, verify
-from hapgem import characterize as ch
-from hapgem.estimate import _interp_axis
+from hapgem import HapgemError
+from hapgem.checks import compare
+from hapgem.checks import paths
+from hapgem.checks import verify
+from hapgem.characterize import pipeline as ch
+from hapgem.estimate.figure import _interp_axis
 from conftest import JOBS, SAMPLE
 
 CASES = Path(__file__).parent / "cases"

@@ -11,11 +11,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hapgem import HapgemError, flows, logic, measure, spice
-from hapgem import characterize as ch
-from hapgem import liberty_read as lr
-from hapgem.kit import load_corner, load_kit
-from hapgem.merge import merge
+from hapgem import HapgemError
+from hapgem.checks import flows
+from hapgem.cells import logic
+from hapgem.sim import measure
+from hapgem.sim import spice
+from hapgem.characterize import pipeline as ch
+from hapgem.liberty import read as lr
+from hapgem.kit.kit import load_corner, load_kit
+from hapgem.liberty.merge import merge
 from conftest import JOBS, SAMPLE
 
 CASES = Path(__file__).parent / "cases"
@@ -89,7 +93,7 @@ def test_library_holds_what_a_library_engineer_expects(sample):
     y = cell.get_group("pin", "Y")
     b1_arcs = [t for t in y.get_groups("timing") if lr.attr(t, "related_pin") == "B1"]
     assert len(b1_arcs) == 3 and sum(lr.attr(t, "when") is None for t in b1_arcs) == 1
-    # The shipped 7x7 grid with the kit's [[refine]] points added (hapgem/kits/sky130.toml).
+    # The shipped 7x7 grid with the kit's [[refine]] points added (hapgem/kit/kits/sky130.toml).
     added = {v: sum(r["points"] * len(r["intervals"]) for r in load_kit("sky130").refine if r["variable"] == v)
              for v in ("input_net_transition", "total_output_net_capacitance")}
     refined = (7 + added["input_net_transition"], 7 + added["total_output_net_capacitance"])

@@ -5,7 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hapgem import HapgemError, cli, estimate, liberty_read
+from hapgem import HapgemError, cli
+from hapgem.estimate import figure as estimate
+from hapgem.liberty import read as liberty_read
 
 CASES = Path(__file__).parent / "cases"
 SIX = CASES / "six_point.lib"

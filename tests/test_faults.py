@@ -12,9 +12,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-from hapgem import characterize as ch
-from hapgem import compare, verify
-from hapgem.kit import load_kit
+from hapgem.characterize import pipeline as ch
+from hapgem.checks import compare
+from hapgem.checks import verify
+from hapgem.kit.kit import load_kit
 from conftest import JOBS
 
 GATE_SKY, GATE_SG = "sky130_fd_sc_hd__dlclkp_1", "sg13g2_slgcp_1"

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from hapgem import HapgemError, flows
+from hapgem import HapgemError
+from hapgem.checks import flows
 
 CASES = Path(__file__).parent / "cases"
 SG13G2 = Path("/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")

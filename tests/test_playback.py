@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from hapgem import playback as pb
+from hapgem.estimate import playback as pb
 from conftest import JOBS, SAMPLE
 
 PLAYED = [(kit, "signoff-check", kit, [c for c in cells if "inv_1" in c or "nand2_1" in c])

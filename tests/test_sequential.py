@@ -11,11 +11,16 @@ from pathlib import Path
 
 import pytest
 
-from hapgem import HapgemError, flows, seqchar, seqcheck, seqcompare, seqspec
-from hapgem import characterize as ch
-from hapgem import liberty_read as lr
-from hapgem.kit import load_corner, load_kit
-from hapgem.merge import merge
+from hapgem import HapgemError
+from hapgem.checks import flows
+from hapgem.characterize import sequential as seqchar
+from hapgem.sim import functional as seqcheck
+from hapgem.checks import seqcompare
+from hapgem.cells import spec as seqspec
+from hapgem.characterize import pipeline as ch
+from hapgem.liberty import read as lr
+from hapgem.kit.kit import load_corner, load_kit
+from hapgem.liberty.merge import merge
 from conftest import JOBS, SAMPLE, SEQ
 
 CASES = Path(__file__).parent / "cases"
@@ -167,8 +172,10 @@ def test_yosys_read_liberty_without_lib(seq_sample, tmp_path):
 def _capture_delay(kit: str, flop: str, offset: float, tmp_path: Path):
     """Clock-to-Q delay (s) when D rises `offset` before CLK (input-threshold crossings), simulated
     outside the bisection deck; None where Q does not end high."""
-    from hapgem import measure, spice, stimulus
-    from hapgem.stimulus import Step
+    from hapgem.sim import measure
+    from hapgem.sim import spice
+    from hapgem.sim import stimulus
+    from hapgem.sim.stimulus import Step
     k = load_kit(kit)
     corner = load_corner(k, "signoff-check")
     shipped = lr.read_library(k.shipped_liberty(corner), [flop, k.reference_inverter])

@@ -1,0 +1,201 @@
+"""Which vector sequences measure which Liberty groups of a sequential cell.
+
+Each measured edge is found, not hand-written: for a related pin and the edge wanted, the side
+inputs and the state are searched (plainest condition first: asynchronous pins inactive, fewest
+ones, state left alone where it can be) until the spec's model says the toggle switches the output
+as wanted; hapgem.seqspec.Model.prepare gives the vectors that set that up from nothing known.
+
+Arcs (one deck each, points over the delay grid, both output edges):
+- ff:          clocked_on pin -> every output, rising_edge (falling_edge for a negative clock);
+               clear/preset pin -> every output that it moves: `clear` where the output falls,
+               `preset` where it rises;
+- latch:       data_in -> Q with the latch open (combinational), enable -> Q (rising_edge);
+- clock gate:  clock -> out with the latch holding 1 (combinational, positive_unate).
+Hidden power: every input toggled (rise then fall) in every side state in which no output moves;
+the other asynchronous pins stay inactive (clear and preset together is not a working state). `when` names the side inputs and the
+outputs (the state, as the output shows it).
+Leakage: every input vector with every state the model says it can hold, set by a clocked
+preconditioning, then held still.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from hapgem import HapgemError
+from hapgem.cells.logic import when_string
+from hapgem.cells.spec import Model
+from hapgem.sim.stimulus import Step
+
+
+@dataclass(frozen=True)
+class Edge:
+    """A measured toggle: the vector before it (with its preconditioning) and the pin's new level."""
+    prep: tuple            # vectors (dicts) from nothing known to the vector before the toggle
+    pin: str
+    level: int
+    when: str
+
+
+def sides(model: Model, pin: str, async_free: bool):
+    """Assignments of every input but `pin`, plainest first; asynchronous pins held inactive
+    unless `async_free` (then they take every level too)."""
+    spec = model.spec
+    fixed = {} if async_free else {p: spec.async_inactive_level(p) for p in spec.async_pins if p != pin}
+    free = [p for p in model.inputs if p != pin and p not in fixed]
+    base = {**{p: 0 for p in model.inputs}, **fixed}
+    yield from model.assignments(free, base)
+
+
+def find_edge(model: Model, pin: str, level: int, want: dict, async_free: bool = False) -> Edge:
+    """The plainest (side, state) in which `pin` going to `level` gives outputs `want`
+    ({output: (before, after)}), preferring a toggle that leaves the internal state alone."""
+    found = []
+    for side in sides(model, pin, async_free or pin in model.spec.async_pins):
+        before = {**side, pin: 1 - level}
+        after = {**side, pin: level}
+        for state in (0, 1):
+            prep = model.prepare(before, state)
+            if prep is None:
+                continue
+            run = model.run(prep + [after])
+            (st0, out0), (st1, out1) = run[-2], run[-1]
+            if all((out0[o], out1[o]) == w for o, w in want.items()):
+                found.append((st0 != st1, len(found), Edge(tuple(prep), pin, level, "")))
+    if not found:
+        raise HapgemError(f"{model.spec.cell}: no state in which {pin} -> {level} gives {want}")
+    return min(found, key=lambda f: f[:2])[2]
+
+
+def edge_steps(edges: list[Edge], slew: float, prep_slew: float, settle: float, label: str) -> list[Step]:
+    """Concatenate preconditioning and measured toggles into one step sequence."""
+    steps = []
+    for e in edges:
+        steps += [Step(dict(v), prep_slew) for v in e.prep]
+        steps.append(Step({**e.prep[-1], e.pin: e.level}, slew, measure=True, label=label,
+                          when=e.when, settle=settle))
+    return steps
+
+
+# --- arcs with delay tables ---------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Arc:
+    """A timing arc of the Liberty: related pin, the outputs it moves, how they are written."""
+    related_pin: str
+    timing_type: dict      # output -> timing_type
+    timing_sense: dict     # output -> timing_sense
+    edges: tuple           # the Edge toggles measured, in order
+    label: str
+
+
+def _sense(in_level: int, out_rises: bool) -> str:
+    return "positive_unate" if bool(in_level) == out_rises else "negative_unate"
+
+
+def delay_arcs(model: Model) -> list[Arc]:
+    spec = model.spec
+    outs = list(spec.outputs)
+    first = outs[0]
+    arcs = []
+    if spec.kind == "ff":
+        clk = spec.clock
+        closed = 1 - spec.open_level
+        edge_type = "rising_edge" if closed == 1 else "falling_edge"
+        # Both output edges of the first output; the others (Q_N) move with it.
+        edges = tuple(find_edge(model, clk, closed, {first: (1 - r, r)}) for r in (1, 0))
+        arcs.append(Arc(clk, {o: edge_type for o in outs}, {o: "non_unate" for o in outs}, edges,
+                        f"{clk}->{','.join(outs)}"))
+        for expr, name in ((spec.clear, "clear"), (spec.preset, "preset")):
+            if expr is None:
+                continue
+            (pin,) = expr.names
+            active = 1 - spec.async_inactive_level(pin)
+            target = 0 if name == "clear" else 1   # IQ after the pin asserts
+            edge = find_edge(model, pin, active, {o: _moves(model, o, target) for o in outs})
+            types, senses = {}, {}
+            for o in outs:
+                rises = _moves(model, o, target)[1] == 1
+                types[o] = "preset" if rises else "clear"
+                senses[o] = _sense(active, rises)
+            arcs.append(Arc(pin, types, senses, (edge,), f"{pin}->{','.join(outs)}"))
+    elif spec.kind == "latch":
+        data = next(iter(spec.capture.names))
+        edges = tuple(find_edge(model, data, r, {first: (1 - r, r)}) for r in (1, 0))
+        arcs.append(Arc(data, {o: "combinational" for o in outs},
+                        {o: "positive_unate" if spec.outputs[o].text.strip() == "IQ" else "negative_unate"
+                         for o in outs}, edges, f"{data}->{','.join(outs)}"))
+        en = spec.clock
+        opening = spec.open_level
+        edge_type = "rising_edge" if opening == 1 else "falling_edge"
+        edges = tuple(find_edge(model, en, opening, {first: (1 - r, r)}) for r in (1, 0))
+        arcs.append(Arc(en, {o: edge_type for o in outs}, {o: "non_unate" for o in outs}, edges,
+                        f"{en}->{','.join(outs)}"))
+    else:
+        clk = spec.clock
+        edges = tuple(find_edge(model, clk, r, {first: (1 - r, r)}) for r in (1, 0))
+        arcs.append(Arc(clk, {first: "combinational"}, {first: "positive_unate"}, edges,
+                        f"{clk}->{first}"))
+    return arcs
+
+
+def _moves(model: Model, output: str, iq: int) -> tuple[int, int]:
+    """(before, after) of an output when the state goes from !iq to iq with nothing else changing."""
+    st = model.spec.state_names
+    env = {p: 0 for p in model.inputs}
+    before = model.spec.outputs[output]({**env, st[0]: 1 - iq, st[1]: iq})
+    after = model.spec.outputs[output]({**env, st[0]: iq, st[1]: 1 - iq})
+    return before, after
+
+
+def arc_steps(arc: Arc, slew: float, prep_slew: float, settle: float) -> list[Step]:
+    return edge_steps(list(arc.edges), slew, prep_slew, settle, arc.label)
+
+
+# --- hidden power and leakage ---------------------------------------------------------------------
+
+def hidden_toggles(model: Model) -> dict[str, list[Edge]]:
+    """Per input pin: the rise toggles (each followed by its fall) in which no output moves, one per
+    distinct `when` (side inputs and outputs)."""
+    out = {}
+    outs = list(model.spec.outputs)
+    for pin in model.inputs:
+        seen = {}
+        for side in sides(model, pin, False):
+            low, high = {**side, pin: 0}, {**side, pin: 1}
+            for state in (0, 1):
+                prep = model.prepare(low, state)
+                if prep is None:
+                    continue
+                run = model.run(prep + [high, low])
+                o0, o1, o2 = (r[1] for r in run[-3:])
+                if o0 != o1 or o1 != o2 or None in o0.values():
+                    continue
+                cond = {p: v for p, v in side.items() if p != pin}
+                cond.update({o: o0[o] for o in outs})
+                when = when_string(cond)
+                seen.setdefault(when, Edge(tuple(prep), pin, 1, when))
+        out[pin] = list(seen.values())
+    return out
+
+
+def hidden_steps(edge: Edge, slew: float, prep_slew: float, settle: float) -> list[Step]:
+    steps = edge_steps([edge], slew, prep_slew, settle, f"hidden:{edge.pin}")
+    steps.append(Step({**steps[-1].vector, edge.pin: 0}, slew, measure=True, label=f"hidden:{edge.pin}",
+                      when=edge.when, settle=settle))
+    return steps
+
+
+def leakage_states(model: Model) -> list[tuple[str, list[dict]]]:
+    """(when, preconditioning vectors) of every input vector and every state it can hold."""
+    out, seen = [], set()
+    for final in model.assignments(list(model.inputs), {p: 0 for p in model.inputs}):
+        for state in (0, 1):
+            prep = model.prepare(final, state)
+            if prep is None:
+                continue
+            outs = model.run(prep)[-1][1]
+            when = when_string({**final, **outs})
+            if when not in seen:
+                seen.add(when)
+                out.append((when, prep))
+    return out

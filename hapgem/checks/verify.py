@@ -1,0 +1,559 @@
+"""`hapgem verify LIB --kit K --corner C`: re-simulate chosen points of every arc of a Liberty file
+and report each value out of tolerance as one line naming the cell, the arc and the point.
+
+What is checked, per cell:
+- each output's `function` against the DC truth table of the kit's netlist;
+- each timing group's `timing_sense` against the simulated output edge;
+- every table of every timing and internal_power group (hidden power too) at the chosen points:
+  every grid point, the geometric midpoint of every grid cell, and RANDOM_POINTS random in-range
+  points (a uniform fractional index position per axis, geometric between grid values, fixed
+  seed); the written value is looked up as OpenSTA does (bilinear);
+- leakage_power per `when`, cell_leakage_power (the mean over input states, as Hapgem writes it),
+  and pin capacitance (input charge at the middle slew and the smallest load, as Hapgem measures it).
+
+The decks are built from the netlist's own simulated truth table, never from the file under test,
+and always from the kit's pristine netlist: a wrong `timing_sense`, `when` or value in the file
+changes no deck, so it can only show up as a line on its arc, not as a simulator error. A `when`
+arc is checked against the side state it names; a default arc (no `when`) against the sensitising
+side state its tables match best (`-v` prints which).
+
+Grid points re-run the characterisation's own decks when the written grid is the one
+characterisation uses (shipped, refined by the kit's [[refine]] rules): they come from the result
+cache if characterisation filled it; --no-cache runs them again.
+
+The measuring side is chosen per cell kind (MEASURERS); sequential kinds (ff, latch, statetable: the
+clock gates) use hapgem/verify_seq.py, which
+returns rows in the same form, so the comparison and the report need nothing new for them.
+"""
+from __future__ import annotations
+
+import zlib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from hapgem import HapgemError
+from hapgem.checks import compare
+from hapgem.cells import logic
+from hapgem.sim import measure
+from hapgem.characterize import pipeline as ch
+from hapgem.liberty import read as lr
+from hapgem.kit.kit import load_corner, load_kit
+
+RANDOM_POINTS = 4
+SEED = 3
+
+# Tolerance: a value passes when |written - measured| <= max(TOLERANCES[arc type] x |measured|,
+# ABSOLUTE[quantity]); the error reported is |written - measured| / max(|measured|, ABSOLUTE / tolerance).
+# Delay and slew: issue 3's 5% worst over points the grid never saw, or 1 ps. The 1 ps is measured
+# (reports/accuracy.md): where cell_fall crosses zero (sky130, input slew >= 0.7 ns, load <= 2.6 fF)
+# no grid meets a relative bound; a 17x17 grid of that corner, 4x the shipped density in both axes,
+# still missed by 0.65 ps at a 10 ps delay, and the refined grid misses by up to 0.94 ps there.
+# Energy: 5% or 0.5 fJ: internal energies cross zero where the load's share of C*V^2 comes out, and
+# the largest off-grid miss measured on the refined grids was 0.42 fJ (sg13g2_a21oi_1 rise_power,
+# last load interval, at 2.5 fJ). Capacitance and leakage re-run the same decks: 5%, or 0.1 fF, 1 pW.
+TOLERANCES = {"cell_rise": 0.05, "cell_fall": 0.05, "rise_transition": 0.05, "fall_transition": 0.05,
+              "internal_power rise_power": 0.05, "internal_power fall_power": 0.05,
+              "hidden_power": 0.05, "pin capacitance": 0.05, "leakage_power": 0.05,
+              "cell_leakage_power": 0.05}
+ABSOLUTE = {"time": 1e-12, "energy": 0.5e-15, "cap": 0.1e-15, "leakage": 1e-12}
+
+
+# Setup, hold, recovery, removal and min_pulse_width (issue 3): |written - measured| <= twice the
+# bisection step (constraint.bisection_step, which scales with the slew grid), re-simulated at the
+# grid points (hapgem/verify_seq.py says why not off the grid). The measurer gives the bound per row.
+CONSTRAINT_STEPS = 2
+
+
+def _error(written: float, measured: float, tol: float, quantity: str) -> float:
+    return (written - measured) / max(abs(measured), ABSOLUTE[quantity] / tol)
+
+
+def tolerance(group: str) -> float:
+    """The relative tolerance of an arc type; a delay or transition table of a sequential arc
+    (clock_to_q, enable_to_q, clear, preset) takes its table's."""
+    return TOLERANCES[group] if group in TOLERANCES else TOLERANCES[group.partition(" ")[2]]
+
+
+SLEW = "input_transition"
+LOAD = "total_output_net_capacitance"
+
+
+@dataclass
+class Measured:
+    """What simulation says about one cell, in SI units, for the comparison to use."""
+    cell: str
+    inputs: tuple
+    truth: dict | None          # output -> {input bits: 0/1}; None where a function is not combinational
+    leakage: list               # [(input state dict, W)]
+    capacitance: dict           # input pin -> {'rise_capacitance': F, 'fall_capacitance': F}
+    # One row per measured value: pin, related_pin, timing_type, table, candidate, side (tuple of
+    # (pin, 0/1)), sense, where (grid, midpoint, random), input_transition, total_output_net_capacitance, value
+    rows: pd.DataFrame = field(default_factory=pd.DataFrame)
+
+
+@dataclass
+class Context:
+    kit: object
+    corner: object
+    setup: object
+    shipped_lib: object
+    slew_scale: float
+    use_cache: bool
+    seed: int = SEED
+    random_points: int = RANDOM_POINTS
+
+
+# --- points ------------------------------------------------------------------------------------------
+
+def _midpoints(grid) -> list[float]:
+    """Geometric midpoint of each grid interval (arithmetic where an end is not positive)."""
+    return [float(np.sqrt(a * b)) if a > 0 and b > 0 else (a + b) / 2 for a, b in zip(grid, grid[1:])]
+
+
+def _at_position(grid, pos: float) -> float:
+    """The value at a fractional index position of a grid, geometric between neighbours (as the
+    midpoints are), so that several outputs' load grids can be read at the same position."""
+    k = min(int(pos), len(grid) - 2)
+    f = pos - k
+    a, b = grid[k], grid[k + 1]
+    return float(a * (b / a) ** f) if a > 0 and b > 0 else a + f * (b - a)
+
+
+def _same(a, b) -> bool:
+    return len(a) == len(b) and np.allclose(a, b, rtol=1e-5, atol=0)
+
+
+def _renumber(points, prefix):
+    """Unique point ids within a deck that joins several arc_points lists."""
+    for k, pt in enumerate(points):
+        pt["id"] = f"{prefix}{k}"
+    return points
+
+
+# --- the combinational measurer ---------------------------------------------------------------------
+
+def _written_grids(info: compare.CellInfo, outputs) -> tuple[dict, dict, dict]:
+    """Slew and load index per output of the written timing tables, and the hidden-power slew index,
+    in library units, as the file gives them."""
+    slews, loads, hidden = {}, {}, {}
+    u = info.units
+    for t in info.tables:
+        if t.variables == (SLEW, LOAD) and t.pin in outputs:
+            slews.setdefault(t.pin, tuple(t.index[0] / u["time"]))
+            loads.setdefault(t.pin, tuple(t.index[1] / u["cap"]))
+        elif t.variables == (SLEW,) and t.pin in info.inputs:
+            hidden.setdefault(t.pin, tuple(t.index[0] / u["time"]))
+    return slews, loads, hidden
+
+
+def plan_combinational(ctx: Context, info: compare.CellInfo):
+    """Decks for one combinational cell and a function that reduces their runs to a Measured."""
+    setup = ctx.setup
+    plan = ch.plan_cell(setup, ctx.shipped_lib, info.name, ctx.slew_scale, ctx.use_cache)
+    sub = plan.subckt
+    w_slews, w_loads, w_hidden = _written_grids(info, sub.outputs)
+    rng_seed = ctx.seed + zlib.crc32(info.name.encode())
+    rng = np.random.default_rng(rng_seed)
+    jobs = []   # (deck, related_pin, senses, side, points, candidate tag, where by point id)
+    for deck, pin, senses, side, pts in plan.decks:
+        tag = deck.arc.removeprefix("hidden:")
+        if senses:
+            outs = [o for o, _ in senses]
+            slew = w_slews.get(outs[0], plan.grids.delay_slew)
+            loads = {o: w_loads.get(o, plan.grids.delay_load[o]) for o in sub.outputs}
+            same = _same(slew, plan.grids.delay_slew) and all(_same(loads[o], plan.grids.delay_load[o])
+                                                               for o in sub.outputs)
+        else:
+            slew = w_hidden.get(pin, plan.grids.hidden_slew)
+            loads = {o: plan.grids.delay_load[o][:1] for o in sub.outputs}
+            same = _same(slew, plan.grids.hidden_slew)
+        if same:   # the characterisation deck itself
+            jobs.append((deck, pin, senses, side, pts, tag, "grid"))
+        else:
+            gp = measure.arc_points(setup, pin, sub.outputs, senses, slew, loads)
+            jobs.append((ch._arc_deck(setup, sub, pin, side, gp, f"verify-grid:{deck.arc}"),
+                         pin, senses, side, gp, tag, "grid"))
+        # Off grid: the midpoint of every grid cell, then random points one by one.
+        if senses:
+            mid = measure.arc_points(setup, pin, sub.outputs, senses, _midpoints(slew),
+                                     {o: tuple(_midpoints(loads[o])) for o in sub.outputs})
+        else:
+            mid = measure.arc_points(setup, pin, sub.outputs, senses, _midpoints(slew), loads)
+        # Random points: a random fractional index position per axis; every output's load is read
+        # at the same position of its own grid, as the grid points pair them (index j).
+        rnd = []
+        for _ in range(ctx.random_points):
+            ps, pl = rng.uniform(0, len(slew) - 1), rng.uniform(0, len(next(iter(loads.values()))) - 1)
+            one = {o: (_at_position(loads[o], pl),) if senses else loads[o][:1] for o in sub.outputs}
+            rnd += measure.arc_points(setup, pin, sub.outputs, senses, [_at_position(slew, ps)], one)
+        off = _renumber(mid, "m") + _renumber(rnd, "r")
+        for pt in off:
+            pt["where"] = "midpoint" if pt["id"].startswith("m") else "random"
+            pt["i"], pt["j"] = pt["id"], 0     # labels, unique within the deck
+        jobs.append((ch._arc_deck(setup, sub, pin, side, off, f"verify:{deck.arc}"),
+                     pin, senses, side, off, tag, None))
+
+    def reduce(runs) -> Measured:
+        c = setup.conv
+        frames = []
+        for (deck, pin, senses, side, pts, tag, where), run in zip(jobs, runs):
+            df = measure.reduce_arc(setup, info.name, pin, sub.outputs, senses, side, run.points, pts,
+                                    f"cell {info.name}, arc {deck.arc}, deck {deck.path}")
+            by_id = {f"{p['i']}_{p['j']}": p.get("where", where) for p in pts}
+            df["where"] = [by_id[f"{i}_{j}"] for i, j in zip(df.i, df.j)]
+            df["candidate"] = tag
+            df["side"] = [tuple(sorted(side.items()))] * len(df)
+            df["deck"] = str(deck.path)
+            frames.append(df)
+        rows = pd.concat(frames, ignore_index=True)
+        rows = rows[~rows.table.str.startswith("pin_charge") | (rows["where"] == "grid")]
+        rows["timing_type"] = np.where(rows.table.str.endswith("_power"), "", "combinational")
+        rows[SLEW] = rows.index_1 * c.time
+        rows[LOAD] = rows.index_2 * c.cap
+        rows["value"] = [_si(t, v, c) for t, v in zip(rows.table, rows.value)]
+        rows["sense"] = rows.get("sense", pd.Series([""] * len(rows))).fillna("")
+        # Pin capacitance as the engine measures it: the first switching arc of the pin (the first
+        # sensitisation found), middle slew, smallest load.
+        cap = {}
+        for pin in sub.inputs:
+            a = next((a for a in plan.arcs if a.related_pin == pin), None)
+            pc = rows[(rows.related_pin == pin) & rows.table.str.startswith("pin_charge")]
+            pc = pc[pc.candidate == (a.tag if a else pc.candidate.iloc[0])]
+            pick = pc[(pc.i == pc.i.max() // 2) & (pc.j == 0)]
+            cap[pin] = {f"{e}_capacitance": float(pick[pick.table == f"pin_charge_{e}"].value.iloc[0])
+                        for e in ("rise", "fall")}
+        leak = [(s, v * c.leakage) for s, (_, v) in zip(logic.states(sub.inputs), plan.leakage)]
+        return Measured(info.name, sub.inputs, plan.truth, leak, cap,
+                        rows[~rows.table.str.startswith("pin_charge")].reset_index(drop=True))
+
+    return [j[0] for j in jobs], reduce
+
+
+def _si(table: str, value: float, c) -> float:
+    if table.startswith("pin_charge"):
+        return value * c.cap
+    if table.endswith("_power"):
+        return value * c.energy
+    return value * c.time
+
+
+def _plan_sequential(ctx: Context, info: compare.CellInfo):
+    from hapgem.checks import verify_seq
+    return verify_seq.plan_sequential(ctx, info)
+
+
+MEASURERS = {"combinational": plan_combinational, "ff": _plan_sequential, "latch": _plan_sequential,
+             "statetable": _plan_sequential}
+
+
+# --- comparison -------------------------------------------------------------------------------------
+
+@dataclass
+class Finding:
+    """One checked value (or attribute); `out` when over tolerance."""
+    cell: str
+    arc: str
+    arc_type: str
+    where: str
+    point: str
+    measured: object
+    written: object
+    error: float | None
+    tolerance: float | None
+    out: bool
+    absolute: str = ""      # the absolute part of the tolerance, in library units, for the line
+    bound_only: bool = False  # an absolute bound alone (constraints): error is the difference / bound
+
+    def line(self) -> str:
+        at = f" at {self.point}" if self.point else ""
+        kind = f" ({self.where})" if self.where else ""
+        if self.error is None:
+            return f"{self.cell} {self.arc}{at}: written {self.written}, simulated {self.measured}"
+        if self.bound_only:
+            return (f"{self.cell} {self.arc}{at}{kind}: measured {self.measured:.6g}, written "
+                    f"{self.written:.6g} (difference {self.written - self.measured:+.4g}, bound {self.absolute})")
+        return (f"{self.cell} {self.arc}{at}{kind}: measured {self.measured:.6g}, written "
+                f"{self.written:.6g} ({100 * self.error:+.1f}%, tolerance {100 * self.tolerance:.0f}%"
+                f"{' or ' + self.absolute if self.absolute else ''})")
+
+
+def _holds(when: str, values: dict) -> bool:
+    try:
+        return bool(logic.evaluate(when, values))
+    except ValueError as exc:
+        raise HapgemError(f"unreadable when \"{when}\": {exc}") from None
+
+
+def _state_values(m: Measured, side: dict, related: str | None, bit: int) -> dict:
+    values = dict(side)
+    if related:
+        values[related] = bit
+    if m.truth and all(p in values for p in m.inputs):
+        bits = tuple(values[p] for p in m.inputs)
+        values.update({o: t[bits] for o, t in m.truth.items()})
+    return values
+
+
+def _candidates(m: Measured, rows: pd.DataFrame, when: str, related: str | None) -> list[str]:
+    """Candidate sensitisations (deck tags) of the measured rows whose side state satisfies `when`."""
+    out = []
+    for cand, side in rows.groupby("candidate").side.first().items():
+        side = dict(side)
+        if not when or any(_holds(when, _state_values(m, side, related, b)) for b in (0, 1)):
+            out.append(cand)
+    return out
+
+
+def _point_text(t: compare.LibTable, point: dict, info: compare.CellInfo) -> str:
+    parts = []
+    for var, raw in zip(t.variables, t.raw_variables or t.variables):
+        unit = info.units[compare._VARIABLE_QUANTITY[var]]
+        parts.append(f"{raw}={point[var] / unit:.5g}")
+    return " ".join(parts)
+
+
+def check_table(t: compare.LibTable, info: compare.CellInfo, meas: pd.DataFrame, group: str) -> list[Finding]:
+    """The written table against the measured points of one candidate sensitisation."""
+    unit = info.units[t.quantity]
+    out = []
+    if t.table.endswith("_constraint"):      # an absolute bound per row (r.bound, SI)
+        for _, r in meas.iterrows():
+            point = {v: r[v] for v in t.variables}
+            written = compare.lookup(t, point)
+            err = (written - r.value) / r.bound
+            out.append(Finding(info.name, t.arc, group, r["where"], _point_text(t, point, info), r.value / unit,
+                               written / unit, err, 1.0, abs(err) > 1.0, f"{r.bound / unit:.3g}", True))
+        return out
+    tol = tolerance(group)
+    for _, r in meas.iterrows():
+        point = {v: r[v] for v in t.variables}
+        written = compare.lookup(t, point)
+        err = _error(written, r.value, tol, t.quantity)
+        out.append(Finding(info.name, t.arc, group, r["where"], _point_text(t, point, info),
+                           r.value / unit, written / unit, err, tol, abs(err) > tol, _absolute(t.quantity, info)))
+    return out
+
+
+def _group_key(t: compare.LibTable):
+    return (t.pin, t.related_pin, t.timing_type, t.when, "power" if t.quantity == "energy" else "timing")
+
+
+def check_cell(info: compare.CellInfo, m: Measured) -> tuple[list[Finding], list[str]]:
+    """Findings for every table and attribute of one cell; and notes (which side state a default
+    arc was matched to)."""
+    findings, notes = [], []
+    rows = m.rows
+    # Functions against the truth table.
+    if m.truth is not None:
+        for o, f in info.functions.items():
+            if o not in m.truth:
+                continue
+            bad = []
+            for bits, v in sorted(m.truth[o].items()):
+                values = dict(zip(m.inputs, bits))
+                try:
+                    w = logic.evaluate(f, values)
+                except ValueError as exc:
+                    raise HapgemError(f"cell {info.name} pin {o}: unreadable function \"{f}\": {exc}") from None
+                if w != v:
+                    bad.append((values, w, v))
+            state = " ".join(f"{p}={b}" for p, b in bad[0][0].items()) if bad else ""
+            findings.append(Finding(info.name, f'pin {o} function "{f}"', "function", "", state,
+                                    bad[0][2] if bad else "", bad[0][1] if bad else "", None, None,
+                                    bool(bad)))
+    # Timing and power groups.
+    groups = {}
+    for t in info.tables:
+        if t.quantity in ("time", "energy"):
+            groups.setdefault(_group_key(t), []).append(t)
+    for (pin, related, ttype, when, kind), tabs in sorted(groups.items()):
+        hidden = kind == "power" and pin in info.inputs
+        if hidden:
+            sel = rows[(rows.related_pin == pin) & rows.table.isin(["rise_power", "fall_power"])
+                       & (rows.pin == pin)]
+            related_for_when = pin
+        else:
+            sel = rows[(rows.pin == pin) & (rows.related_pin == related)]
+            if ttype:
+                sel = sel[sel.timing_type == ttype]
+            related_for_when = related
+        head = tabs[0]
+        arc = head.arc.rsplit(" table ", 1)[0]
+        if sel.empty:
+            findings.append(Finding(info.name, arc, "arc", "", "", "no such arc in the netlist",
+                                    "an arc", None, None, True))
+            continue
+        cands = _candidates(m, sel, when, related_for_when)
+        if not cands:
+            findings.append(Finding(info.name, arc, "arc", "", "", "no sensitising side state",
+                                    f'when "{when}"', None, None, True))
+            continue
+        best = None
+        for cand in cands:
+            fs = []
+            for t in tabs:
+                meas = sel[(sel.candidate == cand) & (sel.table == t.table)]
+                if meas.empty:
+                    fs.append(Finding(info.name, t.arc, "arc", "", "", "no such edge", t.table, None, None, True))
+                    continue
+                fs += check_table(t, info, meas, compare.arc_type(t, info))
+            errs = [abs(f.error) for f in fs if f.error is not None]
+            score = (sum(f.out for f in fs), float(np.median(errs)) if errs else 0.0)
+            if best is None or score < best[0]:
+                best = (score, cand, fs)
+        findings += best[2]
+        if len(cands) > 1:
+            notes.append(f"{info.name} {arc}: checked against side state {best[1]} "
+                         f"(of {', '.join(cands)})")
+        # timing_sense against the simulated edges of every candidate the group stands for.
+        if kind == "timing" and head.timing_sense:
+            senses = set(sel[sel.candidate.isin(cands)].sense)
+            sim = senses.pop() if len(senses) == 1 else "non_unate"
+            findings.append(Finding(info.name, f"{arc} timing_sense", "timing_sense", "", "",
+                                    sim, head.timing_sense, None, None, sim != head.timing_sense))
+    # Leakage and pin capacitance.
+    for t in info.tables:
+        if t.table == "leakage_power":
+            states = [v for s, v in m.leakage if _holds(t.when, _state_values(m, s, None, 0))] \
+                if t.when else [v for _, v in m.leakage]
+            if not states:
+                findings.append(Finding(info.name, t.arc, "leakage_power", "", "", "no input state",
+                                        f'when "{t.when}"', None, None, True))
+                continue
+            findings.append(_scalar(info, t, float(np.mean(states)), "leakage_power"))
+        elif t.table == "cell_leakage_power":
+            findings.append(_scalar(info, t, float(np.mean([v for _, v in m.leakage])), "cell_leakage_power"))
+        elif t.table in compare.PIN_SCALARS and t.pin in m.capacitance:
+            c = m.capacitance[t.pin]
+            value = c.get(t.table, (c["rise_capacitance"] + c["fall_capacitance"]) / 2)
+            findings.append(_scalar(info, t, value, "pin capacitance"))
+    return findings, notes
+
+
+def _scalar(info, t, measured: float, group: str) -> Finding:
+    written = float(t.values)
+    tol = tolerance(group)
+    err = _error(written, measured, tol, t.quantity)
+    unit = info.units[t.quantity]
+    return Finding(info.name, t.arc, group, "", "", measured / unit, written / unit, err, tol, abs(err) > tol,
+                   _absolute(t.quantity, info))
+
+
+def _absolute(quantity: str, info) -> str:
+    return f"{ABSOLUTE[quantity] / info.units[quantity]:.3g}"
+
+
+# --- the command --------------------------------------------------------------------------------------
+
+def verify(lib_paths, kit_name: str, corner_name: str, cells=None, jobs: int = 1,
+           use_cache: bool = True, seed: int = SEED, random_points: int = RANDOM_POINTS,
+           netlist=None):
+    """Findings for every cell of the Liberty files (or directories of them); (findings, notes).
+    netlist: the cell netlist to simulate instead of the kit's."""
+    kit = load_kit(kit_name, netlist)
+    corner = load_corner(kit, corner_name)
+    infos = {}
+    for f in compare.liberty_files([lib_paths] if isinstance(lib_paths, (str, Path)) else lib_paths):
+        names = [c for c in lr.cell_names(f) if cells is None or c in cells]
+        if names:
+            infos.update(compare.read_tables(f, names))
+    if cells:
+        missing = sorted(set(cells) - set(infos))
+        if missing:
+            raise HapgemError(f"no Liberty file given holds {', '.join(missing)}")
+    shipped_lib = lr.read_library(kit.shipped_liberty(corner), sorted(set(infos) | {kit.reference_inverter}))
+    ratio, _ = ch.slew_ratio(kit, corner, shipped_lib, jobs, use_cache)
+    setup = ch.make_setup(kit, corner, shipped_lib, ratio)
+    ctx = Context(kit, corner, setup, shipped_lib, ratio, use_cache, seed, random_points)
+    planned = []
+    for name, info in infos.items():
+        measurer = MEASURERS.get(info.kind)
+        if measurer is None:
+            raise HapgemError(f"cell {name}: no verifier for {info.kind} cells yet")
+        planned.append((info, *measurer(ctx, info)))
+    decks = [d for _, ds, _ in planned for d in ds]
+    runs = iter(ch.run_decks(decks, jobs, use_cache))
+    findings, notes = [], []
+    for info, ds, reduce in planned:
+        m = reduce([next(runs) for _ in ds])
+        f, n = check_cell(info, m)
+        findings += f
+        notes += n
+    return findings, notes
+
+
+def summary(findings: list[Finding]) -> pd.DataFrame:
+    rows = [{"arc_type": f.arc_type, "where": "grid" if f.where == "grid" else ("off-grid" if f.where else ""),
+             "error": abs(f.error) if f.error is not None else np.nan, "out": f.out, "line": f.line()}
+            for f in findings]
+    df = pd.DataFrame(rows)
+    out = []
+    for (g, w), d in df.groupby(["arc_type", "where"], sort=False):
+        worst = d.error.idxmax() if d.error.notna().any() else d.index[0]
+        out.append({"arc_type": g, "where": w or "-", "checked": len(d), "out": int(d.out.sum()),
+                    "median": d.error.median(), "worst": d.error.max(), "worst_line": d.line[worst]})
+    return pd.DataFrame(out)
+
+
+def markdown(findings, notes, libs, kit, corner) -> str:
+    s = summary(findings)
+    pct = lambda x: "-" if pd.isna(x) else f"{100 * x:.2f}%"
+    cells = sorted({f.cell for f in findings})
+    lines = [f"## verify, {kit} {corner}: {len(cells)} cells ({', '.join(cells)})", "",
+             f"{len(findings)} values and attributes checked, {sum(f.out for f in findings)} out of tolerance.", "",
+             "| arc type | points | checked | out | median | worst | worst value |", "|---|---|---:|---:|---:|---:|---|"]
+    for _, r in s.sort_values(["arc_type", "where"], key=lambda c: c.map(
+            lambda x: compare.group_order(x) if c.name == "arc_type" else (x,))).iterrows():
+        lines.append(f"| {r.arc_type} | {r['where']} | {r.checked} | {r.out} | {pct(r['median'])} | "
+                     f"{pct(r.worst)} | {r.worst_line if pd.notna(r.worst) else ''} |")
+    bad = [f.line() for f in findings if f.out]
+    if bad:
+        lines += ["", "Out of tolerance:", ""] + [f"- {l}" for l in bad[:50]]
+        if len(bad) > 50:
+            lines.append(f"- ... and {len(bad) - 50} more")
+    return "\n".join(lines) + "\n"
+
+
+def run(args) -> None:
+    from hapgem.liberty.write import atomic_write
+
+    findings, notes = verify(args.liberty, args.kit, args.corner, args.cells, args.jobs,
+                             not args.no_cache, args.seed, args.random_points, args.netlist)
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    pd.DataFrame([{**f.__dict__, "line": f.line()} for f in findings]).to_csv(
+        out / f"verify_{args.kit}_{args.corner}.csv", index=False)
+    if args.report:
+        atomic_write(Path(args.report), markdown(findings, notes, args.liberty, args.kit, args.corner))
+    bad = [f for f in findings if f.out]
+    for f in bad:
+        print(f"OUT {f.line()}")
+    if args.verbose:
+        for n in notes:
+            print(f"note: {n}")
+    for _, r in summary(findings).iterrows():
+        worst = "" if pd.isna(r.worst) else f" worst {100 * r.worst:.2f}%"
+        print(f"{r.arc_type:28s} {r['where']:8s} checked {r.checked:5d} out {r.out:4d}{worst}")
+    print(f"verify: {len(findings)} checked, {len(bad)} out of tolerance")
+    if bad:
+        raise HapgemError(f"{len(bad)} values out of tolerance in {' '.join(args.liberty)}")
+
+
+def register(sub):
+    p = sub.add_parser("verify", help="re-simulate every arc of a Liberty file at grid and off-grid points")
+    p.add_argument("liberty", nargs="+", help="Liberty files (per cell or merged) or directories of them")
+    p.add_argument("--kit", required=True, choices=["sky130", "sg13g2"])
+    p.add_argument("--corner", required=True)
+    p.add_argument("--cells", nargs="+", help="only these cells of the file")
+    p.add_argument("--jobs", type=int, default=1)
+    p.add_argument("--no-cache", action="store_true")
+    p.add_argument("--seed", type=int, default=SEED)
+    p.add_argument("--random-points", type=int, default=RANDOM_POINTS)
+    p.add_argument("--netlist", help="the cell netlist to simulate instead of the kit's")
+    p.add_argument("--out", default="build/verify", help="where the CSV of every check goes")
+    p.add_argument("--report", help="markdown summary to write")
+    p.add_argument("-v", "--verbose", action="store_true")
+    p.set_defaults(func=run)

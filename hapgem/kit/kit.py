@@ -1,0 +1,238 @@
+"""Kit and operating condition: where a kit's models, netlists and shipped Liberty lie.
+
+A kit is described by a small TOML file in hapgem/kit/kits/; operating conditions by hapgem/kit/corners.toml.
+Nothing of a kit is copied: paths point into $PDK_ROOT.
+"""
+from __future__ import annotations
+
+import functools
+import hashlib
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from hapgem import HapgemError, pdk_root
+
+KITS_DIR = Path(__file__).resolve().parent / "kits"
+CORNERS_FILE = Path(__file__).resolve().parent / "corners.toml"
+
+
+@dataclass(frozen=True)
+class Corner:
+    kit: str
+    name: str
+    section: str
+    temperature: float
+    voltage: float
+    shipped: str | None = None  # the shipped corner this one re-simulates, if any
+
+
+@dataclass(frozen=True)
+class Subckt:
+    cell: str
+    pins: tuple[str, ...]
+    text: str
+    inputs: tuple[str, ...]
+    outputs: tuple[str, ...]
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    library: str
+    cell_prefix: str
+    models: str
+    netlist: Path
+    lef: Path
+    pg_pins: dict = field(hash=False)
+    shipped: dict = field(hash=False)
+    reference_inverter: str
+    spiceinit: Path | None = None
+    env: dict = field(default_factory=dict, hash=False)
+    model_path: Path | None = None
+    # Index points added to the shipped grids where the off-grid error said so ([[refine]] in the
+    # kit's TOML; characterize.refined applies them).
+    refine: tuple = field(default=(), hash=False)
+
+    # --- supplies -------------------------------------------------------------------------
+    def pg_pin(self, pg_type: str) -> str:
+        return next(p for p, t in self.pg_pins.items() if t == pg_type)
+
+    def pg_voltage(self, pin: str, corner: Corner) -> float:
+        return corner.voltage if self.pg_pins[pin] in ("primary_power", "nwell") else 0.0
+
+    def shipped_liberty(self, corner: Corner) -> Path:
+        """The shipped Liberty whose conventions a corner follows (sensor-sleep: the kit's signoff one)."""
+        name = corner.shipped or load_corner(self, "signoff-check").shipped
+        path = Path(self.shipped[name])
+        if not path.is_file():
+            raise HapgemError(f"kit {self.name}: shipped Liberty {path} is missing")
+        return path
+
+    def model_line(self, corner: Corner) -> str:
+        return self.models.format(section=corner.section)
+
+    # --- cells ----------------------------------------------------------------------------
+    def subckt(self, cell: str) -> Subckt:
+        found = _subckts(self.netlist).get(cell)
+        if found is None:
+            raise HapgemError(f"kit {self.name}: unknown cell '{cell}' (not in {self.netlist})")
+        pins, text = found
+        pg = set(self.pg_pins)
+        gates, terminals = set(), set()
+        for line in text.splitlines()[1:]:
+            tok = line.split()
+            if tok and tok[0][0] in "Xx" and len(tok) >= 6:
+                terminals.update((tok[1], tok[3]))
+                gates.add(tok[2])
+        # Inputs drive gates; outputs only reach drains and sources.
+        inputs = tuple(p for p in pins if p not in pg and p in gates)
+        outputs = tuple(p for p in pins if p not in pg and p not in gates and p in terminals)
+        return Subckt(cell, pins, text, inputs, outputs)
+
+    def area(self, cell: str) -> float:
+        size = _lef_sizes(self.lef).get(cell)
+        if size is None:
+            raise HapgemError(f"kit {self.name}: cell '{cell}' has no MACRO SIZE in {self.lef}")
+        return round(size[0] * size[1], 6)
+
+    # --- what a deck reads, for the result cache ----------------------------------------------
+    def model_files(self, corner: Corner) -> list[Path]:
+        """Every file the model include reads for this corner (followed through .lib/.include)."""
+        tok = self.model_line(corner).split()
+        files = _follow_lib(self._resolve(tok[1], None), tok[2] if len(tok) > 2 else None, self)
+        if self.spiceinit:
+            files.append(self.spiceinit)
+            for m in re.finditer(r"osdi\s+'([^']+)'", self.spiceinit.read_text()):
+                osdi = m.group(1).replace("$PDK_ROOT", str(pdk_root()))
+                files.append(Path(osdi.replace("$PDK", self.env.get("PDK", ""))))
+        return files
+
+    def models_digest(self, corner: Corner) -> str:
+        # Keyed on size and mtime too, so an edited model file is re-read within one process.
+        files = self.model_files(corner)
+        return _digest(tuple((str(p), p.stat().st_size, p.stat().st_mtime_ns) for p in files))
+
+    def _resolve(self, name: str, here: Path | None) -> Path:
+        name = name.strip("'\"")
+        for base in ([here] if here else []) + ([self.model_path] if self.model_path else []):
+            if (base / name).is_file():
+                return base / name
+        path = Path(name)
+        if path.is_file():
+            return path
+        raise HapgemError(f"kit {self.name}: model file '{name}' not found")
+
+
+def _follow_lib(path: Path, section: str | None, kit: Kit, seen=None) -> list[Path]:
+    seen = seen if seen is not None else set()
+    key = (path, section)
+    if key in seen:
+        return []
+    seen.add(key)
+    files = [path]
+    lines = path.read_text(errors="replace").splitlines()
+    if section:
+        lines = _lib_section(lines, section)
+    for line in lines:
+        tok = line.split()
+        if not tok:
+            continue
+        kw = tok[0].lower()
+        if kw in (".include", ".inc") and len(tok) > 1:
+            files += _follow_lib(kit._resolve(tok[1], path.parent), None, kit, seen)
+        elif kw == ".lib" and len(tok) > 2:
+            files += _follow_lib(kit._resolve(tok[1], path.parent), tok[2], kit, seen)
+    return list(dict.fromkeys(files))
+
+
+def _lib_section(lines: list[str], section: str) -> list[str]:
+    out, inside = [], False
+    for line in lines:
+        tok = line.split()
+        if tok and tok[0].lower() == ".lib" and len(tok) == 2:
+            inside = tok[1].lower() == section.lower()
+            continue
+        if tok and tok[0].lower() == ".endl":
+            inside = False
+            continue
+        if inside:
+            out.append(line)
+    return out
+
+
+@functools.cache
+def _digest(files: tuple[tuple[str, int, int], ...]) -> str:
+    h = hashlib.sha256()
+    for p, _, _ in files:
+        h.update(p.encode())
+        h.update(Path(p).read_bytes())
+    return h.hexdigest()
+
+
+@functools.cache
+def _subckts(netlist: Path) -> dict[str, tuple[tuple[str, ...], str]]:
+    if not netlist.is_file():
+        raise HapgemError(f"cell netlist {netlist} is missing")
+    found, current = {}, None
+    for line in netlist.read_text(errors="replace").splitlines():
+        tok = line.split()
+        if not tok:
+            continue
+        if tok[0].lower() == ".subckt":
+            current = [tok[1], tuple(t for t in tok[2:] if "=" not in t), [line]]
+        elif current is not None:
+            if line.startswith("+"):
+                current[2][-1] += " " + line[1:]
+            else:
+                current[2].append(line)
+            if tok[0].lower() == ".ends":
+                found[current[0]] = (current[1], "\n".join(current[2]))
+                current = None
+    return found
+
+
+@functools.cache
+def _lef_sizes(lef: Path) -> dict[str, tuple[float, float]]:
+    sizes, macro = {}, None
+    for line in lef.read_text(errors="replace").splitlines():
+        tok = line.split()
+        if len(tok) >= 2 and tok[0] == "MACRO":
+            macro = tok[1]
+        elif macro and len(tok) >= 4 and tok[0] == "SIZE":
+            sizes[macro] = (float(tok[1]), float(tok[3]))
+            macro = None
+    return sizes
+
+
+def load_kit(name: str, netlist: str | Path | None = None) -> Kit:
+    """Read hapgem/kit/kits/<name>.toml; `netlist` swaps in another cell netlist (a planted-fault copy)."""
+    path = KITS_DIR / f"{name}.toml"
+    if not path.is_file():
+        known = ", ".join(sorted(p.stem for p in KITS_DIR.glob("*.toml")))
+        raise HapgemError(f"unknown kit '{name}' (known: {known})")
+    raw = tomllib.loads(path.read_text())
+    root = str(pdk_root())
+    fmt = lambda s: s.replace("{pdk_root}", root)
+    kit = Kit(
+        name=raw["name"], library=raw["library"], cell_prefix=raw["cell_prefix"],
+        models=fmt(raw["models"]), netlist=Path(netlist) if netlist else Path(fmt(raw["netlist"])),
+        lef=Path(fmt(raw["lef"])), pg_pins=dict(raw["pg_pins"]),
+        shipped={k: fmt(v) for k, v in raw["shipped"].items()},
+        reference_inverter=raw["reference_inverter"],
+        spiceinit=Path(fmt(raw["spiceinit"])) if "spiceinit" in raw else None,
+        env=dict(raw.get("env", {})),
+        model_path=Path(fmt(raw["model_path"])) if "model_path" in raw else None,
+        refine=tuple(raw.get("refine", ())),
+    )
+    if not kit.netlist.is_file():
+        raise HapgemError(f"kit {name}: cell netlist {kit.netlist} is missing (is PDK_ROOT={root} right?)")
+    return kit
+
+
+def load_corner(kit: Kit, name: str) -> Corner:
+    table = tomllib.loads(CORNERS_FILE.read_text()).get(kit.name, {})
+    if name not in table:
+        raise HapgemError(f"kit {kit.name}: unknown operating condition '{name}' (known: {', '.join(table)})")
+    return Corner(kit=kit.name, name=name, **table[name])

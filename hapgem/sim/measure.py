@@ -1,0 +1,250 @@
+"""Measurement: the `meas` statements an arc deck runs, and the reduction of their results into a
+pandas table of Liberty quantities (one row per table, output, related_pin, `when` and grid point).
+
+Conventions used (all stated again in the deck template and the README):
+- delay: input crossing input_threshold_pct_* to output crossing output_threshold_pct_*;
+- transition: output between slew_lower/upper_threshold_pct_*, divided by slew_derate_from_library;
+  the input ramp is linear 0-100% of the supply, its threshold-to-threshold time being the index value
+  times slew_derate_from_library;
+- energy (chosen by the internal-power study, reports/internal_power_study.md): the mean of the
+  charge drawn from the powered supply sources (primary_power, nwell) and the charge returned to the
+  grounded ones (primary_ground, pwell), times the supply voltage, integrated from the start of the
+  input ramp to the start of the next ramp, each less its settled current at the end of the window
+  times the window (leakage); minus the load's share of C*V^2 on that edge (Setup.load_share, set so
+  that the energy's slope against load is the shipped reference inverter's); divided among the
+  outputs that switch in that window;
+- pin capacitance: charge through the input source over the window divided by the supply voltage.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+import pandas as pd
+
+from hapgem import HapgemError
+from hapgem.kit.kit import Corner, Kit
+from hapgem.liberty.read import Conventions
+from hapgem.cells.logic import when_string
+
+T_START = 50e-12  # the first ramp starts here, after the operating point
+# Time-step cap at signoff speed. Measured on sky130 inv_1 (49 points) against a 0.5 ps fixed step:
+# 20 ps gave 9.6% worst transition error, 5 ps 3.4% (median 0.03%), 2 ps 2.7%. 2 ps made sg13g2's PSP
+# model abort with "timestep too small" at the end of the slowest input ramps (inv_1, 2.5 ns); 5 ps ran.
+TMAX_CAP = 5e-12
+
+
+@dataclass(frozen=True)
+class Setup:
+    """Everything a deck needs besides the cell: kit, operating condition, measuring conventions."""
+    kit: Kit
+    corner: Corner
+    conv: Conventions
+    settle: float          # seconds after a ramp for the output to settle (checked, not assumed)
+    slew_scale: float = 1.0  # slew grid scale of this operating condition against the shipped one
+    # Shares of C*V^2 taken out of the energy of a rising and a falling output (the default
+    # EnergyMethod, which reads the mean of supply and ground charge).
+    load_share: tuple[float, float] | None = None
+
+    @property
+    def vdd(self) -> float:
+        return self.corner.voltage
+
+    def ramp(self, slew: float, edge: str) -> float:
+        """Full-swing ramp time (s) of an index value `slew` (library time units)."""
+        lo = getattr(self.conv, f"slew_lower_threshold_pct_{edge}")
+        hi = getattr(self.conv, f"slew_upper_threshold_pct_{edge}")
+        return slew * self.conv.time * self.conv.slew_derate_from_library / ((hi - lo) / 100.0)
+
+    def tmax(self, ramp: float) -> float:
+        """Largest time step: a twentieth of the ramp, between 0.5 ps and TMAX_CAP x the slew scale."""
+        return max(0.5e-12, min(ramp / 20, TMAX_CAP * self.slew_scale))
+
+    def powered_sources(self) -> list[str]:
+        return [p for p in self.kit.pg_pins if self.kit.pg_voltage(p, self.corner) > 0]
+
+
+@dataclass(frozen=True)
+class EnergyMethod:
+    """How a window's supply charge becomes a Liberty energy. The defaults are what the engine writes
+    (chosen by the internal-power study); the other settings exist for that study.
+
+    window: 'full' is the ramp start to the next ramp start; any other name is a study window whose
+      charges (q<window>_<source>_<w>) and bounds (a<window>_<w>, b<window>_<w>) the deck measured;
+    supplies: 'power' integrates the powered pg_pins (primary_power, nwell) times their voltage;
+      'ground' the charge into the grounded pg_pins times the supply; 'both' the mean of the two;
+    subtract_leakage: take out the settled supply current x the window;
+    input_energy: times the energy the input source delivers (study decks only), added;
+    load_split_rise/fall: share of C*V^2 taken out on a rising/falling output (None: Setup.load_share).
+    """
+    window: str = "full"
+    supplies: str = "both"
+    subtract_leakage: bool = True
+    input_energy: float = 0.0
+    load_split_rise: float | None = None
+    load_split_fall: float | None = None
+
+
+DEFAULT_ENERGY = EnergyMethod()
+
+
+def window_energy(setup: "Setup", res: dict, w: int, ws: float, we: float,
+                  method: EnergyMethod = DEFAULT_ENERGY) -> float:
+    """Energy drawn from the supplies in window w of one point (J), leakage taken out if asked."""
+    tag = "" if method.window == "full" else method.window
+    if tag:
+        ws, we = res[f"a{tag}_{w}"], res[f"b{tag}_{w}"]
+    v = setup.vdd
+    power = ground = 0.0
+    for src in setup.kit.pg_pins:
+        q = res[f"q{tag}_{src}_{w}".lower()]
+        il = res[f"il_{src}_{w}".lower()] if method.subtract_leakage else 0.0
+        vs = setup.kit.pg_voltage(src, setup.corner)
+        if vs > 0:
+            power += -vs * (q - il * (we - ws))   # source current is negative when delivering
+        else:
+            ground += v * (q - il * (we - ws))    # charge into the grounded source, at the supply
+    energy = {"power": power, "ground": ground, "both": (power + ground) / 2}[method.supplies]
+    if method.input_energy:
+        energy += method.input_energy * -res[f"ein{tag}_{w}"]
+    return energy
+
+
+def load_shares(setup: "Setup", method: EnergyMethod = DEFAULT_ENERGY) -> tuple[float, float]:
+    """(rise, fall) shares of C*V^2 a method takes out of an output's energy."""
+    if method.load_split_rise is not None and method.load_split_fall is not None:
+        return method.load_split_rise, method.load_split_fall
+    if setup.load_share is None:
+        raise HapgemError("internal: Setup has no load_share (make it with characterize.make_setup)")
+    return (method.load_split_rise if method.load_split_rise is not None else setup.load_share[0],
+            method.load_split_fall if method.load_split_fall is not None else setup.load_share[1])
+
+
+def _edge_meas(setup: Setup, pin: str, out: str, w: int, in_edge: str, out_edge: str, ws: float):
+    c = setup.conv
+    v = setup.vdd
+    vin = getattr(c, f"input_threshold_pct_{in_edge}") / 100 * v
+    vout = getattr(c, f"output_threshold_pct_{out_edge}") / 100 * v
+    lo = getattr(c, f"slew_lower_threshold_pct_{out_edge}") / 100 * v
+    hi = getattr(c, f"slew_upper_threshold_pct_{out_edge}") / 100 * v
+    first, second = (lo, hi) if out_edge == "rise" else (hi, lo)
+    d, t = f"d_{out}_{w}".lower(), f"t_{out}_{w}".lower()
+    return [
+        (d, f"{d} trig v({pin}) val={vin:.6g} {in_edge}=1 td={ws:.9g} "
+            f"targ v({out}) val={vout:.6g} {out_edge}=1 td={ws:.9g}"),
+        (t, f"{t} trig v({out}) val={first:.6g} {out_edge}=1 td={ws:.9g} "
+            f"targ v({out}) val={second:.6g} {out_edge}=1 td={ws:.9g}"),
+    ]
+
+
+def _window_meas(setup: Setup, pin: str, outputs, w: int, ws: float, we: float):
+    """Per-window charge and settling measurements common to switching and hidden decks."""
+    tail = min(1e-9, 0.1 * (we - ws))
+    items = []
+    for src in setup.kit.pg_pins:
+        q, il = f"q_{src}_{w}".lower(), f"il_{src}_{w}".lower()
+        items.append((q, f"{q} integ i(V{src}) from={ws:.9g} to={we:.9g}"))
+        items.append((il, f"{il} avg i(V{src}) from={we - tail:.9g} to={we:.9g}"))
+    qin = f"qin_{w}"
+    items.append((qin, f"{qin} integ i(V{pin}) from={ws:.9g} to={we:.9g}"))
+    for o in outputs:
+        vf = f"v_{o}_{w}".lower()
+        items.append((vf, f"{vf} find v({o}) at={we - 1e-12:.9g}"))
+    return items
+
+
+def arc_points(setup: Setup, pin: str, all_outputs, senses: tuple, slews,
+               loads: dict[str, tuple[float, ...]]):
+    """Points of one arc deck: `senses` are the (output, timing_sense) pairs the toggle switches;
+    none for a hidden-power deck (one load, outputs stay)."""
+    points = []
+    n_loads = len(next(iter(loads.values())))
+    for i, slew in enumerate(slews):
+        for j in range(n_loads):
+            r_rise, r_fall = setup.ramp(slew, "rise"), setup.ramp(slew, "fall")
+            t1 = T_START
+            t2 = t1 + r_rise + setup.settle
+            tstop = t2 + r_fall + setup.settle
+            windows = []
+            for w, (ws, we, in_edge) in enumerate(((t1, t2, "rise"), (t2, tstop, "fall")), start=1):
+                items = []
+                for out, sense in senses:
+                    rising_out = (in_edge == "rise") == (sense == "positive_unate")
+                    items += _edge_meas(setup, pin, out, w, in_edge,
+                                        "rise" if rising_out else "fall", ws)
+                items += _window_meas(setup, pin, all_outputs, w, ws, we)
+                windows.append({"names": [n for n, _ in items], "meas": [m for _, m in items]})
+            ramp_min = min(r_rise, r_fall)
+            points.append({
+                "id": f"{i}_{j}", "i": i, "j": j, "slew": slew,
+                "loads": [(o, loads[o][j] * setup.conv.cap) for o in all_outputs],
+                "t1": t1, "t2": t2, "tstop": tstop, "ramp": r_rise, "ramp_fall": r_fall,
+                # Adaptive step with the ramp corners as breakpoints, capped at tmax: the local
+                # truncation-error control alone let a fast output edge under a slow input ramp
+                # through with 5-10% error in sky130 (see TMAX_CAP).
+                # tstep no larger than tmax: with tstep > tmax ngspice 45 stopped with "timestep
+                # too small" at a ramp corner (sg13g2_nand2_1 B, slew 2.5074, 65 fF); the results
+                # of every point that ran before are unchanged by this.
+                "tstep": min(max(ramp_min / 50, 0.2e-12), setup.tmax(ramp_min)),
+                "tmax": setup.tmax(ramp_min),
+                "windows": windows,
+            })
+    return points
+
+
+def reduce_arc(setup: Setup, cell: str, pin: str, all_outputs, senses: tuple, side: dict,
+               run_points: dict, points: list, where: str,
+               energy_method: EnergyMethod = DEFAULT_ENERGY) -> pd.DataFrame:
+    """Turn one arc deck's results into rows of Liberty quantities, in the library's units."""
+    c, v = setup.conv, setup.vdd
+    rows = []
+    when = when_string(side)
+    for pt in points:
+        res = run_points[pt["id"]]
+        base = {"cell": cell, "related_pin": pin, "when": when, "i": pt["i"], "j": pt["j"],
+                "index_1": pt["slew"]}
+        loads = dict(pt["loads"])
+        for w, in_edge, (ws, we) in ((1, "rise", (pt["t1"], pt["t2"])),
+                                     (2, "fall", (pt["t2"], pt["tstop"]))):
+            switching = dict(senses)
+            # Settled and rail to rail: a cell that does not switch fully is an error, not a table.
+            final_in = v if in_edge == "rise" else 0.0
+            for o in all_outputs:
+                vf = res[f"v_{o}_{w}".lower()]
+                if o in switching:
+                    rising = (in_edge == "rise") == (switching[o] == "positive_unate")
+                    target = v if rising else 0.0
+                    if abs(vf - target) > 0.02 * v:
+                        raise HapgemError(
+                            f"output {o} did not switch rail to rail (ends at {vf:.4g} V, expected "
+                            f"{target:.4g} V) at point {pt['id']} window {w}; {where}")
+            energy = window_energy(setup, res, w, ws, we, energy_method)
+            qin = abs(res[f"qin_{w}"])
+            rows.append({**base, "pin": pin, "table": f"pin_charge_{in_edge}", "index_2": np.nan,
+                         "value": qin / v / c.cap})
+            if not switching:
+                for o in all_outputs:  # a hidden-power toggle must leave every output where it was
+                    v1, v2 = res[f"v_{o}_1".lower()], res[f"v_{o}_2".lower()]
+                    if abs(v1 - v2) > 0.02 * v or min(abs(v1), abs(v1 - v)) > 0.02 * v:
+                        raise HapgemError(f"output {o} moved ({v1:.4g} V, {v2:.4g} V) in a "
+                                          f"non-switching toggle at point {pt['id']}; {where}")
+                rows.append({**base, "pin": pin, "table": f"{in_edge}_power", "index_2": np.nan,
+                             "value": energy / c.energy})
+                continue
+            load_energy = 0.0
+            split_rise, split_fall = load_shares(setup, energy_method)
+            for o, sense in switching.items():
+                rising = (in_edge == "rise") == (sense == "positive_unate")
+                share = split_rise if rising else split_fall
+                load_energy += share * loads[o] * v * v
+            internal = (energy - load_energy) / len(switching)
+            for o, sense in switching.items():
+                rising = (in_edge == "rise") == (sense == "positive_unate")
+                edge = "rise" if rising else "fall"
+                out = {**base, "pin": o, "index_2": loads[o] / c.cap, "sense": sense}
+                rows.append({**out, "table": f"cell_{edge}",
+                             "value": res[f"d_{o}_{w}".lower()] / c.time})
+                rows.append({**out, "table": f"{edge}_transition",
+                             "value": res[f"t_{o}_{w}".lower()] / c.slew_derate_from_library / c.time})
+                rows.append({**out, "table": f"{edge}_power", "value": internal / c.energy})
+    return pd.DataFrame(rows)

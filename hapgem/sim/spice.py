@@ -1,0 +1,156 @@
+"""Rendering SPICE decks from their jinja2 templates and running them in ngspice, with a result cache.
+
+One ngspice batch process per deck; a deck holds many points in its .control block, so the models
+load once per deck. Results are cached under a hash of the rendered deck, the contents of every model
+file it reads, the kit's .spiceinit and the ngspice version: a re-run with nothing changed is served
+from the cache, and changing a model file invalidates exactly the results that read it.
+"""
+from __future__ import annotations
+
+import functools
+import hashlib
+import json
+import os
+import re
+import resource
+import shutil
+import subprocess
+import tempfile
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+
+from hapgem import HapgemError
+from hapgem.kit.kit import Corner, Kit
+
+DECKS = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(Path(__file__).resolve().parent / "decks"), trim_blocks=True, lstrip_blocks=True,
+    keep_trailing_newline=True, undefined=jinja2.StrictUndefined)
+
+_RES = re.compile(r"^RES (\S+)(.*)$")
+_NUM = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+def cache_dir() -> Path:
+    return Path(os.environ.get("HAPGEM_CACHE", Path.cwd() / "cache"))
+
+
+def work_dir() -> Path:
+    return Path(os.environ.get("HAPGEM_WORK", Path.cwd() / "build" / "decks"))
+
+
+@functools.cache
+def ngspice_version() -> str:
+    try:
+        out = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=30).stdout
+    except FileNotFoundError:
+        raise HapgemError("ngspice is not on PATH") from None
+    return out.strip().splitlines()[0] if out.strip() else "unknown"
+
+
+@dataclass
+class Deck:
+    """A rendered deck, what it is for (cell, arc, operating condition), and its result."""
+    kit: Kit
+    corner: Corner
+    cell: str
+    arc: str          # e.g. 'dc_states', 'A1__A2_0_B1_0', 'hidden:B1__A1_1_A2_1'
+    template: str
+    text: str
+    point_ids: tuple[str, ...]
+    # Resolved when rendered (in the parent process): pool workers may not see later env changes.
+    cache_root: Path = field(default_factory=lambda: cache_dir())
+    work_root: Path = field(default_factory=lambda: work_dir())
+
+    @property
+    def n_points(self) -> int:
+        return len(self.point_ids)
+
+    @property
+    def key(self) -> str:
+        h = hashlib.sha256()
+        for part in (self.text, self.kit.models_digest(self.corner), ngspice_version(),
+                     self.kit.spiceinit.read_text() if self.kit.spiceinit else ""):
+            h.update(part.encode())
+            h.update(b"\0")
+        return h.hexdigest()
+
+    @property
+    def path(self) -> Path:
+        """Where the deck is kept for reading and re-running by hand (git-ignored)."""
+        safe = re.sub(r"[^A-Za-z0-9_.-]+", "_", self.arc)
+        return self.work_root / self.kit.name / self.corner.name / self.cell / f"{safe}.sp"
+
+
+def render(kit: Kit, corner: Corner, cell: str, arc: str, template: str, **values) -> Deck:
+    text = DECKS.get_template(template).render(
+        template=template, kit=kit.name, corner=corner.name, model_line=kit.model_line(corner),
+        temperature=corner.temperature, cell=cell, **values)
+    ids = tuple(str(p["id"]) for p in values.get("points", values.get("states", [])))
+    return Deck(kit, corner, cell, arc, template, text, ids)
+
+
+@dataclass
+class Run:
+    deck: Deck
+    points: dict[str, dict[str, float]]   # point id -> {measurement name: value (SI units)}
+    cache_hit: bool
+    seconds: float        # ngspice wall time (0 when cached)
+    cpu: float = 0.0      # ngspice CPU time (user + system)
+
+
+def run(deck: Deck, use_cache: bool = True) -> Run:
+    """Run a deck, or fetch its cached result.
+
+    A failed run, a missing measurement or a point that is not a number is an error naming the
+    cell, arc, point and deck path; nothing is defaulted.
+    """
+    cached = deck.cache_root / deck.key[:2] / f"{deck.key}.json"
+    if use_cache and cached.is_file():
+        return Run(deck, json.loads(cached.read_text()), True, 0.0)
+    deck.path.parent.mkdir(parents=True, exist_ok=True)
+    deck.path.write_text(deck.text)
+    with tempfile.TemporaryDirectory(prefix="hapgem-") as tmp:
+        shutil.copy(deck.path, Path(tmp) / "deck.sp")
+        # One OpenMP thread per ngspice: the pool runs one process per core.
+        init = deck.kit.spiceinit.read_text() if deck.kit.spiceinit else ""
+        (Path(tmp) / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+        env = dict(os.environ, OMP_NUM_THREADS="1", **deck.kit.env)
+        t0, r0 = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
+        proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp, env=env,
+                              capture_output=True, text=True)
+        elapsed = time.time() - t0
+        r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
+    log = proc.stdout + proc.stderr
+    deck.path.with_suffix(".log").write_text(log)
+    where = f"cell {deck.cell}, arc {deck.arc}, {deck.kit.name}/{deck.corner.name}, deck {deck.path}"
+    results, failed = {}, {}
+    for line in proc.stdout.splitlines():
+        m = _RES.match(line.strip())
+        if not m:
+            continue
+        values = {}
+        for item in m.group(2).split():
+            name, _, value = item.partition("=")
+            if _NUM.match(value):
+                values[name.lower()] = float(value)
+            else:
+                failed.setdefault(m.group(1), name)
+        results[m.group(1)] = values
+    # Name the first point that did not give every measurement.
+    bad = next((p for p in deck.point_ids if p not in results or p in failed), None)
+    problems = [l.strip() for l in log.splitlines()
+                if re.search(r"\berror\b|timestep too small|singular matrix|no convergence", l, re.I)]
+    if proc.returncode != 0 or problems or bad is not None:
+        what = problems[0] if problems else f"ngspice exit {proc.returncode}"
+        if bad in failed:
+            what = f"measurement {failed[bad]} failed; first ngspice complaint: {what}"
+        raise HapgemError(f"ngspice failed at point {bad}: {what} ({where})")
+    cached.parent.mkdir(parents=True, exist_ok=True)
+    tmp_json = cached.with_suffix(".tmp")
+    tmp_json.write_text(json.dumps(results))
+    tmp_json.replace(cached)
+    return Run(deck, results, False, elapsed, cpu)
