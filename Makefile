@@ -86,8 +86,8 @@ SIGNOFF_LIB_sg13g2 := $(OUT)/sg13g2_stdcell__hapgem_tt_025C_1v20.lib
 .PHONY: sequential
 sequential: characterize merge
 	mkdir -p $(SEQ_REPORTS)
-	$(foreach k,$(KITS),$(PY) -m hapgem.checks.seqcompare --report $(OUT) $(k) signoff-check \
-	  $(SEQ_REPORTS)/timing_$(k).md > /dev/null &&) true
+	$(foreach k,$(KITS),$(HAPGEM) compare $(OUT)/$(k)/signoff-check --kit $(k) --corner signoff-check \
+	  --timing-report $(SEQ_REPORTS)/timing_$(k).md > /dev/null &&) true
 	$(foreach k,$(KITS),$(foreach c,borrow gate,\
 	  HAPGEM_LIBS=$(SIGNOFF_LIB_$(k)) \
 	  HAPGEM_NETLIST=tests/cases/seq_$(c)_$(k).v HAPGEM_TOP=seq_$(c) HAPGEM_CHECK=$(c) \

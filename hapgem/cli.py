@@ -6,8 +6,8 @@ import sys
 from hapgem import HapgemError
 
 # Each module has register(subparsers), which adds its sub-command with func=... set.
-SUBCOMMAND_MODULES = ["characterize.pipeline", "liberty.merge", "checks.summary", "characterize.bench",
-                      "estimate.figure", "checks.compare", "checks.verify", "checks.paths",
+SUBCOMMAND_MODULES = ["characterize.pipeline", "checks.summary", "characterize.bench",
+                      "estimate.report", "checks.compare", "checks.verify", "checks.paths",
                       "checks.power_study", "estimate.playback"]
 
 

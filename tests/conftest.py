@@ -21,8 +21,8 @@ def session_cache(tmp_path_factory):
             os.environ[k] = v
 
 
-from hapgem.characterize import pipeline as ch  # noqa: E402
-from hapgem.liberty.merge import merge  # noqa: E402
+from hapgem.characterize import pipeline as ch
+
 
 JOBS = max(2, len(os.sched_getaffinity(0)))
 # The fixed CI sample per kit: what abc needs to map (an inverter, a buffer, a NAND) and a gate
@@ -42,9 +42,9 @@ def sample(tmp_path_factory):
     results = {}
     for kit, cells in SAMPLE.items():
         results[kit] = ch.characterize(kit, "signoff-check", cells, out, jobs=JOBS, use_cache=False)
-        results[kit, "merged"] = merge(out, kit, "signoff-check")
+        results[kit, "merged"] = ch.merge(out, kit, "signoff-check")
     results["sleep"] = ch.characterize("sg13g2", "sensor-sleep", ["sg13g2_nand2_1"], out, jobs=JOBS)
-    results["sleep", "merged"] = merge(out, "sg13g2", "sensor-sleep")
+    results["sleep", "merged"] = ch.merge(out, "sg13g2", "sensor-sleep")
     return out, results
 
 
@@ -65,6 +65,6 @@ def seq_sample(tmp_path_factory, sample):
     for kit in SEQ:
         seq = ch.characterize(kit, "signoff-check", SEQ[kit], root / "seq", jobs=JOBS, use_cache=False,
                                    sample=True).written
-        written[kit] = {"seq": dict(zip(SEQ[kit], seq)), "seq_lib": merge(root / "seq", kit, "signoff-check"),
+        written[kit] = {"seq": dict(zip(SEQ[kit], seq)), "seq_lib": ch.merge(root / "seq", kit, "signoff-check"),
                         "comb_lib": results[kit, "merged"]}
     return written

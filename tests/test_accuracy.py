@@ -13,11 +13,9 @@ import numpy as np
 import pytest
 
 from hapgem import HapgemError
-from hapgem.checks import compare
-from hapgem.checks import paths
-from hapgem.checks import verify
 from hapgem.characterize import pipeline as ch
-from hapgem.estimate.figure import _interp_axis
+from hapgem.checks import compare, paths, verify
+from hapgem.liberty import read as lr
 from conftest import JOBS, SAMPLE
 
 CASES = Path(__file__).parent / "cases"
@@ -154,7 +152,7 @@ def test_verifier_catches_a_planted_fault_on_its_arc(sample, tmp_path, fault):
 # --- the comparison's reading of conditions, units and tables ---------------------------------------
 
 def test_when_conditions_match_as_sets_of_states():
-    info = compare.CellInfo("x", ("A1", "A2", "B1"), ("Y",), {"Y": "!((A1*A2)+B1)"}, "combinational", [])
+    info = lr.CellInfo("x", ("A1", "A2", "B1"), ("Y",), {"Y": "!((A1*A2)+B1)"}, "combinational", [])
     assert compare.when_states("!A1&A2", info) == compare.when_states("(!A1 * A2)", info)
     # a leakage `when` may name the output: "!A1&!A2&!B1&Y" is the state !A1&!A2&!B1
     assert compare.when_states("!A1&!A2&!B1&Y", info) == compare.when_states("!A1&!A2&!B1", info)
@@ -162,16 +160,16 @@ def test_when_conditions_match_as_sets_of_states():
 
 
 def test_shipped_tables_read_in_si_and_looked_up_as_opensta_does():
-    info = compare.read_tables(SKY130_SHIPPED, ["sky130_fd_sc_hd__nand2_1"])["sky130_fd_sc_hd__nand2_1"]
+    info = lr.read_tables(SKY130_SHIPPED, ["sky130_fd_sc_hd__nand2_1"])["sky130_fd_sc_hd__nand2_1"]
     t = next(t for t in info.tables if t.table == "cell_rise" and t.related_pin == "A")
     assert t.variables == ("input_transition", "total_output_net_capacitance")
     assert t.index[0][0] == pytest.approx(0.01e-9) and t.index[1][0] == pytest.approx(0.0005e-12)
     for k in range(3):   # on the grid the lookup is the table
         point = {"input_transition": t.index[0][k], "total_output_net_capacitance": t.index[1][k + 1]}
-        assert compare.lookup(t, point) == pytest.approx(t.values[k, k + 1])
+        assert t.at(point) == pytest.approx(t.values[k, k + 1])
     x, y = 0.07e-9, 0.005e-12    # off the grid: bilinear, as estimate's OpenSTA lookup
-    want = _interp_axis(tuple(t.index[1]), y, _interp_axis(tuple(t.index[0]), x, t.values, 0), 0)
-    assert compare.lookup(t, {"input_transition": x, "total_output_net_capacitance": y}) == pytest.approx(float(want))
+    want = lr.interp_axis(tuple(t.index[1]), y, lr.interp_axis(tuple(t.index[0]), x, t.values, 0), 0)
+    assert t.at({"input_transition": x, "total_output_net_capacitance": y}) == pytest.approx(float(want))
     e = next(t for t in info.tables if t.table == "rise_power" and t.related_pin == "A")
     assert e.quantity == "energy" and 1e-16 < abs(e.values).max() < 1e-12     # pJ read as J
 

@@ -12,14 +12,14 @@ import numpy as np
 import pytest
 
 from hapgem import HapgemError
-from hapgem.checks import flows
 from hapgem.cells import logic
-from hapgem.sim import measure
-from hapgem.sim import spice
+from hapgem.characterize import combinational
 from hapgem.characterize import pipeline as ch
-from hapgem.liberty import read as lr
+from hapgem.checks import flows
 from hapgem.kit.kit import load_corner, load_kit
-from hapgem.liberty.merge import merge
+from hapgem.liberty import read as lr
+from hapgem.sim import measure, spice
+
 from conftest import JOBS, SAMPLE
 
 CASES = Path(__file__).parent / "cases"
@@ -152,7 +152,7 @@ def test_changing_a_model_file_invalidates_its_results(tmp_path, sample):
         sub = k.subckt(k.reference_inverter)
         setup = measure.Setup(k, c, None, 2e-9)
         decks.append(spice.render(k, c, sub.cell, "dc_states", "dc_states.sp.j2", title="t",
-                                  subckt_text=sub.text, pins=sub.pins, supplies=ch._supplies(k, c),
+                                  subckt_text=sub.text, pins=sub.pins, supplies=k.supplies(c),
                                   inputs=sub.inputs, outputs=sub.outputs,
                                   states=[{"id": "0", "levels": [(sub.inputs[0], 0.0)]}]))
     keys = [d.key for d in decks]
@@ -179,7 +179,7 @@ def test_adaptive_step_agrees_with_a_fine_fixed_step(sample):
     senses = (("Y", "negative_unate"),)
     pts = measure.arc_points(setup, "A", sub.outputs, senses, grids.delay_slew[2:6], {"Y": grids.delay_load["Y"][:2]})
     fine = [dict(p, tstep=0.5e-12, tmax=0.5e-12) for p in pts]
-    runs = [spice.run(ch._arc_deck(setup, sub, "A", {}, p, f"step_{k}")) for k, p in enumerate((pts, fine))]
+    runs = [spice.run(combinational.arc_deck(setup, sub, "A", {}, p, f"step_{k}")) for k, p in enumerate((pts, fine))]
     errors = []
     for pid in runs[1].points:
         for name in ("d_y_1", "t_y_1", "d_y_2", "t_y_2"):
@@ -230,4 +230,4 @@ def test_cell_that_does_not_switch_at_a_corner_is_an_error():
     shipped = lr.read_library(kit.shipped_liberty(corner), ["sg13g2_nand2_1", kit.reference_inverter])
     setup = ch.make_setup(kit, corner, shipped)
     with pytest.raises(HapgemError, match=r"cell sg13g2_nand2_1 is not functional at sg13g2/sensor-sleep"):
-        ch.dc_states(setup, kit.subckt("sg13g2_nand2_1"), use_cache=False)
+        combinational.dc_states(setup, kit.subckt("sg13g2_nand2_1"), use_cache=False)

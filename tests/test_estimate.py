@@ -6,8 +6,9 @@ import numpy as np
 import pytest
 
 from hapgem import HapgemError, cli
+from hapgem.estimate import design, report
 from hapgem.estimate import figure as estimate
-from hapgem.liberty import read as liberty_read
+from hapgem.liberty import read as lr
 
 CASES = Path(__file__).parent / "cases"
 SIX = CASES / "six_point.lib"
@@ -60,10 +61,11 @@ def test_figure_scales_with_activity():
 
 
 def test_bilinear_like_opensta():
-    t = estimate.Table((0.0, 1.0), (0.0, 2.0), np.array([[0.0, 1.0], [2.0, 4.0]]))
-    assert t.at(0.5, 1.0) == pytest.approx(1.75)             # centre: mean of the corners
-    assert t.at(0.0, 4.0) == pytest.approx(2.0)              # extrapolated along load
-    assert t.at(2.0, 0.0) == pytest.approx(4.0)              # extrapolated along slew
+    t = lr.Table((lr.SLEW, lr.LOAD), (np.array([0.0, 1.0]), np.array([0.0, 2.0])), np.array([[0.0, 1.0], [2.0, 4.0]]))
+    at = lambda s, l: t.at({lr.SLEW: s, lr.LOAD: l})
+    assert at(0.5, 1.0) == pytest.approx(1.75)             # centre: mean of the corners
+    assert at(0.0, 4.0) == pytest.approx(2.0)              # extrapolated along load
+    assert at(2.0, 0.0) == pytest.approx(4.0)              # extrapolated along slew
     assert estimate.bounding_slews([0.1, 0.2, 0.4, 0.8], 0.8) == (0.1, 0.2, 0.8)
     assert estimate.bounding_slews([0.1, 0.2, 0.4], 0.05) == (0.1, 0.1, 0.1)
 
@@ -93,7 +95,7 @@ def test_prediction_end_to_end_on_the_ci_sample(seq_sample, tmp_path):
     # libraries `make estimate` reads: pe_mix is mapped onto the shipped sky130 library and onto each
     # sample, report_power runs on every mapping, and the report and its plot are written.
     new = {(kit, "signoff-check"): [w["comb_lib"], w["seq_lib"]] for kit, w in seq_sample.items()}
-    s = estimate.study(new, estimate.shipped_reference(), tmp_path / "work")
+    s = design.study(new, design.shipped_reference(), tmp_path / "work")
     ref = s.reference
     assert 300 <= ref.cells <= 5000
     assert not any("lpflow" in c or "clkbuf" in c for c in ref.counts)
@@ -102,7 +104,7 @@ def test_prediction_end_to_end_on_the_ci_sample(seq_sample, tmp_path):
     assert len(s.conditions) == 2
     for c in s.conditions:
         p = c.prediction
-        ours = {n for lib in c.libs for n in liberty_read.cell_names(lib)}
+        ours = {n for lib in c.libs for n in lr.cell_names(lib)}
         assert set(p.new.counts) <= ours and FLOPS[c.kit] in p.new.counts
         assert _finite_positive(p.new.pref_w_per_mhz, p.new.mix.w_per_mhz, p.predicted_w_per_mhz,
                                 *p.new.report.values())
@@ -115,7 +117,7 @@ def test_prediction_end_to_end_on_the_ci_sample(seq_sample, tmp_path):
             assert set(c.restricted.reference.counts) <= ours
             assert _finite_positive(c.restricted.predicted_w_per_mhz)
     md, png = tmp_path / "report" / "power_estimate.md", tmp_path / "report" / "power_estimate.png"
-    estimate.write_report(s, md, png)
+    report.write_report(s, md, png)
     text = md.read_text()
     assert f"Pref-mat = {ref.pref_w_per_mhz:.4g} W/MHz" in text and f"Plib-mat = {ref.mix.w_per_mhz:.4g} W/MHz" in text
     for c in s.conditions:

@@ -13,9 +13,9 @@ import sys
 from pathlib import Path
 
 from hapgem.characterize import pipeline as ch
-from hapgem.checks import compare
 from hapgem.checks import verify
 from hapgem.kit.kit import load_kit
+from hapgem.liberty import read as lr
 from conftest import JOBS
 
 GATE_SKY, GATE_SG = "sky130_fd_sc_hd__dlclkp_1", "sg13g2_slgcp_1"
@@ -138,7 +138,7 @@ def test_the_unplanted_sample_verifies_clean(seq_sample):
 def test_rise_and_fall_power_swapped_on_the_clock_gate(seq_sample, tmp_path):
     src = seq_sample["sg13g2"]["seq"][GATE_SG]
     # First, from our own tables: rise and fall differ there by more than the tolerance.
-    tabs = {t.table: t for t in compare.read_tables(src)[GATE_SG].tables
+    tabs = {t.table: t for t in lr.read_tables(src)[GATE_SG].tables
             if t.pin == "GCLK" and t.related_pin == "CLK" and t.table in ("rise_power", "fall_power")}
     rise, fall = tabs["rise_power"].values.ravel(), tabs["fall_power"].values.ravel()
     tol, floor = verify.TOLERANCES["internal_power rise_power"], verify.ABSOLUTE["energy"]

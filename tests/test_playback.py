@@ -1,6 +1,6 @@
 """Issue 6, item 4: a model neither OpenSTA nor Yosys reads, the power estimate's per-cell figures
-(hapgem/estimate.py), played back in ngspice against the kits' transistor netlists
-(hapgem/playback.py): the inverter and the NAND2 of each kit at signoff-check, and sg13g2's NAND2 at
+(hapgem/estimate/figure.py), played back in ngspice against the kits' transistor netlists
+(hapgem/estimate/playback.py): the inverter and the NAND2 of each kit at signoff-check, and sg13g2's NAND2 at
 sensor-sleep, from the CI sample's merged libraries. Every deck runs afresh in the session's
 empty cache; the planted copy (energies x1.3) plays back the same decks, from that cache."""
 import re

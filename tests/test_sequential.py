@@ -12,15 +12,15 @@ from pathlib import Path
 import pytest
 
 from hapgem import HapgemError
-from hapgem.checks import flows
-from hapgem.characterize import sequential as seqchar
-from hapgem.sim import functional as seqcheck
-from hapgem.checks import seqcompare
-from hapgem.cells import spec as seqspec
+from hapgem.cells import spec as cell_spec
+from hapgem.cells.seqarcs import Step
 from hapgem.characterize import pipeline as ch
-from hapgem.liberty import read as lr
+from hapgem.characterize import sequential
+from hapgem.checks import flows
 from hapgem.kit.kit import load_corner, load_kit
-from hapgem.liberty.merge import merge
+from hapgem.liberty import read as lr
+from hapgem.sim import functional, spice, stimulus
+
 from conftest import JOBS, SAMPLE, SEQ
 
 CASES = Path(__file__).parent / "cases"
@@ -33,7 +33,7 @@ SHIPPED = {"sky130": "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc
 def test_model_follows_liberty_semantics():
     kit = load_kit("sg13g2")
     sub = kit.subckt("sg13g2_sdfbbp_1")
-    m = seqspec.Model(seqspec.load_spec(sub.cell, sub.inputs, sub.outputs), sub.inputs)
+    m = cell_spec.Model(cell_spec.load_spec(sub.cell, sub.inputs, sub.outputs), sub.inputs)
     rest = m.rest()
     assert rest == {"CLK": 0, "D": 0, "RESET_B": 1, "SCD": 0, "SCE": 0, "SET_B": 1}
     # The scan mux at the capturing edge, then clear and preset together give H, L.
@@ -44,7 +44,7 @@ def test_model_follows_liberty_semantics():
     # A state the inputs forbid is unreachable: Q=1 while RESET_B holds the flop clear.
     assert m.prepare({**rest, "RESET_B": 0}, 1) is None
     gate = load_kit("sky130").subckt("sky130_fd_sc_hd__sdlclkp_2")
-    g = seqspec.Model(seqspec.load_spec(gate.cell, gate.inputs, gate.outputs), gate.inputs)
+    g = cell_spec.Model(cell_spec.load_spec(gate.cell, gate.inputs, gate.outputs), gate.inputs)
     # GCLK follows CLK only when GATE|SCE was high as CLK rose; GATE moving under a high CLK is held off.
     v = [{"CLK": 0, "GATE": 1, "SCE": 0}, {"CLK": 1, "GATE": 1, "SCE": 0}, {"CLK": 1, "GATE": 0, "SCE": 0}]
     assert [o["GCLK"] for _, o in g.run(v)] == [0, 1, 1]
@@ -55,7 +55,7 @@ def test_spec_must_name_every_netlist_pin(tmp_path):
     bad = tmp_path / "s.toml"
     bad.write_text('kind = "ff"\nclocked_on = "CLK"\nnext_state = "D"\n[outputs]\nQ = "IQ"\n')
     with pytest.raises(HapgemError, match="SCD, SCE are not in the spec"):
-        seqspec.load_spec(sub.cell, sub.inputs, sub.outputs, bad)
+        cell_spec.load_spec(sub.cell, sub.inputs, sub.outputs, bad)
 
 
 def test_a_spec_that_does_not_match_the_netlist_is_an_error(tmp_path):
@@ -65,7 +65,7 @@ def test_a_spec_that_does_not_match_the_netlist_is_an_error(tmp_path):
     shipped = lr.read_library(kit.shipped_liberty(corner), [cell, kit.reference_inverter])
     setup = ch.make_setup(kit, corner, shipped, 1.0)
     with pytest.raises(HapgemError, match=r"output Q is .* the spec says .*does not behave as its spec"):
-        seqchar.plan_cell(setup, shipped, cell, 1.0, use_cache=False, spec_path=CASES / "bad_spec_dfxtp.toml")
+        sequential.plan_cell(setup, shipped, cell, 1.0, use_cache=False, spec_path=CASES / "bad_spec_dfxtp.toml")
 
 
 # --- the written libraries ---------------------------------------------------------------------------
@@ -79,7 +79,7 @@ def test_written_sequential_liberty_reads_clean(seq_sample):
 
 
 def _cell_text(path: Path, cell: str) -> str:
-    text, spans = lr._text_and_cells(path)
+    text, spans = lr.text_and_cells(path)
     return text[slice(*spans[cell])]
 
 
@@ -172,16 +172,12 @@ def test_yosys_read_liberty_without_lib(seq_sample, tmp_path):
 def _capture_delay(kit: str, flop: str, offset: float, tmp_path: Path):
     """Clock-to-Q delay (s) when D rises `offset` before CLK (input-threshold crossings), simulated
     outside the bisection deck; None where Q does not end high."""
-    from hapgem.sim import measure
-    from hapgem.sim import spice
-    from hapgem.sim import stimulus
-    from hapgem.sim.stimulus import Step
     k = load_kit(kit)
     corner = load_corner(k, "signoff-check")
     shipped = lr.read_library(k.shipped_liberty(corner), [flop, k.reference_inverter])
     setup = ch.make_setup(k, corner, shipped, 1.0)
     sub = k.subckt(flop)
-    model = seqspec.Model(seqspec.load_spec(flop, sub.inputs, sub.outputs), sub.inputs)
+    model = cell_spec.Model(cell_spec.load_spec(flop, sub.inputs, sub.outputs), sub.inputs)
     grid = lr.cell_grids(shipped, flop)
     slew = grid.delay_slew[0]
     ramp = setup.ramp(slew, "rise")
@@ -194,7 +190,7 @@ def _capture_delay(kit: str, flop: str, offset: float, tmp_path: Path):
     loads = {o: grid.delay_load[o][0] * setup.conv.cap for o in sub.outputs}
     pt = stimulus.sequence_point(setup, model, steps, loads, "0")
     pt["tmax"] = stimulus.tmax(setup, ramp)
-    deck = seqcheck.render(setup, sub, model, [pt], f"capture_{offset * 1e12:.1f}ps")
+    deck = functional.render(setup, sub, model, [pt], f"capture_{offset * 1e12:.1f}ps")
     w = len(steps) - 1
     try:
         res = spice.run(deck, use_cache=False).points["0"]
@@ -213,7 +209,7 @@ def test_setup_bisection_holds_up_outside_its_deck(seq_sample, kit, tmp_path):
     captures within the 10% delay pushout, D 5 ps later does not (pushed out further, or missed).
     5 ps: the bisection step is 1 ps and the step cap moved answers by up to 3.3 ps."""
     flop = SEQ[kit][0]
-    info = seqcompare.compare.read_tables(seq_sample[kit]["seq"][flop])[flop]
+    info = lr.read_tables(seq_sample[kit]["seq"][flop])[flop]
     (setup_t,) = [t for t in info.tables if t.pin == "D" and t.timing_type == "setup_rising"
                   and t.table == "rise_constraint"]
     value = float(setup_t.values.ravel()[0])

@@ -3,7 +3,7 @@
 Each measured edge is found, not hand-written: for a related pin and the edge wanted, the side
 inputs and the state are searched (plainest condition first: asynchronous pins inactive, fewest
 ones, state left alone where it can be) until the spec's model says the toggle switches the output
-as wanted; hapgem.seqspec.Model.prepare gives the vectors that set that up from nothing known.
+as wanted; hapgem.cells.spec.Model.prepare gives the vectors that set that up from nothing known.
 
 Arcs (one deck each, points over the delay grid, both output edges):
 - ff:          clocked_on pin -> every output, rising_edge (falling_edge for a negative clock);
@@ -24,7 +24,18 @@ from dataclasses import dataclass
 from hapgem import HapgemError
 from hapgem.cells.logic import when_string
 from hapgem.cells.spec import Model
-from hapgem.sim.stimulus import Step
+
+
+@dataclass
+class Step:
+    """One vector of a sequence and how it is reached: the pins that change ramp at its start
+    (hapgem/sim/stimulus.py turns steps into PWL sources and measurement windows)."""
+    vector: dict                 # every input's level after this step
+    slew: float                  # index value (library time units) of the ramps in this step
+    measure: bool = False        # a measured window (exactly one pin changes)
+    label: str = ""              # what the window is for (arc name), kept on its rows
+    when: str = ""               # the Liberty condition the window stands for
+    settle: float | None = None  # seconds after the ramp; None: the preconditioning default
 
 
 @dataclass(frozen=True)

@@ -12,7 +12,7 @@ ff and latch; the internal_node for a clock gate), e.g. Q = "IQ", GCLK = "CLK&M0
 Optional [pins] gives nextstate_type per input (data, scan_in, scan_enable), written to the Liberty.
 
 The model steps the state through a sequence of input vectors, as the Liberty semantics say; the
-functional transient (hapgem/seqcheck.py) holds the netlist to it, so a spec that does not match the
+functional transient (hapgem/sim/functional.py) holds the netlist to it, so a spec that does not match the
 netlist is an error.
 """
 from __future__ import annotations

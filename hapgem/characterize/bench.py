@@ -13,10 +13,11 @@ from pathlib import Path
 
 from joblib import Parallel, delayed
 
+from hapgem.characterize import combinational
 from hapgem.characterize import pipeline as ch
+from hapgem.kit.kit import load_corner, load_kit
 from hapgem.liberty import read as lr
 from hapgem.sim import spice
-from hapgem.kit.kit import load_corner, load_kit
 
 
 def bench(kit_name: str, corner_name: str, cell: str, jobs: int, naive_sample: int = 8) -> dict:
@@ -26,7 +27,7 @@ def bench(kit_name: str, corner_name: str, cell: str, jobs: int, naive_sample: i
     ratio, _ = ch.slew_ratio(kit, corner, shipped, jobs, use_cache=True)
     setup = ch.make_setup(kit, corner, shipped, ratio)
     t0 = time.time()
-    plan = ch.plan_cell(setup, shipped, cell, ratio, use_cache=False)
+    plan = combinational.plan_cell(setup, shipped, cell, ratio, use_cache=False)
     decks = [d[0] for d in plan.decks]
     runs = ch.run_decks(decks, jobs, use_cache=False)
     wall = time.time() - t0
@@ -36,7 +37,7 @@ def bench(kit_name: str, corner_name: str, cell: str, jobs: int, naive_sample: i
     deck0, pin, senses, side, pts = plan.decks[0]
     step = max(1, len(pts) // naive_sample)
     sample = pts[::step][:naive_sample]
-    singles = [ch._arc_deck(setup, plan.subckt, pin, side, [p], f"naive_{p['id']}") for p in sample]
+    singles = [combinational.arc_deck(setup, plan.subckt, pin, side, [p], f"naive_{p['id']}") for p in sample]
     t1 = time.time()
     naive_runs = Parallel(n_jobs=jobs)(delayed(spice.run)(d, False) for d in singles)
     naive_wall_sample = time.time() - t1

@@ -1,44 +1,39 @@
-"""`hapgem characterize`: kit + operating condition + cells -> decks -> ngspice -> tables -> Liberty.
+"""`hapgem characterize`: the one pipeline for every cell.
 
-Per cell: a DC deck finds the truth table (hence the Liberty `function`) and the state-dependent
-leakage; the function gives the arcs (every input and side state that flips an output) and the
-non-switching toggles (hidden power); one transient deck per arc runs all its grid points.
-All decks of all cells go through one joblib pool.
+kit + operating condition + cell -> its arcs (from the function for gates, hapgem/characterize/
+combinational.py; from the spec for sequential cells, hapgem/characterize/sequential.py) -> decks ->
+ngspice (all decks of all cells through one joblib pool) -> one measurement table per cell -> one
+Liberty writer (hapgem/liberty/write.py) -> `hapgem merge`. A cell's kind decides how its arcs are
+found and measured (KINDS), not which pipeline it goes through.
 """
 from __future__ import annotations
 
 import dataclasses
-import itertools
 import sys
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-import pandas as pd
 from joblib import Parallel, delayed
 
 from hapgem import HapgemError
-from hapgem.liberty import read as lr
-from hapgem.cells import logic
-from hapgem.sim import measure
-from hapgem.sim import spice
+from hapgem.cells import spec as cell_spec
+from hapgem.characterize import combinational, sequential
 from hapgem.kit.kit import Corner, Kit, load_corner, load_kit
+from hapgem.liberty import merge as liberty_merge
+from hapgem.liberty import read as lr
+from hapgem.liberty import write
+from hapgem.sim import constraint, measure, spice
 from hapgem.sim.measure import Setup
 
+# How each kind of cell is planned, measured and described: a cell with a spec
+# (hapgem/cells/specs/<cell>.toml) is sequential, any other a gate.
+KINDS = {"combinational": combinational, "sequential": sequential}
 
-@dataclass
-class CellPlan:
-    """What is known about a cell before its transients run."""
-    cell: str
-    subckt: object
-    grids: lr.CellGrids
-    truth: dict                      # output -> {input bits: 0/1}
-    leakage: list                    # [(when, value in leakage_power_unit)]
-    arcs: list                       # [logic.Sensitisation]
-    hidden: list                     # [(pin, side state)]
-    dc_cache_hit: bool = False
-    decks: list = field(default_factory=list)   # [(spice.Deck, related_pin, senses, side, points)]
+
+def kind_of(cell: str):
+    return KINDS["sequential" if cell_spec.has_spec(cell) else "combinational"]
 
 
 # --- conventions that need a measurement ------------------------------------------------------
@@ -54,13 +49,14 @@ def load_share(shipped_lib, inverter: str) -> tuple[float, float]:
     """
     cell = shipped_lib.get_group("cell", inverter)
     v = lr.attr(shipped_lib, "nom_voltage")
+    tpl = lr.templates(shipped_lib)
     slopes = {}
     for pin in lr.pins(cell, "output"):
         for ip in pin.get_groups("internal_power"):
             for kind in ("rise_power", "fall_power"):
-                tab = lr.table(ip, kind)
-                if tab is not None and tab[1] is not None and kind not in slopes:
-                    slopes[kind] = float(np.polyfit(tab[1], tab[2][0], 1)[0]) / (v * v)
+                tab = lr.first_table(ip, kind, tpl)
+                if tab is not None and len(tab.index) == 2 and kind not in slopes:
+                    slopes[kind] = float(np.polyfit(tab.index[1], tab.values[0], 1)[0]) / (v * v)
     if len(slopes) != 2:
         raise HapgemError(f"shipped Liberty has no 2-D rise_power and fall_power on {inverter} to read "
                           f"the load-energy convention from")
@@ -93,7 +89,7 @@ def slew_ratio(kit: Kit, corner: Corner, shipped_lib, jobs: int, use_cache: bool
         senses = ((out, "negative_unate"),)
         pts = measure.arc_points(setup, pin, sub.outputs, senses, [grids.delay_slew[i]],
                                  {out: (grids.delay_load[out][j],)})
-        decks.append((setup, pts, _arc_deck(setup, sub, pin, {}, pts, "slew_ratio")))
+        decks.append((setup, pts, combinational.arc_deck(setup, sub, pin, {}, pts, "slew_ratio")))
     runs = Parallel(n_jobs=min(jobs, 2))(delayed(spice.run)(d, use_cache) for _, _, d in decks)
     slews = []
     for (setup, pts, deck), run in zip(decks, runs):
@@ -106,121 +102,6 @@ def slew_ratio(kit: Kit, corner: Corner, shipped_lib, jobs: int, use_cache: bool
             f"{grids.delay_slew[i]:g}, load {grids.delay_load[out][j]:g}) at {corner.voltage:g} V "
             f"to that at {signoff.voltage:g} V")
     return ratio, note
-
-
-# --- decks --------------------------------------------------------------------------------------
-
-def _supplies(kit: Kit, corner: Corner):
-    return [(p, kit.pg_voltage(p, corner)) for p in kit.pg_pins]
-
-
-def _arc_deck(setup: Setup, sub, pin: str, side: dict, points, arc: str) -> spice.Deck:
-    v = setup.vdd
-    return spice.render(setup.kit, setup.corner, sub.cell, arc, "arc_tran.sp.j2",
-                        title=f"{sub.cell} {arc}", subckt_text=sub.text, pins=sub.pins,
-                        supplies=_supplies(setup.kit, setup.corner),
-                        side=[(p, v * b) for p, b in side.items()], pin=pin,
-                        outputs=sub.outputs, points=points, vdd=v)
-
-
-def dc_states(setup: Setup, sub, use_cache: bool):
-    """Truth table and leakage of every input state, from one DC deck."""
-    kit, corner, v = setup.kit, setup.corner, setup.vdd
-    sts = logic.states(sub.inputs)
-    deck = spice.render(kit, corner, sub.cell, "dc_states", "dc_states.sp.j2", title=f"{sub.cell} DC states",
-                        subckt_text=sub.text, pins=sub.pins, supplies=_supplies(kit, corner),
-                        inputs=sub.inputs, outputs=sub.outputs,
-                        states=[{"id": str(k), "levels": [(p, v * b) for p, b in s.items()]}
-                                for k, s in enumerate(sts)])
-    run = spice.run(deck, use_cache)
-    truth = {o: {} for o in sub.outputs}
-    leakage = []
-    for k, s in enumerate(sts):
-        res = run.points[str(k)]
-        bits = tuple(s.values())
-        for o in sub.outputs:
-            vo = res[f"v_{o}".lower()]
-            if vo > 0.9 * v:
-                truth[o][bits] = 1
-            elif vo < 0.1 * v:
-                truth[o][bits] = 0
-            else:
-                raise HapgemError(f"cell {sub.cell} is not functional at {kit.name}/{corner.name}: "
-                                  f"output {o} sits at {vo:.3g} V of {v:g} V in state "
-                                  f"{logic.when_string(s)} (deck {deck.path})")
-        power = sum(-kit.pg_voltage(p, corner) * res[f"i_{p}".lower()] for p in setup.powered_sources())
-        leakage.append((logic.when_string(s), power / setup.conv.leakage))
-    return truth, leakage, run
-
-
-def plan_cell(setup: Setup, shipped_lib, cell: str, slew_scale: float, use_cache: bool) -> CellPlan:
-    sub = setup.kit.subckt(cell)
-    if not sub.outputs or not sub.inputs:
-        raise HapgemError(f"cell {cell}: no inputs or outputs found in its netlist; not a combinational cell")
-    shipped = lr.cell_grids(shipped_lib, cell, lr.attr(shipped_lib, "default_max_transition"))
-    grids = refined(_scaled(shipped, slew_scale), setup.kit.refine)
-    truth, leakage, dc_run = dc_states(setup, sub, use_cache)
-    arcs, hidden = logic.sensitisations(sub.inputs, sub.outputs, truth)
-    if not arcs:
-        raise HapgemError(f"cell {cell}: no input flips any output; the engine supports combinational cells only")
-    plan = CellPlan(cell, sub, grids, truth, leakage, arcs, hidden, dc_run.cache_hit)
-    for a in arcs:
-        pts = measure.arc_points(setup, a.related_pin, sub.outputs, a.senses, grids.delay_slew,
-                                 {o: grids.delay_load[o] for o in sub.outputs})
-        plan.decks.append((_arc_deck(setup, sub, a.related_pin, a.side_dict, pts, a.tag),
-                           a.related_pin, a.senses, a.side_dict, pts))
-    for pin, side in hidden:
-        side = dict(side)
-        pts = measure.arc_points(setup, pin, sub.outputs, (), grids.hidden_slew,
-                                 {o: grids.delay_load[o][:1] for o in sub.outputs})
-        tag = "hidden:" + logic.Sensitisation(pin, tuple(side.items()), ()).tag
-        plan.decks.append((_arc_deck(setup, sub, pin, side, pts, tag), pin, (), side, pts))
-    return plan
-
-
-def _insert(grid: tuple, points: dict) -> tuple:
-    """Geometric points inserted into grid intervals: points[k] of them between index k and k+1."""
-    out = [grid[0]]
-    for k, (a, b) in enumerate(zip(grid, grid[1:])):
-        n = points.get(k, 0)
-        out += [round(a * (b / a) ** (m / (n + 1)), 6) for m in range(1, n + 1)]
-        out.append(b)
-    return tuple(out)
-
-
-def refined(g: lr.CellGrids, rules) -> lr.CellGrids:
-    """The grids with the kit's [[refine]] rules applied: {variable, intervals, points}, where
-    variable is input_net_transition (the delay and power slew index) or
-    total_output_net_capacitance (every output's load index), and the intervals are counted on the
-    shipped index (0: between its first and second value)."""
-    per = {}
-    for r in rules:
-        if r["variable"] not in ("input_net_transition", "total_output_net_capacitance"):
-            raise HapgemError(f"[[refine]] variable {r['variable']} is not an index Hapgem refines")
-        for k in r["intervals"]:
-            per.setdefault(r["variable"], {})[k] = int(r["points"])
-    if "input_net_transition" in per:
-        ins = lambda t: _insert(t, per["input_net_transition"])
-        g = dataclasses.replace(g, delay_slew=ins(g.delay_slew), power_slew=ins(g.power_slew))
-    if "total_output_net_capacitance" in per:
-        ins = lambda t: _insert(t, per["total_output_net_capacitance"])
-        g = dataclasses.replace(g, delay_load={p: ins(t) for p, t in g.delay_load.items()},
-                                power_load={p: ins(t) for p, t in g.power_load.items()})
-    return g
-
-
-def refine_note(rules) -> str:
-    return "; ".join(f"{r['variable']} index refined: {r['points']} geometric point(s) in interval(s) "
-                     f"{', '.join(str(k) for k in r['intervals'])} (0 = first)" for r in rules)
-
-
-def _scaled(g: lr.CellGrids, k: float) -> lr.CellGrids:
-    if k == 1.0:
-        return g
-    s = lambda t: tuple(round(x * k, 6) for x in t)
-    return lr.CellGrids(s(g.delay_slew), g.delay_load, s(g.power_slew), g.power_load, s(g.hidden_slew),
-                        {p: round(v * k, 6) for p, v in g.max_transition.items()}, g.max_capacitance,
-                        (s(g.constraint[0]), s(g.constraint[1])) if g.constraint else None)
 
 
 # --- the pool -------------------------------------------------------------------------------------
@@ -261,16 +142,33 @@ class Result:
     seconds: float
 
 
-def characterize(kit_name: str, corner_name: str, cells: list[str], out: Path, jobs: int = 1,
-                 use_cache: bool = True, netlist: str | None = None, sample: int = 0) -> Result:
-    """netlist: another cell netlist to read instead of the kit's (a planted-fault copy);
-    sample: the CI sample, every grid of the sequential cells cut to its first n points (the header
-    and the library name say so)."""
-    from hapgem.liberty import write as liberty_write
-    from hapgem.characterize import seq_liberty
-    from hapgem.characterize import sequential as seqchar
-    from hapgem.cells import spec as seqspec
+def header(setup: Setup, grid_note: str, sample: int = 0, what: str = "cells") -> dict:
+    """The library header every per-cell file carries (merge checks that they agree); `what` names
+    the cells of a sample."""
+    kit, corner = setup.kit, setup.corner
+    name = write.library_name(kit, corner)
+    if sample:
+        grid_note += "; " + lr.sample_note(int(sample), what)
+        name += write.SAMPLE_SUFFIX
+    # The constraint criterion is a library-wide statement: every file carries it, so that
+    # sequential and combinational per-cell files merge under one header.
+    return {"name": name, "kit": {"name": kit.name, "library": kit.library,
+                                  "reference_inverter": kit.reference_inverter},
+            "corner": {"name": corner.name, "section": corner.section, "voltage": corner.voltage,
+                       "temperature": corner.temperature},
+            "conv": dataclasses.asdict(setup.conv), "shipped_name": kit.shipped_liberty(corner).name,
+            "grid_note": grid_note, "share": setup.load_share, "notes": [constraint.criterion_note(setup)],
+            "opc": write.operating_condition_name(corner),
+            "voltage_map": [(p, kit.pg_voltage(p, corner)) for p in kit.pg_pins]}
 
+
+def characterize(kit_name: str, corner_name: str, cells: list[str], out: Path, jobs: int = 1,
+                 use_cache: bool = True, netlist: str | None = None, sample: int = 0,
+                 tables: Path | None = None) -> Result:
+    """netlist: another cell netlist to read instead of the kit's (a planted-fault copy);
+    sample: the CI sample, every grid cut to its first n points (the header and the library name
+    say so); tables: also write there the writer's whole input, each cell's measurement table
+    (<cell>.table.csv), description (<cell>.cell.json) and header (<cell>.header.json)."""
     t0 = time.time()
     kit = load_kit(kit_name, netlist)
     corner = load_corner(kit, corner_name)
@@ -280,48 +178,46 @@ def characterize(kit_name: str, corner_name: str, cells: list[str], out: Path, j
     shipped_lib = lr.read_library(shipped_path, sorted(set(cells) | {kit.reference_inverter}))
     ratio, grid_note = slew_ratio(kit, corner, shipped_lib, jobs, use_cache)
     if kit.refine:
-        grid_note += "; " + refine_note(kit.refine)
+        grid_note += "; " + lr.refine_note(kit.refine)
     setup = make_setup(kit, corner, shipped_lib, ratio)
-    # Cells with a sequential spec (hapgem/cells/<cell>.toml) go through hapgem/seqchar.py; their
-    # decks share the pool and run after the combinational ones.
-    sequential = [c for c in cells if seqspec.has_spec(c)]
-    combinational = [c for c in cells if c not in sequential]
-    plans = Parallel(n_jobs=max(1, min(jobs, len(combinational))))(
-        delayed(plan_cell)(setup, shipped_lib, c, ratio, use_cache) for c in combinational)
-    seq_plans = Parallel(n_jobs=max(1, min(jobs, len(sequential))))(
-        delayed(seqchar.plan_cell)(setup, shipped_lib, c, ratio, use_cache, sample=sample) for c in sequential)
-    decks = [d[0] for p in plans for d in p.decks] + [d.deck for p in seq_plans for d in p.decks]
+    # Sequential cells plan after the gates (their functional check runs first), so that their
+    # decks, the long bisections among them, share the pool with everything else.
+    order = sorted(cells, key=lambda c: kind_of(c) is sequential)
+    plans = Parallel(n_jobs=max(1, min(jobs, len(order))))(
+        delayed(kind_of(c).plan_cell)(setup, shipped_lib, c, ratio, use_cache, sample=sample) for c in order)
+    decks = [d for p in plans for d in p.spice_decks()]
     print(f"{kit.name}/{corner.name}: {len(cells)} cells, {len(decks)} decks, "
           f"{sum(d.n_points for d in decks)} points", file=sys.stderr)
     runs = iter(run_decks(decks, jobs, use_cache))
-    hits = sum(p.dc_cache_hit for p in plans)
-    misses = len(plans) - hits
+    planned = [hit for p in plans for hit in p.planning_hits]
+    hits, misses = sum(planned), len(planned) - sum(planned)
+    kinds = {kind_of(c) for c in cells}
+    head = header(setup, grid_note, sample, {sequential: "sequential cells", combinational: "gates"}.get(
+        kinds.pop() if len(kinds) == 1 else None, "cells"))
     written = []
     for plan in plans:
-        frames = []
-        for deck, pin, senses, side, pts in plan.decks:
-            run = next(runs)
-            hits, misses = hits + run.cache_hit, misses + (not run.cache_hit)
-            where = f"cell {plan.cell}, arc {deck.arc}, deck {deck.path}"
-            df = measure.reduce_arc(setup, plan.cell, pin, plan.subckt.outputs, senses, side,
-                                    run.points, pts, where)
-            df["arc"] = deck.arc
-            frames.append(df)
-        table = pd.concat(frames, ignore_index=True)
+        kind = kind_of(plan.cell)
+        cell_runs = [next(runs) for _ in plan.spice_decks()]
+        hits += sum(r.cache_hit for r in cell_runs)
+        misses += sum(not r.cache_hit for r in cell_runs)
+        table = kind.measure_cell(setup, plan, cell_runs)
         path = Path(out) / kit.name / corner.name / f"{plan.cell}.lib"
-        liberty_write.write_cell(path, setup, plan, table, grid_note)
+        description = kind.describe(setup, plan, table)
+        write.write_cell(path, head, description, table)
         written.append(path)
-    for plan in seq_plans:
-        seq_runs = [next(runs) for _ in plan.decks]
-        hits += sum(r.cache_hit for r in seq_runs)
-        misses += sum(not r.cache_hit for r in seq_runs)
-        path = Path(out) / kit.name / corner.name / f"{plan.cell}.lib"
-        seq_note = grid_note + ("; " + seqchar.sample_note(int(sample)) if sample else "")
-        seq_liberty.write_cell(path, setup, plan, seq_runs, seq_note, sample)
-        written.append(path)
+        if tables:
+            write.save_input(Path(tables), head, description, table)
     print(f"{kit.name}/{corner.name}: wrote {len(written)} Liberty files in {time.time() - t0:.1f} s; "
           f"cache hits {hits}, misses {misses}", file=sys.stderr)
     return Result(written, hits, misses, time.time() - t0)
+
+
+def merge(out_dir: Path, kit_name: str, corner_name: str) -> Path:
+    """`hapgem merge`: the per-cell files of one kit and operating condition into one library."""
+    kit = load_kit(kit_name)
+    corner = load_corner(kit, corner_name)
+    return liberty_merge.merge(Path(out_dir) / kit.name / corner.name,
+                               Path(out_dir) / f"{write.library_name(kit, corner)}.lib")
 
 
 def register(sub):
@@ -333,5 +229,12 @@ def register(sub):
     p.add_argument("--jobs", type=int, default=1)
     p.add_argument("--no-cache", action="store_true")
     p.add_argument("--netlist", help="another cell netlist to read instead of the kit's (a planted-fault copy)")
+    p.add_argument("--sample", type=int, default=0, help="cut every grid to its first N points (a CI sample)")
+    p.add_argument("--tables", type=Path, help="also write each cell's measurement table and description here")
     p.set_defaults(func=lambda a: characterize(a.kit, a.corner, a.cells, a.out, a.jobs,
-                                               not a.no_cache, a.netlist))
+                                               not a.no_cache, a.netlist, a.sample, a.tables))
+    p = sub.add_parser("merge", help="merge per-cell Liberty files into one library")
+    p.add_argument("dir", type=Path)
+    p.add_argument("--kit", required=True)
+    p.add_argument("--corner", required=True)
+    p.set_defaults(func=lambda a: merge(a.dir, a.kit, a.corner))

@@ -1,31 +1,31 @@
-"""Sequential cells through the engine: spec -> functional check -> decks -> tables -> Liberty.
+"""Sequential cells (flip-flops, latches, clock gates): arcs from the spec, measured by vector sequences.
 
-Per cell (one with a spec in hapgem/cells/specs/): the functional transient holds the netlist to its spec
-(hapgem/seqcheck.py), then decks are planned for
-  - leakage: every input vector with every state the cell can hold (hapgem.seqarcs.leakage_states),
+Per cell (one with a spec in hapgem/cells/specs/): the functional transient holds the netlist to its
+spec (hapgem/sim/functional.py), then decks are planned for
+  - leakage: every input vector with every state the cell can hold (hapgem.cells.seqarcs.leakage_states),
     set by a clocked preconditioning and held LEAK_HOLD; the supply currents at the end of the hold,
     checked settled against their value at 80% of it;
   - timing arcs with delay, transition and internal power over the kit's delay grid (seqarcs.delay_arcs);
   - hidden power over the kit's passive grid, every non-switching toggle with its `when`;
-  - constraints by bisection over the kit's constraint grids (hapgem/constraint.py).
-The decks go through characterize.run_decks with the combinational ones; this module reduces them.
+  - constraints by bisection over the kit's constraint grids (hapgem/sim/constraint.py).
+The pipeline (hapgem/characterize/pipeline.py) runs the decks with every other cell's, then
+`measure_cell` turns the runs into the measurement table and `describe` names its Liberty groups:
+the ff / latch group and the clock gate's statetable from the spec, every number from our runs.
 """
 from __future__ import annotations
 
+import itertools
 from dataclasses import dataclass, field
 
 import pandas as pd
 
 from hapgem import HapgemError
-from hapgem.sim import constraint
 from hapgem.cells import seqarcs
-from hapgem.sim import functional as seqcheck
-from hapgem.sim import spice
-from hapgem.sim import stimulus
-from hapgem.liberty import read as lr
-from hapgem.sim.measure import Setup
+from hapgem.cells.seqarcs import Step
 from hapgem.cells.spec import Model, load_spec
-from hapgem.sim.stimulus import Step
+from hapgem.liberty import read as lr
+from hapgem.sim import constraint, functional, measure, spice, stimulus
+from hapgem.sim.measure import Setup
 
 # Leakage is a DC quantity, but a latch's state has no unique DC solution; so the state is set by a
 # transient and then held LEAK_HOLD with the step free to grow to LEAK_TMAX, integrated by Gear
@@ -60,8 +60,14 @@ class SeqPlan:
     checks: list
     decks: list = field(default_factory=list)
 
+    def spice_decks(self) -> list[spice.Deck]:
+        return [d.deck for d in self.decks]
 
-def _loads(grids: lr.CellGrids, outputs, j: int, setup: Setup) -> dict:
+    # The functional check is not counted among the run's cache hits and misses.
+    planning_hits = ()
+
+
+def loads_at(grids: lr.CellGrids, outputs, j: int, setup: Setup) -> dict:
     return {o: grids.delay_load[o][j] * setup.conv.cap for o in outputs}
 
 
@@ -80,34 +86,18 @@ def leakage_deck(setup: Setup, sub, model: Model, loads: dict, prep_slew: float)
         pt["tmax"] = LEAK_TMAX
         pt["when"] = when
         points.append(pt)
-    deck = seqcheck.render(setup, sub, model, points, "leakage", options="method=gear maxord=2")
+    deck = functional.render(setup, sub, model, points, "leakage", options="method=gear maxord=2")
     return SeqDeck(deck, "leakage", points)
 
 
-def sample_note(n: int) -> str:
-    first = "the first point" if n == 1 else f"the first {n} points"
-    return (f"CI sample: sequential cells on {first} of every delay, power and hidden-power index and the first "
-            f"point of every constraint index only (fastest slews, smallest loads), not a library to sign off with.")
-
-
-def _first_points(g: lr.CellGrids, c: constraint.ConstraintGrids, n: int = 1):
-    """The CI sample: every delay, power and hidden-power index cut to its first n points, every
-    constraint index to its first point."""
-    cut, one = (lambda t: tuple(t[:n])), (lambda t: tuple(t[:1]))
-    return (lr.CellGrids(cut(g.delay_slew), {o: cut(v) for o, v in g.delay_load.items()}, cut(g.power_slew),
-                         {o: cut(v) for o, v in g.power_load.items()}, cut(g.hidden_slew), g.max_transition,
-                         g.max_capacitance, g.constraint),
-            constraint.ConstraintGrids(one(c.related), one(c.constrained), {k: one(v) for k, v in c.mpw.items()}))
-
-
 def cell_grids(setup: Setup, shipped_lib, cell: str, slew_scale: float, sample: int = 0):
-    """The delay, power and constraint grids of a cell: the combinational cells' (shipped, scaled,
-    refined) and the kit's constraint grids; sample (n > 0): the CI sample's first n points."""
-    from hapgem.characterize.pipeline import _scaled, refined
-    grids = refined(_scaled(lr.cell_grids(shipped_lib, cell, lr.attr(shipped_lib, "default_max_transition")),
-                            slew_scale), setup.kit.refine)
+    """The delay, power and constraint grids of a cell: the gates' (shipped, scaled, refined) and the
+    kit's constraint grids; sample (n > 0): the CI sample's first n points of the delay, power and
+    hidden-power grids and the first point of every constraint grid."""
+    grids = lr.refined(lr.scaled(lr.cell_grids(shipped_lib, cell, lr.attr(shipped_lib, "default_max_transition")),
+                                 slew_scale), setup.kit.refine)
     cgrids = constraint.scaled(constraint.shipped_grids(shipped_lib, cell), slew_scale)
-    return _first_points(grids, cgrids, int(sample)) if sample else (grids, cgrids)
+    return (lr.first_points(grids, int(sample)), constraint.first_point(cgrids)) if sample else (grids, cgrids)
 
 
 def plan_cell(setup: Setup, shipped_lib, cell: str, slew_scale: float, use_cache: bool,
@@ -117,8 +107,8 @@ def plan_cell(setup: Setup, shipped_lib, cell: str, slew_scale: float, use_cache
     model = Model(spec, sub.inputs)
     grids, cgrids = cell_grids(setup, shipped_lib, cell, slew_scale, sample)
     prep_slew = grids.delay_slew[0]
-    small = _loads(grids, sub.outputs, 0, setup)
-    seqcheck.check(setup, sub, model, small, prep_slew, use_cache)   # a wrong spec stops here
+    small = loads_at(grids, sub.outputs, 0, setup)
+    functional.check(setup, sub, model, small, prep_slew, use_cache)   # a wrong spec stops here
     arcs = seqarcs.delay_arcs(model)
     checks = constraint.checks_for(model, sorted(cgrids.mpw))
     plan = SeqPlan(cell, sub, spec, model, grids, cgrids, arcs, checks)
@@ -155,7 +145,7 @@ def chunked(setup: Setup, sub, model: Model, points: list, name: str, kind: str,
     for c in range(0, len(points), HIDDEN_CHUNK):
         chunk = points[c:c + HIDDEN_CHUNK]
         label = name + (f"_{c // HIDDEN_CHUNK}" if len(points) > HIDDEN_CHUNK else "")
-        out.append(SeqDeck(seqcheck.render(setup, sub, model, chunk, label), kind, chunk, what))
+        out.append(SeqDeck(functional.render(setup, sub, model, chunk, label), kind, chunk, what))
     return out
 
 
@@ -163,14 +153,14 @@ def plan_decks(setup: Setup, plan: SeqPlan, prep_slew: float) -> list[SeqDeck]:
     """Every deck of a planned cell on its grids: leakage, delay arcs, hidden power, constraints.
     prep_slew: the slew of the preconditioning steps (the first of the full delay grid)."""
     sub, model, grids, cgrids = plan.subckt, plan.model, plan.grids, plan.cgrids
-    small = _loads(grids, sub.outputs, 0, setup)
+    small = loads_at(grids, sub.outputs, 0, setup)
     decks = [leakage_deck(setup, sub, model, small, prep_slew)]
     for arc in plan.arcs:
-        points = [arc_point(setup, model, arc, slew, _loads(grids, sub.outputs, j, setup), prep_slew,
+        points = [arc_point(setup, model, arc, slew, loads_at(grids, sub.outputs, j, setup), prep_slew,
                             f"{i}_{j}", i=i, j=j)
                   for i, slew in enumerate(grids.delay_slew)
                   for j in range(len(grids.delay_load[sub.outputs[0]]))]
-        decks.append(SeqDeck(seqcheck.render(setup, sub, model, points, arc.label), "arc", points, arc))
+        decks.append(SeqDeck(functional.render(setup, sub, model, points, arc.label), "arc", points, arc))
     for pin, edges in seqarcs.hidden_toggles(model).items():
         points = hidden_points(setup, model, edges, grids.hidden_slew, small, prep_slew)
         decks += chunked(setup, sub, model, points, f"hidden:{pin}", "hidden", pin)
@@ -202,18 +192,95 @@ def leakage(setup: Setup, plan: SeqPlan, sd: SeqDeck, run: spice.Run) -> list[tu
     return out
 
 
-def tables(setup: Setup, plan: SeqPlan, runs: list[spice.Run]) -> dict:
-    """Everything measured for one cell: leakage, window rows, constraint rows."""
-    leak, windows, checks = None, [], []
+def measure_cell(setup: Setup, plan: SeqPlan, runs: list[spice.Run]) -> pd.DataFrame:
+    """The measurement table of one cell: leakage per state, window rows (arc = the arc's label,
+    deck = the deck's name), constraint rows (arc = the check's name, timing_type)."""
+    frames = []
     for sd, run in zip(plan.decks, runs):
         where = f"cell {plan.cell}, arc {sd.deck.arc}, deck {sd.deck.path}"
         if sd.kind == "leakage":
-            leak = leakage(setup, plan, sd, run)
+            frames.insert(0, measure.leakage_rows(plan.cell, leakage(setup, plan, sd, run)))
         elif sd.kind in ("arc", "hidden"):
             df = stimulus.reduce_run(setup, plan.cell, run.points, sd.points, where)
             df["deck"] = sd.deck.arc
-            windows.append(df)
+            frames.append(df)
         else:
-            checks.append(constraint.reduce(setup, plan.cell, sd.what, run.points, sd.points, where))
-    return {"leakage": leak, "windows": pd.concat(windows, ignore_index=True),
-            "constraints": pd.concat(checks, ignore_index=True) if checks else pd.DataFrame()}
+            df = constraint.reduce(setup, plan.cell, sd.what, run.points, sd.points, where)
+            frames.append(df.assign(arc=df.check, deck=sd.deck.arc))
+    return pd.concat(frames, ignore_index=True)
+
+
+# --- Liberty groups -------------------------------------------------------------------------------
+
+def statetable(spec) -> dict:
+    """Clock gate: the latch follows enable|test while the clock is low, holds while it is high."""
+    pins = [spec.clock, spec.enable] + ([spec.test] if spec.test else [])
+    rows = []
+    for bits in itertools.product((0, 1), repeat=len(pins) - 1):
+        env = dict(zip(pins[1:], bits))
+        v = spec.capture(env)
+        rows.append(" ".join(["L"] + ["H" if b else "L" for b in bits]) + f" : - : {'H' if v else 'L'}")
+    rows.append(" ".join(["H"] + ["-"] * (len(pins) - 1)) + " : - : N")
+    return {"inputs": " ".join(pins), "internal": spec.internal_node, "rows": rows}
+
+
+def describe(setup: Setup, plan: SeqPlan, table: pd.DataFrame) -> dict:
+    """The cell's Liberty groups (hapgem.liberty.write.cell_context), pointing at the table's rows."""
+    kit, sub, spec, grids = setup.kit, plan.subckt, plan.spec, plan.grids
+    clock_flags = {}
+    if spec.kind == "clock_gate":
+        clock_flags = {spec.clock: "clock_gate_clock_pin", spec.enable: "clock_gate_enable_pin"}
+        if spec.test:
+            clock_flags[spec.test] = "clock_gate_test_pin"
+    cons = table[table.table.isin(["rise_constraint", "fall_constraint"])]
+    inputs = []
+    for pin in sub.inputs:
+        attrs = []
+        if pin == spec.clock:
+            attrs.append(("clock", "true"))
+        if pin in clock_flags:
+            attrs.append((clock_flags[pin], "true"))
+        if pin in spec.nextstate_type:
+            attrs.append(("nextstate_type", spec.nextstate_type[pin]))
+        rise, fall = measure.pin_capacitance(table, pin)
+        h = table[(table.arc == f"hidden:{pin}") & table.table.str.endswith("_power")]
+        hidden = [{"when": when, "select": {"arc": f"hidden:{pin}", "when": when}}
+                  for when in h.when.unique()]
+        mine = cons[cons.pin == pin]
+        timing = [{"related_pin": related, "timing_type": ttype,
+                   "select": {"pin": pin, "timing_type": ttype, "related_pin": related}}
+                  for ttype, related in dict.fromkeys(zip(mine.timing_type, mine.related_pin))]
+        inputs.append({"name": pin, "attrs": attrs, "rise_capacitance": rise, "fall_capacitance": fall,
+                       "max_transition": grids.max_transition.get(pin, max(grids.delay_slew)),
+                       "hidden": hidden, "timing": timing})
+    outputs = []
+    for out in sub.outputs:
+        timing, power = [], []
+        for arc in plan.arcs:
+            if out not in arc.timing_type:
+                continue
+            select = {"arc": arc.label, "pin": out}
+            timing.append({"related_pin": arc.related_pin, "timing_type": arc.timing_type[out],
+                           "timing_sense": arc.timing_sense[out], "select": select})
+            power.append({"related_pin": arc.related_pin, "select": select})
+        func = spec.outputs[out].text
+        attrs = [("state_function", func), ("clock_gate_out_pin", "true")] if spec.kind == "clock_gate" \
+            else [("function", func)]
+        outputs.append({"name": out, "attrs": attrs, "max_capacitance": grids.max_capacitance[out],
+                        "max_transition": grids.max_transition.get(out, max(grids.delay_slew)),
+                        "timing": timing, "internal_power": power})
+    seq = None
+    if spec.kind in ("ff", "latch"):
+        if spec.kind == "ff":
+            attrs = [("clocked_on", spec.raw["clocked_on"]), ("next_state", spec.raw["next_state"])]
+        else:
+            attrs = [("enable", spec.raw["enable"]), ("data_in", spec.raw["data_in"])]
+        for key in ("clear", "preset", "clear_preset_var1", "clear_preset_var2"):
+            if key in spec.raw:
+                attrs.append((key, spec.raw[key]))
+        seq = {"group": spec.kind, "names": spec.state_names, "attrs": attrs}
+    return {"name": plan.cell, "area": kit.area(plan.cell), "pg_pins": list(kit.pg_pins.items()),
+            "power_pin": kit.pg_pin("primary_power"), "ground_pin": kit.pg_pin("primary_ground"),
+            "clock_gating_integrated_cell": spec.integrated, "seq": seq,
+            "statetable": statetable(spec) if spec.kind == "clock_gate" else None,
+            "inputs": inputs, "outputs": outputs}

@@ -13,37 +13,31 @@ report says how many points a floor touched. Errors are grouped by arc type (arc
 table of names so that sequential arcs (setup_*/hold_*, clock-to-Q, enable-to-Q) fall into their own
 groups without new code.
 
-The reading of a Liberty into tables (read_tables) and the OpenSTA-style lookup (lookup) are shared
-with `hapgem verify`.
+Tables are read with hapgem/liberty/read.py (read_tables, Table.at: the OpenSTA-style lookup).
+
+Sequential timing (`--timing-report`): every grid point of each of our delay and constraint tables
+of the cells with a spec, against the shipped table of the same pin, related_pin, timing_type and
+table (the kit's default where it ships several `when` variants); constraints as differences in ps
+(they cross zero), delays also as relative errors (reports/sequential/).
 """
 from __future__ import annotations
 
 import itertools
 import re
-from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 import pandas as pd
 
 from hapgem import HapgemError
-from hapgem.liberty import read as lr
 from hapgem.cells import logic
-from hapgem.estimate.figure import _interp_axis
+from hapgem.cells import spec as cell_spec
 from hapgem.kit.kit import load_corner, load_kit
+from hapgem.liberty import read as lr
+from hapgem.liberty.write import atomic_write
 
-TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                 "rise_constraint", "fall_constraint")
-POWER_TABLES = ("rise_power", "fall_power")
-PIN_SCALARS = ("capacitance", "rise_capacitance", "fall_capacitance")
-
-# Table variables by what they measure; the two input-slew names are one axis.
-_VARIABLE = {"input_net_transition": "input_transition", "input_transition_time": "input_transition",
-             "total_output_net_capacitance": "total_output_net_capacitance",
-             "related_pin_transition": "related_pin_transition",
-             "constrained_pin_transition": "constrained_pin_transition"}
-_VARIABLE_QUANTITY = {"input_transition": "time", "related_pin_transition": "time",
-                      "constrained_pin_transition": "time", "total_output_net_capacitance": "cap"}
+PIN_SCALARS = lr.PIN_SCALARS
+POWER_TABLES = lr.POWER_TABLES
 
 # Absolute floors of the relative error, in SI units. Below them a difference is not a percentage:
 # - time 1 ps: sub-picosecond delays (a fast input into a light load) and delays that cross zero
@@ -59,170 +53,9 @@ MEDIAN_BOUNDS = {"cell_rise": 0.25, "cell_fall": 0.25, "rise_transition": 0.25,
                  "internal_power fall_power": 0.35}
 
 
-@dataclass
-class LibTable:
-    """One table (or scalar) of a Liberty file, its index and values in SI units."""
-    cell: str
-    pin: str
-    related_pin: str        # '' for pin and cell attributes and for hidden power
-    timing_type: str        # '' outside timing groups
-    when: str               # '' when none
-    table: str              # Liberty's name: cell_rise, rise_power, leakage_power, capacitance, ...
-    quantity: str           # time, energy, cap, leakage
-    variables: tuple = ()   # normalised variable names, one per axis
-    raw_variables: tuple = ()  # the variable names as the file's template gives them
-    index: tuple = ()       # np.ndarray per axis, SI
-    values: np.ndarray = field(default_factory=lambda: np.zeros(()))
-    timing_sense: str = ""
-
-    @property
-    def arc(self) -> str:
-        parts = [f"pin {self.pin}"] if self.pin else []
-        if self.related_pin:
-            parts.append(f"related_pin {self.related_pin}")
-        if self.timing_type:
-            parts.append(f"timing_type {self.timing_type}")
-        if self.when:
-            parts.append(f'when "{self.when}"')
-        return " ".join(parts + [f"table {self.table}"])
-
-
-@dataclass
-class CellInfo:
-    """What a Liberty says about a cell besides its tables."""
-    name: str
-    inputs: tuple
-    outputs: tuple
-    functions: dict          # output pin -> function string
-    kind: str                # combinational, ff, latch, statetable
-    tables: list
-    units: dict = field(default_factory=dict)   # quantity -> SI value of one library unit
-
-
-def _units(lib) -> dict[str, float]:
-    conv = lr.conventions(lib)
-    return {"time": conv.time, "cap": conv.cap, "energy": conv.energy, "leakage": conv.leakage}
-
-
-def _templates(lib) -> dict[str, tuple]:
-    out = {}
-    for kind in ("lu_table_template", "power_lut_template"):
-        for g in lib.get_groups(kind):
-            out[str(g.args[0]).strip('"')] = g
-    return out
-
-
-def _name(group) -> str:
-    return str(group.args[0]).strip('"') if group.args else ""
-
-
-def _lut(group, templates, units, where) -> tuple[tuple, tuple, np.ndarray, tuple]:
-    """(variables, index arrays, values, raw variable names) of a table group, axes in SI units."""
-    name = _name(group)
-    values = np.array(group.get_array("values"), dtype=float)
-    if name in ("", "scalar"):
-        return (), (), values.reshape(()), ()
-    tpl = templates.get(name)
-    if tpl is None:
-        raise HapgemError(f"{where}: table template {name} is not defined")
-    variables, index, raw = [], [], []
-    for k in ("1", "2", "3"):
-        var = lr.attr(tpl, f"variable_{k}")
-        if var is None:
-            continue
-        if var not in _VARIABLE:
-            raise HapgemError(f"{where}: table variable {var} is not one Hapgem reads")
-        idx = group.get_array(f"index_{k}") if f"index_{k}" in group else tpl.get_array(f"index_{k}")
-        variables.append(_VARIABLE[var])
-        raw.append(var)
-        index.append(np.array(idx, dtype=float).ravel() * units[_VARIABLE_QUANTITY[_VARIABLE[var]]])
-    shape = tuple(len(i) for i in index)
-    if values.size != int(np.prod(shape)):
-        raise HapgemError(f"{where}: {values.size} values do not fit the index {shape}")
-    return tuple(variables), tuple(index), values.reshape(shape), tuple(raw)
-
-
-def _cell_kind(cell) -> str:
-    for kind in ("ff", "latch", "statetable"):
-        if cell.get_groups(kind):
-            return kind
-    return "combinational"
-
-
-def read_tables(path: Path, cells: list[str] | None = None) -> dict[str, CellInfo]:
-    """Every table of the named cells (all cells when None) of a Liberty file, in SI units."""
-    path = Path(path)
-    names = cells if cells is not None else lr.cell_names(path)
-    lib = lr.read_library(path, names)
-    units, templates = _units(lib), _templates(lib)
-    out = {}
-    for cname in names:
-        cell = lib.get_group("cell", cname)
-        tabs = []
-        inputs, outputs, functions = [], [], {}
-        add = lambda **kw: tabs.append(LibTable(cell=cname, **kw))
-        if lr.attr(cell, "cell_leakage_power") is not None:
-            add(pin="", related_pin="", timing_type="", when="", table="cell_leakage_power",
-                quantity="leakage", values=np.array(lr.attr(cell, "cell_leakage_power")) * units["leakage"])
-        for lp in cell.get_groups("leakage_power"):
-            add(pin="", related_pin="", timing_type="", when=str(lr.attr(lp, "when", "") or ""),
-                table="leakage_power", quantity="leakage", values=np.array(lr.attr(lp, "value")) * units["leakage"])
-        for pin in cell.get_groups("pin"):
-            pname = _name(pin)
-            direction = lr.attr(pin, "direction")
-            (inputs if direction == "input" else outputs).append(pname)
-            if lr.attr(pin, "function") is not None:
-                functions[pname] = str(lr.attr(pin, "function"))
-            for s in PIN_SCALARS:
-                if lr.attr(pin, s) is not None and direction == "input":
-                    add(pin=pname, related_pin="", timing_type="", when="", table=s, quantity="cap",
-                        values=np.array(lr.attr(pin, s)) * units["cap"])
-            for t in pin.get_groups("timing"):
-                base = dict(pin=pname, related_pin=str(lr.attr(t, "related_pin", "")),
-                            timing_type=str(lr.attr(t, "timing_type", "combinational")),
-                            when=str(lr.attr(t, "when", "") or ""),
-                            timing_sense=str(lr.attr(t, "timing_sense", "") or ""))
-                for kind in TIMING_TABLES:
-                    for g in t.get_groups(kind):
-                        where = f"{path}: cell {cname} pin {pname} {kind}"
-                        v, i, vals, raw = _lut(g, templates, units, where)
-                        add(**base, table=kind, quantity="time", variables=v, index=i,
-                            values=vals * units["time"], raw_variables=raw)
-            for ip in pin.get_groups("internal_power"):
-                base = dict(pin=pname, related_pin=str(lr.attr(ip, "related_pin", "") or ""),
-                            timing_type="", when=str(lr.attr(ip, "when", "") or ""))
-                for kind in POWER_TABLES:
-                    for g in ip.get_groups(kind):
-                        where = f"{path}: cell {cname} pin {pname} {kind}"
-                        v, i, vals, raw = _lut(g, templates, units, where)
-                        add(**base, table=kind, quantity="energy", variables=v, index=i,
-                            values=vals * units["energy"], raw_variables=raw)
-        out[cname] = CellInfo(cname, tuple(inputs), tuple(outputs), functions, _cell_kind(cell), tabs, units)
-    return out
-
-
-def lookup(t: LibTable, point: dict[str, float]) -> float:
-    """The table's value at a point {variable: SI value}, interpolated as OpenSTA does."""
-    v = t.values
-    for var, idx in zip(t.variables, t.index):
-        if var not in point:
-            raise HapgemError(f"cell {t.cell} {t.arc}: no value for its axis {var}")
-        v = _interp_axis(tuple(idx), point[var], v, axis=0)
-    return float(v)
-
-
-def grid_points(t: LibTable):
-    """Every grid point of a table as ({variable: value}, written value)."""
-    if not t.variables:
-        yield {}, float(t.values)
-        return
-    for ks in itertools.product(*(range(len(i)) for i in t.index)):
-        yield dict(zip(t.variables, (t.index[a][k] for a, k in enumerate(ks)))), float(t.values[ks])
-
-
 # --- matching arcs by their conditions ---------------------------------------------------------------
 
-def when_states(when: str, info: CellInfo) -> frozenset:
+def when_states(when: str, info: lr.CellInfo) -> frozenset:
     """The states (tuples of 0/1 in info.inputs order, then any output that is state, not a
     function of the inputs: a flop's Q, a clock gate's GCLK) in which a `when` holds."""
     states = set()
@@ -245,7 +78,7 @@ def _pins_of(function: str) -> set[str]:
     return set(re.findall(r"[A-Za-z_][A-Za-z0-9_\[\]]*", function))
 
 
-def arc_type(t: LibTable, info: CellInfo) -> str:
+def arc_type(t: lr.Table, info: lr.CellInfo) -> str:
     """The group an error is reported in; named in Liberty's terms."""
     if t.table in PIN_SCALARS:
         return "pin capacitance"
@@ -262,11 +95,11 @@ def arc_type(t: LibTable, info: CellInfo) -> str:
     return f"{tt} {t.table}"      # setup_rising rise_constraint, hold_falling ..., recovery, removal
 
 
-def _key(t: LibTable):
+def _key(t: lr.Table):
     return (t.pin, t.related_pin, t.timing_type, t.table)
 
 
-def match(ours: CellInfo, shipped: CellInfo) -> list[tuple[LibTable, LibTable | None, str]]:
+def match(ours: lr.CellInfo, shipped: lr.CellInfo) -> list[tuple[lr.Table, lr.Table | None, str]]:
     """(our table, the shipped one or None, how: 'exact' | 'default' | 'none').
 
     'exact': the same `when` (as a set of input states; no `when` matches no `when`);
@@ -302,21 +135,21 @@ def rel_error(ours: float, ref: float, quantity: str) -> tuple[float, bool]:
     return (ours - ref) / max(abs(ref), floor), abs(ref) < floor
 
 
-def compare_cell(ours: CellInfo, shipped: CellInfo) -> tuple[pd.DataFrame, list]:
+def compare_cell(ours: lr.CellInfo, shipped: lr.CellInfo) -> tuple[pd.DataFrame, list]:
     rows, unmatched = [], []
     for t, s, how in match(ours, shipped):
         if s is None:
             unmatched.append(t)
             continue
         group = arc_type(t, ours)
-        for point, value in grid_points(t):
+        for point, value in t.grid_points():
             if t.timing_type == "min_pulse_width" and len(s.variables) == len(point) == 1:
                 # One axis, the pulsed pin's own transition: sky130 calls it
                 # related_pin_transition, sg13g2 constrained_pin_transition.
                 point_s = {s.variables[0]: next(iter(point.values()))}
             else:
                 point_s = point
-            ref = lookup(s, point_s) if s.variables else float(s.values)
+            ref = s.at(point_s)
             err, floored = rel_error(value, ref, t.quantity)
             rows.append({"cell": t.cell, "arc_type": group, "arc": t.arc, "matched": how,
                          "point": " ".join(f"{k}={v:.4g}" for k, v in point.items()),
@@ -365,14 +198,14 @@ def compare(paths, kit_name: str, corner_name: str, cells=None) -> tuple[pd.Data
         raise HapgemError(f"{kit.name}/{corner.name} is not a shipped corner; nothing to compare with")
     ours = {}
     for f in liberty_files(paths):
-        for name, info in read_tables(f).items():
+        for name, info in lr.read_tables(f).items():
             if cells is None or name in cells:
                 ours[name] = info
     if cells:
         missing = sorted(set(cells) - set(ours))
         if missing:
             raise HapgemError(f"no written Liberty holds {', '.join(missing)}")
-    shipped = read_tables(kit.shipped_liberty(corner), sorted(ours))
+    shipped = lr.read_tables(kit.shipped_liberty(corner), sorted(ours))
     frames, unmatched = [], []
     for name in sorted(ours):
         df, um = compare_cell(ours[name], shipped[name])
@@ -478,9 +311,112 @@ def check_bounds(df: pd.DataFrame) -> list[str]:
     return lines
 
 
-def run(args) -> None:
-    from hapgem.liberty.write import atomic_write
+# --- sequential timing ----------------------------------------------------------------------------------
 
+DELAYS = ("cell_rise", "cell_fall")
+CONSTRAINTS = ("rise_constraint", "fall_constraint")
+
+
+def arc_class(t, info) -> str:
+    tt = t.timing_type
+    for k in ("setup", "hold", "recovery", "removal"):
+        if tt.startswith(k):
+            return k
+    if tt == "min_pulse_width":
+        return "min_pulse_width"
+    if tt in ("rising_edge", "falling_edge"):
+        return "enable-to-Q" if info.kind == "latch" else "clock-to-Q"
+    if tt in ("clear", "preset"):
+        return "clear/preset"
+    if info.kind == "latch":
+        return "D-to-Q (latch open)"
+    return "clock-to-GCLK" if info.kind == "statetable" else tt
+
+
+def _shipped_for(t, shipped) -> object | None:
+    same = [s for s in shipped.tables if (s.pin, s.related_pin, s.timing_type, s.table) ==
+            (t.pin, t.related_pin, t.timing_type, t.table)]
+    plain = [s for s in same if not s.when]
+    return (plain or same or [None])[0]
+
+
+def timing_differences(ours_path: Path, shipped_path: Path, cells: list[str] | None = None) -> pd.DataFrame:
+    ours = lr.read_tables(ours_path, cells)
+    shipped = lr.read_tables(shipped_path, list(ours))
+    rows = []
+    for name, info in ours.items():
+        for t in info.tables:
+            if t.table not in DELAYS + CONSTRAINTS:
+                continue
+            s = _shipped_for(t, shipped[name])
+            if s is None:
+                rows.append({"cell": name, "class": arc_class(t, info), "arc": t.arc, "shipped": np.nan})
+                continue
+            for point, value in t.grid_points():
+                if t.timing_type == "min_pulse_width":   # one axis, named either way by the kits
+                    v = next(iter(point.values()))
+                    point = {"related_pin_transition": v, "constrained_pin_transition": v,
+                             "input_transition": v}
+                ref = s.at(point)
+                rows.append({"cell": name, "class": arc_class(t, info), "arc": t.arc, "table": t.table,
+                             "ours": value, "shipped": ref, "diff_ps": (value - ref) * 1e12,
+                             "rel": (value - ref) / abs(ref) if t.table in DELAYS and ref else np.nan})
+    return pd.DataFrame(rows)
+
+
+def timing_summary(df: pd.DataFrame) -> pd.DataFrame:
+    """Median and worst (largest magnitude) per class: differences in ps, delays also relative."""
+    out = []
+    for cls, g in df.dropna(subset=["shipped"]).groupby("class", sort=True):
+        d = g.diff_ps.to_numpy()
+        r = g.rel.dropna().to_numpy()
+        worst = d[np.argmax(np.abs(d))]
+        row = {"class": cls, "points": len(g), "median abs diff ps": float(np.median(np.abs(d))),
+               "worst diff ps": float(worst), "worst at": g.arc.iloc[int(np.argmax(np.abs(d)))]}
+        if len(r):
+            row["median abs rel"] = float(np.median(np.abs(r)))
+            row["worst rel"] = float(r[np.argmax(np.abs(r))])
+        out.append(row)
+    return pd.DataFrame(out)
+
+
+def timing_report(paths, kit_name: str, corner_name: str, out: Path | None = None) -> str:
+    """Markdown: every sequential cell (one with a spec) among the per-cell Liberty files given
+    (files or directories) against the kit's shipped Liberty of that operating condition; per class
+    over all cells, then per cell."""
+    kit = load_kit(kit_name)
+    corner = load_corner(kit, corner_name)
+    if not corner.shipped:
+        raise HapgemError(f"kit {kit.name} ships no Liberty at {corner.name}: nothing to compare with")
+    files = [p for p in liberty_files(paths) if cell_spec.has_spec(p.stem)]
+    if not files:
+        raise HapgemError(f"no sequential cells in {', '.join(map(str, paths))}")
+    shipped = kit.shipped_liberty(corner)
+    df = pd.concat([timing_differences(f, shipped) for f in files], ignore_index=True)
+    fmt = lambda x: f"{x:.4g}" if isinstance(x, float) else str(x)
+    lines = [f"# Sequential timing of {kit.name} at {corner.name} against {shipped.name}", "",
+             "Differences are ours minus the kit's at every grid point of ours (the kit's table looked up "
+             "as OpenSTA does), in ps; delays also relative. Written by `hapgem compare --timing-report`.", "",
+             "## All cells", "", _markdown(timing_summary(df), fmt), ""]
+    for cell, g in df.groupby("cell", sort=True):
+        lines += [f"## {cell}", "", _markdown(timing_summary(g), fmt), ""]
+    text = "\n".join(lines)
+    if out:
+        atomic_write(Path(out), text)
+    return text
+
+
+def _markdown(df: pd.DataFrame, fmt) -> str:
+    cols = list(df.columns)
+    rows = ["| " + " | ".join(cols) + " |", "|" + "---|" * len(cols)]
+    rows += ["| " + " | ".join(fmt(v) for v in r) + " |" for r in df.itertuples(index=False)]
+    return "\n".join(rows)
+
+
+def run(args) -> None:
+    if args.timing_report:
+        print(timing_report(args.liberty, args.kit, args.corner, Path(args.timing_report)))
+        return
     df, unmatched = compare(args.liberty, args.kit, args.corner, args.cells)
     out = Path(args.out) / args.kit / args.corner
     out.mkdir(parents=True, exist_ok=True)
@@ -509,4 +445,6 @@ def register(sub):
     p.add_argument("--out", default="build/compare", help="where the per-point CSV goes")
     p.add_argument("--report", help="markdown report to write (histogram PNGs beside it)")
     p.add_argument("--check", action="store_true", help="fail when a median is over its bound")
+    p.add_argument("--timing-report", help="instead: the sequential cells' timing against the kit's "
+                                           "tables, as markdown (reports/sequential/)")
     p.set_defaults(func=run)

@@ -92,7 +92,7 @@ def run_tool(argv: list[str], cwd: Path, what: str, timeout_s: float = DEFAULT_T
     return proc.stdout
 
 
-def _run_script(tool: str, template: str, what: str, workdir: Path | None, **values) -> str:
+def run_script(tool: str, template: str, what: str, workdir: Path | None, **values) -> str:
     """Render `template` and run it with `tool` ("sta" or "yosys") in workdir; return the log.
 
     With workdir None the script runs in a scratch directory that is removed afterwards;
@@ -100,7 +100,7 @@ def _run_script(tool: str, template: str, what: str, workdir: Path | None, **val
     """
     if workdir is None:
         with tempfile.TemporaryDirectory(prefix="hapgem-", dir="/tmp") as scratch:
-            return _run_script(tool, template, what, Path(scratch), **values)
+            return run_script(tool, template, what, Path(scratch), **values)
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     script = workdir / template.removesuffix(".j2")
@@ -130,14 +130,14 @@ def count_problems(log: str) -> list[str]:
 def sta_read_liberty(lib_paths, workdir: Path | None = None) -> str:
     """Read Liberty files with OpenSTA in batch; return the log (see count_problems)."""
     libs = _paths(lib_paths)
-    log = _run_script("sta", "read_liberty.tcl.j2", "sta read_liberty", workdir, liberty_paths=libs)
+    log = run_script("sta", "read_liberty.tcl.j2", "sta read_liberty", workdir, liberty_paths=libs)
     return log
 
 
 def yosys_read_liberty(lib_path, workdir: Path | None = None) -> str:
     """Read Liberty file(s) with `yosys -p "read_liberty -lib ..."`; return the log."""
     libs = _paths(lib_path)
-    log = _run_script("yosys", "read_liberty.ys.j2", "yosys read_liberty", workdir, liberty_paths=libs)
+    log = run_script("yosys", "read_liberty.ys.j2", "yosys read_liberty", workdir, liberty_paths=libs)
     return log
 
 
@@ -155,7 +155,7 @@ def yosys_map(liberty_path, verilog_paths, top: str, out_netlist, dont_use: Iter
     if workdir is None:
         workdir = out_netlist.parent / (out_netlist.stem + ".yosys")
     stat_json = Path(workdir).resolve() / "stat.json"
-    _run_script("yosys", "map.ys.j2", f"yosys map of {top}", workdir, liberty_paths=libs,
+    run_script("yosys", "map.ys.j2", f"yosys map of {top}", workdir, liberty_paths=libs,
                 verilog_paths=sources, top=top, dont_use=list(dont_use),
                 stat_json=stat_json, out_netlist=out_netlist)
     try:
@@ -198,7 +198,7 @@ def report_power(liberty_paths, netlist, top: str, clock_port: str | None, perio
     (net,) = _paths([netlist])
     if not period_ns > 0:
         raise HapgemError(f"report_power: clock period must be positive, got {period_ns}")
-    log = _run_script("sta", "report_power.tcl.j2", f"sta report_power of {top}", workdir,
+    log = run_script("sta", "report_power.tcl.j2", f"sta report_power of {top}", workdir,
                          liberty_paths=libs, netlist=net, top=top, clock_port=clock_port,
                          period_ns=period_ns, global_activity=global_activity,
                          input_activity=input_activity, input_transition_ns=input_transition_ns,

@@ -14,13 +14,13 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from hapgem import PACKAGE_DIR, HapgemError
-from hapgem.checks import flows
-from hapgem.sim import spice
+from hapgem import HapgemError, PACKAGE_DIR
 from hapgem.characterize import pipeline as ch
-from hapgem.liberty import read as lr
+from hapgem.checks import flows
 from hapgem.kit.kit import load_corner, load_kit
-from hapgem.liberty.write import library_name
+from hapgem.liberty import read as lr
+from hapgem.liberty.write import atomic_write, library_name
+from hapgem.sim import spice
 
 CASES = PACKAGE_DIR.parent / "tests" / "cases"
 BOUND = 0.10
@@ -130,7 +130,7 @@ _STAGE = re.compile(r"^\s*(?:[-\d.]+\s+)*?([-\d.]+)\s+([-\d.]+)\s+([v^])\s+(\S+)
 def sta_arrivals(libs, verilog: Path, tcl: Path, top: str, start: str, end: str,
                  workdir: Path | None = None) -> dict:
     """{edge of the start port: {'arrival': time units, 'stages': {pin: arrival}}}."""
-    log = flows._run_script("sta", "path_timing.tcl.j2", f"sta path timing of {top}", workdir,
+    log = flows.run_script("sta", "path_timing.tcl.j2", f"sta path timing of {top}", workdir,
                             liberty_paths=[Path(l).resolve() for l in libs], netlist=Path(verilog).resolve(),
                             top=top, constraints=Path(tcl).resolve(), start=start, end=end)
     problems = flows.count_problems(log)
@@ -285,8 +285,6 @@ def markdown(rows) -> str:
 
 
 def run(args) -> None:
-    from hapgem.liberty.write import atomic_write
-
     rows = []
     for kit in args.kits:
         libs = args.liberty if args.liberty and len(args.kits) == 1 else default_libs(kit, args.corner, args.lib_dir)

@@ -27,13 +27,14 @@ import numpy as np
 import pandas as pd
 
 from hapgem import HapgemError
-from hapgem.checks import compare
 from hapgem.cells import logic
-from hapgem.sim import measure
-from hapgem.sim import spice
+from hapgem.characterize import combinational
 from hapgem.characterize import pipeline as ch
-from hapgem.liberty import read as lr
+from hapgem.checks import compare
 from hapgem.kit.kit import load_corner, load_kit
+from hapgem.liberty import read as lr
+from hapgem.liberty.write import atomic_write
+from hapgem.sim import measure, spice
 from hapgem.sim.measure import EnergyMethod
 
 DEFAULT_CELLS = {
@@ -57,7 +58,7 @@ WINDOWS = {
 RAW_SLOPE = {"power": (1.0, 0.0), "ground": (0.0, 1.0), "both": (0.5, 0.5)}
 
 
-def kit_slopes(shipped: dict[str, compare.CellInfo], voltage: float) -> tuple[float, float]:
+def kit_slopes(shipped: dict[str, lr.CellInfo], voltage: float) -> tuple[float, float]:
     """Median slope of the shipped rise_power and fall_power against load, per V^2 (dimensionless).
 
     +0.5 / -0.5 means half of C*V^2 was taken out of each edge of a VDD-only reading; 0 / 0 means
@@ -199,7 +200,7 @@ def run_study(kit_name: str, cells: list[str], jobs: int, use_cache: bool = True
     corner = load_corner(kit, "signoff-check")
     shipped_lib = lr.read_library(kit.shipped_liberty(corner), sorted(set(cells) | {kit.reference_inverter}))
     setup = ch.make_setup(kit, corner, shipped_lib)
-    plans = [ch.plan_cell(setup, shipped_lib, c, 1.0, use_cache) for c in cells]
+    plans = [combinational.plan_cell(setup, shipped_lib, c, 1.0, use_cache) for c in cells]
     jobs_list = []
     for plan in plans:
         for deck, pin, senses, side, pts in plan.decks:
@@ -211,7 +212,7 @@ def run_study(kit_name: str, cells: list[str], jobs: int, use_cache: bool = True
     print(f"{kit.name}: {len(jobs_list)} study decks, {sum(j[-1].n_points for j in jobs_list)} points",
           file=sys.stderr)
     done = ch.run_decks([j[-1] for j in jobs_list], jobs, use_cache)
-    shipped = compare.read_tables(kit.shipped_liberty(corner), cells)
+    shipped = lr.read_tables(kit.shipped_liberty(corner), cells)
     slopes = kit_slopes(shipped, corner.voltage)
     return KitStudy(kit.name, setup, slopes, shipped, plans,
                     [j[:-1] + (r,) for j, r in zip(jobs_list, done)])
@@ -225,7 +226,7 @@ def _hidden_tables(study: KitStudy, plan, method: EnergyMethod) -> list:
                                 f"cell {plan.cell}, deck {run.deck.path}", energy_method=method)
         for kind in ("rise_power", "fall_power"):
             d = df[df.table == kind].sort_values("index_1")
-            tables.append(compare.LibTable(
+            tables.append(lr.Table(
                 cell=plan.cell, pin=pin, related_pin="", timing_type="", when=logic.when_string(side),
                 table=kind, quantity="energy", variables=("input_transition",),
                 index=(d.index_1.to_numpy() * c.time,), values=d.value.to_numpy() * c.energy))
@@ -253,14 +254,14 @@ def variant_tables(study: KitStudy, method: EnergyMethod) -> pd.DataFrame:
                 for kind in ("rise_power", "fall_power"):
                     d = df[(df.pin == out) & (df.table == kind)]
                     grid = d.pivot_table(index="index_1", columns="index_2", values="value")
-                    tables.append(compare.LibTable(
+                    tables.append(lr.Table(
                         cell=plan.cell, pin=out, related_pin=pin, timing_type="", when=when, table=kind,
                         quantity="energy", variables=("input_transition", "total_output_net_capacitance"),
                         index=(grid.index.to_numpy() * c.time, grid.columns.to_numpy() * c.cap),
                         values=grid.to_numpy() * c.energy))
-        info = compare.CellInfo(plan.cell, plan.subckt.inputs, plan.subckt.outputs,
-                                {o: logic.function_string(plan.subckt.inputs, plan.truth[o]) for o in plan.subckt.outputs},
-                                "combinational", tables)
+        info = lr.CellInfo(plan.cell, plan.subckt.inputs, plan.subckt.outputs,
+                           {o: logic.function_string(plan.subckt.inputs, plan.truth[o]) for o in plan.subckt.outputs},
+                           "combinational", tables)
         df, _ = compare.compare_cell(info, study.shipped[plan.cell])
         frames.append(df[df.matched == "exact"])
     return pd.concat(frames, ignore_index=True)
@@ -345,8 +346,6 @@ def plot(table: pd.DataFrame, path: Path) -> Path:
 
 
 def run(args) -> None:
-    from hapgem.liberty.write import atomic_write
-
     studies = [run_study(k, args.cells or DEFAULT_CELLS[k], args.jobs, not args.no_cache) for k in args.kits]
     table = study_table(studies)
     out = Path(args.out)

@@ -7,8 +7,8 @@ import sys
 from pathlib import Path
 
 from hapgem.checks import flows
-from hapgem.liberty import read as lr
 from hapgem.kit.kit import load_corner, load_kit
+from hapgem.liberty import read as lr
 from hapgem.liberty.write import atomic_write, library_name
 
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")

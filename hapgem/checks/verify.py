@@ -21,12 +21,36 @@ Grid points re-run the characterisation's own decks when the written grid is the
 characterisation uses (shipped, refined by the kit's [[refine]] rules): they come from the result
 cache if characterisation filled it; --no-cache runs them again.
 
-The measuring side is chosen per cell kind (MEASURERS); sequential kinds (ff, latch, statetable: the
-clock gates) use hapgem/verify_seq.py, which
-returns rows in the same form, so the comparison and the report need nothing new for them.
+The measuring side is chosen per cell kind (MEASURERS); both measurers return a Measured in one
+form, so the comparison and the report are the same for gates and sequential cells.
+
+Sequential cells (ff, latch, statetable: the clock gates): what is re-simulated comes from the
+cell's spec (hapgem/cells/specs/<cell>.toml) and the kit's netlist (or the one given to
+`verify --netlist`), never from the file under test:
+- at the written grid points, every deck characterisation runs (hapgem.characterize.sequential.
+  plan_decks on the grids the file gives): the delay arcs (clock to Q, enable to Q, data to Q
+  through the open latch, the clock gate's clock to GCLK, clear/preset to Q) with their delay,
+  transition and internal energy; hidden power per `when`; leakage per `when`; pin capacitance; the
+  setup, hold, recovery, removal and min_pulse_width bisections. These are the characterisation's
+  own decks, so they come from the result cache when characterisation filled it (--no-cache runs
+  them again);
+- off the grid, where a table has more than one point on an axis: the geometric midpoint of every
+  grid cell and RANDOM_POINTS random in-range points (fixed seed) of every delay arc, and the
+  midpoint and random slews of hidden power. Constraints are checked at the grid points only, to
+  issue 3's bound |difference| <= 2 bisection steps (CONSTRAINT_STEPS): that bounds the
+  bisection, not an interpolation between grid points (setup moved by up to ~70 ps between
+  neighbouring related slews, constraint.GUESS_WINDOW).
+
+timing_sense comes from the simulated windows: each measured window's input edge and the output
+edge its `meas` found (an output that does not move as the spec says fails its `meas`, and every
+step's end is held to the spec, so such a run is an error naming cell, arc, point and deck). A wrong
+timing_sense in the file changes no deck and shows up as a line on its arc. `function` and
+`state_function` are not checked here: they are the spec's, which the functional transient
+(hapgem/sim/functional.py) holds the netlist to at characterisation.
 """
 from __future__ import annotations
 
+import dataclasses
 import zlib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -35,12 +59,15 @@ import numpy as np
 import pandas as pd
 
 from hapgem import HapgemError
-from hapgem.checks import compare
-from hapgem.cells import logic
-from hapgem.sim import measure
+from hapgem.cells import logic, seqarcs
+from hapgem.cells.spec import Model, load_spec
+from hapgem.characterize import combinational, sequential
 from hapgem.characterize import pipeline as ch
-from hapgem.liberty import read as lr
+from hapgem.checks import compare
 from hapgem.kit.kit import load_corner, load_kit
+from hapgem.liberty import read as lr
+from hapgem.liberty.write import atomic_write
+from hapgem.sim import constraint, functional, measure, stimulus
 
 RANDOM_POINTS = 4
 SEED = 3
@@ -63,7 +90,7 @@ ABSOLUTE = {"time": 1e-12, "energy": 0.5e-15, "cap": 0.1e-15, "leakage": 1e-12}
 
 # Setup, hold, recovery, removal and min_pulse_width (issue 3): |written - measured| <= twice the
 # bisection step (constraint.bisection_step, which scales with the slew grid), re-simulated at the
-# grid points (hapgem/verify_seq.py says why not off the grid). The measurer gives the bound per row.
+# grid points (the module docstring says why not off the grid). The measurer gives the bound per row.
 CONSTRAINT_STEPS = 2
 
 
@@ -77,8 +104,7 @@ def tolerance(group: str) -> float:
     return TOLERANCES[group] if group in TOLERANCES else TOLERANCES[group.partition(" ")[2]]
 
 
-SLEW = "input_transition"
-LOAD = "total_output_net_capacitance"
+SLEW, LOAD = lr.SLEW, lr.LOAD
 
 
 @dataclass
@@ -135,7 +161,7 @@ def _renumber(points, prefix):
 
 # --- the combinational measurer ---------------------------------------------------------------------
 
-def _written_grids(info: compare.CellInfo, outputs) -> tuple[dict, dict, dict]:
+def _written_grids(info: lr.CellInfo, outputs) -> tuple[dict, dict, dict]:
     """Slew and load index per output of the written timing tables, and the hidden-power slew index,
     in library units, as the file gives them."""
     slews, loads, hidden = {}, {}, {}
@@ -149,10 +175,10 @@ def _written_grids(info: compare.CellInfo, outputs) -> tuple[dict, dict, dict]:
     return slews, loads, hidden
 
 
-def plan_combinational(ctx: Context, info: compare.CellInfo):
+def plan_combinational(ctx: Context, info: lr.CellInfo):
     """Decks for one combinational cell and a function that reduces their runs to a Measured."""
     setup = ctx.setup
-    plan = ch.plan_cell(setup, ctx.shipped_lib, info.name, ctx.slew_scale, ctx.use_cache)
+    plan = combinational.plan_cell(setup, ctx.shipped_lib, info.name, ctx.slew_scale, ctx.use_cache)
     sub = plan.subckt
     w_slews, w_loads, w_hidden = _written_grids(info, sub.outputs)
     rng_seed = ctx.seed + zlib.crc32(info.name.encode())
@@ -174,7 +200,7 @@ def plan_combinational(ctx: Context, info: compare.CellInfo):
             jobs.append((deck, pin, senses, side, pts, tag, "grid"))
         else:
             gp = measure.arc_points(setup, pin, sub.outputs, senses, slew, loads)
-            jobs.append((ch._arc_deck(setup, sub, pin, side, gp, f"verify-grid:{deck.arc}"),
+            jobs.append((combinational.arc_deck(setup, sub, pin, side, gp, f"verify-grid:{deck.arc}"),
                          pin, senses, side, gp, tag, "grid"))
         # Off grid: the midpoint of every grid cell, then random points one by one.
         if senses:
@@ -193,7 +219,7 @@ def plan_combinational(ctx: Context, info: compare.CellInfo):
         for pt in off:
             pt["where"] = "midpoint" if pt["id"].startswith("m") else "random"
             pt["i"], pt["j"] = pt["id"], 0     # labels, unique within the deck
-        jobs.append((ch._arc_deck(setup, sub, pin, side, off, f"verify:{deck.arc}"),
+        jobs.append((combinational.arc_deck(setup, sub, pin, side, off, f"verify:{deck.arc}"),
                      pin, senses, side, off, tag, None))
 
     def reduce(runs) -> Measured:
@@ -240,13 +266,167 @@ def _si(table: str, value: float, c) -> float:
     return value * c.time
 
 
-def _plan_sequential(ctx: Context, info: compare.CellInfo):
-    from hapgem.checks import verify_seq
-    return verify_seq.plan_sequential(ctx, info)
+# --- the sequential measurer ------------------------------------------------------------------------
+
+CONSTRAINT_AXES = ("related_pin_transition", "constrained_pin_transition")
 
 
-MEASURERS = {"combinational": plan_combinational, "ff": _plan_sequential, "latch": _plan_sequential,
-             "statetable": _plan_sequential}
+def when_state(when: str) -> dict:
+    """{pin: 0/1} of a `when` written as a conjunction ('CLK&!D&Q'), as seqarcs writes them."""
+    return {t.strip().lstrip("!"): int(not t.strip().startswith("!")) for t in when.split("&") if t.strip()}
+
+
+def _six(values) -> tuple:
+    """Index values as the file wrote them (6 significant digits), so that the grid decks are the
+    characterisation's own."""
+    return tuple(float(f"{v:.6g}") for v in values)
+
+
+def written_grids(info, outputs, full, cfull):
+    """The grids the file under test gives (library units), the engine's where it gives none."""
+    slews, loads, hidden = _written_grids(info, outputs)
+    delay_slew = _six(next(iter(slews.values()), full.delay_slew))
+    delay_load = {o: _six(loads.get(o, full.delay_load[o])) for o in outputs}
+    grids = dataclasses.replace(full, delay_slew=delay_slew, delay_load=delay_load, power_slew=delay_slew,
+                                power_load=delay_load,
+                                hidden_slew=_six(next(iter(hidden.values()), full.hidden_slew)))
+    t_unit = info.units["time"]
+    pair, mpw = None, {}
+    for t in info.tables:
+        if t.variables == CONSTRAINT_AXES and pair is None:
+            pair = tuple(_six(i / t_unit) for i in t.index)
+        elif t.timing_type == "min_pulse_width" and len(t.variables) == 1:
+            mpw[(t.pin, t.table.split("_")[0])] = _six(t.index[0] / t_unit)
+    cgrids = constraint.ConstraintGrids(*(pair or (cfull.related, cfull.constrained)), mpw)
+    return grids, cgrids
+
+
+def _positions(n: int, rng, count: int) -> tuple[list, list]:
+    """Fractional index positions on an axis of n points: cell midpoints, and `count` random ones."""
+    if n == 1:
+        return [0.0], [0.0] * count
+    return [k + 0.5 for k in range(n - 1)], list(rng.uniform(0, n - 1, count))
+
+
+def _at(grid, pos: float) -> float:
+    return grid[0] if len(grid) == 1 else _at_position(grid, pos)
+
+
+def off_grid_decks(ctx, plan: sequential.SeqPlan, prep_slew: float) -> list[tuple]:
+    """(SeqDeck, number of midpoint points first in it) of the points no grid holds."""
+    setup, model, sub, g = ctx.setup, plan.model, plan.subckt, plan.grids
+    rng = np.random.default_rng(ctx.seed + zlib.crc32(plan.cell.encode()))
+    outs = sub.outputs
+    n_load = len(g.delay_load[outs[0]])
+    out = []
+    if len(g.delay_slew) > 1 or n_load > 1:
+        mid_s, rnd_s = _positions(len(g.delay_slew), rng, ctx.random_points)
+        mid_l, rnd_l = _positions(n_load, rng, ctx.random_points)
+        pairs = [(s, l) for s in mid_s for l in mid_l] + list(zip(rnd_s, rnd_l))
+        n_mid = len(mid_s) * len(mid_l)
+        for arc in plan.arcs:
+            points = [sequential.arc_point(setup, model, arc, _at(g.delay_slew, ps),
+                                        {o: _at(g.delay_load[o], pl) * setup.conv.cap for o in outs},
+                                        prep_slew, f"v{k}", i=k, j=0)
+                      for k, (ps, pl) in enumerate(pairs)]
+            deck = functional.render(setup, sub, model, points, f"verify:{arc.label}")
+            out.append((sequential.SeqDeck(deck, "arc", points, arc), n_mid))
+    if len(g.hidden_slew) > 1:
+        mid, rnd = _positions(len(g.hidden_slew), rng, ctx.random_points)
+        slews = [_at(g.hidden_slew, p) for p in mid + rnd]
+        small = sequential.loads_at(g, outs, 0, setup)
+        for pin, edges in seqarcs.hidden_toggles(model).items():
+            points = sequential.hidden_points(setup, model, edges, slews, small, prep_slew, prefix="v")
+            out += [(sd, len(mid)) for sd in sequential.chunked(setup, sub, model, points, f"verify:hidden:{pin}",
+                                                             "hidden", pin)]
+    return out
+
+
+def simulated_senses(decks) -> dict:
+    """(arc label, output) -> timing_sense from the measured windows' input and output edges."""
+    pairs = {}
+    for sd, _ in decks:
+        if sd.kind != "arc":
+            continue
+        for pt in sd.points:
+            for win in pt["windows"]:
+                for o, edge in win["switching"]:
+                    pairs.setdefault((win["arc"], o), set()).add(win["in_edge"] == edge)
+    return {k: ("positive_unate" if v == {True} else "negative_unate" if v == {False} else "non_unate")
+            for k, v in pairs.items()}
+
+
+def _window_rows(df: pd.DataFrame, plan, senses: dict, c) -> pd.DataFrame:
+    """Window rows (library units) in the verifier's form: SI, candidate, side, timing_type, sense."""
+    arcs = {a.label: a for a in plan.arcs}
+    df = df[~df.table.str.startswith("pin_charge")].copy()
+    power = df.table.str.endswith("_power")
+    hidden = df.arc.str.startswith("hidden")
+    df["candidate"] = np.where(hidden, df.arc + " when " + df.when, df.arc)
+    df["side"] = [tuple(sorted(when_state(w).items())) if h else () for w, h in zip(df.when, hidden)]
+    df["timing_type"] = ["" if p else arcs[l].timing_type[o] for p, l, o in zip(power, df.arc, df.pin)]
+    df["sense"] = ["" if h else senses[(l, o)] for h, l, o in zip(hidden, df.arc, df.pin)]
+    df[SLEW] = df.index_1 * c.time
+    df[LOAD] = df.index_2 * c.cap
+    df["value"] = [_si(t, v, c) for t, v in zip(df.table, df.value)]
+    return df
+
+
+def _constraint_rows(df: pd.DataFrame, setup) -> pd.DataFrame:
+    c = setup.conv
+    mpw = df.timing_type == "min_pulse_width"
+    df = df.assign(candidate=df.timing_type + ":" + df.pin, side=[()] * len(df), sense="", where="grid",
+                   bound=CONSTRAINT_STEPS * constraint.bisection_step(setup))
+    # min_pulse_width is written on one axis, the pulsed pin's own transition (liberty/write.py).
+    df[CONSTRAINT_AXES[0]] = np.where(mpw, df.index_2, df.index_1) * c.time
+    df[CONSTRAINT_AXES[1]] = df.index_2 * c.time
+    df["value"] = df.value * c.time
+    return df
+
+
+def plan_sequential(ctx: Context, info: lr.CellInfo):
+    """Decks for one sequential cell and a function that reduces their runs to a Measured."""
+    setup = ctx.setup
+    sub = setup.kit.subckt(info.name)
+    model = Model(load_spec(info.name, sub.inputs, sub.outputs), sub.inputs)
+    full, cfull = sequential.cell_grids(setup, ctx.shipped_lib, info.name, ctx.slew_scale)
+    prep_slew = full.delay_slew[0]       # as characterisation: the first of the full delay grid
+    grids, cgrids = written_grids(info, sub.outputs, full, cfull)
+    plan = sequential.SeqPlan(info.name, sub, model.spec, model, grids, cgrids, seqarcs.delay_arcs(model),
+                           constraint.checks_for(model, sorted(cgrids.mpw)))
+    decks = [(sd, None) for sd in sequential.plan_decks(setup, plan, prep_slew)]
+    decks += off_grid_decks(ctx, plan, prep_slew)
+    senses = simulated_senses(decks)
+
+    def reduce(runs) -> Measured:
+        c = setup.conv
+        leak, windows, frames = [], [], []
+        for (sd, n_mid), run in zip(decks, runs):
+            where = f"cell {info.name}, arc {sd.deck.arc}, deck {sd.deck.path}"
+            if sd.kind == "leakage":
+                leak = [(when_state(w), v * c.leakage) for w, v in sequential.leakage(setup, plan, sd, run)]
+            elif sd.kind == "constraint":
+                frames.append(_constraint_rows(
+                    constraint.reduce(setup, info.name, sd.what, run.points, sd.points, where), setup))
+            else:
+                df = stimulus.reduce_run(setup, info.name, run.points, sd.points, where)
+                df["deck"] = sd.deck.arc
+                df["where"] = "grid" if n_mid is None else np.where(df.i < n_mid, "midpoint", "random")
+                if n_mid is None:
+                    windows.append(df)
+                frames.append(_window_rows(df, plan, senses, c))
+        grid = pd.concat(windows, ignore_index=True)
+        cap = {}
+        for pin in sub.inputs:
+            rise, fall = measure.pin_capacitance(grid, pin)
+            cap[pin] = {"rise_capacitance": rise * c.cap, "fall_capacitance": fall * c.cap}
+        return Measured(info.name, sub.inputs, None, leak, cap, pd.concat(frames, ignore_index=True))
+
+    return [sd.deck for sd, _ in decks], reduce
+
+
+MEASURERS = {"combinational": plan_combinational, "ff": plan_sequential, "latch": plan_sequential,
+             "statetable": plan_sequential}
 
 
 # --- comparison -------------------------------------------------------------------------------------
@@ -307,22 +487,22 @@ def _candidates(m: Measured, rows: pd.DataFrame, when: str, related: str | None)
     return out
 
 
-def _point_text(t: compare.LibTable, point: dict, info: compare.CellInfo) -> str:
+def _point_text(t: lr.Table, point: dict, info: lr.CellInfo) -> str:
     parts = []
     for var, raw in zip(t.variables, t.raw_variables or t.variables):
-        unit = info.units[compare._VARIABLE_QUANTITY[var]]
+        unit = info.units[lr.VARIABLE_QUANTITY[var]]
         parts.append(f"{raw}={point[var] / unit:.5g}")
     return " ".join(parts)
 
 
-def check_table(t: compare.LibTable, info: compare.CellInfo, meas: pd.DataFrame, group: str) -> list[Finding]:
+def check_table(t: lr.Table, info: lr.CellInfo, meas: pd.DataFrame, group: str) -> list[Finding]:
     """The written table against the measured points of one candidate sensitisation."""
     unit = info.units[t.quantity]
     out = []
     if t.table.endswith("_constraint"):      # an absolute bound per row (r.bound, SI)
         for _, r in meas.iterrows():
             point = {v: r[v] for v in t.variables}
-            written = compare.lookup(t, point)
+            written = t.at(point)
             err = (written - r.value) / r.bound
             out.append(Finding(info.name, t.arc, group, r["where"], _point_text(t, point, info), r.value / unit,
                                written / unit, err, 1.0, abs(err) > 1.0, f"{r.bound / unit:.3g}", True))
@@ -330,18 +510,18 @@ def check_table(t: compare.LibTable, info: compare.CellInfo, meas: pd.DataFrame,
     tol = tolerance(group)
     for _, r in meas.iterrows():
         point = {v: r[v] for v in t.variables}
-        written = compare.lookup(t, point)
+        written = t.at(point)
         err = _error(written, r.value, tol, t.quantity)
         out.append(Finding(info.name, t.arc, group, r["where"], _point_text(t, point, info),
                            r.value / unit, written / unit, err, tol, abs(err) > tol, _absolute(t.quantity, info)))
     return out
 
 
-def _group_key(t: compare.LibTable):
+def _group_key(t: lr.Table):
     return (t.pin, t.related_pin, t.timing_type, t.when, "power" if t.quantity == "energy" else "timing")
 
 
-def check_cell(info: compare.CellInfo, m: Measured) -> tuple[list[Finding], list[str]]:
+def check_cell(info: lr.CellInfo, m: Measured) -> tuple[list[Finding], list[str]]:
     """Findings for every table and attribute of one cell; and notes (which side state a default
     arc was matched to)."""
     findings, notes = [], []
@@ -426,7 +606,7 @@ def check_cell(info: compare.CellInfo, m: Measured) -> tuple[list[Finding], list
             findings.append(_scalar(info, t, float(np.mean(states)), "leakage_power"))
         elif t.table == "cell_leakage_power":
             findings.append(_scalar(info, t, float(np.mean([v for _, v in m.leakage])), "cell_leakage_power"))
-        elif t.table in compare.PIN_SCALARS and t.pin in m.capacitance:
+        elif t.table in lr.PIN_SCALARS and t.pin in m.capacitance:
             c = m.capacitance[t.pin]
             value = c.get(t.table, (c["rise_capacitance"] + c["fall_capacitance"]) / 2)
             findings.append(_scalar(info, t, value, "pin capacitance"))
@@ -459,7 +639,7 @@ def verify(lib_paths, kit_name: str, corner_name: str, cells=None, jobs: int = 1
     for f in compare.liberty_files([lib_paths] if isinstance(lib_paths, (str, Path)) else lib_paths):
         names = [c for c in lr.cell_names(f) if cells is None or c in cells]
         if names:
-            infos.update(compare.read_tables(f, names))
+            infos.update(lr.read_tables(f, names))
     if cells:
         missing = sorted(set(cells) - set(infos))
         if missing:
@@ -518,8 +698,6 @@ def markdown(findings, notes, libs, kit, corner) -> str:
 
 
 def run(args) -> None:
-    from hapgem.liberty.write import atomic_write
-
     findings, notes = verify(args.liberty, args.kit, args.corner, args.cells, args.jobs,
                              not args.no_cache, args.seed, args.random_points, args.netlist)
     out = Path(args.out)

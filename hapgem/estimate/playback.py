@@ -1,7 +1,7 @@
 """`hapgem playback LIB --kit K --corner C`: the power estimate's per-cell figures played back in
 ngspice against the kit's transistor netlist (issue 6, item 4).
 
-The estimate (hapgem/estimate.py) gives each cell six bounding (slew, load) points and, at each,
+The estimate (hapgem/estimate/figure.py) gives each cell six bounding (slew, load) points and, at each,
 the energy of one switching event: for the output, the mean over related pins of the mean over
 their internal_power groups (`when` states) of (rise_power + fall_power) / 2, plus 0.5 C V^2; plus,
 for every input pin, the mean over its internal_power groups (hidden power) of (rise + fall) / 2.
@@ -13,7 +13,7 @@ of a hidden-power group) rises then falls (one full cycle) with the other inputs
 group's state, the input ramp at the point's slew (the library's own slew thresholds and derate),
 the point's load on the output. A group without `when` takes the one side state in which the
 library's `function` says the toggle flips the output (hidden power: does not); no state or several
-is an error. The energy of the cycle is drawn from the supplies as hapgem/measure.py reads it (the
+is an error. The energy of the cycle is drawn from the supplies as hapgem/sim/measure.py reads it (the
 mean of the charge from the powered and into the grounded sources, times the supply, leakage x time
 taken out, over the two windows of the arc decks); the output must swing rail to rail (a hidden
 toggle must leave it where it was), as in characterisation. The played-back energy per cycle at a
@@ -41,13 +41,12 @@ from pathlib import Path
 import numpy as np
 
 from hapgem import HapgemError
-from hapgem.estimate import figure as estimate
 from hapgem.cells import logic
-from hapgem.sim import measure
-from hapgem.sim import spice
 from hapgem.characterize import pipeline as ch
-from hapgem.liberty import read as lr
+from hapgem.estimate import figure as estimate
 from hapgem.kit.kit import load_corner, load_kit
+from hapgem.liberty import read as lr
+from hapgem.sim import measure, spice
 
 BOUND = 0.05
 TEMPLATE = "playback_tran.sp.j2"
@@ -186,7 +185,7 @@ def _off_grid(lib, cell: str, templates, slew: float, load: float) -> list[str]:
     on = lambda grid, x: grid is None or any(abs(g - x) <= 1e-6 * max(abs(x), 1e-30) for g in grid)
     off = []
     for pin in lib.get_group("cell", cell).get_groups("pin"):
-        for arc in estimate._arcs(pin, templates, f"{cell}/{_name(pin)}"):
+        for arc in estimate.pin_arcs(pin, templates, f"{cell}/{_name(pin)}"):
             for edge, t in (("rise_power", arc.rise), ("fall_power", arc.fall)):
                 if t is not None and not (on(t.slew, slew) and on(t.load, load)):
                     off.append(f"{_name(pin)}/{arc.related_pin or '-'} {edge}")
@@ -218,7 +217,7 @@ def plan(setup: measure.Setup, sub, fig: estimate.CellFigure, out: str, tgs: lis
         points += pts
     deck = spice.render(setup.kit, setup.corner, fig.cell, "playback", TEMPLATE,
                         title=f"{fig.cell} power-estimate playback", subckt_text=sub.text, pins=sub.pins,
-                        supplies=ch._supplies(setup.kit, setup.corner), inputs=sub.inputs,
+                        supplies=setup.kit.supplies(setup.corner), inputs=sub.inputs,
                         outputs=sub.outputs, points=points)
     return deck, per_toggle
 
@@ -254,7 +253,7 @@ def playback(lib_path, setup: measure.Setup, cells=None, jobs: int = 1, use_cach
     with the setup of its kit and operating condition (setup_for)."""
     names = cells if cells is not None else lr.cell_names(Path(lib_path))
     lib = lr.read_library(Path(lib_path), names)
-    units, templates = estimate.library_units(lib), estimate._templates(lib)
+    units, templates = estimate.library_units(lib), lr.templates(lib)
     jobs_ = []
     for cell in names:
         fig = estimate.cell_figure(lib, cell, units, activity, templates)

@@ -59,6 +59,10 @@ class Kit:
     def pg_pin(self, pg_type: str) -> str:
         return next(p for p, t in self.pg_pins.items() if t == pg_type)
 
+    def supplies(self, corner: Corner) -> list[tuple[str, float]]:
+        """(pg_pin, voltage) of every supply source a deck sets."""
+        return [(p, self.pg_voltage(p, corner)) for p in self.pg_pins]
+
     def pg_voltage(self, pin: str, corner: Corner) -> float:
         return corner.voltage if self.pg_pins[pin] in ("primary_power", "nwell") else 0.0
 

@@ -1,4 +1,4 @@
-"""`hapgem merge`: the per-cell Liberty files of one kit and operating condition -> one library.
+"""Merge: the per-cell Liberty files of one kit and operating condition -> one library.
 
 The header is the one Hapgem wrote into every per-cell file (they must agree, or the files come
 from different runs); the table templates are the union of theirs; the cells are copied as written.
@@ -11,23 +11,20 @@ from pathlib import Path
 
 from hapgem import HapgemError
 from hapgem.liberty import read as lr
-from hapgem.kit.kit import load_corner, load_kit
-from hapgem.liberty.write import atomic_write, library_name
+from hapgem.liberty.write import atomic_write
 
 _TEMPLATE_RE = re.compile(r"^  (lu_table_template|power_lut_template) \(\"([^\"]+)\"\) \{\n.*?^  \}\n",
                           re.M | re.S)
 
 
-def merge(out_dir: Path, kit_name: str, corner_name: str) -> Path:
-    kit = load_kit(kit_name)
-    corner = load_corner(kit, corner_name)
-    src = Path(out_dir) / kit.name / corner.name
+def merge(src: Path, path: Path) -> Path:
+    """Every *.lib in src (one cell each, written by hapgem/liberty/write.py) into one file at path."""
     files = sorted(src.glob("*.lib"))
     if not files:
         raise HapgemError(f"no per-cell Liberty files in {src}; run `hapgem characterize` first")
     header, templates, cells = None, {}, []
     for f in files:
-        text, spans = lr._text_and_cells(f)
+        text, spans = lr.text_and_cells(f)
         if len(spans) != 1:
             raise HapgemError(f"{f} should hold exactly one cell, holds {len(spans)}")
         (name, (start, end)), = spans.items()
@@ -40,17 +37,7 @@ def merge(out_dir: Path, kit_name: str, corner_name: str) -> Path:
         elif bare != header:
             raise HapgemError(f"{f} has another library header than {files[0]}: files of different runs")
         cells.append(text[start:end] + "\n")
-    name = library_name(kit, corner)
     merged = header + "".join(templates[k] for k in sorted(templates)) + "".join(cells) + "}\n"
-    path = Path(out_dir) / f"{name}.lib"
     atomic_write(path, merged)
     print(f"merged {len(cells)} cells into {path}", file=sys.stderr)
     return path
-
-
-def register(sub):
-    p = sub.add_parser("merge", help="merge per-cell Liberty files into one library")
-    p.add_argument("dir", type=Path)
-    p.add_argument("--kit", required=True)
-    p.add_argument("--corner", required=True)
-    p.set_defaults(func=lambda a: merge(a.dir, a.kit, a.corner))

@@ -1,9 +1,18 @@
-"""Liberty groups from the measurement table, rendered with the jinja2 templates in hapgem/liberty/templates/.
+"""The one Liberty writer: a cell group from the measurement table and a plain description of the
+cell, in a library with its header, rendered with the jinja2 templates in hapgem/liberty/templates/.
+
+It takes plain data only: the measurement table (one row per quantity, grid point and arc, with the
+columns table, pin, related_pin, arc, when, i, j, index_1, index_2, value, in library units; leakage
+rows carry table = leakage_power; constraint rows timing_type), and a description of the cell (dicts
+and lists naming the Liberty groups, each table group pointing at its rows by column values). Gates
+and sequential cells are written by the same code and the same template; what kind a cell is shows
+only in what its description holds (an `ff`, `latch` or `statetable` group, constraint timing groups).
 
 Every file is written to a temporary name and renamed, so nothing half-written is ever left.
 """
 from __future__ import annotations
 
+import json
 import os
 import re
 from pathlib import Path
@@ -13,7 +22,14 @@ import numpy as np
 import pandas as pd
 
 from hapgem import HapgemError
-from hapgem.cells import logic
+
+DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+CONSTRAINT_AXES = ["related_pin_transition", "constrained_pin_transition"]
+MPW_AXES = ["related_pin_transition"]
+# The CI sample's library gets its own name, never to be taken for the real one.
+SAMPLE_SUFFIX = "__ci_sample"
 
 
 def _num(x) -> str:
@@ -21,8 +37,8 @@ def _num(x) -> str:
 
 
 LIBERTY = jinja2.Environment(
-    loader=jinja2.FileSystemLoader(Path(__file__).resolve().parent / "templates"), trim_blocks=True, lstrip_blocks=True,
-    keep_trailing_newline=True, undefined=jinja2.StrictUndefined)
+    loader=jinja2.FileSystemLoader(Path(__file__).resolve().parent / "templates"), trim_blocks=True,
+    lstrip_blocks=True, keep_trailing_newline=True, undefined=jinja2.StrictUndefined)
 LIBERTY.filters["num"] = _num
 
 
@@ -54,6 +70,7 @@ def atomic_write(path: Path, text: str) -> None:
 
 
 def library_name(kit, corner) -> str:
+    """`<kit library>__hapgem_<operating condition>` (kit: library; corner: section, voltage, temperature)."""
     return f"{kit.library}__hapgem_{operating_condition_name(corner)}"
 
 
@@ -65,7 +82,7 @@ def operating_condition_name(corner) -> str:
 
 # --- tables -------------------------------------------------------------------------------------
 
-def _grid(df: pd.DataFrame, template: str, one_d: bool = False) -> dict:
+def lut(df: pd.DataFrame, template: str, one_d: bool = False) -> dict:
     """A table group's index_1/index_2/values from rows with columns i, j, index_1, index_2, value."""
     if df.empty:
         raise HapgemError("internal: empty table")
@@ -83,7 +100,18 @@ def _grid(df: pd.DataFrame, template: str, one_d: bool = False) -> dict:
             "index_2": idx2.tolist(), "rows": vals.tolist()}
 
 
-def _templates(tables) -> list[dict]:
+def constraint_lut(df: pd.DataFrame, timing_type: str) -> dict:
+    """A constraint table; min_pulse_width has one axis, the pulsed pin's own transition."""
+    if timing_type == "min_pulse_width":
+        t = lut(df.assign(i=df.j, index_1=df.index_2), "hapgem_mpw", one_d=True)
+        t["variables"] = MPW_AXES
+    else:
+        t = lut(df, "hapgem_constraint")
+        t["variables"] = CONSTRAINT_AXES
+    return t
+
+
+def lut_templates(tables) -> list[dict]:
     """lu_table_template / power_lut_template groups for the shapes used."""
     seen = {}
     for t in tables:
@@ -105,91 +133,127 @@ def _templates(tables) -> list[dict]:
     return list(seen.values())
 
 
-def cell_context(setup, plan, table: pd.DataFrame) -> tuple[dict, list]:
-    kit, sub = setup.kit, plan.subckt
+def _rows(table: pd.DataFrame, select: dict) -> pd.DataFrame:
+    mask = np.ones(len(table), dtype=bool)
+    for column, value in select.items():
+        mask &= (table[column] == value).to_numpy()
+    return table[mask]
+
+
+def _tables(rows: pd.DataFrame, kinds, template: str, one_d: bool = False) -> list:
+    """(kind, table) for each kind that has rows, in the order given."""
+    out = [(kind, lut(rows[rows.table == kind], template, one_d)) for kind in kinds
+           if (rows.table == kind).any()]
+    if not out:
+        raise HapgemError(f"internal: no {' or '.join(kinds)} rows for a group")
+    return out
+
+
+# --- the cell group -----------------------------------------------------------------------------
+
+def cell_context(cell: dict, table: pd.DataFrame) -> tuple[dict, list]:
+    """The template's context of one cell and every table it uses (for the library's templates).
+
+    cell: name, area, pg_pins [(name, pg_type)], power_pin, ground_pin, and optionally
+    clock_gating_integrated_cell, seq {group, names, attrs}, statetable {inputs, internal, rows};
+    inputs: [{name, attrs, rise_capacitance, fall_capacitance, max_transition,
+              hidden: [{when, select}], timing: [{related_pin, timing_type, select}]}]   (constraints)
+    outputs: [{name, attrs, max_capacitance, max_transition,
+               timing: [{related_pin, timing_sense, timing_type, when?, sdf_cond?, select}],
+               internal_power: [{related_pin, when?, select}]}]
+    `select` is {column: value} picking the group's rows of the table."""
     used = []
-    power_pin, ground_pin = kit.pg_pin("primary_power"), kit.pg_pin("primary_ground")
+    leak = table[table.table == "leakage_power"]
+    leakage = list(zip(leak.when, leak.value.astype(float)))
+    if not leakage:
+        raise HapgemError(f"internal: no leakage_power rows for {cell['name']}")
     inputs = []
-    for pin in sub.inputs:
-        mine = table[(table.related_pin == pin)]
-        # Pin capacitance: input charge over the window at the middle slew and the smallest load,
-        # taken on the worst (default) arc of that pin if it has one.
-        arcs = mine[mine.table.str.startswith("pin_charge")]
-        sw = arcs[~arcs.arc.str.startswith("hidden")]
-        arcs = sw if not sw.empty else arcs
-        arc = arcs.arc.iloc[0]
-        pick = arcs[(arcs.arc == arc) & (arcs.i == arcs.i.max() // 2) & (arcs.j == 0)]
-        rise = float(pick[pick.table == "pin_charge_rise"].value.iloc[0])
-        fall = float(pick[pick.table == "pin_charge_fall"].value.iloc[0])
+    for p in cell["inputs"]:
         hidden = []
-        for arc_name, h in mine[mine.arc.str.startswith("hidden")].groupby("arc", sort=True):
-            r = _grid(h[h.table == "rise_power"], "hapgem_passive", one_d=True)
-            f = _grid(h[h.table == "fall_power"], "hapgem_passive", one_d=True)
+        for h in p.get("hidden", ()):
+            (_, r), (_, f) = _tables(_rows(table, h["select"]), POWER_TABLES, "hapgem_passive", one_d=True)
             used += [r, f]
-            hidden.append({"when": h.when.iloc[0], "rise": r, "fall": f})
-        inputs.append({"name": pin, "rise_capacitance": rise, "fall_capacitance": fall,
-                       "capacitance": (rise + fall) / 2, "max_transition": plan.grids.max_transition.get(pin, max(plan.grids.delay_slew)),
-                       "hidden": hidden})
+            hidden.append({"when": h["when"], "rise": r, "fall": f})
+        timing = []
+        for t in p.get("timing", ()):
+            rows = _rows(table, t["select"])
+            tabs = [(kind, constraint_lut(rows[rows.table == kind], t["timing_type"]))
+                    for kind in CONSTRAINT_TABLES if (rows.table == kind).any()]
+            used += [tab for _, tab in tabs]
+            timing.append({"related_pin": t["related_pin"], "timing_type": t["timing_type"], "tables": tabs})
+        rise, fall = p["rise_capacitance"], p["fall_capacitance"]
+        inputs.append({"name": p["name"], "attrs": p.get("attrs", []), "rise_capacitance": rise,
+                       "fall_capacitance": fall, "capacitance": (rise + fall) / 2,
+                       "max_transition": p["max_transition"], "hidden": hidden, "timing": timing})
     outputs = []
-    for out in sub.outputs:
+    for p in cell["outputs"]:
         timing, power = [], []
-        rows = table[table.pin == out]
-        for pin in sub.inputs:
-            mine = rows[rows.related_pin == pin]
-            if mine.empty:
-                continue
-            arcs = [a for a in plan.arcs if a.related_pin == pin and out in dict(a.senses)]
-            # The worst side state (largest mean delay) is the default arc; the others keep `when`.
-            mean_delay = {a.tag: mine[(mine.arc == a.tag) & mine.table.str.startswith("cell_")].value.mean()
-                          for a in arcs}
-            arcs.sort(key=lambda a: -mean_delay[a.tag])
-            sense_all = logic.overall_sense(plan.arcs, out, pin)
-            for k, a in enumerate(arcs):
-                d = mine[mine.arc == a.tag]
-                tabs = [(kind, _grid(d[d.table == kind], "hapgem_delay"))
-                        for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")]
-                used += [t for _, t in tabs]
-                timing.append({"related_pin": pin, "tables": tabs,
-                               "timing_sense": sense_all if k == 0 else dict(a.senses)[out],
-                               "when": None if k == 0 else logic.when_string(a.side_dict),
-                               "sdf_cond": None if k == 0 else logic.sdf_cond_string(a.side_dict)})
-                r = _grid(d[d.table == "rise_power"], "hapgem_power")
-                f = _grid(d[d.table == "fall_power"], "hapgem_power")
-                used += [r, f]
-                power.append({"related_pin": pin, "rise": r, "fall": f,
-                              "when": logic.when_string(a.side_dict) if len(arcs) > 1 else None})
-        outputs.append({"name": out, "function": logic.function_string(sub.inputs, plan.truth[out]),
-                        "max_capacitance": plan.grids.max_capacitance[out],
-                        "max_transition": plan.grids.max_transition.get(out, max(plan.grids.delay_slew)),
-                        "timing": timing, "internal_power": power})
-    leak = plan.leakage
-    cell = {"name": plan.cell, "area": kit.area(plan.cell), "leakage": leak,
-            "cell_leakage_power": float(np.mean([v for _, v in leak])),
-            "pg_pins": list(kit.pg_pins.items()), "power_pin": power_pin, "ground_pin": ground_pin,
-            "inputs": inputs, "outputs": outputs}
-    return cell, used
+        for t in p["timing"]:
+            tabs = _tables(_rows(table, t["select"]), DELAY_TABLES, "hapgem_delay")
+            used += [tab for _, tab in tabs]
+            timing.append({**{k: t.get(k) for k in ("related_pin", "timing_sense", "timing_type", "when",
+                                                      "sdf_cond")}, "tables": tabs})
+        for ip in p["internal_power"]:
+            tabs = _tables(_rows(table, ip["select"]), POWER_TABLES, "hapgem_power")
+            used += [tab for _, tab in tabs]
+            power.append({"related_pin": ip["related_pin"], "when": ip.get("when"), "tables": tabs})
+        outputs.append({"name": p["name"], "attrs": p["attrs"], "max_capacitance": p["max_capacitance"],
+                        "max_transition": p["max_transition"], "timing": timing, "internal_power": power})
+    context = {"name": cell["name"], "area": cell["area"], "leakage": leakage,
+               "cell_leakage_power": float(np.mean([v for _, v in leakage])),
+               "pg_pins": cell["pg_pins"], "power_pin": cell["power_pin"], "ground_pin": cell["ground_pin"],
+               "clock_gating_integrated_cell": cell.get("clock_gating_integrated_cell"),
+               "seq": cell.get("seq"), "statetable": cell.get("statetable"),
+               "inputs": inputs, "outputs": outputs}
+    return context, used
 
 
-def header_context(setup, templates, grid_note: str, notes=()) -> dict:
-    from hapgem.sim.constraint import criterion_note
-    kit, corner = setup.kit, setup.corner
-    # The constraint criterion is a library-wide statement: every file carries it, so that
-    # sequential and combinational per-cell files merge under one header.
-    return {"name": library_name(kit, corner), "kit": kit, "corner": corner, "conv": setup.conv,
-            "shipped_name": kit.shipped_liberty(corner).name, "grid_note": grid_note,
-            "share": setup.load_share, "notes": [*notes, criterion_note(setup)],
-            "opc": operating_condition_name(corner),
-            "default_max_transition": max(setup_max_transitions(templates)),
-            "voltage_map": [(p, kit.pg_voltage(p, corner)) for p in kit.pg_pins],
-            "templates": _templates(templates)}
+def library_text(header: dict, cells: list[tuple[dict, pd.DataFrame]]) -> str:
+    """A whole library: the header (name, kit {name, library, reference_inverter}, corner {name,
+    section, voltage, temperature}, conv (the library's conventions), shipped_name, grid_note, share,
+    notes, voltage_map, opc: the operating_conditions name) and its cells, each a (description, measurement table) pair."""
+    texts, used = [], []
+    for cell, table in cells:
+        context, tabs = cell_context(cell, table)
+        texts.append(LIBERTY.get_template("cell.lib.j2").render(c=context))
+        used += tabs
+    text = LIBERTY.get_template("library.lib.j2").render(
+        cells="".join(texts), **header,
+        default_max_transition=max(float(np.max(t["index_1"])) for t in used),
+        templates=lut_templates(used))
+    return indent(text)
 
 
-def setup_max_transitions(tables):
-    return [float(np.max(t["index_1"])) for t in tables]
+def write_cell(path: Path, header: dict, cell: dict, table: pd.DataFrame) -> None:
+    """One cell's Liberty file (a library of one cell, merged later by hapgem/liberty/merge.py)."""
+    atomic_write(path, library_text(header, [(cell, table)]))
 
 
-def write_cell(path: Path, setup, plan, table: pd.DataFrame, grid_note: str) -> None:
-    cell, used = cell_context(setup, plan, table)
-    cells = LIBERTY.get_template("cell.lib.j2").render(c=cell)
-    text = LIBERTY.get_template("library.lib.j2").render(cells=cells, **header_context(setup, used, grid_note))
-    atomic_write(path, indent(text))
+# --- the writer's input, saved and read back (golden tests, inspection) ----------------------------
+
+NUMERIC = ("i", "j", "index_1", "index_2", "value")
+
+
+def save_input(folder: Path, header: dict, cell: dict, table: pd.DataFrame) -> None:
+    """The writer's whole input for one cell: <cell>.table.csv, <cell>.cell.json, <cell>.header.json."""
+    folder = Path(folder)
+    atomic_write(folder / f"{cell['name']}.header.json", json.dumps(header, indent=1) + "\n")
+    atomic_write(folder / f"{cell['name']}.cell.json", json.dumps(cell, indent=1) + "\n")
+    atomic_write(folder / f"{cell['name']}.table.csv", table.to_csv(index=False))
+
+
+def load_input(folder: Path, cell: str) -> tuple[dict, dict, pd.DataFrame]:
+    """(header, description, measurement table) as save_input wrote them."""
+    folder = Path(folder)
+    header = json.loads((folder / f"{cell}.header.json").read_text())
+    description = json.loads((folder / f"{cell}.cell.json").read_text())
+    # Empty text stays text (an empty `when`); the numeric columns read back exactly (CSV keeps
+    # every digit of a float).
+    table = pd.read_csv(folder / f"{cell}.table.csv", keep_default_na=False, dtype=str)
+    for column in NUMERIC:
+        if column in table:
+            table[column] = pd.to_numeric(table[column].replace("", np.nan))
+    for column in ("i", "j"):
+        if column in table:
+            table[column] = table[column].astype(int)
+    return header, description, table

@@ -25,12 +25,11 @@ from dataclasses import dataclass
 import pandas as pd
 
 from hapgem import HapgemError
-from hapgem.liberty import read as lr
-from hapgem.sim import spice
-from hapgem.sim import stimulus
-from hapgem.sim.measure import Setup
 from hapgem.cells.seqarcs import sides
 from hapgem.cells.spec import Model
+from hapgem.liberty import read as lr
+from hapgem.sim import spice, stimulus
+from hapgem.sim.measure import Setup
 
 _DEGRADE_RE = re.compile(r"violation_delay_degrade_pct\s*:\s*\"?([0-9.]+)")
 BISECTION_STEP = 1e-12       # s, at the shipped slew grid; x the slew scale at other conditions
@@ -265,10 +264,9 @@ def check_points(setup: Setup, model: Model, chk: Check, related_slews, constrai
 
 
 def render(setup: Setup, sub, model: Model, chk: Check, points) -> spice.Deck:
-    from hapgem.characterize.pipeline import _supplies
     return spice.render(setup.kit, setup.corner, sub.cell, chk.name, "seq_bisect.sp.j2",
                         title=f"{sub.cell} {chk.name}", subckt_text=sub.text, pins=sub.pins,
-                        supplies=_supplies(setup.kit, setup.corner), inputs=model.inputs,
+                        supplies=setup.kit.supplies(setup.corner), inputs=model.inputs,
                         outputs=list(model.spec.outputs), points=points,
                         degrade_pct=degrade_pct(setup), step=bisection_step(setup),
                         resolution=resolution(max(p["tstop"] for p in points)))
@@ -308,6 +306,12 @@ class ConstraintGrids:
     related: tuple         # related_pin_transition index
     constrained: tuple     # constrained_pin_transition index
     mpw: dict              # (pin, rise|fall) -> pulse slew index, where the kit has min_pulse_width
+
+
+def first_point(c: ConstraintGrids) -> ConstraintGrids:
+    """The CI sample: every constraint index cut to its first point."""
+    one = lambda t: tuple(t[:1])
+    return ConstraintGrids(one(c.related), one(c.constrained), {k: one(v) for k, v in c.mpw.items()})
 
 
 def _template_vars(lib, name: str) -> list[str]:

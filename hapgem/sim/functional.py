@@ -13,10 +13,9 @@ import hashlib
 import numpy as np
 
 from hapgem import HapgemError
-from hapgem.sim import spice
-from hapgem.sim import stimulus
-from hapgem.sim.measure import Setup
 from hapgem.cells.spec import Model
+from hapgem.sim import spice, stimulus
+from hapgem.sim.measure import Setup
 
 # Fixed step for the check only (not a measurement): a functional answer needs no 2 ps step.
 CHECK_TMAX = 20e-12
@@ -72,10 +71,9 @@ def functional_deck(setup: Setup, sub, model: Model, loads: dict, slew: float):
 
 def render(setup: Setup, sub, model: Model, points, arc: str, options: str = "") -> spice.Deck:
     """A seq_tran deck (every sequential transient but the bisections uses it)."""
-    from hapgem.characterize.pipeline import _supplies
     return spice.render(setup.kit, setup.corner, sub.cell, arc, "seq_tran.sp.j2",
                         title=f"{sub.cell} {arc}", subckt_text=sub.text, pins=sub.pins,
-                        supplies=_supplies(setup.kit, setup.corner), inputs=model.inputs,
+                        supplies=setup.kit.supplies(setup.corner), inputs=model.inputs,
                         outputs=list(model.spec.outputs), points=points, options=options)
 
 

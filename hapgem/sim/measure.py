@@ -23,9 +23,9 @@ import numpy as np
 import pandas as pd
 
 from hapgem import HapgemError
+from hapgem.cells.logic import when_string
 from hapgem.kit.kit import Corner, Kit
 from hapgem.liberty.read import Conventions
-from hapgem.cells.logic import when_string
 
 T_START = 50e-12  # the first ramp starts here, after the operating point
 # Time-step cap at signoff speed. Measured on sky130 inv_1 (49 points) against a 0.5 ps fixed step:
@@ -120,7 +120,7 @@ def load_shares(setup: "Setup", method: EnergyMethod = DEFAULT_ENERGY) -> tuple[
             method.load_split_fall if method.load_split_fall is not None else setup.load_share[1])
 
 
-def _edge_meas(setup: Setup, pin: str, out: str, w: int, in_edge: str, out_edge: str, ws: float):
+def edge_meas(setup: Setup, pin: str, out: str, w: int, in_edge: str, out_edge: str, ws: float):
     c = setup.conv
     v = setup.vdd
     vin = getattr(c, f"input_threshold_pct_{in_edge}") / 100 * v
@@ -137,7 +137,7 @@ def _edge_meas(setup: Setup, pin: str, out: str, w: int, in_edge: str, out_edge:
     ]
 
 
-def _window_meas(setup: Setup, pin: str, outputs, w: int, ws: float, we: float):
+def window_meas(setup: Setup, pin: str, outputs, w: int, ws: float, we: float):
     """Per-window charge and settling measurements common to switching and hidden decks."""
     tail = min(1e-9, 0.1 * (we - ws))
     items = []
@@ -170,9 +170,9 @@ def arc_points(setup: Setup, pin: str, all_outputs, senses: tuple, slews,
                 items = []
                 for out, sense in senses:
                     rising_out = (in_edge == "rise") == (sense == "positive_unate")
-                    items += _edge_meas(setup, pin, out, w, in_edge,
+                    items += edge_meas(setup, pin, out, w, in_edge,
                                         "rise" if rising_out else "fall", ws)
-                items += _window_meas(setup, pin, all_outputs, w, ws, we)
+                items += window_meas(setup, pin, all_outputs, w, ws, we)
                 windows.append({"names": [n for n, _ in items], "meas": [m for _, m in items]})
             ramp_min = min(r_rise, r_fall)
             points.append({
@@ -248,3 +248,25 @@ def reduce_arc(setup: Setup, cell: str, pin: str, all_outputs, senses: tuple, si
                              "value": res[f"t_{o}_{w}".lower()] / c.slew_derate_from_library / c.time})
                 rows.append({**out, "table": f"{edge}_power", "value": internal / c.energy})
     return pd.DataFrame(rows)
+
+
+def leakage_rows(cell: str, leakage: list[tuple[str, float]]) -> pd.DataFrame:
+    """Leakage per state as measurement-table rows (table leakage_power, leakage_power_unit)."""
+    return pd.DataFrame([{"cell": cell, "table": "leakage_power", "when": when, "value": value, "i": 0, "j": 0}
+                         for when, value in leakage])
+
+
+def pin_capacitance(table: pd.DataFrame, pin: str) -> tuple[float, float]:
+    """(rise, fall) input charge over the supply at the middle slew and the smallest load, per edge
+    from the first deck of the pin's first switching arc, else of its first hidden-power toggle."""
+    out = []
+    for kind in ("pin_charge_rise", "pin_charge_fall"):
+        mine = table[(table.related_pin == pin) & (table.table == kind)]
+        sw = mine[~mine.arc.str.startswith("hidden")]
+        mine = sw if not sw.empty else mine
+        if mine.empty:
+            raise HapgemError(f"internal: no {kind} window for pin {pin}")
+        mine = mine[(mine.deck == mine.deck.iloc[0]) & (mine.when == mine.when.iloc[0])]
+        pick = mine[(mine.i == mine.i.max() // 2) & (mine.j == 0)]
+        out.append(float(pick.value.iloc[0]))
+    return out[0], out[1]

@@ -1,22 +1,23 @@
 """Vector sequences for sequential cells: PWL sources, measurement windows and their reduction.
 
-A sequential measurement is a sequence of input vectors (hapgem.seqspec.Model.prepare gives the
+A sequential measurement is a sequence of input vectors (hapgem.cells.spec.Model.prepare gives the
 preconditioning ones). Each vector after the first is a step: the pins that change ramp (linear,
 0-100% of the supply) at the step's start, then the step settles. Every step ends with a check of
 every output against the model (2% of the supply), so an unsettled or wrong state is an error, never
 a table. A measured step has exactly one changing pin (the related pin); its window, from the start
 of its ramp to the start of the next step, is measured as the combinational arc decks are (delay,
-transition, supply charge, settled supply current, input charge; hapgem.measure, whose
+transition, supply charge, settled supply current, input charge; hapgem.sim.measure, whose
 window_energy and load_shares turn the charges into Liberty energies here too).
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, replace
+from dataclasses import replace
 
 import numpy as np
 import pandas as pd
 
 from hapgem import HapgemError
+from hapgem.cells.seqarcs import Step
 from hapgem.sim import measure
 from hapgem.sim.measure import Setup
 
@@ -32,16 +33,6 @@ TMAX_DETUNE = 0.9973
 
 def tmax(setup: Setup, ramp: float) -> float:
     return setup.tmax(ramp) * TMAX_DETUNE
-
-
-@dataclass
-class Step:
-    vector: dict                 # every input's level after this step
-    slew: float                  # index value (library time units) of the ramps in this step
-    measure: bool = False        # a measured window (exactly one pin changes)
-    label: str = ""              # what the window is for (arc name), kept on its rows
-    when: str = ""               # the Liberty condition the window stands for
-    settle: float | None = None  # seconds after the ramp; None: the preconditioning default
 
 
 def steps_from(vectors: list[dict], slew: float) -> list[Step]:
@@ -121,11 +112,11 @@ def sequence_point(setup: Setup, model, steps: list[Step], loads: dict, pid: str
                     raise HapgemError(f"internal: output {o} unknown in a measured window of {model.spec.cell}")
                 if before[o] != exp_out[o]:
                     switching.append((o, "rise" if exp_out[o] else "fall"))
-                    items += measure._edge_meas(setup, pin, o, k, in_edge, switching[-1][1], ws)
-            items += measure._window_meas(setup, pin, outputs, k, ws, we)
+                    items += measure.edge_meas(setup, pin, o, k, in_edge, switching[-1][1], ws)
+            items += measure.window_meas(setup, pin, outputs, k, ws, we)
             ramps.append(ramp)
             windows.append({"w": k, "pin": pin, "in_edge": in_edge, "ws": ws, "we": we, "ramp": ramp,
-                            "switching": switching, "label": st.label, "when": st.when,
+                            "switching": switching, "arc": st.label, "when": st.when,
                             "slew": st.slew})
         else:
             for o in outputs:
@@ -167,7 +158,7 @@ def reduce_windows(setup: Setup, cell: str, res: dict, pt: dict, where: str) -> 
     loads = dict(pt["loads"])
     for win in pt["windows"]:
         w, pin, in_edge = win["w"], win["pin"], win["in_edge"]
-        base = {"cell": cell, "related_pin": pin, "label": win["label"], "when": win["when"],
+        base = {"cell": cell, "related_pin": pin, "arc": win["arc"], "when": win["when"],
                 "i": pt.get("i", 0), "j": pt.get("j", 0), "index_1": win["slew"]}
         # The engine's energy convention (the library header states it), read the engine's way.
         energy = measure.window_energy(setup, res, w, win["ws"], win["we"])

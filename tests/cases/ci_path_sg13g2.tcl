@@ -1,5 +1,5 @@
 # Constraints of ci_path_sg13g2.v, in ns and pF (set_cmd_units is set before this file is sourced).
-# OpenSTA reads this file as it is; hapgem/paths.py reads the same lines for the ngspice stimulus.
+# OpenSTA reads this file as it is; hapgem/checks/paths.py reads the same lines for the ngspice stimulus.
 create_clock -name vclk -period 20
 set_input_delay 0 -clock vclk [get_ports in]
 set_output_delay 0 -clock vclk [get_ports out]

@@ -1,5 +1,5 @@
 # Constraints of path_sg13g2.v, in ns and pF (set_cmd_units is set before this file is sourced).
-# OpenSTA reads this file as it is; hapgem/paths.py reads the same lines for the ngspice stimulus:
+# OpenSTA reads this file as it is; hapgem/checks/paths.py reads the same lines for the ngspice stimulus:
 # set_case_analysis ties a port to a rail, set_input_transition is the input ramp, set_load the
 # capacitor on the output.
 create_clock -name vclk -period 20

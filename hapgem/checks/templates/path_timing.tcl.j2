@@ -1,4 +1,4 @@
-# Arrival time at the end of a path, from a rising and from a falling input (hapgem/paths.py).
+# Arrival time at the end of a path, from a rising and from a falling input (hapgem/checks/paths.py).
 {% for lib in liberty_paths -%}
 read_liberty {{ lib | tcl }}
 {% endfor -%}

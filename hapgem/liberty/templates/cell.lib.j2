@@ -1,25 +1,10 @@
-{% macro values(v) %}
-{% if v[0] is iterable %}
-        values ( \
-{% for row in v %}
-          "{{ row | map('num') | join(', ') }}"{{ ", \\" if not loop.last else " \\" }}
-{% endfor %}
-        );
-{%- else %}
-        values ("{{ v | map('num') | join(', ') }}");
-{%- endif %}
-{% endmacro %}
-{% macro lut(kind, t) %}
-      {{ kind }} ("{{ t.template }}") {
-        index_1 ("{{ t.index_1 | map('num') | join(', ') }}");
-{% if t.index_2 %}
-        index_2 ("{{ t.index_2 | map('num') | join(', ') }}");
-{% endif %}
-{{ values(t.rows) }}
-      }
-{% endmacro %}
+{# One cell group, for gates and sequential cells alike (hapgem/liberty/write.py builds `c`). #}
+{% from "tables.j2" import lut %}
   cell ("{{ c.name }}") {
     area : {{ c.area | num }};
+{% if c.clock_gating_integrated_cell %}
+    clock_gating_integrated_cell : "{{ c.clock_gating_integrated_cell }}";
+{% endif %}
     cell_leakage_power : {{ c.cell_leakage_power | num }};
 {% for when, value in c.leakage %}
     leakage_power () {
@@ -33,9 +18,30 @@
       pg_type : {{ pg_type }};
     }
 {% endfor %}
+{% if c.seq %}
+    {{ c.seq.group }} ("{{ c.seq.names[0] }}", "{{ c.seq.names[1] }}") {
+{% for k, v in c.seq.attrs %}
+      {{ k }} : "{{ v }}";
+{% endfor %}
+    }
+{% endif %}
+{% if c.statetable %}
+    statetable ("{{ c.statetable.inputs }}", "{{ c.statetable.internal }}") {
+      table : "{{ c.statetable.rows | join(', ') }}";
+    }
+    pin ("{{ c.statetable.internal }}") {
+      direction : internal;
+      internal_node : "{{ c.statetable.internal }}";
+      related_power_pin : "{{ c.power_pin }}";
+      related_ground_pin : "{{ c.ground_pin }}";
+    }
+{% endif %}
 {% for p in c.inputs %}
     pin ("{{ p.name }}") {
       direction : input;
+{% for k, v in p.attrs %}
+      {{ k }} : {{ v }};
+{% endfor %}
       related_power_pin : "{{ c.power_pin }}";
       related_ground_pin : "{{ c.ground_pin }}";
       capacitance : {{ p.capacitance | num }};
@@ -48,12 +54,23 @@
 {{ lut("rise_power", h.rise) }}{{ lut("fall_power", h.fall) }}
       }
 {% endfor %}
+{% for t in p.timing %}
+      timing () {
+        related_pin : "{{ t.related_pin }}";
+        timing_type : {{ t.timing_type }};
+{% for kind, tab in t.tables %}
+{{ lut(kind, tab) }}
+{% endfor %}
+      }
+{% endfor %}
     }
 {% endfor %}
 {% for p in c.outputs %}
     pin ("{{ p.name }}") {
       direction : output;
-      function : "{{ p.function }}";
+{% for k, v in p.attrs %}
+      {{ k }} : {{ '"%s"' % v if k.endswith('function') else v }};
+{% endfor %}
       related_power_pin : "{{ c.power_pin }}";
       related_ground_pin : "{{ c.ground_pin }}";
       max_capacitance : {{ p.max_capacitance | num }};
@@ -62,7 +79,7 @@
       timing () {
         related_pin : "{{ t.related_pin }}";
         timing_sense : {{ t.timing_sense }};
-        timing_type : combinational;
+        timing_type : {{ t.timing_type }};
 {% if t.when %}
         when : "{{ t.when }}";
         sdf_cond : "{{ t.sdf_cond }}";
@@ -78,7 +95,9 @@
 {% if ip.when %}
         when : "{{ ip.when }}";
 {% endif %}
-{{ lut("rise_power", ip.rise) }}{{ lut("fall_power", ip.fall) }}
+{% for kind, tab in ip.tables %}
+{{ lut(kind, tab) }}
+{% endfor %}
       }
 {% endfor %}
     }

@@ -6,7 +6,7 @@ any RTL exists. Every number in a library it writes comes from its own ngspice r
 Liberty is read only for conventions (thresholds, units, index grids, limits) and for comparison.
 
 Kits (read where they lie under `$PDK_ROOT`, default `/opt/pdk`): sky130 `sky130_fd_sc_hd` and IHP
-`sg13g2_stdcell`. Operating conditions (`hapgem/corners.toml`, the one place the supplies live):
+`sg13g2_stdcell`. Operating conditions (`hapgem/kit/corners.toml`, the one place the supplies live):
 
 | kit | `signoff-check` (a shipped corner, compared with its tables) | `sensor-sleep` (our low supply) |
 |---|---|---|
@@ -36,6 +36,8 @@ by PyPI as named (none replaced).
 ```
 hapgem characterize --kit {sky130,sg13g2} --corner {signoff-check,sensor-sleep} --cells CELL [CELL ...] \
                     --out DIR [--jobs N] [--no-cache]        # writes DIR/<kit>/<corner>/<cell>.lib
+                    [--sample N]     # every grid cut to its first N points (a CI sample; the header says so)
+                    [--tables DIR]   # also the writer's input: measurement table and description per cell
 hapgem merge DIR --kit K --corner C                          # writes DIR/<library>.lib
 hapgem summary DIR
 hapgem bench --kit K --corner C --cell CELL [--jobs N]
@@ -45,6 +47,7 @@ hapgem estimate --report MD [--lib-dir build/lib] [--kits K ...] [--plot PNG]
     # of each kit at both conditions; prediction Plib-new x Pref-mat / Plib-mat beside report_power
 hapgem playback LIB --kit K --corner C [--cells ...] [--check]   # estimate's figures vs ngspice
 hapgem compare LIB|DIR ... --kit K --corner signoff-check [--report MD] [--check]   # vs shipped tables
+hapgem compare DIR ... --kit K --corner signoff-check --timing-report MD   # sequential timing vs shipped
 hapgem verify LIB|DIR ... --kit K --corner C [--jobs N] [--netlist F]   # re-simulate grid and off-grid points
 hapgem paths [--kits K ...]                                  # whole paths: OpenSTA vs ngspice
 hapgem power-study [--kits K ...]                            # internal-energy conventions
@@ -61,13 +64,30 @@ lost (every file is written to a temporary name and renamed).
 
 ## How a cell is characterised
 
-The data flow is one way, one module a stage:
+One pipeline takes every cell, gate or sequential, through the same stages; each stage is a folder of
+`hapgem/`, and imports run one way, from the bottom of this list to the top (`tests/test_layout.py`
+fails on a circle, on a lower stage importing a higher one, on an import hidden in a function and on a
+private helper used from another module):
 
-kit + operating condition + cell (`kit.py`, `kits/*.toml`, `corners.toml`) → truth table and leakage from
-a DC deck, arcs from the function (`logic.py`) → rendered decks (`spice.py`, `decks/*.sp.j2`) → ngspice →
-measurements in a pandas table (`measure.py`) → Liberty groups (`liberty_write.py`, `templates/*.j2`) →
-merged library (`merge.py`) → OpenSTA/Yosys checks (`flows.py`) → summary and power estimate
-(`summary.py`, `estimate.py`).
+| stage | folder | what it owns |
+|---|---|---|
+| Liberty | `liberty/` | `read.py`: the one reader and table model (`Table`, looked up as OpenSTA does), conventions, grids; `write.py`: the one writer (jinja2 `templates/`, one cell template and one macro file `tables.j2` for every table); `merge.py` |
+| kit | `kit/` | `kit.py`, `kits/*.toml` (netlists, models, shipped Liberty, `[[refine]]`), `corners.toml` |
+| cells | `cells/` | `logic.py` (functions, arcs from a truth table), `spec.py` and `specs/*.toml` (sequential specs and their model), `seqarcs.py` (arcs, toggles and leakage states from a spec) |
+| simulation | `sim/` | `spice.py` and `decks/*.sp.j2` (decks, ngspice, the result cache), `measure.py`, `stimulus.py`, `functional.py` (a spec's functional check), `constraint.py` (bisection) |
+| characterisation | `characterize/` | `pipeline.py` (the driver, `hapgem characterize` and `merge`), `combinational.py` and `sequential.py` (how each kind's arcs are found, measured and described), `bench.py` |
+| checks | `checks/` | `compare.py`, `verify.py`, `paths.py`, `summary.py`, `power_study.py`, `flows.py` and `templates/` (OpenSTA, Yosys) |
+| estimate | `estimate/` | `figure.py` (six-point figure), `design.py` (Yosys/OpenSTA flow), `report.py` (`hapgem estimate`), `playback.py` |
+
+kit + operating condition + cell → its arcs (from the DC truth table for gates, from the spec for
+sequential cells) → decks → ngspice, all decks of all cells in one joblib pool → one measurement table
+per cell (a pandas table: one row per Liberty quantity, grid point and arc, leakage and constraints
+included) → a plain description of the cell's groups → the one Liberty writer → per-cell files →
+merged library → checks → estimate. A cell's kind (`characterize/pipeline.py`, `KINDS`) decides how
+its arcs are found and measured, not which pipeline it goes through; `verify` and `compare` likewise
+read and check both kinds with the same code. The writer's input can be saved (`--tables`);
+`tests/test_golden.py` renders saved inputs (`tests/cases/golden/`) without ngspice and diffs the text
+against `tests/golden/*.lib`, so that a change of format shows as a diff.
 
 - **Function and arcs.** One DC deck sets every input state and reads the outputs (hence the Liberty
   `function`, a minimal sum of products) and the current of every supply source (hence one
@@ -80,12 +100,12 @@ merged library (`merge.py`) → OpenSTA/Yosys checks (`flows.py`) → summary an
   that switch no output give hidden power: `internal_power` on the input pin with `when`.
 - **Grids and limits** are each cell's own, read from the kit's shipped Liberty (`index_1`/`index_2` per
   table kind, `max_transition`, `max_capacitance`), with index points added where the off-grid check
-  measured more than 5% error (`[[refine]]` in `kits/*.toml`, stated in each library's header): sky130
+  measured more than 5% error (`[[refine]]` in `kit/kits/*.toml`, stated in each library's header): sky130
   gets points in its slow slew intervals and its light load intervals, sg13g2 in its first slew and
   first load interval (reports/accuracy.md has the measurements). At `sensor-sleep` the load grid stays and the slew
   grid is scaled by a measured ratio: the kit's `inv_1` output transition at the low supply over that
   at signoff, at the mid grid point; the ratio is stated in the library's header comment.
-- **Measurement conventions** (`measure.py`, stated in the deck template too): delay between the
+- **Measurement conventions** (`sim/measure.py`, stated in the deck template too): delay between the
   library's `input_threshold_pct_*` and `output_threshold_pct_*`; transition between
   `slew_lower/upper_threshold_pct_*`, divided by `slew_derate_from_library`; the input is a linear
   full-swing ramp whose threshold-to-threshold time is the index value times the derate.
@@ -111,13 +131,13 @@ merged library (`merge.py`) → OpenSTA/Yosys checks (`flows.py`) → summary an
 ## Sequential cells
 
 Clock gates, latches and flip-flops cannot be read off a DC truth table, so each has a short spec in
-`hapgem/cells/<cell>.toml`, in Liberty's own terms (`kind` = `ff`, `latch` or `clock_gate`;
+`hapgem/cells/specs/<cell>.toml`, in Liberty's own terms (`kind` = `ff`, `latch` or `clock_gate`;
 `clocked_on`/`next_state`, `enable`/`data_in`, `clear`/`preset`/`clear_preset_var1/2`, the scan pins'
 `nextstate_type`, the clock gate's `clock`, `enable`, `test` and `internal_node`, and each output's
-function of the state). `seqspec.py` turns the spec into a behavioural model; `seqcheck.py` runs one
+function of the state). `cells/spec.py` turns the spec into a behavioural model; `sim/functional.py` runs one
 functional transient of the netlist (a seeded vector walk through every clock phase, until every input
 has toggled and every output taken both values) and stops with an error if any output disagrees with
-the model. Then (`seqarcs.py`, `seqchar.py`, `constraint.py`, `seq_liberty.py`):
+the model. Then (`cells/seqarcs.py`, `characterize/sequential.py`, `sim/constraint.py`, the one writer):
 
 - **Arcs** are found from the model, not written by hand: clock → Q/Q_N (`rising_edge`), clear/preset
   → outputs (`clear`, `preset`), latch D → Q with the latch open (`combinational`) and enable → Q
@@ -193,6 +213,11 @@ What is held (each test prints its figure and bound; `-rA` shows them):
   and one latch D→Q value ×1.3; the unplanted sample verifies clean.
 - `test_playback.py`: the estimate's per-cell figures played back in ngspice against the netlist (5%
   per point and per figure), and a library with energies ×1.3 refused.
+- `test_layout.py`: every stage folder says what it owns; imports run one way (stage order above), at
+  module level, with no circle; no private helper (`_name`) is used from another module.
+- `test_golden.py`: saved writer inputs of the CI sample (`tests/cases/golden/<kit>/`: a gate with
+  `when` arcs, a flip-flop, a clock gate) rendered without ngspice, diffed against `tests/golden/*.lib`
+  (`HAPGEM_UPDATE_GOLDEN=1` rewrites them where a format change is meant).
 - `test_estimate.py`, `test_flows.py`: the six-point arithmetic on a hand-written library, the
   OpenSTA `report_power` figure of the reference guide (1.50e-07 W), the estimate end to end.
 
