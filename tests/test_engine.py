@@ -98,9 +98,10 @@ def test_library_holds_what_a_library_engineer_expects(sample):
              for v in ("input_net_transition", "total_output_net_capacitance")}
     refined = (7 + added["input_net_transition"], 7 + added["total_output_net_capacitance"])
     assert refined == (12, 13)
+    tpl = lr.templates(lib)
     for t in y.get_groups("timing"):
         for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            _, _, v = lr.table(t, kind)
+            v = lr.first_table(t, kind, tpl).values
             assert v.shape == refined and np.all(np.isfinite(v))
             if kind.endswith("transition"):
                 assert np.all(v > 0)
@@ -116,7 +117,7 @@ def test_sensor_sleep_grid_is_scaled_and_the_header_says_by_what(sample):
     lib = lr.read_library(results["sleep", "merged"])
     assert lr.attr(lib, "nom_voltage") == pytest.approx(0.8)
     t = lib.get_group("cell", "sg13g2_nand2_1").get_group("pin", "Y").get_groups("timing")[0]
-    idx1 = lr.table(t, "cell_rise")[0]
+    idx1 = lr.first_table(t, "cell_rise", lr.templates(lib)).index[0]
     ratio = float(text.split("grid x ")[1].split(",")[0])
     assert ratio > 1.2
     assert idx1[0] == pytest.approx(0.0186 * ratio, rel=1e-4)

@@ -179,7 +179,7 @@ def study_deck(setup, sub, pin: str, senses, side: dict, points: list, tag: str)
     v = setup.vdd
     deck = spice.render(setup.kit, setup.corner, sub.cell, f"study:{tag}", "power_study_tran.sp.j2",
                         title=f"{sub.cell} {tag} internal-power study", subckt_text=sub.text, pins=sub.pins,
-                        supplies=[(p, setup.kit.pg_voltage(p, setup.corner)) for p in setup.kit.pg_pins],
+                        supplies=setup.kit.supplies(setup.corner),
                         side=[(p, v * b) for p, b in side.items()], pin=pin, outputs=sub.outputs,
                         points=pts, vdd=v)
     return deck, pts

@@ -28,6 +28,7 @@ def sanity_rows(ours_path: Path, shipped_path: Path):
     ours = lr.read_library(ours_path)
     cells = [str(c.args[0]).strip('"') for c in ours.get_groups("cell")]
     shipped = lr.read_library(shipped_path, cells)
+    tpl, stpl = lr.templates(ours), lr.templates(shipped)
     rows = []
     for name in cells:
         oc, sc = ours.get_group("cell", name), shipped.get_group("cell", name)
@@ -40,10 +41,12 @@ def sanity_rows(ours_path: Path, shipped_path: Path):
                 rel = lr.attr(t, "related_pin")
                 st = _default_timing(spin, rel, lr.attr(t, "timing_type", "combinational"))
                 for kind in KINDS:   # delay arcs only: constraint groups have none of these tables
-                    if st is None or lr.table(t, kind) is None or lr.table(st, kind) is None:
+                    mine = lr.first_table(t, kind, tpl)
+                    theirs = lr.first_table(st, kind, stpl) if st is not None else None
+                    if mine is None or theirs is None:
                         continue
-                    i1, i2, v = lr.table(t, kind)
-                    s1, s2, sv = lr.table(st, kind)
+                    (i1, i2), v = mine.index, mine.values
+                    (s1, s2), sv = theirs.index, theirs.values
                     # The shipped grid's middle point, which ours holds too (refining only adds
                     # points); where it does not, skip: the compare report interpolates.
                     si, sj = len(s1) // 2, len(s2) // 2

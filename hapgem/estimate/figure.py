@@ -42,6 +42,10 @@ from hapgem.liberty import read as lr
 FREQUENCY_HZ = 1e6          # the method's f: power per MHz
 DEFAULT_ACTIVITY = 0.1      # S, also the set_power_activity of the reference runs
 REL_TOL = 1e-5              # "not above a limit", allowing print round-off
+# The axes a power table's slew may lie on (input_transition_time, input_net_transition,
+# related_pin_transition) and its load axis.
+SLEW_AXES = (lr.SLEW, "related_pin_transition")
+LOAD_AXES = (lr.LOAD,)
 
 
 # ---------------------------------------------------------------- library header
@@ -95,7 +99,7 @@ class Arc:
 
     def energy(self, slew, load) -> float:
         # (rise + fall) / 2, a missing edge costing nothing, as report_power averages them.
-        point = {lr.SLEW: slew, "related_pin_transition": slew, lr.LOAD: load}
+        point = {**dict.fromkeys(SLEW_AXES, slew), **dict.fromkeys(LOAD_AXES, load)}
         return sum(t.at(point) for t in (self.rise, self.fall) if t is not None) / 2
 
 
@@ -141,7 +145,7 @@ def pin_arcs(pin, templates, where) -> list[Arc]:
 
 def _axis_values(arcs: list[Arc], which: str) -> list[float]:
     """The union of the arcs' slew ("slew") or load ("load") index values."""
-    names = (lr.SLEW, "related_pin_transition") if which == "slew" else (lr.LOAD,)
+    names = SLEW_AXES if which == "slew" else LOAD_AXES
     vals = set()
     for arc in arcs:
         for t in (arc.rise, arc.fall):

@@ -183,11 +183,12 @@ def toggles(cell_group, cell: str) -> tuple[str, list[Toggle]]:
 def _off_grid(lib, cell: str, templates, slew: float, load: float) -> list[str]:
     """The cell's internal-power tables whose grid does not hold this point."""
     on = lambda grid, x: grid is None or any(abs(g - x) <= 1e-6 * max(abs(x), 1e-30) for g in grid)
+    held = lambda t: on(t.axis(*estimate.SLEW_AXES), slew) and on(t.axis(*estimate.LOAD_AXES), load)
     off = []
     for pin in lib.get_group("cell", cell).get_groups("pin"):
         for arc in estimate.pin_arcs(pin, templates, f"{cell}/{_name(pin)}"):
             for edge, t in (("rise_power", arc.rise), ("fall_power", arc.fall)):
-                if t is not None and not (on(t.slew, slew) and on(t.load, load)):
+                if t is not None and not held(t):
                     off.append(f"{_name(pin)}/{arc.related_pin or '-'} {edge}")
     return off
 
