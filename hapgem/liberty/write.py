@@ -15,6 +15,7 @@ from __future__ import annotations
 import json
 import os
 import re
+import tempfile
 from pathlib import Path
 
 import jinja2
@@ -62,11 +63,20 @@ def indent(text: str) -> str:
 
 
 def atomic_write(path: Path, text: str) -> None:
+    """Write to a temporary name unique to this writer, then rename: a reader sees the old file or the
+    new one, never half of one, and two writers of one path (two runs sharing a cache, or threads of
+    one process) never take each other's temporary file."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(f".{path.name}.tmp{os.getpid()}")
-    tmp.write_text(text)
-    tmp.replace(path)
+    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
+    try:
+        os.fchmod(fd, 0o644)  # mkstemp's 0600 would hide a shared cache from the other engineers
+        with os.fdopen(fd, "w") as f:
+            f.write(text)
+        os.replace(tmp, path)
+    except BaseException:
+        Path(tmp).unlink(missing_ok=True)
+        raise
 
 
 def library_name(kit, corner) -> str:
