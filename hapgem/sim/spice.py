@@ -15,6 +15,7 @@ import re
 import resource
 import shutil
 import subprocess
+import sys
 import tempfile
 import time
 from dataclasses import dataclass, field
@@ -24,6 +25,7 @@ import jinja2
 
 from hapgem import HapgemError
 from hapgem.kit.kit import Corner, Kit
+from hapgem.liberty.write import atomic_write
 
 DECKS = jinja2.Environment(
     loader=jinja2.FileSystemLoader(Path(__file__).resolve().parent / "decks"), trim_blocks=True, lstrip_blocks=True,
@@ -107,11 +109,13 @@ def run(deck: Deck, use_cache: bool = True) -> Run:
     A failed run, a missing measurement or a point that is not a number is an error naming the
     cell, arc, point and deck path; nothing is defaulted.
     """
-    cached = deck.cache_root / deck.key[:2] / f"{deck.key}.json"
-    if use_cache and cached.is_file():
-        return Run(deck, json.loads(cached.read_text()), True, 0.0)
-    deck.path.parent.mkdir(parents=True, exist_ok=True)
-    deck.path.write_text(deck.text)
+    key = deck.key
+    cached = deck.cache_root / key[:2] / f"{key}.json"
+    if use_cache:
+        points = load_entry(cached, key)
+        if points is not None:
+            return Run(deck, points, True, 0.0)
+    atomic_write(deck.path, deck.text)
     with tempfile.TemporaryDirectory(prefix="hapgem-") as tmp:
         shutil.copy(deck.path, Path(tmp) / "deck.sp")
         # One OpenMP thread per ngspice: the pool runs one process per core.
@@ -125,7 +129,7 @@ def run(deck: Deck, use_cache: bool = True) -> Run:
         r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
     log = proc.stdout + proc.stderr
-    deck.path.with_suffix(".log").write_text(log)
+    atomic_write(deck.path.with_suffix(".log"), log)
     where = f"cell {deck.cell}, arc {deck.arc}, {deck.kit.name}/{deck.corner.name}, deck {deck.path}"
     results, failed = {}, {}
     for line in proc.stdout.splitlines():
@@ -149,8 +153,52 @@ def run(deck: Deck, use_cache: bool = True) -> Run:
         if bad in failed:
             what = f"measurement {failed[bad]} failed; first ngspice complaint: {what}"
         raise HapgemError(f"ngspice failed at point {bad}: {what} ({where})")
-    cached.parent.mkdir(parents=True, exist_ok=True)
-    tmp_json = cached.with_suffix(".tmp")
-    tmp_json.write_text(json.dumps(results))
-    tmp_json.replace(cached)
+    store_entry(cached, key, results)
     return Run(deck, results, False, elapsed, cpu)
+
+
+# --- the cache entry ----------------------------------------------------------------------------------
+# {"key": the deck key it answers, "sha256": digest of the points as stored, "points": {...}}.
+# A damaged entry (cut short, empty, binary, another shape, a number changed by hand or by a disk)
+# must never reach a Liberty table: it fails the check, is named in one line, removed, and recomputed.
+
+def _points_digest(points) -> str:
+    return hashlib.sha256(json.dumps(points, sort_keys=True).encode()).hexdigest()
+
+
+def store_entry(path: Path, key: str, points: dict) -> None:
+    atomic_write(path, json.dumps({"key": key, "sha256": _points_digest(points), "points": points}))
+
+
+def _entry_points(path: Path, key: str):
+    """The entry's points, or the reason it fails the check."""
+    try:
+        entry = json.loads(path.read_bytes())
+    except (UnicodeDecodeError, ValueError) as exc:
+        return None, f"not JSON ({type(exc).__name__})"
+    if not isinstance(entry, dict) or set(entry) != {"key", "sha256", "points"}:
+        return None, "not a cache entry (no key, sha256 and points)"
+    if entry["key"] != key:
+        return None, "answers another deck"
+    points = entry["points"]
+    if not (isinstance(points, dict) and all(
+            isinstance(v, dict) and all(isinstance(x, (int, float)) and not isinstance(x, bool)
+                                        for x in v.values()) for v in points.values())):
+        return None, "points of the wrong shape"
+    if _points_digest(points) != entry["sha256"]:
+        return None, "checksum mismatch"
+    return points, None
+
+
+def load_entry(path: Path, key: str):
+    """The cached points for `key`, or None (no entry, or one that failed its check and was removed)."""
+    try:
+        points, why = _entry_points(path, key)
+    except FileNotFoundError:
+        return None
+    if why is not None:
+        print(f"hapgem: cache entry {path} failed its check ({why}); discarded, recomputing",
+              file=sys.stderr, flush=True)
+        path.unlink(missing_ok=True)
+    return points
+

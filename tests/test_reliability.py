@@ -1,0 +1,164 @@
+"""Issue 10: damaged inputs and caches, concurrent runs, bad arguments, interrupted and killed runs.
+
+Each test reproduces one defect found by running Hapgem as a new user would; before the fix each
+of them failed (a traceback, a wrong value used silently, a crash between two writers, a worker
+left running)."""
+import json
+import multiprocessing
+import os
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+from hapgem.kit.kit import load_corner, load_kit
+from hapgem.liberty.write import atomic_write
+from hapgem.sim import spice
+
+CASES = Path(__file__).parent / "cases"
+
+
+def _cli(*args, env=None, cwd=None):
+    return subprocess.run([sys.executable, "-m", "hapgem", *args], capture_output=True, text=True,
+                          env=dict(os.environ, **(env or {})), cwd=cwd)
+
+
+def _one_line(r) -> str:
+    """The run's stderr, which must be exactly one `hapgem: ...` line (no traceback)."""
+    lines = r.stderr.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith("hapgem: "), r.stderr
+    return lines[0]
+
+
+# --- 1. damaged cache entries --------------------------------------------------------------------
+
+def _dc_deck(cache: Path):
+    """The sky130 inverter's DC deck (two states, a second of ngspice), cached under `cache`."""
+    kit = load_kit("sky130")
+    corner = load_corner(kit, "signoff-check")
+    sub = kit.subckt(kit.reference_inverter)
+    deck = spice.render(kit, corner, sub.cell, "dc_states", "dc_states.sp.j2", title="cache check",
+                        subckt_text=sub.text, pins=sub.pins, supplies=kit.supplies(corner),
+                        inputs=sub.inputs, outputs=sub.outputs,
+                        states=[{"id": str(b), "levels": [(sub.inputs[0], 1.8 * b)]} for b in (0, 1)])
+    deck.cache_root, deck.work_root = cache / "cache", cache / "decks"
+    return deck
+
+
+def _times_1000(text: str) -> str:
+    entry = json.loads(text)
+    point = next(iter(entry["points"].values()))
+    name = next(iter(point))
+    point[name] *= 1000
+    return json.dumps(entry)
+
+
+DAMAGE = {
+    "truncated": lambda t: t[: len(t) // 2],
+    "empty": lambda t: "",
+    "binary": lambda t: "\x00\xff\xfe garbage \x89PNG",
+    "wrong shape": lambda t: json.dumps([1, 2, 3]),
+    "points of another shape": lambda t: json.dumps(dict(json.loads(t), points={"0": "x"})),
+    "one value x1000": _times_1000,
+}
+
+
+@pytest.mark.parametrize("damage", DAMAGE)
+def test_damaged_cache_entry_is_named_discarded_and_recomputed(tmp_path, capfd, damage):
+    deck = _dc_deck(tmp_path)
+    first = spice.run(deck)
+    entry = deck.cache_root / deck.key[:2] / f"{deck.key}.json"
+    assert not first.cache_hit and entry.is_file()
+    capfd.readouterr()
+    entry.write_bytes(DAMAGE[damage](entry.read_text()).encode("latin-1"))
+    again = spice.run(deck)
+    err = capfd.readouterr().err.strip().splitlines()
+    print(f"{damage}: {err}")
+    assert len(err) == 1 and str(entry) in err[0] and "discarded, recomputing" in err[0]
+    assert not again.cache_hit and again.points == first.points
+    # The recomputed entry replaced the damaged one and is served, silently, next time.
+    third = spice.run(deck)
+    assert third.cache_hit and third.points == first.points
+    assert capfd.readouterr().err == ""
+
+
+def test_cache_entry_of_another_deck_is_refused(tmp_path, capfd):
+    deck = _dc_deck(tmp_path)
+    spice.run(deck)
+    entry = deck.cache_root / deck.key[:2] / f"{deck.key}.json"
+    other = json.loads(entry.read_text())
+    other["key"] = "0" * 64
+    entry.write_text(json.dumps(other))
+    capfd.readouterr()
+    assert not spice.run(deck).cache_hit
+    assert "answers another deck" in capfd.readouterr().err
+
+
+# --- 2. two runs sharing a cache ------------------------------------------------------------------
+
+def _two_processes(target, args) -> list:
+    """Run target(*a, queue) in one forked process per a, at once; what each put on the queue."""
+    ctx = multiprocessing.get_context("fork")
+    queue = ctx.Queue()
+    procs = [ctx.Process(target=target, args=(*a, queue)) for a in args]
+    for p in procs:
+        p.start()
+    results = [queue.get(timeout=300) for _ in procs]
+    for p in procs:
+        p.join()
+    return results
+
+
+def _hammer(path: str, key: str, n: int, queue) -> None:
+    """Write one cache entry n times and read it back between writes; count what went wrong."""
+    points = {"0": {"d": 1.5e-11, "pid": float(os.getpid())}}
+    failed_writes = bad_reads = 0
+    for _ in range(n):
+        try:
+            spice.store_entry(Path(path), key, points)
+        except OSError:
+            failed_writes += 1
+        try:
+            if spice._entry_points(Path(path), key)[0] is None:
+                bad_reads += 1
+        except FileNotFoundError:
+            bad_reads += 1
+    queue.put((failed_writes, bad_reads))
+
+
+def test_two_writers_of_one_cache_entry(tmp_path):
+    """Two processes write and read the same entry 2,000 times each: with one shared temporary name
+    this gave 82 and 94 failed renames, 5 and 17 unreadable reads."""
+    path = tmp_path / "ab" / "entry.json"
+    results = _two_processes(_hammer, [(str(path), "k", 2000)] * 2)
+    print(f"(failed renames, unreadable reads) per writer: {results}")
+    assert results == [(0, 0), (0, 0)]
+    assert sorted(p.name for p in path.parent.iterdir()) == ["entry.json"]  # no temporary left
+
+
+def _rewrite(path: str, text: str, n: int, queue) -> None:
+    failed = partial = 0
+    for _ in range(n):
+        try:
+            atomic_write(Path(path), text)
+        except OSError:
+            failed += 1
+        got = Path(path).read_text()
+        partial += got not in (A_DECK, B_DECK)
+    queue.put((failed, partial))
+
+
+A_DECK = "* deck A\n" + "R1 a b 1k\n" * 4000
+B_DECK = "* deck B\n" + "C1 a b 1f\n" * 4000
+
+
+def test_two_writers_of_one_deck_file(tmp_path):
+    """Decks and logs are written the same way: a reader never sees half a deck."""
+    path = tmp_path / "deck.sp"
+    atomic_write(path, A_DECK)
+    results = _two_processes(_rewrite, [(str(path), t, 1000) for t in (A_DECK, B_DECK)])
+    print(f"(failed renames, partial reads) per writer: {results}")
+    assert results == [(0, 0), (0, 0)]
