@@ -4,6 +4,7 @@ Each test reproduces one defect found by running Hapgem as a new user would; bef
 of them failed (a traceback, a wrong value used silently, a crash between two writers, a worker
 left running)."""
 import json
+import re
 import multiprocessing
 import os
 import signal
@@ -162,3 +163,55 @@ def test_two_writers_of_one_deck_file(tmp_path):
     results = _two_processes(_rewrite, [(str(path), t, 1000) for t in (A_DECK, B_DECK)])
     print(f"(failed renames, partial reads) per writer: {results}")
     assert results == [(0, 0), (0, 0)]
+
+
+# --- 3, 4, 6. damaged Liberty files ----------------------------------------------------------------
+
+SIX = CASES / "six_point.lib"
+
+
+def _cut_after_first_cell(text: str) -> str:
+    """The library cut short right after its first cell's closing brace (its own `}` missing)."""
+    second = [m.start() for m in re.finditer(r"^\s*cell\s*\(", text, re.M)][1]
+    return text[:second]
+
+
+DAMAGED_LIBERTY = {
+    "empty": lambda t: "",
+    "binary": lambda t: "\x00\x89PNG\r\n\x1a\n\xff\xfe" * 40,
+    "no cell": lambda t: "library(x){}\n",
+    "cut inside the header": lambda t: t[: t.index("cell")][:-40],
+    "cut after a cell": _cut_after_first_cell,
+}
+
+
+@pytest.mark.parametrize("damage", DAMAGED_LIBERTY)
+def test_estimate_refuses_a_damaged_liberty(tmp_path, damage):
+    lib = tmp_path / "damaged.lib"
+    lib.write_text(DAMAGED_LIBERTY[damage](SIX.read_text()), errors="surrogateescape")
+    r = _cli("estimate", str(lib))
+    line = _one_line(r)
+    print(f"{damage}: exit {r.returncode}: {line}")
+    assert r.returncode == 1 and str(lib) in line and r.stdout == ""
+
+
+def test_compare_refuses_a_merged_library_cut_after_a_cell(tmp_path, sample):
+    _, results = sample
+    lib = tmp_path / "cut.lib"
+    lib.write_text(_cut_after_first_cell(Path(results["sky130", "merged"]).read_text()))
+    r = _cli("compare", str(lib), "--kit", "sky130", "--corner", "signoff-check", "--out", str(tmp_path))
+    line = _one_line(r)
+    assert r.returncode == 1 and "does not close" in line and str(lib) in line
+
+
+@pytest.mark.parametrize("damage", ["empty", "binary"])
+def test_verify_refuses_a_damaged_liberty(tmp_path, damage):
+    lib = tmp_path / "damaged.lib"
+    lib.write_text(DAMAGED_LIBERTY[damage](""), errors="surrogateescape")
+    r = _cli("verify", str(lib), "--kit", "sky130", "--corner", "signoff-check", "--out", str(tmp_path))
+    assert r.returncode == 1 and "malformed Liberty" in _one_line(r)
+
+
+def test_estimate_of_a_missing_file_is_one_line(tmp_path):
+    r = _cli("estimate", str(tmp_path / "nosuch.lib"))
+    assert r.returncode == 1 and _one_line(r) == f"hapgem: error: Liberty file {tmp_path / 'nosuch.lib'} is missing"

@@ -24,9 +24,30 @@ _CELL_RE = re.compile(r'^\s*cell\s*\(\s*"?([^")\s]+)"?\s*\)\s*\{', re.M)
 _SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
 
 
+_COMMENT_OR_STRING = re.compile(r'/\*.*?\*/|"(?:[^"\\\n]|\\.)*"', re.S)
+_LIBRARY_RE = re.compile(r"\s*library\s*\([^)]*\)\s*\{")
+
+
+def _check_library(path: Path, text: str) -> None:
+    """A file that is not one whole `library` group is malformed: empty, binary, cut inside the header,
+    or cut after a cell's closing brace with the library's own `}` missing (which would otherwise be
+    read as a library with fewer cells)."""
+    bare = _COMMENT_OR_STRING.sub("", text)
+    if not _LIBRARY_RE.match(bare):
+        raise HapgemError(f"malformed Liberty {path}: no library group at its start"
+                          + (" (the file is empty)" if not text.strip() else ""))
+    opened, closed = bare.count("{"), bare.count("}")
+    if opened != closed:
+        why = "the library group does not close; is the file cut short?" if opened > closed else "a stray '}'"
+        raise HapgemError(f"malformed Liberty {path}: {opened} groups opened, {closed} closed ({why})")
+
+
 @functools.cache
 def text_and_cells(path: Path) -> tuple[str, dict[str, tuple[int, int]]]:
+    if not path.is_file():
+        raise HapgemError(f"Liberty file {path} is missing")
     text = path.read_text(errors="replace")
+    _check_library(path, text)
     spans = {}
     for m in _CELL_RE.finditer(text):
         depth, i = 0, m.end() - 1
@@ -46,7 +67,12 @@ def text_and_cells(path: Path) -> tuple[str, dict[str, tuple[int, int]]]:
 
 
 def cell_names(path: Path) -> list[str]:
-    return list(text_and_cells(Path(path))[1])
+    """The cells of a library, in file order; a library with no cell is an error (a figure, a
+    comparison or a check over nothing must not pass for one over something)."""
+    names = list(text_and_cells(Path(path))[1])
+    if not names:
+        raise HapgemError(f"Liberty {path} holds no cell")
+    return names
 
 
 def read_library(path: Path, cells: list[str] | None = None):
