@@ -215,3 +215,30 @@ def test_verify_refuses_a_damaged_liberty(tmp_path, damage):
 def test_estimate_of_a_missing_file_is_one_line(tmp_path):
     r = _cli("estimate", str(tmp_path / "nosuch.lib"))
     assert r.returncode == 1 and _one_line(r) == f"hapgem: error: Liberty file {tmp_path / 'nosuch.lib'} is missing"
+
+
+# --- 5. an output location that cannot be written --------------------------------------------------
+
+CHAR = ["characterize", "--kit", "sky130", "--corner", "signoff-check", "--cells", "sky130_fd_sc_hd__inv_1",
+        "--jobs", "2", "--no-cache"]
+
+
+def test_out_naming_a_file_fails_before_simulating(tmp_path):
+    (tmp_path / "afile").write_text("")
+    t0 = time.time()
+    r = _cli(*CHAR, "--out", str(tmp_path / "afile"), env={"HAPGEM_WORK": str(tmp_path / "decks")})
+    assert r.returncode == 1 and _one_line(r).startswith("hapgem: error: --out: cannot write in")
+    assert not (tmp_path / "decks").exists(), "a deck was rendered before the output was checked"
+    print(f"refused in {time.time() - t0:.1f} s")
+
+
+def test_read_only_out_folder_fails_before_simulating(tmp_path):
+    """A read-only file system (a bind mount in a private mount namespace: root ignores mode bits)."""
+    ro = tmp_path / "ro"
+    ro.mkdir()
+    cmd = " ".join([f"mount --bind {ro} {ro} && mount -o remount,bind,ro {ro} && exec", sys.executable,
+                    "-m", "hapgem", *CHAR, "--out", str(ro)])
+    r = subprocess.run(["unshare", "-m", "sh", "-c", cmd], capture_output=True, text=True,
+                       env=dict(os.environ, HAPGEM_WORK=str(tmp_path / "decks")))
+    assert r.returncode == 1 and "Read-only file system" in _one_line(r)
+    assert not (tmp_path / "decks").exists(), "a deck was rendered before the output was checked"

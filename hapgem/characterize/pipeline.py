@@ -10,6 +10,7 @@ from __future__ import annotations
 
 import dataclasses
 import sys
+import tempfile
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -134,6 +135,17 @@ def _run_indexed(k, deck, use_cache):
     return k, spice.run(deck, use_cache)
 
 
+def writable_folder(folder: Path, option: str) -> None:
+    """Make the folder and write a probe file in it, so that a file in its place, a read-only folder
+    or a full disk is a one-line error before the simulation, not a traceback after it."""
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        with tempfile.TemporaryFile(dir=folder):
+            pass
+    except OSError as exc:
+        raise HapgemError(f"{option}: cannot write in {folder}: {exc.strerror}") from None
+
+
 @dataclass
 class Result:
     written: list[Path]
@@ -174,6 +186,7 @@ def characterize(kit_name: str, corner_name: str, cells: list[str], out: Path, j
     corner = load_corner(kit, corner_name)
     for cell in cells:
         kit.subckt(cell)  # unknown cells fail here, before any simulation
+    writable_folder(Path(out) / kit.name / corner.name, "--out")  # and an unwritable output folder
     shipped_path = kit.shipped_liberty(corner)
     shipped_lib = lr.read_library(shipped_path, sorted(set(cells) | {kit.reference_inverter}))
     ratio, grid_note = slew_ratio(kit, corner, shipped_lib, jobs, use_cache)

@@ -698,10 +698,10 @@ def markdown(findings, notes, libs, kit, corner) -> str:
 
 
 def run(args) -> None:
+    out = Path(args.out)
+    ch.writable_folder(out, "--out")
     findings, notes = verify(args.liberty, args.kit, args.corner, args.cells, args.jobs,
                              not args.no_cache, args.seed, args.random_points, args.netlist)
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
     pd.DataFrame([{**f.__dict__, "line": f.line()} for f in findings]).to_csv(
         out / f"verify_{args.kit}_{args.corner}.csv", index=False)
     if args.report:
