@@ -242,3 +242,84 @@ def test_read_only_out_folder_fails_before_simulating(tmp_path):
                        env=dict(os.environ, HAPGEM_WORK=str(tmp_path / "decks")))
     assert r.returncode == 1 and "Read-only file system" in _one_line(r)
     assert not (tmp_path / "decks").exists(), "a deck was rendered before the output was checked"
+
+
+# --- 6, 7. bad arguments, Ctrl-C, a killed parent ----------------------------------------------------
+
+def test_jobs_zero_is_one_line(tmp_path):
+    r = _cli(*CHAR[:-3], "--jobs", "0", "--out", str(tmp_path))
+    assert r.returncode == 1 and _one_line(r) == "hapgem: error: --jobs must be 1 or more, got 0"
+
+
+# Long enough to be interrupted while ngspice runs: two cells of 24 decks, 2850 points, no cache.
+LONG = ["characterize", "--kit", "sky130", "--corner", "signoff-check", "--cells", "sky130_fd_sc_hd__fa_1",
+        "sky130_fd_sc_hd__mux2_4", "--jobs", "3", "--no-cache"]
+
+
+def _start_long_run(tmp_path):
+    """The long run in its own session, with SIGINT as a terminal delivers it (a background shell or
+    pytest may have set it to ignored, which the child would inherit); returns once ngspice runs."""
+    scratch = tmp_path / "tmp"
+    scratch.mkdir()
+    env = dict(os.environ, TMPDIR=str(scratch), HAPGEM_CACHE=str(tmp_path / "cache"),
+               HAPGEM_WORK=str(tmp_path / "decks"))
+
+    def as_from_a_terminal():
+        signal.signal(signal.SIGINT, signal.SIG_DFL)
+        os.setsid()
+
+    proc = subprocess.Popen([sys.executable, "-m", "hapgem", *LONG, "--out", str(tmp_path / "lib")],
+                            env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                            preexec_fn=as_from_a_terminal)
+    deadline = time.time() + 120
+    while not any("ngspice" in l for l in _group(proc.pid)):
+        assert proc.poll() is None and time.time() < deadline, "the run ended before ngspice started"
+        time.sleep(0.2)
+    time.sleep(2)
+    return proc, scratch
+
+
+@pytest.fixture
+def long_run(tmp_path):
+    """The long run; whatever a failing test leaves of its process group is ended afterwards."""
+    proc, scratch = _start_long_run(tmp_path)
+    yield proc, scratch
+    if _group(proc.pid):
+        os.killpg(proc.pid, signal.SIGKILL)
+
+
+def _group(pgid: int) -> list[str]:
+    """Processes still alive (not zombies) in the run's process group."""
+    ps = subprocess.run(["ps", "-o", "pid=,stat=,args=", "-g", str(pgid)], capture_output=True, text=True)
+    return [l for l in ps.stdout.splitlines() if l.split()[1][0] != "Z"]
+
+
+def _gone_within(pgid: int, seconds: float) -> float:
+    t0 = time.time()
+    while _group(pgid):
+        assert time.time() - t0 < seconds, f"still running after {seconds} s: {_group(pgid)}"
+        time.sleep(0.5)
+    return time.time() - t0
+
+
+def test_ctrl_c_is_one_line_and_leaves_no_scratch_folder(long_run):
+    proc, scratch = long_run
+    os.killpg(proc.pid, signal.SIGINT)   # what Ctrl-C does: the whole foreground group
+    _, err = proc.communicate(timeout=120)
+    lines = [l for l in err.splitlines() if not l.startswith(("  decks ", "sky130/"))]   # progress lines
+    print(f"exit {proc.returncode}: {lines}")
+    assert proc.returncode == 130 and lines == [
+        "hapgem: interrupted; the results cached so far are kept, nothing half-written is left"]
+    _gone_within(proc.pid, 30)
+    assert list(scratch.iterdir()) == []
+
+
+def test_workers_end_when_their_parent_is_killed(long_run):
+    """kill -9 of the command: before, its joblib workers ran on and then sat idle (over 14 min)."""
+    proc, scratch = long_run
+    assert any("ngspice" in l for l in _group(proc.pid)) and any("loky" in l for l in _group(proc.pid))
+    proc.kill()
+    proc.wait()
+    took = _gone_within(proc.pid, 20)
+    print(f"workers, ngspice and joblib's trackers gone {took:.1f} s after the kill")
+    assert list(scratch.iterdir()) == []

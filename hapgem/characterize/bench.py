@@ -11,7 +11,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from joblib import Parallel, delayed
+from joblib import delayed
 
 from hapgem.characterize import combinational
 from hapgem.characterize import pipeline as ch
@@ -39,7 +39,7 @@ def bench(kit_name: str, corner_name: str, cell: str, jobs: int, naive_sample: i
     sample = pts[::step][:naive_sample]
     singles = [combinational.arc_deck(setup, plan.subckt, pin, side, [p], f"naive_{p['id']}") for p in sample]
     t1 = time.time()
-    naive_runs = Parallel(n_jobs=jobs)(delayed(spice.run)(d, False) for d in singles)
+    naive_runs = spice.pool(jobs)(delayed(spice.run)(d, False) for d in singles)
     naive_wall_sample = time.time() - t1
     per_point_cpu = sum(r.cpu for r in naive_runs) / len(naive_runs)
     naive_cpu = per_point_cpu * points

@@ -16,7 +16,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from joblib import Parallel, delayed
+from joblib import delayed
 
 from hapgem import HapgemError
 from hapgem.cells import spec as cell_spec
@@ -91,7 +91,7 @@ def slew_ratio(kit: Kit, corner: Corner, shipped_lib, jobs: int, use_cache: bool
         pts = measure.arc_points(setup, pin, sub.outputs, senses, [grids.delay_slew[i]],
                                  {out: (grids.delay_load[out][j],)})
         decks.append((setup, pts, combinational.arc_deck(setup, sub, pin, {}, pts, "slew_ratio")))
-    runs = Parallel(n_jobs=min(jobs, 2))(delayed(spice.run)(d, use_cache) for _, _, d in decks)
+    runs = spice.pool(min(jobs, 2))(delayed(spice.run)(d, use_cache) for _, _, d in decks)
     slews = []
     for (setup, pts, deck), run in zip(decks, runs):
         df = measure.reduce_arc(setup, sub.cell, pin, sub.outputs, ((out, "negative_unate"),), {},
@@ -118,7 +118,7 @@ def run_decks(decks: list[spice.Deck], jobs: int, use_cache: bool) -> list[spice
     # Longest first, so that no slow deck starts last and runs alone: a bisection deck runs a
     # transient per trial (about 15 per point), the others one per point.
     cost = lambda k: decks[k].n_points * (15 if decks[k].template == "seq_bisect.sp.j2" else 1)
-    gen = Parallel(n_jobs=jobs, return_as="generator_unordered")(
+    gen = spice.pool(jobs, return_as="generator_unordered")(
         delayed(_run_indexed)(k, decks[k], use_cache) for k in sorted(range(len(decks)), key=cost, reverse=True))
     for k, run in gen:
         results[k] = run
@@ -196,7 +196,7 @@ def characterize(kit_name: str, corner_name: str, cells: list[str], out: Path, j
     # Sequential cells plan after the gates (their functional check runs first), so that their
     # decks, the long bisections among them, share the pool with everything else.
     order = sorted(cells, key=lambda c: kind_of(c) is sequential)
-    plans = Parallel(n_jobs=max(1, min(jobs, len(order))))(
+    plans = spice.pool(max(1, min(jobs, len(order))))(
         delayed(kind_of(c).plan_cell)(setup, shipped_lib, c, ratio, use_cache, sample=sample) for c in order)
     decks = [d for p in plans for d in p.spice_decks()]
     print(f"{kit.name}/{corner.name}: {len(cells)} cells, {len(decks)} decks, "

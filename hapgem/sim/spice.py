@@ -7,6 +7,7 @@ from the cache, and changing a model file invalidates exactly the results that r
 """
 from __future__ import annotations
 
+import ctypes
 import functools
 import hashlib
 import json
@@ -14,14 +15,17 @@ import os
 import re
 import resource
 import shutil
+import signal
 import subprocess
 import sys
 import tempfile
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import jinja2
+from joblib import Parallel
 
 from hapgem import HapgemError
 from hapgem.kit.kit import Corner, Kit
@@ -125,7 +129,7 @@ def run(deck: Deck, use_cache: bool = True) -> Run:
         env = dict(os.environ, OMP_NUM_THREADS="1", **deck.kit.env)
         t0, r0 = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
         proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp, env=env,
-                              capture_output=True, text=True)
+                              capture_output=True, text=True, preexec_fn=_killed_with_parent)
         elapsed = time.time() - t0
         r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
@@ -156,6 +160,43 @@ def run(deck: Deck, use_cache: bool = True) -> Run:
         raise HapgemError(f"ngspice failed at point {bad}: {what} ({where})")
     store_entry(cached, key, results)
     return Run(deck, results, False, elapsed, cpu)
+
+
+# --- a run whose parent is gone -------------------------------------------------------------------
+# A command killed outright (kill -9, an out-of-memory kill, a closed terminal) cannot stop its pool:
+# joblib's workers would finish the decks they hold and then wait for work for good (an idle worker
+# times out only by taking a lock its dead parent may hold). So ngspice dies with the process that
+# started it (Linux PR_SET_PDEATHSIG, set between fork and exec), and every pool worker, from its
+# start, watches its parent and ends, removing the command's scratch folder, once it is gone.
+
+PR_SET_PDEATHSIG = 1
+PARENT_POLL_S = 1.0
+_PRCTL = ctypes.CDLL(None).prctl   # looked up here: between fork and exec only the call itself runs
+
+
+def _killed_with_parent() -> None:
+    _PRCTL(PR_SET_PDEATHSIG, signal.SIGKILL)
+
+
+def _end_with_parent() -> None:
+    """The pool's worker initializer."""
+    parent = os.getppid()
+
+    def watch():
+        while os.getppid() == parent:
+            time.sleep(PARENT_POLL_S)
+        scratch = os.environ.get("HAPGEM_TMP")
+        if scratch:
+            shutil.rmtree(scratch, ignore_errors=True)
+        os._exit(1)   # its ngspice, if any, gets SIGKILL from the kernel
+
+    threading.Thread(target=watch, name="hapgem-parent-watch", daemon=True).start()
+
+
+def pool(n_jobs: int, **kwargs) -> Parallel:
+    """The one joblib pool of Hapgem: every call passes the same initializer, so joblib keeps reusing
+    one set of workers (another initializer would make it start a new set)."""
+    return Parallel(n_jobs=n_jobs, initializer=_end_with_parent, **kwargs)
 
 
 # --- the cache entry ----------------------------------------------------------------------------------
