@@ -323,3 +323,18 @@ def test_workers_end_when_their_parent_is_killed(long_run):
     took = _gone_within(proc.pid, 20)
     print(f"workers, ngspice and joblib's trackers gone {took:.1f} s after the kill")
     assert list(scratch.iterdir()) == []
+
+
+# --- 8. a sequential cell without a spec --------------------------------------------------------------
+
+@pytest.mark.parametrize("kit, cell, kind", [("sky130", "sky130_fd_sc_hd__dfrtp_1", "ff"),
+                                             ("sky130", "sky130_fd_sc_hd__dlxbn_1", "latch"),
+                                             ("sg13g2", "sg13g2_dfrbp_1", "ff")])
+def test_sequential_cell_without_a_spec_is_one_line(tmp_path, kit, cell, kind):
+    """Before: run as a combinational cell, it failed minutes later on an ngspice measurement."""
+    r = _cli("characterize", "--kit", kit, "--corner", "signoff-check", "--cells", cell, "--out",
+             str(tmp_path / "lib"), env={"HAPGEM_WORK": str(tmp_path / "decks")})
+    assert r.returncode == 1 and _one_line(r) == (
+        f"hapgem: error: cell {cell} holds state (its {kind} group in the kit's Liberty) and has no spec "
+        f"hapgem/cells/specs/{cell}.toml")
+    assert not (tmp_path / "decks").exists(), "a deck was rendered before the cell was refused"

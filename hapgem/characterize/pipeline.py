@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy as np
 from joblib import delayed
 
-from hapgem import HapgemError
+from hapgem import PACKAGE_DIR, HapgemError
 from hapgem.cells import spec as cell_spec
 from hapgem.characterize import combinational, sequential
 from hapgem.kit.kit import Corner, Kit, load_corner, load_kit
@@ -189,6 +189,14 @@ def characterize(kit_name: str, corner_name: str, cells: list[str], out: Path, j
     writable_folder(Path(out) / kit.name / corner.name, "--out")  # and an unwritable output folder
     shipped_path = kit.shipped_liberty(corner)
     shipped_lib = lr.read_library(shipped_path, sorted(set(cells) | {kit.reference_inverter}))
+    for c in (c for c in cells if kind_of(c) is combinational):
+        # A DC truth table cannot see state: a flop run as a combinational cell fails much later,
+        # on an ngspice measurement. The kit's own library says which cells hold state.
+        shipped_cell = shipped_lib.get_group("cell", c)
+        kind = next((k for k in ("ff", "latch", "statetable") if shipped_cell.get_groups(k)), None)
+        if kind is not None:
+            raise HapgemError(f"cell {c} holds state (its {kind} group in the kit's Liberty) and has no spec "
+                              f"{cell_spec.spec_path(c).relative_to(PACKAGE_DIR.parent)}")
     ratio, grid_note = slew_ratio(kit, corner, shipped_lib, jobs, use_cache)
     if kit.refine:
         grid_note += "; " + lr.refine_note(kit.refine)
