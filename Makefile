@@ -99,3 +99,22 @@ sequential: characterize merge
 .PHONY: estimate
 estimate: characterize merge
 	$(HAPGEM) estimate --report reports/power_estimate.md --lib-dir $(OUT) --workdir build/estimate
+
+# A release: refused in one line while GAPS.md holds a row (a figure not yet met). Otherwise the
+# release notes (the figures of the accuracy, sequential and power reports as they stand) are
+# committed under releases/ and that commit is tagged v$(VERSION).
+GAP_ROWS = $(shell grep -c '^| `' GAPS.md)
+RELEASE_REPORTS = reports/accuracy/compare_*.md reports/accuracy/verify_*.md reports/accuracy/paths.md \
+                  reports/sequential/timing_*.md reports/power_estimate.md
+.PHONY: release
+release:
+	$(if $(filter-out 0,$(GAP_ROWS)),$(error make release refused: GAPS.md holds $(GAP_ROWS) figures not yet met))
+	$(if $(shell echo '$(VERSION)' | grep -xE '[0-9]+\.[0-9]+\.[0-9]+'),,$(error make release: VERSION=x.y.z, got '$(VERSION)'))
+	mkdir -p releases
+	{ echo "# Hapgem $(VERSION)"; echo; \
+	  echo "Commit $$(git rev-parse HEAD), $$(date -u +%F). GAPS.md is empty: every promised figure is met."; \
+	  for f in $(RELEASE_REPORTS); do echo; cat $$f; done; } > releases/$(VERSION).md
+	git add releases/$(VERSION).md
+	git commit -q -m "Release $(VERSION): notes with the figures"
+	git tag -a v$(VERSION) -m "Hapgem $(VERSION)"
+

@@ -1,0 +1,22 @@
+# Figures not yet met
+
+One row per figure that Hapgem promises and does not meet today. A shortfall is listed here, never
+hidden by a wider bound or a skipped test. CI (`.ci/run`) prints this file after every run; a test of a
+listed figure keeps its bound and is marked only through `gap("<id>")` of `tests/gaps.py`, strictly, so
+a row must go as soon as its figure is met; `make release` refuses while a row is left.
+
+Errors are median |error| against the kit's shipped tables at its shipped corner (`hapgem compare`,
+exactly matched arcs, sky130 `tt_025C_1v80`, sg13g2 `typ_1p20V_25C`). "Default cells" is the set
+`make` characterises (reports of 2026-12-15 under `reports/`); "CI sample" is `tests/conftest.py`'s
+(sequential cells on the first point of every grid), measured again on 2026-12-16.
+
+| id | figure | bound | measured now | cause, as far as known | command that measures it |
+|---|---|---|---|---|---|
+| `sky130-clock-to-q` | sky130 clock→Q (`rising_edge`) `cell_rise` / `cell_fall`, median error | 25% (the mission bar) | default cells 29.5% / 37.7%; CI sample (`dfxtp_1`) 37.6% / 43.4% | ours faster than the kit's tables; the kit's netlists carry no parasitics and a flop's clock-to-Q crosses more internal wiring than a gate (reports/sequential.md) | `make compare` (reports/accuracy/compare_sky130.md); CI: `pytest tests/test_gaps.py -k sky130-clock-to-q` |
+| `sky130-enable-to-q` | sky130 latch enable→Q (`rising_edge`) `cell_rise` / `cell_fall`, median error | 25% (the mission bar) | default cells 25.7% / 34.4%; CI sample (`dlxtp_1`) 31.3% / 39.0% | as clock→Q: no parasitics in the kit's netlists | `make compare`; CI: `pytest tests/test_gaps.py -k sky130-enable-to-q` |
+| `sky130-d-to-q` | sky130 latch D→Q (latch open) `cell_rise` / `cell_fall`, median error | 25% (the mission bar) | CI sample (`dlxtp_1`, fastest slew, smallest load) 27.2% / 28.9%; default cells (whole grid) 22.9% / 15.0% | as clock→Q; worst at the fastest slews and lightest loads, where wiring the netlist lacks weighs most | `make compare`; CI: `pytest tests/test_gaps.py -k sky130-d-to-q` |
+| `sky130-leakage-power` | sky130 `leakage_power` (per `when`), median error | 35% (the energy bar) | default cells 467.8%; CI sample 220.8% | the kit's values are 10–1000× below what its own netlists and models give in ngspice (nand2_1 `!A&!B`: 0.03 pW shipped, 3.4 pW ours; reports/accuracy.md) | `make compare`; CI: `pytest tests/test_gaps.py -k sky130-leakage-power` |
+| `sky130-hidden-power` | sky130 hidden power (input `internal_power` with no output switching), median error | 35% (the energy bar) | default cells 90.2%; CI sample 92.7% | the kit's hidden-power tables follow the VDD-only reading (21% against it), ours the mean of supply and ground charge, one reading for every table (reports/accuracy.md) | `make compare`; CI: `pytest tests/test_gaps.py -k sky130-hidden-power` |
+| `sky130-pin-capacitance` | sky130 input pin `capacitance` / `rise_capacitance` / `fall_capacitance`, median error | 10% (set with this list: a pin's capacitance is every driver's load; no bound was set before) | default cells 24.9%; CI sample 24.2% | not yet studied; the kit's netlists carry no parasitics | `make compare`; CI: `pytest tests/test_gaps.py -k sky130-pin-capacitance` |
+| `power-prediction-ratio` | the early power prediction (Plib-new × Pref-mat / Plib-mat) over OpenSTA `report_power` of pe_mix on our library | 0.85–1.15 (the method's own correlation, "within 15%", docs/references/001) | sky130 5.67 (signoff-check) / 6.57 (sensor-sleep); sg13g2 5.68 / 5.78 | the cell mix (our libraries hold 5 cells: a factor 2.8 in the mature reference), our flop's clock power about half the kit's (reports/power_estimate_findings.md) | `make estimate` (reports/power_estimate.md) |
+| `make-run-time` | `make` from an empty cache (both kits, both conditions, the default cells), 8 cores | minutes (30 min) | about 4 h: sky130 ~30 min per condition, sg13g2 ~90 min per condition, its PSP bisection decks 5–15 min each (README) | constraint bisection runs about 15 transients per point; sg13g2's PSP models are slow in ngspice | `make clean && time make` |
