@@ -85,6 +85,8 @@ FIGURES = {
     "sky130-leakage-power": ("sky130", ("leakage_power",), 0.35, "both"),
     "sky130-hidden-power": ("sky130", ("hidden_power",), 0.35, "both"),
     "sky130-pin-capacitance": ("sky130", ("pin capacitance",), 0.10, "both"),
+    "sg13g2-hidden-power": ("sg13g2", ("hidden_power",), 0.35, "both"),
+    "sg13g2-pin-capacitance": ("sg13g2", ("pin capacitance",), 0.10, "both"),
 }
 
 
