@@ -120,8 +120,11 @@ def run(deck: Deck, use_cache: bool = True) -> Run:
         if points is not None:
             return Run(deck, points, True, 0.0)
     atomic_write(deck.path, deck.text)
-    # Under the command's own scratch folder when there is one (hapgem.cli removes it on every exit).
-    with tempfile.TemporaryDirectory(prefix="hapgem-", dir=os.environ.get("HAPGEM_TMP")) as tmp:
+    # Under the command's own scratch folder when there is one (hapgem.cli removes it on every exit;
+    # a worker reused after an in-process cli.main() returned still names the removed one).
+    scratch = os.environ.get("HAPGEM_TMP")
+    scratch = scratch if scratch and os.path.isdir(scratch) else None
+    with tempfile.TemporaryDirectory(prefix="hapgem-", dir=scratch) as tmp:
         shutil.copy(deck.path, Path(tmp) / "deck.sp")
         # One OpenMP thread per ngspice: the pool runs one process per core.
         init = deck.kit.spiceinit.read_text() if deck.kit.spiceinit else ""
