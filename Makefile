@@ -118,3 +118,20 @@ release:
 	git commit -q -m "Release $(VERSION): notes with the figures"
 	git tag -a v$(VERSION) -m "Hapgem $(VERSION)"
 
+# Liberty samples, committed: per kit and operating condition one combinational cell (full grids) and
+# one flop on the CI sample's grids (the first point of every index; its header says so), as Hapgem
+# writes them: samples/<kit>/<condition>/<cell>.lib. Read clean by OpenSTA and Yosys (tests/test_samples.py).
+SAMPLES := samples
+# `--sample` cuts every grid of a run, so the gate and the flop are two runs into one folder.
+SAMPLE_GATE_sky130 := sky130_fd_sc_hd__inv_1
+SAMPLE_FLOP_sky130 := sky130_fd_sc_hd__dfxtp_1
+SAMPLE_GATE_sg13g2 := sg13g2_inv_1
+SAMPLE_FLOP_sg13g2 := sg13g2_dfrbpq_1
+SAMPLE_JOBS ?= 3
+.PHONY: samples
+samples: install
+	$(foreach k,$(KITS),$(foreach c,$(CORNERS),\
+	  $(HAPGEM) characterize --kit $(k) --corner $(c) --cells $(SAMPLE_GATE_$(k)) \
+	    --out $(SAMPLES) --jobs $(SAMPLE_JOBS) && \
+	  $(HAPGEM) characterize --kit $(k) --corner $(c) --cells $(SAMPLE_FLOP_$(k)) --sample 1 \
+	    --out $(SAMPLES) --jobs $(SAMPLE_JOBS) &&)) true

@@ -1,0 +1,443 @@
+/* sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample: written by Hapgem from its own ngspice runs of sg13g2_stdcell (sg13g2).
+ * Operating condition sensor-sleep: process section tt, 0.8 V, 25.0 C.
+ * Conventions (thresholds, units, index grids, limits) follow the kit's shipped Liberty sg13g2_stdcell_typ_1p20V_25C.lib;
+ * every value table comes from our simulations.
+ * slew grid = shipped typ_1p20V_25C grid x 2.5993, the ratio of sg13g2_inv_1 output transition (mean of rise and fall, input 0.3294, load 0.0648) at 0.8 V to that at 1.2 V; total_output_net_capacitance index refined: 2 geometric point(s) in interval(s) 0 (0 = first); input_net_transition index refined: 1 geometric point(s) in interval(s) 0 (0 = first); CI sample: sequential cells on the first point of every delay, power and hidden-power index and the first point of every constraint index only (fastest slews, smallest loads), not a library to sign off with.
+ * Energy: the mean of the charge drawn from the supplies and returned to the grounds, times the supply
+ * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
+ * minus the load share of C*V^2 (0.500 on a rising output, 0.501 on a falling one:
+ * the shipped sg13g2_inv_1's rise_power and fall_power slopes against load).
+ * Setup, hold, recovery, removal, min_pulse_width: bisection to 2.6 ps on a 10% clock-to-output delay pushout (the shipped library states none), or the output failing to switch, or glitching through its threshold where it should hold.
+ */
+library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
+  technology (cmos);
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  capacitive_load_unit (1, pf);
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_voltage : 0.8;
+  nom_temperature : 25;
+  default_max_transition : 0.048347;
+  default_fanout_load : 1;
+  default_cell_leakage_power : 0;
+  default_inout_pin_cap : 0;
+  default_input_pin_cap : 0;
+  default_output_pin_cap : 0;
+  default_leakage_power_density : 0;
+  operating_conditions ("tt_025C_0v80") {
+    process : 1;
+    voltage : 0.8;
+    temperature : 25;
+  }
+  default_operating_conditions : "tt_025C_0v80";
+  voltage_map ("VDD", 0.8);
+  voltage_map ("VSS", 0);
+  power_lut_template ("hapgem_passive_1") {
+    variable_1 : input_transition_time;
+    index_1 ("1");
+  }
+  lu_table_template ("hapgem_mpw_1") {
+    variable_1 : related_pin_transition;
+    index_1 ("1");
+  }
+  lu_table_template ("hapgem_constraint_1x1") {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("1");
+    index_2 ("1");
+  }
+  lu_table_template ("hapgem_delay_1x1") {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("1");
+    index_2 ("1");
+  }
+  power_lut_template ("hapgem_power_1x1") {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("1");
+    index_2 ("1");
+  }
+  cell ("sg13g2_dfrbpq_1") {
+    area : 48.9888;
+    cell_leakage_power : 144.339;
+    leakage_power () {
+      when : "!CLK&!D&!RESET_B&!Q";
+      value : 124.992;
+    }
+    leakage_power () {
+      when : "CLK&!D&!RESET_B&!Q";
+      value : 118.177;
+    }
+    leakage_power () {
+      when : "!CLK&D&!RESET_B&!Q";
+      value : 126.702;
+    }
+    leakage_power () {
+      when : "!CLK&!D&RESET_B&!Q";
+      value : 128.882;
+    }
+    leakage_power () {
+      when : "!CLK&!D&RESET_B&Q";
+      value : 173.007;
+    }
+    leakage_power () {
+      when : "CLK&D&!RESET_B&!Q";
+      value : 119.887;
+    }
+    leakage_power () {
+      when : "CLK&!D&RESET_B&!Q";
+      value : 124.37;
+    }
+    leakage_power () {
+      when : "CLK&!D&RESET_B&Q";
+      value : 161.024;
+    }
+    leakage_power () {
+      when : "!CLK&D&RESET_B&!Q";
+      value : 178.077;
+    }
+    leakage_power () {
+      when : "!CLK&D&RESET_B&Q";
+      value : 158.388;
+    }
+    leakage_power () {
+      when : "CLK&D&RESET_B&!Q";
+      value : 156.562;
+    }
+    leakage_power () {
+      when : "CLK&D&RESET_B&Q";
+      value : 161.998;
+    }
+    pg_pin ("VDD") {
+      voltage_name : "VDD";
+      pg_type : primary_power;
+    }
+    pg_pin ("VSS") {
+      voltage_name : "VSS";
+      pg_type : primary_ground;
+    }
+    ff ("IQ", "IQN") {
+      clocked_on : "CLK";
+      next_state : "D";
+      clear : "!RESET_B";
+    }
+    pin ("CLK") {
+      direction : input;
+      clock : true;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.00355329;
+      rise_capacitance : 0.00355265;
+      fall_capacitance : 0.00355394;
+      max_transition : 6.51749;
+      internal_power () {
+        when : "!D&RESET_B&!Q";
+        rise_power ("hapgem_passive_1") {
+          index_1 ("0.048347");
+          values ("0.00440431");
+        }
+        fall_power ("hapgem_passive_1") {
+          index_1 ("0.048347");
+          values ("0.00430771");
+        }
+      }
+      internal_power () {
+        when : "D&RESET_B&Q";
+        rise_power ("hapgem_passive_1") {
+          index_1 ("0.048347");
+          values ("0.00450299");
+        }
+        fall_power ("hapgem_passive_1") {
+          index_1 ("0.048347");
+          values ("0.00425767");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint ("hapgem_mpw_1") {
+          index_1 ("0.048347");
+          values ("0.195148");
+        }
+        fall_constraint ("hapgem_mpw_1") {
+          index_1 ("0.048347");
+          values ("0.487638");
+        }
+      }
+    }
+    pin ("D") {
+      direction : input;
+      nextstate_type : data;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.00162623;
+      rise_capacitance : 0.00162403;
+      fall_capacitance : 0.00162842;
+      max_transition : 6.51749;
+      internal_power () {
+        when : "!CLK&RESET_B&!Q";
+        rise_power ("hapgem_passive_1") {
+          index_1 ("0.048347");
+          values ("0.00414635");
+        }
+        fall_power ("hapgem_passive_1") {
+          index_1 ("0.048347");
+          values ("0.00377999");
+        }
+      }
+      internal_power () {
+        when : "!CLK&RESET_B&Q";
+        rise_power ("hapgem_passive_1") {
+          index_1 ("0.048347");
+          values ("0.00407498");
+        }
+        fall_power ("hapgem_passive_1") {
+          index_1 ("0.048347");
+          values ("0.00378015");
+        }
+      }
+      internal_power () {
+        when : "CLK&RESET_B&!Q";
+        rise_power ("hapgem_passive_1") {
+          index_1 ("0.048347");
+          values ("0.000762162");
+        }
+        fall_power ("hapgem_passive_1") {
+          index_1 ("0.048347");
+          values ("0.000676072");
+        }
+      }
+      internal_power () {
+        when : "CLK&RESET_B&Q";
+        rise_power ("hapgem_passive_1") {
+          index_1 ("0.048347");
+          values ("0.00075753");
+        }
+        fall_power ("hapgem_passive_1") {
+          index_1 ("0.048347");
+          values ("0.000675179");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint ("hapgem_constraint_1x1") {
+          index_1 ("0.048347");
+          index_2 ("0.048347");
+          values ( \
+            "0.466489" \
+            );
+        }
+        fall_constraint ("hapgem_constraint_1x1") {
+          index_1 ("0.048347");
+          index_2 ("0.048347");
+          values ( \
+            "0.402293" \
+            );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint ("hapgem_constraint_1x1") {
+          index_1 ("0.048347");
+          index_2 ("0.048347");
+          values ( \
+            "-0.10414" \
+            );
+        }
+        fall_constraint ("hapgem_constraint_1x1") {
+          index_1 ("0.048347");
+          index_2 ("0.048347");
+          values ( \
+            "-0.029958" \
+            );
+        }
+      }
+    }
+    pin ("RESET_B") {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.00356798;
+      rise_capacitance : 0.00341135;
+      fall_capacitance : 0.00372461;
+      max_transition : 6.51749;
+      internal_power () {
+        when : "!CLK&!D&!Q";
+        rise_power ("hapgem_passive_1") {
+          index_1 ("0.048347");
+          values ("3.66639e-05");
+        }
+        fall_power ("hapgem_passive_1") {
+          index_1 ("0.048347");
+          values ("-2.53759e-05");
+        }
+      }
+      internal_power () {
+        when : "CLK&!D&!Q";
+        rise_power ("hapgem_passive_1") {
+          index_1 ("0.048347");
+          values ("3.15344e-05");
+        }
+        fall_power ("hapgem_passive_1") {
+          index_1 ("0.048347");
+          values ("-2.5698e-05");
+        }
+      }
+      internal_power () {
+        when : "!CLK&D&!Q";
+        rise_power ("hapgem_passive_1") {
+          index_1 ("0.048347");
+          values ("0.00447109");
+        }
+        fall_power ("hapgem_passive_1") {
+          index_1 ("0.048347");
+          values ("0.00415197");
+        }
+      }
+      internal_power () {
+        when : "CLK&D&!Q";
+        rise_power ("hapgem_passive_1") {
+          index_1 ("0.048347");
+          values ("0.000937254");
+        }
+        fall_power ("hapgem_passive_1") {
+          index_1 ("0.048347");
+          values ("0.000879061");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint ("hapgem_constraint_1x1") {
+          index_1 ("0.048347");
+          index_2 ("0.048347");
+          values ( \
+            "0.49074" \
+            );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint ("hapgem_constraint_1x1") {
+          index_1 ("0.048347");
+          index_2 ("0.048347");
+          values ( \
+            "-0.360922" \
+            );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint ("hapgem_mpw_1") {
+          index_1 ("0.048347");
+          values ("0.253107");
+        }
+      }
+    }
+    pin ("Q") {
+      direction : output;
+      function : "IQ";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      max_capacitance : 0.3;
+      max_transition : 6.51749;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise ("hapgem_delay_1x1") {
+          index_1 ("0.048347");
+          index_2 ("0.001");
+          values ( \
+            "0.456629" \
+            );
+        }
+        rise_transition ("hapgem_delay_1x1") {
+          index_1 ("0.048347");
+          index_2 ("0.001");
+          values ( \
+            "0.0424182" \
+            );
+        }
+        cell_fall ("hapgem_delay_1x1") {
+          index_1 ("0.048347");
+          index_2 ("0.001");
+          values ( \
+            "0.455209" \
+            );
+        }
+        fall_transition ("hapgem_delay_1x1") {
+          index_1 ("0.048347");
+          index_2 ("0.001");
+          values ( \
+            "0.0399718" \
+            );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        cell_fall ("hapgem_delay_1x1") {
+          index_1 ("0.048347");
+          index_2 ("0.001");
+          values ( \
+            "0.655869" \
+            );
+        }
+        fall_transition ("hapgem_delay_1x1") {
+          index_1 ("0.048347");
+          index_2 ("0.001");
+          values ( \
+            "0.043348" \
+            );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power ("hapgem_power_1x1") {
+          index_1 ("0.048347");
+          index_2 ("0.001");
+          values ( \
+            "0.0105253" \
+            );
+        }
+        fall_power ("hapgem_power_1x1") {
+          index_1 ("0.048347");
+          index_2 ("0.001");
+          values ( \
+            "0.0106685" \
+            );
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        fall_power ("hapgem_power_1x1") {
+          index_1 ("0.048347");
+          index_2 ("0.001");
+          values ( \
+            "0.0067373" \
+            );
+        }
+      }
+    }
+  }
+}

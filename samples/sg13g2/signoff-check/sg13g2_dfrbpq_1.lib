@@ -1,0 +1,443 @@
+/* sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample: written by Hapgem from its own ngspice runs of sg13g2_stdcell (sg13g2).
+ * Operating condition signoff-check: process section tt, 1.2 V, 25.0 C.
+ * Conventions (thresholds, units, index grids, limits) follow the kit's shipped Liberty sg13g2_stdcell_typ_1p20V_25C.lib;
+ * every value table comes from our simulations.
+ * slew grid as shipped; total_output_net_capacitance index refined: 2 geometric point(s) in interval(s) 0 (0 = first); input_net_transition index refined: 1 geometric point(s) in interval(s) 0 (0 = first); CI sample: sequential cells on the first point of every delay, power and hidden-power index and the first point of every constraint index only (fastest slews, smallest loads), not a library to sign off with.
+ * Energy: the mean of the charge drawn from the supplies and returned to the grounds, times the supply
+ * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
+ * minus the load share of C*V^2 (0.500 on a rising output, 0.501 on a falling one:
+ * the shipped sg13g2_inv_1's rise_power and fall_power slopes against load).
+ * Setup, hold, recovery, removal, min_pulse_width: bisection to 1 ps on a 10% clock-to-output delay pushout (the shipped library states none), or the output failing to switch, or glitching through its threshold where it should hold.
+ */
+library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
+  technology (cmos);
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  capacitive_load_unit (1, pf);
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_voltage : 1.2;
+  nom_temperature : 25;
+  default_max_transition : 0.0186;
+  default_fanout_load : 1;
+  default_cell_leakage_power : 0;
+  default_inout_pin_cap : 0;
+  default_input_pin_cap : 0;
+  default_output_pin_cap : 0;
+  default_leakage_power_density : 0;
+  operating_conditions ("tt_025C_1v20") {
+    process : 1;
+    voltage : 1.2;
+    temperature : 25;
+  }
+  default_operating_conditions : "tt_025C_1v20";
+  voltage_map ("VDD", 1.2);
+  voltage_map ("VSS", 0);
+  power_lut_template ("hapgem_passive_1") {
+    variable_1 : input_transition_time;
+    index_1 ("1");
+  }
+  lu_table_template ("hapgem_mpw_1") {
+    variable_1 : related_pin_transition;
+    index_1 ("1");
+  }
+  lu_table_template ("hapgem_constraint_1x1") {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("1");
+    index_2 ("1");
+  }
+  lu_table_template ("hapgem_delay_1x1") {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("1");
+    index_2 ("1");
+  }
+  power_lut_template ("hapgem_power_1x1") {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("1");
+    index_2 ("1");
+  }
+  cell ("sg13g2_dfrbpq_1") {
+    area : 48.9888;
+    cell_leakage_power : 435.005;
+    leakage_power () {
+      when : "!CLK&!D&!RESET_B&!Q";
+      value : 413.635;
+    }
+    leakage_power () {
+      when : "CLK&!D&!RESET_B&!Q";
+      value : 387.437;
+    }
+    leakage_power () {
+      when : "!CLK&D&!RESET_B&!Q";
+      value : 412.66;
+    }
+    leakage_power () {
+      when : "!CLK&!D&RESET_B&!Q";
+      value : 408.092;
+    }
+    leakage_power () {
+      when : "!CLK&!D&RESET_B&Q";
+      value : 497.502;
+    }
+    leakage_power () {
+      when : "CLK&D&!RESET_B&!Q";
+      value : 386.461;
+    }
+    leakage_power () {
+      when : "CLK&!D&RESET_B&!Q";
+      value : 387.002;
+    }
+    leakage_power () {
+      when : "CLK&!D&RESET_B&Q";
+      value : 455.321;
+    }
+    leakage_power () {
+      when : "!CLK&D&RESET_B&!Q";
+      value : 506.819;
+    }
+    leakage_power () {
+      when : "!CLK&D&RESET_B&Q";
+      value : 460.736;
+    }
+    leakage_power () {
+      when : "CLK&D&RESET_B&!Q";
+      value : 450.431;
+    }
+    leakage_power () {
+      when : "CLK&D&RESET_B&Q";
+      value : 453.96;
+    }
+    pg_pin ("VDD") {
+      voltage_name : "VDD";
+      pg_type : primary_power;
+    }
+    pg_pin ("VSS") {
+      voltage_name : "VSS";
+      pg_type : primary_ground;
+    }
+    ff ("IQ", "IQN") {
+      clocked_on : "CLK";
+      next_state : "D";
+      clear : "!RESET_B";
+    }
+    pin ("CLK") {
+      direction : input;
+      clock : true;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.00374515;
+      rise_capacitance : 0.00374724;
+      fall_capacitance : 0.00374305;
+      max_transition : 2.5074;
+      internal_power () {
+        when : "!D&RESET_B&!Q";
+        rise_power ("hapgem_passive_1") {
+          index_1 ("0.0186");
+          values ("0.0100526");
+        }
+        fall_power ("hapgem_passive_1") {
+          index_1 ("0.0186");
+          values ("0.00973641");
+        }
+      }
+      internal_power () {
+        when : "D&RESET_B&Q";
+        rise_power ("hapgem_passive_1") {
+          index_1 ("0.0186");
+          values ("0.0102888");
+        }
+        fall_power ("hapgem_passive_1") {
+          index_1 ("0.0186");
+          values ("0.00963418");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint ("hapgem_mpw_1") {
+          index_1 ("0.0186");
+          values ("0.059002");
+        }
+        fall_constraint ("hapgem_mpw_1") {
+          index_1 ("0.0186");
+          values ("0.146638");
+        }
+      }
+    }
+    pin ("D") {
+      direction : input;
+      nextstate_type : data;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.00171729;
+      rise_capacitance : 0.00171654;
+      fall_capacitance : 0.00171803;
+      max_transition : 2.5074;
+      internal_power () {
+        when : "!CLK&RESET_B&!Q";
+        rise_power ("hapgem_passive_1") {
+          index_1 ("0.0186");
+          values ("0.00954964");
+        }
+        fall_power ("hapgem_passive_1") {
+          index_1 ("0.0186");
+          values ("0.00874514");
+        }
+      }
+      internal_power () {
+        when : "!CLK&RESET_B&Q";
+        rise_power ("hapgem_passive_1") {
+          index_1 ("0.0186");
+          values ("0.00936989");
+        }
+        fall_power ("hapgem_passive_1") {
+          index_1 ("0.0186");
+          values ("0.00874543");
+        }
+      }
+      internal_power () {
+        when : "CLK&RESET_B&!Q";
+        rise_power ("hapgem_passive_1") {
+          index_1 ("0.0186");
+          values ("0.00167243");
+        }
+        fall_power ("hapgem_passive_1") {
+          index_1 ("0.0186");
+          values ("0.00143823");
+        }
+      }
+      internal_power () {
+        when : "CLK&RESET_B&Q";
+        rise_power ("hapgem_passive_1") {
+          index_1 ("0.0186");
+          values ("0.00165636");
+        }
+        fall_power ("hapgem_passive_1") {
+          index_1 ("0.0186");
+          values ("0.00143574");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint ("hapgem_constraint_1x1") {
+          index_1 ("0.0186");
+          index_2 ("0.0186");
+          values ( \
+            "0.123486" \
+            );
+        }
+        fall_constraint ("hapgem_constraint_1x1") {
+          index_1 ("0.0186");
+          index_2 ("0.0186");
+          values ( \
+            "0.1169" \
+            );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint ("hapgem_constraint_1x1") {
+          index_1 ("0.0186");
+          index_2 ("0.0186");
+          values ( \
+            "-0.047748" \
+            );
+        }
+        fall_constraint ("hapgem_constraint_1x1") {
+          index_1 ("0.0186");
+          index_2 ("0.0186");
+          values ( \
+            "-0.0203066" \
+            );
+        }
+      }
+    }
+    pin ("RESET_B") {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.0039175;
+      rise_capacitance : 0.00376543;
+      fall_capacitance : 0.00406958;
+      max_transition : 2.5074;
+      internal_power () {
+        when : "!CLK&!D&!Q";
+        rise_power ("hapgem_passive_1") {
+          index_1 ("0.0186");
+          values ("0.000148173");
+        }
+        fall_power ("hapgem_passive_1") {
+          index_1 ("0.0186");
+          values ("-0.00010658");
+        }
+      }
+      internal_power () {
+        when : "CLK&!D&!Q";
+        rise_power ("hapgem_passive_1") {
+          index_1 ("0.0186");
+          values ("0.000141124");
+        }
+        fall_power ("hapgem_passive_1") {
+          index_1 ("0.0186");
+          values ("-0.000105194");
+        }
+      }
+      internal_power () {
+        when : "!CLK&D&!Q";
+        rise_power ("hapgem_passive_1") {
+          index_1 ("0.0186");
+          values ("0.0104112");
+        }
+        fall_power ("hapgem_passive_1") {
+          index_1 ("0.0186");
+          values ("0.00977175");
+        }
+      }
+      internal_power () {
+        when : "CLK&D&!Q";
+        rise_power ("hapgem_passive_1") {
+          index_1 ("0.0186");
+          values ("0.00219316");
+        }
+        fall_power ("hapgem_passive_1") {
+          index_1 ("0.0186");
+          values ("0.00201797");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint ("hapgem_constraint_1x1") {
+          index_1 ("0.0186");
+          index_2 ("0.0186");
+          values ( \
+            "0.131719" \
+            );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint ("hapgem_constraint_1x1") {
+          index_1 ("0.0186");
+          index_2 ("0.0186");
+          values ( \
+            "-0.0998867" \
+            );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint ("hapgem_mpw_1") {
+          index_1 ("0.0186");
+          values ("0.0828555");
+        }
+      }
+    }
+    pin ("Q") {
+      direction : output;
+      function : "IQ";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      max_capacitance : 0.3;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise ("hapgem_delay_1x1") {
+          index_1 ("0.0186");
+          index_2 ("0.001");
+          values ( \
+            "0.146477" \
+            );
+        }
+        rise_transition ("hapgem_delay_1x1") {
+          index_1 ("0.0186");
+          index_2 ("0.001");
+          values ( \
+            "0.01644" \
+            );
+        }
+        cell_fall ("hapgem_delay_1x1") {
+          index_1 ("0.0186");
+          index_2 ("0.001");
+          values ( \
+            "0.141433" \
+            );
+        }
+        fall_transition ("hapgem_delay_1x1") {
+          index_1 ("0.0186");
+          index_2 ("0.001");
+          values ( \
+            "0.0139306" \
+            );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        cell_fall ("hapgem_delay_1x1") {
+          index_1 ("0.0186");
+          index_2 ("0.001");
+          values ( \
+            "0.199133" \
+            );
+        }
+        fall_transition ("hapgem_delay_1x1") {
+          index_1 ("0.0186");
+          index_2 ("0.001");
+          values ( \
+            "0.0151324" \
+            );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power ("hapgem_power_1x1") {
+          index_1 ("0.0186");
+          index_2 ("0.001");
+          values ( \
+            "0.0240276" \
+            );
+        }
+        fall_power ("hapgem_power_1x1") {
+          index_1 ("0.0186");
+          index_2 ("0.001");
+          values ( \
+            "0.024364" \
+            );
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        fall_power ("hapgem_power_1x1") {
+          index_1 ("0.0186");
+          index_2 ("0.001");
+          values ( \
+            "0.015668" \
+            );
+        }
+      }
+    }
+  }
+}

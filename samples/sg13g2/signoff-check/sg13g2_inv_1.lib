@@ -1,0 +1,189 @@
+/* sg13g2_stdcell__hapgem_tt_025C_1v20: written by Hapgem from its own ngspice runs of sg13g2_stdcell (sg13g2).
+ * Operating condition signoff-check: process section tt, 1.2 V, 25.0 C.
+ * Conventions (thresholds, units, index grids, limits) follow the kit's shipped Liberty sg13g2_stdcell_typ_1p20V_25C.lib;
+ * every value table comes from our simulations.
+ * slew grid as shipped; total_output_net_capacitance index refined: 2 geometric point(s) in interval(s) 0 (0 = first); input_net_transition index refined: 1 geometric point(s) in interval(s) 0 (0 = first)
+ * Energy: the mean of the charge drawn from the supplies and returned to the grounds, times the supply
+ * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
+ * minus the load share of C*V^2 (0.500 on a rising output, 0.501 on a falling one:
+ * the shipped sg13g2_inv_1's rise_power and fall_power slopes against load).
+ * Setup, hold, recovery, removal, min_pulse_width: bisection to 1 ps on a 10% clock-to-output delay pushout (the shipped library states none), or the output failing to switch, or glitching through its threshold where it should hold.
+ */
+library ("sg13g2_stdcell__hapgem_tt_025C_1v20") {
+  technology (cmos);
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  capacitive_load_unit (1, pf);
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_voltage : 1.2;
+  nom_temperature : 25;
+  default_max_transition : 2.5074;
+  default_fanout_load : 1;
+  default_cell_leakage_power : 0;
+  default_inout_pin_cap : 0;
+  default_input_pin_cap : 0;
+  default_output_pin_cap : 0;
+  default_leakage_power_density : 0;
+  operating_conditions ("tt_025C_1v20") {
+    process : 1;
+    voltage : 1.2;
+    temperature : 25;
+  }
+  default_operating_conditions : "tt_025C_1v20";
+  voltage_map ("VDD", 1.2);
+  voltage_map ("VSS", 0);
+  lu_table_template ("hapgem_delay_8x9") {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
+  }
+  power_lut_template ("hapgem_power_8x9") {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("1, 2, 3, 4, 5, 6, 7, 8");
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9");
+  }
+  cell ("sg13g2_inv_1") {
+    area : 5.4432;
+    cell_leakage_power : 47.3767;
+    leakage_power () {
+      when : "!A";
+      value : 40.6588;
+    }
+    leakage_power () {
+      when : "A";
+      value : 54.0947;
+    }
+    pg_pin ("VDD") {
+      voltage_name : "VDD";
+      pg_type : primary_power;
+    }
+    pg_pin ("VSS") {
+      voltage_name : "VSS";
+      pg_type : primary_ground;
+    }
+    pin ("A") {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.00374728;
+      rise_capacitance : 0.00374828;
+      fall_capacitance : 0.00374629;
+      max_transition : 2.5074;
+    }
+    pin ("Y") {
+      direction : output;
+      function : "!A";
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      max_capacitance : 0.3;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise ("hapgem_delay_8x9") {
+          index_1 ("0.0186, 0.042388, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.00286, 0.008181, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0193963, 0.0249675, 0.0402537, 0.0826478, 0.125732, 0.196834, 0.315786, 0.513974, 0.844246", \
+            "0.0279561, 0.0349713, 0.0501569, 0.0926736, 0.135849, 0.207032, 0.326043, 0.524269, 0.854565", \
+            "0.0392556, 0.0507018, 0.0726818, 0.115937, 0.159158, 0.230423, 0.349515, 0.547806, 0.878147", \
+            "0.0492433, 0.0651987, 0.0963176, 0.149544, 0.192731, 0.263999, 0.383127, 0.581468, 0.911851", \
+            "0.0618324, 0.084046, 0.12864, 0.206247, 0.259787, 0.331763, 0.450856, 0.649193, 0.979596", \
+            "0.0765267, 0.107103, 0.169985, 0.283602, 0.36294, 0.461292, 0.587036, 0.785301, 1.1156", \
+            "0.0916774, 0.133224, 0.220293, 0.382889, 0.499988, 0.646716, 0.83017, 1.05767, 1.38806", \
+            "0.103229, 0.158962, 0.27775, 0.504948, 0.67301, 0.888601, 1.16263, 1.50333, 1.92457" \
+            );
+        }
+        rise_transition ("hapgem_delay_8x9") {
+          index_1 ("0.0186, 0.042388, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.00286, 0.008181, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0109495, 0.018178, 0.0394174, 0.100235, 0.162576, 0.265679, 0.43831, 0.726043, 1.2056", \
+            "0.016887, 0.0216513, 0.0397908, 0.100236, 0.162587, 0.265683, 0.43832, 0.726046, 1.20559", \
+            "0.0283105, 0.0350889, 0.0493919, 0.101138, 0.162592, 0.265686, 0.438327, 0.726048, 1.20559", \
+            "0.0404294, 0.0501631, 0.0690677, 0.111864, 0.165905, 0.265694, 0.438324, 0.726051, 1.20559", \
+            "0.059472, 0.0738349, 0.101402, 0.149115, 0.19171, 0.276743, 0.438781, 0.726054, 1.20559", \
+            "0.0898937, 0.11037, 0.15117, 0.221131, 0.269701, 0.337476, 0.471553, 0.731391, 1.20559", \
+            "0.139654, 0.168402, 0.227138, 0.331743, 0.403796, 0.493101, 0.609108, 0.817854, 1.23137", \
+            "0.225226, 0.264288, 0.346869, 0.499166, 0.607551, 0.741982, 0.908913, 1.11913, 1.44392" \
+            );
+        }
+        cell_fall ("hapgem_delay_8x9") {
+          index_1 ("0.0186, 0.042388, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.00286, 0.008181, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0180515, 0.0225581, 0.0347639, 0.0684832, 0.102761, 0.159346, 0.254022, 0.411773, 0.674664", \
+            "0.0266016, 0.0326764, 0.0452199, 0.0790815, 0.113439, 0.170081, 0.264798, 0.422574, 0.685481", \
+            "0.0386562, 0.0487542, 0.0680361, 0.103557, 0.137957, 0.19467, 0.289446, 0.447262, 0.710198", \
+            "0.0500433, 0.0643587, 0.0919562, 0.138582, 0.173245, 0.229935, 0.324727, 0.482568, 0.745526", \
+            "0.0654796, 0.0858489, 0.126035, 0.19478, 0.241701, 0.301124, 0.395788, 0.553576, 0.816513", \
+            "0.0857427, 0.114399, 0.172309, 0.274483, 0.344804, 0.431294, 0.538936, 0.696369, 0.959069", \
+            "0.111732, 0.151405, 0.233265, 0.382483, 0.487869, 0.618484, 0.780346, 0.979552, 1.24498", \
+            "0.144624, 0.198568, 0.312183, 0.525062, 0.679468, 0.8747, 1.11974, 1.42135, 1.79124" \
+            );
+        }
+        fall_transition ("hapgem_delay_8x9") {
+          index_1 ("0.0186, 0.042388, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.00286, 0.008181, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00825106, 0.013409, 0.0291841, 0.0743454, 0.120646, 0.19722, 0.325434, 0.539135, 0.895302", \
+            "0.0136959, 0.0169953, 0.0299081, 0.0743755, 0.120662, 0.197226, 0.325444, 0.539141, 0.895296", \
+            "0.0241755, 0.0293539, 0.0400829, 0.0761135, 0.120675, 0.197233, 0.325449, 0.539146, 0.895298", \
+            "0.0356874, 0.0435271, 0.0583118, 0.0881254, 0.125794, 0.197454, 0.325443, 0.539143, 0.895298", \
+            "0.0543194, 0.0662349, 0.0884468, 0.125494, 0.154166, 0.21239, 0.327726, 0.539144, 0.895297", \
+            "0.0845828, 0.10237, 0.136259, 0.191996, 0.229695, 0.277902, 0.36747, 0.55033, 0.895298", \
+            "0.134519, 0.160475, 0.211269, 0.297172, 0.354503, 0.424289, 0.512427, 0.649208, 0.935924", \
+            "0.220509, 0.25702, 0.33121, 0.461238, 0.550112, 0.657861, 0.789185, 0.951393, 1.1706" \
+            );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power ("hapgem_power_8x9") {
+          index_1 ("0.0186, 0.042388, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.00286, 0.008181, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0015768, 0.00170646, 0.00188584, 0.00201704, 0.00204772, 0.00205721, 0.00204503, 0.00200704, 0.00193182", \
+            "0.00150328, 0.00157212, 0.00172795, 0.00190931, 0.00197045, 0.00200446, 0.00201025, 0.00198355, 0.00191635", \
+            "0.00156751, 0.00157845, 0.00163103, 0.00177918, 0.00185976, 0.00192161, 0.00195355, 0.00194716, 0.0018936", \
+            "0.00176262, 0.00171789, 0.00168705, 0.00173177, 0.00179039, 0.00185266, 0.00189771, 0.0019077, 0.00186756", \
+            "0.00227005, 0.00214804, 0.0019825, 0.00184946, 0.00182676, 0.00183543, 0.00185808, 0.00186712, 0.00183542", \
+            "0.0034505, 0.00321234, 0.00283661, 0.00240599, 0.00222114, 0.00207781, 0.00198099, 0.00191588, 0.00184819", \
+            "0.00602927, 0.00563439, 0.00493294, 0.00400164, 0.00352713, 0.00308054, 0.00268829, 0.00237131, 0.00212004", \
+            "0.0114484, 0.0108658, 0.00972194, 0.00797356, 0.00699008, 0.00598769, 0.00500538, 0.0041059, 0.00333254" \
+            );
+        }
+        fall_power ("hapgem_power_8x9") {
+          index_1 ("0.0186, 0.042388, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.00286, 0.008181, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.00144867, 0.00160063, 0.00178141, 0.00188513, 0.00189527, 0.00187712, 0.00182352, 0.00171957, 0.00153782", \
+            "0.00133783, 0.00141993, 0.00161591, 0.00178827, 0.00182878, 0.00183288, 0.00179442, 0.00170025, 0.00152469", \
+            "0.00135285, 0.00138091, 0.00147131, 0.00165398, 0.00172489, 0.00175971, 0.00174646, 0.00167012, 0.0015052", \
+            "0.00152723, 0.00149382, 0.00149403, 0.00158232, 0.00164823, 0.00169461, 0.00169852, 0.00163794, 0.00148564", \
+            "0.00201361, 0.00189644, 0.00174656, 0.00165217, 0.00164878, 0.00166181, 0.00165856, 0.00160469, 0.00146131", \
+            "0.00317568, 0.00293475, 0.00255857, 0.00214541, 0.00197889, 0.00185179, 0.00175314, 0.00164576, 0.00147805", \
+            "0.0057387, 0.00533379, 0.00461345, 0.00366682, 0.00319599, 0.00276105, 0.0023788, 0.00204753, 0.00172587", \
+            "0.0111474, 0.0105469, 0.00936528, 0.00755397, 0.0065432, 0.00552815, 0.00454585, 0.00364527, 0.00283787" \
+            );
+        }
+      }
+    }
+  }
+}

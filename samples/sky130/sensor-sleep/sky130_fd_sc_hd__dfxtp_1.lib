@@ -1,0 +1,324 @@
+/* sky130_fd_sc_hd__hapgem_tt_025C_1v00__ci_sample: written by Hapgem from its own ngspice runs of sky130_fd_sc_hd (sky130).
+ * Operating condition sensor-sleep: process section tt, 1.0 V, 25.0 C.
+ * Conventions (thresholds, units, index grids, limits) follow the kit's shipped Liberty sky130_fd_sc_hd__tt_025C_1v80.lib;
+ * every value table comes from our simulations.
+ * slew grid = shipped tt_025C_1v80 grid x 8.5091, the ratio of sky130_fd_sc_hd__inv_1 output transition (mean of rise and fall, input 0.122474, load 0.00952062) at 1 V to that at 1.8 V; input_net_transition index refined: 1 geometric point(s) in interval(s) 3, 4 (0 = first); input_net_transition index refined: 3 geometric point(s) in interval(s) 5 (0 = first); total_output_net_capacitance index refined: 1 geometric point(s) in interval(s) 0, 1, 2 (0 = first); total_output_net_capacitance index refined: 3 geometric point(s) in interval(s) 5 (0 = first); CI sample: sequential cells on the first point of every delay, power and hidden-power index and the first point of every constraint index only (fastest slews, smallest loads), not a library to sign off with.
+ * Energy: the mean of the charge drawn from the supplies and returned to the grounds, times the supply
+ * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
+ * minus the load share of C*V^2 (0.005 on a rising output, 0.999 on a falling one:
+ * the shipped sky130_fd_sc_hd__inv_1's rise_power and fall_power slopes against load).
+ * Setup, hold, recovery, removal, min_pulse_width: bisection to 8.51 ps on a 10% clock-to-output delay pushout (as the shipped library's violation_delay_degrade_pct), or the output failing to switch, or glitching through its threshold where it should hold.
+ */
+library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00__ci_sample") {
+  technology (cmos);
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  leakage_power_unit : "1nW";
+  pulling_resistance_unit : "1kohm";
+  capacitive_load_unit (1, pf);
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  nom_process : 1;
+  nom_voltage : 1;
+  nom_temperature : 25;
+  default_max_transition : 0.085091;
+  default_fanout_load : 1;
+  default_cell_leakage_power : 0;
+  default_inout_pin_cap : 0;
+  default_input_pin_cap : 0;
+  default_output_pin_cap : 0;
+  default_leakage_power_density : 0;
+  operating_conditions ("tt_025C_1v00") {
+    process : 1;
+    voltage : 1;
+    temperature : 25;
+  }
+  default_operating_conditions : "tt_025C_1v00";
+  voltage_map ("VPWR", 1);
+  voltage_map ("VGND", 0);
+  voltage_map ("VPB", 1);
+  voltage_map ("VNB", 0);
+  power_lut_template ("hapgem_passive_1") {
+    variable_1 : input_transition_time;
+    index_1 ("1");
+  }
+  lu_table_template ("hapgem_mpw_1") {
+    variable_1 : related_pin_transition;
+    index_1 ("1");
+  }
+  lu_table_template ("hapgem_constraint_1x1") {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("1");
+    index_2 ("1");
+  }
+  lu_table_template ("hapgem_delay_1x1") {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("1");
+    index_2 ("1");
+  }
+  power_lut_template ("hapgem_power_1x1") {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("1");
+    index_2 ("1");
+  }
+  cell ("sky130_fd_sc_hd__dfxtp_1") {
+    area : 20.0192;
+    cell_leakage_power : 0.0135617;
+    leakage_power () {
+      when : "!CLK&!D&!Q";
+      value : 0.0134832;
+    }
+    leakage_power () {
+      when : "!CLK&!D&Q";
+      value : 0.0136188;
+    }
+    leakage_power () {
+      when : "CLK&!D&!Q";
+      value : 0.0135874;
+    }
+    leakage_power () {
+      when : "CLK&!D&Q";
+      value : 0.0135469;
+    }
+    leakage_power () {
+      when : "!CLK&D&!Q";
+      value : 0.0135232;
+    }
+    leakage_power () {
+      when : "!CLK&D&Q";
+      value : 0.0136215;
+    }
+    leakage_power () {
+      when : "CLK&D&!Q";
+      value : 0.0135951;
+    }
+    leakage_power () {
+      when : "CLK&D&Q";
+      value : 0.0135172;
+    }
+    pg_pin ("VPWR") {
+      voltage_name : "VPWR";
+      pg_type : primary_power;
+    }
+    pg_pin ("VGND") {
+      voltage_name : "VGND";
+      pg_type : primary_ground;
+    }
+    pg_pin ("VPB") {
+      voltage_name : "VPB";
+      pg_type : nwell;
+    }
+    pg_pin ("VNB") {
+      voltage_name : "VNB";
+      pg_type : pwell;
+    }
+    ff ("IQ", "IQN") {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin ("CLK") {
+      direction : input;
+      clock : true;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.00109556;
+      rise_capacitance : 0.00109308;
+      fall_capacitance : 0.00109804;
+      max_transition : 12.7637;
+      internal_power () {
+        when : "!D&!Q";
+        rise_power ("hapgem_passive_1") {
+          index_1 ("0.085091");
+          values ("0.00246395");
+        }
+        fall_power ("hapgem_passive_1") {
+          index_1 ("0.085091");
+          values ("0.00234431");
+        }
+      }
+      internal_power () {
+        when : "D&Q";
+        rise_power ("hapgem_passive_1") {
+          index_1 ("0.085091");
+          values ("0.00236735");
+        }
+        fall_power ("hapgem_passive_1") {
+          index_1 ("0.085091");
+          values ("0.00243449");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint ("hapgem_mpw_1") {
+          index_1 ("0.085091");
+          values ("0.412299");
+        }
+        fall_constraint ("hapgem_mpw_1") {
+          index_1 ("0.085091");
+          values ("1.85057");
+        }
+      }
+    }
+    pin ("D") {
+      direction : input;
+      nextstate_type : data;
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      capacitance : 0.000902853;
+      rise_capacitance : 0.000908229;
+      fall_capacitance : 0.000897476;
+      max_transition : 12.7637;
+      internal_power () {
+        when : "!CLK&!Q";
+        rise_power ("hapgem_passive_1") {
+          index_1 ("0.085091");
+          values ("0.00261475");
+        }
+        fall_power ("hapgem_passive_1") {
+          index_1 ("0.085091");
+          values ("0.00119731");
+        }
+      }
+      internal_power () {
+        when : "!CLK&Q";
+        rise_power ("hapgem_passive_1") {
+          index_1 ("0.085091");
+          values ("0.00256517");
+        }
+        fall_power ("hapgem_passive_1") {
+          index_1 ("0.085091");
+          values ("0.00120468");
+        }
+      }
+      internal_power () {
+        when : "CLK&!Q";
+        rise_power ("hapgem_passive_1") {
+          index_1 ("0.085091");
+          values ("0.000408653");
+        }
+        fall_power ("hapgem_passive_1") {
+          index_1 ("0.085091");
+          values ("0.000341684");
+        }
+      }
+      internal_power () {
+        when : "CLK&Q";
+        rise_power ("hapgem_passive_1") {
+          index_1 ("0.085091");
+          values ("0.000408467");
+        }
+        fall_power ("hapgem_passive_1") {
+          index_1 ("0.085091");
+          values ("0.000341219");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint ("hapgem_constraint_1x1") {
+          index_1 ("0.085091");
+          index_2 ("0.085091");
+          values ( \
+            "0.345683" \
+            );
+        }
+        fall_constraint ("hapgem_constraint_1x1") {
+          index_1 ("0.085091");
+          index_2 ("0.085091");
+          values ( \
+            "1.44478" \
+            );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint ("hapgem_constraint_1x1") {
+          index_1 ("0.085091");
+          index_2 ("0.085091");
+          values ( \
+            "-0.0753412" \
+            );
+        }
+        fall_constraint ("hapgem_constraint_1x1") {
+          index_1 ("0.085091");
+          index_2 ("0.085091");
+          values ( \
+            "-0.226024" \
+            );
+        }
+      }
+    }
+    pin ("Q") {
+      direction : output;
+      function : "IQ";
+      related_power_pin : "VPWR";
+      related_ground_pin : "VGND";
+      max_capacitance : 0.162058;
+      max_transition : 12.7463;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise ("hapgem_delay_1x1") {
+          index_1 ("0.085091");
+          index_2 ("0.0005");
+          values ( \
+            "1.71235" \
+            );
+        }
+        rise_transition ("hapgem_delay_1x1") {
+          index_1 ("0.085091");
+          index_2 ("0.0005");
+          values ( \
+            "0.143354" \
+            );
+        }
+        cell_fall ("hapgem_delay_1x1") {
+          index_1 ("0.085091");
+          index_2 ("0.0005");
+          values ( \
+            "1.29985" \
+            );
+        }
+        fall_transition ("hapgem_delay_1x1") {
+          index_1 ("0.085091");
+          index_2 ("0.0005");
+          values ( \
+            "0.0886513" \
+            );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power ("hapgem_power_1x1") {
+          index_1 ("0.085091");
+          index_2 ("0.0005");
+          values ( \
+            "0.00593543" \
+            );
+        }
+        fall_power ("hapgem_power_1x1") {
+          index_1 ("0.085091");
+          index_2 ("0.0005");
+          values ( \
+            "0.00588653" \
+            );
+        }
+      }
+    }
+  }
+}
