@@ -23,6 +23,29 @@ make        # installs what is missing (a venv in .venv), characterises the defa
 make test   # installs what is missing and runs the tests (what CI runs, through .ci/run)
 ```
 
+Other set-up targets: `make samples` writes the committed Liberty samples (below); `make release
+VERSION=x.y.z` cuts a release, and refuses in one line while `GAPS.md` holds a row.
+
+## Figures not yet met: `GAPS.md`
+
+`GAPS.md` at the root is the one list of figures the project promises and does not meet today: one row
+each, with its bound, the value measured now, the cause as far as it is known and the command that
+measures it. A shortfall goes there, never into a wider bound or a skipped test. CI (`.ci/run`) prints
+the list after the test summary, pass or fail. A test of a listed figure keeps its real bound and is
+marked only through `gap("row-id")` of `tests/gaps.py` (strict: when the figure is met, CI fails until the
+row is removed); any other skip or expected failure in `tests/` fails CI (`tests/test_gaps.py`).
+`make release VERSION=x.y.z` writes `releases/x.y.z.md` with the figures of the reports, commits it and
+tags `vx.y.z`; while `GAPS.md` holds a row it stops with
+`make release refused: GAPS.md holds N figures not yet met`. No release has been cut.
+
+## Liberty samples
+
+`samples/<kit>/<condition>/<cell>.lib`, committed, written by `make samples` (`--jobs 3`, about 20 min):
+per kit and operating condition `inv_1` on its full grids and the flop (`sky130_fd_sc_hd__dfxtp_1`,
+`sg13g2_dfrbpq_1`) on the CI sample's grids (`--sample 1`: the first point of every index, stated in its
+header). Each file's header comment says how it was made (conditions, grids, slew scale, criteria).
+`tests/test_samples.py` reads them in OpenSTA and Yosys and allows no warning.
+
 Outputs go to `build/lib/` (per-cell files in `build/lib/<kit>/<corner>/`, merged libraries beside them,
 `build/lib/summary.md`); rendered decks and ngspice logs to `build/decks/`; the result cache to `cache/`.
 All three are git-ignored. Other targets: `make bench` (cost of one cell against one process per point),
@@ -60,7 +83,15 @@ mark; `reports/power_estimate_findings.md` explains the ratio). `make sequential
 their reports under `reports/` (`reports/accuracy.md` and `reports/internal_power_study.md` explain them).
 (`python -m hapgem` is the same entry point.) Any combinational cell of a kit's netlist can be named; an
 unknown cell, a missing kit or a malformed Liberty is a one-line error, and nothing already written is
-lost (every file is written to a temporary name and renamed).
+lost (every file, deck, log and cache entry is written to a temporary name unique to its writer and
+renamed, so two runs may share a cache). Also one line each, exit 1: a Liberty that is not one whole
+`library` group (empty, binary, cut in its header or after a cell's `}`), one with no cell, a missing
+file, an `--out` that cannot be written (checked before any simulation), `--jobs` below 1, and a cell
+whose shipped Liberty gives it an `ff`, `latch` or `statetable` group but which has no spec in
+`hapgem/cells/specs/`. Ctrl-C prints one line and exits 130; the ngspice scratch folders (`hapgem-*`,
+under one `hapgem-run-*` folder per command) are removed on every exit. If the command is killed
+outright, its pool workers end within about a second (each watches its parent) and ngspice with them
+(`PR_SET_PDEATHSIG`).
 
 ## How a cell is characterised
 
@@ -180,7 +211,9 @@ setup and hold on each written clock gate).
   cell's subcircuit), the contents of every model file the deck's `.lib` line reaches (followed through
   `.lib`/`.include`, plus the `.spiceinit` and its OSDI files) and the ngspice version. A re-run with
   nothing changed is served from the cache; an edited model file invalidates exactly the decks that read
-  it. Hits and misses are printed.
+  it. Hits and misses are printed. Each entry holds the key it answers and a sha256 of its points; an
+  entry that fails the check (cut short, empty, binary, another shape, a changed number) is named in
+  one line on stderr, removed and recomputed.
 - Progress on long runs: decks and points done, elapsed and time left, on stderr.
 
 ## Tests
@@ -218,6 +251,15 @@ What is held (each test prints its figure and bound; `-rA` shows them):
 - `test_golden.py`: saved writer inputs of the CI sample (`tests/cases/golden/<kit>/`: a gate with
   `when` arcs, a flip-flop, a clock gate) rendered without ngspice, diffed against `tests/golden/*.lib`
   (`HAPGEM_UPDATE_GOLDEN=1` rewrites them where a format change is meant).
+- `test_reliability.py` (issue 10): damaged cache entries (cut short, empty, binary, wrong shape, a value
+  ×1000, another deck's) named, discarded and recomputed; two processes writing one cache entry or deck
+  2,000 times with no failed rename or partial read; damaged Liberty files (empty, binary, no cell, cut
+  in the header or after a cell) refused by `estimate`, `compare` and `verify`; `--out` a file or on a
+  read-only file system refused before simulating; `--jobs 0`, Ctrl-C and a killed parent (workers,
+  ngspice and scratch folders gone within seconds); sequential cells without a spec.
+- `test_gaps.py`: `GAPS.md` well formed; no skip or expected failure outside `tests/gaps.py`; `make
+  release` refuses; the listed figures the CI sample measures, with their real bounds, marked `gap()`.
+- `test_samples.py`: the committed samples complete, and read by OpenSTA and Yosys with no warning.
 - `test_estimate.py`, `test_flows.py`: the six-point arithmetic on a hand-written library, the
   OpenSTA `report_power` figure of the reference guide (1.50e-07 W), the estimate end to end.
 
