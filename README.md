@@ -40,7 +40,7 @@ tags `vx.y.z`; while `GAPS.md` holds a row it stops with
 
 ## Liberty samples
 
-`samples/<kit>/<condition>/<cell>.lib`, committed, written by `make samples` (`--jobs 3`, about 20 min):
+`samples/<kit>/<condition>/<cell>.lib`, committed, written by `make samples` (`--jobs 3`, 6 min on this machine):
 per kit and operating condition `inv_1` on its full grids and the flop (`sky130_fd_sc_hd__dfxtp_1`,
 `sg13g2_dfrbpq_1`) on the CI sample's grids (`--sample 1`: the first point of every index, stated in its
 header). Each file's header comment says how it was made (conditions, grids, slew scale, criteria).
