@@ -64,6 +64,7 @@ DAMAGE = {
     "wrong shape": lambda t: json.dumps([1, 2, 3]),
     "points of another shape": lambda t: json.dumps(dict(json.loads(t), points={"0": "x"})),
     "one value x1000": _times_1000,
+    "the format before checksums": lambda t: json.dumps(json.loads(t)["points"]),
 }
 
 

@@ -222,6 +222,8 @@ def _entry_points(path: Path, key: str):
     except (UnicodeDecodeError, ValueError) as exc:
         return None, f"not JSON ({type(exc).__name__})"
     if not isinstance(entry, dict) or set(entry) != {"key", "sha256", "points"}:
+        if isinstance(entry, dict) and entry and all(isinstance(v, dict) for v in entry.values()):
+            return None, "an entry of the format before checksums, which cannot be checked"
         return None, "not a cache entry (no key, sha256 and points)"
     if entry["key"] != key:
         return None, "answers another deck"
