@@ -39,7 +39,7 @@ cell's spec (hapgem/cells/specs/<cell>.toml) and the kit's netlist (or the one g
   midpoint and random slews of hidden power. Constraints are checked at the grid points only, to
   issue 3's bound |difference| <= 2 bisection steps (CONSTRAINT_STEPS): that bounds the
   bisection, not an interpolation between grid points (setup moved by up to ~70 ps between
-  neighbouring related slews, constraint.GUESS_WINDOW).
+  neighbouring related slews).
 
 timing_sense comes from the simulated windows: each measured window's input edge and the output
 edge its `meas` found (an output that does not move as the spec says fails its `meas`, and every

@@ -13,6 +13,9 @@ side inputs and the state are searched (plainest first) so that the right and th
 differ, preferring one where the output switches (delay pushout applies) over one where it holds.
 
 All grid points of one constraint run in one ngspice process (the seq_bisect deck's .control loop).
+The first point bisects the whole range; every later one starts from its neighbours' answers
+(guess), brackets the answer with a doubling step and bisects the bracket: about 8 trials a point
+where plain bisection took 13 (reports/bisection_speed.md).
 """
 from __future__ import annotations
 
@@ -20,7 +23,7 @@ import functools
 import math
 import re
 from pathlib import Path
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import pandas as pd
 
@@ -34,10 +37,18 @@ from hapgem.sim.measure import Setup
 _DEGRADE_RE = re.compile(r"violation_delay_degrade_pct\s*:\s*\"?([0-9.]+)")
 BISECTION_STEP = 1e-12       # s, at the shipped slew grid; x the slew scale at other conditions
 DEFAULT_DEGRADE_PCT = 10.0   # where the library states no violation_delay_degrade_pct
-# A point starts within +-GUESS_WINDOW (x the slew scale) of the previous related slew's answer;
-# neighbouring related slews moved sky130 setup/hold by up to ~70 ps.
-GUESS_WINDOW = 100e-12
 SEARCH_MARGIN = 0.5e-9        # s, x the slew scale: added to the +-search window and the tail
+# A point's search starts at its neighbours' answers (guess) and brackets the answer with a first
+# step of about the start's error, doubling (x the slew scale): BRACKET_STEP from a plane of three
+# neighbours, twice that from a line, four times from one point.
+BRACKET_STEP = 8e-12
+# Each preconditioning step of a trial settles this long (x the slew scale): with 0.5, 1, 2 and 4 ns
+# sg13g2 dfrbpq_1 and sky130 dfxtp_1 hold (D fall, first and last grid point) gave the same answers
+# to the bisection's noise (reports/bisection_speed.md); shorter was not measured.
+PREP_SETTLE = stimulus.PREP_SETTLE
+# Preconditioning is right when the output is within this share of the supply of the spec's level
+# at its end (as stimulus.check_point).
+PREP_TOLERANCE = 0.02
 
 
 @functools.cache
@@ -193,14 +204,46 @@ def _th(setup: Setup, kind: str, edge: str) -> float:
     return getattr(setup.conv, f"{kind}_threshold_pct_{edge}") / 100
 
 
+def guess(i: int, j: int, related, constrained) -> tuple[list[tuple[str, float]], float]:
+    """Where a point's search starts, from answers found before it in the deck (related slew i
+    outer, constrained slew j inner): [(point id, weight)] (empty for the first point), and the
+    first bracket step (s, at the shipped slew grid), about the start's error.
+
+    The grid is smooth. Measured on the six 4 x 4 tables of sg13g2 dfrbpq_1 (setup, hold,
+    recovery, removal) by plain bisection: with both earlier neighbours, the plane through (i-1,j),
+    (i,j-1) and (i-1,j-1) (exact where the constraint is a related-slew term plus a constrained-slew
+    term) missed by 3 ps median, 8 ps or less on 39 of 54 points, 52 ps at most. On the first row or
+    column the constraint grows more slowly than linearly with the slew, so the line through the two
+    previous points of that line is followed at half its slope: it missed by 1-54 ps (median 16),
+    where the line itself missed by 17-129 ps and the nearest point by 31-176 ps. With one previous
+    point (missed by 44-177 ps), that point."""
+    if i and j:
+        return [(f"{i - 1}_{j}", 1.0), (f"{i}_{j - 1}", 1.0), (f"{i - 1}_{j - 1}", -1.0)], BRACKET_STEP
+    k, axis, pid = (i, related, lambda n: f"{n}_{j}") if i else (j, constrained, lambda n: f"{i}_{n}")
+    if k == 0:
+        return [], 0.0
+    if k == 1:
+        return [(pid(0), 1.0)], 4 * BRACKET_STEP
+    t = 0.5 * (axis[k] - axis[k - 1]) / (axis[k - 1] - axis[k - 2])
+    return [(pid(k - 1), 1.0 + t), (pid(k - 2), -t)], 2 * BRACKET_STEP
+
+
 def check_points(setup: Setup, model: Model, chk: Check, related_slews, constrained_slews,
-                 loads: dict, prep_slew: float) -> list[dict]:
-    """One bisection point per (related slew i, constrained slew j); min_pulse_width: j only."""
+                 loads: dict, prep_slew: float, prep_settle: float = PREP_SETTLE) -> list[dict]:
+    """One bisection point per (related slew i, constrained slew j); min_pulse_width: j only.
+
+    Each trial is laid out on its own: the preconditioning, then the earlier of the two edges at
+    once, the later one at the trial's offset from it, and the transient stops the slower ramp and
+    SEARCH_MARGIN after the later edge ends (the old layout kept both edges' time fixed for the
+    whole search range, so most trials simulated up to 2 x (both ramps + margin) of idle state).
+    The state sits idle for no time beyond the preconditioning's own settle."""
     v = setup.vdd
-    steps = stimulus.steps_from(list(chk.prep), prep_slew)
+    steps = [replace(s, settle=prep_settle * setup.slew_scale)
+             for s in stimulus.steps_from(list(chk.prep), prep_slew)]
     times = stimulus.timeline(setup, steps)
     t_prep = times[-1][2]
     mpw = chk.timing_type == "min_pulse_width"
+    start_level = chk.level if chk.criterion == "stay" else 1 - chk.level
     points = []
     grid = [(0, s, j, s) for j, s in enumerate(constrained_slews)] if mpw else \
         [(i, r, j, c) for i, r in enumerate(related_slews) for j, c in enumerate(constrained_slews)]
@@ -210,26 +253,14 @@ def check_points(setup: Setup, model: Model, chk: Check, related_slews, constrai
         f_edge, m_edge = ("rise" if flevel else "fall"), ("rise" if mlevel else "fall")
         r_fixed = setup.ramp(r_slew if not mpw else c_slew, f_edge)
         r_moving = setup.ramp(c_slew, m_edge)
-        # Offsets are searched within +-half of the fixed edge: both ramps and a margin each side,
-        # wide enough that the relaxed end passes and the tight end fails (both checked).
+        # Offsets are searched within +-half: both ramps and a margin, wide enough that the relaxed
+        # end passes and the tight end fails (both checked).
         margin = SEARCH_MARGIN * setup.slew_scale
         half = r_fixed + r_moving + margin
-        t50 = t_prep + half + r_fixed + r_moving + margin
-        fixed_start = t50 - r_fixed * _th(setup, "input", f_edge)
-        tstop = t50 + half + r_moving + max(r_fixed, r_moving) + margin
-        pwl = {}
-        for p in model.inputs:
-            pts = stimulus.pwl_points(setup, steps, p, times)
-            if p == fpin:
-                pts += [(fixed_start, v * (1 - flevel)), (fixed_start + r_fixed, v * flevel)]
-            pwl[p] = pts
-        prefix = [f"{t:.12g} {val:.6g}" for t, val in pwl[mpin]]
-        if mpw:
-            lo, hi = r_moving, half          # a full-swing pulse is at least one ramp wide
-        else:
-            lo, hi = -half, half
-        # Start from the answer at the previous related slew of the same constrained slew.
-        guess = f"{i - 1}_{j}" if (not mpw and i > 0) else None
+        tail = max(r_fixed, r_moving) + margin
+        pwl = {p: stimulus.pwl_points(setup, steps, p, times) for p in model.inputs}
+        start, bracket = guess(i, j, related_slews, constrained_slews)
+        lo, hi = (r_moving, half) if mpw else (-half, half)   # a full-swing pulse is one ramp wide at least
         ref_pin, ref_level = (chk.moving if chk.ref_moves else chk.fixed)
         ref_edge = "rise" if ref_level else "fall"
         out_edge = "rise" if chk.level else "fall"
@@ -237,9 +268,10 @@ def check_points(setup: Setup, model: Model, chk: Check, related_slews, constrai
             vth = _th(setup, "output", "fall" if chk.level else "rise") * v
         else:
             vth = _th(setup, "output", out_edge) * v
-        if resolution(tstop) > bisection_step(setup) / 2:
-            raise HapgemError(f"{model.spec.cell} {chk.name}: a {tstop * 1e9:.0f} ns bisection transient "
-                              f"places its edges to {resolution(tstop) * 1e12:.2g} ps, coarser than half "
+        longest = t_prep + 2 * half + tail
+        if resolution(longest) > bisection_step(setup) / 2:
+            raise HapgemError(f"{model.spec.cell} {chk.name}: a {longest * 1e9:.0f} ns bisection transient "
+                              f"places its edges to {resolution(longest) * 1e12:.2g} ps, coarser than half "
                               f"the {bisection_step(setup) * 1e12:.3g} ps step")
         # Step cap from the slower edge: with one edge fast and one slow the transient is long and
         # the fast edge's twentieth made it slow (0.83 ps over 26 ns). Measured on sky130 sdfxtp_1
@@ -250,14 +282,18 @@ def check_points(setup: Setup, model: Model, chk: Check, related_slews, constrai
         points.append({
             "id": f"{i}_{j}", "i": i, "j": j, "related_slew": r_slew, "constrained_slew": c_slew,
             "note": f"{chk.name} related {fpin} {f_edge} slew {r_slew:g}, {mpin} {m_edge} slew {c_slew:g}",
-            "pwl": [(p, stimulus.pwl_text(pts)) for p, pts in pwl.items() if p != mpin],
+            "pwl": [(p, stimulus.pwl_text(pts)) for p, pts in pwl.items() if p not in (fpin, mpin)],
             "loads": [(o, loads[o]) for o in model.spec.outputs],
-            "pin": mpin, "prefix": prefix, "a0": t50 - r_moving * _th(setup, "input", m_edge),
-            "ramp": r_moving, "old": v * (1 - mlevel), "new": v * mlevel, "dir": chk.direction,
-            "lo": lo, "hi": hi, "guess": guess, "window": GUESS_WINDOW * setup.slew_scale, "tw": t_prep, "tstop": tstop, "tref0": t50,
+            "fixed": {"pin": fpin, "prefix": stimulus.pwl_text(pwl[fpin]), "ramp": r_fixed,
+                      "th": _th(setup, "input", f_edge), "old": v * (1 - flevel), "new": v * flevel},
+            "moving": {"pin": mpin, "prefix": stimulus.pwl_text(pwl[mpin]), "ramp": r_moving,
+                       "th": _th(setup, "input", m_edge), "old": v * (1 - mlevel), "new": v * mlevel},
+            "same_pin": fpin == mpin, "dir": chk.direction, "lo": lo, "hi": hi,
+            "guess": start, "bracket": bracket * setup.slew_scale,
+            "tw": t_prep, "tail": tail, "tstop": longest,
             "ref_moves": chk.ref_moves, "ref_pin": ref_pin, "ref_edge": ref_edge,
             "vin": _th(setup, "input", ref_edge) * v, "output": chk.output, "out_edge": out_edge,
-            "vth": vth, "level": chk.level, "criterion": chk.criterion,
+            "vth": vth, "level": chk.level, "criterion": chk.criterion, "vstart": v * start_level,
             "tstep": min(max(ramp_min / 50, 0.2e-12), tmax), "tmax": tmax,
         })
     return points
@@ -278,6 +314,9 @@ def reduce(setup: Setup, cell: str, chk: Check, run_points: dict, points: list, 
     for pt in points:
         res = run_points[pt["id"]]
         at = f"point {pt['id']} ({pt['note']}); {where}"
+        if abs(res["vprep"] - pt["vstart"]) > PREP_TOLERANCE * setup.vdd:
+            raise HapgemError(f"{chk.name}: the preconditioning left {pt['output']} at {res['vprep']:.4g} V, "
+                              f"the spec says {pt['vstart']:.4g} V; {at}")
         if res["relaxed_ok"] != 1:
             raise HapgemError(f"{chk.name}: the relaxed offset {pt['hi'] * 1e12:.0f} ps does not pass; {at}")
         floor = False
@@ -295,7 +334,8 @@ def reduce(setup: Setup, cell: str, chk: Check, run_points: dict, points: list, 
                      "timing_type": chk.timing_type, "pin": chk.pin, "related_pin": chk.related_pin,
                      "i": pt["i"], "j": pt["j"], "index_1": pt["related_slew"],
                      "index_2": pt["constrained_slew"], "value": (pt["lo"] if floor else value) / setup.conv.time,
-                     "relaxed_delay": res["dref"] / setup.conv.time, "ramp_limited": floor})
+                     "relaxed_delay": res["dref"] / setup.conv.time, "ramp_limited": floor,
+                     "trials": int(res["trials"]), "simulated": res["simulated"]})
     return pd.DataFrame(rows)
 
 

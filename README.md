@@ -155,7 +155,10 @@ the model. Then (`cells/seqarcs.py`, `characterize/sequential.py`, `sim/constrai
   switch (or glitches through its threshold where it should hold). Step: 1 ps on the shipped slew
   grid, times the slew scale at `sensor-sleep` (there the transients are 8× longer and a 6-digit time
   resolves 1 ps only). All points of one constraint run in one ngspice process (`decks/seq_bisect.sp.j2`,
-  a `.control` loop of `alter`, `tran`, `meas`), so the models load once. The header states the
+  a `.control` loop of `alter`, `tran`, `meas`), so the models load once. Each point after the
+  first starts from its neighbours' answers, brackets the answer (a first step about the start's
+  error, doubling) and bisects the bracket; each trial simulates only the preconditioning, the two
+  edges and a tail (`reports/bisection_speed.md` has the measurements). The header states the
   criterion and the step.
 - **Liberty**: `ff`/`latch` groups, the clock gate's `clock_gating_integrated_cell` (`latch_posedge`,
   or `latch_posedge_precontrol` with a scan enable), its `clock_gate_*_pin` flags, a `statetable` with
