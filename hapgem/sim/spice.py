@@ -13,7 +13,6 @@ import json
 import os
 import re
 import resource
-import shutil
 import subprocess
 import tempfile
 import time
@@ -101,6 +100,23 @@ class Run:
     cpu: float = 0.0      # ngspice CPU time (user + system)
 
 
+def batch(text: str, kit: Kit) -> tuple[subprocess.CompletedProcess, float, float]:
+    """Run deck text in one ngspice batch process with the kit's .spiceinit and environment, in a
+    scratch folder: (the process, wall s, CPU s). No check, no cache: run() adds those."""
+    with tempfile.TemporaryDirectory(prefix="hapgem-") as tmp:
+        (Path(tmp) / "deck.sp").write_text(text)
+        # One OpenMP thread per ngspice: the pool runs one process per core.
+        init = kit.spiceinit.read_text() if kit.spiceinit else ""
+        (Path(tmp) / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+        env = dict(os.environ, OMP_NUM_THREADS="1", **kit.env)
+        t0, r0 = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
+        proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp, env=env,
+                              capture_output=True, text=True)
+        elapsed = time.time() - t0
+        r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return proc, elapsed, (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
+
+
 def run(deck: Deck, use_cache: bool = True) -> Run:
     """Run a deck, or fetch its cached result.
 
@@ -112,18 +128,7 @@ def run(deck: Deck, use_cache: bool = True) -> Run:
         return Run(deck, json.loads(cached.read_text()), True, 0.0)
     deck.path.parent.mkdir(parents=True, exist_ok=True)
     deck.path.write_text(deck.text)
-    with tempfile.TemporaryDirectory(prefix="hapgem-") as tmp:
-        shutil.copy(deck.path, Path(tmp) / "deck.sp")
-        # One OpenMP thread per ngspice: the pool runs one process per core.
-        init = deck.kit.spiceinit.read_text() if deck.kit.spiceinit else ""
-        (Path(tmp) / ".spiceinit").write_text(init + "\nset num_threads=1\n")
-        env = dict(os.environ, OMP_NUM_THREADS="1", **deck.kit.env)
-        t0, r0 = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
-        proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp, env=env,
-                              capture_output=True, text=True)
-        elapsed = time.time() - t0
-        r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
+    proc, elapsed, cpu = batch(deck.text, deck.kit)
     log = proc.stdout + proc.stderr
     deck.path.with_suffix(".log").write_text(log)
     where = f"cell {deck.cell}, arc {deck.arc}, {deck.kit.name}/{deck.corner.name}, deck {deck.path}"
