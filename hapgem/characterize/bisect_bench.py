@@ -127,7 +127,7 @@ def verdict_scan(kit_name: str, check: str, pid: str, offsets, tmax: float | Non
     trial = re.sub(r"(?m)^let off = .*$", "let off = lo", text[a:b].split("\n", 1)[1], count=1)
     if "destroy all" in trial:
         trial = trial.replace("destroy all", 'set vxs = "$&vx"\ndestroy all')
-    else:       # a deck whose verdict leaves `ok` in the transient's plot
+    else:       # main's edb1323 template (the before scans): its verdict leaves `ok` in the tran plot
         trial += 'set okv = "$&ok"\nset vxs = "$&vx"\ndestroy all\n'
     if tmax is not None:
         trial = re.sub(r"(?m)^tran (\S+) (\S+) 0 \S+$", lambda m: f"tran {tmax:.6g} {m[2]} 0 {tmax:.6g}", trial)
