@@ -41,6 +41,8 @@ hapgem characterize --kit {sky130,sg13g2} --corner {signoff-check,sensor-sleep} 
 hapgem merge DIR --kit K --corner C                          # writes DIR/<library>.lib
 hapgem summary DIR
 hapgem bench --kit K --corner C --cell CELL [--jobs N]
+hapgem bisect-bench --tag T [--kits K ...] [--jobs N] [--compare BEFORE | --scan ... | --settle-sweep PS ... | --prep PS ...]
+    # cost of the constraint bisection decks, CSVs in build/bisect/ (reports/bisection_speed.md)
 hapgem estimate LIB ... [--mix NETLIST|CSV]                 # per-cell six-point figures (and a mix)
 hapgem estimate --report MD [--lib-dir build/lib] [--kits K ...] [--plot PNG]
     # pe_mix mapped onto shipped sky130 tt_025C_1v80 (Pref-mat, Plib-mat) and onto our merged library
@@ -75,7 +77,7 @@ private helper used from another module):
 | kit | `kit/` | `kit.py`, `kits/*.toml` (netlists, models, shipped Liberty, `[[refine]]`), `corners.toml` |
 | cells | `cells/` | `logic.py` (functions, arcs from a truth table), `spec.py` and `specs/*.toml` (sequential specs and their model), `seqarcs.py` (arcs, toggles and leakage states from a spec) |
 | simulation | `sim/` | `spice.py` and `decks/*.sp.j2` (decks, ngspice, the result cache), `measure.py`, `stimulus.py`, `functional.py` (a spec's functional check), `constraint.py` (bisection) |
-| characterisation | `characterize/` | `pipeline.py` (the driver, `hapgem characterize` and `merge`), `combinational.py` and `sequential.py` (how each kind's arcs are found, measured and described), `bench.py` |
+| characterisation | `characterize/` | `pipeline.py` (the driver, `hapgem characterize` and `merge`), `combinational.py` and `sequential.py` (how each kind's arcs are found, measured and described), `bench.py`, `bisect_bench.py` |
 | checks | `checks/` | `compare.py`, `verify.py`, `paths.py`, `summary.py`, `power_study.py`, `flows.py` and `templates/` (OpenSTA, Yosys) |
 | estimate | `estimate/` | `figure.py` (six-point figure), `design.py` (Yosys/OpenSTA flow), `report.py` (`hapgem estimate`), `playback.py` |
 

@@ -11,15 +11,16 @@ inflated; CPU is the figure to compare).
 
 ```
 # before: main's edb1323 unpacked to /tmp/h13/base (git archive), run from a folder outside the worktree
+# (measured before the stage restructure, when the tool was the module hapgem.bisect_bench)
 PYTHONPATH=/tmp/h13/base  python -m hapgem.bisect_bench --tag before --jobs 3
-# after (this branch)
-python -m hapgem.bisect_bench --tag after2 --jobs 1 --no-arc
-python -m hapgem.bisect_bench --tag after2 --compare before          # the tables below
+# after (this branch; since the restructure the sub-command `hapgem bisect-bench`)
+hapgem bisect-bench --tag after2 --jobs 1 --no-arc
+hapgem bisect-bench --tag after2 --compare before          # the tables below
 # the verdict at chosen offsets of one point, with the deck's step cap or a 0.5 ps one
-python -m hapgem.bisect_bench --kits sg13g2 --tag fine --scan hold_rising:D_rise 0_3 -305.299 -286.094 -285.094 --tmax 0.5
+hapgem bisect-bench --kits sg13g2 --tag fine --scan hold_rising:D_rise 0_3 -305.299 -286.094 -285.094 --tmax 0.5
 # preconditioning settle, and the preconditioning's own CPU
-python -m hapgem.bisect_bench --tag hold --settle-sweep 500 1000 2000 4000
-python -m hapgem.bisect_bench --tag prep --prep 500
+hapgem bisect-bench --tag hold --settle-sweep 500 1000 2000 4000
+hapgem bisect-bench --tag prep --prep 500
 ```
 CSVs go to `build/bisect/` (git-ignored). The decks run without the cache, one ngspice thread each.
 
@@ -45,7 +46,7 @@ placed for the widest offset in either direction, so a trial near the answer sim
 for about 10 ns of events, with the step capped at 5 ps throughout. The preconditioning itself was
 9-11% of it.
 
-## 2. What changed (`hapgem/constraint.py`, `hapgem/decks/seq_bisect.sp.j2`)
+## 2. What changed (`hapgem/sim/constraint.py`, `hapgem/sim/decks/seq_bisect.sp.j2`)
 
 - **Start from the neighbours** (`constraint.guess`): points run related slew outer, constrained slew
   inner, and each starts from answers already found in the same process: the plane through (i-1,j),
