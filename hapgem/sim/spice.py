@@ -107,6 +107,27 @@ class Run:
     cpu: float = 0.0      # ngspice CPU time (user + system)
 
 
+def batch(text: str, kit: Kit) -> tuple[subprocess.CompletedProcess, float, float]:
+    """Run deck text in one ngspice batch process with the kit's .spiceinit and environment, in a
+    scratch folder: (the process, wall s, CPU s). No check, no cache: run() adds those."""
+    # Under the command's own scratch folder when there is one (hapgem.cli removes it on every exit;
+    # a worker reused after an in-process cli.main() returned still names the removed one).
+    scratch = os.environ.get("HAPGEM_TMP")
+    scratch = scratch if scratch and os.path.isdir(scratch) else None
+    with tempfile.TemporaryDirectory(prefix="hapgem-", dir=scratch) as tmp:
+        (Path(tmp) / "deck.sp").write_text(text)
+        # One OpenMP thread per ngspice: the pool runs one process per core.
+        init = kit.spiceinit.read_text() if kit.spiceinit else ""
+        (Path(tmp) / ".spiceinit").write_text(init + "\nset num_threads=1\n")
+        env = dict(os.environ, OMP_NUM_THREADS="1", **kit.env)
+        t0, r0 = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
+        proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp, env=env,
+                              capture_output=True, text=True, preexec_fn=_killed_with_parent)
+        elapsed = time.time() - t0
+        r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return proc, elapsed, (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
+
+
 def run(deck: Deck, use_cache: bool = True) -> Run:
     """Run a deck, or fetch its cached result.
 
@@ -120,22 +141,7 @@ def run(deck: Deck, use_cache: bool = True) -> Run:
         if points is not None:
             return Run(deck, points, True, 0.0)
     atomic_write(deck.path, deck.text)
-    # Under the command's own scratch folder when there is one (hapgem.cli removes it on every exit;
-    # a worker reused after an in-process cli.main() returned still names the removed one).
-    scratch = os.environ.get("HAPGEM_TMP")
-    scratch = scratch if scratch and os.path.isdir(scratch) else None
-    with tempfile.TemporaryDirectory(prefix="hapgem-", dir=scratch) as tmp:
-        shutil.copy(deck.path, Path(tmp) / "deck.sp")
-        # One OpenMP thread per ngspice: the pool runs one process per core.
-        init = deck.kit.spiceinit.read_text() if deck.kit.spiceinit else ""
-        (Path(tmp) / ".spiceinit").write_text(init + "\nset num_threads=1\n")
-        env = dict(os.environ, OMP_NUM_THREADS="1", **deck.kit.env)
-        t0, r0 = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
-        proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp, env=env,
-                              capture_output=True, text=True, preexec_fn=_killed_with_parent)
-        elapsed = time.time() - t0
-        r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
+    proc, elapsed, cpu = batch(deck.text, deck.kit)
     log = proc.stdout + proc.stderr
     atomic_write(deck.path.with_suffix(".log"), log)
     where = f"cell {deck.cell}, arc {deck.arc}, {deck.kit.name}/{deck.corner.name}, deck {deck.path}"
