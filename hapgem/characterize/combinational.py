@@ -57,7 +57,7 @@ def dc_states(setup: Setup, sub, use_cache: bool):
     sts = logic.states(sub.inputs)
     deck = spice.render(kit, corner, sub.cell, "dc_states", "dc_states.sp.j2", title=f"{sub.cell} DC states",
                         subckt_text=sub.text, pins=sub.pins, supplies=kit.supplies(corner),
-                        inputs=sub.inputs, outputs=sub.outputs,
+                        inputs=sub.inputs, outputs=sub.outputs, gmin=measure.LEAKAGE_GMIN,
                         states=[{"id": str(k), "levels": [(p, v * b) for p, b in s.items()]}
                                 for k, s in enumerate(sts)])
     run = spice.run(deck, use_cache)
@@ -76,7 +76,8 @@ def dc_states(setup: Setup, sub, use_cache: bool):
                 raise HapgemError(f"cell {sub.cell} is not functional at {kit.name}/{corner.name}: "
                                   f"output {o} sits at {vo:.3g} V of {v:g} V in state "
                                   f"{logic.when_string(s)} (deck {deck.path})")
-        power = sum(-kit.pg_voltage(p, corner) * res[f"i_{p}".lower()] for p in setup.powered_sources())
+        power = setup.static_power({p: res[f"i_{p}".lower()] for p in kit.pg_pins},
+                                   {p: res[f"i_in_{p}".lower()] for p in sub.inputs}, s)
         leakage.append((logic.when_string(s), power / setup.conv.leakage))
     return truth, leakage, run
 

@@ -78,15 +78,19 @@ def leakage_deck(setup: Setup, sub, model: Model, loads: dict, prep_slew: float)
         steps = stimulus.steps_from(prep, prep_slew) + [Step(dict(prep[-1]), prep_slew, settle=hold)]
         pt = stimulus.sequence_point(setup, model, steps, loads, str(k), note=f"leakage when {when}")
         t_end = pt["tstop"]
-        for src in setup.powered_sources():
-            for name, t in ((f"lk_{src}", t_end * (1 - 1e-6)), (f"lc_{src}", t_end - 0.2 * hold)):
+        # Every source that can deliver power: the powered pg_pins and the inputs held high.
+        held_high = [p for p in sub.inputs if prep[-1][p]]
+        for tag, src in [("", s) for s in setup.powered_sources()] + [("in_", p) for p in held_high]:
+            for name, t in ((f"lk_{tag}{src}", t_end * (1 - 1e-6)), (f"lc_{tag}{src}", t_end - 0.2 * hold)):
                 name = name.lower()
                 pt["meas"].append(f"{name} find i(V{src}) at={t:.9g}")
                 pt["names"].append(name)
         pt["tmax"] = LEAK_TMAX
         pt["when"] = when
+        pt["levels"] = dict(prep[-1])
         points.append(pt)
-    deck = functional.render(setup, sub, model, points, "leakage", options="method=gear maxord=2")
+    deck = functional.render(setup, sub, model, points, "leakage",
+                           options=f"method=gear maxord=2 gmin={measure.LEAKAGE_GMIN:g}")
     return SeqDeck(deck, "leakage", points)
 
 
@@ -181,13 +185,16 @@ def leakage(setup: Setup, plan: SeqPlan, sd: SeqDeck, run: spice.Run) -> list[tu
     for pt in sd.points:
         res = run.points[pt["id"]]
         stimulus.check_point(setup, res, pt, where)
-        power = 0.0
-        for src in setup.powered_sources():
-            i_end, i_chk = res[f"lk_{src}".lower()], res[f"lc_{src}".lower()]
+        held_high = {p: b for p, b in pt["levels"].items() if b}
+        current = {}
+        for tag, src in [("", s) for s in setup.powered_sources()] + [("in_", p) for p in held_high]:
+            i_end, i_chk = res[f"lk_{tag}{src}".lower()], res[f"lc_{tag}{src}".lower()]
             if abs(i_end - i_chk) > max(LEAK_SETTLED * abs(i_end), LEAK_FLOOR):
                 raise HapgemError(f"leakage of {src} not settled ({i_chk:.4g} A then {i_end:.4g} A) "
                                   f"when {pt['when']}; point {pt['id']}, {where}")
-            power += -setup.kit.pg_voltage(src, setup.corner) * i_end
+            current[tag + src] = i_end
+        power = setup.static_power({s: current[s] for s in setup.powered_sources()},
+                                   {p: current["in_" + p] for p in held_high}, held_high)
         out.append((pt["when"], power / setup.conv.leakage))
     return out
 

@@ -32,6 +32,12 @@ T_START = 50e-12  # the first ramp starts here, after the operating point
 # 20 ps gave 9.6% worst transition error, 5 ps 3.4% (median 0.03%), 2 ps 2.7%. 2 ps made sg13g2's PSP
 # model abort with "timestep too small" at the end of the slowest input ramps (inv_1, 2.5 ns); 5 ps ran.
 TMAX_CAP = 5e-12
+# gmin of the leakage decks. ngspice's default, 1e-12 S across every junction, passes 1.8 pA at
+# 1.8 V: on sky130 inv_1 with A=0 that is 3.46 pW against 0.22 pW of channel leakage (+1500%).
+# At 1e-15 the shunt is below 1% of the smallest state current; 1e-18 changed no state by more than
+# 1% (reports/leakage_study.md). The other decks keep the default: their leakage is subtracted in
+# the same deck and their operating points are the ones the delay tables were measured with.
+LEAKAGE_GMIN = 1e-15
 
 
 @dataclass(frozen=True)
@@ -62,6 +68,17 @@ class Setup:
 
     def powered_sources(self) -> list[str]:
         return [p for p in self.kit.pg_pins if self.kit.pg_voltage(p, self.corner) > 0]
+
+    def static_power(self, supply_current: dict, input_current: dict, input_level: dict) -> float:
+        """Leakage (W) of one held state: the power every source delivers into the cell.
+
+        supply_current: source current (A, negative when delivering, ngspice's sign) of each pg_pin;
+        input_current, input_level: the same for each input pin and its level (0/1). The grounded
+        sources deliver nothing; an input held high delivers its gate leakage, which the cell
+        dissipates (reports/leakage_study.md: sg13g2's PSP gate current is 20 pA per input).
+        """
+        power = sum(-self.kit.pg_voltage(p, self.corner) * supply_current[p] for p in self.powered_sources())
+        return power + sum(-self.vdd * input_current[p] for p, b in input_level.items() if b)
 
 
 @dataclass(frozen=True)

@@ -1,6 +1,9 @@
 {% include "preamble.sp.j2" %}
 * DC over every input state: the truth table (output voltages) and the leakage of the state
-* (current of every supply source). One model load serves all states.
+* (current of every supply source, and of every input source: an input held high feeds the
+* cell's gate leakage). One model load serves all states. gmin is lowered from ngspice's 1e-12 S,
+* whose shunt across every junction would otherwise dominate picoampere leakage.
+.option gmin={{ gmin }}
 {% for pin in inputs %}
 V{{ pin }} {{ pin }} 0 0
 {% endfor %}
@@ -12,7 +15,7 @@ set num_threads=1
 alter V{{ pin }} dc = {{ volts }}
 {% endfor %}
 op
-echo "RES {{ state.id }}{% for o in outputs %} v_{{ o }}=$&v({{ o }}){% endfor %}{% for pin, _ in supplies %} i_{{ pin }}=$&i(V{{ pin }}){% endfor %}"
+echo "RES {{ state.id }}{% for o in outputs %} v_{{ o }}=$&v({{ o }}){% endfor %}{% for pin, _ in supplies %} i_{{ pin }}=$&i(V{{ pin }}){% endfor %}{% for pin in inputs %} i_in_{{ pin }}=$&i(V{{ pin }}){% endfor %}"
 {% endfor %}
 .endc
 .end
