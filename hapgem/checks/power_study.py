@@ -96,7 +96,7 @@ def variants(slopes: tuple[float, float], setup) -> list[tuple[str, str, EnergyM
             EnergyMethod(supplies="power", load_split_rise=1 - previous_fall,
                          load_split_fall=previous_fall)),
            ("engine (chosen)", "as 'both', load shares from the shipped inverter's rise and fall slopes",
-            EnergyMethod())]
+            measure.DEFAULT_ENERGY)]
     out.append(("slopes", "VDD only, load shares matched to the median shipped rise and fall slopes", base))
     for tag, what in WINDOWS.items():
         if tag != "full":

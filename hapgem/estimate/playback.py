@@ -229,8 +229,9 @@ def cycle_energy(setup: measure.Setup, cell: str, sub, t: Toggle, run: spice.Run
     where = f"cell {cell}, arc playback {t.group}, point {pt['id']}, deck {run.deck.path}"
     measure.reduce_arc(setup, cell, t.pin, sub.outputs, t.senses, t.side, run.points, [pt], where)
     res = run.points[pt["id"]]
-    return (measure.window_energy(setup, res, 1, pt["t1"], pt["t2"])
-            + measure.window_energy(setup, res, 2, pt["t2"], pt["tstop"]))
+    method = measure.DEFAULT_ENERGY.for_window(switching=bool(t.senses))   # as the library was read
+    return (measure.window_energy(setup, res, 1, pt["t1"], pt["t2"], method)
+            + measure.window_energy(setup, res, 2, pt["t2"], pt["tstop"], method))
 
 
 def setup_for(lib_path, kit_name: str, corner_name: str, jobs: int = 1, use_cache: bool = True):

@@ -17,7 +17,7 @@ Conventions used (all stated again in the deck template and the README):
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 import pandas as pd
@@ -69,6 +69,17 @@ class Setup:
     def powered_sources(self) -> list[str]:
         return [p for p in self.kit.pg_pins if self.kit.pg_voltage(p, self.corner) > 0]
 
+    @property
+    def power_weight(self) -> float:
+        """Weight of the powered pins' reading in the kit's energy convention (the grounded pins'
+        is 1 less it). Every output energy the engine writes is the mean of the two readings less
+        load_share x C*V^2, which is the same as this weighted reading less C*V^2/2 on every edge
+        when the shares sum to 1: the weight is 1 - rise share = fall share (their mean is taken).
+        sky130 reads 0.997 (its power pins alone), sg13g2 0.500 (the mean)."""
+        if self.load_share is None:
+            raise HapgemError("internal: Setup has no load_share (make it with characterize.make_setup)")
+        return (1 - self.load_share[0] + self.load_share[1]) / 2
+
     def static_power(self, supply_current: dict, input_current: dict, input_level: dict) -> float:
         """Leakage (W) of one held state: the power every source delivers into the cell.
 
@@ -92,7 +103,10 @@ class EnergyMethod:
       'ground' the charge into the grounded pg_pins times the supply; 'both' the mean of the two;
     subtract_leakage: take out the settled supply current x the window;
     input_energy: times the energy the input source delivers (study decks only), added;
-    load_split_rise/fall: share of C*V^2 taken out on a rising/falling output (None: Setup.load_share).
+    load_split_rise/fall: share of C*V^2 taken out on a rising/falling output (None: Setup.load_share);
+    hidden_supplies: the reading of a window in which no output moves (hidden power), None: as
+      `supplies`; 'kit' weighs the powered and the grounded pins' readings as the kit's own tables
+      do (Setup.power_weight; reports/hidden_power_study.md).
     """
     window: str = "full"
     supplies: str = "both"
@@ -100,9 +114,16 @@ class EnergyMethod:
     input_energy: float = 0.0
     load_split_rise: float | None = None
     load_split_fall: float | None = None
+    hidden_supplies: str | None = None
+
+    def for_window(self, switching: bool) -> "EnergyMethod":
+        """The method of one window: hidden windows read the supplies as hidden_supplies says."""
+        if switching or self.hidden_supplies is None:
+            return self
+        return replace(self, supplies=self.hidden_supplies)
 
 
-DEFAULT_ENERGY = EnergyMethod()
+DEFAULT_ENERGY = EnergyMethod(hidden_supplies="kit")
 
 
 def window_energy(setup: "Setup", res: dict, w: int, ws: float, we: float,
@@ -121,7 +142,9 @@ def window_energy(setup: "Setup", res: dict, w: int, ws: float, we: float,
             power += -vs * (q - il * (we - ws))   # source current is negative when delivering
         else:
             ground += v * (q - il * (we - ws))    # charge into the grounded source, at the supply
-    energy = {"power": power, "ground": ground, "both": (power + ground) / 2}[method.supplies]
+    a = setup.power_weight if method.supplies == "kit" else 0.5
+    energy = {"power": power, "ground": ground, "both": (power + ground) / 2,
+              "kit": a * power + (1 - a) * ground}[method.supplies]
     if method.input_energy:
         energy += method.input_energy * -res[f"ein{tag}_{w}"]
     return energy
@@ -235,7 +258,7 @@ def reduce_arc(setup: Setup, cell: str, pin: str, all_outputs, senses: tuple, si
                         raise HapgemError(
                             f"output {o} did not switch rail to rail (ends at {vf:.4g} V, expected "
                             f"{target:.4g} V) at point {pt['id']} window {w}; {where}")
-            energy = window_energy(setup, res, w, ws, we, energy_method)
+            energy = window_energy(setup, res, w, ws, we, energy_method.for_window(bool(switching)))
             qin = abs(res[f"qin_{w}"])
             rows.append({**base, "pin": pin, "table": f"pin_charge_{in_edge}", "index_2": np.nan,
                          "value": qin / v / c.cap})

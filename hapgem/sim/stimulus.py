@@ -161,7 +161,8 @@ def reduce_windows(setup: Setup, cell: str, res: dict, pt: dict, where: str) -> 
         base = {"cell": cell, "related_pin": pin, "arc": win["arc"], "when": win["when"],
                 "i": pt.get("i", 0), "j": pt.get("j", 0), "index_1": win["slew"]}
         # The engine's energy convention (the library header states it), read the engine's way.
-        energy = measure.window_energy(setup, res, w, win["ws"], win["we"])
+        energy = measure.window_energy(setup, res, w, win["ws"], win["we"],
+                                       measure.DEFAULT_ENERGY.for_window(bool(win["switching"])))
         rows.append({**base, "pin": pin, "table": f"pin_charge_{in_edge}", "index_2": np.nan,
                      "value": abs(res[f"qin_{w}"]) / v / c.cap})
         if not win["switching"]:
