@@ -169,7 +169,8 @@ def header(setup: Setup, grid_note: str, sample: int = 0, what: str = "cells") -
             "corner": {"name": corner.name, "section": corner.section, "voltage": corner.voltage,
                        "temperature": corner.temperature},
             "conv": dataclasses.asdict(setup.conv), "shipped_name": kit.shipped_liberty(corner).name,
-            "grid_note": grid_note, "share": setup.load_share, "notes": [constraint.criterion_note(setup)],
+            "grid_note": grid_note, "share": setup.load_share,
+            "weight": setup.power_weight, "gmin": measure.LEAKAGE_GMIN, "notes": [constraint.criterion_note(setup)],
             "opc": write.operating_condition_name(corner),
             "voltage_map": [(p, kit.pg_voltage(p, corner)) for p in kit.pg_pins]}
 

@@ -221,7 +221,7 @@ def cell_context(cell: dict, table: pd.DataFrame) -> tuple[dict, list]:
 def library_text(header: dict, cells: list[tuple[dict, pd.DataFrame]]) -> str:
     """A whole library: the header (name, kit {name, library, reference_inverter}, corner {name,
     section, voltage, temperature}, conv (the library's conventions), shipped_name, grid_note, share,
-    notes, voltage_map, opc: the operating_conditions name) and its cells, each a (description, measurement table) pair."""
+    weight (hidden power's reading of the powered pins), gmin (of the leakage decks), notes, voltage_map, opc: the operating_conditions name) and its cells, each a (description, measurement table) pair."""
     texts, used = [], []
     for cell, table in cells:
         context, tabs = cell_context(cell, table)

@@ -7,6 +7,11 @@
  * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
  * minus the load share of C*V^2 ({{ '%.3f' % share[0] }} on a rising output, {{ '%.3f' % share[1] }} on a falling one:
  * the shipped {{ kit.reference_inverter }}'s rise_power and fall_power slopes against load).
+ * Hidden power (internal_power on input pins, per `when`): energy per input edge, the supplies' reading
+ * weighted {{ '%.3f' % weight }} on the powered pins and {{ '%.3f' % (1 - weight) }} on the grounded ones (1 - the rising share,
+ * the falling share), as the kit's output energies weigh them; leakage x window taken out.
+ * leakage_power (per `when`): the power every source delivers into the cell in the held state (powered
+ * pg_pins, and inputs held high: their gate current), gmin {{ '%g' % gmin }} S; cell_leakage_power: their mean.
 {% for line in notes %}
  * {{ line }}
 {% endfor %}
