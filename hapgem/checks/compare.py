@@ -51,6 +51,10 @@ FLOORS = {"time": 1e-12, "energy": 1e-15, "cap": 0.1e-15, "leakage": 10e-12}
 MEDIAN_BOUNDS = {"cell_rise": 0.25, "cell_fall": 0.25, "rise_transition": 0.25,
                  "fall_transition": 0.25, "internal_power rise_power": 0.35,
                  "internal_power fall_power": 0.35}
+# Issue 11's bounds on leakage and hidden power (reports/leakage_study.md, hidden_power_study.md).
+# Kept apart from issue 3's: the combinational sample of one kit may have no hidden-power toggle
+# that the kit ships, and CI holds them on the combinational and sequential samples together.
+POWER_BOUNDS = {"leakage_power": 0.25, "cell_leakage_power": 0.25, "hidden_power": 0.25}
 
 
 # --- matching arcs by their conditions ---------------------------------------------------------------
@@ -238,7 +242,7 @@ def markdown(df_all: pd.DataFrame, unmatched: list, kit: str, corner: str, pngs:
              "| arc type | count | median | p90 | worst | floor used | bound (median) | worst point |",
              "|---|---:|---:|---:|---:|---:|---:|---|"]
     for _, r in by_type.iterrows():
-        bound = MEDIAN_BOUNDS.get(r.arc_type)
+        bound = {**MEDIAN_BOUNDS, **POWER_BOUNDS}.get(r.arc_type)
         mark = "" if bound is None else (f"{_pct(bound)} {'ok' if r['median'] <= bound else 'FAIL'}")
         lines.append(f"| {r.arc_type} | {r['count']} | {_pct(r['median'])} | {_pct(r.p90)} | "
                      f"{_pct(r.worst)} | {r.floored} | {mark} | {r.worst_at} |")
@@ -299,11 +303,11 @@ def histograms(df: pd.DataFrame, kit: str, out_dir: Path) -> list[Path]:
     return paths
 
 
-def check_bounds(df: pd.DataFrame) -> list[str]:
+def check_bounds(df: pd.DataFrame, bounds: dict = MEDIAN_BOUNDS) -> list[str]:
     """One line per bounded arc type: its median over exactly matched arcs, the bound and ok/FAIL."""
     lines = []
     s = summarise(df[df.matched == "exact"], ["arc_type"]).set_index("arc_type")
-    for group, bound in MEDIAN_BOUNDS.items():
+    for group, bound in bounds.items():
         if group not in s.index:
             continue
         m = s.loc[group, "median"]
@@ -430,7 +434,7 @@ def run(args) -> None:
     for _, r in _sorted(summarise(df[df.matched == "exact"], ["arc_type"]), "arc_type").iterrows():
         print(f"{args.kit} {r.arc_type:28s} n={r['count']:5d} median {_pct(r['median']):>7s} "
               f"p90 {_pct(r.p90):>7s} worst {_pct(r.worst):>8s}  ({r.worst_at})")
-    lines = check_bounds(df)
+    lines = check_bounds(df, {**MEDIAN_BOUNDS, **POWER_BOUNDS})
     print("\n".join(lines))
     if args.check and any(l.startswith("FAIL") for l in lines):
         raise HapgemError(f"{args.kit}: median error over a bound ({sum(l.startswith('FAIL') for l in lines)} arc types)")
