@@ -60,13 +60,16 @@ POWER_BOUNDS = {"leakage_power": 0.25, "cell_leakage_power": 0.25, "hidden_power
 # --- matching arcs by their conditions ---------------------------------------------------------------
 
 def when_states(when: str, info: lr.CellInfo) -> frozenset:
-    """The states (tuples of 0/1 in info.inputs order, then any output that is state, not a
-    function of the inputs: a flop's Q, a clock gate's GCLK) in which a `when` holds."""
+    """The states (tuples of 0/1 over the inputs, then any output that is state, not a function of
+    the inputs: a flop's Q, a clock gate's GCLK and internal node) in which a `when` holds. Each kind
+    in name order, so that two files listing the pins in different orders give the same states
+    (our clock gates list M0 before GCLK, sky130's after)."""
     states = set()
-    held = tuple(o for o, f in info.functions.items() if not _pins_of(f) <= set(info.inputs))
-    held += tuple(o for o in info.outputs if o not in info.functions and o not in held)
-    for bits in itertools.product((0, 1), repeat=len(info.inputs) + len(held)):
-        values = dict(zip(info.inputs + held, bits))
+    held = {o for o, f in info.functions.items() if not _pins_of(f) <= set(info.inputs)}
+    held |= {o for o in info.outputs if o not in info.functions}
+    pins = tuple(sorted(info.inputs)) + tuple(sorted(held))
+    for bits in itertools.product((0, 1), repeat=len(pins)):
+        values = dict(zip(pins, bits))
         for o, f in info.functions.items():   # a leakage `when` may name the output
             if all(p in values for p in _pins_of(f)):
                 values[o] = logic.evaluate(f, values)
