@@ -71,7 +71,9 @@ def loads_at(grids: lr.CellGrids, outputs, j: int, setup: Setup) -> dict:
     return {o: grids.delay_load[o][j] * setup.conv.cap for o in outputs}
 
 
-def leakage_deck(setup: Setup, sub, model: Model, loads: dict, prep_slew: float) -> SeqDeck:
+def leakage_deck(setup: Setup, sub, model: Model, loads: dict, prep_slew: float,
+                 gmin: float = measure.LEAKAGE_GMIN) -> SeqDeck:
+    """The leakage transient of every held state; gmin other than the engine's for the leakage study."""
     points = []
     hold = LEAK_HOLD
     for k, (when, prep) in enumerate(seqarcs.leakage_states(model)):
@@ -90,7 +92,7 @@ def leakage_deck(setup: Setup, sub, model: Model, loads: dict, prep_slew: float)
         pt["levels"] = dict(prep[-1])
         points.append(pt)
     deck = functional.render(setup, sub, model, points, "leakage",
-                           options=f"method=gear maxord=2 gmin={measure.LEAKAGE_GMIN:g}")
+                           options=f"method=gear maxord=2 gmin={gmin:g}")
     return SeqDeck(deck, "leakage", points)
 
 
