@@ -121,8 +121,12 @@ read and check both kinds with the same code. The writer's input can be saved (`
 against `tests/golden/*.lib`, so that a change of format shows as a diff.
 
 - **Function and arcs.** One DC deck sets every input state and reads the outputs (hence the Liberty
-  `function`, a minimal sum of products) and the current of every supply source (hence one
-  `leakage_power` with `when` per state, and `cell_leakage_power`, their mean). An input is related to
+  `function`, a minimal sum of products) and the current of every supply and input source (hence one
+  `leakage_power` with `when` per state, and `cell_leakage_power`, their mean). Leakage is the power
+  every source delivers into the cell: the powered pg_pins (`primary_power`, `nwell`: the PMOS body
+  current counts) and the inputs held high (sg13g2's gate current), with `gmin` 1e-15 S in the leakage
+  decks, since ngspice's default 1e-12 S across every junction outweighs sky130's picoamperes
+  (reports/leakage_study.md). An input is related to
   an output under every side-input state in which flipping it flips the output; `timing_sense` follows
   from the function and is confirmed by the simulated edge (the `meas` looks for the output edge the
   function predicts; if it is not there the run fails). Where several side states sensitise an arc,
@@ -152,7 +156,10 @@ against `tests/golden/*.lib`, so that a change of format shows as a diff.
   rising and all of C·V² on a falling output, sg13g2 half on each. Against the shipped tables this gave
   median errors of 8% / 7% (sky130 rise / fall) and 15% / 12% (sg13g2), where the VDD-only reading
   gave 9% / 30% and 109% / 106%. Where one toggle switches two outputs (`fa_1`), the internal energy is
-  split equally between them.
+  split equally between them. Hidden power (no output moves, so no load term) reads the supplies with
+  the weights these shares stand for: w on the powered pins, 1 − w on the grounded ones, w = 1 − rising
+  share = falling share (sky130 0.997, its power pins; sg13g2 0.500); the plain mean put sky130's
+  hidden power 90% off (reports/hidden_power_study.md).
 - **Pin capacitance** by charge integration: the charge through the input source over each window, at
   the middle slew and smallest load of the pin's default arc, over the supply voltage
   (`rise_capacitance`, `fall_capacitance`, `capacitance` their mean).
@@ -177,7 +184,8 @@ the model. Then (`cells/seqarcs.py`, `characterize/sequential.py`, `sim/constrai
 - **Hidden power**: every input toggle that moves no output, in every side state, `internal_power`
   with a `when` naming the side inputs and the state (as the outputs show it).
 - **Leakage**: every input vector with every state the cell can hold, set by a clocked
-  preconditioning and held 1 ms (stacked nodes settle through leakage itself), checked settled.
+  preconditioning and held 1 ms (stacked nodes settle through leakage itself), checked settled; the
+  same sources and `gmin` as the combinational cells.
 - **Constraints** by bisection on the kit's constraint grids (`related_pin_transition` ×
   `constrained_pin_transition`): setup/hold of every data, scan and enable pin, recovery/removal of
   asynchronous pins, `min_pulse_width` where the kit's library has it. Criterion: the constrained edge
@@ -218,7 +226,8 @@ setup and hold on each written clock gate).
 
 ## Tests
 
-`make test` runs pytest (what CI runs, through `.ci/run`). One fixed sample is characterised from
+`make test` prints `GAPS.md` (the figures not yet met, with their measured values and causes) and runs
+pytest (what CI runs, through `.ci/run`). One fixed sample is characterised from
 scratch (no cache) once per session (`tests/conftest.py`), and every test module reads it:
 - combinational, full grids: per kit an inverter, a buffer, a NAND2 and a gate with several
   sensitising side states (`o21ai_2`, `a21oi_1`) at `signoff-check`, and `sg13g2_nand2_1` at
@@ -260,6 +269,11 @@ What is held (each test prints its figure and bound; `-rA` shows them):
 - `test_gaps.py`: `GAPS.md` well formed; no skip or expected failure outside `tests/gaps.py`; `make
   release` refuses; the listed figures the CI sample measures, with their real bounds, marked `gap()`.
 - `test_samples.py`: the committed samples complete, and read by OpenSTA and Yosys with no warning.
+- `test_power.py` (issue 11): medians of `leakage_power`, `cell_leakage_power` and hidden power
+  against the shipped tables on both samples (25%; a figure with a row in `GAPS.md` is marked
+  `gap("id")`, strictly, so the test fails once it is met); sky130 inv_1 `!A` leakage free of gmin;
+  sg13g2 nand2_1 `A&B` with its inputs' gate current (10%); the leakage decks' gmin; the hidden-power
+  weighting read from each kit (sky130 1, sg13g2 0.5).
 - `test_estimate.py`, `test_flows.py`: the six-point arithmetic on a hand-written library, the
   OpenSTA `report_power` figure of the reference guide (1.50e-07 W), the estimate end to end.
 
