@@ -154,7 +154,7 @@ def test_changing_a_model_file_invalidates_its_results(tmp_path, sample):
         setup = measure.Setup(k, c, None, 2e-9)
         decks.append(spice.render(k, c, sub.cell, "dc_states", "dc_states.sp.j2", title="t",
                                   subckt_text=sub.text, pins=sub.pins, supplies=k.supplies(c),
-                                  inputs=sub.inputs, outputs=sub.outputs,
+                                  inputs=sub.inputs, outputs=sub.outputs, gmin=measure.LEAKAGE_GMIN,
                                   states=[{"id": "0", "levels": [(sub.inputs[0], 0.0)]}]))
     keys = [d.key for d in decks]
     for d in decks:

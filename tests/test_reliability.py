@@ -17,7 +17,7 @@ import pytest
 
 from hapgem.kit.kit import load_corner, load_kit
 from hapgem.liberty.write import atomic_write
-from hapgem.sim import spice
+from hapgem.sim import measure, spice
 
 CASES = Path(__file__).parent / "cases"
 
@@ -43,7 +43,7 @@ def _dc_deck(cache: Path):
     sub = kit.subckt(kit.reference_inverter)
     deck = spice.render(kit, corner, sub.cell, "dc_states", "dc_states.sp.j2", title="cache check",
                         subckt_text=sub.text, pins=sub.pins, supplies=kit.supplies(corner),
-                        inputs=sub.inputs, outputs=sub.outputs,
+                        inputs=sub.inputs, outputs=sub.outputs, gmin=measure.LEAKAGE_GMIN,
                         states=[{"id": str(b), "levels": [(sub.inputs[0], 1.8 * b)]} for b in (0, 1)])
     deck.cache_root, deck.work_root = cache / "cache", cache / "decks"
     return deck
