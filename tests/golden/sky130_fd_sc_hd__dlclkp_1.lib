@@ -7,6 +7,11 @@
  * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
  * minus the load share of C*V^2 (0.005 on a rising output, 0.999 on a falling one:
  * the shipped sky130_fd_sc_hd__inv_1's rise_power and fall_power slopes against load).
+ * Hidden power (internal_power on input pins, per `when`): energy per input edge, the supplies' reading
+ * weighted 0.997 on the powered pins and 0.003 on the grounded ones (1 - the rising share,
+ * the falling share), as the kit's output energies weigh them; leakage x window taken out.
+ * leakage_power (per `when`): the power every source delivers into the cell in the held state (powered
+ * pg_pins, and inputs held high: their gate current), gmin 1e-15 S; cell_leakage_power: their mean.
  * Setup, hold, recovery, removal, min_pulse_width: bisection to 1 ps on a 10% clock-to-output delay pushout (as the shipped library's violation_delay_degrade_pct), or the output failing to switch, or glitching through its threshold where it should hold.
  */
 library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
@@ -76,30 +81,30 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
   cell ("sky130_fd_sc_hd__dlclkp_1") {
     area : 17.5168;
     clock_gating_integrated_cell : "latch_posedge";
-    cell_leakage_power : 0.0394114;
+    cell_leakage_power : 0.0100341;
     leakage_power () {
       when : "!CLK&!GATE&!GCLK";
-      value : 0.0359562;
+      value : 0.00830401;
     }
     leakage_power () {
       when : "CLK&!GATE&!GCLK";
-      value : 0.0360536;
+      value : 0.00833449;
     }
     leakage_power () {
       when : "CLK&!GATE&GCLK";
-      value : 0.0431068;
+      value : 0.0126082;
     }
     leakage_power () {
       when : "!CLK&GATE&!GCLK";
-      value : 0.042176;
+      value : 0.00996505;
     }
     leakage_power () {
       when : "CLK&GATE&!GCLK";
-      value : 0.0360689;
+      value : 0.00838872;
     }
     leakage_power () {
       when : "CLK&GATE&GCLK";
-      value : 0.043107;
+      value : 0.0126041;
     }
     pg_pin ("VPWR") {
       voltage_name : "VPWR";
@@ -140,11 +145,11 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
         when : "!GATE&!GCLK";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.0064165");
+          values ("0.00235552");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.00667913");
+          values ("0.0107323");
         }
       }
       timing () {
@@ -169,33 +174,33 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
         when : "!CLK&!GCLK";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.0106283");
+          values ("0.00870022");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.011349");
+          values ("0.0133387");
         }
       }
       internal_power () {
         when : "CLK&!GCLK";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("-8.02555e-05");
+          values ("-0.00201562");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.000235262");
+          values ("0.0020678");
         }
       }
       internal_power () {
         when : "CLK&GCLK";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("-0.000172831");
+          values ("-0.00199895");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.000225441");
+          values ("0.00205168");
         }
       }
       timing () {

@@ -7,6 +7,11 @@
  * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
  * minus the load share of C*V^2 (0.005 on a rising output, 0.999 on a falling one:
  * the shipped sky130_fd_sc_hd__inv_1's rise_power and fall_power slopes against load).
+ * Hidden power (internal_power on input pins, per `when`): energy per input edge, the supplies' reading
+ * weighted 0.997 on the powered pins and 0.003 on the grounded ones (1 - the rising share,
+ * the falling share), as the kit's output energies weigh them; leakage x window taken out.
+ * leakage_power (per `when`): the power every source delivers into the cell in the held state (powered
+ * pg_pins, and inputs held high: their gate current), gmin 1e-15 S; cell_leakage_power: their mean.
  * Setup, hold, recovery, removal, min_pulse_width: bisection to 1 ps on a 10% clock-to-output delay pushout (as the shipped library's violation_delay_degrade_pct), or the output failing to switch, or glitching through its threshold where it should hold.
  */
 library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
@@ -65,38 +70,38 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
   }
   cell ("sky130_fd_sc_hd__o21ai_2") {
     area : 8.7584;
-    cell_leakage_power : 0.0157049;
+    cell_leakage_power : 0.00373942;
     leakage_power () {
       when : "!A1&!A2&!B1";
-      value : 0.0067545;
+      value : 0.000161205;
     }
     leakage_power () {
       when : "!A1&!A2&B1";
-      value : 0.0222747;
+      value : 0.000772752;
     }
     leakage_power () {
       when : "!A1&A2&!B1";
-      value : 0.00692336;
+      value : 0.000449828;
     }
     leakage_power () {
       when : "!A1&A2&B1";
-      value : 0.0238581;
+      value : 0.0109109;
     }
     leakage_power () {
       when : "A1&!A2&!B1";
-      value : 0.00692334;
+      value : 0.000449832;
     }
     leakage_power () {
       when : "A1&!A2&B1";
-      value : 0.0281246;
+      value : 0.0058135;
     }
     leakage_power () {
       when : "A1&A2&!B1";
-      value : 0.00692336;
+      value : 0.00044983;
     }
     leakage_power () {
       when : "A1&A2&B1";
-      value : 0.023857;
+      value : 0.0109075;
     }
     pg_pin ("VPWR") {
       voltage_name : "VPWR";
@@ -126,33 +131,33 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
         when : "!A2&!B1";
         rise_power ("hapgem_passive_2") {
           index_1 ("0.01, 0.0230506");
-          values ("-0.000586241, -0.000586086");
+          values ("-0.00647131, -0.00647988");
         }
         fall_power ("hapgem_passive_2") {
           index_1 ("0.01, 0.0230506");
-          values ("0.000921645, 0.000844713");
+          values ("0.00647581, 0.00644744");
         }
       }
       internal_power () {
         when : "A2&!B1";
         rise_power ("hapgem_passive_2") {
           index_1 ("0.01, 0.0230506");
-          values ("-0.000425435, -0.000427165");
+          values ("-0.00612313, -0.00613631");
         }
         fall_power ("hapgem_passive_2") {
           index_1 ("0.01, 0.0230506");
-          values ("0.000448082, 0.000446117");
+          values ("0.00615721, 0.0061479");
         }
       }
       internal_power () {
         when : "A2&B1";
         rise_power ("hapgem_passive_2") {
           index_1 ("0.01, 0.0230506");
-          values ("-0.000127354, -0.000264322");
+          values ("-0.00583721, -0.00598511");
         }
         fall_power ("hapgem_passive_2") {
           index_1 ("0.01, 0.0230506");
-          values ("0.000479435, 0.00047908");
+          values ("0.00619556, 0.00619207");
         }
       }
     }
@@ -168,33 +173,33 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
         when : "!A1&!B1";
         rise_power ("hapgem_passive_2") {
           index_1 ("0.01, 0.0230506");
-          values ("-0.000587095, -0.000586848");
+          values ("-0.00647282, -0.00648134");
         }
         fall_power ("hapgem_passive_2") {
           index_1 ("0.01, 0.0230506");
-          values ("0.000920965, 0.000843107");
+          values ("0.00647455, 0.00644441");
         }
       }
       internal_power () {
         when : "A1&!B1";
         rise_power ("hapgem_passive_2") {
           index_1 ("0.01, 0.0230506");
-          values ("-0.000424441, -0.000424439");
+          values ("-0.00612108, -0.00613092");
         }
         fall_power ("hapgem_passive_2") {
           index_1 ("0.01, 0.0230506");
-          values ("0.000445432, 0.000452948");
+          values ("0.00615216, 0.00616134");
         }
       }
       internal_power () {
         when : "A1&B1";
         rise_power ("hapgem_passive_2") {
           index_1 ("0.01, 0.0230506");
-          values ("0.00164776, 0.00164943");
+          values ("-0.00247274, -0.0024783");
         }
         fall_power ("hapgem_passive_2") {
           index_1 ("0.01, 0.0230506");
-          values ("-0.00165138, -0.00165059");
+          values ("0.00245423, 0.00245193");
         }
       }
     }
@@ -210,11 +215,11 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
         when : "!A1&!A2";
         rise_power ("hapgem_passive_2") {
           index_1 ("0.01, 0.0230506");
-          values ("-0.00137537, -0.0013782");
+          values ("-0.00527626, -0.00528699");
         }
         fall_power ("hapgem_passive_2") {
           index_1 ("0.01, 0.0230506");
-          values ("0.0029841, 0.00298277");
+          values ("0.00751334, 0.00751065");
         }
       }
     }
