@@ -43,7 +43,9 @@ merge: install
 summary: install
 	$(HAPGEM) summary $(OUT)
 
+# GAPS.md, the figures not yet met, is printed before the tests.
 test: install
+	@cat GAPS.md
 	$(PY) -m pytest -v -rA tests
 
 # The project's copy of the reference documents, made by command, never retyped.

@@ -22,6 +22,7 @@ def session_cache(tmp_path_factory):
 
 
 from hapgem.characterize import pipeline as ch
+from hapgem.checks import compare
 
 
 JOBS = max(2, len(os.sched_getaffinity(0)))
@@ -68,3 +69,17 @@ def seq_sample(tmp_path_factory, sample):
         written[kit] = {"seq": dict(zip(SEQ[kit], seq)), "seq_lib": ch.merge(root / "seq", kit, "signoff-check"),
                         "comb_lib": results[kit, "merged"]}
     return written
+
+
+@pytest.fixture(scope="session")
+def sample_errors(sample, seq_sample):
+    """compare's rows against the kit's shipped tables (signoff-check) per (kit, which): 'seq' the
+    sequential sample alone, 'both' the combinational and sequential samples together."""
+    out, _ = sample
+    got = {}
+    for kit in SEQ:
+        libs = {"seq": list(seq_sample[kit]["seq"].values())}
+        libs["both"] = [out / kit / "signoff-check"] + libs["seq"]
+        for which, files in libs.items():
+            got[kit, which] = compare.compare(files, kit, "signoff-check")[0]
+    return got

@@ -51,11 +51,17 @@ def test_gaps_rows_are_complete():
 
 
 def test_rows_and_their_ci_tests_agree():
-    """Every figure tested here is a row; every row that names a CI test has one (gap() itself
-    refuses an unknown row when the tests are collected)."""
+    """Every figure tested here is a row; every row that names a CI test (`pytest tests/<file> -k <id>`)
+    names a test file that names it (gap() itself refuses an unknown row when the tests are collected)."""
     rows = gap_rows()
-    claimed = {r for r, row in rows.items() if f"-k {r}`" in row["command that measures it"]}
-    assert set(FIGURES) <= set(rows) and claimed == set(FIGURES), (sorted(claimed), sorted(FIGURES))
+    claimed = {}
+    for r, row in rows.items():
+        m = re.search(rf"pytest (tests/\S+\.py) -k {re.escape(r)}`", row["command that measures it"])
+        if m:
+            claimed[r] = m.group(1)
+    assert set(FIGURES) <= set(claimed), sorted(set(FIGURES) - set(claimed))
+    unnamed = [f"{r} ({f})" for r, f in claimed.items() if f'"{r}"' not in (ROOT / f).read_text()]
+    assert not unnamed, f"rows naming a CI test whose file does not name them: {unnamed}"
 
 
 def test_release_refuses_while_gaps_holds_a_row():
@@ -75,34 +81,24 @@ def _line_of(text: str) -> int:
 
 # --- the figures the CI sample measures -------------------------------------------------------------
 # Median |error| against the kit's shipped tables (exactly matched arcs, as compare --check) at
-# signoff-check. Sequential arcs on the sequential CI sample (first grid point of every grid); leakage,
-# hidden power and pin capacitance on both samples' cells. Row id: (kit, arc types, bound, which).
+# signoff-check. Sequential arcs on the sequential CI sample (first grid point of every grid); pin
+# capacitance on both samples' cells. Row id: (kit, arc types, bound, which). Leakage and hidden power
+# (issue 11) are held in tests/test_power.py.
 
 FIGURES = {
     "sky130-clock-to-q": ("sky130", ("clock_to_q cell_rise", "clock_to_q cell_fall"), 0.25, "seq"),
     "sky130-enable-to-q": ("sky130", ("enable_to_q cell_rise", "enable_to_q cell_fall"), 0.25, "seq"),
     "sky130-d-to-q": ("sky130", ("d_to_q cell_rise", "d_to_q cell_fall"), 0.25, "seq"),
-    "sky130-leakage-power": ("sky130", ("leakage_power",), 0.35, "both"),
-    "sky130-hidden-power": ("sky130", ("hidden_power",), 0.35, "both"),
     "sky130-pin-capacitance": ("sky130", ("pin capacitance",), 0.10, "both"),
-    "sg13g2-hidden-power": ("sg13g2", ("hidden_power",), 0.35, "both"),
     "sg13g2-pin-capacitance": ("sg13g2", ("pin capacitance",), 0.10, "both"),
 }
 
 
 @pytest.fixture(scope="module")
-def medians(sample, seq_sample):
+def medians(sample_errors):
     """{(kit, 'seq' or 'both'): {arc type: median |error|}} over the CI samples."""
-    out, _ = sample
-    got = {}
-    for kit in {k for k, *_ in FIGURES.values()}:
-        libs = {"seq": list(seq_sample[kit]["seq"].values())}
-        libs["both"] = [out / kit / "signoff-check"] + libs["seq"]
-        for which, files in libs.items():
-            df, _ = compare.compare(files, kit, "signoff-check")
-            s = compare.summarise(df[df.matched == "exact"], ["arc_type"]).set_index("arc_type")
-            got[kit, which] = s["median"].to_dict()
-    return got
+    return {key: compare.summarise(df[df.matched == "exact"], ["arc_type"]).set_index("arc_type")["median"].to_dict()
+            for key, df in sample_errors.items()}
 
 
 @pytest.mark.parametrize("row", [pytest.param(r, marks=gap(r)) for r in FIGURES])

@@ -15,10 +15,10 @@ exactly matched arcs, sky130 `tt_025C_1v80`, sg13g2 `typ_1p20V_25C`). "Default c
 | `sky130-clock-to-q` | sky130 clock→Q (`rising_edge`) `cell_rise` / `cell_fall`, median error | 25% (the mission bar) | default cells 29.5% / 37.7%; CI sample (`dfxtp_1`) 37.6% / 43.4% | ours faster than the kit's tables; the kit's netlists carry no parasitics and a flop's clock-to-Q crosses more internal wiring than a gate (reports/sequential.md) | `make compare` (reports/accuracy/compare_sky130.md); CI: `pytest tests/test_gaps.py -k sky130-clock-to-q` |
 | `sky130-enable-to-q` | sky130 latch enable→Q (`rising_edge`) `cell_rise` / `cell_fall`, median error | 25% (the mission bar) | default cells 25.7% / 34.4%; CI sample (`dlxtp_1`) 31.3% / 39.0% | as clock→Q: no parasitics in the kit's netlists | `make compare`; CI: `pytest tests/test_gaps.py -k sky130-enable-to-q` |
 | `sky130-d-to-q` | sky130 latch D→Q (latch open) `cell_rise` / `cell_fall`, median error | 25% (the mission bar) | CI sample (`dlxtp_1`, fastest slew, smallest load) 27.2% / 28.9%; default cells (whole grid) 22.9% / 15.0% | as clock→Q; worst at the fastest slews and lightest loads, where wiring the netlist lacks weighs most | `make compare`; CI: `pytest tests/test_gaps.py -k sky130-d-to-q` |
-| `sky130-leakage-power` | sky130 `leakage_power` (per `when`), median error | 35% (the energy bar) | default cells 467.8%; CI sample 220.8% | the kit's values are 10–1000× below what its own netlists and models give in ngspice (nand2_1 `!A&!B`: 0.03 pW shipped, 3.4 pW ours; reports/accuracy.md) | `make compare`; CI: `pytest tests/test_gaps.py -k sky130-leakage-power` |
-| `sky130-hidden-power` | sky130 hidden power (input `internal_power` with no output switching), median error | 35% (the energy bar) | default cells 90.2%; CI sample 92.7% | the kit's hidden-power tables follow the VDD-only reading (21% against it), ours the mean of supply and ground charge, one reading for every table (reports/accuracy.md) | `make compare`; CI: `pytest tests/test_gaps.py -k sky130-hidden-power` |
+| `sky130-leakage-power` | sky130 `leakage_power` (per `when`), median error | 25% (issue 11; reports/leakage_study.md) | default cells 41.8% (n=96, run of issue 11 on 2026-12-16); CI sample 25.8% (n=48, 2026-12-16) | gmin and the inputs held high no longer inflate it (reports/leakage_study.md); what is left is the PMOS body (VPB) current of our ngspice models, which differs from the kit's tables state by state in both directions (inv_1 `A` 2.7 pW against 10.5 pW; dfxtp_1 10–21 pW against 8–9 pW); the kit's tables were run in another simulator (`sim_opt : "runlvl=5 accurate=1"`). Not the view: the extracted netlists give the same values to 2% | `make compare`; CI: `pytest tests/test_power.py -k sky130-leakage-power` |
+| `sky130-hidden-power` | sky130 hidden power (input `internal_power` with no output switching), median error, default cells | 25% (issue 11; reports/hidden_power_study.md) | default cells 38.5% (n=376, run of issue 11 on 2026-12-16); the CI sample meets it (23.2%, n=180, 2026-12-16, held by `pytest tests/test_power.py`) | read now with the kit's weighting of the supplies (the plain mean was 90% off); the schematic view has no wiring capacitance on the input and clock nets (extracted: 13.1% on the combinational cells, 8.8% on dfxtp_1/dlclkp_1), and the kit ships one input-pin table without `when`, the energy of one state, which compare holds against every hidden state of ours (reports/hidden_power_study.md) | `make compare` (reports/accuracy/compare_sky130.md) |
 | `sky130-pin-capacitance` | sky130 input pin `capacitance` / `rise_capacitance` / `fall_capacitance`, median error | 10% (set with this list: a pin's capacitance is every driver's load; no bound was set before) | default cells 24.9%; CI sample 24.2% | not yet studied; the kit's netlists carry no parasitics | `make compare`; CI: `pytest tests/test_gaps.py -k sky130-pin-capacitance` |
-| `sg13g2-hidden-power` | sg13g2 hidden power (input `internal_power` with no output switching), median error | 35% (the energy bar) | default cells 41.0%; CI sample 53.4% | in the clock gate and the flop: `slgcp_1` 87.8%, `dfrbpq_1` 41.9%, where the combinational cells agree to 13% and `dlhq_1` to 9.7% (reports/accuracy/compare_sg13g2.md); not yet studied | `make compare` (reports/accuracy/compare_sg13g2.md); CI: `pytest tests/test_gaps.py -k sg13g2-hidden-power` |
+| `sg13g2-hidden-power` | sg13g2 hidden power (input `internal_power` with no output switching), median error, CI sample | 25% (issue 11; reports/hidden_power_study.md) | CI sample 53.4% (n=32, 2026-12-16); default cells 15.7% (n=60, run of issue 11 on 2026-12-16: met there) | the kit's one table without `when` (slgcp_1 SCE) held against every hidden state of ours; RESET_B energies of dfrbpq_1 at the 1 fJ floor (reports/hidden_power_study.md) | `make compare`; CI: `pytest tests/test_power.py -k sg13g2-hidden-power` |
 | `sg13g2-pin-capacitance` | sg13g2 input pin `capacitance` / `rise_capacitance` / `fall_capacitance`, median error | 10% (as sky130's) | default cells 22.5%; CI sample 23.6% | ours above the kit's; not yet studied (it makes sg13g2 paths run late in OpenSTA, reports/accuracy.md section 4) | `make compare`; CI: `pytest tests/test_gaps.py -k sg13g2-pin-capacitance` |
 | `power-prediction-ratio` | the early power prediction (Plib-new × Pref-mat / Plib-mat) over OpenSTA `report_power` of pe_mix on our library | 0.85–1.15 (the method's own correlation, "within 15%", docs/references/001) | sky130 5.67 (signoff-check) / 6.57 (sensor-sleep); sg13g2 5.68 / 5.78 | the cell mix (our libraries hold 5 cells: a factor 2.8 in the mature reference), our flop's clock power about half the kit's (reports/power_estimate_findings.md) | `make estimate` (reports/power_estimate.md) |
 | `make-run-time` | `make` from an empty cache (both kits, both conditions, the default cells), 8 cores | minutes (30 min) | about 4 h: sky130 ~30 min per condition, sg13g2 ~90 min per condition, its PSP bisection decks 5–15 min each (README) | constraint bisection runs about 15 transients per point; sg13g2's PSP models are slow in ngspice | `make clean && time make` |
