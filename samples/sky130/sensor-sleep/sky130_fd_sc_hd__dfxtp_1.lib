@@ -7,6 +7,11 @@
  * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
  * minus the load share of C*V^2 (0.005 on a rising output, 0.999 on a falling one:
  * the shipped sky130_fd_sc_hd__inv_1's rise_power and fall_power slopes against load).
+ * Hidden power (internal_power on input pins, per `when`): energy per input edge, the supplies' reading
+ * weighted 0.997 on the powered pins and 0.003 on the grounded ones (1 - the rising share,
+ * the falling share), as the kit's output energies weigh them; leakage x window taken out.
+ * leakage_power (per `when`): the power every source delivers into the cell in the held state (powered
+ * pg_pins, and inputs held high: their gate current), gmin 1e-15 S; cell_leakage_power: their mean.
  * Setup, hold, recovery, removal, min_pulse_width: bisection to 8.51 ps on a 10% clock-to-output delay pushout (as the shipped library's violation_delay_degrade_pct), or the output failing to switch, or glitching through its threshold where it should hold.
  */
 library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00__ci_sample") {
@@ -75,38 +80,38 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00__ci_sample") {
   }
   cell ("sky130_fd_sc_hd__dfxtp_1") {
     area : 20.0192;
-    cell_leakage_power : 0.0135617;
+    cell_leakage_power : 0.000271405;
     leakage_power () {
       when : "!CLK&!D&!Q";
-      value : 0.0134832;
+      value : 0.000239486;
     }
     leakage_power () {
       when : "!CLK&!D&Q";
-      value : 0.0136188;
+      value : 0.000276702;
     }
     leakage_power () {
       when : "CLK&!D&!Q";
-      value : 0.0135874;
+      value : 0.000247955;
     }
     leakage_power () {
       when : "CLK&!D&Q";
-      value : 0.0135469;
+      value : 0.000303094;
     }
     leakage_power () {
       when : "!CLK&D&!Q";
-      value : 0.0135232;
+      value : 0.000293347;
     }
     leakage_power () {
       when : "!CLK&D&Q";
-      value : 0.0136215;
+      value : 0.000281469;
     }
     leakage_power () {
       when : "CLK&D&!Q";
-      value : 0.0135951;
+      value : 0.00025562;
     }
     leakage_power () {
       when : "CLK&D&Q";
-      value : 0.0135172;
+      value : 0.000273565;
     }
     pg_pin ("VPWR") {
       voltage_name : "VPWR";
@@ -141,22 +146,22 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00__ci_sample") {
         when : "!D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.085091");
-          values ("0.00246395");
+          values ("0.00191809");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.085091");
-          values ("0.00234431");
+          values ("0.00289032");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.085091");
-          values ("0.00236735");
+          values ("0.00182153");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.085091");
-          values ("0.00243449");
+          values ("0.00298061");
         }
       }
       timing () {
@@ -185,44 +190,44 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00__ci_sample") {
         when : "!CLK&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.085091");
-          values ("0.00261475");
+          values ("0.00216311");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.085091");
-          values ("0.00119731");
+          values ("0.00161484");
         }
       }
       internal_power () {
         when : "!CLK&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.085091");
-          values ("0.00256517");
+          values ("0.00211507");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.085091");
-          values ("0.00120468");
+          values ("0.00162254");
         }
       }
       internal_power () {
         when : "CLK&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.085091");
-          values ("0.000408653");
+          values ("-4.33765e-05");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.085091");
-          values ("0.000341684");
+          values ("0.000793926");
         }
       }
       internal_power () {
         when : "CLK&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.085091");
-          values ("0.000408467");
+          values ("-4.35583e-05");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.085091");
-          values ("0.000341219");
+          values ("0.000793402");
         }
       }
       timing () {

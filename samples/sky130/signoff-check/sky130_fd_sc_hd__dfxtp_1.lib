@@ -7,6 +7,11 @@
  * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
  * minus the load share of C*V^2 (0.005 on a rising output, 0.999 on a falling one:
  * the shipped sky130_fd_sc_hd__inv_1's rise_power and fall_power slopes against load).
+ * Hidden power (internal_power on input pins, per `when`): energy per input edge, the supplies' reading
+ * weighted 0.997 on the powered pins and 0.003 on the grounded ones (1 - the rising share,
+ * the falling share), as the kit's output energies weigh them; leakage x window taken out.
+ * leakage_power (per `when`): the power every source delivers into the cell in the held state (powered
+ * pg_pins, and inputs held high: their gate current), gmin 1e-15 S; cell_leakage_power: their mean.
  * Setup, hold, recovery, removal, min_pulse_width: bisection to 1 ps on a 10% clock-to-output delay pushout (as the shipped library's violation_delay_degrade_pct), or the output failing to switch, or glitching through its threshold where it should hold.
  */
 library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
@@ -75,38 +80,38 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
   }
   cell ("sky130_fd_sc_hd__dfxtp_1") {
     area : 20.0192;
-    cell_leakage_power : 0.0591742;
+    cell_leakage_power : 0.0155146;
     leakage_power () {
       when : "!CLK&!D&!Q";
-      value : 0.0602422;
+      value : 0.0167476;
     }
     leakage_power () {
       when : "!CLK&!D&Q";
-      value : 0.0565736;
+      value : 0.012708;
     }
     leakage_power () {
       when : "CLK&!D&!Q";
-      value : 0.0564503;
+      value : 0.0126066;
     }
     leakage_power () {
       when : "CLK&!D&Q";
-      value : 0.0538531;
+      value : 0.0103858;
     }
     leakage_power () {
       when : "!CLK&D&!Q";
-      value : 0.0618522;
+      value : 0.0184064;
     }
     leakage_power () {
       when : "!CLK&D&Q";
-      value : 0.0580289;
+      value : 0.0141798;
     }
     leakage_power () {
       when : "CLK&D&!Q";
-      value : 0.0645732;
+      value : 0.0207293;
     }
     leakage_power () {
       when : "CLK&D&Q";
-      value : 0.0618203;
+      value : 0.0183535;
     }
     pg_pin ("VPWR") {
       voltage_name : "VPWR";
@@ -141,22 +146,22 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
         when : "!D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.00889212");
+          values ("0.00674704");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.00853615");
+          values ("0.0106761");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.00860475");
+          values ("0.00645985");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.00882381");
+          values ("0.0109639");
         }
       }
       timing () {
@@ -185,44 +190,44 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
         when : "!CLK&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.0094602");
+          values ("0.00770316");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.00859032");
+          values ("0.0103431");
         }
       }
       internal_power () {
         when : "!CLK&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.00927684");
+          values ("0.00752425");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.00858915");
+          values ("0.0103419");
         }
       }
       internal_power () {
         when : "CLK&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.00136735");
+          values ("-0.000386506");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.000994076");
+          values ("0.0027511");
         }
       }
       internal_power () {
         when : "CLK&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.00135805");
+          values ("-0.00039962");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.000993676");
+          values ("0.00274673");
         }
       }
       timing () {
