@@ -17,7 +17,7 @@ Conventions used (all stated again in the deck template and the README):
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 import pandas as pd
@@ -32,6 +32,12 @@ T_START = 50e-12  # the first ramp starts here, after the operating point
 # 20 ps gave 9.6% worst transition error, 5 ps 3.4% (median 0.03%), 2 ps 2.7%. 2 ps made sg13g2's PSP
 # model abort with "timestep too small" at the end of the slowest input ramps (inv_1, 2.5 ns); 5 ps ran.
 TMAX_CAP = 5e-12
+# gmin of the leakage decks. ngspice's default, 1e-12 S across every junction, passes 1.8 pA at
+# 1.8 V: on sky130 inv_1 with A=0 that is 3.46 pW against 0.22 pW of channel leakage (+1500%).
+# At 1e-15 the shunt is below 1% of the smallest state current; 1e-18 changed no state by more than
+# 1% (reports/leakage_study.md). The other decks keep the default: their leakage is subtracted in
+# the same deck and their operating points are the ones the delay tables were measured with.
+LEAKAGE_GMIN = 1e-15
 
 
 @dataclass(frozen=True)
@@ -63,6 +69,28 @@ class Setup:
     def powered_sources(self) -> list[str]:
         return [p for p in self.kit.pg_pins if self.kit.pg_voltage(p, self.corner) > 0]
 
+    @property
+    def power_weight(self) -> float:
+        """Weight of the powered pins' reading in the kit's energy convention (the grounded pins'
+        is 1 less it). Every output energy the engine writes is the mean of the two readings less
+        load_share x C*V^2, which is the same as this weighted reading less C*V^2/2 on every edge
+        when the shares sum to 1: the weight is 1 - rise share = fall share (their mean is taken).
+        sky130 reads 0.997 (its power pins alone), sg13g2 0.500 (the mean)."""
+        if self.load_share is None:
+            raise HapgemError("internal: Setup has no load_share (make it with characterize.make_setup)")
+        return (1 - self.load_share[0] + self.load_share[1]) / 2
+
+    def static_power(self, supply_current: dict, input_current: dict, input_level: dict) -> float:
+        """Leakage (W) of one held state: the power every source delivers into the cell.
+
+        supply_current: source current (A, negative when delivering, ngspice's sign) of each pg_pin;
+        input_current, input_level: the same for each input pin and its level (0/1). The grounded
+        sources deliver nothing; an input held high delivers its gate leakage, which the cell
+        dissipates (reports/leakage_study.md: sg13g2's PSP gate current is 20 pA per input).
+        """
+        power = sum(-self.kit.pg_voltage(p, self.corner) * supply_current[p] for p in self.powered_sources())
+        return power + sum(-self.vdd * input_current[p] for p, b in input_level.items() if b)
+
 
 @dataclass(frozen=True)
 class EnergyMethod:
@@ -75,7 +103,10 @@ class EnergyMethod:
       'ground' the charge into the grounded pg_pins times the supply; 'both' the mean of the two;
     subtract_leakage: take out the settled supply current x the window;
     input_energy: times the energy the input source delivers (study decks only), added;
-    load_split_rise/fall: share of C*V^2 taken out on a rising/falling output (None: Setup.load_share).
+    load_split_rise/fall: share of C*V^2 taken out on a rising/falling output (None: Setup.load_share);
+    hidden_supplies: the reading of a window in which no output moves (hidden power), None: as
+      `supplies`; 'kit' weighs the powered and the grounded pins' readings as the kit's own tables
+      do (Setup.power_weight; reports/hidden_power_study.md).
     """
     window: str = "full"
     supplies: str = "both"
@@ -83,9 +114,16 @@ class EnergyMethod:
     input_energy: float = 0.0
     load_split_rise: float | None = None
     load_split_fall: float | None = None
+    hidden_supplies: str | None = None
+
+    def for_window(self, switching: bool) -> "EnergyMethod":
+        """The method of one window: hidden windows read the supplies as hidden_supplies says."""
+        if switching or self.hidden_supplies is None:
+            return self
+        return replace(self, supplies=self.hidden_supplies)
 
 
-DEFAULT_ENERGY = EnergyMethod()
+DEFAULT_ENERGY = EnergyMethod(hidden_supplies="kit")
 
 
 def window_energy(setup: "Setup", res: dict, w: int, ws: float, we: float,
@@ -104,7 +142,9 @@ def window_energy(setup: "Setup", res: dict, w: int, ws: float, we: float,
             power += -vs * (q - il * (we - ws))   # source current is negative when delivering
         else:
             ground += v * (q - il * (we - ws))    # charge into the grounded source, at the supply
-    energy = {"power": power, "ground": ground, "both": (power + ground) / 2}[method.supplies]
+    a = setup.power_weight if method.supplies == "kit" else 0.5
+    energy = {"power": power, "ground": ground, "both": (power + ground) / 2,
+              "kit": a * power + (1 - a) * ground}[method.supplies]
     if method.input_energy:
         energy += method.input_energy * -res[f"ein{tag}_{w}"]
     return energy
@@ -218,7 +258,7 @@ def reduce_arc(setup: Setup, cell: str, pin: str, all_outputs, senses: tuple, si
                         raise HapgemError(
                             f"output {o} did not switch rail to rail (ends at {vf:.4g} V, expected "
                             f"{target:.4g} V) at point {pt['id']} window {w}; {where}")
-            energy = window_energy(setup, res, w, ws, we, energy_method)
+            energy = window_energy(setup, res, w, ws, we, energy_method.for_window(bool(switching)))
             qin = abs(res[f"qin_{w}"])
             rows.append({**base, "pin": pin, "table": f"pin_charge_{in_edge}", "index_2": np.nan,
                          "value": qin / v / c.cap})
