@@ -11,3 +11,8 @@ class HapgemError(Exception):
 
 def pdk_root() -> Path:
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def cache_dir() -> Path:
+    """The result cache (deck results, extracted netlists): $HAPGEM_CACHE or ./cache."""
+    return Path(os.environ.get("HAPGEM_CACHE", Path.cwd() / "cache"))

@@ -21,7 +21,7 @@ from joblib import delayed
 from hapgem import PACKAGE_DIR, HapgemError
 from hapgem.cells import spec as cell_spec
 from hapgem.characterize import combinational, sequential
-from hapgem.kit.kit import Corner, Kit, load_corner, load_kit
+from hapgem.kit.kit import VIEWS, Corner, Kit, load_corner, load_kit
 from hapgem.liberty import merge as liberty_merge
 from hapgem.liberty import read as lr
 from hapgem.liberty import write
@@ -169,20 +169,22 @@ def header(setup: Setup, grid_note: str, sample: int = 0, what: str = "cells") -
             "corner": {"name": corner.name, "section": corner.section, "voltage": corner.voltage,
                        "temperature": corner.temperature},
             "conv": dataclasses.asdict(setup.conv), "shipped_name": kit.shipped_liberty(corner).name,
-            "grid_note": grid_note, "share": setup.load_share, "notes": [constraint.criterion_note(setup)],
+            "grid_note": grid_note, "share": setup.load_share,
+            "notes": [kit.view_note(), constraint.criterion_note(setup)],
             "opc": write.operating_condition_name(corner),
             "voltage_map": [(p, kit.pg_voltage(p, corner)) for p in kit.pg_pins]}
 
 
 def characterize(kit_name: str, corner_name: str, cells: list[str], out: Path, jobs: int = 1,
                  use_cache: bool = True, netlist: str | None = None, sample: int = 0,
-                 tables: Path | None = None) -> Result:
-    """netlist: another cell netlist to read instead of the kit's (a planted-fault copy);
+                 tables: Path | None = None, view: str | None = None) -> Result:
+    """view: the netlist view (schematic or extracted; default the kit's);
+    netlist: another cell netlist of that view to read instead of the kit's (a planted-fault copy);
     sample: the CI sample, every grid cut to its first n points (the header and the library name
     say so); tables: also write there the writer's whole input, each cell's measurement table
     (<cell>.table.csv), description (<cell>.cell.json) and header (<cell>.header.json)."""
     t0 = time.time()
-    kit = load_kit(kit_name, netlist)
+    kit = load_kit(kit_name, netlist, view)
     corner = load_corner(kit, corner_name)
     for cell in cells:
         kit.subckt(cell)  # unknown cells fail here, before any simulation
@@ -250,10 +252,12 @@ def register(sub):
     p.add_argument("--jobs", type=int, default=1)
     p.add_argument("--no-cache", action="store_true")
     p.add_argument("--netlist", help="another cell netlist to read instead of the kit's (a planted-fault copy)")
+    p.add_argument("--view", choices=VIEWS, help="netlist view: the kit's layouts extracted by magic, or its "
+                                                  "schematic netlist (default: the view the kit's TOML names)")
     p.add_argument("--sample", type=int, default=0, help="cut every grid to its first N points (a CI sample)")
     p.add_argument("--tables", type=Path, help="also write each cell's measurement table and description here")
     p.set_defaults(func=lambda a: characterize(a.kit, a.corner, a.cells, a.out, a.jobs,
-                                               not a.no_cache, a.netlist, a.sample, a.tables))
+                                               not a.no_cache, a.netlist, a.sample, a.tables, a.view))
     p = sub.add_parser("merge", help="merge per-cell Liberty files into one library")
     p.add_argument("dir", type=Path)
     p.add_argument("--kit", required=True)

@@ -5,6 +5,7 @@ Nothing of a kit is copied: paths point into $PDK_ROOT.
 """
 from __future__ import annotations
 
+import dataclasses
 import functools
 import hashlib
 import re
@@ -13,6 +14,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from hapgem import HapgemError, pdk_root
+from hapgem.kit import extract
 
 KITS_DIR = Path(__file__).resolve().parent / "kits"
 CORNERS_FILE = Path(__file__).resolve().parent / "corners.toml"
@@ -54,6 +56,19 @@ class Kit:
     # Index points added to the shipped grids where the off-grid error said so ([[refine]] in the
     # kit's TOML; characterize.refined applies them).
     refine: tuple = field(default=(), hash=False)
+    # The netlist view characterised ('schematic': the kit's cell netlist; 'extracted': magic's
+    # netlist of the kit's layouts, kit/extract.py), the kit's schematic netlist, and where the
+    # layouts and magic's tech files lie ([extract] in the kit's TOML).
+    view: str = "schematic"
+    schematic: Path | None = None
+    extract: dict = field(default_factory=dict, hash=False)
+
+    def view_note(self) -> str:
+        """The library header's statement of the netlist view."""
+        if self.view == "extracted":
+            return (f"netlist view: extracted from the kit's layouts by {extract.EXTRACTOR} "
+                    f"{extract.magic_version()} (device AD/AS/PD/PS, capacitance to ground and coupling)")
+        return f"netlist view: {self.view}, {self.netlist}"
 
     # --- supplies -------------------------------------------------------------------------
     def pg_pin(self, pg_type: str) -> str:
@@ -79,7 +94,10 @@ class Kit:
 
     # --- cells ----------------------------------------------------------------------------
     def subckt(self, cell: str) -> Subckt:
-        found = _subckts(self.netlist).get(cell)
+        found = extract.subckts(self.netlist).get(cell)
+        if found is None and self.view == "extracted" and cell in extract.subckts(self.schematic):
+            raise HapgemError(f"kit {self.name}: cell '{cell}' is not in the extracted view "
+                              f"({self.netlist}): {extract.failure(self, cell)}")
         if found is None:
             raise HapgemError(f"kit {self.name}: unknown cell '{cell}' (not in {self.netlist})")
         pins, text = found
@@ -90,9 +108,13 @@ class Kit:
             if tok and tok[0][0] in "Xx" and len(tok) >= 6:
                 terminals.update((tok[1], tok[3]))
                 gates.add(tok[2])
-        # Inputs drive gates; outputs only reach drains and sources.
-        inputs = tuple(p for p in pins if p not in pg and p in gates)
-        outputs = tuple(p for p in pins if p not in pg and p not in gates and p in terminals)
+        # Inputs drive gates; outputs only reach drains and sources. Named in the schematic's pin
+        # order whatever the view: sg13g2's extracted .subckt lines order the pins otherwise (74 of
+        # 84 cells), and states, arcs and `when` follow this order. The instance keeps `pins`, the
+        # order of the subcircuit it connects to.
+        order = extract.subckts(self.schematic)[cell][0] if self.schematic and self.view == "extracted" else pins
+        inputs = tuple(p for p in order if p not in pg and p in gates)
+        outputs = tuple(p for p in order if p not in pg and p not in gates and p in terminals)
         return Subckt(cell, pins, text, inputs, outputs)
 
     def area(self, cell: str) -> float:
@@ -176,28 +198,6 @@ def _digest(files: tuple[tuple[str, int, int], ...]) -> str:
 
 
 @functools.cache
-def _subckts(netlist: Path) -> dict[str, tuple[tuple[str, ...], str]]:
-    if not netlist.is_file():
-        raise HapgemError(f"cell netlist {netlist} is missing")
-    found, current = {}, None
-    for line in netlist.read_text(errors="replace").splitlines():
-        tok = line.split()
-        if not tok:
-            continue
-        if tok[0].lower() == ".subckt":
-            current = [tok[1], tuple(t for t in tok[2:] if "=" not in t), [line]]
-        elif current is not None:
-            if line.startswith("+"):
-                current[2][-1] += " " + line[1:]
-            else:
-                current[2].append(line)
-            if tok[0].lower() == ".ends":
-                found[current[0]] = (current[1], "\n".join(current[2]))
-                current = None
-    return found
-
-
-@functools.cache
 def _lef_sizes(lef: Path) -> dict[str, tuple[float, float]]:
     sizes, macro = {}, None
     for line in lef.read_text(errors="replace").splitlines():
@@ -210,8 +210,12 @@ def _lef_sizes(lef: Path) -> dict[str, tuple[float, float]]:
     return sizes
 
 
-def load_kit(name: str, netlist: str | Path | None = None) -> Kit:
-    """Read hapgem/kit/kits/<name>.toml; `netlist` swaps in another cell netlist (a planted-fault copy)."""
+VIEWS = ("schematic", "extracted")
+
+
+def load_kit(name: str, netlist: str | Path | None = None, view: str | None = None) -> Kit:
+    """Read hapgem/kit/kits/<name>.toml; `view` overrides the kit's netlist view (schematic or extracted);
+    `netlist` swaps in another cell netlist of that view (a planted-fault copy)."""
     path = KITS_DIR / f"{name}.toml"
     if not path.is_file():
         known = ", ".join(sorted(p.stem for p in KITS_DIR.glob("*.toml")))
@@ -219,9 +223,13 @@ def load_kit(name: str, netlist: str | Path | None = None) -> Kit:
     raw = tomllib.loads(path.read_text())
     root = str(pdk_root())
     fmt = lambda s: s.replace("{pdk_root}", root)
+    view = view or raw["view"]
+    if view not in VIEWS:
+        raise HapgemError(f"kit {name}: unknown netlist view '{view}' (known: {', '.join(VIEWS)})")
+    schematic = Path(fmt(raw["netlist"]))
     kit = Kit(
         name=raw["name"], library=raw["library"], cell_prefix=raw["cell_prefix"],
-        models=fmt(raw["models"]), netlist=Path(netlist) if netlist else Path(fmt(raw["netlist"])),
+        models=fmt(raw["models"]), netlist=Path(netlist) if netlist else schematic,
         lef=Path(fmt(raw["lef"])), pg_pins=dict(raw["pg_pins"]),
         shipped={k: fmt(v) for k, v in raw["shipped"].items()},
         reference_inverter=raw["reference_inverter"],
@@ -229,9 +237,14 @@ def load_kit(name: str, netlist: str | Path | None = None) -> Kit:
         env=dict(raw.get("env", {})),
         model_path=Path(fmt(raw["model_path"])) if "model_path" in raw else None,
         refine=tuple(raw.get("refine", ())),
+        view=view, schematic=schematic, extract={k: fmt(v) for k, v in raw["extract"].items()},
     )
-    if not kit.netlist.is_file():
-        raise HapgemError(f"kit {name}: cell netlist {kit.netlist} is missing (is PDK_ROOT={root} right?)")
+    for path in {kit.schematic, kit.netlist}:
+        if not path.is_file():
+            raise HapgemError(f"kit {name}: cell netlist {path} is missing (is PDK_ROOT={root} right?)")
+    if view == "extracted" and not netlist:
+        scale = extract.model_scale(kit.model_files(load_corner(kit, "signoff-check")))
+        kit = dataclasses.replace(kit, netlist=extract.extracted_netlist(kit, scale))
     return kit
 
 

@@ -27,7 +27,7 @@ from pathlib import Path
 import jinja2
 from joblib import Parallel
 
-from hapgem import HapgemError
+from hapgem import HapgemError, cache_dir
 from hapgem.kit.kit import Corner, Kit
 from hapgem.liberty.write import atomic_write
 
@@ -37,10 +37,6 @@ DECKS = jinja2.Environment(
 
 _RES = re.compile(r"^RES (\S+)(.*)$")
 _NUM = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
-
-
-def cache_dir() -> Path:
-    return Path(os.environ.get("HAPGEM_CACHE", Path.cwd() / "cache"))
 
 
 def work_dir() -> Path:
