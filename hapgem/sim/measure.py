@@ -13,7 +13,10 @@ Conventions used (all stated again in the deck template and the README):
   times the window (leakage); minus the load's share of C*V^2 on that edge (Setup.load_share, set so
   that the energy's slope against load is the shipped reference inverter's); divided among the
   outputs that switch in that window;
-- pin capacitance: charge through the input source over the window divided by the supply voltage.
+- pin capacitance: charge through the input source during the input ramp divided by the supply
+  voltage (PIN_CAP_WINDOW; the pin-capacitance study, reports/extraction.md, chose it over the whole
+  window: after the ramp the input source also carries the Miller charge of the output's swing
+  through the gate-drain overlap, which the kits' tables leave out).
 """
 from __future__ import annotations
 
@@ -137,8 +140,19 @@ def edge_meas(setup: Setup, pin: str, out: str, w: int, in_edge: str, out_edge: 
     ]
 
 
-def window_meas(setup: Setup, pin: str, outputs, w: int, ws: float, we: float):
-    """Per-window charge and settling measurements common to switching and hidden decks."""
+# Which charge through the input source makes the pin capacitance: "ramp" (during the input ramp)
+# or "edge" (the whole window). Both are measured in every deck.
+PIN_CAP_WINDOW = "ramp"
+
+
+def pin_charge(res: dict, w: int) -> float:
+    """The charge through the input source in window w that the pin capacitance is read from."""
+    return abs(res[f"{'qramp' if PIN_CAP_WINDOW == 'ramp' else 'qin'}_{w}"])
+
+
+def window_meas(setup: Setup, pin: str, outputs, w: int, ws: float, we: float, ramp: float):
+    """Per-window charge and settling measurements common to switching and hidden decks; the input
+    ramp runs from ws to ws + ramp."""
     tail = min(1e-9, 0.1 * (we - ws))
     items = []
     for src in setup.kit.pg_pins:
@@ -147,6 +161,8 @@ def window_meas(setup: Setup, pin: str, outputs, w: int, ws: float, we: float):
         items.append((il, f"{il} avg i(V{src}) from={we - tail:.9g} to={we:.9g}"))
     qin = f"qin_{w}"
     items.append((qin, f"{qin} integ i(V{pin}) from={ws:.9g} to={we:.9g}"))
+    qramp = f"qramp_{w}"
+    items.append((qramp, f"{qramp} integ i(V{pin}) from={ws:.9g} to={ws + ramp:.9g}"))
     for o in outputs:
         vf = f"v_{o}_{w}".lower()
         items.append((vf, f"{vf} find v({o}) at={we - 1e-12:.9g}"))
@@ -172,7 +188,7 @@ def arc_points(setup: Setup, pin: str, all_outputs, senses: tuple, slews,
                     rising_out = (in_edge == "rise") == (sense == "positive_unate")
                     items += edge_meas(setup, pin, out, w, in_edge,
                                         "rise" if rising_out else "fall", ws)
-                items += window_meas(setup, pin, all_outputs, w, ws, we)
+                items += window_meas(setup, pin, all_outputs, w, ws, we, r_rise if w == 1 else r_fall)
                 windows.append({"names": [n for n, _ in items], "meas": [m for _, m in items]})
             ramp_min = min(r_rise, r_fall)
             points.append({
@@ -219,9 +235,8 @@ def reduce_arc(setup: Setup, cell: str, pin: str, all_outputs, senses: tuple, si
                             f"output {o} did not switch rail to rail (ends at {vf:.4g} V, expected "
                             f"{target:.4g} V) at point {pt['id']} window {w}; {where}")
             energy = window_energy(setup, res, w, ws, we, energy_method)
-            qin = abs(res[f"qin_{w}"])
             rows.append({**base, "pin": pin, "table": f"pin_charge_{in_edge}", "index_2": np.nan,
-                         "value": qin / v / c.cap})
+                         "value": pin_charge(res, w) / v / c.cap})
             if not switching:
                 for o in all_outputs:  # a hidden-power toggle must leave every output where it was
                     v1, v2 = res[f"v_{o}_1".lower()], res[f"v_{o}_2".lower()]

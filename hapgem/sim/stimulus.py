@@ -113,7 +113,7 @@ def sequence_point(setup: Setup, model, steps: list[Step], loads: dict, pid: str
                 if before[o] != exp_out[o]:
                     switching.append((o, "rise" if exp_out[o] else "fall"))
                     items += measure.edge_meas(setup, pin, o, k, in_edge, switching[-1][1], ws)
-            items += measure.window_meas(setup, pin, outputs, k, ws, we)
+            items += measure.window_meas(setup, pin, outputs, k, ws, we, ramp)
             ramps.append(ramp)
             windows.append({"w": k, "pin": pin, "in_edge": in_edge, "ws": ws, "we": we, "ramp": ramp,
                             "switching": switching, "arc": st.label, "when": st.when,
@@ -163,7 +163,7 @@ def reduce_windows(setup: Setup, cell: str, res: dict, pt: dict, where: str) -> 
         # The engine's energy convention (the library header states it), read the engine's way.
         energy = measure.window_energy(setup, res, w, win["ws"], win["we"])
         rows.append({**base, "pin": pin, "table": f"pin_charge_{in_edge}", "index_2": np.nan,
-                     "value": abs(res[f"qin_{w}"]) / v / c.cap})
+                     "value": measure.pin_charge(res, w) / v / c.cap})
         if not win["switching"]:
             rows.append({**base, "pin": pin, "table": f"{in_edge}_power", "index_2": np.nan,
                          "value": energy / c.energy})
