@@ -27,7 +27,9 @@ from hapgem.characterize import pipeline as ch
 JOBS = max(2, len(os.sched_getaffinity(0)))
 # The fixed CI sample per kit: what abc needs to map (an inverter, a buffer, a NAND) and a gate
 # with several sensitising side states (hence `when` arcs). Characterised once per session with
-# an empty cache; every test module reads these files.
+# an empty cache, from the netlists magic extracts from the kits' layouts (issue 11: the CI bound
+# for extracted netlists is 10%); every test module reads these files.
+VIEW = "extracted"
 SAMPLE = {
     "sky130": ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__nand2_1",
                "sky130_fd_sc_hd__o21ai_2"],
@@ -41,9 +43,11 @@ def sample(tmp_path_factory):
     out = tmp_path_factory.mktemp("engine") / "lib"
     results = {}
     for kit, cells in SAMPLE.items():
-        results[kit] = ch.characterize(kit, "signoff-check", cells, out, jobs=JOBS, use_cache=False)
+        results[kit] = ch.characterize(kit, "signoff-check", cells, out, jobs=JOBS, use_cache=False,
+                                       view=VIEW)
         results[kit, "merged"] = ch.merge(out, kit, "signoff-check")
-    results["sleep"] = ch.characterize("sg13g2", "sensor-sleep", ["sg13g2_nand2_1"], out, jobs=JOBS)
+    results["sleep"] = ch.characterize("sg13g2", "sensor-sleep", ["sg13g2_nand2_1"], out, jobs=JOBS,
+                                      view=VIEW)
     results["sleep", "merged"] = ch.merge(out, "sg13g2", "sensor-sleep")
     return out, results
 
@@ -64,7 +68,7 @@ def seq_sample(tmp_path_factory, sample):
     written = {}
     for kit in SEQ:
         seq = ch.characterize(kit, "signoff-check", SEQ[kit], root / "seq", jobs=JOBS, use_cache=False,
-                                   sample=True).written
+                              sample=True, view=VIEW).written
         written[kit] = {"seq": dict(zip(SEQ[kit], seq)), "seq_lib": ch.merge(root / "seq", kit, "signoff-check"),
                         "comb_lib": results[kit, "merged"]}
     return written

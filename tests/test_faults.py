@@ -16,7 +16,7 @@ from hapgem.characterize import pipeline as ch
 from hapgem.checks import verify
 from hapgem.kit.kit import load_kit
 from hapgem.liberty import read as lr
-from conftest import JOBS
+from conftest import JOBS, VIEW
 
 GATE_SKY, GATE_SG = "sky130_fd_sc_hd__dlclkp_1", "sg13g2_slgcp_1"
 LATCH, FLOP = "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dfxtp_1"
@@ -214,10 +214,12 @@ def _pull_up(kit, cell: str, output: str) -> str:
 
 
 def test_gclk_pull_up_twice_as_long_is_caught(seq_sample, tmp_path):
-    kit = load_kit("sky130")
+    """Planted in the extracted netlist the CI sample runs on, where sizes are in the units of the
+    model include's `.option scale` (microns, no suffix) and the layout's parasitics stay."""
+    kit = load_kit("sky130", view=VIEW)
     line = _pull_up(kit, GATE_SKY, "GCLK")
-    length = re.search(r"\bl=(\d+(?:\.\d+)?)u\b", line)
-    longer = line.replace(length.group(0), f"l={2 * float(length.group(1)):g}u")
+    length = re.search(r"\bl=(\d+(?:\.\d+)?)(u?)(?=\s|$)", line)
+    longer = line.replace(length.group(0), f"l={2 * float(length.group(1)):g}{length.group(2)}")
     text = kit.netlist.read_text()
     start = text.index(f".subckt {GATE_SKY} ")
     k = text.index(line, start)
@@ -226,7 +228,7 @@ def test_gclk_pull_up_twice_as_long_is_caught(seq_sample, tmp_path):
     netlist.write_text(text[:k] + longer + text[k + len(line):])
     print(f"planted in {netlist}:\n  {line}\n  {longer}")
     written = ch.characterize("sky130", "signoff-check", [GATE_SKY], tmp_path / "lib", jobs=JOBS,
-                                   use_cache=False, sample=True, netlist=netlist).written
+                                   use_cache=False, sample=True, netlist=netlist, view=VIEW).written
     assert len(written) == 1
     bad = _out_lines(written[0], "sky130")          # against the pristine netlist
     arc = "pin GCLK related_pin CLK timing_type combinational"
