@@ -135,3 +135,22 @@ samples: install
 	    --out $(SAMPLES) --jobs $(SAMPLE_JOBS) && \
 	  $(HAPGEM) characterize --kit $(k) --corner $(c) --cells $(SAMPLE_FLOP_$(k)) --sample 1 \
 	    --out $(SAMPLES) --jobs $(SAMPLE_JOBS) &&)) true
+
+# Netlist views side by side (issue 11, reports/extraction.md): the default cells characterised from
+# the schematic and from the extracted netlists, combinational on full grids, sequential as the CI
+# sample (first grid point); then every arc type against the kit's tables, and the pin-capacitance
+# study (window x view, from the same cached decks). Tables on stdout, per-point CSV under build/.
+VIEW_OUT := build/views
+VIEWS := schematic extracted
+.PHONY: views
+views: install
+	$(foreach k,$(KITS),$(foreach v,$(VIEWS),\
+	  $(HAPGEM) characterize --kit $(k) --corner signoff-check --view $(v) --cells $(CELLS_$(k)) \
+	    --out $(VIEW_OUT)/$(v)/comb --jobs $(ACC_JOBS) && \
+	  $(HAPGEM) characterize --kit $(k) --corner signoff-check --view $(v) --cells $(SEQ_CELLS_$(k)) \
+	    --sample 1 --out $(VIEW_OUT)/$(v)/seq --jobs $(ACC_JOBS) &&)) true
+	$(foreach k,$(KITS),$(HAPGEM) view-study --kit $(k) \
+	  $(foreach v,$(VIEWS),--lib $(v)=$(VIEW_OUT)/$(v)/comb/$(k)/signoff-check \
+	                       --lib $(v)=$(VIEW_OUT)/$(v)/seq/$(k)/signoff-check) \
+	  --pin-cap $(shell echo $(CELLS_$(k)) | tr ' ' ,) $(shell echo $(SEQ_CELLS_$(k)) | tr ' ' ,) \
+	  --out $(VIEW_OUT)/pin_cap --jobs $(ACC_JOBS) --csv $(VIEW_OUT)/points_$(k).csv &&) true

@@ -46,10 +46,11 @@ POWER_TABLES = lr.POWER_TABLES
 # - capacitance 0.1 fF, leakage power 10 pW: below what either library resolves.
 FLOORS = {"time": 1e-12, "energy": 1e-15, "cap": 0.1e-15, "leakage": 10e-12}
 
-# Acceptance bounds of issue 3 on the median |relative error| per arc type (sky130 is the acceptance
-# figure; sg13g2 is reported against the same bounds).
-MEDIAN_BOUNDS = {"cell_rise": 0.25, "cell_fall": 0.25, "rise_transition": 0.25,
-                 "fall_transition": 0.25, "internal_power rise_power": 0.35,
+# Bounds on the median |relative error| per arc type, on both kits: delay and transition 10%, the
+# bound of issue 11 for libraries from extracted netlists (CI's sample is one); internal power 35%,
+# issue 3's (issue 11's figure, 15% on every default cell, is reported by hapgem.view_study).
+MEDIAN_BOUNDS = {"cell_rise": 0.10, "cell_fall": 0.10, "rise_transition": 0.10,
+                 "fall_transition": 0.10, "internal_power rise_power": 0.35,
                  "internal_power fall_power": 0.35}
 
 

@@ -20,6 +20,7 @@ from __future__ import annotations
 
 import functools
 import hashlib
+import inspect
 import json
 import os
 import re
@@ -59,7 +60,7 @@ quit -noprompt
 """
 
 # Plausible sizes once scaled to metres, and total extracted capacitance per cell area. Measured over
-# every cell (reports/extraction.md): sky130 0.20-0.67 fF/um^2 (432 cells), sg13g2 0.069-0.34 (84
+# every cell (reports/extraction.md): sky130 0.20-0.67 fF/um^2 (430 cells), sg13g2 0.069-0.34 (84
 # cells); the bounds leave a factor of 3.5 below and 10 above. A run that lost its capacitors (zero)
 # or read the layout in other units (factors of 1e6) falls far outside.
 SIZE_M = (10e-9, 200e-6)
@@ -155,7 +156,8 @@ def key(kit) -> str:
 def _key(files: tuple[tuple[str, int, int], ...]) -> str:
     """Contents, not names or dates, make the key; size and mtime only re-read an edited file."""
     h = hashlib.sha256()
-    for part in (magic_version(), SCRIPT, json.dumps([SIZE_M, C_PER_AREA_FF_UM2, W_TOLERANCE])):
+    for part in (magic_version(), SCRIPT, inspect.getsource(_clean),
+                 json.dumps([SIZE_M, C_PER_AREA_FF_UM2, W_TOLERANCE])):
         h.update(part.encode() + b"\0")
     for f, _, _ in files:
         h.update(Path(f).name.encode() + b"\0" + Path(f).read_bytes() + b"\0")
@@ -191,8 +193,11 @@ def _run_magic(kit, cells: list[str], out: Path) -> tuple[list[str], float]:
 
 
 def _clean(text: str) -> str:
-    """ext2spice's netlist as a deck reads it: no ` $ ` trailing comments (ngspice's inline comment
-    character under some compatibility modes only), no continuation lines."""
+    """ext2spice's netlist as a deck reads it, the same every run: no ` $ ` trailing comments
+    (ngspice's inline comment character under some compatibility modes only), no continuation
+    lines, and the capacitors in one order. Magic writes them in its hash tables' order, which
+    changes from run to run (C0 VPB VGND in one, C0 VGND VPB in the next); the rendered decks inline
+    this text, so the result cache needs it fixed."""
     lines = []
     for line in text.splitlines():
         line = re.sub(r"\s+\$.*$", "", line)
@@ -200,7 +205,10 @@ def _clean(text: str) -> str:
             lines[-1] += " " + line[1:].strip()
         elif line.strip() and not line.startswith("*"):
             lines.append(line)
-    return "\n".join(lines) + "\n"
+    caps = sorted((*sorted(l.split()[1:3]), l.split()[3]) for l in lines if l[0] in "Cc")
+    rest = [l for l in lines if l[0] not in "Cc"]
+    caps = [f"C{k} {a} {b} {v}" for k, (a, b, v) in enumerate(caps)]
+    return "\n".join(rest[:-1] + caps + rest[-1:]) + "\n"
 
 
 # --- the check against the schematic ---------------------------------------------------------------
@@ -211,7 +219,7 @@ def _devices(text: str, scale: float) -> dict[tuple[str, str], float]:
     total = defaultdict(float)
     for line in text.splitlines()[1:]:
         tok = line.split()
-        if not tok or tok[0][0] not in "Xx":
+        if not tok or tok[0][0] not in "XxRrDdMm":
             continue
         model = [t for t in tok[1:] if "=" not in t][-1]
         params = {k.lower(): v for k, v in (t.split("=", 1) for t in tok[1:] if "=" in t)}
@@ -261,7 +269,7 @@ def check_cell(kit, cell: str, text: str, schematic: tuple[tuple[str, ...], str]
 
 
 def _devices_lines(text: str) -> list[str]:
-    return [l for l in text.splitlines()[1:] if l.split() and l[0] in "Xx"]
+    return [l for l in text.splitlines()[1:] if l.split() and l[0] in "XxRrDdMm"]
 
 
 # --- the stage --------------------------------------------------------------------------------------

@@ -59,6 +59,7 @@ by PyPI as named (none replaced).
 ```
 hapgem characterize --kit {sky130,sg13g2} --corner {signoff-check,sensor-sleep} --cells CELL [CELL ...] \
                     --out DIR [--jobs N] [--no-cache]        # writes DIR/<kit>/<corner>/<cell>.lib
+                    [--view schematic|extracted] [--netlist F]   # netlist view (default the kit's); a netlist file of it
                     [--sample N]     # every grid cut to its first N points (a CI sample; the header says so)
                     [--tables DIR]   # also the writer's input: measurement table and description per cell
 hapgem merge DIR --kit K --corner C                          # writes DIR/<library>.lib
@@ -103,14 +104,14 @@ private helper used from another module):
 | stage | folder | what it owns |
 |---|---|---|
 | Liberty | `liberty/` | `read.py`: the one reader and table model (`Table`, looked up as OpenSTA does), conventions, grids; `write.py`: the one writer (jinja2 `templates/`, one cell template and one macro file `tables.j2` for every table); `merge.py` |
-| kit | `kit/` | `kit.py`, `kits/*.toml` (netlists, models, shipped Liberty, `[[refine]]`), `corners.toml` |
+| kit | `kit/` | `kit.py`, `kits/*.toml` (netlists, netlist view, models, shipped Liberty, `[[refine]]`), `corners.toml`, `extract.py` (the extracted view: magic over the kit's layouts, checked against the schematic) |
 | cells | `cells/` | `logic.py` (functions, arcs from a truth table), `spec.py` and `specs/*.toml` (sequential specs and their model), `seqarcs.py` (arcs, toggles and leakage states from a spec) |
 | simulation | `sim/` | `spice.py` and `decks/*.sp.j2` (decks, ngspice, the result cache), `measure.py`, `stimulus.py`, `functional.py` (a spec's functional check), `constraint.py` (bisection) |
 | characterisation | `characterize/` | `pipeline.py` (the driver, `hapgem characterize` and `merge`), `combinational.py` and `sequential.py` (how each kind's arcs are found, measured and described), `bench.py` |
-| checks | `checks/` | `compare.py`, `verify.py`, `paths.py`, `summary.py`, `power_study.py`, `flows.py` and `templates/` (OpenSTA, Yosys) |
+| checks | `checks/` | `compare.py`, `verify.py`, `paths.py`, `summary.py`, `power_study.py`, `view_study.py`, `flows.py` and `templates/` (OpenSTA, Yosys) |
 | estimate | `estimate/` | `figure.py` (six-point figure), `design.py` (Yosys/OpenSTA flow), `report.py` (`hapgem estimate`), `playback.py` |
 
-kit + operating condition + cell → its arcs (from the DC truth table for gates, from the spec for
+kit + operating condition + cell → the cell's netlist in the kit's view → its arcs (from the DC truth table for gates, from the spec for
 sequential cells) → decks → ngspice, all decks of all cells in one joblib pool → one measurement table
 per cell (a pandas table: one row per Liberty quantity, grid point and arc, leakage and constraints
 included) → a plain description of the cell's groups → the one Liberty writer → per-cell files →
@@ -120,6 +121,24 @@ read and check both kinds with the same code. The writer's input can be saved (`
 `tests/test_golden.py` renders saved inputs (`tests/cases/golden/`) without ngspice and diffs the text
 against `tests/golden/*.lib`, so that a change of format shows as a diff.
 
+- **Netlist view** (issue 11, `reports/extraction.md`). Each kit's TOML names the view it characterises
+  from, and why: `extracted` for both kits. `kit/extract.py` runs one `magic` session per library over the
+  kit's layouts (sky130: `libs.ref/sky130_fd_sc_hd/mag`; sg13g2: `gds read` of the library's GDS),
+  with device AD/AS/PD/PS and every capacitance to ground and between nets (`ext2spice cthresh 0`),
+  `.ext` files kept in a run-time folder (`extract path`, `ext2spice -p`), never beside the layouts.
+  The netlists go to the cache folder (`cache/extract/<kit>/<key>/`, one file per cell, the library
+  file of the cells that passed, `check.json`, `magic.log`), keyed by a hash of the layouts, the tech
+  files, the magic version, the commands and the schematic netlist. Before use every cell is checked
+  against the kit's schematic netlist: the same pins by name (sg13g2's extracted pin order differs in
+  74 of 84 cells: inputs and outputs keep the schematic's order, the instance the extracted
+  subcircuit's), total W per model and length (sg13g2's layouts split fingers), every W and L in
+  metres once the model include's `.option scale` applies (sky130's `1e-6`), capacitors present and
+  their total per cell area plausible. A cell that fails is left out and naming it gives the reason
+  (sky130: 430 of 437 pass, the failures are the kit's own schematic faults, one hierarchical layout
+  and the probe cells' metal-5 resistors; sg13g2: 84 of 84). Magic writes capacitors in a
+  different order each run: the stage sorts them, so that a re-extraction gives the same decks. `--view schematic` characterises from the kit's cell netlist for
+  comparison; `--netlist F` takes a netlist file of the view (a planted-fault copy). Every library's
+  header states the view and the extractor with its version.
 - **Function and arcs.** One DC deck sets every input state and reads the outputs (hence the Liberty
   `function`, a minimal sum of products) and the current of every supply source (hence one
   `leakage_power` with `when` per state, and `cell_leakage_power`, their mean). An input is related to
@@ -153,9 +172,11 @@ against `tests/golden/*.lib`, so that a change of format shows as a diff.
   median errors of 8% / 7% (sky130 rise / fall) and 15% / 12% (sg13g2), where the VDD-only reading
   gave 9% / 30% and 109% / 106%. Where one toggle switches two outputs (`fa_1`), the internal energy is
   split equally between them.
-- **Pin capacitance** by charge integration: the charge through the input source over each window, at
-  the middle slew and smallest load of the pin's default arc, over the supply voltage
-  (`rise_capacitance`, `fall_capacitance`, `capacitance` their mean).
+- **Pin capacitance** by charge integration: the charge through the input source during the input
+  ramp of each window, at the middle slew and smallest load of the pin's default arc, over the supply
+  voltage (`rise_capacitance`, `fall_capacitance`, `capacitance` their mean). The whole window also
+  holds the Miller charge of the output's swing; the pin-capacitance study
+  (`reports/extraction.md`) chose the ramp on every default cell of both kits.
 - **Liberty** also carries `pg_pin` groups (`voltage_name`, `pg_type`), `related_power_pin`/
   `related_ground_pin` on every pin, `voltage_map`, `area` from the kit's LEF.
 
@@ -219,7 +240,8 @@ setup and hold on each written clock gate).
 ## Tests
 
 `make test` runs pytest (what CI runs, through `.ci/run`). One fixed sample is characterised from
-scratch (no cache) once per session (`tests/conftest.py`), and every test module reads it:
+scratch (no cache, the extraction included) once per session (`tests/conftest.py`), from the extracted
+netlists, and every test module reads it:
 - combinational, full grids: per kit an inverter, a buffer, a NAND2 and a gate with several
   sensitising side states (`o21ai_2`, `a21oi_1`) at `signoff-check`, and `sg13g2_nand2_1` at
   `sensor-sleep`;
@@ -231,7 +253,13 @@ What is held (each test prints its figure and bound; `-rA` shows them):
   warning; functions and senses as the kit's; Yosys maps a small design onto each merged library;
   the cache hits on a re-run and misses exactly where a model file changed; the time step agrees with a
   fine fixed step; bad input gives one line and writes nothing.
-- `test_accuracy.py`: median error against the shipped tables (delay and slew 25%, internal power
+- `test_extract.py`: every layout of both kits extracted in one magic run per library and checked
+  (cells, capacitors, nothing written beside the layouts); the cache key follows contents and a cached
+  extraction runs no magic; the check catches no capacitors, a missing `.option scale`, a lost pin
+  and a narrower device; pins mapped by name; a cell that failed the check is named with the reason;
+  every written library's header states the view and magic's version.
+- `test_accuracy.py`: median error against the shipped tables (delay and slew 10%, issue 11's bound for
+  extracted netlists, internal power
   35%); worst error at points the grid never saw (`hapgem verify` on the inverter and NAND2: 5% or
   1 ps); a six-stage path of those cells in OpenSTA against ngspice (10%, `tests/cases/ci_path_*`);
   faults planted in a copy of a written library caught on their arcs.
@@ -242,7 +270,7 @@ What is held (each test prints its figure and bound; `-rA` shows them):
 - `test_faults.py` (issue 6): `hapgem verify` catches, as an out-of-tolerance line on the arc it
   touches, rise and fall power swapped on `sg13g2_slgcp_1` CLK→GCLK, energies off by 1000, CLK→GCLK
   marked `negative_unate`, the GCLK pull-up's length doubled in a run-time copy of the
-  `sky130_fd_sc_hd__dlclkp_1` netlist (re-characterised, then verified against the pristine netlist),
+  extracted `sky130_fd_sc_hd__dlclkp_1` netlist (re-characterised, then verified against the pristine netlist),
   and one latch D→Q value ×1.3; the unplanted sample verifies clean.
 - `test_playback.py`: the estimate's per-cell figures played back in ngspice against the netlist (5%
   per point and per figure), and a library with energies ×1.3 refused.
