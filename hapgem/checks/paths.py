@@ -17,7 +17,7 @@ from pathlib import Path
 from hapgem import HapgemError, PACKAGE_DIR
 from hapgem.characterize import pipeline as ch
 from hapgem.checks import flows
-from hapgem.kit.kit import load_corner, load_kit
+from hapgem.kit.kit import load_corner, liberty_view, load_kit
 from hapgem.liberty import read as lr
 from hapgem.liberty.write import atomic_write, library_name
 from hapgem.sim import spice
@@ -234,7 +234,7 @@ def spice_arrivals(setup, net: Netlist, cons: Constraints, start: str, end: str,
 def check_paths(kit_name: str, corner_name: str, libs, use_cache: bool = True, workdir: Path | None = None,
                 cases=None):
     """One row per path and start edge: STA and ngspice arrival and their relative difference."""
-    kit = load_kit(kit_name)
+    kit = load_kit(kit_name, view=liberty_view(libs[0]))
     corner = load_corner(kit, corner_name)
     rows = []
     for verilog, tcl in cases or path_cases(kit.name):

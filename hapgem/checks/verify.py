@@ -64,7 +64,7 @@ from hapgem.cells.spec import Model, load_spec
 from hapgem.characterize import combinational, sequential
 from hapgem.characterize import pipeline as ch
 from hapgem.checks import compare
-from hapgem.kit.kit import load_corner, load_kit
+from hapgem.kit.kit import load_corner, liberty_view, load_kit
 from hapgem.liberty import read as lr
 from hapgem.liberty.write import atomic_write
 from hapgem.sim import constraint, functional, measure, stimulus
@@ -633,10 +633,11 @@ def verify(lib_paths, kit_name: str, corner_name: str, cells=None, jobs: int = 1
            netlist=None):
     """Findings for every cell of the Liberty files (or directories of them); (findings, notes).
     netlist: the cell netlist to simulate instead of the kit's."""
-    kit = load_kit(kit_name, netlist)
+    files = compare.liberty_files([lib_paths] if isinstance(lib_paths, (str, Path)) else lib_paths)
+    kit = load_kit(kit_name, netlist, liberty_view(files[0]))
     corner = load_corner(kit, corner_name)
     infos = {}
-    for f in compare.liberty_files([lib_paths] if isinstance(lib_paths, (str, Path)) else lib_paths):
+    for f in files:
         names = [c for c in lr.cell_names(f) if cells is None or c in cells]
         if names:
             infos.update(lr.read_tables(f, names))

@@ -44,7 +44,7 @@ from hapgem import HapgemError
 from hapgem.cells import logic
 from hapgem.characterize import pipeline as ch
 from hapgem.estimate import figure as estimate
-from hapgem.kit.kit import load_corner, load_kit
+from hapgem.kit.kit import load_corner, liberty_view, load_kit
 from hapgem.liberty import read as lr
 from hapgem.sim import measure, spice
 
@@ -236,7 +236,7 @@ def cycle_energy(setup: measure.Setup, cell: str, sub, t: Toggle, run: spice.Run
 def setup_for(lib_path, kit_name: str, corner_name: str, jobs: int = 1, use_cache: bool = True):
     """The measuring setup of a kit and operating condition, read in the written library's own
     conventions (units, thresholds, derate), whose nominal voltage must be the corner's."""
-    kit = load_kit(kit_name)
+    kit = load_kit(kit_name, view=liberty_view(lib_path))
     corner = load_corner(kit, corner_name)
     header = lr.read_library(lib_path, [])
     units = estimate.library_units(header)

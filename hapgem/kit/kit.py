@@ -213,6 +213,14 @@ def _lef_sizes(lef: Path) -> dict[str, tuple[float, float]]:
 VIEWS = ("schematic", "extracted")
 
 
+def liberty_view(path: str | Path) -> str | None:
+    """The netlist view a library Hapgem wrote states in its header (None if it states none), so that
+    re-simulating it (verify, paths, playback) reads the netlist it was made from."""
+    with open(path, errors="replace") as f:
+        m = re.search(r"netlist view: (\w+)", f.read(8000))
+    return m.group(1) if m and m.group(1) in VIEWS else None
+
+
 def load_kit(name: str, netlist: str | Path | None = None, view: str | None = None) -> Kit:
     """Read hapgem/kit/kits/<name>.toml; `view` overrides the kit's netlist view (schematic or extracted);
     `netlist` swaps in another cell netlist of that view (a planted-fault copy)."""

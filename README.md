@@ -122,7 +122,11 @@ read and check both kinds with the same code. The writer's input can be saved (`
 against `tests/golden/*.lib`, so that a change of format shows as a diff.
 
 - **Netlist view** (issue 11, `reports/extraction.md`). Each kit's TOML names the view it characterises
-  from, and why: `extracted` for both kits. `kit/extract.py` runs one `magic` session per library over the
+  from, and why, with the measured figures: sky130 `extracted` (its schematic netlist has neither
+  wiring capacitance nor diffusion areas, and its clock-to-Q came out 30-38% fast), sg13g2
+  `schematic` (its netlist carries diffusion areas, and its tables match it: the extracted view's
+  wiring capacitance made its sequential delays 15-28% slow). Re-simulating a written library
+  (`verify`, `paths`, `playback`) reads the view its header states. `kit/extract.py` runs one `magic` session per library over the
   kit's layouts (sky130: `libs.ref/sky130_fd_sc_hd/mag`; sg13g2: `gds read` of the library's GDS),
   with device AD/AS/PD/PS and every capacitance to ground and between nets (`ext2spice cthresh 0`),
   `.ext` files kept in a run-time folder (`extract path`, `ext2spice -p`), never beside the layouts.
