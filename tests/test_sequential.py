@@ -21,7 +21,7 @@ from hapgem.kit.kit import load_corner, load_kit
 from hapgem.liberty import read as lr
 from hapgem.sim import functional, spice, stimulus
 
-from conftest import JOBS, SAMPLE, SEQ
+from conftest import JOBS, SAMPLE, SEQ, VIEW
 
 CASES = Path(__file__).parent / "cases"
 SHIPPED = {"sky130": "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib",
@@ -172,7 +172,7 @@ def test_yosys_read_liberty_without_lib(seq_sample, tmp_path):
 def _capture_delay(kit: str, flop: str, offset: float, tmp_path: Path):
     """Clock-to-Q delay (s) when D rises `offset` before CLK (input-threshold crossings), simulated
     outside the bisection deck; None where Q does not end high."""
-    k = load_kit(kit)
+    k = load_kit(kit, view=VIEW)    # the netlist view the sample was written from
     corner = load_corner(k, "signoff-check")
     shipped = lr.read_library(k.shipped_liberty(corner), [flop, k.reference_inverter])
     setup = ch.make_setup(k, corner, shipped, 1.0)
