@@ -167,6 +167,10 @@ In each kit's chosen view:
   on 7 points of the sample only.
 - sg13g2 pin capacitance 18.5% (bound 10%), internal_power rise_power 20.5% over all default cells
   (bound 15%; combinational 14.9%); constraints not measured in ps in the schematic view.
+- CI's sample on extracted netlists, bound 10% (`test_accuracy.py::test_median_error_against_the_shipped_tables`):
+  sky130 cell_rise 10.8% (inv_1 27.2%, nand2_1 18.0%, buf_1 11.8%, o21ai_2 2.5%; ours slow, signed
+  median +10.8%); cell_fall 5.0%, rise_transition 7.9%, fall_transition 2.8%. sg13g2: 3.9%, 5.2%,
+  2.8%, and within bound. Cause of the small cells' slow rise not found yet.
 - Not run today: sg13g2 sequential in the schematic view on the sample, and the sequential default
   cells on full grids in either view; `hapgem verify` and whole paths on full extracted libraries
   (the CI sample's are in `make test`).
