@@ -75,6 +75,7 @@ hapgem compare DIR ... --kit K --corner signoff-check --timing-report MD   # seq
 hapgem verify LIB|DIR ... --kit K --corner C [--jobs N] [--netlist F]   # re-simulate grid and off-grid points
 hapgem paths [--kits K ...]                                  # whole paths: OpenSTA vs ngspice
 hapgem power-study [--kits K ...]                            # internal-energy conventions
+hapgem view-study --kit K --lib VIEW=DIR ... [--pin-cap COMB SEQ]   # netlist views side by side (issue 11)
 ```
 `make estimate` writes `reports/power_estimate.md` and its plot (the mature reference: pe_mix on shipped
 sky130 tt, with lpflow, probe, delay, clock-tree and clock-gate cells `dont_use`; the prediction for each
@@ -82,6 +83,8 @@ kit at both conditions beside OpenSTA `report_power` of the design on our librar
 mark; `reports/power_estimate_findings.md` explains the ratio). `make sequential` writes
 `reports/sequential/`. `make compare`, `make verify`, `make paths` and `make power-study` run them on the default cells and write
 their reports under `reports/` (`reports/accuracy.md` and `reports/internal_power_study.md` explain them).
+`make views` characterises the default cells from both netlist views and runs `hapgem view-study` on
+them (tables on stdout, per-point CSV under `build/views/`; `reports/extraction.md` explains them).
 (`python -m hapgem` is the same entry point.) Any combinational cell of a kit's netlist can be named; an
 unknown cell, a missing kit or a malformed Liberty is a one-line error, and nothing already written is
 lost (every file, deck, log and cache entry is written to a temporary name unique to its writer and

@@ -5,7 +5,7 @@ kits' shipped tables (sky130 `tt_025C_1v80`, sg13g2 `typ_1p20V_25C`), with `hapg
 and floors (exact `when` matches only). Leakage and hidden power are the other half of the issue
 (branch `issue-11-power`) and are only listed here as measured.
 
-## 1. The stage (`hapgem/extract.py`)
+## 1. The stage (`hapgem/kit/extract.py`)
 
 - **One magic session per library** (`magic -dnull -noconsole -rcfile <kit magicrc>`): sky130 loads
   `libs.ref/sky130_fd_sc_hd/mag/<cell>.mag` per cell; sg13g2 does `gds readonly true; gds read
@@ -181,10 +181,10 @@ In each kit's chosen view:
 ```
 make views ACC_JOBS=3        # both views, every default cell (comb full grids, seq --sample 1),
                              # then per kit:
-python -m hapgem.view_study --kit sky130 --lib schematic=DIR ... --lib extracted=DIR ... \
+hapgem view-study --kit sky130 --lib schematic=DIR ... --lib extracted=DIR ... \
        --pin-cap COMB,CELLS SEQ,CELLS [--netlist extracted=FILE]
 hapgem characterize --kit sky130 --corner signoff-check --view schematic --cells ... --out ...
 ```
-`view_study` prints the tables above (arc types side by side, then window x view); `--netlist`
+`hapgem view-study` prints the tables above (arc types side by side, then window x view); `--netlist`
 names the netlist file a view's libraries were written from when it is not the view's own (today's
 extracted libraries were written from the first extraction, before the capacitor order was fixed).
