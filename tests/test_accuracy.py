@@ -17,6 +17,7 @@ from hapgem.characterize import pipeline as ch
 from hapgem.checks import compare, paths, verify
 from hapgem.liberty import read as lr
 from conftest import JOBS, SAMPLE
+from gaps import gap
 
 CASES = Path(__file__).parent / "cases"
 # Verified: the inverter and the NAND of the engine's CI sample (tests/conftest.py).
@@ -36,14 +37,33 @@ def verified(sample):
 
 # --- section 1: against the shipped tables ------------------------------------------------------
 
-@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
-def test_median_error_against_the_shipped_tables(sample, kit):
+@pytest.fixture(scope="module")
+def compared(sample):
+    """Per kit: the sample's combinational cells against the kit's shipped tables, and the
+    tables that had no shipped counterpart."""
     out, _ = sample
-    df, unmatched = compare.compare([out / kit / "signoff-check"], kit, "signoff-check")
-    lines = compare.check_bounds(df)
-    print("\n".join(lines))
-    assert len(lines) == len(compare.MEDIAN_BOUNDS)          # every bounded arc type was compared
-    assert not [l for l in lines if l.startswith("FAIL")]
+    return {kit: compare.compare([out / kit / "signoff-check"], kit, "signoff-check") for kit in SAMPLE}
+
+
+# The sky130 cell_rise median on extracted netlists is over issue 11's 10% (GAPS.md).
+MEDIAN_GAPS = {("sky130", "cell_rise"): "sky130-extracted-cell-rise"}
+
+
+@pytest.mark.parametrize("kit,arc_type", [
+    pytest.param(k, t, id=f"{k}-{t.replace(' ', '-')}",
+                 marks=[gap(MEDIAN_GAPS[k, t])] if (k, t) in MEDIAN_GAPS else [])
+    for k in ("sky130", "sg13g2") for t in compare.MEDIAN_BOUNDS])
+def test_median_error_against_the_shipped_tables(compared, kit, arc_type):
+    df, _ = compared[kit]
+    (line,) = [l for l in compare.check_bounds(df) if l.split(": ", 1)[1].startswith(f"{arc_type} median")]
+    print(line)
+    assert line.startswith("ok: ")
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_every_bounded_arc_type_compared(compared, kit):
+    df, unmatched = compared[kit]
+    assert len(compare.check_bounds(df)) == len(compare.MEDIAN_BOUNDS)
     # Only hidden power may lack a shipped counterpart (sg13g2 ships none on these cells).
     assert all(t.table in compare.POWER_TABLES and not t.related_pin for t in unmatched)
 

@@ -79,14 +79,18 @@ def _line_of(text: str) -> int:
 # hidden power and pin capacitance on both samples' cells. Row id: (kit, arc types, bound, which).
 
 FIGURES = {
+    "sky130-leakage-power": ("sky130", ("leakage_power",), 0.35, "both"),
+    "sky130-hidden-power": ("sky130", ("hidden_power",), 0.35, "both"),
+    "sg13g2-hidden-power": ("sg13g2", ("hidden_power",), 0.35, "both"),
+    "sg13g2-pin-capacitance": ("sg13g2", ("pin capacitance",), 0.10, "both"),
+}
+# Figures that were rows until the CI sample ran on extracted netlists (issue 11): met there, held
+# with the same bounds, unmarked.
+MET = {
     "sky130-clock-to-q": ("sky130", ("clock_to_q cell_rise", "clock_to_q cell_fall"), 0.25, "seq"),
     "sky130-enable-to-q": ("sky130", ("enable_to_q cell_rise", "enable_to_q cell_fall"), 0.25, "seq"),
     "sky130-d-to-q": ("sky130", ("d_to_q cell_rise", "d_to_q cell_fall"), 0.25, "seq"),
-    "sky130-leakage-power": ("sky130", ("leakage_power",), 0.35, "both"),
-    "sky130-hidden-power": ("sky130", ("hidden_power",), 0.35, "both"),
     "sky130-pin-capacitance": ("sky130", ("pin capacitance",), 0.10, "both"),
-    "sg13g2-hidden-power": ("sg13g2", ("hidden_power",), 0.35, "both"),
-    "sg13g2-pin-capacitance": ("sg13g2", ("pin capacitance",), 0.10, "both"),
 }
 
 
@@ -95,7 +99,7 @@ def medians(sample, seq_sample):
     """{(kit, 'seq' or 'both'): {arc type: median |error|}} over the CI samples."""
     out, _ = sample
     got = {}
-    for kit in {k for k, *_ in FIGURES.values()}:
+    for kit in {k for k, *_ in [*FIGURES.values(), *MET.values()]}:
         libs = {"seq": list(seq_sample[kit]["seq"].values())}
         libs["both"] = [out / kit / "signoff-check"] + libs["seq"]
         for which, files in libs.items():
@@ -105,9 +109,19 @@ def medians(sample, seq_sample):
     return got
 
 
-@pytest.mark.parametrize("row", [pytest.param(r, marks=gap(r)) for r in FIGURES])
-def test_listed_figure(medians, row):
-    kit, arc_types, bound, which = FIGURES[row]
+def _median_within_bound(medians, row, figures):
+    kit, arc_types, bound, which = figures[row]
     got = {a: medians[kit, which][a] for a in arc_types}
     print(f"{row}: " + ", ".join(f"{a} median {100 * m:.1f}%" for a, m in got.items()) + f" (bound {100 * bound:.0f}%)")
     assert max(got.values()) <= bound
+
+
+@pytest.mark.parametrize("row", [pytest.param(r, marks=gap(r)) for r in FIGURES])
+def test_listed_figure(medians, row):
+    _median_within_bound(medians, row, FIGURES)
+
+
+@pytest.mark.parametrize("row", MET)
+def test_figure_met_on_extracted_netlists(medians, row):
+    assert row not in gap_rows()
+    _median_within_bound(medians, row, MET)

@@ -8,17 +8,24 @@ a row must go as soon as its figure is met; `make release` refuses while a row i
 Errors are median |error| against the kit's shipped tables at its shipped corner (`hapgem compare`,
 exactly matched arcs, sky130 `tt_025C_1v80`, sg13g2 `typ_1p20V_25C`). "Default cells" is the set
 `make` characterises (reports of 2026-12-15 under `reports/`); "CI sample" is `tests/conftest.py`'s
-(sequential cells on the first point of every grid), measured again on 2026-12-16.
+(sequential cells on the first point of every grid), measured again on 2026-12-16, since issue 11 on
+the netlists magic extracts from the kits' layouts. "Extracted default cells" is `make views`
+(issue 11, `reports/extraction.md`: combinational cells on full grids, sequential cells on the first
+grid point; sky130 extracted, sg13g2 in the view its TOML names unless stated); issue 11's bounds on
+extracted netlists are 10% for delay, transition and pin capacitance, 15% for internal power and
+15 ps for constraints.
 
 | id | figure | bound | measured now | cause, as far as known | command that measures it |
 |---|---|---|---|---|---|
-| `sky130-clock-to-q` | sky130 clock→Q (`rising_edge`) `cell_rise` / `cell_fall`, median error | 25% (the mission bar) | default cells 29.5% / 37.7%; CI sample (`dfxtp_1`) 37.6% / 43.4% | ours faster than the kit's tables; the kit's netlists carry no parasitics and a flop's clock-to-Q crosses more internal wiring than a gate (reports/sequential.md) | `make compare` (reports/accuracy/compare_sky130.md); CI: `pytest tests/test_gaps.py -k sky130-clock-to-q` |
-| `sky130-enable-to-q` | sky130 latch enable→Q (`rising_edge`) `cell_rise` / `cell_fall`, median error | 25% (the mission bar) | default cells 25.7% / 34.4%; CI sample (`dlxtp_1`) 31.3% / 39.0% | as clock→Q: no parasitics in the kit's netlists | `make compare`; CI: `pytest tests/test_gaps.py -k sky130-enable-to-q` |
-| `sky130-d-to-q` | sky130 latch D→Q (latch open) `cell_rise` / `cell_fall`, median error | 25% (the mission bar) | CI sample (`dlxtp_1`, fastest slew, smallest load) 27.2% / 28.9%; default cells (whole grid) 22.9% / 15.0% | as clock→Q; worst at the fastest slews and lightest loads, where wiring the netlist lacks weighs most | `make compare`; CI: `pytest tests/test_gaps.py -k sky130-d-to-q` |
 | `sky130-leakage-power` | sky130 `leakage_power` (per `when`), median error | 35% (the energy bar) | default cells 467.8%; CI sample 220.8% | the kit's values are 10–1000× below what its own netlists and models give in ngspice (nand2_1 `!A&!B`: 0.03 pW shipped, 3.4 pW ours; reports/accuracy.md) | `make compare`; CI: `pytest tests/test_gaps.py -k sky130-leakage-power` |
 | `sky130-hidden-power` | sky130 hidden power (input `internal_power` with no output switching), median error | 35% (the energy bar) | default cells 90.2%; CI sample 92.7% | the kit's hidden-power tables follow the VDD-only reading (21% against it), ours the mean of supply and ground charge, one reading for every table (reports/accuracy.md) | `make compare`; CI: `pytest tests/test_gaps.py -k sky130-hidden-power` |
-| `sky130-pin-capacitance` | sky130 input pin `capacitance` / `rise_capacitance` / `fall_capacitance`, median error | 10% (set with this list: a pin's capacitance is every driver's load; no bound was set before) | default cells 24.9%; CI sample 24.2% | not yet studied; the kit's netlists carry no parasitics | `make compare`; CI: `pytest tests/test_gaps.py -k sky130-pin-capacitance` |
 | `sg13g2-hidden-power` | sg13g2 hidden power (input `internal_power` with no output switching), median error | 35% (the energy bar) | default cells 41.0%; CI sample 53.4% | in the clock gate and the flop: `slgcp_1` 87.8%, `dfrbpq_1` 41.9%, where the combinational cells agree to 13% and `dlhq_1` to 9.7% (reports/accuracy/compare_sg13g2.md); not yet studied | `make compare` (reports/accuracy/compare_sg13g2.md); CI: `pytest tests/test_gaps.py -k sg13g2-hidden-power` |
-| `sg13g2-pin-capacitance` | sg13g2 input pin `capacitance` / `rise_capacitance` / `fall_capacitance`, median error | 10% (as sky130's) | default cells 22.5%; CI sample 23.6% | ours above the kit's; not yet studied (it makes sg13g2 paths run late in OpenSTA, reports/accuracy.md section 4) | `make compare`; CI: `pytest tests/test_gaps.py -k sg13g2-pin-capacitance` |
+| `sg13g2-pin-capacitance` | sg13g2 input pin `capacitance` / `rise_capacitance` / `fall_capacitance`, median error | 10% (as sky130's) | default cells 22.5%; with the input-ramp window of issue 11, 18.5% on the default cells in both views, ours high on every pin; CI sample 23.6% (schematic view, before issue 11) | ours above the kit's; not yet studied (it makes sg13g2 paths run late in OpenSTA, reports/accuracy.md section 4) | `make compare`; CI: `pytest tests/test_gaps.py -k sg13g2-pin-capacitance` |
+| `sky130-extracted-cell-rise` | sky130 `cell_rise` median error on extracted netlists (issue 11's CI bound) | 10% | CI sample 10.8% (inv_1 27%, nand2_1 18%, buf_1 12%, o21ai_2 2.5%); sg13g2's CI sample meets it (3.9% / 5.2% / 2.8% / 4.2%) | ours slow, worst on the smallest cells; cause not found | `hapgem compare` on the CI sample; CI: `pytest tests/test_accuracy.py -k 'median and sky130-cell_rise'` |
+| `sky130-internal-fall-power` | sky130 `internal_power` `fall_power`, median error, extracted default cells | 15% (issue 11) | 18.1% (the schematic view gave 7.1%) | likely the C·V² load share, read from the shipped `inv_1` (README, Energy), which the extracted view's wiring capacitance shifts; not investigated | `make views` (view-study table, sky130) |
+| `sky130-sequential-internal-power` | sky130 sequential cells' `internal_power` `rise_power` / `fall_power`, median error | 15% (issue 11) | 112% / 132% (6 points, the first grid point) | not found | `make views` (view-study table, sky130) |
+| `sky130-constraints` | sky130 `setup_rising` `rise_constraint` and `hold_rising` `fall_constraint`, median absolute difference ours − shipped | 15 ps (issue 11) | 31.3 ps / 21.6 ps (7 points, the first grid point) | not found | `make views` (view-study table, sky130) |
+| `sg13g2-internal-rise-power` | sg13g2 `internal_power` `rise_power`, median error, default cells | 15% (issue 11) | 20.5% over all default cells; combinational alone 14.9% | the sequential cells (with sg13g2-hidden-power's clock gate and flop); not studied | `make views` (view-study table, sg13g2) |
+| `sg13g2-unmeasured-figures` | issue 11 figures never measured: sg13g2 constraints in ps, sequential cells on full grids in either view, `verify` and `paths` on full extracted libraries | measured and within issue 11's bounds | 0 of 3 measured (the CI sample's versions of verify and paths pass) | not run yet: the full sequential grids take hours (sg13g2's PSP bisections) | `make views` with the sequential cells on full grids, then `make verify` and `make paths` |
 | `power-prediction-ratio` | the early power prediction (Plib-new × Pref-mat / Plib-mat) over OpenSTA `report_power` of pe_mix on our library | 0.85–1.15 (the method's own correlation, "within 15%", docs/references/001) | sky130 5.67 (signoff-check) / 6.57 (sensor-sleep); sg13g2 5.68 / 5.78 | the cell mix (our libraries hold 5 cells: a factor 2.8 in the mature reference), our flop's clock power about half the kit's (reports/power_estimate_findings.md) | `make estimate` (reports/power_estimate.md) |
 | `make-run-time` | `make` from an empty cache (both kits, both conditions, the default cells), 8 cores | minutes (30 min) | about 4 h: sky130 ~30 min per condition, sg13g2 ~90 min per condition, its PSP bisection decks 5–15 min each (README) | constraint bisection runs about 15 transients per point; sg13g2's PSP models are slow in ngspice | `make clean && time make` |
