@@ -48,7 +48,7 @@ FLOORS = {"time": 1e-12, "energy": 1e-15, "cap": 0.1e-15, "leakage": 10e-12}
 
 # Bounds on the median |relative error| per arc type, on both kits: delay and transition 10%, the
 # bound of issue 11 for libraries from extracted netlists (CI's sample is one); internal power 35%,
-# issue 3's (issue 11's figure, 15% on every default cell, is reported by hapgem.view_study).
+# issue 3's (issue 11's figure, 15% on every default cell, is reported by hapgem view-study).
 MEDIAN_BOUNDS = {"cell_rise": 0.10, "cell_fall": 0.10, "rise_transition": 0.10,
                  "fall_transition": 0.10, "internal_power rise_power": 0.35,
                  "internal_power fall_power": 0.35}

@@ -265,9 +265,8 @@ What is held (each test prints its figure and bound; `-rA` shows them):
   extraction runs no magic; the check catches no capacitors, a missing `.option scale`, a lost pin
   and a narrower device; pins mapped by name; a cell that failed the check is named with the reason;
   every written library's header states the view and magic's version.
-- `test_accuracy.py`: median error against the shipped tables (delay and slew 10%, issue 11's bound for
-  extracted netlists, internal power
-  35%); worst error at points the grid never saw (`hapgem verify` on the inverter and NAND2: 5% or
+- `test_accuracy.py`: median error against the shipped tables, per kit and arc type (delay and slew
+  10%, issue 11's bound for extracted netlists, sky130 `cell_rise` marked `gap()`; internal power 35%); worst error at points the grid never saw (`hapgem verify` on the inverter and NAND2: 5% or
   1 ps); a six-stage path of those cells in OpenSTA against ngspice (10%, `tests/cases/ci_path_*`);
   faults planted in a copy of a written library caught on their arcs.
 - `test_sequential.py`: the spec model and a wrong spec refused; the Liberty groups (`ff`, `latch`,
@@ -293,7 +292,9 @@ What is held (each test prints its figure and bound; `-rA` shows them):
   read-only file system refused before simulating; `--jobs 0`, Ctrl-C and a killed parent (workers,
   ngspice and scratch folders gone within seconds); sequential cells without a spec.
 - `test_gaps.py`: `GAPS.md` well formed; no skip or expected failure outside `tests/gaps.py`; `make
-  release` refuses; the listed figures the CI sample measures, with their real bounds, marked `gap()`.
+  release` refuses; the listed figures the CI sample measures, with their real bounds, marked `gap()`;
+  the figures met since the sample runs on extracted netlists (sky130 clock→Q, enable→Q, D→Q, pin
+  capacitance), unmarked.
 - `test_samples.py`: the committed samples complete, and read by OpenSTA and Yosys with no warning.
 - `test_estimate.py`, `test_flows.py`: the six-point arithmetic on a hand-written library, the
   OpenSTA `report_power` figure of the reference guide (1.50e-07 W), the estimate end to end.
