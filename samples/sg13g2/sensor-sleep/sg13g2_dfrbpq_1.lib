@@ -7,6 +7,7 @@
  * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
  * minus the load share of C*V^2 (0.500 on a rising output, 0.501 on a falling one:
  * the shipped sg13g2_inv_1's rise_power and fall_power slopes against load).
+ * netlist view: schematic, /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
  * Setup, hold, recovery, removal, min_pulse_width: bisection to 2.6 ps on a 10% clock-to-output delay pushout (the shipped library states none), or the output failing to switch, or glitching through its threshold where it should hold.
  */
 library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
@@ -140,9 +141,9 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
       clock : true;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00355329;
-      rise_capacitance : 0.00355265;
-      fall_capacitance : 0.00355394;
+      capacitance : 0.00251679;
+      rise_capacitance : 0.00253314;
+      fall_capacitance : 0.00250044;
       max_transition : 6.51749;
       internal_power () {
         when : "!D&RESET_B&!Q";
@@ -184,9 +185,9 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
       nextstate_type : data;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00162623;
-      rise_capacitance : 0.00162403;
-      fall_capacitance : 0.00162842;
+      capacitance : 0.00111743;
+      rise_capacitance : 0.00108789;
+      fall_capacitance : 0.00114698;
       max_transition : 6.51749;
       internal_power () {
         when : "!CLK&RESET_B&!Q";
@@ -273,9 +274,9 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00356798;
-      rise_capacitance : 0.00341135;
-      fall_capacitance : 0.00372461;
+      capacitance : 0.00336444;
+      rise_capacitance : 0.00334336;
+      fall_capacitance : 0.00338551;
       max_transition : 6.51749;
       internal_power () {
         when : "!CLK&!D&!Q";

@@ -7,6 +7,7 @@
  * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
  * minus the load share of C*V^2 (0.500 on a rising output, 0.501 on a falling one:
  * the shipped sg13g2_inv_1's rise_power and fall_power slopes against load).
+ * netlist view: schematic, /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
  * Setup, hold, recovery, removal, min_pulse_width: bisection to 1 ps on a 10% clock-to-output delay pushout (the shipped library states none), or the output failing to switch, or glitching through its threshold where it should hold.
  */
 library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
@@ -140,9 +141,9 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
       clock : true;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00374515;
-      rise_capacitance : 0.00374724;
-      fall_capacitance : 0.00374305;
+      capacitance : 0.00275971;
+      rise_capacitance : 0.00279694;
+      fall_capacitance : 0.00272248;
       max_transition : 2.5074;
       internal_power () {
         when : "!D&RESET_B&!Q";
@@ -184,9 +185,9 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
       nextstate_type : data;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00171729;
-      rise_capacitance : 0.00171654;
-      fall_capacitance : 0.00171803;
+      capacitance : 0.00120769;
+      rise_capacitance : 0.00117301;
+      fall_capacitance : 0.00124237;
       max_transition : 2.5074;
       internal_power () {
         when : "!CLK&RESET_B&!Q";
@@ -273,9 +274,9 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0039175;
-      rise_capacitance : 0.00376543;
-      fall_capacitance : 0.00406958;
+      capacitance : 0.00369849;
+      rise_capacitance : 0.00368389;
+      fall_capacitance : 0.00371309;
       max_transition : 2.5074;
       internal_power () {
         when : "!CLK&!D&!Q";

@@ -7,6 +7,7 @@
  * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
  * minus the load share of C*V^2 (0.500 on a rising output, 0.501 on a falling one:
  * the shipped sg13g2_inv_1's rise_power and fall_power slopes against load).
+ * netlist view: schematic, /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
  * Setup, hold, recovery, removal, min_pulse_width: bisection to 1 ps on a 10% clock-to-output delay pushout (the shipped library states none), or the output failing to switch, or glitching through its threshold where it should hold.
  */
 library ("sg13g2_stdcell__hapgem_tt_025C_1v20") {
@@ -80,9 +81,9 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20") {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00374728;
-      rise_capacitance : 0.00374828;
-      fall_capacitance : 0.00374629;
+      capacitance : 0.0037373;
+      rise_capacitance : 0.00374081;
+      fall_capacitance : 0.0037338;
       max_transition : 2.5074;
     }
     pin ("Y") {

@@ -2,12 +2,13 @@
  * Operating condition sensor-sleep: process section tt, 1.0 V, 25.0 C.
  * Conventions (thresholds, units, index grids, limits) follow the kit's shipped Liberty sky130_fd_sc_hd__tt_025C_1v80.lib;
  * every value table comes from our simulations.
- * slew grid = shipped tt_025C_1v80 grid x 8.5091, the ratio of sky130_fd_sc_hd__inv_1 output transition (mean of rise and fall, input 0.122474, load 0.00952062) at 1 V to that at 1.8 V; input_net_transition index refined: 1 geometric point(s) in interval(s) 3, 4 (0 = first); input_net_transition index refined: 3 geometric point(s) in interval(s) 5 (0 = first); total_output_net_capacitance index refined: 1 geometric point(s) in interval(s) 0, 1, 2 (0 = first); total_output_net_capacitance index refined: 3 geometric point(s) in interval(s) 5 (0 = first); CI sample: sequential cells on the first point of every delay, power and hidden-power index and the first point of every constraint index only (fastest slews, smallest loads), not a library to sign off with.
+ * slew grid = shipped tt_025C_1v80 grid x 8.7020, the ratio of sky130_fd_sc_hd__inv_1 output transition (mean of rise and fall, input 0.122474, load 0.00952062) at 1 V to that at 1.8 V; input_net_transition index refined: 1 geometric point(s) in interval(s) 3, 4 (0 = first); input_net_transition index refined: 3 geometric point(s) in interval(s) 5 (0 = first); total_output_net_capacitance index refined: 1 geometric point(s) in interval(s) 0, 1, 2 (0 = first); total_output_net_capacitance index refined: 3 geometric point(s) in interval(s) 5 (0 = first); CI sample: sequential cells on the first point of every delay, power and hidden-power index and the first point of every constraint index only (fastest slews, smallest loads), not a library to sign off with.
  * Energy: the mean of the charge drawn from the supplies and returned to the grounds, times the supply
  * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
  * minus the load share of C*V^2 (0.005 on a rising output, 0.999 on a falling one:
  * the shipped sky130_fd_sc_hd__inv_1's rise_power and fall_power slopes against load).
- * Setup, hold, recovery, removal, min_pulse_width: bisection to 8.51 ps on a 10% clock-to-output delay pushout (as the shipped library's violation_delay_degrade_pct), or the output failing to switch, or glitching through its threshold where it should hold.
+ * netlist view: extracted from the kit's layouts by magic 8.3.629 (device AD/AS/PD/PS, capacitance to ground and coupling)
+ * Setup, hold, recovery, removal, min_pulse_width: bisection to 8.7 ps on a 10% clock-to-output delay pushout (as the shipped library's violation_delay_degrade_pct), or the output failing to switch, or glitching through its threshold where it should hold.
  */
 library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00__ci_sample") {
   technology (cmos);
@@ -30,7 +31,7 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00__ci_sample") {
   nom_process : 1;
   nom_voltage : 1;
   nom_temperature : 25;
-  default_max_transition : 0.085091;
+  default_max_transition : 0.08702;
   default_fanout_load : 1;
   default_cell_leakage_power : 0;
   default_inout_pin_cap : 0;
@@ -75,38 +76,38 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00__ci_sample") {
   }
   cell ("sky130_fd_sc_hd__dfxtp_1") {
     area : 20.0192;
-    cell_leakage_power : 0.0135617;
+    cell_leakage_power : 0.0134253;
     leakage_power () {
       when : "!CLK&!D&!Q";
-      value : 0.0134832;
+      value : 0.0133452;
     }
     leakage_power () {
       when : "!CLK&!D&Q";
-      value : 0.0136188;
+      value : 0.013484;
     }
     leakage_power () {
       when : "CLK&!D&!Q";
-      value : 0.0135874;
+      value : 0.0134525;
     }
     leakage_power () {
       when : "CLK&!D&Q";
-      value : 0.0135469;
+      value : 0.0134081;
     }
     leakage_power () {
       when : "!CLK&D&!Q";
-      value : 0.0135232;
+      value : 0.0133883;
     }
     leakage_power () {
       when : "!CLK&D&Q";
-      value : 0.0136215;
+      value : 0.0134863;
     }
     leakage_power () {
       when : "CLK&D&!Q";
-      value : 0.0135951;
+      value : 0.0134599;
     }
     leakage_power () {
       when : "CLK&D&Q";
-      value : 0.0135172;
+      value : 0.0133782;
     }
     pg_pin ("VPWR") {
       voltage_name : "VPWR";
@@ -133,42 +134,42 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00__ci_sample") {
       clock : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00109556;
-      rise_capacitance : 0.00109308;
-      fall_capacitance : 0.00109804;
-      max_transition : 12.7637;
+      capacitance : 0.00138367;
+      rise_capacitance : 0.00139946;
+      fall_capacitance : 0.00136787;
+      max_transition : 13.053;
       internal_power () {
         when : "!D&!Q";
         rise_power ("hapgem_passive_1") {
-          index_1 ("0.085091");
-          values ("0.00246395");
+          index_1 ("0.08702");
+          values ("0.0060951");
         }
         fall_power ("hapgem_passive_1") {
-          index_1 ("0.085091");
-          values ("0.00234431");
+          index_1 ("0.08702");
+          values ("0.00103043");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power ("hapgem_passive_1") {
-          index_1 ("0.085091");
-          values ("0.00236735");
+          index_1 ("0.08702");
+          values ("0.00585112");
         }
         fall_power ("hapgem_passive_1") {
-          index_1 ("0.085091");
-          values ("0.00243449");
+          index_1 ("0.08702");
+          values ("0.000381789");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint ("hapgem_mpw_1") {
-          index_1 ("0.085091");
-          values ("0.412299");
+          index_1 ("0.08702");
+          values ("1.18123");
         }
         fall_constraint ("hapgem_mpw_1") {
-          index_1 ("0.085091");
-          values ("1.85057");
+          index_1 ("0.08702");
+          values ("3.45559");
         }
       }
     }
@@ -177,69 +178,69 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00__ci_sample") {
       nextstate_type : data;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.000902853;
-      rise_capacitance : 0.000908229;
-      fall_capacitance : 0.000897476;
-      max_transition : 12.7637;
+      capacitance : 0.00137494;
+      rise_capacitance : 0.00139857;
+      fall_capacitance : 0.00135131;
+      max_transition : 13.053;
       internal_power () {
         when : "!CLK&!Q";
         rise_power ("hapgem_passive_1") {
-          index_1 ("0.085091");
-          values ("0.00261475");
+          index_1 ("0.08702");
+          values ("0.00483811");
         }
         fall_power ("hapgem_passive_1") {
-          index_1 ("0.085091");
-          values ("0.00119731");
+          index_1 ("0.08702");
+          values ("0.000330296");
         }
       }
       internal_power () {
         when : "!CLK&Q";
         rise_power ("hapgem_passive_1") {
-          index_1 ("0.085091");
-          values ("0.00256517");
+          index_1 ("0.08702");
+          values ("0.0045082");
         }
         fall_power ("hapgem_passive_1") {
-          index_1 ("0.085091");
-          values ("0.00120468");
+          index_1 ("0.08702");
+          values ("0.000320511");
         }
       }
       internal_power () {
         when : "CLK&!Q";
         rise_power ("hapgem_passive_1") {
-          index_1 ("0.085091");
-          values ("0.000408653");
+          index_1 ("0.08702");
+          values ("0.000830925");
         }
         fall_power ("hapgem_passive_1") {
-          index_1 ("0.085091");
-          values ("0.000341684");
+          index_1 ("0.08702");
+          values ("0.000844406");
         }
       }
       internal_power () {
         when : "CLK&Q";
         rise_power ("hapgem_passive_1") {
-          index_1 ("0.085091");
-          values ("0.000408467");
+          index_1 ("0.08702");
+          values ("0.000792225");
         }
         fall_power ("hapgem_passive_1") {
-          index_1 ("0.085091");
-          values ("0.000341219");
+          index_1 ("0.08702");
+          values ("0.000877386");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint ("hapgem_constraint_1x1") {
-          index_1 ("0.085091");
-          index_2 ("0.085091");
+          index_1 ("0.08702");
+          index_2 ("0.08702");
           values ( \
-            "0.345683" \
+            "0.761426" \
             );
         }
         fall_constraint ("hapgem_constraint_1x1") {
-          index_1 ("0.085091");
-          index_2 ("0.085091");
+          index_1 ("0.08702");
+          index_2 ("0.08702");
           values ( \
-            "1.44478" \
+            "2.29334" \
             );
         }
       }
@@ -247,17 +248,17 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00__ci_sample") {
         related_pin : "CLK";
         timing_type : hold_rising;
         rise_constraint ("hapgem_constraint_1x1") {
-          index_1 ("0.085091");
-          index_2 ("0.085091");
+          index_1 ("0.08702");
+          index_2 ("0.08702");
           values ( \
-            "-0.0753412" \
+            "-0.145033" \
             );
         }
         fall_constraint ("hapgem_constraint_1x1") {
-          index_1 ("0.085091");
-          index_2 ("0.085091");
+          index_1 ("0.08702");
+          index_2 ("0.08702");
           values ( \
-            "-0.226024" \
+            "-0.253809" \
             );
         }
       }
@@ -268,54 +269,54 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00__ci_sample") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       max_capacitance : 0.162058;
-      max_transition : 12.7463;
+      max_transition : 13.0352;
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
         timing_type : rising_edge;
         cell_rise ("hapgem_delay_1x1") {
-          index_1 ("0.085091");
+          index_1 ("0.08702");
           index_2 ("0.0005");
           values ( \
-            "1.71235" \
+            "2.69822" \
             );
         }
         rise_transition ("hapgem_delay_1x1") {
-          index_1 ("0.085091");
+          index_1 ("0.08702");
           index_2 ("0.0005");
           values ( \
-            "0.143354" \
+            "0.258101" \
             );
         }
         cell_fall ("hapgem_delay_1x1") {
-          index_1 ("0.085091");
+          index_1 ("0.08702");
           index_2 ("0.0005");
           values ( \
-            "1.29985" \
+            "2.75201" \
             );
         }
         fall_transition ("hapgem_delay_1x1") {
-          index_1 ("0.085091");
+          index_1 ("0.08702");
           index_2 ("0.0005");
           values ( \
-            "0.0886513" \
+            "0.143641" \
             );
         }
       }
       internal_power () {
         related_pin : "CLK";
         rise_power ("hapgem_power_1x1") {
-          index_1 ("0.085091");
+          index_1 ("0.08702");
           index_2 ("0.0005");
           values ( \
-            "0.00593543" \
+            "0.0124289" \
             );
         }
         fall_power ("hapgem_power_1x1") {
-          index_1 ("0.085091");
+          index_1 ("0.08702");
           index_2 ("0.0005");
           values ( \
-            "0.00588653" \
+            "0.0132" \
             );
         }
       }

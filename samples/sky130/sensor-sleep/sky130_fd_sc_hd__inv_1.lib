@@ -2,12 +2,13 @@
  * Operating condition sensor-sleep: process section tt, 1.0 V, 25.0 C.
  * Conventions (thresholds, units, index grids, limits) follow the kit's shipped Liberty sky130_fd_sc_hd__tt_025C_1v80.lib;
  * every value table comes from our simulations.
- * slew grid = shipped tt_025C_1v80 grid x 8.5091, the ratio of sky130_fd_sc_hd__inv_1 output transition (mean of rise and fall, input 0.122474, load 0.00952062) at 1 V to that at 1.8 V; input_net_transition index refined: 1 geometric point(s) in interval(s) 3, 4 (0 = first); input_net_transition index refined: 3 geometric point(s) in interval(s) 5 (0 = first); total_output_net_capacitance index refined: 1 geometric point(s) in interval(s) 0, 1, 2 (0 = first); total_output_net_capacitance index refined: 3 geometric point(s) in interval(s) 5 (0 = first)
+ * slew grid = shipped tt_025C_1v80 grid x 8.7020, the ratio of sky130_fd_sc_hd__inv_1 output transition (mean of rise and fall, input 0.122474, load 0.00952062) at 1 V to that at 1.8 V; input_net_transition index refined: 1 geometric point(s) in interval(s) 3, 4 (0 = first); input_net_transition index refined: 3 geometric point(s) in interval(s) 5 (0 = first); total_output_net_capacitance index refined: 1 geometric point(s) in interval(s) 0, 1, 2 (0 = first); total_output_net_capacitance index refined: 3 geometric point(s) in interval(s) 5 (0 = first)
  * Energy: the mean of the charge drawn from the supplies and returned to the grounds, times the supply
  * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
  * minus the load share of C*V^2 (0.005 on a rising output, 0.999 on a falling one:
  * the shipped sky130_fd_sc_hd__inv_1's rise_power and fall_power slopes against load).
- * Setup, hold, recovery, removal, min_pulse_width: bisection to 8.51 ps on a 10% clock-to-output delay pushout (as the shipped library's violation_delay_degrade_pct), or the output failing to switch, or glitching through its threshold where it should hold.
+ * netlist view: extracted from the kit's layouts by magic 8.3.629 (device AD/AS/PD/PS, capacitance to ground and coupling)
+ * Setup, hold, recovery, removal, min_pulse_width: bisection to 8.7 ps on a 10% clock-to-output delay pushout (as the shipped library's violation_delay_degrade_pct), or the output failing to switch, or glitching through its threshold where it should hold.
  */
 library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00") {
   technology (cmos);
@@ -30,7 +31,7 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00") {
   nom_process : 1;
   nom_voltage : 1;
   nom_temperature : 25;
-  default_max_transition : 12.7637;
+  default_max_transition : 13.053;
   default_fanout_load : 1;
   default_cell_leakage_power : 0;
   default_inout_pin_cap : 0;
@@ -61,14 +62,14 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00") {
   }
   cell ("sky130_fd_sc_hd__inv_1") {
     area : 3.7536;
-    cell_leakage_power : 0.00103606;
+    cell_leakage_power : 0.0010267;
     leakage_power () {
       when : "!A";
-      value : 0.0010598;
+      value : 0.00105043;
     }
     leakage_power () {
       when : "A";
-      value : 0.00101231;
+      value : 0.00100297;
     }
     pg_pin ("VPWR") {
       voltage_name : "VPWR";
@@ -90,10 +91,10 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00168817;
-      rise_capacitance : 0.00169002;
-      fall_capacitance : 0.00168631;
-      max_transition : 12.7637;
+      capacitance : 0.00200503;
+      rise_capacitance : 0.00205535;
+      fall_capacitance : 0.00195471;
+      max_transition : 13.053;
     }
     pin ("Y") {
       direction : output;
@@ -101,120 +102,120 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00") {
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       max_capacitance : 0.181284;
-      max_transition : 12.7497;
+      max_transition : 13.0387;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise ("hapgem_delay_12x13") {
-          index_1 ("0.085091, 0.19614, 0.452115, 1.04215, 1.58224, 2.40222, 3.64715, 5.53726, 6.82284, 8.40689, 10.3587, 12.7637");
+          index_1 ("0.08702, 0.200587, 0.462363, 1.06577, 1.6181, 2.45667, 3.72982, 5.66277, 6.9775, 8.59746, 10.5935, 13.053");
           index_2 ("0.0005, 0.000817, 0.00133517, 0.002182, 0.00356533, 0.005826, 0.00952062, 0.0254232, 0.0678883, 0.086783, 0.110937, 0.141814, 0.181284");
           values ( \
-            "0.193659, 0.223147, 0.270236, 0.345577, 0.46658, 0.661955, 0.978973, 2.33709, 5.95822, 7.5691, 9.6283, 12.2606, 15.6254", \
-            "0.266277, 0.295327, 0.34187, 0.416766, 0.537784, 0.733642, 1.05148, 2.41124, 6.03333, 7.64435, 9.70367, 12.3361, 15.701", \
-            "0.439357, 0.467675, 0.513652, 0.587877, 0.708263, 0.903707, 1.22161, 2.58293, 6.2066, 7.8179, 9.87745, 12.51, 15.8751", \
-            "0.840859, 0.872546, 0.917733, 0.99106, 1.11034, 1.30493, 1.62214, 2.98337, 6.60872, 8.22046, 10.2804, 12.9133, 16.2787", \
-            "1.18326, 1.22769, 1.28603, 1.362, 1.48057, 1.67439, 1.99106, 3.35148, 6.97717, 8.58913, 10.6493, 13.2825, 16.648", \
-            "1.66481, 1.72912, 1.81246, 1.9164, 2.04433, 2.23688, 2.55266, 3.91174, 7.53713, 9.14924, 11.2096, 13.843, 17.2088", \
-            "2.33928, 2.43338, 2.55433, 2.70318, 2.88175, 3.09339, 3.40724, 4.76405, 8.38837, 10.0005, 12.0609, 14.6944, 18.0604", \
-            "3.27768, 3.41739, 3.59521, 3.81194, 4.06773, 4.36402, 4.70793, 6.06029, 9.68241, 11.2942, 13.3545, 15.9879, 19.354", \
-            "3.87404, 4.04517, 4.26189, 4.52452, 4.8324, 5.18633, 5.5895, 6.94292, 10.5633, 12.1748, 14.2349, 16.8682, 20.2342", \
-            "4.5736, 4.78339, 5.04823, 5.36748, 5.73938, 6.16351, 6.64287, 8.03143, 11.6493, 13.2604, 15.3202, 17.9533, 21.3191", \
-            "5.39235, 5.64985, 5.97397, 6.36317, 6.81361, 7.3238, 7.89599, 9.37384, 12.9881, 14.5987, 16.658, 19.2908, 22.6564", \
-            "6.34812, 6.66445, 7.06169, 7.53702, 8.08449, 8.7004, 9.38554, 11.0297, 14.6387, 16.2485, 18.3072, 20.9395, 24.3046" \
+            "0.282562, 0.311034, 0.357107, 0.431569, 0.551931, 0.746941, 1.06382, 2.42197, 6.04317, 7.65407, 9.71329, 12.3456, 15.7104", \
+            "0.355497, 0.383773, 0.429627, 0.504024, 0.624575, 0.820167, 1.13788, 2.4977, 6.11994, 7.73099, 9.79033, 12.4227, 15.7876", \
+            "0.531017, 0.558719, 0.604358, 0.678209, 0.798348, 0.9937, 1.31164, 2.6731, 6.29701, 7.90838, 9.96797, 12.6006, 15.9657", \
+            "0.943805, 0.971495, 1.01639, 1.08949, 1.20888, 1.40354, 1.72081, 3.08229, 6.70803, 8.31987, 10.3799, 13.0129, 16.3783", \
+            "1.3213, 1.35103, 1.39562, 1.46829, 1.58695, 1.78111, 2.09784, 3.45855, 7.08469, 8.69676, 10.757, 13.3903, 16.7559", \
+            "1.86139, 1.90329, 1.96303, 2.04502, 2.16291, 2.35601, 2.67188, 4.03134, 7.65718, 9.2694, 11.3299, 13.9634, 17.3293", \
+            "2.62295, 2.6831, 2.76844, 2.88421, 3.0344, 3.23122, 3.54556, 4.90283, 8.52753, 10.1397, 12.2003, 14.8339, 18.2001", \
+            "3.69185, 3.77975, 3.90341, 4.06966, 4.2832, 4.54737, 4.8751, 6.22823, 9.85074, 11.4626, 13.523, 16.1566, 19.5228", \
+            "4.37634, 4.48308, 4.63278, 4.83324, 5.08928, 5.40388, 5.78036, 7.13079, 10.7515, 12.3631, 14.4233, 17.0568, 20.4229", \
+            "5.1838, 5.31374, 5.49558, 5.73809, 6.04607, 6.42226, 6.86911, 8.24384, 11.8621, 13.4733, 15.5332, 18.1664, 21.5323", \
+            "6.13454, 6.29325, 6.51468, 6.8088, 7.18064, 7.63214, 8.1645, 9.61657, 13.2312, 14.8419, 16.9013, 19.5341, 22.8998", \
+            "7.25182, 7.44581, 7.71616, 8.07406, 8.52447, 9.06819, 9.70471, 11.3098, 14.9191, 16.529, 18.5878, 21.2201, 24.5854" \
             );
         }
         rise_transition ("hapgem_delay_12x13") {
-          index_1 ("0.085091, 0.19614, 0.452115, 1.04215, 1.58224, 2.40222, 3.64715, 5.53726, 6.82284, 8.40689, 10.3587, 12.7637");
+          index_1 ("0.08702, 0.200587, 0.462363, 1.06577, 1.6181, 2.45667, 3.72982, 5.66277, 6.9775, 8.59746, 10.5935, 13.053");
           index_2 ("0.0005, 0.000817, 0.00133517, 0.002182, 0.00356533, 0.005826, 0.00952062, 0.0254232, 0.0678883, 0.086783, 0.110937, 0.141814, 0.181284");
           values ( \
-            "0.12793, 0.166304, 0.229084, 0.331635, 0.49918, 0.772969, 1.22043, 3.14643, 8.2895, 10.5779, 13.5033, 17.2428, 22.0232", \
-            "0.128003, 0.166451, 0.229129, 0.3317, 0.499203, 0.772981, 1.22044, 3.14644, 8.2895, 10.5779, 13.5033, 17.2428, 22.0232", \
-            "0.128363, 0.167402, 0.229636, 0.331518, 0.499286, 0.772964, 1.22042, 3.14646, 8.28951, 10.5779, 13.5033, 17.2428, 22.0232", \
-            "0.170172, 0.194787, 0.245167, 0.336579, 0.49944, 0.772983, 1.22042, 3.14645, 8.28951, 10.5779, 13.5033, 17.2428, 22.0232", \
-            "0.241779, 0.259133, 0.293944, 0.367486, 0.510357, 0.773015, 1.22045, 3.14646, 8.28952, 10.5779, 13.5033, 17.2428, 22.0232", \
-            "0.358717, 0.380194, 0.409999, 0.456651, 0.567151, 0.794468, 1.22056, 3.14646, 8.28952, 10.5779, 13.5033, 17.2428, 22.0232", \
-            "0.540212, 0.567444, 0.602908, 0.647793, 0.714875, 0.887389, 1.25463, 3.14644, 8.28951, 10.5779, 13.5033, 17.2428, 22.0232", \
-            "0.822931, 0.856852, 0.899635, 0.952978, 1.0191, 1.1201, 1.39786, 3.14647, 8.28952, 10.5779, 13.5033, 17.2428, 22.0232", \
-            "1.01855, 1.05669, 1.10399, 1.16192, 1.23324, 1.32281, 1.53961, 3.15714, 8.28951, 10.5779, 13.5033, 17.2428, 22.0232", \
-            "1.26212, 1.30513, 1.35775, 1.42091, 1.49744, 1.59335, 1.75165, 3.20821, 8.28952, 10.5779, 13.5033, 17.2428, 22.0232", \
-            "1.56443, 1.61355, 1.67252, 1.74176, 1.8241, 1.92611, 2.05936, 3.31764, 8.28951, 10.5779, 13.5032, 17.2428, 22.0232", \
-            "1.93839, 1.99545, 2.06256, 2.13912, 2.22791, 2.33632, 2.47611, 3.50946, 8.28952, 10.5779, 13.5033, 17.2428, 22.0232" \
+            "0.236547, 0.274926, 0.337682, 0.440237, 0.607766, 0.881559, 1.32902, 3.25502, 8.39809, 10.6865, 13.6118, 17.3514, 22.1318", \
+            "0.236589, 0.274991, 0.337728, 0.440277, 0.607756, 0.881571, 1.32904, 3.25503, 8.39809, 10.6865, 13.6118, 17.3514, 22.1318", \
+            "0.236916, 0.274874, 0.337615, 0.440562, 0.607717, 0.881543, 1.32908, 3.25505, 8.39809, 10.6865, 13.6118, 17.3514, 22.1318", \
+            "0.250168, 0.283824, 0.341815, 0.440546, 0.607952, 0.881663, 1.32914, 3.25505, 8.3981, 10.6865, 13.6118, 17.3514, 22.1318", \
+            "0.297954, 0.324956, 0.372316, 0.458112, 0.611902, 0.881678, 1.32911, 3.25506, 8.3981, 10.6865, 13.6118, 17.3514, 22.1318", \
+            "0.413675, 0.429739, 0.461483, 0.525993, 0.653377, 0.894112, 1.3291, 3.25506, 8.3981, 10.6865, 13.6118, 17.3514, 22.1318", \
+            "0.608297, 0.627333, 0.654336, 0.692828, 0.78076, 0.973177, 1.35458, 3.25504, 8.3981, 10.6865, 13.6118, 17.3514, 22.1318", \
+            "0.908674, 0.931094, 0.963367, 1.00748, 1.0667, 1.1871, 1.48624, 3.25507, 8.3981, 10.6865, 13.6118, 17.3514, 22.1318", \
+            "1.11519, 1.13995, 1.17498, 1.22283, 1.28679, 1.37821, 1.62154, 3.26425, 8.3981, 10.6865, 13.6118, 17.3514, 22.1318", \
+            "1.37184, 1.39894, 1.43726, 1.48906, 1.55785, 1.64863, 1.82651, 3.31342, 8.3981, 10.6865, 13.6118, 17.3514, 22.1318", \
+            "1.69044, 1.72065, 1.76246, 1.81854, 1.89225, 1.9894, 2.1262, 3.42209, 8.3981, 10.6865, 13.6118, 17.3514, 22.1318", \
+            "2.08563, 2.11936, 2.16547, 2.22641, 2.30555, 2.40884, 2.54615, 3.61414, 8.3981, 10.6865, 13.6118, 17.3514, 22.1318" \
             );
         }
         cell_fall ("hapgem_delay_12x13") {
-          index_1 ("0.085091, 0.19614, 0.452115, 1.04215, 1.58224, 2.40222, 3.64715, 5.53726, 6.82284, 8.40689, 10.3587, 12.7637");
+          index_1 ("0.08702, 0.200587, 0.462363, 1.06577, 1.6181, 2.45667, 3.72982, 5.66277, 6.9775, 8.59746, 10.5935, 13.053");
           index_2 ("0.0005, 0.000817, 0.00133517, 0.002182, 0.00356533, 0.005826, 0.00952062, 0.0254232, 0.0678883, 0.086783, 0.110937, 0.141814, 0.181284");
           values ( \
-            "0.0767721, 0.0812885, 0.0884607, 0.0999347, 0.118337, 0.148233, 0.196927, 0.40619, 0.96474, 1.21325, 1.53093, 1.93703, 2.45615", \
-            "0.141921, 0.148921, 0.157587, 0.169753, 0.188095, 0.218008, 0.266684, 0.475933, 1.03447, 1.28297, 1.60066, 2.00676, 2.52587", \
-            "0.267307, 0.280881, 0.296808, 0.319144, 0.345321, 0.379636, 0.42807, 0.636978, 1.19532, 1.4438, 1.76147, 2.16754, 2.68666", \
-            "0.509731, 0.534233, 0.567135, 0.608404, 0.658749, 0.720024, 0.792861, 1.01015, 1.56769, 1.8161, 2.13368, 2.5397, 3.05875", \
-            "0.701293, 0.737036, 0.783378, 0.841623, 0.91188, 0.995825, 1.09507, 1.35264, 1.90885, 2.15704, 2.47446, 2.88038, 3.39935", \
-            "0.962772, 1.01446, 1.08066, 1.16319, 1.26251, 1.37926, 1.51546, 1.8594, 2.42737, 2.67512, 2.99219, 3.39784, 3.91659", \
-            "1.31607, 1.3909, 1.48681, 1.60525, 1.7462, 1.91059, 2.09991, 2.56747, 3.21629, 3.46298, 3.77921, 4.18421, 4.70246", \
-            "1.78928, 1.89848, 2.03794, 2.20886, 2.41105, 2.64438, 2.91028, 3.55407, 4.40384, 4.66224, 4.97653, 5.38002, 5.89706", \
-            "2.081, 2.21309, 2.38167, 2.58752, 2.83015, 3.10909, 3.42526, 4.18403, 5.17102, 5.4677, 5.7926, 6.19468, 6.71062", \
-            "2.41542, 2.57552, 2.77948, 3.02772, 3.31925, 3.65324, 4.03008, 4.9267, 6.07694, 6.41951, 6.79018, 7.19996, 7.71423", \
-            "2.79722, 2.9914, 3.2383, 3.53808, 3.889, 4.2896, 4.73964, 5.80197, 7.14663, 7.54344, 7.97119, 8.4341, 8.9526", \
-            "3.23103, 3.46668, 3.76581, 4.1283, 4.55133, 5.03242, 5.57096, 6.83253, 8.40929, 8.87048, 9.36572, 9.89963, 10.4776" \
+            "0.0916456, 0.095968, 0.102946, 0.114249, 0.132597, 0.162456, 0.211156, 0.420425, 0.97898, 1.22749, 1.54518, 1.95128, 2.47039", \
+            "0.162654, 0.167357, 0.174326, 0.185676, 0.204003, 0.233844, 0.282506, 0.491736, 1.0503, 1.29881, 1.61649, 2.02259, 2.54171", \
+            "0.305607, 0.31415, 0.327569, 0.343846, 0.368002, 0.399, 0.447478, 0.65643, 1.21475, 1.46328, 1.78093, 2.18702, 2.70613", \
+            "0.583566, 0.60004, 0.623792, 0.656866, 0.699895, 0.754436, 0.823359, 1.03797, 1.59562, 1.84402, 2.16158, 2.56759, 3.08665", \
+            "0.806071, 0.829717, 0.862867, 0.908411, 0.96777, 1.04355, 1.13638, 1.38826, 1.94447, 2.19263, 2.5101, 2.916, 3.43497", \
+            "1.11186, 1.14504, 1.19221, 1.25674, 1.34009, 1.44452, 1.57204, 1.90767, 2.47477, 2.72247, 3.03958, 3.44521, 3.96395", \
+            "1.52964, 1.57741, 1.64499, 1.73636, 1.85459, 2.00105, 2.17783, 2.63373, 3.28161, 3.52824, 3.84448, 4.24944, 4.76766", \
+            "2.09669, 2.1658, 2.26327, 2.39452, 2.56299, 2.77062, 3.01845, 3.6452, 4.49489, 4.75479, 5.06905, 5.47242, 5.98941", \
+            "2.45053, 2.5338, 2.65109, 2.80881, 3.01065, 3.2583, 3.55279, 4.29119, 5.27821, 5.57691, 5.90371, 6.30563, 6.82148", \
+            "2.8597, 2.96033, 3.10196, 3.29154, 3.53376, 3.82995, 4.18067, 5.05292, 6.20299, 6.54802, 6.9219, 7.33384, 7.84794", \
+            "3.33202, 3.45365, 3.62451, 3.85302, 4.14404, 4.4989, 4.91749, 5.95045, 7.29493, 7.69469, 8.12625, 8.59381, 9.11454", \
+            "3.87528, 4.0224, 4.2289, 4.50456, 4.85472, 5.28054, 5.78098, 7.00737, 8.58395, 9.04864, 9.54833, 10.0878, 10.6722" \
             );
         }
         fall_transition ("hapgem_delay_12x13") {
-          index_1 ("0.085091, 0.19614, 0.452115, 1.04215, 1.58224, 2.40222, 3.64715, 5.53726, 6.82284, 8.40689, 10.3587, 12.7637");
+          index_1 ("0.08702, 0.200587, 0.462363, 1.06577, 1.6181, 2.45667, 3.72982, 5.66277, 6.9775, 8.59746, 10.5935, 13.053");
           index_2 ("0.0005, 0.000817, 0.00133517, 0.002182, 0.00356533, 0.005826, 0.00952062, 0.0254232, 0.0678883, 0.086783, 0.110937, 0.141814, 0.181284");
           values ( \
-            "0.0198616, 0.0249358, 0.0341698, 0.0492332, 0.0738931, 0.114376, 0.180505, 0.465293, 1.22576, 1.56413, 1.99668, 2.54964, 3.25647", \
-            "0.0337293, 0.0356792, 0.0423196, 0.0546218, 0.0761497, 0.114674, 0.180626, 0.465294, 1.22578, 1.56414, 1.9967, 2.54964, 3.25647", \
-            "0.0703529, 0.0713592, 0.0831771, 0.0906648, 0.10354, 0.13337, 0.188573, 0.465477, 1.22583, 1.56423, 1.99672, 2.54971, 3.25652", \
-            "0.135239, 0.144172, 0.156929, 0.173638, 0.196394, 0.221569, 0.255646, 0.477603, 1.22594, 1.56427, 1.99678, 2.5497, 3.25655", \
-            "0.195181, 0.209486, 0.226558, 0.248625, 0.274807, 0.307179, 0.346998, 0.522622, 1.22589, 1.56423, 1.99676, 2.5497, 3.25648", \
-            "0.288186, 0.306325, 0.329013, 0.357592, 0.391196, 0.431488, 0.480542, 0.630926, 1.24238, 1.56588, 1.99676, 2.5497, 3.25648", \
-            "0.428477, 0.452452, 0.482979, 0.519775, 0.563131, 0.613828, 0.674979, 0.844883, 1.33147, 1.61822, 2.0139, 2.55015, 3.25648", \
-            "0.639017, 0.671632, 0.712473, 0.760788, 0.817232, 0.882451, 0.958729, 1.16608, 1.55998, 1.79402, 2.13498, 2.61397, 3.27195", \
-            "0.781818, 0.819604, 0.866436, 0.92234, 0.987008, 1.06072, 1.14674, 1.37672, 1.75929, 1.95891, 2.26399, 2.70613, 3.32545", \
-            "0.957065, 1.00067, 1.05493, 1.1193, 1.19326, 1.27751, 1.37464, 1.63051, 2.03885, 2.19924, 2.46134, 2.85922, 3.43252", \
-            "1.17203, 1.22264, 1.28526, 1.35937, 1.44435, 1.54069, 1.65085, 1.93654, 2.38554, 2.53915, 2.7506, 3.09506, 3.61333", \
-            "1.43634, 1.49474, 1.56692, 1.65231, 1.74991, 1.86036, 1.98573, 2.30618, 2.80086, 2.9692, 3.16198, 3.44257, 3.89473" \
+            "0.0352065, 0.0408484, 0.0501353, 0.0652011, 0.0899879, 0.130428, 0.196574, 0.481342, 1.24181, 1.58017, 2.01273, 2.56568, 3.27251", \
+            "0.0429293, 0.0467771, 0.0552331, 0.0681323, 0.090866, 0.130649, 0.196704, 0.481399, 1.24183, 1.58019, 2.01274, 2.56569, 3.27253", \
+            "0.084251, 0.0872849, 0.0913732, 0.0981588, 0.116032, 0.145035, 0.202546, 0.481713, 1.24195, 1.58027, 2.01274, 2.56574, 3.27256", \
+            "0.158469, 0.167227, 0.17466, 0.189885, 0.208173, 0.233498, 0.268271, 0.492976, 1.24193, 1.58026, 2.01279, 2.56571, 3.27256", \
+            "0.228336, 0.236847, 0.250779, 0.268091, 0.291257, 0.321312, 0.360369, 0.538123, 1.24196, 1.58028, 2.01285, 2.56576, 3.27259", \
+            "0.332182, 0.343793, 0.36076, 0.383037, 0.41253, 0.44982, 0.49735, 0.647451, 1.2595, 1.58226, 2.01285, 2.56576, 3.27259", \
+            "0.487444, 0.502912, 0.525095, 0.553841, 0.591363, 0.638252, 0.696636, 0.865393, 1.35154, 1.63749, 2.03183, 2.56647, 3.27259", \
+            "0.719223, 0.740236, 0.769063, 0.807278, 0.855491, 0.9152, 0.98838, 1.19349, 1.58687, 1.8196, 2.1588, 2.63564, 3.2908", \
+            "0.875216, 0.899017, 0.932466, 0.976276, 1.03144, 1.09931, 1.18145, 1.40895, 1.79191, 1.98968, 2.2928, 2.73219, 3.34827", \
+            "1.06577, 1.09353, 1.13183, 1.18237, 1.24547, 1.32259, 1.41546, 1.66839, 2.07837, 2.23749, 2.49704, 2.89154, 3.46096", \
+            "1.29895, 1.33106, 1.37518, 1.43321, 1.50573, 1.59373, 1.69889, 1.98153, 2.4323, 2.58698, 2.79575, 3.13622, 3.64982", \
+            "1.58423, 1.62126, 1.67225, 1.739, 1.82224, 1.92298, 2.04251, 2.35941, 2.85614, 3.02569, 3.2198, 3.49578, 3.94225" \
             );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power ("hapgem_power_12x13") {
-          index_1 ("0.085091, 0.19614, 0.452115, 1.04215, 1.58224, 2.40222, 3.64715, 5.53726, 6.82284, 8.40689, 10.3587, 12.7637");
+          index_1 ("0.08702, 0.200587, 0.462363, 1.06577, 1.6181, 2.45667, 3.72982, 5.66277, 6.9775, 8.59746, 10.5935, 13.053");
           index_2 ("0.0005, 0.000817, 0.00133517, 0.002182, 0.00356533, 0.005826, 0.00952062, 0.0254232, 0.0678883, 0.086783, 0.110937, 0.141814, 0.181284");
           values ( \
-            "0.000677994, 0.000848003, 0.00112029, 0.00155708, 0.0022595, 0.00339423, 0.00523574, 0.0131255, 0.0341623, 0.0435207, 0.0554812, 0.0706479, 0.08728", \
-            "0.000651287, 0.000818754, 0.00108818, 0.00152303, 0.00222605, 0.00336465, 0.00521217, 0.0131133, 0.0341567, 0.0435161, 0.0554778, 0.0706448, 0.0872776", \
-            "0.000627892, 0.000793571, 0.00106042, 0.00149242, 0.00219205, 0.00332877, 0.00517772, 0.0130901, 0.0341443, 0.0435056, 0.0554686, 0.0706383, 0.0872854", \
-            "0.000611362, 0.000777285, 0.00104186, 0.00147164, 0.00216845, 0.00330162, 0.0051471, 0.0130606, 0.0341269, 0.0434912, 0.0554571, 0.0706291, 0.0872734", \
-            "0.000605334, 0.000767752, 0.0010341, 0.00146273, 0.00215859, 0.00329044, 0.00513425, 0.0130447, 0.0341142, 0.0434801, 0.0554479, 0.0706222, 0.0872674", \
-            "0.00059953, 0.000763388, 0.00102486, 0.00145399, 0.00214912, 0.00327998, 0.00512243, 0.0130292, 0.0340988, 0.043466, 0.055435, 0.0706123, 0.0872702", \
-            "0.000591918, 0.000754869, 0.00101915, 0.00144533, 0.00214029, 0.0032703, 0.00511163, 0.0130152, 0.0340822, 0.0434499, 0.0554198, 0.0706014, 0.0872854", \
-            "0.000585544, 0.000748115, 0.00101139, 0.0014387, 0.00213215, 0.00326136, 0.00510176, 0.0130027, 0.0340661, 0.0434332, 0.0554034, 0.0705887, 0.0873016", \
-            "0.000582745, 0.000744965, 0.00100799, 0.00143488, 0.00212869, 0.00325702, 0.00509711, 0.0129969, 0.0340585, 0.0434252, 0.0553953, 0.0705827, 0.0873225", \
-            "0.00058014, 0.000742048, 0.00100479, 0.00143135, 0.00212464, 0.00325298, 0.00509264, 0.0129914, 0.0340513, 0.0434175, 0.0553873, 0.0705782, 0.0873601", \
-            "0.000577766, 0.000739362, 0.00100176, 0.00142802, 0.00212093, 0.00324928, 0.00508836, 0.0129861, 0.0340445, 0.0434102, 0.0553795, 0.0705738, 0.087405", \
-            "0.000575713, 0.000736975, 0.000999018, 0.00142491, 0.00211747, 0.00324543, 0.00508424, 0.0129811, 0.0340381, 0.0434033, 0.0553724, 0.070571, 0.087469" \
+            "0.00112512, 0.00129001, 0.00155709, 0.00198915, 0.00268785, 0.00382033, 0.00566093, 0.0135506, 0.0345877, 0.0439462, 0.0559074, 0.0710987, 0.0882046", \
+            "0.00108993, 0.00125372, 0.00151988, 0.00195193, 0.00265261, 0.00378947, 0.00563606, 0.0135375, 0.0345817, 0.0439412, 0.0559033, 0.0710951, 0.0882052", \
+            "0.00105965, 0.00122224, 0.00148655, 0.00191617, 0.00261451, 0.00375053, 0.00559929, 0.0135125, 0.0345684, 0.0439301, 0.0558937, 0.0710874, 0.0881967", \
+            "0.00103911, 0.00120087, 0.00146363, 0.00189136, 0.002587, 0.00371966, 0.00556526, 0.0134803, 0.034549, 0.043914, 0.0558811, 0.0710781, 0.0882027", \
+            "0.00103022, 0.00119088, 0.00145361, 0.00188062, 0.0025754, 0.0037068, 0.00555066, 0.0134627, 0.0345349, 0.0439017, 0.0558705, 0.0710705, 0.0882022", \
+            "0.00102015, 0.00118155, 0.00144406, 0.00187057, 0.0025646, 0.00369497, 0.0055375, 0.0134458, 0.0345181, 0.0438862, 0.0558568, 0.0710589, 0.0881979", \
+            "0.00101325, 0.00117425, 0.00143477, 0.00186105, 0.00255445, 0.00368398, 0.00552541, 0.0134303, 0.0345, 0.0438684, 0.0558398, 0.0710461, 0.088209", \
+            "0.00100479, 0.00116533, 0.00142686, 0.00185263, 0.00254484, 0.00367381, 0.00551431, 0.0134165, 0.0344823, 0.0438503, 0.0558217, 0.0710311, 0.0882216", \
+            "0.00100099, 0.00116136, 0.00142266, 0.00184829, 0.00254043, 0.00366898, 0.00550909, 0.0134101, 0.034474, 0.0438415, 0.0558127, 0.0710244, 0.0882391", \
+            "0.000997356, 0.0011576, 0.0014187, 0.00184395, 0.00253644, 0.00366422, 0.00550407, 0.013404, 0.0344662, 0.0438331, 0.0558038, 0.0710176, 0.0882653", \
+            "0.000993952, 0.00115406, 0.00141496, 0.00183999, 0.0025321, 0.00366005, 0.00549923, 0.0133982, 0.0344587, 0.0438252, 0.0557956, 0.0710125, 0.0883087", \
+            "0.000990814, 0.00115075, 0.00141146, 0.00183623, 0.00252805, 0.00365572, 0.00549454, 0.0133926, 0.0344517, 0.0438177, 0.0557877, 0.071008, 0.088363" \
             );
         }
         fall_power ("hapgem_power_12x13") {
-          index_1 ("0.085091, 0.19614, 0.452115, 1.04215, 1.58224, 2.40222, 3.64715, 5.53726, 6.82284, 8.40689, 10.3587, 12.7637");
+          index_1 ("0.08702, 0.200587, 0.462363, 1.06577, 1.6181, 2.45667, 3.72982, 5.66277, 6.9775, 8.59746, 10.5935, 13.053");
           index_2 ("0.0005, 0.000817, 0.00133517, 0.002182, 0.00356533, 0.005826, 0.00952062, 0.0254232, 0.0678883, 0.086783, 0.110937, 0.141814, 0.181284");
           values ( \
-            "0.000229172, 8.44473e-05, -0.000164661, -0.000579353, -0.0012643, -0.0023895, -0.00423233, -0.0121725, -0.0333812, -0.0428183, -0.0548824, -0.0703042, -0.090018", \
-            "0.000203008, 5.64182e-05, -0.000198614, -0.000600278, -0.00128022, -0.00240065, -0.00424057, -0.0121779, -0.0333856, -0.0428225, -0.0548865, -0.0703078, -0.0900215", \
-            "0.000186511, 6.20604e-05, -0.000191565, -0.000619248, -0.00131688, -0.00243544, -0.00426405, -0.012192, -0.0333971, -0.0428337, -0.0548969, -0.0703186, -0.0900322", \
-            "0.000127079, -2.19509e-05, -0.000242916, -0.00065917, -0.00132685, -0.00241779, -0.00428678, -0.0121936, -0.0333934, -0.0428293, -0.054892, -0.0703135, -0.0900264", \
-            "0.000122153, -2.65344e-05, -0.000275498, -0.000672413, -0.00134361, -0.00245839, -0.00427638, -0.0121982, -0.0333934, -0.0428286, -0.054891, -0.0703117, -0.0900245", \
-            "0.000106084, -4.22941e-05, -0.000285533, -0.000696618, -0.001369, -0.00247595, -0.00429682, -0.0122065, -0.033396, -0.0428303, -0.0548921, -0.0703121, -0.0900241", \
-            "9.23056e-05, -5.54381e-05, -0.000301576, -0.000709496, -0.00138353, -0.00249325, -0.00431579, -0.0122171, -0.0334014, -0.0428344, -0.0548948, -0.0703143, -0.0900254", \
-            "8.16244e-05, -6.80667e-05, -0.000315693, -0.000724977, -0.00140026, -0.00251094, -0.00433513, -0.0122323, -0.0334099, -0.0428412, -0.0549005, -0.0703184, -0.0900285", \
-            "7.65748e-05, -7.35549e-05, -0.000322018, -0.000731904, -0.00140769, -0.00251927, -0.00434455, -0.0122423, -0.0334156, -0.0428458, -0.0549041, -0.0703216, -0.0900314", \
-            "7.17931e-05, -7.88538e-05, -0.000327771, -0.000738474, -0.00141495, -0.00252724, -0.00435351, -0.012252, -0.0334219, -0.0428513, -0.0549085, -0.0703251, -0.090034", \
-            "6.75094e-05, -8.36874e-05, -0.000333241, -0.000744587, -0.00142173, -0.0025349, -0.00436203, -0.0122618, -0.0334282, -0.042858, -0.0549143, -0.0703294, -0.090038", \
-            "6.37256e-05, -8.80934e-05, -0.000338249, -0.000750315, -0.00142817, -0.00254212, -0.00437016, -0.0122715, -0.0334365, -0.0428643, -0.0549205, -0.0703346, -0.0900422" \
+            "0.00077696, 0.000622215, 0.000367293, -5.16699e-05, -0.000739029, -0.00186534, -0.00370864, -0.0116491, -0.0328578, -0.0422947, -0.0543586, -0.0697804, -0.0894942", \
+            "0.000740314, 0.000587563, 0.000344566, -6.83376e-05, -0.000753213, -0.00187669, -0.00371781, -0.0116553, -0.0328629, -0.0422997, -0.0543635, -0.0697853, -0.089499", \
+            "0.0007465, 0.000584743, 0.000325307, -9.70012e-05, -0.000806197, -0.00189875, -0.00374005, -0.0116695, -0.0328744, -0.0423109, -0.0543747, -0.0697958, -0.0895094", \
+            "0.00069338, 0.000548017, 0.000280963, -0.000140772, -0.000776191, -0.00190809, -0.00376085, -0.0116715, -0.0328709, -0.0423066, -0.0543694, -0.0697903, -0.0895037", \
+            "0.000659265, 0.000516498, 0.000266834, -0.00015298, -0.000813986, -0.00192333, -0.00376098, -0.0116765, -0.0328711, -0.0423061, -0.0543685, -0.0697886, -0.0895014", \
+            "0.000646783, 0.000494167, 0.000241449, -0.000164547, -0.000838614, -0.00194987, -0.00377288, -0.0116853, -0.032874, -0.0423081, -0.0543697, -0.0697895, -0.0895015", \
+            "0.000629101, 0.000475369, 0.000227034, -0.000184773, -0.000860544, -0.00197057, -0.00379566, -0.0116972, -0.0328799, -0.0423125, -0.0543731, -0.069792, -0.089503", \
+            "0.000614007, 0.000460439, 0.000210047, -0.000201988, -0.000879356, -0.00199105, -0.00381611, -0.0117128, -0.0328891, -0.04232, -0.054379, -0.0697962, -0.0895067", \
+            "0.000606514, 0.000453712, 0.000202566, -0.000210211, -0.000887697, -0.00200047, -0.00382634, -0.0117235, -0.0328951, -0.042325, -0.0543827, -0.0697996, -0.0895092", \
+            "0.000600116, 0.000446884, 0.000195401, -0.000217764, -0.000895985, -0.00200943, -0.00383608, -0.0117339, -0.032902, -0.0423309, -0.0543878, -0.0698037, -0.0895125", \
+            "0.000593999, 0.000440511, 0.000188653, -0.000224944, -0.000903763, -0.00201795, -0.00384536, -0.0117444, -0.0329088, -0.0423378, -0.0543938, -0.0698088, -0.0895166", \
+            "0.000588324, 0.000434607, 0.000182361, -0.000231756, -0.000911169, -0.00202604, -0.00385433, -0.0117549, -0.0329178, -0.0423448, -0.0544003, -0.0698142, -0.0895211" \
             );
         }
       }

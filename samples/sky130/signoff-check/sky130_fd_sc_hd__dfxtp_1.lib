@@ -7,6 +7,7 @@
  * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
  * minus the load share of C*V^2 (0.005 on a rising output, 0.999 on a falling one:
  * the shipped sky130_fd_sc_hd__inv_1's rise_power and fall_power slopes against load).
+ * netlist view: extracted from the kit's layouts by magic 8.3.629 (device AD/AS/PD/PS, capacitance to ground and coupling)
  * Setup, hold, recovery, removal, min_pulse_width: bisection to 1 ps on a 10% clock-to-output delay pushout (as the shipped library's violation_delay_degrade_pct), or the output failing to switch, or glitching through its threshold where it should hold.
  */
 library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
@@ -75,38 +76,38 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
   }
   cell ("sky130_fd_sc_hd__dfxtp_1") {
     area : 20.0192;
-    cell_leakage_power : 0.0591742;
+    cell_leakage_power : 0.0589275;
     leakage_power () {
       when : "!CLK&!D&!Q";
-      value : 0.0602422;
+      value : 0.0599796;
     }
     leakage_power () {
       when : "!CLK&!D&Q";
-      value : 0.0565736;
+      value : 0.0563279;
     }
     leakage_power () {
       when : "CLK&!D&!Q";
-      value : 0.0564503;
+      value : 0.0562077;
     }
     leakage_power () {
       when : "CLK&!D&Q";
-      value : 0.0538531;
+      value : 0.0536074;
     }
     leakage_power () {
       when : "!CLK&D&!Q";
-      value : 0.0618522;
+      value : 0.0616096;
     }
     leakage_power () {
       when : "!CLK&D&Q";
-      value : 0.0580289;
+      value : 0.0577845;
     }
     leakage_power () {
       when : "CLK&D&!Q";
-      value : 0.0645732;
+      value : 0.0643295;
     }
     leakage_power () {
       when : "CLK&D&Q";
-      value : 0.0618203;
+      value : 0.0615739;
     }
     pg_pin ("VPWR") {
       voltage_name : "VPWR";
@@ -133,30 +134,30 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
       clock : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00132949;
-      rise_capacitance : 0.00133096;
-      fall_capacitance : 0.00132803;
+      capacitance : 0.00157794;
+      rise_capacitance : 0.00160538;
+      fall_capacitance : 0.00155051;
       max_transition : 1.5;
       internal_power () {
         when : "!D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.00889212");
+          values ("0.0224323");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.00853615");
+          values ("0.020175");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.00860475");
+          values ("0.021146");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.00882381");
+          values ("0.0214864");
         }
       }
       timing () {
@@ -164,11 +165,11 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
         timing_type : min_pulse_width;
         rise_constraint ("hapgem_mpw_1") {
           index_1 ("0.01");
-          values ("0.0524902");
+          values ("0.123128");
         }
         fall_constraint ("hapgem_mpw_1") {
           index_1 ("0.01");
-          values ("0.127669");
+          values ("0.234635");
         }
       }
     }
@@ -177,52 +178,52 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
       nextstate_type : data;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00108894;
-      rise_capacitance : 0.00109027;
-      fall_capacitance : 0.00108761;
+      capacitance : 0.0015173;
+      rise_capacitance : 0.00154066;
+      fall_capacitance : 0.00149394;
       max_transition : 1.5;
       internal_power () {
         when : "!CLK&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.0094602");
+          values ("0.0164137");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.00859032");
+          values ("0.0143867");
         }
       }
       internal_power () {
         when : "!CLK&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.00927684");
+          values ("0.0157566");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.00858915");
+          values ("0.0145073");
         }
       }
       internal_power () {
         when : "CLK&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.00136735");
+          values ("0.00278074");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.000994076");
+          values ("0.0025955");
         }
       }
       internal_power () {
         when : "CLK&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.00135805");
+          values ("0.00261345");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.000993676");
+          values ("0.00271893");
         }
       }
       timing () {
@@ -232,14 +233,14 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
           index_1 ("0.01");
           index_2 ("0.01");
           values ( \
-            "0.0359375" \
+            "0.0729167" \
             );
         }
         fall_constraint ("hapgem_constraint_1x1") {
           index_1 ("0.01");
           index_2 ("0.01");
           values ( \
-            "0.0828125" \
+            "0.113542" \
             );
         }
       }
@@ -250,14 +251,14 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
           index_1 ("0.01");
           index_2 ("0.01");
           values ( \
-            "-0.0203125" \
+            "-0.03125" \
             );
         }
         fall_constraint ("hapgem_constraint_1x1") {
           index_1 ("0.01");
           index_2 ("0.01");
           values ( \
-            "-0.0380208" \
+            "-0.0338542" \
             );
         }
       }
@@ -277,28 +278,28 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
           index_1 ("0.01");
           index_2 ("0.0005");
           values ( \
-            "0.16803" \
+            "0.271274" \
             );
         }
         rise_transition ("hapgem_delay_1x1") {
           index_1 ("0.01");
           index_2 ("0.0005");
           values ( \
-            "0.0147108" \
+            "0.0255355" \
             );
         }
         cell_fall ("hapgem_delay_1x1") {
           index_1 ("0.01");
           index_2 ("0.0005");
           values ( \
-            "0.150076" \
+            "0.286853" \
             );
         }
         fall_transition ("hapgem_delay_1x1") {
           index_1 ("0.01");
           index_2 ("0.0005");
           values ( \
-            "0.0107715" \
+            "0.0182263" \
             );
         }
       }
@@ -308,14 +309,14 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
           index_1 ("0.01");
           index_2 ("0.0005");
           values ( \
-            "0.0214801" \
+            "0.0414337" \
             );
         }
         fall_power ("hapgem_power_1x1") {
           index_1 ("0.01");
           index_2 ("0.0005");
           values ( \
-            "0.0217348" \
+            "0.0438568" \
             );
         }
       }

@@ -7,6 +7,7 @@
  * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
  * minus the load share of C*V^2 (0.005 on a rising output, 0.999 on a falling one:
  * the shipped sky130_fd_sc_hd__inv_1's rise_power and fall_power slopes against load).
+ * netlist view: extracted from the kit's layouts by magic 8.3.629 (device AD/AS/PD/PS, capacitance to ground and coupling)
  * Setup, hold, recovery, removal, min_pulse_width: bisection to 1 ps on a 10% clock-to-output delay pushout (as the shipped library's violation_delay_degrade_pct), or the output failing to switch, or glitching through its threshold where it should hold.
  */
 library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80") {
@@ -61,14 +62,14 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80") {
   }
   cell ("sky130_fd_sc_hd__inv_1") {
     area : 3.7536;
-    cell_leakage_power : 0.00471311;
+    cell_leakage_power : 0.00469629;
     leakage_power () {
       when : "!A";
-      value : 0.00346169;
+      value : 0.00344485;
     }
     leakage_power () {
       when : "A";
-      value : 0.00596454;
+      value : 0.00594772;
     }
     pg_pin ("VPWR") {
       voltage_name : "VPWR";
@@ -90,9 +91,9 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00205555;
-      rise_capacitance : 0.00205504;
-      fall_capacitance : 0.00205606;
+      capacitance : 0.0024185;
+      rise_capacitance : 0.00242238;
+      fall_capacitance : 0.00241462;
       max_transition : 1.5;
     }
     pin ("Y") {
@@ -110,72 +111,72 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.185946, 0.282311, 0.428616, 0.650743, 0.801826, 0.987985, 1.21737, 1.5");
           index_2 ("0.0005, 0.000817, 0.00133517, 0.002182, 0.00356533, 0.005826, 0.00952062, 0.0254232, 0.0678883, 0.086783, 0.110937, 0.141814, 0.181284");
           values ( \
-            "0.0172241, 0.0199552, 0.0242689, 0.0310617, 0.0417885, 0.0588881, 0.086428, 0.203861, 0.516519, 0.655581, 0.83334, 1.06057, 1.35102", \
-            "0.0229726, 0.0255186, 0.0296481, 0.0363177, 0.0470168, 0.0642127, 0.0919161, 0.209657, 0.522488, 0.661576, 0.839355, 1.0666, 1.35707", \
-            "0.0349283, 0.0384605, 0.0433567, 0.0499076, 0.0603779, 0.0774258, 0.105136, 0.223159, 0.536277, 0.675414, 0.853235, 1.08051, 1.37101", \
-            "0.0540569, 0.0596978, 0.0674561, 0.0778885, 0.0916219, 0.109516, 0.136958, 0.25485, 0.568255, 0.707469, 0.885358, 1.1127, 1.40324", \
-            "0.0677698, 0.0748968, 0.0847839, 0.098039, 0.115337, 0.137699, 0.166646, 0.284225, 0.597634, 0.736883, 0.914811, 1.14219, 1.43277", \
-            "0.0853935, 0.0944105, 0.106952, 0.123758, 0.145734, 0.173946, 0.209886, 0.329187, 0.642403, 0.781662, 0.959612, 1.18702, 1.47763", \
-            "0.108667, 0.11985, 0.135519, 0.156733, 0.184614, 0.220414, 0.265769, 0.397923, 0.710661, 0.849872, 1.0278, 1.25521, 1.54584", \
-            "0.140142, 0.153733, 0.172999, 0.199423, 0.234508, 0.279868, 0.337382, 0.500468, 0.814749, 0.953821, 1.13165, 1.35899, 1.64958", \
-            "0.160069, 0.175, 0.196235, 0.225532, 0.264703, 0.315625, 0.380393, 0.563561, 0.885768, 1.02472, 1.20245, 1.42972, 1.72026", \
-            "0.183613, 0.199955, 0.223292, 0.255648, 0.29921, 0.356219, 0.429072, 0.635079, 0.973457, 1.11225, 1.28985, 1.517, 1.80745", \
-            "0.211536, 0.229382, 0.254951, 0.290569, 0.338821, 0.40244, 0.484216, 0.71607, 1.0817, 1.22031, 1.39772, 1.62471, 1.91504", \
-            "0.2448, 0.264242, 0.292194, 0.331281, 0.384531, 0.455252, 0.546812, 0.80774, 1.21453, 1.35369, 1.53088, 1.75765, 2.04778" \
+            "0.0249013, 0.0274929, 0.0316461, 0.0382815, 0.0488842, 0.0659099, 0.0934159, 0.210838, 0.523503, 0.662567, 0.840327, 1.06756, 1.35801", \
+            "0.0302171, 0.0327422, 0.0368293, 0.0434316, 0.0540752, 0.0712161, 0.0988843, 0.216619, 0.529462, 0.668554, 0.846336, 1.07358, 1.36405", \
+            "0.0439525, 0.0464209, 0.0503634, 0.0568141, 0.0672954, 0.0843538, 0.112049, 0.230089, 0.543233, 0.682377, 0.860201, 1.08748, 1.37798", \
+            "0.0681657, 0.0723115, 0.0784195, 0.0871637, 0.0993158, 0.116308, 0.143764, 0.26172, 0.575173, 0.714398, 0.892299, 1.11964, 1.4102", \
+            "0.0855833, 0.0908457, 0.0985989, 0.109631, 0.124877, 0.145433, 0.1734, 0.29105, 0.604526, 0.74379, 0.92173, 1.14912, 1.43971", \
+            "0.107852, 0.114522, 0.124367, 0.138393, 0.157705, 0.183563, 0.217578, 0.335968, 0.649261, 0.788537, 0.966504, 1.19392, 1.48455", \
+            "0.136528, 0.144954, 0.15739, 0.175184, 0.199694, 0.232467, 0.275312, 0.404655, 0.717479, 0.856711, 1.03466, 1.26208, 1.55273", \
+            "0.174141, 0.184592, 0.200135, 0.222473, 0.253474, 0.295065, 0.349349, 0.507829, 0.821527, 0.960619, 1.13847, 1.36583, 1.65645", \
+            "0.197434, 0.209008, 0.226257, 0.251181, 0.285911, 0.33267, 0.393818, 0.571741, 0.892525, 1.0315, 1.20925, 1.43654, 1.7271", \
+            "0.224556, 0.237304, 0.256392, 0.284086, 0.322854, 0.375314, 0.444136, 0.644202, 0.980191, 1.11901, 1.29662, 1.5238, 1.81428", \
+            "0.256275, 0.270294, 0.291334, 0.321969, 0.365092, 0.423777, 0.501109, 0.726267, 1.08842, 1.22705, 1.40448, 1.63149, 1.92184", \
+            "0.293579, 0.308945, 0.332063, 0.365833, 0.413615, 0.479026, 0.565729, 0.819157, 1.22147, 1.36041, 1.53761, 1.76441, 2.05456" \
             );
         }
         rise_transition ("hapgem_delay_12x13") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.185946, 0.282311, 0.428616, 0.650743, 0.801826, 0.987985, 1.21737, 1.5");
           index_2 ("0.0005, 0.000817, 0.00133517, 0.002182, 0.00356533, 0.005826, 0.00952062, 0.0254232, 0.0678883, 0.086783, 0.110937, 0.141814, 0.181284");
           values ( \
-            "0.0112954, 0.0146279, 0.0200695, 0.0289573, 0.0434723, 0.0671858, 0.105941, 0.272736, 0.718122, 0.916295, 1.16963, 1.49347, 1.90745", \
-            "0.0116561, 0.014678, 0.0200661, 0.0289649, 0.0434767, 0.0671938, 0.105947, 0.272738, 0.718123, 0.916296, 1.16963, 1.49348, 1.90745", \
-            "0.0181987, 0.0201213, 0.0238151, 0.0310645, 0.0440152, 0.0672479, 0.105969, 0.27275, 0.718124, 0.916299, 1.16963, 1.49348, 1.90745", \
-            "0.0292373, 0.0326672, 0.0377196, 0.0448588, 0.0544962, 0.0729333, 0.107486, 0.272747, 0.71813, 0.916299, 1.16963, 1.49348, 1.90745", \
-            "0.0374122, 0.0419393, 0.0481514, 0.0566217, 0.0681047, 0.0840747, 0.114473, 0.272746, 0.718124, 0.916299, 1.16963, 1.49348, 1.90745", \
-            "0.0480359, 0.053975, 0.0619135, 0.0724646, 0.0863769, 0.1048, 0.131172, 0.275189, 0.718127, 0.916297, 1.16963, 1.49348, 1.90745", \
-            "0.0616471, 0.0691756, 0.0794817, 0.0930669, 0.110551, 0.133011, 0.162599, 0.28945, 0.718126, 0.916301, 1.16963, 1.49348, 1.90745", \
-            "0.0790987, 0.088569, 0.101758, 0.119314, 0.1418, 0.17016, 0.206226, 0.325099, 0.720592, 0.916297, 1.16963, 1.49348, 1.90745", \
-            "0.089823, 0.100269, 0.115054, 0.134887, 0.160502, 0.192696, 0.23303, 0.355175, 0.729356, 0.918495, 1.16963, 1.49348, 1.90745", \
-            "0.102266, 0.11378, 0.130142, 0.152438, 0.181506, 0.218126, 0.263639, 0.395853, 0.746737, 0.928225, 1.17144, 1.49348, 1.90745", \
-            "0.116847, 0.129362, 0.147381, 0.172271, 0.205116, 0.246779, 0.298391, 0.444613, 0.77568, 0.948383, 1.18206, 1.49478, 1.90745", \
-            "0.134082, 0.147607, 0.16731, 0.194814, 0.231684, 0.278959, 0.337671, 0.500838, 0.81992, 0.982614, 1.20532, 1.50614, 1.9082" \
+            "0.0202009, 0.0235244, 0.0289629, 0.037848, 0.0523581, 0.0760743, 0.114828, 0.281621, 0.727008, 0.92518, 1.17851, 1.50236, 1.91633", \
+            "0.0202308, 0.0235525, 0.0289835, 0.037864, 0.0523681, 0.0760751, 0.114831, 0.281622, 0.727009, 0.925181, 1.17852, 1.50236, 1.91633", \
+            "0.0237687, 0.026292, 0.0309345, 0.0387629, 0.0524523, 0.0761232, 0.114862, 0.281636, 0.727014, 0.925186, 1.17852, 1.50236, 1.91633", \
+            "0.0376965, 0.0404775, 0.0446854, 0.0504308, 0.0608486, 0.0803667, 0.115803, 0.281637, 0.727011, 0.925186, 1.17852, 1.50236, 1.91633", \
+            "0.0481105, 0.0515336, 0.0565217, 0.0638129, 0.0740033, 0.0905019, 0.121962, 0.281641, 0.727016, 0.925187, 1.17852, 1.50236, 1.91633", \
+            "0.0619764, 0.0661815, 0.0723236, 0.0812115, 0.0935937, 0.110895, 0.137566, 0.28362, 0.727015, 0.925187, 1.17852, 1.50237, 1.91633", \
+            "0.0796557, 0.0850822, 0.092959, 0.104141, 0.11948, 0.140202, 0.168588, 0.297057, 0.727017, 0.925187, 1.17852, 1.50236, 1.91633", \
+            "0.101976, 0.108989, 0.119239, 0.133661, 0.153224, 0.179131, 0.213339, 0.331695, 0.729188, 0.925187, 1.17852, 1.50237, 1.91633", \
+            "0.115301, 0.123212, 0.134847, 0.151252, 0.173505, 0.202805, 0.240939, 0.361206, 0.737602, 0.927138, 1.17852, 1.50237, 1.91633", \
+            "0.130458, 0.139288, 0.152395, 0.170994, 0.196337, 0.229636, 0.272491, 0.401531, 0.754585, 0.936521, 1.18012, 1.50236, 1.91633", \
+            "0.147754, 0.157589, 0.172242, 0.193221, 0.221997, 0.259865, 0.308393, 0.4508, 0.783086, 0.956303, 1.19041, 1.50352, 1.91633", \
+            "0.167713, 0.178562, 0.194811, 0.2183, 0.250823, 0.293912, 0.349055, 0.507627, 0.82682, 0.990091, 1.2133, 1.51455, 1.91699" \
             );
         }
         cell_fall ("hapgem_delay_12x13") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.185946, 0.282311, 0.428616, 0.650743, 0.801826, 0.987985, 1.21737, 1.5");
           index_2 ("0.0005, 0.000817, 0.00133517, 0.002182, 0.00356533, 0.005826, 0.00952062, 0.0254232, 0.0678883, 0.086783, 0.110937, 0.141814, 0.181284");
           values ( \
-            "0.0102671, 0.0114668, 0.0133374, 0.0162562, 0.0208664, 0.0282473, 0.0401931, 0.0913441, 0.227738, 0.288415, 0.36598, 0.465132, 0.591876", \
-            "0.0138543, 0.0155264, 0.0178588, 0.020952, 0.025604, 0.0330436, 0.0450399, 0.0962584, 0.23268, 0.293362, 0.370929, 0.470084, 0.59683", \
-            "0.0179303, 0.0206192, 0.0243298, 0.029276, 0.0357954, 0.0443422, 0.0563594, 0.107629, 0.244089, 0.304776, 0.382347, 0.481506, 0.608255", \
-            "0.0214402, 0.0256643, 0.0314672, 0.0393454, 0.0497379, 0.0631603, 0.0804085, 0.134095, 0.270513, 0.331197, 0.408768, 0.507926, 0.634674", \
-            "0.0217414, 0.0270455, 0.0343906, 0.0443397, 0.0574586, 0.0743592, 0.0959987, 0.158542, 0.294778, 0.355441, 0.432995, 0.532141, 0.658881", \
-            "0.0197391, 0.0264522, 0.0357522, 0.0483241, 0.0648421, 0.0861968, 0.113434, 0.191678, 0.33176, 0.392358, 0.469865, 0.568972, 0.695683", \
-            "0.0137622, 0.0222013, 0.0339518, 0.0498232, 0.0706964, 0.0976328, 0.13198, 0.230211, 0.388237, 0.448669, 0.526043, 0.625047, 0.751679", \
-            "0.00110825, 0.0116947, 0.0264611, 0.0464306, 0.072747, 0.106771, 0.150132, 0.273738, 0.469572, 0.534647, 0.611791, 0.710547, 0.83698", \
-            "-0.00894255, 0.00289304, 0.0194247, 0.041782, 0.0713074, 0.10952, 0.158221, 0.296994, 0.516103, 0.588691, 0.670408, 0.768941, 0.895191", \
-            "-0.0223432, -0.00914946, 0.00931259, 0.0343429, 0.0674184, 0.110291, 0.165, 0.320845, 0.56621, 0.64727, 0.738396, 0.841146, 0.967126", \
-            "-0.039964, -0.0252874, -0.00471984, 0.0232544, 0.0602796, 0.108352, 0.169767, 0.344819, 0.619803, 0.710421, 0.812157, 0.926529, 1.05606", \
-            "-0.062858, -0.0465794, -0.0236989, 0.00749805, 0.0488904, 0.102734, 0.171639, 0.368262, 0.676651, 0.778054, 0.891757, 1.01942, 1.16294" \
+            "0.0137078, 0.0148187, 0.0165945, 0.0194339, 0.0239901, 0.0313438, 0.0432789, 0.094426, 0.230821, 0.291499, 0.369063, 0.468215, 0.59496", \
+            "0.0182633, 0.0194791, 0.0212716, 0.0241374, 0.0287423, 0.0361466, 0.0481285, 0.0993385, 0.235762, 0.296444, 0.374012, 0.473167, 0.599914", \
+            "0.0247934, 0.0267127, 0.029644, 0.0338146, 0.0395678, 0.047428, 0.0594318, 0.110706, 0.247168, 0.307855, 0.385429, 0.484587, 0.611337", \
+            "0.0320407, 0.0351925, 0.0397927, 0.0463914, 0.0555668, 0.0678769, 0.0841788, 0.137158, 0.273586, 0.334272, 0.411846, 0.511004, 0.637754", \
+            "0.0350417, 0.03899, 0.044804, 0.0531568, 0.0646793, 0.0802192, 0.100684, 0.161585, 0.297843, 0.358511, 0.436069, 0.535217, 0.661958", \
+            "0.0365026, 0.0414788, 0.0488241, 0.0593444, 0.0739115, 0.0935038, 0.11925, 0.195322, 0.334818, 0.395422, 0.472931, 0.572042, 0.698756", \
+            "0.0348063, 0.0410855, 0.0503841, 0.0636558, 0.0820509, 0.106777, 0.139236, 0.234707, 0.391276, 0.451719, 0.5291, 0.628112, 0.754747", \
+            "0.0274286, 0.0353529, 0.047038, 0.0637982, 0.0870122, 0.11823, 0.159195, 0.279314, 0.473016, 0.537712, 0.61483, 0.713598, 0.840038", \
+            "0.02046, 0.0293282, 0.0424261, 0.061222, 0.0872806, 0.122347, 0.168374, 0.30321, 0.519923, 0.592081, 0.673437, 0.771982, 0.898244", \
+            "0.0104281, 0.0203354, 0.0350156, 0.0560697, 0.0852989, 0.124669, 0.176364, 0.327782, 0.570448, 0.651027, 0.741732, 0.844176, 0.970168", \
+            "-0.00350889, 0.00756043, 0.0239649, 0.0475345, 0.0802752, 0.12444, 0.182501, 0.352571, 0.62451, 0.714588, 0.815851, 0.929812, 1.0591", \
+            "-0.0223931, -0.0100697, 0.00824724, 0.0345813, 0.0712345, 0.120733, 0.185892, 0.376928, 0.681888, 0.782683, 0.895854, 1.02305, 1.16617" \
             );
         }
         fall_transition ("hapgem_delay_12x13") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.185946, 0.282311, 0.428616, 0.650743, 0.801826, 0.987985, 1.21737, 1.5");
           index_2 ("0.0005, 0.000817, 0.00133517, 0.002182, 0.00356533, 0.005826, 0.00952062, 0.0254232, 0.0678883, 0.086783, 0.110937, 0.141814, 0.181284");
           values ( \
-            "0.00451755, 0.00582208, 0.00801234, 0.0115867, 0.0174228, 0.0269701, 0.0425744, 0.109748, 0.289124, 0.368938, 0.470967, 0.601395, 0.768121", \
-            "0.00707417, 0.00805896, 0.0095963, 0.0124814, 0.0177141, 0.0269969, 0.0425874, 0.109753, 0.289125, 0.36894, 0.470969, 0.601396, 0.768122", \
-            "0.0119131, 0.0137769, 0.0158981, 0.018976, 0.0231773, 0.0303341, 0.0439009, 0.109768, 0.289143, 0.368948, 0.470977, 0.601402, 0.768127", \
-            "0.0202206, 0.0229478, 0.0265029, 0.0312416, 0.0375335, 0.0460036, 0.0571612, 0.112335, 0.289135, 0.368954, 0.470975, 0.601401, 0.768123", \
-            "0.0269106, 0.0301575, 0.0345969, 0.0404047, 0.0482851, 0.0585404, 0.0720266, 0.121412, 0.289146, 0.368944, 0.47098, 0.601401, 0.768128", \
-            "0.0357062, 0.0398136, 0.0453883, 0.0528007, 0.0625269, 0.0751888, 0.091606, 0.142009, 0.2931, 0.369556, 0.470979, 0.601406, 0.768129", \
-            "0.0476877, 0.0528575, 0.0598665, 0.0692553, 0.0814791, 0.0972114, 0.117431, 0.177736, 0.311427, 0.381057, 0.475348, 0.601685, 0.768129", \
-            "0.0641012, 0.0706338, 0.079509, 0.0913093, 0.106688, 0.126371, 0.151529, 0.225175, 0.35526, 0.416048, 0.500617, 0.616269, 0.77244", \
-            "0.0745452, 0.0818294, 0.0917756, 0.10504, 0.122279, 0.144373, 0.172482, 0.254224, 0.391805, 0.447395, 0.526072, 0.635252, 0.784312", \
-            "0.0868462, 0.0949511, 0.106061, 0.120955, 0.140312, 0.165106, 0.196589, 0.287513, 0.438582, 0.491672, 0.563777, 0.665588, 0.806547", \
-            "0.101385, 0.110343, 0.122811, 0.13947, 0.161195, 0.189042, 0.22434, 0.325707, 0.492278, 0.549685, 0.617314, 0.710849, 0.842587", \
-            "0.118617, 0.128542, 0.142406, 0.16106, 0.185444, 0.216708, 0.256322, 0.369535, 0.553735, 0.616724, 0.688924, 0.775499, 0.896842" \
+            "0.00809616, 0.00943326, 0.0116058, 0.0151837, 0.0210186, 0.0305651, 0.0461676, 0.11334, 0.292716, 0.372529, 0.474558, 0.604986, 0.771711", \
+            "0.00958991, 0.0106116, 0.012413, 0.0156, 0.0210862, 0.0305813, 0.0461862, 0.113346, 0.292718, 0.372531, 0.474559, 0.604986, 0.771712", \
+            "0.0158213, 0.0171583, 0.0188886, 0.0216035, 0.0256544, 0.0332311, 0.0471159, 0.113371, 0.292732, 0.372535, 0.474566, 0.604991, 0.771718", \
+            "0.026401, 0.0282941, 0.031087, 0.0351133, 0.0407966, 0.0486039, 0.0595142, 0.115626, 0.292725, 0.372544, 0.474566, 0.604993, 0.771713", \
+            "0.0344895, 0.0368169, 0.0401968, 0.045213, 0.0521864, 0.0617274, 0.0746903, 0.124261, 0.292736, 0.372534, 0.474571, 0.604992, 0.771718", \
+            "0.0452815, 0.0482709, 0.0526225, 0.0588494, 0.0674611, 0.0791359, 0.0948082, 0.144388, 0.296437, 0.373054, 0.47457, 0.604996, 0.77172", \
+            "0.0598258, 0.0635507, 0.0690696, 0.0768708, 0.0876462, 0.102131, 0.12134, 0.180243, 0.314392, 0.384239, 0.478722, 0.605226, 0.77172", \
+            "0.0794513, 0.0841757, 0.0910732, 0.100931, 0.114449, 0.132548, 0.156374, 0.228199, 0.357747, 0.418824, 0.503631, 0.619508, 0.775861", \
+            "0.0916924, 0.0969828, 0.104786, 0.115827, 0.130995, 0.151285, 0.177918, 0.25756, 0.394039, 0.449922, 0.528876, 0.638305, 0.787573", \
+            "0.106015, 0.111961, 0.120694, 0.133082, 0.150104, 0.172866, 0.20267, 0.29123, 0.440931, 0.493937, 0.566341, 0.668423, 0.809626", \
+            "0.12273, 0.129395, 0.139191, 0.153107, 0.172219, 0.197761, 0.231161, 0.329842, 0.494855, 0.551988, 0.619621, 0.713448, 0.845464", \
+            "0.142316, 0.149787, 0.160736, 0.176367, 0.197833, 0.226511, 0.263977, 0.374147, 0.55657, 0.619251, 0.691196, 0.777847, 0.899484" \
             );
         }
       }
@@ -185,36 +186,36 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.185946, 0.282311, 0.428616, 0.650743, 0.801826, 0.987985, 1.21737, 1.5");
           index_2 ("0.0005, 0.000817, 0.00133517, 0.002182, 0.00356533, 0.005826, 0.00952062, 0.0254232, 0.0678883, 0.086783, 0.110937, 0.141814, 0.181284");
           values ( \
-            "0.00220592, 0.00280747, 0.00375498, 0.0052427, 0.00758695, 0.0113188, 0.0173255, 0.0429332, 0.11111, 0.141432, 0.180117, 0.228642, 0.284325", \
-            "0.00207546, 0.00264144, 0.00355372, 0.0050179, 0.00736364, 0.0111241, 0.0171739, 0.0428596, 0.11108, 0.141407, 0.180097, 0.22863, 0.284328", \
-            "0.00202459, 0.00255653, 0.00342807, 0.00485397, 0.00716052, 0.0108996, 0.0169579, 0.0427215, 0.111014, 0.141353, 0.180055, 0.228604, 0.28435", \
-            "0.00206218, 0.00257438, 0.00342246, 0.00480391, 0.00705949, 0.0107496, 0.0167654, 0.0425249, 0.110897, 0.141256, 0.179977, 0.228554, 0.284361", \
-            "0.00213337, 0.00263702, 0.00346849, 0.00483265, 0.00706804, 0.0107273, 0.0167124, 0.0424256, 0.110813, 0.141183, 0.179915, 0.228516, 0.284387", \
-            "0.00227024, 0.00276304, 0.00357737, 0.00492061, 0.00713065, 0.0107601, 0.0167087, 0.0423522, 0.110721, 0.141096, 0.17984, 0.22847, 0.284435", \
-            "0.00251284, 0.00298989, 0.00378366, 0.00510165, 0.0072807, 0.0108733, 0.0167802, 0.0423308, 0.110638, 0.141012, 0.17976, 0.228425, 0.284519", \
-            "0.00292804, 0.00338121, 0.00414624, 0.00543016, 0.00756935, 0.0111153, 0.0169688, 0.0423985, 0.110598, 0.140954, 0.179697, 0.228398, 0.284667", \
-            "0.00323179, 0.0036692, 0.00441484, 0.00567631, 0.00779032, 0.0113078, 0.0171286, 0.0424829, 0.110609, 0.140951, 0.179684, 0.228407, 0.284811", \
-            "0.00362235, 0.00404102, 0.0047632, 0.00599734, 0.00808109, 0.0115651, 0.0173484, 0.0426147, 0.11065, 0.140974, 0.179694, 0.22844, 0.285014", \
-            "0.00412204, 0.00451896, 0.00521306, 0.00641388, 0.00846079, 0.011905, 0.0176443, 0.042808, 0.110734, 0.141032, 0.179735, 0.228503, 0.285275", \
-            "0.00475834, 0.0051305, 0.00579158, 0.00695216, 0.00895404, 0.01235, 0.0180375, 0.0430808, 0.110874, 0.141141, 0.17982, 0.228616, 0.28565" \
+            "0.00369884, 0.00426606, 0.00517425, 0.00662368, 0.00893764, 0.012651, 0.0186489, 0.0442533, 0.112431, 0.142752, 0.18143, 0.229897, 0.28533", \
+            "0.00347908, 0.0040331, 0.00493008, 0.00637739, 0.00870598, 0.012452, 0.0184929, 0.0441752, 0.112398, 0.142725, 0.181409, 0.229883, 0.285332", \
+            "0.00334077, 0.00387714, 0.00475132, 0.0061691, 0.00847166, 0.0122075, 0.0182636, 0.0440286, 0.112327, 0.142668, 0.181363, 0.229856, 0.285353", \
+            "0.00332487, 0.0038414, 0.00469073, 0.00607355, 0.00833587, 0.0120278, 0.0180469, 0.043816, 0.112199, 0.142561, 0.181277, 0.2298, 0.285361", \
+            "0.0033685, 0.00387906, 0.0047163, 0.0060866, 0.00832701, 0.0119916, 0.0179815, 0.043707, 0.112109, 0.142481, 0.18121, 0.229758, 0.285384", \
+            "0.00347511, 0.00397766, 0.00480201, 0.00615497, 0.00837364, 0.0120103, 0.0179661, 0.0436231, 0.112009, 0.142389, 0.181129, 0.229709, 0.285431", \
+            "0.00367903, 0.00417122, 0.00498082, 0.00631339, 0.00850541, 0.0121091, 0.0180251, 0.0435919, 0.111917, 0.142295, 0.181041, 0.229657, 0.285512", \
+            "0.00403933, 0.00451726, 0.00530737, 0.00661401, 0.00877257, 0.0123344, 0.0182008, 0.0436498, 0.111867, 0.142228, 0.18097, 0.229624, 0.285657", \
+            "0.00430645, 0.00477507, 0.00555249, 0.00684266, 0.0089805, 0.012517, 0.0183531, 0.0437292, 0.111872, 0.14222, 0.180953, 0.229629, 0.285801", \
+            "0.00465323, 0.0051105, 0.00587247, 0.00714275, 0.00925619, 0.0127633, 0.0185644, 0.0438558, 0.111909, 0.142237, 0.180957, 0.22966, 0.286006", \
+            "0.00510137, 0.00554484, 0.00628793, 0.00753398, 0.00961798, 0.0130905, 0.018851, 0.0440434, 0.111989, 0.142292, 0.180994, 0.229721, 0.28627", \
+            "0.00567796, 0.00610486, 0.00682504, 0.00804144, 0.0100895, 0.0135206, 0.0192336, 0.0443101, 0.112124, 0.142396, 0.181074, 0.229831, 0.286649" \
             );
         }
         fall_power ("hapgem_power_12x13") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.185946, 0.282311, 0.428616, 0.650743, 0.801826, 0.987985, 1.21737, 1.5");
           index_2 ("0.0005, 0.000817, 0.00133517, 0.002182, 0.00356533, 0.005826, 0.00952062, 0.0254232, 0.0678883, 0.086783, 0.110937, 0.141814, 0.181284");
           values ( \
-            "0.00071481, 0.00029174, -0.000445228, -0.00171873, -0.00388057, -0.00748526, -0.0134294, -0.0391285, -0.107835, -0.138409, -0.177495, -0.227461, -0.291333", \
-            "0.000502153, 5.95126e-05, -0.000672081, -0.00190988, -0.0040309, -0.00759292, -0.0135022, -0.0391597, -0.107848, -0.138421, -0.177505, -0.227469, -0.29134", \
-            "0.000347881, -0.000136348, -0.000882795, -0.00210666, -0.00426439, -0.00777606, -0.0136394, -0.0392236, -0.107876, -0.138444, -0.177524, -0.227485, -0.291354", \
-            "0.000281576, -0.000214183, -0.00100945, -0.00231942, -0.00445522, -0.00798574, -0.013838, -0.0393315, -0.107922, -0.138479, -0.177551, -0.227506, -0.291369", \
-            "0.000318134, -0.00018491, -0.00100677, -0.00234414, -0.00451733, -0.00807679, -0.0139292, -0.0394085, -0.107959, -0.138509, -0.177575, -0.227525, -0.291384", \
-            "0.000434561, -8.6033e-05, -0.000935829, -0.00230176, -0.00451225, -0.00811969, -0.0140044, -0.0394939, -0.108008, -0.13855, -0.177608, -0.227552, -0.291405", \
-            "0.000666591, 0.000120142, -0.0007562, -0.00216088, -0.00441994, -0.00807579, -0.0140153, -0.0395614, -0.108064, -0.138597, -0.177648, -0.227584, -0.291432", \
-            "0.00108328, 0.000507313, -0.000406723, -0.00186073, -0.00417896, -0.00790027, -0.0139113, -0.0395785, -0.10811, -0.138641, -0.177687, -0.227618, -0.29146", \
-            "0.00139287, 0.000799836, -0.000138529, -0.00162192, -0.00397669, -0.00773903, -0.0137949, -0.0395472, -0.108121, -0.138654, -0.1777, -0.227631, -0.291471", \
-            "0.0017922, 0.00118038, 0.00021591, -0.00130211, -0.00369896, -0.0075103, -0.0136182, -0.0394747, -0.108113, -0.138654, -0.177704, -0.227636, -0.291477", \
-            "0.00230341, 0.00167117, 0.000678007, -0.000878875, -0.00332486, -0.00719325, -0.0133636, -0.039347, -0.108078, -0.13863, -0.177691, -0.227629, -0.291473", \
-            "0.00295381, 0.00229953, 0.00127466, -0.000325714, -0.00282754, -0.00676309, -0.0130082, -0.0391458, -0.108002, -0.138574, -0.17765, -0.227599, -0.291452" \
+            "0.00254203, 0.00207015, 0.00128116, -3.68549e-05, -0.0022275, -0.00584728, -0.0117982, -0.0375013, -0.106207, -0.136782, -0.175868, -0.225834, -0.289706", \
+            "0.00230269, 0.00184717, 0.00107939, -0.000209524, -0.00236526, -0.00594938, -0.0118695, -0.0375332, -0.106222, -0.136795, -0.175879, -0.225843, -0.289713", \
+            "0.00207456, 0.00162857, 0.000865552, -0.000452449, -0.00259983, -0.00612918, -0.0120056, -0.0375989, -0.106252, -0.136819, -0.175899, -0.22586, -0.289728", \
+            "0.00192659, 0.00144424, 0.000635447, -0.000661596, -0.00281336, -0.00635035, -0.0122119, -0.0377112, -0.1063, -0.136856, -0.175929, -0.225882, -0.289745", \
+            "0.00192097, 0.00142213, 0.000604728, -0.000723027, -0.00289417, -0.00645703, -0.0123083, -0.0377919, -0.106339, -0.136889, -0.175954, -0.225903, -0.289761", \
+            "0.00198526, 0.00147413, 0.0006409, -0.000713662, -0.00291836, -0.00651498, -0.0123977, -0.0378826, -0.106392, -0.136931, -0.175989, -0.225931, -0.289784", \
+            "0.00215787, 0.00163134, 0.000775773, -0.000608173, -0.00285124, -0.0064933, -0.0124237, -0.0379582, -0.106451, -0.136983, -0.176032, -0.225967, -0.289812", \
+            "0.0025027, 0.00195478, 0.0010713, -0.000351221, -0.00264262, -0.00634329, -0.0123385, -0.0379858, -0.106505, -0.137031, -0.176075, -0.226004, -0.289843", \
+            "0.00276855, 0.00220916, 0.00130832, -0.000138299, -0.00245998, -0.0061968, -0.0122326, -0.0379604, -0.106518, -0.137047, -0.176092, -0.226019, -0.289857", \
+            "0.00312058, 0.00254726, 0.00162639, 0.00015235, -0.00220494, -0.0059839, -0.0120677, -0.0378946, -0.106514, -0.137051, -0.176098, -0.226027, -0.289865", \
+            "0.00358048, 0.00299145, 0.00204781, 0.000542053, -0.00185644, -0.00568576, -0.0118267, -0.037774, -0.106483, -0.137032, -0.176088, -0.226022, -0.289864", \
+            "0.00417472, 0.00356842, 0.00259934, 0.00105759, -0.0013888, -0.00527754, -0.0114867, -0.0375808, -0.106412, -0.136981, -0.176051, -0.225997, -0.289847" \
             );
         }
       }
