@@ -307,7 +307,8 @@ def test_ctrl_c_is_one_line_and_leaves_no_scratch_folder(long_run):
     proc, scratch = long_run
     os.killpg(proc.pid, signal.SIGINT)   # what Ctrl-C does: the whole foreground group
     _, err = proc.communicate(timeout=120)
-    lines = [l for l in err.splitlines() if not l.startswith(("  decks ", "sky130/"))]   # progress lines
+    # Progress lines: the decks, the run's summary, and the extraction's report where its cache is new.
+    lines = [l for l in err.splitlines() if not l.startswith(("  decks ", "sky130/", "sky130: extracted "))]
     print(f"exit {proc.returncode}: {lines}")
     assert proc.returncode == 130 and lines == [
         "hapgem: interrupted; the results cached so far are kept, nothing half-written is left"]

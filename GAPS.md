@@ -20,7 +20,7 @@ extracted netlists are 10% for delay, transition and pin capacitance, 15% for in
 | `sky130-leakage-power` | sky130 `leakage_power` (per `when`), median error | 35% (the energy bar) | default cells 467.8%; CI sample 220.8% | the kit's values are 10–1000× below what its own netlists and models give in ngspice (nand2_1 `!A&!B`: 0.03 pW shipped, 3.4 pW ours; reports/accuracy.md) | `make compare`; CI: `pytest tests/test_gaps.py -k sky130-leakage-power` |
 | `sky130-hidden-power` | sky130 hidden power (input `internal_power` with no output switching), median error | 35% (the energy bar) | default cells 90.2%; CI sample 92.7% | the kit's hidden-power tables follow the VDD-only reading (21% against it), ours the mean of supply and ground charge, one reading for every table (reports/accuracy.md) | `make compare`; CI: `pytest tests/test_gaps.py -k sky130-hidden-power` |
 | `sg13g2-hidden-power` | sg13g2 hidden power (input `internal_power` with no output switching), median error | 35% (the energy bar) | default cells 41.0%; CI sample 53.4% | in the clock gate and the flop: `slgcp_1` 87.8%, `dfrbpq_1` 41.9%, where the combinational cells agree to 13% and `dlhq_1` to 9.7% (reports/accuracy/compare_sg13g2.md); not yet studied | `make compare` (reports/accuracy/compare_sg13g2.md); CI: `pytest tests/test_gaps.py -k sg13g2-hidden-power` |
-| `sg13g2-pin-capacitance` | sg13g2 input pin `capacitance` / `rise_capacitance` / `fall_capacitance`, median error | 10% (as sky130's) | default cells 22.5%; with the input-ramp window of issue 11, 18.5% on the default cells in both views, ours high on every pin; CI sample 23.6% (schematic view, before issue 11) | ours above the kit's; not yet studied (it makes sg13g2 paths run late in OpenSTA, reports/accuracy.md section 4) | `make compare`; CI: `pytest tests/test_gaps.py -k sg13g2-pin-capacitance` |
+| `sg13g2-pin-capacitance` | sg13g2 input pin `capacitance` / `rise_capacitance` / `fall_capacitance`, median error | 10% (as sky130's) | default cells 22.5%; with the input-ramp window of issue 11, 18.5% on the default cells in both views, ours high on every pin; CI sample on extracted netlists 31.2% (23.6% from the schematic before issue 11) | ours above the kit's; not yet studied (it makes sg13g2 paths run late in OpenSTA, reports/accuracy.md section 4) | `make compare`; CI: `pytest tests/test_gaps.py -k sg13g2-pin-capacitance` |
 | `sky130-extracted-cell-rise` | sky130 `cell_rise` median error on extracted netlists (issue 11's CI bound) | 10% | CI sample 10.8% (inv_1 27%, nand2_1 18%, buf_1 12%, o21ai_2 2.5%); sg13g2's CI sample meets it (3.9% / 5.2% / 2.8% / 4.2%) | ours slow, worst on the smallest cells; cause not found | `hapgem compare` on the CI sample; CI: `pytest tests/test_accuracy.py -k 'median and sky130-cell_rise'` |
 | `sky130-internal-fall-power` | sky130 `internal_power` `fall_power`, median error, extracted default cells | 15% (issue 11) | 18.1% (the schematic view gave 7.1%) | likely the C·V² load share, read from the shipped `inv_1` (README, Energy), which the extracted view's wiring capacitance shifts; not investigated | `make views` (view-study table, sky130) |
 | `sky130-sequential-internal-power` | sky130 sequential cells' `internal_power` `rise_power` / `fall_power`, median error | 15% (issue 11) | 112% / 132% (6 points, the first grid point) | not found | `make views` (view-study table, sky130) |
