@@ -86,11 +86,15 @@ def _line_of(text: str) -> int:
 # (issue 11) are held in tests/test_power.py.
 
 FIGURES = {
+    "sg13g2-pin-capacitance": ("sg13g2", ("pin capacitance",), 0.10, "both"),
+}
+# Figures that were rows until the CI sample ran on extracted netlists (issue 11): met there, held
+# with the same bounds, unmarked.
+MET = {
     "sky130-clock-to-q": ("sky130", ("clock_to_q cell_rise", "clock_to_q cell_fall"), 0.25, "seq"),
     "sky130-enable-to-q": ("sky130", ("enable_to_q cell_rise", "enable_to_q cell_fall"), 0.25, "seq"),
     "sky130-d-to-q": ("sky130", ("d_to_q cell_rise", "d_to_q cell_fall"), 0.25, "seq"),
     "sky130-pin-capacitance": ("sky130", ("pin capacitance",), 0.10, "both"),
-    "sg13g2-pin-capacitance": ("sg13g2", ("pin capacitance",), 0.10, "both"),
 }
 
 
@@ -101,9 +105,19 @@ def medians(sample_errors):
             for key, df in sample_errors.items()}
 
 
-@pytest.mark.parametrize("row", [pytest.param(r, marks=gap(r)) for r in FIGURES])
-def test_listed_figure(medians, row):
-    kit, arc_types, bound, which = FIGURES[row]
+def _median_within_bound(medians, row, figures):
+    kit, arc_types, bound, which = figures[row]
     got = {a: medians[kit, which][a] for a in arc_types}
     print(f"{row}: " + ", ".join(f"{a} median {100 * m:.1f}%" for a, m in got.items()) + f" (bound {100 * bound:.0f}%)")
     assert max(got.values()) <= bound
+
+
+@pytest.mark.parametrize("row", [pytest.param(r, marks=gap(r)) for r in FIGURES])
+def test_listed_figure(medians, row):
+    _median_within_bound(medians, row, FIGURES)
+
+
+@pytest.mark.parametrize("row", MET)
+def test_figure_met_on_extracted_netlists(medians, row):
+    assert row not in gap_rows()
+    _median_within_bound(medians, row, MET)

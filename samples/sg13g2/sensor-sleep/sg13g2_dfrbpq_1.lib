@@ -7,11 +7,7 @@
  * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
  * minus the load share of C*V^2 (0.500 on a rising output, 0.501 on a falling one:
  * the shipped sg13g2_inv_1's rise_power and fall_power slopes against load).
- * Hidden power (internal_power on input pins, per `when`): energy per input edge, the supplies' reading
- * weighted 0.500 on the powered pins and 0.500 on the grounded ones (1 - the rising share,
- * the falling share), as the kit's output energies weigh them; leakage x window taken out.
- * leakage_power (per `when`): the power every source delivers into the cell in the held state (powered
- * pg_pins, and inputs held high: their gate current), gmin 1e-15 S; cell_leakage_power: their mean.
+ * netlist view: schematic, /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
  * Setup, hold, recovery, removal, min_pulse_width: bisection to 2.6 ps on a 10% clock-to-output delay pushout (the shipped library states none), or the output failing to switch, or glitching through its threshold where it should hold.
  */
 library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
@@ -78,14 +74,14 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
   }
   cell ("sg13g2_dfrbpq_1") {
     area : 48.9888;
-    cell_leakage_power : 146.5;
+    cell_leakage_power : 144.339;
     leakage_power () {
       when : "!CLK&!D&!RESET_B&!Q";
       value : 124.992;
     }
     leakage_power () {
       when : "CLK&!D&!RESET_B&!Q";
-      value : 119.745;
+      value : 118.177;
     }
     leakage_power () {
       when : "!CLK&D&!RESET_B&!Q";
@@ -93,39 +89,39 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&!Q";
-      value : 130.448;
+      value : 128.882;
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&Q";
-      value : 174.692;
+      value : 173.007;
     }
     leakage_power () {
       when : "CLK&D&!RESET_B&!Q";
-      value : 121.456;
+      value : 119.887;
     }
     leakage_power () {
       when : "CLK&!D&RESET_B&!Q";
-      value : 127.503;
+      value : 124.37;
     }
     leakage_power () {
       when : "CLK&!D&RESET_B&Q";
-      value : 164.397;
+      value : 161.024;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&!Q";
-      value : 180.522;
+      value : 178.077;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&Q";
-      value : 160.953;
+      value : 158.388;
     }
     leakage_power () {
       when : "CLK&D&RESET_B&!Q";
-      value : 160.456;
+      value : 156.562;
     }
     leakage_power () {
       when : "CLK&D&RESET_B&Q";
-      value : 166.132;
+      value : 161.998;
     }
     pg_pin ("VDD") {
       voltage_name : "VDD";
@@ -145,30 +141,30 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
       clock : true;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00355329;
-      rise_capacitance : 0.00355265;
-      fall_capacitance : 0.00355394;
+      capacitance : 0.00251679;
+      rise_capacitance : 0.00253314;
+      fall_capacitance : 0.00250044;
       max_transition : 6.51749;
       internal_power () {
         when : "!D&RESET_B&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00440361");
+          values ("0.00440431");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00430841");
+          values ("0.00430771");
         }
       }
       internal_power () {
         when : "D&RESET_B&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.0045023");
+          values ("0.00450299");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00425837");
+          values ("0.00425767");
         }
       }
       timing () {
@@ -189,52 +185,52 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
       nextstate_type : data;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00162623;
-      rise_capacitance : 0.00162403;
-      fall_capacitance : 0.00162842;
+      capacitance : 0.00111743;
+      rise_capacitance : 0.00108789;
+      fall_capacitance : 0.00114698;
       max_transition : 6.51749;
       internal_power () {
         when : "!CLK&RESET_B&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00414596");
+          values ("0.00414635");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00378038");
+          values ("0.00377999");
         }
       }
       internal_power () {
         when : "!CLK&RESET_B&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00407459");
+          values ("0.00407498");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00378054");
+          values ("0.00378015");
         }
       }
       internal_power () {
         when : "CLK&RESET_B&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.000761806");
+          values ("0.000762162");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.000676428");
+          values ("0.000676072");
         }
       }
       internal_power () {
         when : "CLK&RESET_B&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.000757174");
+          values ("0.00075753");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.000675535");
+          values ("0.000675179");
         }
       }
       timing () {
@@ -278,52 +274,52 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00356798;
-      rise_capacitance : 0.00341135;
-      fall_capacitance : 0.00372461;
+      capacitance : 0.00336444;
+      rise_capacitance : 0.00334336;
+      fall_capacitance : 0.00338551;
       max_transition : 6.51749;
       internal_power () {
         when : "!CLK&!D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("3.60049e-05");
+          values ("3.66639e-05");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("-2.47159e-05");
+          values ("-2.53759e-05");
         }
       }
       internal_power () {
         when : "CLK&!D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("3.08763e-05");
+          values ("3.15344e-05");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("-2.50381e-05");
+          values ("-2.5698e-05");
         }
       }
       internal_power () {
         when : "!CLK&D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00447017");
+          values ("0.00447109");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00415287");
+          values ("0.00415197");
         }
       }
       internal_power () {
         when : "CLK&D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.000936378");
+          values ("0.000937254");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.000879938");
+          values ("0.000879061");
         }
       }
       timing () {

@@ -7,11 +7,7 @@
  * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
  * minus the load share of C*V^2 (0.500 on a rising output, 0.501 on a falling one:
  * the shipped sg13g2_inv_1's rise_power and fall_power slopes against load).
- * Hidden power (internal_power on input pins, per `when`): energy per input edge, the supplies' reading
- * weighted 0.500 on the powered pins and 0.500 on the grounded ones (1 - the rising share,
- * the falling share), as the kit's output energies weigh them; leakage x window taken out.
- * leakage_power (per `when`): the power every source delivers into the cell in the held state (powered
- * pg_pins, and inputs held high: their gate current), gmin 1e-15 S; cell_leakage_power: their mean.
+ * netlist view: schematic, /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
  * Setup, hold, recovery, removal, min_pulse_width: bisection to 1 ps on a 10% clock-to-output delay pushout (the shipped library states none), or the output failing to switch, or glitching through its threshold where it should hold.
  */
 library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
@@ -78,54 +74,54 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
   }
   cell ("sg13g2_dfrbpq_1") {
     area : 48.9888;
-    cell_leakage_power : 474.048;
+    cell_leakage_power : 435.005;
     leakage_power () {
       when : "!CLK&!D&!RESET_B&!Q";
       value : 413.635;
     }
     leakage_power () {
       when : "CLK&!D&!RESET_B&!Q";
-      value : 412.871;
+      value : 387.437;
     }
     leakage_power () {
       when : "!CLK&D&!RESET_B&!Q";
-      value : 412.661;
+      value : 412.66;
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&!Q";
-      value : 441.23;
+      value : 408.092;
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&Q";
-      value : 531.054;
+      value : 497.502;
     }
     leakage_power () {
       when : "CLK&D&!RESET_B&!Q";
-      value : 411.896;
+      value : 386.461;
     }
     leakage_power () {
       when : "CLK&!D&RESET_B&!Q";
-      value : 445.574;
+      value : 387.002;
     }
     leakage_power () {
       when : "CLK&!D&RESET_B&Q";
-      value : 514.72;
+      value : 455.321;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&!Q";
-      value : 552.244;
+      value : 506.819;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&Q";
-      value : 506.576;
+      value : 460.736;
     }
     leakage_power () {
       when : "CLK&D&RESET_B&!Q";
-      value : 520.876;
+      value : 450.431;
     }
     leakage_power () {
       when : "CLK&D&RESET_B&Q";
-      value : 525.234;
+      value : 453.96;
     }
     pg_pin ("VDD") {
       voltage_name : "VDD";
@@ -145,30 +141,30 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
       clock : true;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00374515;
-      rise_capacitance : 0.00374724;
-      fall_capacitance : 0.00374305;
+      capacitance : 0.00275971;
+      rise_capacitance : 0.00279694;
+      fall_capacitance : 0.00272248;
       max_transition : 2.5074;
       internal_power () {
         when : "!D&RESET_B&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.010051");
+          values ("0.0100526");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00973806");
+          values ("0.00973641");
         }
       }
       internal_power () {
         when : "D&RESET_B&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.0102872");
+          values ("0.0102888");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00963583");
+          values ("0.00963418");
         }
       }
       timing () {
@@ -189,52 +185,52 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
       nextstate_type : data;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00171729;
-      rise_capacitance : 0.00171654;
-      fall_capacitance : 0.00171803;
+      capacitance : 0.00120769;
+      rise_capacitance : 0.00117301;
+      fall_capacitance : 0.00124237;
       max_transition : 2.5074;
       internal_power () {
         when : "!CLK&RESET_B&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00954872");
+          values ("0.00954964");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00874606");
+          values ("0.00874514");
         }
       }
       internal_power () {
         when : "!CLK&RESET_B&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00936898");
+          values ("0.00936989");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00874635");
+          values ("0.00874543");
         }
       }
       internal_power () {
         when : "CLK&RESET_B&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00167159");
+          values ("0.00167243");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00143907");
+          values ("0.00143823");
         }
       }
       internal_power () {
         when : "CLK&RESET_B&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00165552");
+          values ("0.00165636");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00143658");
+          values ("0.00143574");
         }
       }
       timing () {
@@ -278,52 +274,52 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0039175;
-      rise_capacitance : 0.00376543;
-      fall_capacitance : 0.00406958;
+      capacitance : 0.00369849;
+      rise_capacitance : 0.00368389;
+      fall_capacitance : 0.00371309;
       max_transition : 2.5074;
       internal_power () {
         when : "!CLK&!D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00014653");
+          values ("0.000148173");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("-0.000104943");
+          values ("-0.00010658");
         }
       }
       internal_power () {
         when : "CLK&!D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.000139489");
+          values ("0.000141124");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("-0.000103557");
+          values ("-0.000105194");
         }
       }
       internal_power () {
         when : "!CLK&D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.010409");
+          values ("0.0104112");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.009774");
+          values ("0.00977175");
         }
       }
       internal_power () {
         when : "CLK&D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.002191");
+          values ("0.00219316");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00202014");
+          values ("0.00201797");
         }
       }
       timing () {

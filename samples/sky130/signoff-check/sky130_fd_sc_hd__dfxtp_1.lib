@@ -7,11 +7,7 @@
  * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
  * minus the load share of C*V^2 (0.005 on a rising output, 0.999 on a falling one:
  * the shipped sky130_fd_sc_hd__inv_1's rise_power and fall_power slopes against load).
- * Hidden power (internal_power on input pins, per `when`): energy per input edge, the supplies' reading
- * weighted 0.997 on the powered pins and 0.003 on the grounded ones (1 - the rising share,
- * the falling share), as the kit's output energies weigh them; leakage x window taken out.
- * leakage_power (per `when`): the power every source delivers into the cell in the held state (powered
- * pg_pins, and inputs held high: their gate current), gmin 1e-15 S; cell_leakage_power: their mean.
+ * netlist view: extracted from the kit's layouts by magic 8.3.629 (device AD/AS/PD/PS, capacitance to ground and coupling)
  * Setup, hold, recovery, removal, min_pulse_width: bisection to 1 ps on a 10% clock-to-output delay pushout (as the shipped library's violation_delay_degrade_pct), or the output failing to switch, or glitching through its threshold where it should hold.
  */
 library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
@@ -80,38 +76,38 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
   }
   cell ("sky130_fd_sc_hd__dfxtp_1") {
     area : 20.0192;
-    cell_leakage_power : 0.0155146;
+    cell_leakage_power : 0.0589275;
     leakage_power () {
       when : "!CLK&!D&!Q";
-      value : 0.0167476;
+      value : 0.0599796;
     }
     leakage_power () {
       when : "!CLK&!D&Q";
-      value : 0.012708;
+      value : 0.0563279;
     }
     leakage_power () {
       when : "CLK&!D&!Q";
-      value : 0.0126066;
+      value : 0.0562077;
     }
     leakage_power () {
       when : "CLK&!D&Q";
-      value : 0.0103858;
+      value : 0.0536074;
     }
     leakage_power () {
       when : "!CLK&D&!Q";
-      value : 0.0184064;
+      value : 0.0616096;
     }
     leakage_power () {
       when : "!CLK&D&Q";
-      value : 0.0141798;
+      value : 0.0577845;
     }
     leakage_power () {
       when : "CLK&D&!Q";
-      value : 0.0207293;
+      value : 0.0643295;
     }
     leakage_power () {
       when : "CLK&D&Q";
-      value : 0.0183535;
+      value : 0.0615739;
     }
     pg_pin ("VPWR") {
       voltage_name : "VPWR";
@@ -138,30 +134,30 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
       clock : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00132949;
-      rise_capacitance : 0.00133096;
-      fall_capacitance : 0.00132803;
+      capacitance : 0.00157794;
+      rise_capacitance : 0.00160538;
+      fall_capacitance : 0.00155051;
       max_transition : 1.5;
       internal_power () {
         when : "!D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.00674704");
+          values ("0.0224323");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.0106761");
+          values ("0.020175");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.00645985");
+          values ("0.021146");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.0109639");
+          values ("0.0214864");
         }
       }
       timing () {
@@ -169,11 +165,11 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
         timing_type : min_pulse_width;
         rise_constraint ("hapgem_mpw_1") {
           index_1 ("0.01");
-          values ("0.0524902");
+          values ("0.123128");
         }
         fall_constraint ("hapgem_mpw_1") {
           index_1 ("0.01");
-          values ("0.127669");
+          values ("0.234635");
         }
       }
     }
@@ -182,52 +178,52 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
       nextstate_type : data;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00108894;
-      rise_capacitance : 0.00109027;
-      fall_capacitance : 0.00108761;
+      capacitance : 0.0015173;
+      rise_capacitance : 0.00154066;
+      fall_capacitance : 0.00149394;
       max_transition : 1.5;
       internal_power () {
         when : "!CLK&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.00770316");
+          values ("0.0164137");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.0103431");
+          values ("0.0143867");
         }
       }
       internal_power () {
         when : "!CLK&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.00752425");
+          values ("0.0157566");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.0103419");
+          values ("0.0145073");
         }
       }
       internal_power () {
         when : "CLK&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("-0.000386506");
+          values ("0.00278074");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.0027511");
+          values ("0.0025955");
         }
       }
       internal_power () {
         when : "CLK&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("-0.00039962");
+          values ("0.00261345");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.00274673");
+          values ("0.00271893");
         }
       }
       timing () {
@@ -237,14 +233,14 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
           index_1 ("0.01");
           index_2 ("0.01");
           values ( \
-            "0.0359375" \
+            "0.0729167" \
             );
         }
         fall_constraint ("hapgem_constraint_1x1") {
           index_1 ("0.01");
           index_2 ("0.01");
           values ( \
-            "0.0828125" \
+            "0.113542" \
             );
         }
       }
@@ -255,14 +251,14 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
           index_1 ("0.01");
           index_2 ("0.01");
           values ( \
-            "-0.0203125" \
+            "-0.03125" \
             );
         }
         fall_constraint ("hapgem_constraint_1x1") {
           index_1 ("0.01");
           index_2 ("0.01");
           values ( \
-            "-0.0380208" \
+            "-0.0338542" \
             );
         }
       }
@@ -282,28 +278,28 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
           index_1 ("0.01");
           index_2 ("0.0005");
           values ( \
-            "0.16803" \
+            "0.271274" \
             );
         }
         rise_transition ("hapgem_delay_1x1") {
           index_1 ("0.01");
           index_2 ("0.0005");
           values ( \
-            "0.0147108" \
+            "0.0255355" \
             );
         }
         cell_fall ("hapgem_delay_1x1") {
           index_1 ("0.01");
           index_2 ("0.0005");
           values ( \
-            "0.150076" \
+            "0.286853" \
             );
         }
         fall_transition ("hapgem_delay_1x1") {
           index_1 ("0.01");
           index_2 ("0.0005");
           values ( \
-            "0.0107715" \
+            "0.0182263" \
             );
         }
       }
@@ -313,14 +309,14 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
           index_1 ("0.01");
           index_2 ("0.0005");
           values ( \
-            "0.0214801" \
+            "0.0414337" \
             );
         }
         fall_power ("hapgem_power_1x1") {
           index_1 ("0.01");
           index_2 ("0.0005");
           values ( \
-            "0.0217348" \
+            "0.0438568" \
             );
         }
       }
