@@ -32,7 +32,7 @@ import time
 from collections import defaultdict
 from pathlib import Path
 
-from hapgem import HapgemError, cache_dir
+from hapgem import HapgemError, cache_dir, tool_version
 
 EXTRACTOR = "magic"
 
@@ -79,13 +79,8 @@ def spice_number(text: str) -> float:
     return float(m.group(1)) * _SUFFIX.get((m.group(2) or "").lower(), 1.0)
 
 
-@functools.cache
 def magic_version() -> str:
-    try:
-        out = subprocess.run(["magic", "--version"], capture_output=True, text=True, timeout=60).stdout
-    except FileNotFoundError:
-        raise HapgemError("magic is not on PATH; the extracted view needs it") from None
-    return out.strip() or "unknown"
+    return tool_version("magic", "--version")
 
 
 def model_scale(model_files) -> float:

@@ -8,7 +8,6 @@ from the cache, and changing a model file invalidates exactly the results that r
 from __future__ import annotations
 
 import ctypes
-import functools
 import hashlib
 import json
 import os
@@ -27,7 +26,7 @@ from pathlib import Path
 import jinja2
 from joblib import Parallel
 
-from hapgem import HapgemError, cache_dir
+from hapgem import HapgemError, cache_dir, tool_version
 from hapgem.kit.kit import Corner, Kit
 from hapgem.liberty.write import atomic_write
 
@@ -43,13 +42,8 @@ def work_dir() -> Path:
     return Path(os.environ.get("HAPGEM_WORK", Path.cwd() / "build" / "decks"))
 
 
-@functools.cache
 def ngspice_version() -> str:
-    try:
-        out = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=30).stdout
-    except FileNotFoundError:
-        raise HapgemError("ngspice is not on PATH") from None
-    return out.strip().splitlines()[0] if out.strip() else "unknown"
+    return tool_version("ngspice", "-v")
 
 
 @dataclass
