@@ -7,6 +7,11 @@
  * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
  * minus the load share of C*V^2 (0.500 on a rising output, 0.501 on a falling one:
  * the shipped sg13g2_inv_1's rise_power and fall_power slopes against load).
+ * Hidden power (internal_power on input pins, per `when`): energy per input edge, the supplies' reading
+ * weighted 0.500 on the powered pins and 0.500 on the grounded ones (1 - the rising share,
+ * the falling share), as the kit's output energies weigh them; leakage x window taken out.
+ * leakage_power (per `when`): the power every source delivers into the cell in the held state (powered
+ * pg_pins, and inputs held high: their gate current), gmin 1e-15 S; cell_leakage_power: their mean.
  * netlist view: schematic, /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
  * Setup, hold, recovery, removal, min_pulse_width: bisection to 2.6 ps on a 10% clock-to-output delay pushout (the shipped library states none), or the output failing to switch, or glitching through its threshold where it should hold.
  */
@@ -74,14 +79,14 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
   }
   cell ("sg13g2_dfrbpq_1") {
     area : 48.9888;
-    cell_leakage_power : 144.339;
+    cell_leakage_power : 146.5;
     leakage_power () {
       when : "!CLK&!D&!RESET_B&!Q";
       value : 124.992;
     }
     leakage_power () {
       when : "CLK&!D&!RESET_B&!Q";
-      value : 118.177;
+      value : 119.745;
     }
     leakage_power () {
       when : "!CLK&D&!RESET_B&!Q";
@@ -89,39 +94,39 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&!Q";
-      value : 128.882;
+      value : 130.448;
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&Q";
-      value : 173.007;
+      value : 174.692;
     }
     leakage_power () {
       when : "CLK&D&!RESET_B&!Q";
-      value : 119.887;
+      value : 121.456;
     }
     leakage_power () {
       when : "CLK&!D&RESET_B&!Q";
-      value : 124.37;
+      value : 127.503;
     }
     leakage_power () {
       when : "CLK&!D&RESET_B&Q";
-      value : 161.024;
+      value : 164.397;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&!Q";
-      value : 178.077;
+      value : 180.522;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&Q";
-      value : 158.388;
+      value : 160.953;
     }
     leakage_power () {
       when : "CLK&D&RESET_B&!Q";
-      value : 156.562;
+      value : 160.456;
     }
     leakage_power () {
       when : "CLK&D&RESET_B&Q";
-      value : 161.998;
+      value : 166.132;
     }
     pg_pin ("VDD") {
       voltage_name : "VDD";
@@ -149,22 +154,22 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
         when : "!D&RESET_B&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00440431");
+          values ("0.00440361");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00430771");
+          values ("0.00430841");
         }
       }
       internal_power () {
         when : "D&RESET_B&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00450299");
+          values ("0.0045023");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00425767");
+          values ("0.00425837");
         }
       }
       timing () {
@@ -176,7 +181,7 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
         }
         fall_constraint ("hapgem_mpw_1") {
           index_1 ("0.048347");
-          values ("0.487638");
+          values ("0.488986");
         }
       }
     }
@@ -193,44 +198,44 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
         when : "!CLK&RESET_B&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00414635");
+          values ("0.00414596");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00377999");
+          values ("0.00378038");
         }
       }
       internal_power () {
         when : "!CLK&RESET_B&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00407498");
+          values ("0.00407459");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00378015");
+          values ("0.00378054");
         }
       }
       internal_power () {
         when : "CLK&RESET_B&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.000762162");
+          values ("0.000761806");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.000676072");
+          values ("0.000676428");
         }
       }
       internal_power () {
         when : "CLK&RESET_B&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00075753");
+          values ("0.000757174");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.000675179");
+          values ("0.000675535");
         }
       }
       timing () {
@@ -240,14 +245,14 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
           index_1 ("0.048347");
           index_2 ("0.048347");
           values ( \
-            "0.466489" \
+            "0.469342" \
             );
         }
         fall_constraint ("hapgem_constraint_1x1") {
           index_1 ("0.048347");
           index_2 ("0.048347");
           values ( \
-            "0.402293" \
+            "0.403719" \
             );
         }
       }
@@ -258,14 +263,14 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
           index_1 ("0.048347");
           index_2 ("0.048347");
           values ( \
-            "-0.10414" \
+            "-0.0898739" \
             );
         }
         fall_constraint ("hapgem_constraint_1x1") {
           index_1 ("0.048347");
           index_2 ("0.048347");
           values ( \
-            "-0.029958" \
+            "-0.0285314" \
             );
         }
       }
@@ -282,44 +287,44 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
         when : "!CLK&!D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("3.66639e-05");
+          values ("3.60049e-05");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("-2.53759e-05");
+          values ("-2.47159e-05");
         }
       }
       internal_power () {
         when : "CLK&!D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("3.15344e-05");
+          values ("3.08763e-05");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("-2.5698e-05");
+          values ("-2.50381e-05");
         }
       }
       internal_power () {
         when : "!CLK&D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00447109");
+          values ("0.00447017");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00415197");
+          values ("0.00415287");
         }
       }
       internal_power () {
         when : "CLK&D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.000937254");
+          values ("0.000936378");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.000879061");
+          values ("0.000879938");
         }
       }
       timing () {
@@ -329,7 +334,7 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
           index_1 ("0.048347");
           index_2 ("0.048347");
           values ( \
-            "0.49074" \
+            "0.492167" \
             );
         }
       }
@@ -340,7 +345,7 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
           index_1 ("0.048347");
           index_2 ("0.048347");
           values ( \
-            "-0.360922" \
+            "-0.368055" \
             );
         }
       }
@@ -349,7 +354,7 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
         timing_type : min_pulse_width;
         fall_constraint ("hapgem_mpw_1") {
           index_1 ("0.048347");
-          values ("0.253107");
+          values ("0.251759");
         }
       }
     }

@@ -7,6 +7,11 @@
  * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
  * minus the load share of C*V^2 (0.500 on a rising output, 0.501 on a falling one:
  * the shipped sg13g2_inv_1's rise_power and fall_power slopes against load).
+ * Hidden power (internal_power on input pins, per `when`): energy per input edge, the supplies' reading
+ * weighted 0.500 on the powered pins and 0.500 on the grounded ones (1 - the rising share,
+ * the falling share), as the kit's output energies weigh them; leakage x window taken out.
+ * leakage_power (per `when`): the power every source delivers into the cell in the held state (powered
+ * pg_pins, and inputs held high: their gate current), gmin 1e-15 S; cell_leakage_power: their mean.
  * netlist view: schematic, /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
  * Setup, hold, recovery, removal, min_pulse_width: bisection to 1 ps on a 10% clock-to-output delay pushout (the shipped library states none), or the output failing to switch, or glitching through its threshold where it should hold.
  */
@@ -74,54 +79,54 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
   }
   cell ("sg13g2_dfrbpq_1") {
     area : 48.9888;
-    cell_leakage_power : 435.005;
+    cell_leakage_power : 474.048;
     leakage_power () {
       when : "!CLK&!D&!RESET_B&!Q";
       value : 413.635;
     }
     leakage_power () {
       when : "CLK&!D&!RESET_B&!Q";
-      value : 387.437;
+      value : 412.871;
     }
     leakage_power () {
       when : "!CLK&D&!RESET_B&!Q";
-      value : 412.66;
+      value : 412.661;
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&!Q";
-      value : 408.092;
+      value : 441.23;
     }
     leakage_power () {
       when : "!CLK&!D&RESET_B&Q";
-      value : 497.502;
+      value : 531.054;
     }
     leakage_power () {
       when : "CLK&D&!RESET_B&!Q";
-      value : 386.461;
+      value : 411.896;
     }
     leakage_power () {
       when : "CLK&!D&RESET_B&!Q";
-      value : 387.002;
+      value : 445.574;
     }
     leakage_power () {
       when : "CLK&!D&RESET_B&Q";
-      value : 455.321;
+      value : 514.72;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&!Q";
-      value : 506.819;
+      value : 552.244;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&Q";
-      value : 460.736;
+      value : 506.576;
     }
     leakage_power () {
       when : "CLK&D&RESET_B&!Q";
-      value : 450.431;
+      value : 520.876;
     }
     leakage_power () {
       when : "CLK&D&RESET_B&Q";
-      value : 453.96;
+      value : 525.234;
     }
     pg_pin ("VDD") {
       voltage_name : "VDD";
@@ -149,22 +154,22 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
         when : "!D&RESET_B&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.0100526");
+          values ("0.010051");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00973641");
+          values ("0.00973806");
         }
       }
       internal_power () {
         when : "D&RESET_B&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.0102888");
+          values ("0.0102872");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00963418");
+          values ("0.00963583");
         }
       }
       timing () {
@@ -176,7 +181,7 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
         }
         fall_constraint ("hapgem_mpw_1") {
           index_1 ("0.0186");
-          values ("0.146638");
+          values ("0.147156");
         }
       }
     }
@@ -193,44 +198,44 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
         when : "!CLK&RESET_B&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00954964");
+          values ("0.00954872");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00874514");
+          values ("0.00874606");
         }
       }
       internal_power () {
         when : "!CLK&RESET_B&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00936989");
+          values ("0.00936898");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00874543");
+          values ("0.00874635");
         }
       }
       internal_power () {
         when : "CLK&RESET_B&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00167243");
+          values ("0.00167159");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00143823");
+          values ("0.00143907");
         }
       }
       internal_power () {
         when : "CLK&RESET_B&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00165636");
+          values ("0.00165552");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00143574");
+          values ("0.00143658");
         }
       }
       timing () {
@@ -240,14 +245,14 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
           index_1 ("0.0186");
           index_2 ("0.0186");
           values ( \
-            "0.123486" \
+            "0.124035" \
             );
         }
         fall_constraint ("hapgem_constraint_1x1") {
           index_1 ("0.0186");
           index_2 ("0.0186");
           values ( \
-            "0.1169" \
+            "0.117998" \
             );
         }
       }
@@ -258,14 +263,14 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
           index_1 ("0.0186");
           index_2 ("0.0186");
           values ( \
-            "-0.047748" \
+            "-0.0455527" \
             );
         }
         fall_constraint ("hapgem_constraint_1x1") {
           index_1 ("0.0186");
           index_2 ("0.0186");
           values ( \
-            "-0.0203066" \
+            "-0.0197578" \
             );
         }
       }
@@ -282,44 +287,44 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
         when : "!CLK&!D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.000148173");
+          values ("0.00014653");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("-0.00010658");
+          values ("-0.000104943");
         }
       }
       internal_power () {
         when : "CLK&!D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.000141124");
+          values ("0.000139489");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("-0.000105194");
+          values ("-0.000103557");
         }
       }
       internal_power () {
         when : "!CLK&D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.0104112");
+          values ("0.010409");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00977175");
+          values ("0.009774");
         }
       }
       internal_power () {
         when : "CLK&D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00219316");
+          values ("0.002191");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00201797");
+          values ("0.00202014");
         }
       }
       timing () {
@@ -329,7 +334,7 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
           index_1 ("0.0186");
           index_2 ("0.0186");
           values ( \
-            "0.131719" \
+            "0.132268" \
             );
         }
       }
@@ -340,7 +345,7 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
           index_1 ("0.0186");
           index_2 ("0.0186");
           values ( \
-            "-0.0998867" \
+            "-0.0993379" \
             );
         }
       }
@@ -349,7 +354,7 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
         timing_type : min_pulse_width;
         fall_constraint ("hapgem_mpw_1") {
           index_1 ("0.0186");
-          values ("0.0828555");
+          values ("0.0823369");
         }
       }
     }

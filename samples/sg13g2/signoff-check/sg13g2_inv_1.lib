@@ -7,6 +7,11 @@
  * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
  * minus the load share of C*V^2 (0.500 on a rising output, 0.501 on a falling one:
  * the shipped sg13g2_inv_1's rise_power and fall_power slopes against load).
+ * Hidden power (internal_power on input pins, per `when`): energy per input edge, the supplies' reading
+ * weighted 0.500 on the powered pins and 0.500 on the grounded ones (1 - the rising share,
+ * the falling share), as the kit's output energies weigh them; leakage x window taken out.
+ * leakage_power (per `when`): the power every source delivers into the cell in the held state (powered
+ * pg_pins, and inputs held high: their gate current), gmin 1e-15 S; cell_leakage_power: their mean.
  * netlist view: schematic, /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
  * Setup, hold, recovery, removal, min_pulse_width: bisection to 1 ps on a 10% clock-to-output delay pushout (the shipped library states none), or the output failing to switch, or glitching through its threshold where it should hold.
  */
@@ -60,14 +65,14 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20") {
   }
   cell ("sg13g2_inv_1") {
     area : 5.4432;
-    cell_leakage_power : 47.3767;
+    cell_leakage_power : 60.0937;
     leakage_power () {
       when : "!A";
       value : 40.6588;
     }
     leakage_power () {
       when : "A";
-      value : 54.0947;
+      value : 79.5287;
     }
     pg_pin ("VDD") {
       voltage_name : "VDD";

@@ -7,6 +7,11 @@
  * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
  * minus the load share of C*V^2 (0.005 on a rising output, 0.999 on a falling one:
  * the shipped sky130_fd_sc_hd__inv_1's rise_power and fall_power slopes against load).
+ * Hidden power (internal_power on input pins, per `when`): energy per input edge, the supplies' reading
+ * weighted 0.997 on the powered pins and 0.003 on the grounded ones (1 - the rising share,
+ * the falling share), as the kit's output energies weigh them; leakage x window taken out.
+ * leakage_power (per `when`): the power every source delivers into the cell in the held state (powered
+ * pg_pins, and inputs held high: their gate current), gmin 1e-15 S; cell_leakage_power: their mean.
  * netlist view: extracted from the kit's layouts by magic 8.3.629 (device AD/AS/PD/PS, capacitance to ground and coupling)
  * Setup, hold, recovery, removal, min_pulse_width: bisection to 8.7 ps on a 10% clock-to-output delay pushout (as the shipped library's violation_delay_degrade_pct), or the output failing to switch, or glitching through its threshold where it should hold.
  */
@@ -76,38 +81,38 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00__ci_sample") {
   }
   cell ("sky130_fd_sc_hd__dfxtp_1") {
     area : 20.0192;
-    cell_leakage_power : 0.0134253;
+    cell_leakage_power : 0.00014427;
     leakage_power () {
       when : "!CLK&!D&!Q";
-      value : 0.0133452;
+      value : 0.000111321;
     }
     leakage_power () {
       when : "!CLK&!D&Q";
-      value : 0.013484;
+      value : 0.000145848;
     }
     leakage_power () {
       when : "CLK&!D&!Q";
-      value : 0.0134525;
+      value : 0.000126394;
     }
     leakage_power () {
       when : "CLK&!D&Q";
-      value : 0.0134081;
+      value : 0.00017468;
     }
     leakage_power () {
       when : "!CLK&D&!Q";
-      value : 0.0133883;
+      value : 0.000171476;
     }
     leakage_power () {
       when : "!CLK&D&Q";
-      value : 0.0134863;
+      value : 0.000146249;
     }
     leakage_power () {
       when : "CLK&D&!Q";
-      value : 0.0134599;
+      value : 0.000133652;
     }
     leakage_power () {
       when : "CLK&D&Q";
-      value : 0.0133782;
+      value : 0.000144544;
     }
     pg_pin ("VPWR") {
       voltage_name : "VPWR";
@@ -142,22 +147,22 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00__ci_sample") {
         when : "!D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.08702");
-          values ("0.0060951");
+          values ("0.00524173");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.08702");
-          values ("0.00103043");
+          values ("0.00179583");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.08702");
-          values ("0.00585112");
+          values ("0.00499563");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.08702");
-          values ("0.000381789");
+          values ("0.00117431");
         }
       }
       timing () {
@@ -165,7 +170,7 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00__ci_sample") {
         timing_type : min_pulse_width;
         rise_constraint ("hapgem_mpw_1") {
           index_1 ("0.08702");
-          values ("1.18123");
+          values ("1.17245");
         }
         fall_constraint ("hapgem_mpw_1") {
           index_1 ("0.08702");
@@ -186,44 +191,44 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00__ci_sample") {
         when : "!CLK&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.08702");
-          values ("0.00483811");
+          values ("0.00402291");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.08702");
-          values ("0.000330296");
+          values ("0.00113564");
         }
       }
       internal_power () {
         when : "!CLK&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.08702");
-          values ("0.0045082");
+          values ("0.0037009");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.08702");
-          values ("0.000320511");
+          values ("0.00112592");
         }
       }
       internal_power () {
         when : "CLK&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.08702");
-          values ("0.000830925");
+          values ("1.14912e-05");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.08702");
-          values ("0.000844406");
+          values ("0.00166159");
         }
       }
       internal_power () {
         when : "CLK&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.08702");
-          values ("0.000792225");
+          values ("-2.40898e-05");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.08702");
-          values ("0.000877386");
+          values ("0.0016946");
         }
       }
       timing () {
@@ -251,14 +256,14 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00__ci_sample") {
           index_1 ("0.08702");
           index_2 ("0.08702");
           values ( \
-            "-0.145033" \
+            "-0.104243" \
             );
         }
         fall_constraint ("hapgem_constraint_1x1") {
           index_1 ("0.08702");
           index_2 ("0.08702");
           values ( \
-            "-0.253809" \
+            "-0.249276" \
             );
         }
       }

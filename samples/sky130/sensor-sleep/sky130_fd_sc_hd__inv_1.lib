@@ -7,6 +7,11 @@
  * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
  * minus the load share of C*V^2 (0.005 on a rising output, 0.999 on a falling one:
  * the shipped sky130_fd_sc_hd__inv_1's rise_power and fall_power slopes against load).
+ * Hidden power (internal_power on input pins, per `when`): energy per input edge, the supplies' reading
+ * weighted 0.997 on the powered pins and 0.003 on the grounded ones (1 - the rising share,
+ * the falling share), as the kit's output energies weigh them; leakage x window taken out.
+ * leakage_power (per `when`): the power every source delivers into the cell in the held state (powered
+ * pg_pins, and inputs held high: their gate current), gmin 1e-15 S; cell_leakage_power: their mean.
  * netlist view: extracted from the kit's layouts by magic 8.3.629 (device AD/AS/PD/PS, capacitance to ground and coupling)
  * Setup, hold, recovery, removal, min_pulse_width: bisection to 8.7 ps on a 10% clock-to-output delay pushout (as the shipped library's violation_delay_degrade_pct), or the output failing to switch, or glitching through its threshold where it should hold.
  */
@@ -62,14 +67,14 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00") {
   }
   cell ("sky130_fd_sc_hd__inv_1") {
     area : 3.7536;
-    cell_leakage_power : 0.0010267;
+    cell_leakage_power : 2.77094e-05;
     leakage_power () {
       when : "!A";
-      value : 0.00105043;
+      value : 5.14371e-05;
     }
     leakage_power () {
       when : "A";
-      value : 0.00100297;
+      value : 3.98162e-06;
     }
     pg_pin ("VPWR") {
       voltage_name : "VPWR";

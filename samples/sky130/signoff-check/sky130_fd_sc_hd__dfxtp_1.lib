@@ -7,6 +7,11 @@
  * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
  * minus the load share of C*V^2 (0.005 on a rising output, 0.999 on a falling one:
  * the shipped sky130_fd_sc_hd__inv_1's rise_power and fall_power slopes against load).
+ * Hidden power (internal_power on input pins, per `when`): energy per input edge, the supplies' reading
+ * weighted 0.997 on the powered pins and 0.003 on the grounded ones (1 - the rising share,
+ * the falling share), as the kit's output energies weigh them; leakage x window taken out.
+ * leakage_power (per `when`): the power every source delivers into the cell in the held state (powered
+ * pg_pins, and inputs held high: their gate current), gmin 1e-15 S; cell_leakage_power: their mean.
  * netlist view: extracted from the kit's layouts by magic 8.3.629 (device AD/AS/PD/PS, capacitance to ground and coupling)
  * Setup, hold, recovery, removal, min_pulse_width: bisection to 1 ps on a 10% clock-to-output delay pushout (as the shipped library's violation_delay_degrade_pct), or the output failing to switch, or glitching through its threshold where it should hold.
  */
@@ -76,38 +81,38 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
   }
   cell ("sky130_fd_sc_hd__dfxtp_1") {
     area : 20.0192;
-    cell_leakage_power : 0.0589275;
+    cell_leakage_power : 0.0152816;
     leakage_power () {
       when : "!CLK&!D&!Q";
-      value : 0.0599796;
+      value : 0.0165118;
     }
     leakage_power () {
       when : "!CLK&!D&Q";
-      value : 0.0563279;
+      value : 0.01247;
     }
     leakage_power () {
       when : "CLK&!D&!Q";
-      value : 0.0562077;
+      value : 0.0123812;
     }
     leakage_power () {
       when : "CLK&!D&Q";
-      value : 0.0536074;
+      value : 0.0101498;
     }
     leakage_power () {
       when : "!CLK&D&!Q";
-      value : 0.0616096;
+      value : 0.0181819;
     }
     leakage_power () {
       when : "!CLK&D&Q";
-      value : 0.0577845;
+      value : 0.0139407;
     }
     leakage_power () {
       when : "CLK&D&!Q";
-      value : 0.0643295;
+      value : 0.0205018;
     }
     leakage_power () {
       when : "CLK&D&Q";
-      value : 0.0615739;
+      value : 0.0181159;
     }
     pg_pin ("VPWR") {
       voltage_name : "VPWR";
@@ -142,22 +147,22 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
         when : "!D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.0224323");
+          values ("0.0193289");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.020175");
+          values ("0.0232697");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.021146");
+          values ("0.0180423");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.0214864");
+          values ("0.0245812");
         }
       }
       timing () {
@@ -186,44 +191,44 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
         when : "!CLK&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.0164137");
+          values ("0.0134659");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.0143867");
+          values ("0.0173256");
         }
       }
       internal_power () {
         when : "!CLK&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.0157566");
+          values ("0.0128412");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.0145073");
+          values ("0.0174462");
         }
       }
       internal_power () {
         when : "CLK&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.00278074");
+          values ("-0.000158119");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.0025955");
+          values ("0.00554363");
         }
       }
       internal_power () {
         when : "CLK&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.00261345");
+          values ("-0.000334476");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.00271893");
+          values ("0.00565789");
         }
       }
       timing () {
@@ -233,14 +238,14 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
           index_1 ("0.01");
           index_2 ("0.01");
           values ( \
-            "0.0729167" \
+            "0.0734375" \
             );
         }
         fall_constraint ("hapgem_constraint_1x1") {
           index_1 ("0.01");
           index_2 ("0.01");
           values ( \
-            "0.113542" \
+            "0.114062" \
             );
         }
       }
@@ -251,14 +256,14 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
           index_1 ("0.01");
           index_2 ("0.01");
           values ( \
-            "-0.03125" \
+            "-0.0276042" \
             );
         }
         fall_constraint ("hapgem_constraint_1x1") {
           index_1 ("0.01");
           index_2 ("0.01");
           values ( \
-            "-0.0338542" \
+            "-0.0328125" \
             );
         }
       }
