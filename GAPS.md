@@ -18,7 +18,7 @@ extracted netlists are 10% for delay, transition and pin capacitance, 15% for in
 | id | figure | bound | measured now | cause, as far as known | command that measures it |
 |---|---|---|---|---|---|
 | `sky130-leakage-power` | sky130 `leakage_power` (per `when`), median error | 25% (issue 11; reports/leakage_study.md) | default cells 41.8% (n=96, run of issue 11 on 2026-12-16); CI sample 25.8% (n=48, 2026-12-16) | gmin and the inputs held high no longer inflate it (reports/leakage_study.md); what is left is the PMOS body (VPB) current of our ngspice models, which differs from the kit's tables state by state in both directions (inv_1 `A` 2.7 pW against 10.5 pW; dfxtp_1 10–21 pW against 8–9 pW); the kit's tables were run in another simulator (`sim_opt : "runlvl=5 accurate=1"`). Not the view: the extracted netlists give the same values to 2% | `make compare`; CI: `pytest tests/test_power.py -k sky130-leakage-power` |
-| `sky130-hidden-power` | sky130 hidden power (input `internal_power` with no output switching), median error, default cells | 25% (issue 11; reports/hidden_power_study.md) | default cells 38.5% (n=376, run of issue 11 on 2026-12-16); the CI sample meets it (23.2%, n=180, 2026-12-16, held by `pytest tests/test_power.py`) | read now with the kit's weighting of the supplies (the plain mean was 90% off); the schematic view has no wiring capacitance on the input and clock nets (extracted: 13.1% on the combinational cells, 8.8% on dfxtp_1/dlclkp_1), and the kit ships one input-pin table without `when`, the energy of one state, which compare holds against every hidden state of ours (reports/hidden_power_study.md) | `make compare` (reports/accuracy/compare_sky130.md) |
+| `sky130-hidden-power` | sky130 hidden power (input `internal_power` with no output switching), median error, default cells | 25% (issue 11; reports/hidden_power_study.md) | default cells 38.5% from the schematic netlists (n=376, run of issue 11 on 2026-12-16); not yet re-measured on the whole default set from the extracted netlists (the study's extracted gates 13.1%, dfxtp_1 + dlclkp_1 8.8%); the CI sample, extracted, meets it (11.1%, n=180, 2026-12-16, held by `pytest tests/test_power.py`) | read now with the kit's weighting of the supplies (the plain mean was 90% off); the schematic view has no wiring capacitance on the input and clock nets (extracted: 13.1% on the combinational cells, 8.8% on dfxtp_1/dlclkp_1), and the kit ships one input-pin table without `when`, the energy of one state, which compare holds against every hidden state of ours (reports/hidden_power_study.md) | `make compare` (reports/accuracy/compare_sky130.md) |
 | `sg13g2-hidden-power` | sg13g2 hidden power (input `internal_power` with no output switching), median error, CI sample | 25% (issue 11; reports/hidden_power_study.md) | CI sample 53.4% (n=32, 2026-12-16); default cells 15.7% (n=60, run of issue 11 on 2026-12-16: met there) | the kit's one table without `when` (slgcp_1 SCE) held against every hidden state of ours; RESET_B energies of dfrbpq_1 at the 1 fJ floor (reports/hidden_power_study.md) | `make compare`; CI: `pytest tests/test_power.py -k sg13g2-hidden-power` |
 | `sg13g2-pin-capacitance` | sg13g2 input pin `capacitance` / `rise_capacitance` / `fall_capacitance`, median error | 10% (as sky130's) | default cells 22.5%; with the input-ramp window of issue 11, 18.5% on the default cells in both views, ours high on every pin; CI sample on extracted netlists 31.2% (23.6% from the schematic before issue 11) | ours above the kit's; not yet studied (it makes sg13g2 paths run late in OpenSTA, reports/accuracy.md section 4) | `make compare`; CI: `pytest tests/test_gaps.py -k sg13g2-pin-capacitance` |
 | `sky130-extracted-cell-rise` | sky130 `cell_rise` median error on extracted netlists (issue 11's CI bound) | 10% | CI sample 10.8% (inv_1 27%, nand2_1 18%, buf_1 12%, o21ai_2 2.5%); sg13g2's CI sample meets it (3.9% / 5.2% / 2.8% / 4.2%) | ours slow, worst on the smallest cells; cause not found | `hapgem compare` on the CI sample; CI: `pytest tests/test_accuracy.py -k 'median and sky130-cell_rise'` |
