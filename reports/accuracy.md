@@ -9,6 +9,13 @@ The generated reports with every table are in `reports/accuracy/`:
 [paths.md](accuracy/paths.md). The energy convention behind the power figures is the one the
 internal-power study chose ([internal_power_study.md](internal_power_study.md)).
 
+These figures were measured on the kits' schematic netlists, before issue 11. sky130 now
+characterises from the netlists magic extracts from its layouts (sg13g2 stays on its schematic,
+which its tables match); the extracted view beside the schematic one, per arc type and kit, is in
+[extraction.md](extraction.md) section 3, leakage and hidden power in
+[leakage_study.md](leakage_study.md) and [hidden_power_study.md](hidden_power_study.md), and what is
+not yet met in `GAPS.md`. The `reports/accuracy/` files are re-made by `make compare` after `make`.
+
 ## 1. Against the kits' shipped tables
 
 Relative error = (ours − shipped) / max(|shipped|, floor) at every grid point we wrote, the shipped
