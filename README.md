@@ -18,9 +18,11 @@ Kits (read where they lie under `$PDK_ROOT`, default `/opt/pdk`): sky130 `sky130
 ```
 make        # installs what is missing (a venv in .venv), characterises the default cells of both kits at
             # both operating conditions, merges one library per kit and condition, prints a summary
-            # (about 4 h on 8 cores from an empty cache: sky130 30 min per condition, sg13g2 ~90 min,
-            # its PSP bisection decks run 5-15 min each; a re-run with nothing changed is cache hits)
-make test   # installs what is missing and runs the tests (what CI runs, through .ci/run)
+            # (about 4 h on 8 cores from an empty cache before the neighbour-started bisection, which
+            # since cut the constraint CPU 4.2x on sg13g2 and 2.6x on sky130, reports/bisection_speed.md;
+            # the whole run is not re-timed yet; a re-run with nothing changed is cache hits)
+make test   # installs what is missing and runs the tests (what CI runs, through .ci/run;
+            # 11 min 38 s on 8 cores from a clean clone, 35 CPU-min)
 ```
 
 Other set-up targets: `make samples` writes the committed Liberty samples (below); `make release
