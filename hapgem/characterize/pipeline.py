@@ -116,8 +116,9 @@ def run_decks(decks: list[spice.Deck], jobs: int, use_cache: bool) -> list[spice
         d.cache_root, d.work_root = spice.cache_dir(), spice.work_dir()
     results, done_pts, t0 = {}, 0, time.time()
     # Longest first, so that no slow deck starts last and runs alone: a bisection deck runs a
-    # transient per trial (about 15 per point), the others one per point.
-    cost = lambda k: decks[k].n_points * (15 if decks[k].template == "seq_bisect.sp.j2" else 1)
+    # transient per trial (8-9 per point since the neighbour-started bracket, reports/bisection_speed.md),
+    # the others one per point. The weight only orders the decks.
+    cost = lambda k: decks[k].n_points * (8 if decks[k].template == "seq_bisect.sp.j2" else 1)
     gen = spice.pool(jobs, return_as="generator_unordered")(
         delayed(_run_indexed)(k, decks[k], use_cache) for k in sorted(range(len(decks)), key=cost, reverse=True))
     for k, run in gen:
