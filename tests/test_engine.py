@@ -139,6 +139,25 @@ def test_rerun_is_served_from_the_cache(sample):
     assert again.cache_misses == 0 and again.cache_hits == results["sky130"].cache_misses
 
 
+def test_an_arc_deck_in_parts_measures_what_the_whole_deck_does():
+    """The pool splits long decks into parts (issue 13); a part is the same transients over fewer
+    points, so every measurement is the whole deck's, to the digit ngspice prints."""
+    kit = load_kit("sg13g2")
+    corner = load_corner(kit, "signoff-check")
+    cell = "sg13g2_nand2_1"
+    shipped = lr.read_library(kit.shipped_liberty(corner), [cell, kit.reference_inverter])
+    setup = ch.make_setup(kit, corner, shipped)
+    sub = kit.subckt(cell)
+    grids = lr.cell_grids(shipped, cell)
+    pts = measure.arc_points(setup, "A", sub.outputs, (("Y", "negative_unate"),), grids.delay_slew[:2],
+                             {"Y": grids.delay_load["Y"][:2]})
+    whole = combinational.arc_deck(setup, sub, "A", {"B": 1}, pts, "A__B1")
+    parts = spice.parts(whole, 3)
+    assert [p.n_points for p in parts] == [1, 2, 1] and len({p.key for p in parts} | {whole.key}) == 4
+    joined = spice.joined(whole, [spice.run(p, use_cache=False) for p in parts])
+    assert joined.parts == 3 and joined.points == spice.run(whole, use_cache=False).points
+
+
 def test_changing_a_model_file_invalidates_its_results(tmp_path, sample):
     """A run-time copy of the sg13g2 models: edit one file and exactly the decks that read it miss."""
     kit = load_kit("sg13g2")

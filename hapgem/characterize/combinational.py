@@ -29,16 +29,11 @@ class CellPlan:
     leakage: list                    # [(when, value in leakage_power_unit)]
     arcs: list                       # [logic.Sensitisation]
     hidden: list                     # [(pin, side state)]
-    dc_cache_hit: bool = False
+    planning_runs: tuple = ()        # the runs planning made (the DC deck), for the run's accounting
     decks: list = field(default_factory=list)   # [(spice.Deck, related_pin, senses, side, points)]
 
     def spice_decks(self) -> list[spice.Deck]:
         return [d[0] for d in self.decks]
-
-    @property
-    def planning_hits(self) -> tuple[bool, ...]:
-        """Cache hits of the runs planning made (the DC deck), for the run's hit/miss count."""
-        return (self.dc_cache_hit,)
 
 
 def arc_deck(setup: Setup, sub, pin: str, side: dict, points, arc: str) -> spice.Deck:
@@ -100,7 +95,7 @@ def plan_cell(setup: Setup, shipped_lib, cell: str, slew_scale: float, use_cache
     arcs, hidden = logic.sensitisations(sub.inputs, sub.outputs, truth)
     if not arcs:
         raise HapgemError(f"cell {cell}: no input flips any output; the engine supports combinational cells only")
-    plan = CellPlan(cell, sub, grids, truth, leakage, arcs, hidden, dc_run.cache_hit)
+    plan = CellPlan(cell, sub, grids, truth, leakage, arcs, hidden, (dc_run,))
     for a in arcs:
         pts = measure.arc_points(setup, a.related_pin, sub.outputs, a.senses, grids.delay_slew,
                                  {o: grids.delay_load[o] for o in sub.outputs})

@@ -12,7 +12,7 @@ import dataclasses
 import sys
 import tempfile
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -72,7 +72,8 @@ def make_setup(kit: Kit, corner: Corner, shipped_lib, slew_scale: float = 1.0) -
     return Setup(kit, corner, conv, settle, slew_scale, load_share(shipped_lib, kit.reference_inverter))
 
 
-def slew_ratio(kit: Kit, corner: Corner, shipped_lib, jobs: int, use_cache: bool) -> tuple[float, str]:
+def slew_ratio(kit: Kit, corner: Corner, shipped_lib, jobs: int, use_cache: bool,
+               runs_out: list | None = None) -> tuple[float, str]:
     """Output slew of the reference inverter at this corner over that at signoff-check (mid grid point).
 
     At sensor-sleep the slew grid is the shipped one times this ratio; at signoff-check it is 1.
@@ -92,6 +93,8 @@ def slew_ratio(kit: Kit, corner: Corner, shipped_lib, jobs: int, use_cache: bool
                                  {out: (grids.delay_load[out][j],)})
         decks.append((setup, pts, combinational.arc_deck(setup, sub, pin, {}, pts, "slew_ratio")))
     runs = spice.pool(min(jobs, 2))(delayed(spice.run)(d, use_cache) for _, _, d in decks)
+    if runs_out is not None:
+        runs_out += runs
     slews = []
     for (setup, pts, deck), run in zip(decks, runs):
         df = measure.reduce_arc(setup, sub.cell, pin, sub.outputs, ((out, "negative_unate"),), {},
@@ -107,29 +110,40 @@ def slew_ratio(kit: Kit, corner: Corner, shipped_lib, jobs: int, use_cache: bool
 
 # --- the pool -------------------------------------------------------------------------------------
 
+# A deck part is expected to take at most this long (its model load included), so that long arcs
+# spread over the workers and none runs alone at the end; and no shorter than the model load makes
+# worth it (sky130's combined library loads in about 4 s). Measured by make bench
+# (reports/performance.md): the longest part, the load share and the pool's busy share.
+PART_SECONDS = 30.0
+
+
 def run_decks(decks: list[spice.Deck], jobs: int, use_cache: bool) -> list[spice.Run]:
-    """All decks through one joblib pool, with progress (decks, points, time left) on stderr."""
-    total_pts = sum(d.n_points for d in decks)
+    """All decks through one joblib pool, each split into parts of at most PART_SECONDS expected
+    (spice.parts_for), longest first, with progress (parts, points, time left) on stderr; one Run
+    per deck, its parts joined."""
     # Decks planned in pool workers took the cache folder of the worker's environment, which is
     # the one it was spawned with (joblib reuses workers): this process's is the one meant.
     for d in decks:
         d.cache_root, d.work_root = spice.cache_dir(), spice.work_dir()
-    results, done_pts, t0 = {}, 0, time.time()
-    # Longest first, so that no slow deck starts last and runs alone: a bisection deck runs a
-    # transient per trial (8-9 per point since the neighbour-started bracket, reports/bisection_speed.md),
-    # the others one per point. The weight only orders the decks.
-    cost = lambda k: decks[k].n_points * (8 if decks[k].template == "seq_bisect.sp.j2" else 1)
+    work = [(k, part) for k, d in enumerate(decks) for part in spice.parts_for(d, PART_SECONDS)]
+    expected = [spice.estimated_seconds(part) for _, part in work]
+    total_pts, total_s = sum(d.n_points for d in decks), sum(expected)
+    done, done_pts, done_s, t0 = {}, 0, 0.0, time.time()
+    # Longest first, so that no long part starts last and runs alone; the estimate only orders them.
+    order = sorted(range(len(work)), key=lambda n: -expected[n])
     gen = spice.pool(jobs, return_as="generator_unordered")(
-        delayed(_run_indexed)(k, decks[k], use_cache) for k in sorted(range(len(decks)), key=cost, reverse=True))
-    for k, run in gen:
-        results[k] = run
+        delayed(_run_indexed)(n, work[n][1], use_cache) for n in order)
+    for n, run in gen:
+        done[n] = run
         done_pts += run.deck.n_points
+        done_s += expected[n]
         el = time.time() - t0
-        left = el / done_pts * (total_pts - done_pts) if done_pts else 0
-        print(f"  decks {len(results)}/{len(decks)}  points {done_pts}/{total_pts}  "
+        left = el / done_s * (total_s - done_s) if done_s else 0
+        print(f"  decks {len(done)}/{len(work)}  points {done_pts}/{total_pts}  "
               f"{'cached' if run.cache_hit else f'{run.seconds:5.1f} s'}  {run.deck.cell} {run.deck.arc}"
               f"  elapsed {el:5.0f} s, left ~{left:4.0f} s", file=sys.stderr, flush=True)
-    return [results[k] for k in range(len(decks))]
+    return [spice.joined(d, [done[n] for n in range(len(work)) if work[n][0] == k])
+            for k, d in enumerate(decks)]
 
 
 def _run_indexed(k, deck, use_cache):
@@ -153,6 +167,14 @@ class Result:
     cache_hits: int
     cache_misses: int
     seconds: float
+    # For the accounting of make bench (hapgem/characterize/bench.py): every run, the planning's
+    # (DC states, functional checks, the slew ratio) and the pool's (parts joined per deck), the
+    # pool's wall time, its jobs, and every measurement table.
+    planning_runs: list = field(default_factory=list)
+    runs: list = field(default_factory=list)
+    pool_seconds: float = 0.0
+    jobs: int = 1
+    tables: dict = field(default_factory=dict)
 
 
 def header(setup: Setup, grid_note: str, sample: int = 0, what: str = "cells") -> dict:
@@ -201,7 +223,8 @@ def characterize(kit_name: str, corner_name: str, cells: list[str], out: Path, j
         if kind is not None:
             raise HapgemError(f"cell {c} holds state (its {kind} group in the kit's Liberty) and has no spec "
                               f"{cell_spec.spec_path(c).relative_to(PACKAGE_DIR.parent)}")
-    ratio, grid_note = slew_ratio(kit, corner, shipped_lib, jobs, use_cache)
+    planning_runs = []
+    ratio, grid_note = slew_ratio(kit, corner, shipped_lib, jobs, use_cache, planning_runs)
     if kit.refine:
         grid_note += "; " + lr.refine_note(kit.refine)
     setup = make_setup(kit, corner, shipped_lib, ratio)
@@ -213,9 +236,14 @@ def characterize(kit_name: str, corner_name: str, cells: list[str], out: Path, j
     decks = [d for p in plans for d in p.spice_decks()]
     print(f"{kit.name}/{corner.name}: {len(cells)} cells, {len(decks)} decks, "
           f"{sum(d.n_points for d in decks)} points", file=sys.stderr)
-    runs = iter(run_decks(decks, jobs, use_cache))
-    planned = [hit for p in plans for hit in p.planning_hits]
-    hits, misses = sum(planned), len(planned) - sum(planned)
+    planning_runs += [r for p in plans for r in p.planning_runs]
+    t_pool = time.time()
+    all_runs = run_decks(decks, jobs, use_cache)
+    t_pool = time.time() - t_pool
+    runs = iter(all_runs)
+    hits = sum(r.cache_hit for r in planning_runs)
+    misses = len(planning_runs) - hits
+    tables_out = {}
     kinds = {kind_of(c) for c in cells}
     head = header(setup, grid_note, sample, {sequential: "sequential cells", combinational: "gates"}.get(
         kinds.pop() if len(kinds) == 1 else None, "cells"))
@@ -226,6 +254,7 @@ def characterize(kit_name: str, corner_name: str, cells: list[str], out: Path, j
         hits += sum(r.cache_hit for r in cell_runs)
         misses += sum(not r.cache_hit for r in cell_runs)
         table = kind.measure_cell(setup, plan, cell_runs)
+        tables_out[plan.cell] = table
         path = Path(out) / kit.name / corner.name / f"{plan.cell}.lib"
         description = kind.describe(setup, plan, table)
         write.write_cell(path, head, description, table)
@@ -234,7 +263,7 @@ def characterize(kit_name: str, corner_name: str, cells: list[str], out: Path, j
             write.save_input(Path(tables), head, description, table)
     print(f"{kit.name}/{corner.name}: wrote {len(written)} Liberty files in {time.time() - t0:.1f} s; "
           f"cache hits {hits}, misses {misses}", file=sys.stderr)
-    return Result(written, hits, misses, time.time() - t0)
+    return Result(written, hits, misses, time.time() - t0, planning_runs, all_runs, t_pool, jobs, tables_out)
 
 
 def merge(out_dir: Path, kit_name: str, corner_name: str) -> Path:

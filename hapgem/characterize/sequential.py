@@ -32,8 +32,10 @@ from hapgem.sim.measure import Setup
 # (trapezoidal rang at microamps with such steps). Stacked-transistor nodes settle through leakage
 # itself (time constants up to ~100 us): at 20 ns the current was still falling 30% in 5 ns. The
 # current at 80% of the hold must agree with the end within LEAK_SETTLED (or LEAK_FLOOR A).
-# Measured on sky130 dfxtp_1: 1 ms and 10 ms holds gave the same currents to 4 digits.
-LEAK_HOLD = 1e-3
+# Measured on sky130 dfxtp_1: 1 ms and 10 ms holds gave the same currents to 4 digits. At 1.0 V
+# (sensor-sleep) sky130 sdfxtp_1 state !CLK&!D&!SCD&SCE&Q was still falling at 1 ms (VPWR -0.179 pA
+# at 0.8 ms, -0.168 pA at 1 ms: `make` stopped there); 10 ms settles every state of it within 1%.
+LEAK_HOLD = 1e-2
 LEAK_TMAX = 1e-5
 LEAK_SETTLED = 0.01
 LEAK_FLOOR = 1e-14
@@ -58,13 +60,11 @@ class SeqPlan:
     cgrids: constraint.ConstraintGrids
     arcs: list
     checks: list
+    planning_runs: tuple = ()        # the functional check's run, for the run's accounting
     decks: list = field(default_factory=list)
 
     def spice_decks(self) -> list[spice.Deck]:
         return [d.deck for d in self.decks]
-
-    # The functional check is not counted among the run's cache hits and misses.
-    planning_hits = ()
 
 
 def loads_at(grids: lr.CellGrids, outputs, j: int, setup: Setup) -> dict:
@@ -114,10 +114,10 @@ def plan_cell(setup: Setup, shipped_lib, cell: str, slew_scale: float, use_cache
     grids, cgrids = cell_grids(setup, shipped_lib, cell, slew_scale, sample)
     prep_slew = grids.delay_slew[0]
     small = loads_at(grids, sub.outputs, 0, setup)
-    functional.check(setup, sub, model, small, prep_slew, use_cache)   # a wrong spec stops here
+    check_run = functional.check(setup, sub, model, small, prep_slew, use_cache)   # a wrong spec stops here
     arcs = seqarcs.delay_arcs(model)
     checks = constraint.checks_for(model, sorted(cgrids.mpw))
-    plan = SeqPlan(cell, sub, spec, model, grids, cgrids, arcs, checks)
+    plan = SeqPlan(cell, sub, spec, model, grids, cgrids, arcs, checks, (check_run,))
     plan.decks = plan_decks(setup, plan, prep_slew)
     return plan
 

@@ -62,6 +62,9 @@ class Kit:
     view: str = "schematic"
     schematic: Path | None = None
     extract: dict = field(default_factory=dict, hash=False)
+    # What ngspice costs with this kit's models ([speed] in the kit's TOML, measured by make bench):
+    # the pool sizes its decks from it (hapgem.sim.spice.estimated_seconds).
+    speed: dict = field(default_factory=dict, hash=False)
 
     def view_note(self) -> str:
         """The library header's statement of the netlist view."""
@@ -246,6 +249,7 @@ def load_kit(name: str, netlist: str | Path | None = None, view: str | None = No
         model_path=Path(fmt(raw["model_path"])) if "model_path" in raw else None,
         refine=tuple(raw.get("refine", ())),
         view=view, schematic=schematic, extract={k: fmt(v) for k, v in raw["extract"].items()},
+        speed=dict(raw["speed"]),
     )
     for path in {kit.schematic, kit.netlist}:
         if not path.is_file():

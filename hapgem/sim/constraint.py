@@ -289,7 +289,7 @@ def check_points(setup: Setup, model: Model, chk: Check, related_slews, constrai
             "moving": {"pin": mpin, "prefix": stimulus.pwl_text(pwl[mpin]), "ramp": r_moving,
                        "th": _th(setup, "input", m_edge), "old": v * (1 - mlevel), "new": v * mlevel},
             "same_pin": fpin == mpin, "dir": chk.direction, "lo": lo, "hi": hi,
-            "guess": start, "bracket": bracket * setup.slew_scale,
+            "guess": start, "bracket": bracket * setup.slew_scale, "bracket_scale": setup.slew_scale,
             "tw": t_prep, "tail": tail, "tstop": longest,
             "ref_moves": chk.ref_moves, "ref_pin": ref_pin, "ref_edge": ref_edge,
             "vin": _th(setup, "input", ref_edge) * v, "output": chk.output, "out_edge": out_edge,
@@ -299,13 +299,37 @@ def check_points(setup: Setup, model: Model, chk: Check, related_slews, constrai
     return points
 
 
+def split_rows(points: list[dict], n: int) -> list[list[dict]]:
+    """A bisection deck's points in up to n parts of whole rows (related slew i), so that its long
+    tables run across workers. Each part starts afresh: its first row's guesses are taken again as
+    if it were the deck's first row (the line along j, then the plane), so every guess names a point
+    solved earlier in the same process. The answers agree with the unsplit deck's to the bisection
+    step (tests/test_bisection.py); the first point of a part costs a whole-range bisection."""
+    rows = sorted({p["i"] for p in points})
+    out = []
+    for group in spice.contiguous(rows, n):
+        i0 = group[0]
+        part = [dict(p) for p in points if p["i"] in group]
+        related = sorted({(p["i"], p["related_slew"]) for p in part})
+        constrained = sorted({(p["j"], p["constrained_slew"]) for p in part})
+        r_axis, c_axis = [s for _, s in related], [s for _, s in constrained]
+        for p in part:
+            start, bracket = guess(p["i"] - i0, p["j"], r_axis, c_axis)
+            rebased = [(f"{int(q.split('_')[0]) + i0}_{q.split('_')[1]}", w) for q, w in start]
+            p.update(guess=rebased, bracket=bracket * p["bracket_scale"])
+        out.append(part)
+    return out
+
+
 def render(setup: Setup, sub, model: Model, chk: Check, points) -> spice.Deck:
-    return spice.render(setup.kit, setup.corner, sub.cell, chk.name, "seq_bisect.sp.j2",
+    deck = spice.render(setup.kit, setup.corner, sub.cell, chk.name, "seq_bisect.sp.j2",
                         title=f"{sub.cell} {chk.name}", subckt_text=sub.text, pins=sub.pins,
                         supplies=setup.kit.supplies(setup.corner), inputs=model.inputs,
                         outputs=list(model.spec.outputs), points=points,
                         degrade_pct=degrade_pct(setup), step=bisection_step(setup),
                         resolution=resolution(max(p["tstop"] for p in points)))
+    deck.split_points = split_rows
+    return deck
 
 
 def reduce(setup: Setup, cell: str, chk: Check, run_points: dict, points: list, where: str) -> pd.DataFrame:

@@ -10,6 +10,7 @@ from __future__ import annotations
 import ctypes
 import hashlib
 import json
+import math
 import os
 import re
 import resource
@@ -20,8 +21,9 @@ import sys
 import tempfile
 import threading
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
+from typing import Callable
 
 import jinja2
 from joblib import Parallel
@@ -56,6 +58,11 @@ class Deck:
     template: str
     text: str
     point_ids: tuple[str, ...]
+    # What it was rendered from, so that it can be rendered again over a part of its points.
+    values: dict = field(default_factory=dict, repr=False)
+    # How its points split into parts that run on their own (default: contiguous runs); a deck
+    # whose points depend on earlier ones (the bisection's neighbour start) says how.
+    split_points: Callable | None = field(default=None, repr=False)
     # Resolved when rendered (in the parent process): pool workers may not see later env changes.
     cache_root: Path = field(default_factory=lambda: cache_dir())
     work_root: Path = field(default_factory=lambda: work_dir())
@@ -85,7 +92,70 @@ def render(kit: Kit, corner: Corner, cell: str, arc: str, template: str, **value
         template=template, kit=kit.name, corner=corner.name, model_line=kit.model_line(corner),
         temperature=corner.temperature, cell=cell, **values)
     ids = tuple(str(p["id"]) for p in values.get("points", values.get("states", [])))
-    return Deck(kit, corner, cell, arc, template, text, ids)
+    return Deck(kit, corner, cell, arc, template, text, ids, values)
+
+
+# --- what a deck costs, and decks in parts -------------------------------------------------------
+# A transient's time step is held at its tmax nearly everywhere (the caps of measure.Setup.tmax bind:
+# with trtol 1, 2 or 7 the accepted steps did not change), so its cost is close to the number of steps,
+# tstop / tmax, times the cost of one step, which grows with the number of devices. A bisection point
+# runs about BISECTION_TRIALS transients (reports/bisection_speed.md); its points hold the longest.
+BISECTION_TRIALS = 8.5
+_DEVICE = re.compile(r"^\s*[MmXx]", re.M)
+
+
+def devices(deck: Deck) -> int:
+    """Transistors (M or X lines) of the deck's cell."""
+    return max(1, len(_DEVICE.findall(deck.values.get("subckt_text", ""))))
+
+
+def estimated_seconds(deck: Deck) -> float:
+    """ngspice CPU seconds the deck is expected to take: the kit's model load and its points' steps
+    (the kit's [speed]: model_load_s, step_s_per_device). Only orders and sizes the pool's work."""
+    speed = deck.kit.speed
+    trials = BISECTION_TRIALS if deck.template == "seq_bisect.sp.j2" else 1.0
+    steps = sum(p["tstop"] / p["tmax"] for p in deck.values.get("points", ()) if "tmax" in p) * trials
+    return speed["model_load_s"] + steps * speed["step_s_per_device"] * devices(deck)
+
+
+def parts_for(deck: Deck, seconds: float) -> list[Deck]:
+    """The deck in as few parts as keep each part's expected time within `seconds` (its model load
+    included); a deck that cannot split (one point, the DC states) stays whole."""
+    load = deck.kit.speed["model_load_s"]
+    work = estimated_seconds(deck) - load
+    n = max(1, math.ceil(work / max(seconds - load, 1e-9)))
+    return parts(deck, n)
+
+
+def contiguous(points: list, n: int) -> list[list]:
+    """Points in n runs of (nearly) equal length, in their order."""
+    n = max(1, min(n, len(points)))
+    bounds = [round(k * len(points) / n) for k in range(n + 1)]
+    return [points[a:b] for a, b in zip(bounds, bounds[1:])]
+
+
+def parts(deck: Deck, n: int) -> list[Deck]:
+    """The deck as n decks over parts of its points (each its own ngspice process and cache entry);
+    itself where it cannot or need not split. Run them with run() and join with joined()."""
+    if n <= 1 or "points" not in deck.values or deck.n_points < 2:
+        return [deck]
+    groups = (deck.split_points or contiguous)(deck.values["points"], n)
+    if len(groups) == 1:
+        return [deck]
+    return [replace(render(deck.kit, deck.corner, deck.cell, f"{deck.arc}#{k}", deck.template,
+                           **{**deck.values, "points": g}),
+                    split_points=deck.split_points, cache_root=deck.cache_root, work_root=deck.work_root)
+            for k, g in enumerate(groups)]
+
+
+def joined(deck: Deck, runs: list["Run"]) -> "Run":
+    """One Run of a deck from the runs of its parts: every point's measurements, hit only if every
+    part was a hit, the parts' wall and CPU times summed."""
+    points = {}
+    for r in runs:
+        points.update(r.points)
+    return Run(deck, points, all(r.cache_hit for r in runs), sum(r.seconds for r in runs),
+               sum(r.cpu for r in runs), parts=len(runs))
 
 
 @dataclass
@@ -95,6 +165,7 @@ class Run:
     cache_hit: bool
     seconds: float        # ngspice wall time (0 when cached)
     cpu: float = 0.0      # ngspice CPU time (user + system)
+    parts: int = 1        # ngspice processes (decks) it ran as
 
 
 def batch(text: str, kit: Kit) -> tuple[subprocess.CompletedProcess, float, float]:
