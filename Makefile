@@ -53,8 +53,11 @@ references:
 	mkdir -p docs/references
 	cp ../shared/references/* docs/references/
 
+# What the default run costs (issue 13): the default set from an empty cache, accounted, the
+# cache-hit re-run, ours against one process per point, the growth with cells; reports/performance.md.
 bench: install
-	$(HAPGEM) bench --kit sky130 --corner signoff-check --cell sky130_fd_sc_hd__o21ai_2 --jobs $(JOBS)
+	$(HAPGEM) bench $(foreach k,$(KITS),--set $(k)="$(CELLS_$(k)) $(SEQ_CELLS_$(k))") --corners $(CORNERS) \
+	  --jobs $(JOBS) --report reports/performance.md
 
 clean:
 	rm -rf build cache

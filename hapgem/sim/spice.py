@@ -155,7 +155,7 @@ def joined(deck: Deck, runs: list["Run"]) -> "Run":
     for r in runs:
         points.update(r.points)
     return Run(deck, points, all(r.cache_hit for r in runs), sum(r.seconds for r in runs),
-               sum(r.cpu for r in runs), parts=len(runs))
+               sum(r.cpu for r in runs), parts=len(runs), part_seconds=tuple(r.seconds for r in runs))
 
 
 @dataclass
@@ -166,6 +166,7 @@ class Run:
     seconds: float        # ngspice wall time (0 when cached)
     cpu: float = 0.0      # ngspice CPU time (user + system)
     parts: int = 1        # ngspice processes (decks) it ran as
+    part_seconds: tuple = ()   # each part's wall time
 
 
 def batch(text: str, kit: Kit) -> tuple[subprocess.CompletedProcess, float, float]:
