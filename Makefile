@@ -11,6 +11,16 @@ export PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
 
 KITS := sky130 sg13g2
+# Operating conditions: hapgem/kit/corners.toml alone decides which exist (issue 15); SHIPPED_<kit>
+# are those the kit ships a Liberty of (compared with its tables). Read with the system python's
+# tomllib, so that the list is known before the venv is.
+CORNERS_TOML := hapgem/kit/corners.toml
+conditions = $(shell $(PYTHON_BASE) -c "import tomllib; t = tomllib.load(open('$(CORNERS_TOML)', 'rb'))['$(1)'];   print(*[c for c, v in t.items() if '$(2)' != 'shipped' or 'shipped' in v])")
+CORNERS_sky130 := $(call conditions,sky130,all)
+CORNERS_sg13g2 := $(call conditions,sg13g2,all)
+SHIPPED_sky130 := $(call conditions,sky130,shipped)
+SHIPPED_sg13g2 := $(call conditions,sg13g2,shipped)
+# The two conditions of the mission (issues 1-13): the samples and make bench keep to these.
 CORNERS := signoff-check sensor-sleep
 CELLS_sky130 := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1 \
                 sky130_fd_sc_hd__o21ai_2 sky130_fd_sc_hd__mux2_4 sky130_fd_sc_hd__fa_1
@@ -33,12 +43,12 @@ $(VENV)/.installed: pyproject.toml
 install: $(VENV)/.installed
 
 characterize: install
-	$(foreach k,$(KITS),$(foreach c,$(CORNERS),\
+	$(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),\
 	  $(HAPGEM) characterize --kit $(k) --corner $(c) --cells $(CELLS_$(k)) $(SEQ_CELLS_$(k)) \
 	    --out $(OUT) --jobs $(JOBS) &&)) true
 
 merge: install
-	$(foreach k,$(KITS),$(foreach c,$(CORNERS),$(HAPGEM) merge $(OUT) --kit $(k) --corner $(c) &&)) true
+	$(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(HAPGEM) merge $(OUT) --kit $(k) --corner $(c) &&)) true
 
 summary: install
 	$(HAPGEM) summary $(OUT)
@@ -81,6 +91,18 @@ paths: characterize merge
 
 power-study: install
 	$(HAPGEM) power-study --jobs $(ACC_JOBS) --report reports/internal_power_study.md
+
+# Every operating condition (issue 15): each shipped corner other than signoff-check compared with the
+# kit's own tables exactly as signoff-check is (reports/corners/compare_<kit>_<corner>.md, histograms
+# beside it), and which cells of each kit's library work at which condition (reports/corners/functional_<kit>.md).
+CORNER_REPORTS := reports/corners
+.PHONY: corners
+corners: characterize merge
+	$(foreach k,$(KITS),$(foreach c,$(filter-out signoff-check,$(SHIPPED_$(k))),\
+	  $(HAPGEM) compare $(OUT)/$(k)/$(c) --kit $(k) --corner $(c) \
+	    --report $(CORNER_REPORTS)/compare_$(k)_$(c).md &&)) true
+	$(foreach k,$(KITS),$(HAPGEM) function-check --kit $(k) --jobs $(JOBS) \
+	  --report $(CORNER_REPORTS)/functional_$(k).md --csv build/functional_$(k).csv > /dev/null &&) true
 
 # Sequential cells (issue 4), on the merged signoff-check libraries: timing against the kits' tables,
 # and the OpenSTA checks of tests/cases/seq_sta.tcl (borrowing through each latch, gating checks on

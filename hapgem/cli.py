@@ -10,7 +10,8 @@ from hapgem import HapgemError
 # Each module has register(subparsers), which adds its sub-command with func=... set.
 SUBCOMMAND_MODULES = ["characterize.pipeline", "checks.summary", "characterize.bench",
                       "characterize.bisect_bench", "estimate.report", "checks.compare", "checks.verify",
-                      "checks.paths", "checks.power_study", "checks.view_study", "estimate.playback"]
+                      "checks.paths", "checks.power_study", "checks.view_study", "checks.function_check",
+                      "estimate.playback"]
 
 
 def build_parser() -> argparse.ArgumentParser:

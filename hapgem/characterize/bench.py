@@ -1,11 +1,11 @@
 """`hapgem bench` (make bench): what the default run costs, accounted, into reports/performance.md.
 
 One run on this machine, from an empty result cache (a fresh folder; the user's cache is untouched):
-  1. the model load and the cost of a time step per kit, measured;
+  1. the model load per kit, measured;
   2. every kit and operating condition of the default set, characterised as `make` does: decks,
      parts, points, ngspice processes (= model loads), CPU split into model loads, DC / functional
      planning runs, arc transients and bisection trials, wall, the pool's busy share, the longest
-     part, and the floor (transient CPU over the cores);
+     part, the floor (transient CPU over the cores), and the cost of a device step refitted;
   3. the same default set again on the now full cache (the cache-hit re-run);
   4. side by side on the same cells: ours against one ngspice process per point (the naive way),
      for a combinational arc and for a setup table (naive: each point bisects the whole range);
@@ -102,6 +102,9 @@ def account(res: ch.Result, load_cpu: float) -> dict:
     cons_points = sum(int(t.trials.notna().sum()) for t in res.tables.values() if "trials" in t)
     parts = [s for r in pool for s in r.part_seconds]
     transient_cpu = cpu_of(pool) + cpu_of(plan) - processes * load_cpu
+    # The kit's [speed] refitted: CPU less model loads over device steps (spice.device_steps, which
+    # counts a bisection point as the TOML's bisection_trials transients).
+    fit = lambda runs: (cpu_of(runs) - loads_of(runs)) / max(sum(spice.device_steps(r.deck) for r in runs), 1)
     return {
         "cells": len(res.written), "decks": len(res.runs), "parts": sum(r.parts for r in res.runs),
         "points": sum(r.deck.n_points for r in res.runs),
@@ -117,6 +120,7 @@ def account(res: ch.Result, load_cpu: float) -> dict:
         "busy overall": (cpu_of(pool) + cpu_of(plan)) / (res.seconds * res.jobs),
         "longest part": max(parts, default=0.0), "parts over 60 s": sum(s > 60 for s in parts),
         "floor": transient_cpu / res.jobs,
+        "fit arcs": fit(arc), "fit bisection": fit(bis),
     }
 
 
@@ -213,15 +217,19 @@ def report(f: dict, sets: dict, corners: list[str]) -> str:
          "CPU is ngspice's own (user + system of its processes); the model-load share is the measured "
          "load CPU times the processes; the rest is split by deck kind. Busy share: the pool's ngspice CPU "
          "over its wall x jobs. Floor: the transient CPU (everything but the model loads) over the jobs.", "",
-         "## Model load and time step", "",
+         "## Model load", "",
          "| kit | model load CPU s (best of 3) |", "|---|---|"]
     L += [f"| {k} | {v:.2f} |" for k, v in f["load"].items()]
+    L += ["", "The kits' `[speed]` (`hapgem/kit/kits/*.toml`: model load, s per device step, bisection trials a "
+          "point) orders the pool's work and sizes its parts (`PART_SECONDS`); the last column of the next "
+          "table refits the step cost from this run, in the TOML's terms."]
     L += ["", "## The default set, per kit and operating condition", "",
           "Cells: " + "; ".join(f"{k}: {', '.join(c)}" for k, c in sets.items()), "",
           "| kit | condition | cells | decks | parts | points | processes (model loads) | CPU load s | "
           "CPU DC / functional s | CPU arc transients s | CPU bisection s | trials / constraint point | "
-          "CPU total s | wall s | pool busy | longest part s | parts > 60 s | floor s | wall / floor |",
-          "|" + "---|" * 19]
+          "CPU total s | wall s | pool busy | longest part s | parts > 60 s | floor s | wall / floor | "
+          "fitted s per device step: arcs / bisection |",
+          "|" + "---|" * 20]
     total_wall = 0.0
     for (kit, corner), a in f["runs"].items():
         total_wall += a["wall"]
@@ -229,7 +237,8 @@ def report(f: dict, sets: dict, corners: list[str]) -> str:
         L.append(f"| {kit} | {corner} | {a['cells']} | {a['decks']} | {a['parts']} | {a['points']} | "
                  f"{a['processes']} | {a['cpu load']:.0f} | {a['cpu planning']:.0f} | {a['cpu arcs']:.0f} | "
                  f"{a['cpu bisection']:.0f} | {tpp:.1f} | {a['cpu']:.0f} | {a['wall']:.0f} | {a['busy']:.0%} | "
-                 f"{a['longest part']:.1f} | {a['parts over 60 s']} | {a['floor']:.0f} | {a['wall'] / a['floor']:.2f} |")
+                 f"{a['longest part']:.1f} | {a['parts over 60 s']} | {a['floor']:.0f} | {a['wall'] / a['floor']:.2f} | "
+                 f"{a['fit arcs']:.2e} / {a['fit bisection']:.2e} |")
     L += ["", f"All four from an empty cache: **{f['default wall']:.0f} s** wall ({f['default wall'] / 60:.1f} min) "
           f"at {jobs} jobs.", "",
           "## Cache-hit re-run", "",

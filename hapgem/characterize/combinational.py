@@ -77,6 +77,33 @@ def dc_states(setup: Setup, sub, use_cache: bool):
     return truth, leakage, run
 
 
+def kit_function_holds(setup: Setup, shipped_lib, sub, truth: dict, deck: spice.Deck) -> None:
+    """The simulated truth table is the kit's `function` in every state, or the cell is not
+    functional at this operating condition (at a low supply a gate may settle to a full rail of the
+    wrong value, which the DC check alone would take for another function)."""
+    shipped = shipped_lib.get_group("cell", sub.cell)
+    for pin in lr.pins(shipped, "output"):
+        out, function = lr.group_name(pin), lr.attr(pin, "function")
+        if out not in truth or function is None:
+            continue
+        for bits, got in truth[out].items():
+            state = dict(zip(sub.inputs, bits))
+            want = logic.evaluate(function, state)
+            if got != want:
+                raise HapgemError(f"cell {sub.cell} is not functional at {setup.kit.name}/{setup.corner.name}: "
+                                  f"output {out} is {got} in state {logic.when_string(state)}, the kit's "
+                                  f"function {function} gives {want} (deck {deck.path})")
+
+
+def check_function(setup: Setup, shipped_lib, cell: str, slew_scale: float, use_cache: bool) -> spice.Run:
+    """The planning's functional check alone (hapgem function-check): the DC truth table, every output
+    at a rail and equal to the kit's function."""
+    sub = setup.kit.subckt(cell)
+    truth, _, run = dc_states(setup, sub, use_cache)
+    kit_function_holds(setup, shipped_lib, sub, truth, run.deck)
+    return run
+
+
 def cell_grids(setup: Setup, shipped_lib, cell: str, slew_scale: float, sample: int = 0) -> lr.CellGrids:
     """The cell's shipped grids, scaled to this operating condition and refined by the kit's rules;
     sample (n > 0): the CI sample's first n points."""
@@ -92,6 +119,7 @@ def plan_cell(setup: Setup, shipped_lib, cell: str, slew_scale: float, use_cache
         raise HapgemError(f"cell {cell}: no inputs or outputs found in its netlist; not a combinational cell")
     grids = cell_grids(setup, shipped_lib, cell, slew_scale, sample)
     truth, leakage, dc_run = dc_states(setup, sub, use_cache)
+    kit_function_holds(setup, shipped_lib, sub, truth, dc_run.deck)
     arcs, hidden = logic.sensitisations(sub.inputs, sub.outputs, truth)
     if not arcs:
         raise HapgemError(f"cell {cell}: no input flips any output; the engine supports combinational cells only")

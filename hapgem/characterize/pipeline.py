@@ -21,7 +21,7 @@ from joblib import delayed
 from hapgem import PACKAGE_DIR, HapgemError
 from hapgem.cells import spec as cell_spec
 from hapgem.characterize import combinational, sequential
-from hapgem.kit.kit import VIEWS, Corner, Kit, load_corner, load_kit
+from hapgem.kit.kit import REFERENCE_CONDITION, VIEWS, Corner, Kit, load_corner, load_kit
 from hapgem.liberty import merge as liberty_merge
 from hapgem.liberty import read as lr
 from hapgem.liberty import write
@@ -76,11 +76,15 @@ def slew_ratio(kit: Kit, corner: Corner, shipped_lib, jobs: int, use_cache: bool
                runs_out: list | None = None) -> tuple[float, str]:
     """Output slew of the reference inverter at this corner over that at signoff-check (mid grid point).
 
-    At sensor-sleep the slew grid is the shipped one times this ratio; at signoff-check it is 1.
+    A condition the kit ships no Liberty for (our low supply, at any process and temperature) takes
+    signoff-check's slew grid times this ratio; a shipped corner its own grid, as shipped.
     """
     if corner.shipped:
         return 1.0, "slew grid as shipped"
-    signoff = load_corner(kit, "signoff-check")
+    signoff = load_corner(kit, REFERENCE_CONDITION)
+    # An inverter that does not switch here is named as such, before its transient fails on a `meas`.
+    combinational.check_function(make_setup(kit, corner, shipped_lib), shipped_lib, kit.reference_inverter,
+                                 1.0, use_cache)
     grids = lr.cell_grids(shipped_lib, kit.reference_inverter)
     sub = kit.subckt(kit.reference_inverter)
     out, pin = sub.outputs[0], sub.inputs[0]
@@ -277,7 +281,8 @@ def merge(out_dir: Path, kit_name: str, corner_name: str) -> Path:
 def register(sub):
     p = sub.add_parser("characterize", help="characterise cells of a kit at an operating condition")
     p.add_argument("--kit", required=True, choices=["sky130", "sg13g2"])
-    p.add_argument("--corner", required=True, choices=["signoff-check", "sensor-sleep"])
+    p.add_argument("--corner", required=True, help="an operating condition of hapgem/kit/corners.toml, or a "
+                                                   "shipped corner as the kit names it (ss_100C_1v60)")
     p.add_argument("--cells", required=True, nargs="+")
     p.add_argument("--out", required=True, type=Path)
     p.add_argument("--jobs", type=int, default=1)

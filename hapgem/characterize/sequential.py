@@ -106,15 +106,26 @@ def cell_grids(setup: Setup, shipped_lib, cell: str, slew_scale: float, sample: 
     return (lr.first_points(grids, int(sample)), constraint.first_point(cgrids)) if sample else (grids, cgrids)
 
 
-def plan_cell(setup: Setup, shipped_lib, cell: str, slew_scale: float, use_cache: bool,
-              spec_path=None, sample: int = 0) -> SeqPlan:
+def check_function(setup: Setup, shipped_lib, cell: str, slew_scale: float, use_cache: bool,
+                   spec_path=None, sample: int = 0):
+    """The functional transient (hapgem/sim/functional.py) at the fastest slew and smallest load:
+    the netlist behaves as its spec says at this operating condition, or an error naming cell and
+    condition. Returns what planning goes on with."""
     sub = setup.kit.subckt(cell)
     spec = load_spec(cell, sub.inputs, sub.outputs, spec_path)
     model = Model(spec, sub.inputs)
     grids, cgrids = cell_grids(setup, shipped_lib, cell, slew_scale, sample)
     prep_slew = grids.delay_slew[0]
     small = loads_at(grids, sub.outputs, 0, setup)
-    check_run = functional.check(setup, sub, model, small, prep_slew, use_cache)   # a wrong spec stops here
+    check_run = functional.check(setup, sub, model, small, prep_slew, use_cache)
+    return check_run, (sub, spec, model, grids, cgrids, prep_slew)
+
+
+def plan_cell(setup: Setup, shipped_lib, cell: str, slew_scale: float, use_cache: bool,
+              spec_path=None, sample: int = 0) -> SeqPlan:
+    # A wrong spec, or a cell that does not work at this condition, stops here.
+    check_run, (sub, spec, model, grids, cgrids, prep_slew) = check_function(
+        setup, shipped_lib, cell, slew_scale, use_cache, spec_path, sample)
     arcs = seqarcs.delay_arcs(model)
     checks = constraint.checks_for(model, sorted(cgrids.mpw))
     plan = SeqPlan(cell, sub, spec, model, grids, cgrids, arcs, checks, (check_run,))

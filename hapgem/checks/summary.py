@@ -1,5 +1,5 @@
 """`hapgem summary` (end of `make`): what was written, whether OpenSTA and Yosys read it cleanly, and,
-at signoff-check, ours against the kit's shipped table at one grid point per arc as a sanity check.
+at every shipped corner, ours against the kit's shipped table at one grid point per arc as a sanity check.
 """
 from __future__ import annotations
 
@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from hapgem.checks import flows
-from hapgem.kit.kit import load_corner, load_kit
+from hapgem.kit.kit import corner_names, load_corner, load_kit
 from hapgem.liberty import read as lr
 from hapgem.liberty.write import atomic_write, library_name
 
@@ -62,7 +62,7 @@ def summary(out: Path) -> Path:
     lines = ["# Hapgem run summary", ""]
     for kit_name in ("sky130", "sg13g2"):
         kit = load_kit(kit_name)
-        for corner_name in ("signoff-check", "sensor-sleep"):
+        for corner_name in corner_names(kit_name):
             corner = load_corner(kit, corner_name)
             merged = Path(out) / f"{library_name(kit, corner)}.lib"
             if not merged.is_file():

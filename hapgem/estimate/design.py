@@ -18,7 +18,7 @@ from hapgem import HapgemError, PACKAGE_DIR
 from hapgem.checks import flows
 from hapgem.estimate.figure import (DEFAULT_ACTIVITY, CellFigure, LibraryUnits, MixFigure, library_figures,
                                     library_units, mix_figure)
-from hapgem.kit.kit import load_corner, load_kit
+from hapgem.kit.kit import REFERENCE_CONDITION, load_corner, load_kit
 from hapgem.liberty import read as lr
 
 # The reference design and how the reference runs are set up.
@@ -138,7 +138,7 @@ def read_units(path) -> LibraryUnits:
 def shipped_reference() -> Path:
     """The mature reference: the shipped sky130 library at tt 25 C 1.80 V."""
     kit = load_kit("sky130")
-    return kit.shipped_liberty(load_corner(kit, "signoff-check"))
+    return kit.shipped_liberty(load_corner(kit, REFERENCE_CONDITION))
 
 
 def study(new: dict[tuple[str, str], list], reference_lib, workdir, activity: float = DEFAULT_ACTIVITY,

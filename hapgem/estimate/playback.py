@@ -292,7 +292,7 @@ def register(sub):
     p = sub.add_parser("playback", help="play the power estimate's per-cell figures back in ngspice")
     p.add_argument("lib", type=Path, metavar="LIB")
     p.add_argument("--kit", required=True, choices=["sky130", "sg13g2"])
-    p.add_argument("--corner", required=True, choices=["signoff-check", "sensor-sleep"])
+    p.add_argument("--corner", required=True, help="an operating condition of hapgem/kit/corners.toml")
     p.add_argument("--cells", nargs="+", help="only these cells (default: all)")
     p.add_argument("--jobs", type=int, default=1)
     p.add_argument("--no-cache", action="store_true")

@@ -1,5 +1,5 @@
 """`hapgem estimate`: per-cell figures of Liberty files, or (--report) the study of
-hapgem/estimate/design.py for every kit at both operating conditions as markdown and a plot."""
+hapgem/estimate/design.py for every kit at every operating condition as markdown and a plot."""
 from __future__ import annotations
 
 import os
@@ -11,6 +11,7 @@ from hapgem import HapgemError
 from hapgem.checks.paths import default_libs
 from hapgem.estimate.design import DesignPower, REFERENCE_CLOCK, REFERENCE_TOP, Study, shipped_reference, study
 from hapgem.estimate.figure import DEFAULT_ACTIVITY, run_figures
+from hapgem.kit.kit import REFERENCE_CONDITION, corner_names, load_corner, load_kit
 from hapgem.liberty.write import atomic_write
 
 
@@ -43,17 +44,24 @@ def _dont_use_lines(design: DesignPower) -> list[str]:
     return [f"- dont_use `{pat}`: {', '.join(_short(c) for c in cells)}" for pat, cells in design.dont_used.items()]
 
 
+def _pvt(c) -> tuple[str, float, float]:
+    """(process section, temperature C, supply V) of a condition, from corners.toml."""
+    corner = load_corner(load_kit(c.kit), c.corner)
+    return corner.section, corner.temperature, corner.voltage
+
+
 def _scaling_lines(s: Study) -> list[str]:
-    """Per kit with both conditions: the sensor-sleep / signoff-check step, as the Liberty figure
-    predicts it (the reference factor cancels) and as report_power gives it."""
+    """Per kit, every condition over signoff-check, as the Liberty figure predicts it (the reference
+    factor cancels) and as report_power gives it."""
     by = {(c.kit, c.corner): c.prediction for c in s.conditions}
     lines = []
-    for kit in dict.fromkeys(c.kit for c in s.conditions):
-        low, high = by.get((kit, "sensor-sleep")), by.get((kit, "signoff-check"))
-        if low and high:
-            lines.append(f"- {kit}, sensor-sleep / signoff-check: predicted "
-                         f"{low.predicted_w_per_mhz / high.predicted_w_per_mhz:.3f}, report_power "
-                         f"{low.measured_w_per_mhz / high.measured_w_per_mhz:.3f}")
+    for c in s.conditions:
+        high = by.get((c.kit, REFERENCE_CONDITION))
+        if high and c.corner != REFERENCE_CONDITION:
+            p = c.prediction
+            lines.append(f"- {c.kit}, {c.corner} / {REFERENCE_CONDITION}: predicted "
+                         f"{p.predicted_w_per_mhz / high.predicted_w_per_mhz:.3f}, report_power "
+                         f"{p.measured_w_per_mhz / high.measured_w_per_mhz:.3f}")
     return [""] + lines if lines else []
 
 
@@ -94,14 +102,19 @@ def markdown(s: Study, plot_name: str | None) -> str:
         "library, per mapped cell per MHz. The ratio is reported, not a pass mark. Our libraries hold only "
         "the characterised cells, so the design maps onto far fewer cell types than on the shipped library.",
         "",
-        "| kit | condition | supply | mapped cells | Plib-new (W/MHz) | predicted (W/MHz) | report_power (W/MHz) "
-        "| predicted / report_power |",
-        "|---|---|---:|---:|---:|---:|---:|---:|",
+        "Per gate per MHz against supply, process and temperature: every operating condition of "
+        "`hapgem/kit/corners.toml` (issue 15).",
+        "",
+        "| kit | condition | process section | temperature | supply | mapped cells | Plib-new (W/MHz) "
+        "| predicted (W/MHz) | report_power (W/MHz) | predicted / report_power |",
+        "|---|---|---|---:|---:|---:|---:|---:|---:|---:|",
     ]
     for c in s.conditions:
         p = c.prediction
-        lines.append(f"| {c.kit} | {c.corner} | {c.units.voltage:g} V | {p.new.cells} | {p.new.mix.w_per_mhz:.4g} | "
-                     f"{p.predicted_w_per_mhz:.4g} | {p.measured_w_per_mhz:.4g} | {p.ratio:.3f} |")
+        section, temperature, _ = _pvt(c)
+        lines.append(f"| {c.kit} | {c.corner} | {section} | {temperature:g} C | {c.units.voltage:g} V | {p.new.cells} "
+                     f"| {p.new.mix.w_per_mhz:.4g} | {p.predicted_w_per_mhz:.4g} | {p.measured_w_per_mhz:.4g} "
+                     f"| {p.ratio:.3f} |")
     lines.append("")
     for c in s.conditions:
         new = c.prediction.new
@@ -150,19 +163,32 @@ def markdown(s: Study, plot_name: str | None) -> str:
             lines.append(f"| {c.kit} | {_short(cell)} | {c.corner} | {slews} | {loads} | "
                          f"{' / '.join(_nw(w) for w in fig.total_w)} | {fig.w_per_mhz:.4g} | {n} |")
     if plot_name:
-        lines += ["", f"![per-cell figures]({plot_name})"]
+        lines += ["", f"![per gate per MHz at every condition, and per cell]({plot_name})"]
     return "\n".join(lines) + "\n"
 
 
 def plot(s: Study, path: Path) -> None:
-    """Per-cell figures, one panel per kit, one bar per operating condition."""
+    """Top row: per gate per MHz (predicted and report_power) at every condition, one panel per kit,
+    conditions by supply; bottom row: per-cell figures, one bar per condition."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     kits = list(dict.fromkeys(c.kit for c in s.conditions))
-    fig, axes = plt.subplots(1, len(kits), figsize=(4.5 * len(kits), 3.2), squeeze=False)
+    fig, axes = plt.subplots(2, len(kits), figsize=(5.5 * len(kits), 6.4), squeeze=False)
     for ax, kit in zip(axes[0], kits):
+        conds = sorted((c for c in s.conditions if c.kit == kit), key=lambda c: (c.units.voltage, _pvt(c)))
+        x = range(len(conds))
+        ax.plot(x, [c.prediction.predicted_w_per_mhz for c in conds], "o-", label="predicted")
+        ax.plot(x, [c.prediction.measured_w_per_mhz for c in conds], "s--", label="report_power")
+        labels = [f"{sec} {t:g}C\n{c.units.voltage:g} V" for c in conds for sec, t, _ in [_pvt(c)]]
+        ax.set_xticks(list(x), labels, fontsize=6)
+        ax.set_yscale("log")
+        ax.tick_params(axis="y", labelsize=7)
+        ax.set_ylabel("W/MHz per gate", fontsize=8)
+        ax.set_title(f"{kit}: pe_mix per gate per MHz", fontsize=9)
+        ax.legend(fontsize=7)
+    for ax, kit in zip(axes[1], kits):
         conds = [c for c in s.conditions if c.kit == kit]
         cells = list(dict.fromkeys(cell for c in conds for cell, f in c.figures.items() if f is not None))
         width = 0.8 / len(conds)
@@ -170,12 +196,12 @@ def plot(s: Study, path: Path) -> None:
             x = [i + (k - (len(conds) - 1) / 2) * width for i in range(len(cells))]
             y = [c.figures[cell].w_per_mhz if c.figures.get(cell) else np.nan for cell in cells]
             ax.bar(x, y, width, label=f"{c.corner} ({c.units.voltage:g} V)")
+        ax.legend(fontsize=5, ncol=2)
         ax.set_yscale("log")
         ax.set_xticks(range(len(cells)), [_short(cell) for cell in cells], rotation=60, fontsize=7)
         ax.tick_params(axis="y", labelsize=7)
         ax.set_ylabel("W/MHz (S = %g)" % s.reference.activity, fontsize=8)
-        ax.set_title(kit, fontsize=9)
-        ax.legend(fontsize=7)
+        ax.set_title(f"{kit}: per cell", fontsize=9)
     fig.tight_layout()
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -196,7 +222,6 @@ def write_report(s: Study, md_path, png_path=None) -> None:
 # ---------------------------------------------------------------- command line
 
 KITS = ("sky130", "sg13g2")
-CORNERS = ("sensor-sleep", "signoff-check")
 
 
 def register(subparsers) -> None:
@@ -212,6 +237,7 @@ def register(subparsers) -> None:
     p.add_argument("--plot", type=Path, help="its PNG (default: beside the report, same name)")
     p.add_argument("--lib-dir", type=Path, default=Path("build/lib"), help="where the merged libraries are")
     p.add_argument("--kits", nargs="+", default=list(KITS), choices=KITS)
+    p.add_argument("--corners", nargs="+", help="operating conditions (default: every one of corners.toml)")
     p.add_argument("--reference", type=Path, help="mature reference Liberty (default: shipped sky130 tt_025C_1v80)")
     p.add_argument("--workdir", type=Path, default=Path("build/estimate"), help="netlists and tool logs")
     p.set_defaults(func=run)
@@ -231,7 +257,7 @@ def run(args) -> None:
 
 
 def run_report(args) -> None:
-    new = {(k, c): default_libs(k, c, args.lib_dir) for k in args.kits for c in CORNERS}
+    new = {(k, c): default_libs(k, c, args.lib_dir) for k in args.kits for c in args.corners or corner_names(k)}
     s = study(new, args.reference or shipped_reference(), args.workdir, activity=args.activity)
     write_report(s, args.report, args.plot or args.report.with_suffix(".png"))
     ref = s.reference
@@ -239,6 +265,6 @@ def run_report(args) -> None:
           f"Plib-mat {ref.mix.w_per_mhz:.4e} W/MHz")
     for c in s.conditions:
         p = c.prediction
-        print(f"{c.kit:7s} {c.corner:14s} Plib-new {p.new.mix.w_per_mhz:.4e}  predicted {p.predicted_w_per_mhz:.4e}  "
+        print(f"{c.kit:7s} {c.corner:20s} Plib-new {p.new.mix.w_per_mhz:.4e}  predicted {p.predicted_w_per_mhz:.4e}  "
               f"report_power {p.measured_w_per_mhz:.4e} W/MHz  ratio {p.ratio:.3f}")
     print(f"wrote {args.report}")

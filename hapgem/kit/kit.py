@@ -18,6 +18,9 @@ from hapgem.kit import extract
 
 KITS_DIR = Path(__file__).resolve().parent / "kits"
 CORNERS_FILE = Path(__file__).resolve().parent / "corners.toml"
+# The kit's typical shipped corner: every operating condition the kit ships no Liberty for takes its
+# conventions and index grids from this one's (its slew grid scaled by a measured ratio).
+REFERENCE_CONDITION = "signoff-check"
 
 
 @dataclass(frozen=True)
@@ -48,7 +51,7 @@ class Kit:
     netlist: Path
     lef: Path
     pg_pins: dict = field(hash=False)
-    shipped: dict = field(hash=False)
+    shipped: str       # the shipped Liberty's path, {corner} standing for the corner as the kit names it
     reference_inverter: str
     spiceinit: Path | None = None
     env: dict = field(default_factory=dict, hash=False)
@@ -85,9 +88,10 @@ class Kit:
         return corner.voltage if self.pg_pins[pin] in ("primary_power", "nwell") else 0.0
 
     def shipped_liberty(self, corner: Corner) -> Path:
-        """The shipped Liberty whose conventions a corner follows (sensor-sleep: the kit's signoff one)."""
-        name = corner.shipped or load_corner(self, "signoff-check").shipped
-        path = Path(self.shipped[name])
+        """The shipped Liberty whose conventions a corner follows: its own where the kit ships one,
+        else the reference condition's (signoff-check)."""
+        name = corner.shipped or load_corner(self, REFERENCE_CONDITION).shipped
+        path = Path(self.shipped.format(corner=name))
         if not path.is_file():
             raise HapgemError(f"kit {self.name}: shipped Liberty {path} is missing")
         return path
@@ -242,7 +246,7 @@ def load_kit(name: str, netlist: str | Path | None = None, view: str | None = No
         name=raw["name"], library=raw["library"], cell_prefix=raw["cell_prefix"],
         models=fmt(raw["models"]), netlist=Path(netlist) if netlist else schematic,
         lef=Path(fmt(raw["lef"])), pg_pins=dict(raw["pg_pins"]),
-        shipped={k: fmt(v) for k, v in raw["shipped"].items()},
+        shipped=fmt(raw["shipped"]),
         reference_inverter=raw["reference_inverter"],
         spiceinit=Path(fmt(raw["spiceinit"])) if "spiceinit" in raw else None,
         env=dict(raw.get("env", {})),
@@ -255,13 +259,26 @@ def load_kit(name: str, netlist: str | Path | None = None, view: str | None = No
         if not path.is_file():
             raise HapgemError(f"kit {name}: cell netlist {path} is missing (is PDK_ROOT={root} right?)")
     if view == "extracted" and not netlist:
-        scale = extract.model_scale(kit.model_files(load_corner(kit, "signoff-check")))
+        scale = extract.model_scale(kit.model_files(load_corner(kit, REFERENCE_CONDITION)))
         kit = dataclasses.replace(kit, netlist=extract.extracted_netlist(kit, scale))
     return kit
 
 
+def _corner_table(kit_name: str) -> dict:
+    return tomllib.loads(CORNERS_FILE.read_text()).get(kit_name, {})
+
+
+def corner_names(kit_name: str) -> list[str]:
+    """Every operating condition corners.toml holds for the kit, in its order."""
+    return list(_corner_table(kit_name))
+
+
 def load_corner(kit: Kit, name: str) -> Corner:
-    table = tomllib.loads(CORNERS_FILE.read_text()).get(kit.name, {})
+    """An operating condition by its name in corners.toml, or by the name the kit gives the corner it
+    ships (`tt_025C_1v80` is sky130's signoff-check)."""
+    table = _corner_table(kit.name)
+    alias = {v["shipped"]: k for k, v in table.items() if "shipped" in v}
+    name = alias.get(name, name)
     if name not in table:
         raise HapgemError(f"kit {kit.name}: unknown operating condition '{name}' (known: {', '.join(table)})")
     return Corner(kit=kit.name, name=name, **table[name])

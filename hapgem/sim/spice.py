@@ -99,8 +99,8 @@ def render(kit: Kit, corner: Corner, cell: str, arc: str, template: str, **value
 # A transient's time step is held at its tmax nearly everywhere (the caps of measure.Setup.tmax bind:
 # with trtol 1, 2 or 7 the accepted steps did not change), so its cost is close to the number of steps,
 # tstop / tmax, times the cost of one step, which grows with the number of devices. A bisection point
-# runs about BISECTION_TRIALS transients (reports/bisection_speed.md); its points hold the longest.
-BISECTION_TRIALS = 8.5
+# runs several trials, each shorter than its tstop (reports/bisection_speed.md): the kit's [speed]
+# bisection_trials is their cost in whole transients, fitted by make bench with the step cost.
 _DEVICE = re.compile(r"^\s*[MmXx]", re.M)
 
 
@@ -109,13 +109,20 @@ def devices(deck: Deck) -> int:
     return max(1, len(_DEVICE.findall(deck.values.get("subckt_text", ""))))
 
 
-def estimated_seconds(deck: Deck) -> float:
-    """ngspice CPU seconds the deck is expected to take: the kit's model load and its points' steps
-    (the kit's [speed]: model_load_s, step_s_per_device). Only orders and sizes the pool's work."""
-    speed = deck.kit.speed
-    trials = BISECTION_TRIALS if deck.template == "seq_bisect.sp.j2" else 1.0
+def device_steps(deck: Deck) -> float:
+    """The deck's transient work: time steps (tstop / tmax of every point, times the trials of a
+    bisection point) times the cell's devices."""
+    trials = deck.kit.speed["bisection_trials"] if deck.template == "seq_bisect.sp.j2" else 1.0
     steps = sum(p["tstop"] / p["tmax"] for p in deck.values.get("points", ()) if "tmax" in p) * trials
-    return speed["model_load_s"] + steps * speed["step_s_per_device"] * devices(deck)
+    return steps * devices(deck)
+
+
+def estimated_seconds(deck: Deck) -> float:
+    """ngspice CPU seconds the deck is expected to take: the kit's model load and its device steps
+    at the kit's measured cost (the kit's [speed]: model_load_s, step_s_per_device; make bench fits
+    them). Only orders and sizes the pool's work."""
+    speed = deck.kit.speed
+    return speed["model_load_s"] + device_steps(deck) * speed["step_s_per_device"]
 
 
 def parts_for(deck: Deck, seconds: float) -> list[Deck]:

@@ -26,7 +26,8 @@ extracted netlists are 10% for delay, transition and pin capacitance, 15% for in
 | `sky130-sequential-internal-power` | sky130 sequential cells' `internal_power` `rise_power` / `fall_power`, median error | 15% (issue 11) | rise_power 31.5% / fall_power 65.9% (n=936 each), sequential default cells on full grids from the extracted netlists (dlclkp_1, sdlclkp_2, dlxtp_1, sdfxtp_1, dfxtp_1; 2026-12-16, after the neighbour-started bisection); worst dlclkp_1 GCLK fall_power; 112% / 132% on the first grid point alone | not found | `hapgem characterize --kit sky130 --corner signoff-check --cells <SEQ_CELLS_sky130> --out build/lib` then `hapgem compare build/lib/sky130/signoff-check --kit sky130 --corner signoff-check` |
 | `sky130-constraints` | sky130 setup and hold (`setup_rising`/`setup_falling`, `hold_rising`/`hold_falling`), median absolute difference ours − shipped | 15 ps (issue 11) | setup 36.0 ps, hold 21.8 ps (n=144 each; min_pulse_width 0.0 ps, n=21), sequential default cells on full grids from the extracted netlists (dlclkp_1, sdlclkp_2, dlxtp_1, sdfxtp_1, dfxtp_1; 2026-12-16, after the neighbour-started bisection); worst: dlclkp_1 / sdlclkp_2 GATE setup (+136 ps), sdfxtp_1 SCE hold (−145 ps) | not found | `hapgem compare build/lib/sky130/signoff-check --kit sky130 --corner signoff-check --timing-report MD` after the characterisation of `sky130-sequential-internal-power` |
 | `sky130-sequential-rise-transition` | sky130 sequential `rise_transition` median error (clock_to_q, enable_to_q, d_to_q) on extracted netlists | 10% (issue 11) | clock_to_q 14.4% (n=312), enable_to_q 13.3% (n=156), d_to_q 13.3% (n=156), sequential default cells on full grids from the extracted netlists (dlclkp_1, sdlclkp_2, dlxtp_1, sdfxtp_1, dfxtp_1; 2026-12-16, after the neighbour-started bisection); every delay class meets it (clock_to_q 3.0% / 2.4%, enable_to_q 4.3% / 2.2%, d_to_q 7.0% / 7.0%, clock_to_gclk 3.3% / 1.6%) and fall_transition does (4.3-4.5%) | ours slower on every point by a near-constant 13-15% (p90 within 1.5% of the median), on Q's rising edge only; cause not yet studied | `hapgem compare build/lib/sky130/signoff-check --kit sky130 --corner signoff-check` after the characterisation of `sky130-sequential-internal-power` |
-| `sg13g2-internal-rise-power` | sg13g2 `internal_power` `rise_power`, median error, default cells | 15% (issue 11) | 20.5% over all default cells; combinational alone 14.9%; sequential default cells on full grids (slgcp_1, dlhq_1, sdfbbp_1, dfrbpq_1, schematic view, after the neighbour-started bisection, 2026-12-16): rise_power 54.8% (n=576), fall_power 15.8% (n=648) | the sequential cells (with sg13g2-hidden-power's clock gate and flop); not studied | `make views` (view-study table, sg13g2) |
+| `sg13g2-internal-rise-power` | sg13g2 `internal_power` `rise_power`, median error, default cells | 15% (issue 11) | 20.5% over all default cells; combinational alone 14.9%; sequential default cells on full grids (slgcp_1, dlhq_1, sdfbbp_1, dfrbpq_1, schematic view, after the neighbour-started bisection, 2026-12-16): rise_power 54.8% (n=576), fall_power 15.8% (n=648); at `slow_1p08V_125C` (issue 15, CI's extra corner, inv_1 + nand2_1 on full grids, schematic view, 2026-12-16): 25.0% (inv_1 5.8%), fall_power 7.2% | the sequential cells (with sg13g2-hidden-power's clock gate and flop); not studied | `make views` (view-study table, sg13g2); CI: `pytest tests/test_corners.py -k 'sg13g2 and rise_power'` |
 | `unmeasured-verify-paths` | issue 11 figures not yet measured: `verify` (off-grid, 5%) and `paths` (10%) on the whole default libraries as `make` now writes them (sky130 from extracted netlists) | measured and within issue 11's bounds | 2 of 2 not yet run on the whole libraries (the CI sample's verify and paths pass, worst off-grid 0.3% on dlxtp_1); measured since: sequential cells on full grids in both kits, and sg13g2's setup / hold / recovery / removal median absolute difference 14.3 / 11.3 / 11.3 / 11.7 ps (met) | not run yet: both need the whole default set characterised afresh (`make`, hours until issue 13's deck chunking) | `make verify` and `make paths` (after `make`) |
 | `power-prediction-ratio` | the early power prediction (Plib-new × Pref-mat / Plib-mat) over OpenSTA `report_power` of pe_mix on our library | 0.85–1.15 (the method's own correlation, "within 15%", docs/references/001) | sky130 5.67 (signoff-check) / 6.57 (sensor-sleep); sg13g2 5.68 / 5.78 | the cell mix (our libraries hold 5 cells: a factor 2.8 in the mature reference), our flop's clock power about half the kit's (reports/power_estimate_findings.md) | `make estimate` (reports/power_estimate.md) |
+| `sky130-ss-ff-tables` | sky130 at its shipped slow and fast corners (`ss_100C_1v60`, `ff_n40C_1v95`, issue 15): delay and slew median error 10%, internal power 15%, against the kit's tables of those corners | 10% / 15% (issue 15: as signoff-check on the extracted netlists) | inv_1 on full grids from the extracted netlist (2026-12-16): ss cell_rise 19.1%, cell_fall 21.1%, rise_transition 10.4%, fall_transition 13.3%, rise_power 14.1%, fall_power 18.3%, leakage_power 99.2% (ours 1/100 to 1/2000 of the kit's); ff cell_rise 30.4%, cell_fall 10.7%, rise_transition 41.9%, fall_transition 1.9% | ours slower than the kit's ss table by a near-constant 18-20% at every load above 10 fF (a drive-strength offset, not a slew or capacitance one), and the kit's ss leakage is 100-2000x what the combined library's `ss` section gives at 100 C; at ff only the PMOS-driven edges disagree. At tt the same netlists and decks agree (GAPS rows above aside), and sg13g2's slow and fast corners agree within 3-6%: the kit's ss/ff tables do not follow the `ss`/`ff` sections of the model library installed here; their provenance is not stated in the files | `hapgem characterize --kit sky130 --corner ss_100C_1v60 --cells ... --out build/lib` then `hapgem compare build/lib/sky130/ss_100C_1v60 --kit sky130 --corner ss_100C_1v60`; CI: `pytest tests/test_corners.py -k sky130` |
 | `make-run-time` | `make` from an empty cache (both kits, both conditions, the default cells), 8 cores | minutes (30 min) | about 4 h: sky130 ~30 min per condition, sg13g2 ~90 min per condition, its PSP bisection decks 5–15 min each (README) | timed when the constraint bisection ran about 13 trials per point (8-9 since, its CPU 2.6-4.2x lower, reports/bisection_speed.md; not re-timed); sg13g2's PSP models are slow in ngspice | `make clean && time make` |

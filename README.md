@@ -6,18 +6,28 @@ any RTL exists. Every number in a library it writes comes from its own ngspice r
 Liberty is read only for conventions (thresholds, units, index grids, limits) and for comparison.
 
 Kits (read where they lie under `$PDK_ROOT`, default `/opt/pdk`): sky130 `sky130_fd_sc_hd` and IHP
-`sg13g2_stdcell`. Operating conditions (`hapgem/kit/corners.toml`, the one place the supplies live):
+`sg13g2_stdcell`. Operating conditions are data: `hapgem/kit/corners.toml` alone decides which exist
+(the one place the supplies live; `--corner` takes any name it holds, and a shipped corner also by the
+name the kit gives it, so `--corner tt_025C_1v80` is sky130's `signoff-check`). Each merged library is
+named by its process section, temperature and supply (`sky130_fd_sc_hd__hapgem_ss_100C_1v60`):
 
-| kit | `signoff-check` (a shipped corner, compared with its tables) | `sensor-sleep` (our low supply) |
-|---|---|---|
-| sky130 | tt, 25 C, 1.80 V (`tt_025C_1v80`) | tt, 25 C, 1.00 V |
-| sg13g2 | tt, 25 C, 1.20 V (`typ_1p20V_25C`) | tt, 25 C, 0.80 V |
+| kit | `signoff-check` (shipped typical) | shipped slow / fast corners | `sensor-sleep` (our low supply) | `sensor-sleep-ss-hot` / `sensor-sleep-ff-cold` |
+|---|---|---|---|---|
+| sky130 | tt, 25 C, 1.80 V (`tt_025C_1v80`) | `ss_100C_1v60`, `ff_n40C_1v95` | tt, 25 C, 1.00 V | ss 100 C / ff -40 C, 1.00 V |
+| sg13g2 | tt, 25 C, 1.20 V (`typ_1p20V_25C`) | `slow_1p08V_125C`, `fast_1p32V_m40C` (`mos_ss`, `mos_ff`) | tt, 25 C, 0.80 V | ss 125 C / ff -40 C, 0.80 V |
+
+A shipped corner is compared with the kit's own tables of that corner, exactly as signoff-check is, and
+takes its grids and conventions from them; a condition the kit ships nothing for takes signoff-check's,
+its slew grid scaled by a measured ratio. A cell that does not work at a condition (an output off the
+rails, or a truth table other than the kit's `function`, or a sequential cell failing its functional
+transient) is an error naming cell and condition; `hapgem function-check` surveys which cells of a
+kit's library work where (`make corners`, `reports/corners/`).
 
 ## Set-up: two commands
 
 ```
 make        # installs what is missing (a venv in .venv), characterises the default cells of both kits at
-            # both operating conditions, merges one library per kit and condition, prints a summary
+            # every operating condition, merges one library per kit and condition, prints a summary
             # (about 4 h on 8 cores from an empty cache before the neighbour-started bisection, which
             # since cut the constraint CPU 4.2x on sg13g2 and 2.6x on sky130, reports/bisection_speed.md;
             # the whole run is not re-timed yet; a re-run with nothing changed is cache hits)
@@ -50,7 +60,11 @@ header). Each file's header comment says how it was made (conditions, grids, sle
 
 Outputs go to `build/lib/` (per-cell files in `build/lib/<kit>/<corner>/`, merged libraries beside them,
 `build/lib/summary.md`); rendered decks and ngspice logs to `build/decks/`; the result cache to `cache/`.
-All three are git-ignored. Other targets: `make bench` (cost of one cell against one process per point),
+All three are git-ignored. Other targets: `make bench` (what the default run costs, accounted, into
+`reports/performance.md`: per kit and condition decks, parts, processes, CPU by kind, pool busy share,
+longest part, the floor, the cache-hit re-run, ours against one process per point, growth with cells),
+`make corners` (every shipped slow and fast corner against the kit's tables, and which cells work at
+which condition, into `reports/corners/`),
 `make references` (copies `../shared/references/` into `docs/references/`).
 
 Python packages: numpy, scipy, pandas, jinja2, joblib, liberty-parser, matplotlib, pytest, all served
@@ -59,7 +73,7 @@ by PyPI as named (none replaced).
 ## Command line
 
 ```
-hapgem characterize --kit {sky130,sg13g2} --corner {signoff-check,sensor-sleep} --cells CELL [CELL ...] \
+hapgem characterize --kit {sky130,sg13g2} --corner CONDITION --cells CELL [CELL ...] \
                     --out DIR [--jobs N] [--no-cache]        # writes DIR/<kit>/<corner>/<cell>.lib
                     [--view schematic|extracted] [--netlist F]   # netlist view (default the kit's); a netlist file of it
                     [--sample N]     # every grid cut to its first N points (a CI sample; the header says so)
@@ -70,12 +84,13 @@ hapgem bench --kit K --corner C --cell CELL [--jobs N]
 hapgem bisect-bench --tag T [--kits K ...] [--jobs N] [--compare BEFORE | --scan ... | --settle-sweep PS ... | --prep PS ...]
     # cost of the constraint bisection decks, CSVs in build/bisect/ (reports/bisection_speed.md)
 hapgem estimate LIB ... [--mix NETLIST|CSV]                 # per-cell six-point figures (and a mix)
-hapgem estimate --report MD [--lib-dir build/lib] [--kits K ...] [--plot PNG]
+hapgem function-check --kit K [--corners C ...] [--cells ...] [--report MD] [--csv F]   # which cells work where
+hapgem estimate --report MD [--lib-dir build/lib] [--kits K ...] [--corners C ...] [--plot PNG]
     # pe_mix mapped onto shipped sky130 tt_025C_1v80 (Pref-mat, Plib-mat) and onto our merged library
-    # of each kit at both conditions; prediction Plib-new x Pref-mat / Plib-mat beside report_power
+    # of each kit at every condition; prediction Plib-new x Pref-mat / Plib-mat beside report_power
 hapgem playback LIB --kit K --corner C [--cells ...] [--check]   # estimate's figures vs ngspice
-hapgem compare LIB|DIR ... --kit K --corner signoff-check [--report MD] [--check]   # vs shipped tables
-hapgem compare DIR ... --kit K --corner signoff-check --timing-report MD   # sequential timing vs shipped
+hapgem compare LIB|DIR ... --kit K --corner SHIPPED [--report MD] [--check]   # vs the kit's tables of that corner
+hapgem compare DIR ... --kit K --corner SHIPPED --timing-report MD   # sequential timing vs shipped
 hapgem verify LIB|DIR ... --kit K --corner C [--jobs N] [--netlist F]   # re-simulate grid and off-grid points
 hapgem paths [--kits K ...]                                  # whole paths: OpenSTA vs ngspice
 hapgem power-study [--kits K ...]                            # internal-energy conventions
@@ -83,8 +98,9 @@ hapgem view-study --kit K --lib VIEW=DIR ... [--pin-cap COMB SEQ]   # netlist vi
 ```
 `make estimate` writes `reports/power_estimate.md` and its plot (the mature reference: pe_mix on shipped
 sky130 tt, with lpflow, probe, delay, clock-tree and clock-gate cells `dont_use`; the prediction for each
-kit at both conditions beside OpenSTA `report_power` of the design on our library, reported, not a pass
-mark; `reports/power_estimate_findings.md` explains the ratio). `make sequential` writes
+kit at every condition, with its process section, temperature and supply, beside OpenSTA
+`report_power` of the design on our library, reported, not a pass mark; the plot shows per gate per
+MHz against the conditions; `reports/power_estimate_findings.md` explains the ratio). `make sequential` writes
 `reports/sequential/`. `make compare`, `make verify`, `make paths` and `make power-study` run them on the default cells and write
 their reports under `reports/` (`reports/accuracy.md` and `reports/internal_power_study.md` explain them).
 `make views` characterises the default cells from both netlist views and runs `hapgem view-study` on
@@ -317,6 +333,15 @@ What is held (each test prints its figure and bound; `-rA` shows them):
   `gap("id")`, strictly, so the test fails once it is met); sky130 inv_1 `!A` leakage free of gmin;
   sg13g2 nand2_1 `A&B` with its inputs' gate current (10%); the leakage decks' gmin; the hidden-power
   weighting read from each kit (sky130 1, sg13g2 0.5).
+- `test_corners.py` (issue 15): every shipped condition of `corners.toml` is the kit's own (its
+  Liberty at the same supply and temperature, its process section in the model include); the low
+  supply at tt, at ss hot and at ff cold; library names by process, voltage and temperature; a
+  shipped corner by the kit's own name; an unknown condition one line; a gate whose truth table is not
+  the kit's function refused, naming cell and condition; `hapgem function-check` naming the cells that
+  fail where. CI's extra corner: the inverter and NAND2 of sg13g2 at `slow_1p08V_125C` and of sky130 at
+  `ss_100C_1v60` (full grids, each kit's own view), read clean by OpenSTA and Yosys and held to issue
+  15's medians against the kit's tables of that corner (delay and slew 10%, internal power 15%; the
+  figures with a `GAPS.md` row marked `gap()`).
 - `test_estimate.py`, `test_flows.py`: the six-point arithmetic on a hand-written library, the
   OpenSTA `report_power` figure of the reference guide (1.50e-07 W), the estimate end to end.
 
