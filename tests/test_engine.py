@@ -187,25 +187,27 @@ def test_changing_a_model_file_invalidates_its_results(tmp_path, sample):
 
 # --- numerics ------------------------------------------------------------------------------------
 
-def test_adaptive_step_agrees_with_a_fine_fixed_step(sample):
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_adaptive_step_agrees_with_a_fine_fixed_step(sample, kit_name):
     """The chosen step (TMAX_CAP) against a 0.5 ps fixed step, on the points where it is hardest:
-    fast output edges under slow input ramps at the smallest load."""
-    kit = load_kit("sky130")
+    fast output edges under slow input ramps at the smallest load; per kit (issue 13)."""
+    kit = load_kit(kit_name)
     corner = load_corner(kit, "signoff-check")
     shipped = lr.read_library(kit.shipped_liberty(corner), [kit.reference_inverter])
     setup = ch.make_setup(kit, corner, shipped)
     sub = kit.subckt(kit.reference_inverter)
     grids = lr.cell_grids(shipped, kit.reference_inverter)
-    senses = (("Y", "negative_unate"),)
-    pts = measure.arc_points(setup, "A", sub.outputs, senses, grids.delay_slew[2:6], {"Y": grids.delay_load["Y"][:2]})
+    (pin,), (out,) = sub.inputs, sub.outputs
+    senses = ((out, "negative_unate"),)
+    pts = measure.arc_points(setup, pin, sub.outputs, senses, grids.delay_slew[2:6], {out: grids.delay_load[out][:2]})
     fine = [dict(p, tstep=0.5e-12, tmax=0.5e-12) for p in pts]
-    runs = [spice.run(combinational.arc_deck(setup, sub, "A", {}, p, f"step_{k}")) for k, p in enumerate((pts, fine))]
+    runs = [spice.run(combinational.arc_deck(setup, sub, pin, {}, p, f"step_{k}")) for k, p in enumerate((pts, fine))]
     errors = []
     for pid in runs[1].points:
-        for name in ("d_y_1", "t_y_1", "d_y_2", "t_y_2"):
+        for name in (f"{q}_{out.lower()}_{e}" for q in "dt" for e in (1, 2)):
             a, b = runs[0].points[pid][name], runs[1].points[pid][name]
             errors.append(abs(a - b) / max(abs(b), 5e-12))
-    print(f"adaptive vs 0.5 ps fixed step: median {np.median(errors):.2%}, worst {max(errors):.2%}")
+    print(f"{kit_name}: adaptive vs 0.5 ps fixed step: median {np.median(errors):.2%}, worst {max(errors):.2%}")
     # Bound from the measurement in measure.TMAX_CAP (worst 3.4% at 5 ps on sky130 inv_1).
     assert np.median(errors) < 0.005 and max(errors) < 0.04
 
