@@ -127,6 +127,24 @@ sequential: characterize merge
 estimate: characterize merge
 	$(HAPGEM) estimate --report reports/power_estimate.md --lib-dir $(OUT) --workdir build/estimate
 
+# Whole designs (issue 14): pe_mix and a controller with a FIFO (tests/cases/), each mapped onto the
+# kit's shipped library, then timed and powered by OpenSTA with the kit's library and with ours at
+# signoff-check; the cells the mappings use are characterised through the cache. reports/designs.md.
+# sky130's enable flop edfxtp has no spec yet (its next_state holds IQ, which the spec model does not
+# take), so the mapping may not use it.
+DESIGNS := pe_mix ctrl_fifo
+DESIGN_DONT_USE_sky130 := sky130_fd_sc_hd__edfxtp_*
+.PHONY: designs
+designs: install
+	mkdir -p reports
+	{ echo "# Whole designs: the kit's library against ours"; echo; \
+	  echo "Written by \`make designs\` (\`hapgem design\`, hapgem/estimate/design_check.py): each design mapped by Yosys"; \
+	  echo "onto the kit's shipped library at signoff-check, then OpenSTA on that same netlist with the kit's"; \
+	  echo "library and with ours: clock 10 ns, activity 0.1 on every net, no parasitics."; } > reports/designs.md
+	$(foreach k,$(KITS),$(foreach d,$(DESIGNS),$(HAPGEM) design tests/cases/$(d).v --top $(d) --kit $(k) \
+	  --corner signoff-check --jobs $(JOBS) --report reports/designs.md \
+	  $(if $(DESIGN_DONT_USE_$(k)),--dont-use $(DESIGN_DONT_USE_$(k))) &&)) true
+
 # A release: refused in one line while GAPS.md holds a row (a figure not yet met). Otherwise the
 # release notes (the figures of the accuracy, sequential and power reports as they stand) are
 # committed under releases/ and that commit is tagged v$(VERSION).

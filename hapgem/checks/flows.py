@@ -208,3 +208,36 @@ def report_power(liberty_paths, netlist, top: str, clock_port: str | None, perio
     if errors:
         raise HapgemError(f"sta report_power of {top}: {errors[0]}")
     return parse_report_power(log)
+
+
+_ARRIVAL_RE = re.compile(r"^\s*(\S+)\s+data arrival time\s*$", re.MULTILINE)
+_INSTANCE_RE = re.compile(r"^\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+
+
+def design_sta(liberty_paths, netlist, top: str, clock_port: str, period_ns: float, activity: float,
+               workdir: Path | None = None) -> dict:
+    """OpenSTA on a mapped design (templates/design_sta.tcl.j2): {"arrival_ns": the worst path's data
+    arrival time, "power": the Total row (W), "instances": {instance: (internal, switching, leakage,
+    total)}}."""
+    libs = _paths(liberty_paths)
+    (net,) = _paths([netlist])
+    log = run_script("sta", "design_sta.tcl.j2", f"sta timing and power of {top}", workdir,
+                     liberty_paths=libs, netlist=net, top=top, clock_port=clock_port,
+                     period_ns=period_ns, activity=activity)
+    errors = [p for p in count_problems(log) if p.lower().startswith("error")]
+    if errors:
+        raise HapgemError(f"sta timing and power of {top}: {errors[0]}")
+    timing, _, rest = log.partition("HAPGEM power")
+    whole, _, per_instance = rest.partition("HAPGEM instances")
+    arrivals = _ARRIVAL_RE.findall(timing)
+    if not arrivals:
+        raise HapgemError(f"sta timing and power of {top}: no timed path (is `{clock_port}` the clock port?)")
+    instances = {}
+    for line in per_instance.splitlines():
+        m = _INSTANCE_RE.match(line)
+        if m:
+            try:
+                instances[m.group(5)] = tuple(float(m.group(k)) for k in range(1, 5))
+            except ValueError:
+                continue   # the header lines
+    return {"arrival_ns": float(arrivals[0]), "power": parse_report_power(whole), "instances": instances}

@@ -30,4 +30,5 @@ extracted netlists are 10% for delay, transition and pin capacitance, 15% for in
 | `unmeasured-verify-paths` | issue 11 figures not yet measured: `verify` (off-grid, 5%) and `paths` (10%) on the whole default libraries as `make` now writes them (sky130 from extracted netlists) | measured and within issue 11's bounds | 2 of 2 not yet run on the whole libraries (the CI sample's verify and paths pass, worst off-grid 0.3% on dlxtp_1); measured since: sequential cells on full grids in both kits, and sg13g2's setup / hold / recovery / removal median absolute difference 14.3 / 11.3 / 11.3 / 11.7 ps (met) | not run yet: both need the whole default set characterised afresh (`make`, hours until issue 13's deck chunking) | `make verify` and `make paths` (after `make`) |
 | `power-prediction-ratio` | the early power prediction (Plib-new × Pref-mat / Plib-mat) over OpenSTA `report_power` of pe_mix on our library | 0.85–1.15 (the method's own correlation, "within 15%", docs/references/001) | sky130 5.67 (signoff-check) / 6.57 (sensor-sleep); sg13g2 5.68 / 5.78 | the cell mix (our libraries hold 5 cells: a factor 2.8 in the mature reference), our flop's clock power about half the kit's (reports/power_estimate_findings.md) | `make estimate` (reports/power_estimate.md) |
 | `sky130-ss-ff-tables` | sky130 at its shipped slow and fast corners (`ss_100C_1v60`, `ff_n40C_1v95`, issue 15): delay and slew median error 10%, internal power 15%, against the kit's tables of those corners | 10% / 15% (issue 15: as signoff-check on the extracted netlists) | inv_1 on full grids from the extracted netlist (2026-12-16): ss cell_rise 19.1%, cell_fall 21.1%, rise_transition 10.4%, fall_transition 13.3%, rise_power 14.1%, fall_power 18.3%, leakage_power 99.2% (ours 1/100 to 1/2000 of the kit's); ff cell_rise 30.4%, cell_fall 10.7%, rise_transition 41.9%, fall_transition 1.9% | ours slower than the kit's ss table by a near-constant 18-20% at every load above 10 fF (a drive-strength offset, not a slew or capacitance one), and the kit's ss leakage is 100-2000x what the combined library's `ss` section gives at 100 C; at ff only the PMOS-driven edges disagree. At tt the same netlists and decks agree (GAPS rows above aside), and sg13g2's slow and fast corners agree within 3-6%: the kit's ss/ff tables do not follow the `ss`/`ff` sections of the model library installed here; their provenance is not stated in the files | `hapgem characterize --kit sky130 --corner ss_100C_1v60 --cells ... --out build/lib` then `hapgem compare build/lib/sky130/ss_100C_1v60 --kit sky130 --corner ss_100C_1v60`; CI: `pytest tests/test_corners.py -k sky130` |
+| `design-total-power` | `hapgem design` total power (internal + switching + leakage), ours against the kit's library, same mapped netlist, OpenSTA | within 10% (issue 14), on each kit | design_tiny (CI, sky130 signoff-check, 2026-12-16): -36.6%, worst arrival +1.9% (met); pe_mix and ctrl_fifo: `make designs` (reports/designs.md) | the flop: dfxtp_1 -37.8% of the design's power on ours, its clock edges' energy not all characterised (issue 14, item 1: the falling clock edge and the rising edge that moves no output are written only in part) | `make designs`; CI: `pytest tests/test_design.py` |
 | `make-run-time` | `make` from an empty cache (both kits, both conditions, the default cells), 8 cores | minutes (30 min) | about 4 h: sky130 ~30 min per condition, sg13g2 ~90 min per condition, its PSP bisection decks 5–15 min each (README) | timed when the constraint bisection ran about 13 trials per point (8-9 since, its CPU 2.6-4.2x lower, reports/bisection_speed.md; not re-timed); sg13g2's PSP models are slow in ngspice | `make clean && time make` |

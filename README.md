@@ -63,7 +63,8 @@ Outputs go to `build/lib/` (per-cell files in `build/lib/<kit>/<corner>/`, merge
 All three are git-ignored. Other targets: `make bench` (what the default run costs, accounted, into
 `reports/performance.md`: per kit and condition decks, parts, processes, CPU by kind, pool busy share,
 longest part, the floor, the cache-hit re-run, ours against one process per point, growth with cells),
-`make corners` (every shipped slow and fast corner against the kit's tables, and which cells work at
+`make designs` (pe_mix and a controller with a FIFO, `tests/cases/`, on both kits: `hapgem design`
+into `reports/designs.md`), `make corners` (every shipped slow and fast corner against the kit's tables, and which cells work at
 which condition, into `reports/corners/`),
 `make references` (copies `../shared/references/` into `docs/references/`).
 
@@ -88,6 +89,9 @@ hapgem function-check --kit K [--corners C ...] [--cells ...] [--report MD] [--c
 hapgem estimate --report MD [--lib-dir build/lib] [--kits K ...] [--corners C ...] [--plot PNG]
     # pe_mix mapped onto shipped sky130 tt_025C_1v80 (Pref-mat, Plib-mat) and onto our merged library
     # of each kit at every condition; prediction Plib-new x Pref-mat / Plib-mat beside report_power
+hapgem design RTL.v ... --top TOP --kit K [--corner SHIPPED] [--clock-period NS] [--activity A] [--dont-use P ...]
+    # the design mapped onto the kit's library, missing cells characterised, OpenSTA with the kit's
+    # library and with ours; prints `total_power kit= ours= error=` and `worst_arrival ...`
 hapgem playback LIB --kit K --corner C [--cells ...] [--check]   # estimate's figures vs ngspice
 hapgem compare LIB|DIR ... --kit K --corner SHIPPED [--report MD] [--check]   # vs the kit's tables of that corner
 hapgem compare DIR ... --kit K --corner SHIPPED --timing-report MD   # sequential timing vs shipped
@@ -342,6 +346,10 @@ What is held (each test prints its figure and bound; `-rA` shows them):
   `ss_100C_1v60` (full grids, each kit's own view), read clean by OpenSTA and Yosys and held to issue
   15's medians against the kit's tables of that corner (delay and slew 10%, internal power 15%; the
   figures with a `GAPS.md` row marked `gap()`).
+- `test_design.py` (issue 14): `hapgem design` on `tests/cases/design_tiny.v` (sky130, the CI sample's
+  gates plus the flop and XOR it characterises itself): the two script lines, the table by cell kind,
+  the kit's side equal to OpenSTA on the shipped library, worst arrival within 10% (total power within
+  10% marked `gap("design-total-power")`), a non-shipped corner refused.
 - `test_estimate.py`, `test_flows.py`: the six-point arithmetic on a hand-written library, the
   OpenSTA `report_power` figure of the reference guide (1.50e-07 W), the estimate end to end.
 
