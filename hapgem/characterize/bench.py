@@ -130,8 +130,8 @@ def _setup(kit_name: str, cells: list[str]):
     kit = load_kit(kit_name)
     corner = load_corner(kit, "signoff-check")
     shipped = lr.read_library(kit.shipped_liberty(corner), sorted(set(cells) | {kit.reference_inverter}))
-    ratio, _ = ch.slew_ratio(kit, corner, shipped, 1, True)
-    return ch.make_setup(kit, corner, shipped, ratio), shipped, ratio
+    setup, ratio, _ = ch.condition_setup(kit, corner, shipped, 1, True)
+    return setup, shipped, ratio
 
 
 def _timed_pool(decks: list[spice.Deck], jobs: int) -> tuple[float, float, int]:

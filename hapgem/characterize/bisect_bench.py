@@ -47,8 +47,7 @@ def plan(kit_name: str, corner_name: str = "signoff-check"):
     corner = load_corner(kit, corner_name)
     cells = [c for c, _ in CASES[kit_name]]
     shipped = lr.read_library(kit.shipped_liberty(corner), cells + [kit.reference_inverter])
-    ratio, _ = ch.slew_ratio(kit, corner, shipped, 1, True)
-    setup = ch.make_setup(kit, corner, shipped, ratio)
+    setup, ratio, _ = ch.condition_setup(kit, corner, shipped, 1, True)
     checks, arcs, plans = [], [], []
     for cell, pins in CASES[kit_name]:
         p = sequential.plan_cell(setup, shipped, cell, ratio, True)

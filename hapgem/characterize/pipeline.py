@@ -81,6 +81,32 @@ def slew_ratio(kit: Kit, corner: Corner, shipped_lib, jobs: int, use_cache: bool
     """
     if corner.shipped:
         return 1.0, "slew grid as shipped"
+    return speed_ratio(kit, corner, shipped_lib, jobs, use_cache, runs_out)
+
+
+def condition_setup(kit: Kit, corner: Corner, shipped_lib, jobs: int, use_cache: bool,
+                    runs_out: list | None = None) -> tuple[Setup, float, str]:
+    """The Setup of an operating condition, the scale of its slew grid, and the header's note.
+
+    The Setup's slew_scale stretches what is timed in absolute terms (settling of every step, the
+    time-step cap, the bisection step) by how much slower this condition's edges are than
+    signoff-check's. Where the kit ships no grid that is the grid's own scale (slew_ratio); at a
+    shipped corner the grid stays as shipped and the slowdown is measured the same way (sky130's
+    ss_100C_1v60 is 1.6x slower: a flop's Q had not settled in its 0.5 ns functional steps), never
+    below 1, so that a fast corner keeps signoff-check's margins."""
+    ratio, note = slew_ratio(kit, corner, shipped_lib, jobs, use_cache, runs_out)
+    scale = ratio
+    if corner.shipped and corner.name != REFERENCE_CONDITION:
+        slower = speed_ratio(kit, corner, shipped_lib, jobs, use_cache, runs_out)[0]
+        scale = max(1.0, slower)
+        note += (f"; settling, time-step cap and bisection step x {scale:.4f} ({kit.reference_inverter} output "
+                 f"transition here over that at {REFERENCE_CONDITION}: {slower:.4f}, at least 1)")
+    return make_setup(kit, corner, shipped_lib, scale), ratio, note
+
+
+def speed_ratio(kit: Kit, corner: Corner, shipped_lib, jobs: int, use_cache: bool,
+                runs_out: list | None = None) -> tuple[float, str]:
+    """The measurement of slew_ratio, at any condition."""
     signoff = load_corner(kit, REFERENCE_CONDITION)
     # An inverter that does not switch here is named as such, before its transient fails on a `meas`.
     combinational.check_function(make_setup(kit, corner, shipped_lib), shipped_lib, kit.reference_inverter,
@@ -228,10 +254,9 @@ def characterize(kit_name: str, corner_name: str, cells: list[str], out: Path, j
             raise HapgemError(f"cell {c} holds state (its {kind} group in the kit's Liberty) and has no spec "
                               f"{cell_spec.spec_path(c).relative_to(PACKAGE_DIR.parent)}")
     planning_runs = []
-    ratio, grid_note = slew_ratio(kit, corner, shipped_lib, jobs, use_cache, planning_runs)
+    setup, ratio, grid_note = condition_setup(kit, corner, shipped_lib, jobs, use_cache, planning_runs)
     if kit.refine:
         grid_note += "; " + lr.refine_note(kit.refine)
-    setup = make_setup(kit, corner, shipped_lib, ratio)
     # Sequential cells plan after the gates (their functional check runs first), so that their
     # decks, the long bisections among them, share the pool with everything else.
     order = sorted(cells, key=lambda c: kind_of(c) is sequential)

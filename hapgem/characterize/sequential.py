@@ -15,7 +15,8 @@ the ff / latch group and the clock gate's statetable from the spec, every number
 from __future__ import annotations
 
 import itertools
-from dataclasses import dataclass, field
+import sys
+from dataclasses import dataclass, field, replace
 
 import pandas as pd
 
@@ -106,25 +107,45 @@ def cell_grids(setup: Setup, shipped_lib, cell: str, slew_scale: float, sample: 
     return (lr.first_points(grids, int(sample)), constraint.first_point(cgrids)) if sample else (grids, cgrids)
 
 
+# Where a cell's functional check fails with its preconditioning steps settling PREP_SETTLE x the
+# condition's slowdown (measured on the reference inverter), it is run again with the steps this
+# much longer: a latch's D->Q at sky130 sensor-sleep-ss-hot takes 3.48 ns where the inverter's
+# slowdown allows 3.5 ns. A cell that passes only stretched is slow there, not broken; one that
+# fails at every stretch is not functional.
+PREP_STRETCHES = (1.0, 2.0, 4.0)
+
+
 def check_function(setup: Setup, shipped_lib, cell: str, slew_scale: float, use_cache: bool,
                    spec_path=None, sample: int = 0):
     """The functional transient (hapgem/sim/functional.py) at the fastest slew and smallest load:
     the netlist behaves as its spec says at this operating condition, or an error naming cell and
-    condition. Returns what planning goes on with."""
+    condition (the first stretch's). Returns the run, the setup whose preconditioning passed (its
+    prep_stretch), and what planning goes on with."""
     sub = setup.kit.subckt(cell)
     spec = load_spec(cell, sub.inputs, sub.outputs, spec_path)
     model = Model(spec, sub.inputs)
     grids, cgrids = cell_grids(setup, shipped_lib, cell, slew_scale, sample)
     prep_slew = grids.delay_slew[0]
     small = loads_at(grids, sub.outputs, 0, setup)
-    check_run = functional.check(setup, sub, model, small, prep_slew, use_cache)
-    return check_run, (sub, spec, model, grids, cgrids, prep_slew)
+    first = None
+    for stretch in PREP_STRETCHES:
+        stretched = replace(setup, prep_stretch=stretch)
+        try:
+            check_run = functional.check(stretched, sub, model, small, prep_slew, use_cache)
+        except HapgemError as exc:
+            first = first or exc
+            continue
+        if stretch != 1.0:
+            print(f"{cell}: preconditioning steps {stretch:g}x longer at {setup.kit.name}/{setup.corner.name} "
+                  f"(at 1x: {first})", file=sys.stderr)
+        return check_run, stretched, (sub, spec, model, grids, cgrids, prep_slew)
+    raise first
 
 
 def plan_cell(setup: Setup, shipped_lib, cell: str, slew_scale: float, use_cache: bool,
               spec_path=None, sample: int = 0) -> SeqPlan:
     # A wrong spec, or a cell that does not work at this condition, stops here.
-    check_run, (sub, spec, model, grids, cgrids, prep_slew) = check_function(
+    check_run, setup, (sub, spec, model, grids, cgrids, prep_slew) = check_function(
         setup, shipped_lib, cell, slew_scale, use_cache, spec_path, sample)
     arcs = seqarcs.delay_arcs(model)
     checks = constraint.checks_for(model, sorted(cgrids.mpw))

@@ -70,10 +70,11 @@ def survey(kit_name: str, corners: list[str], cells: list[str] | None, jobs: int
         # A sequential cell's grids need the slew ratio, which needs a switching reference inverter;
         # gates are checked by DC all the same.
         try:
-            ratio, no_ratio = ch.slew_ratio(kit, corner, shipped, jobs, use_cache)[0], ""
+            setup, ratio, _ = ch.condition_setup(kit, corner, shipped, jobs, use_cache)
+            no_ratio = ""
         except HapgemError as exc:
             ratio, no_ratio = None, str(exc)
-        setup = ch.make_setup(kit, corner, shipped, ratio or 1.0)
+            setup = ch.make_setup(kit, corner, shipped)
         found = spice.pool(jobs)(delayed(_check)(setup, shipped, c, ratio, no_ratio, use_cache) for c in cells)
         bad = sum(why is not None for _, why in found)
         print(f"{kit.name}/{corner.name}: {len(cells)} cells checked, {bad} not functional", file=sys.stderr)

@@ -243,8 +243,7 @@ def check_paths(kit_name: str, corner_name: str, libs, use_cache: bool = True, w
         start, end = _ends(net, cons)
         cells = sorted({c for _, c, _ in net.instances})
         shipped = lr.read_library(kit.shipped_liberty(corner), sorted(set(cells) | {kit.reference_inverter}))
-        ratio, _ = ch.slew_ratio(kit, corner, shipped, 1, use_cache)
-        setup = ch.make_setup(kit, corner, shipped, ratio)
+        setup, ratio, _ = ch.condition_setup(kit, corner, shipped, 1, use_cache)
         sta = sta_arrivals(libs, verilog, tcl, net.top, start, end,
                            None if workdir is None else Path(workdir) / net.top)
         sim = spice_arrivals(setup, net, cons, start, end, use_cache)

@@ -646,8 +646,7 @@ def verify(lib_paths, kit_name: str, corner_name: str, cells=None, jobs: int = 1
         if missing:
             raise HapgemError(f"no Liberty file given holds {', '.join(missing)}")
     shipped_lib = lr.read_library(kit.shipped_liberty(corner), sorted(set(infos) | {kit.reference_inverter}))
-    ratio, _ = ch.slew_ratio(kit, corner, shipped_lib, jobs, use_cache)
-    setup = ch.make_setup(kit, corner, shipped_lib, ratio)
+    setup, ratio, _ = ch.condition_setup(kit, corner, shipped_lib, jobs, use_cache)
     ctx = Context(kit, corner, setup, shipped_lib, ratio, use_cache, seed, random_points)
     planned = []
     for name, info in infos.items():

@@ -245,8 +245,8 @@ def setup_for(lib_path, kit_name: str, corner_name: str, jobs: int = 1, use_cach
         raise HapgemError(f"{lib_path}: nominal voltage {units.voltage:g} V is not {kit.name}/{corner.name}'s "
                           f"{corner.voltage:g} V")
     shipped = lr.read_library(kit.shipped_liberty(corner), [kit.reference_inverter])
-    ratio, _ = ch.slew_ratio(kit, corner, shipped, jobs, use_cache)
-    return dataclasses.replace(ch.make_setup(kit, corner, shipped, ratio), conv=lr.conventions(header))
+    setup, _, _ = ch.condition_setup(kit, corner, shipped, jobs, use_cache)
+    return dataclasses.replace(setup, conv=lr.conventions(header))
 
 
 def playback(lib_path, setup: measure.Setup, cells=None, jobs: int = 1, use_cache: bool = True,

@@ -238,7 +238,7 @@ def check_points(setup: Setup, model: Model, chk: Check, related_slews, constrai
     whole search range, so most trials simulated up to 2 x (both ramps + margin) of idle state).
     The state sits idle for no time beyond the preconditioning's own settle."""
     v = setup.vdd
-    steps = [replace(s, settle=prep_settle * setup.slew_scale)
+    steps = [replace(s, settle=prep_settle * setup.slew_scale * setup.prep_stretch)
              for s in stimulus.steps_from(list(chk.prep), prep_slew)]
     times = stimulus.timeline(setup, steps)
     t_prep = times[-1][2]

@@ -50,10 +50,14 @@ class Setup:
     corner: Corner
     conv: Conventions
     settle: float          # seconds after a ramp for the output to settle (checked, not assumed)
-    slew_scale: float = 1.0  # slew grid scale of this operating condition against the shipped one
+    slew_scale: float = 1.0  # how much slower than signoff-check (pipeline.condition_setup): stretches settling, tmax, bisection step
     # Shares of C*V^2 taken out of the energy of a rising and a falling output (the default
     # EnergyMethod, which reads the mean of supply and ground charge).
     load_share: tuple[float, float] | None = None
+    # Preconditioning steps of a sequential cell settle stimulus.PREP_SETTLE x slew_scale x this: 1,
+    # or more where the cell's functional check found its slowest stage needs longer at this
+    # condition (characterize/sequential.py, check_function).
+    prep_stretch: float = 1.0
 
     @property
     def vdd(self) -> float:

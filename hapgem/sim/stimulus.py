@@ -51,7 +51,7 @@ def timeline(setup: Setup, steps: list[Step]):
         st, prev = steps[k], steps[k - 1]
         pins = changed(prev.vector, st.vector)
         ramp = max([setup.ramp(st.slew, "rise" if st.vector[p] else "fall") for p in pins] or [0.0])
-        settle = st.settle if st.settle is not None else PREP_SETTLE * setup.slew_scale
+        settle = st.settle if st.settle is not None else PREP_SETTLE * setup.slew_scale * setup.prep_stretch
         out.append((t, ramp, t + ramp + settle))
         t += ramp + settle
     return out

@@ -18,7 +18,12 @@ named by its process section, temperature and supply (`sky130_fd_sc_hd__hapgem_s
 
 A shipped corner is compared with the kit's own tables of that corner, exactly as signoff-check is, and
 takes its grids and conventions from them; a condition the kit ships nothing for takes signoff-check's,
-its slew grid scaled by a measured ratio. A cell that does not work at a condition (an output off the
+its slew grid scaled by a measured ratio. What is timed in absolute terms (settling of every step, the
+time-step cap, the bisection step) is stretched by the condition's measured slowdown (the reference
+inverter's output transition against signoff-check's; at a shipped corner at least 1:
+`pipeline.condition_setup`), and a sequential cell whose functional check fails with that
+preconditioning is tried with its steps 2x and 4x longer before it is called not functional (sky130
+`dlxtp_1`'s D->Q at `sensor-sleep-ss-hot` takes 3.48 ns where the inverter's slowdown allowed 3.5 ns). A cell that does not work at a condition (an output off the
 rails, or a truth table other than the kit's `function`, or a sequential cell failing its functional
 transient) is an error naming cell and condition; `hapgem function-check` surveys which cells of a
 kit's library work where (`make corners`, `reports/corners/`).
