@@ -31,4 +31,6 @@ extracted netlists are 10% for delay, transition and pin capacitance, 15% for in
 | `power-prediction-ratio` | the early power prediction (Plib-new × Pref-mat / Plib-mat) over OpenSTA `report_power` of pe_mix on our library | 0.85–1.15 (the method's own correlation, "within 15%", docs/references/001) | sky130 5.67 (signoff-check) / 6.57 (sensor-sleep); sg13g2 5.68 / 5.78 | the cell mix (our libraries hold 5 cells: a factor 2.8 in the mature reference), our flop's clock power about half the kit's (reports/power_estimate_findings.md) | `make estimate` (reports/power_estimate.md) |
 | `sky130-ss-ff-tables` | sky130 at its shipped slow and fast corners (`ss_100C_1v60`, `ff_n40C_1v95`, issue 15): delay and slew median error 10%, internal power 15%, against the kit's tables of those corners | 10% / 15% (issue 15: as signoff-check on the extracted netlists) | inv_1 on full grids from the extracted netlist (2026-12-16): ss cell_rise 19.1%, cell_fall 21.1%, rise_transition 10.4%, fall_transition 13.3%, rise_power 14.1%, fall_power 18.3%, leakage_power 99.2% (ours 1/100 to 1/2000 of the kit's); ff cell_rise 30.4%, cell_fall 10.7%, rise_transition 41.9%, fall_transition 1.9% | ours slower than the kit's ss table by a near-constant 18-20% at every load above 10 fF (a drive-strength offset, not a slew or capacitance one), and the kit's ss leakage is 100-2000x what the combined library's `ss` section gives at 100 C; at ff only the PMOS-driven edges disagree. At tt the same netlists and decks agree (GAPS rows above aside), and sg13g2's slow and fast corners agree within 3-6%: the kit's ss/ff tables do not follow the `ss`/`ff` sections of the model library installed here; their provenance is not stated in the files | `hapgem characterize --kit sky130 --corner ss_100C_1v60 --cells ... --out build/lib` then `hapgem compare build/lib/sky130/ss_100C_1v60 --kit sky130 --corner ss_100C_1v60`; CI: `pytest tests/test_corners.py -k sky130` |
 | `design-total-power` | `hapgem design` total power (internal + switching + leakage), ours against the kit's library, same mapped netlist, OpenSTA | within 10% (issue 14), on each kit | design_tiny (CI, sky130 signoff-check, 2026-12-16): -36.6%, worst arrival +1.9% (met); pe_mix and ctrl_fifo: `make designs` (reports/designs.md) | the flop: dfxtp_1 -37.8% of the design's power on ours, its clock edges' energy not all characterised (issue 14, item 1: the falling clock edge and the rising edge that moves no output are written only in part) | `make designs`; CI: `pytest tests/test_design.py` |
-| `make-run-time` | `make` from an empty cache (both kits, both conditions, the default cells), 8 cores | minutes (30 min) | about 4 h: sky130 ~30 min per condition, sg13g2 ~90 min per condition, its PSP bisection decks 5–15 min each (README) | timed when the constraint bisection ran about 13 trials per point (8-9 since, its CPU 2.6-4.2x lower, reports/bisection_speed.md; not re-timed); sg13g2's PSP models are slow in ngspice | `make clean && time make` |
+| `make-run-time` | `make` from an empty cache (both kits, signoff-check and sensor-sleep, the default cells), 8 cores | 20 min (issue 13) | 62.7 min (3763 s: sky130 639 + 737 s, sg13g2 1199 + 1188 s), 8 jobs, `make bench` of 2026-12-16 (reports/performance.md); the machine shared 2 cores with a test run for about 10 of those minutes. With issue 15's conditions `make` now runs 12 conditions, not timed | sg13g2's constraint bisection: 4448 / 5427 CPU s of 7979 / 9187 (9.9-11.9 trials a point on sdfbbp_1's many setup/hold tables); the pool is not the limit (busy 81-97%, wall within 1.04-1.52 of the CPU floor) | `make bench` (reports/performance.md) |
+| `deck-part-length` | no deck part longer than 60 s, so that long arcs spread over the workers (issue 13) | 60 s | longest part 82 s (sky130 signoff-check) to 99 s (sg13g2 signoff-check); parts over 60 s: sky130 4 + 4, sg13g2 29 + 32 of 295 (make bench, 2026-12-16) | the parts are sized by each kit's `[speed]`, fitted on nand2_1 and dfrbpq_1 before the run; the run's refit puts sg13g2's bisection at 1.6-2.0e-5 s per device step (5.0 trials a point in the TOML; about 7 fit) and sky130's at 4.8-6.9e-6. Refitting re-splits the decks, which re-runs every split deck: not done in the session that measured it | `make bench` (the longest-part and refit columns) |
+| `naive-speedup` | ours against one ngspice process per point, same cells and points: at least 20x on wall (issue 13) | 20x | sky130 o21ai_2 arc (156 points): 15.8x CPU, 3.5x wall at 8 jobs (ours 2 processes against 156 on 8 workers), 27x against the naive processes run one after another; sky130 dfxtp_1 setup table (9 points): 4.6x CPU; sg13g2 a21oi_1 arc: 1.4x CPU, sg13g2 dfrbpq_1 setup table: 1.9x CPU (make bench, 2026-12-16) | what one process per point costs is the model load: sky130 3.65 CPU s against about 0.3 s a point, sg13g2 0.11 s against 0.3-0.5 s a point, so sg13g2 cannot gain more than (load + point) / point, about 1.3x, on combinational arcs; the bisection gains from the neighbour-started search, 1.9-4.6x in CPU. The wall ratio at equal jobs compares one busy worker with eight | `make bench` (reports/performance.md) |

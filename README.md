@@ -33,9 +33,9 @@ kit's library work where (`make corners`, `reports/corners/`).
 ```
 make        # installs what is missing (a venv in .venv), characterises the default cells of both kits at
             # every operating condition, merges one library per kit and condition, prints a summary
-            # (about 4 h on 8 cores from an empty cache before the neighbour-started bisection, which
-            # since cut the constraint CPU 4.2x on sg13g2 and 2.6x on sky130, reports/bisection_speed.md;
-            # the whole run is not re-timed yet; a re-run with nothing changed is cache hits)
+            # (signoff-check and sensor-sleep of both kits from an empty cache: 63 min on 8 cores,
+            # reports/performance.md; the slow, fast and low-supply conditions of issue 15 add eight
+            # more, not yet timed as a whole; a re-run with nothing changed is cache hits, 26 s)
 make test   # installs what is missing and runs the tests (what CI runs, through .ci/run;
             # 11 min 38 s on 8 cores from a clean clone, 35 CPU-min)
 ```
