@@ -94,14 +94,15 @@ power-study: install
 
 # Every operating condition (issue 15): each shipped corner other than signoff-check compared with the
 # kit's own tables exactly as signoff-check is (reports/corners/compare_<kit>_<corner>.md, histograms
-# beside it), and which cells of each kit's library work at which condition (reports/corners/functional_<kit>.md).
+# beside it), and which cells of each kit's library work at our low supply at every process and
+# temperature (reports/corners/functional_<kit>.md).
 CORNER_REPORTS := reports/corners
 .PHONY: corners
 corners: characterize merge
 	$(foreach k,$(KITS),$(foreach c,$(filter-out signoff-check,$(SHIPPED_$(k))),\
 	  $(HAPGEM) compare $(OUT)/$(k)/$(c) --kit $(k) --corner $(c) \
 	    --report $(CORNER_REPORTS)/compare_$(k)_$(c).md &&)) true
-	$(foreach k,$(KITS),$(HAPGEM) function-check --kit $(k) --jobs $(JOBS) \
+	$(foreach k,$(KITS),$(HAPGEM) function-check --kit $(k) --corners $(filter sensor-sleep%,$(CORNERS_$(k))) --jobs $(JOBS) \
 	  --report $(CORNER_REPORTS)/functional_$(k).md --csv build/functional_$(k).csv > /dev/null &&) true
 
 # Sequential cells (issue 4), on the merged signoff-check libraries: timing against the kits' tables,

@@ -121,8 +121,10 @@ def test_prediction_end_to_end_on_the_ci_sample(seq_sample, tmp_path):
     text = md.read_text()
     assert f"Pref-mat = {ref.pref_w_per_mhz:.4g} W/MHz" in text and f"Plib-mat = {ref.mix.w_per_mhz:.4g} W/MHz" in text
     for c in s.conditions:
-        assert f"| {c.kit} | {c.corner} |" in text and f"{c.prediction.predicted_w_per_mhz:.4g}" in text
-    assert "![per-cell figures](power_estimate.png)" in text
+        # Per gate per MHz against process, temperature and supply (issue 15).
+        assert f"| {c.kit} | {c.corner} | tt | 25 C | {c.units.voltage:g} V |" in text
+        assert f"{c.prediction.predicted_w_per_mhz:.4g}" in text
+    assert "![per gate per MHz at every condition, and per cell](power_estimate.png)" in text
     assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 
