@@ -267,7 +267,9 @@ def markdown(df_all: pd.DataFrame, unmatched: list, kit: str, corner: str, pngs:
     return "\n".join(lines)
 
 
-def histograms(df: pd.DataFrame, kit: str, out_dir: Path) -> list[Path]:
+def histograms(df: pd.DataFrame, kit: str, out_dir: Path, stem: str | None = None) -> list[Path]:
+    """Histograms of the errors per arc type and per cell, <stem>_by_<what>.png beside the report
+    (stem: the report's own name, so that reports of several corners keep their own)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -298,7 +300,7 @@ def histograms(df: pd.DataFrame, kit: str, out_dir: Path) -> list[Path]:
             ax.axis("off")
         fig.suptitle(f"{kit}: (ours - shipped) / shipped per {title}, clipped to +-100%", fontsize=9)
         fig.tight_layout()
-        path = out_dir / f"compare_{kit}_by_{by}.png"
+        path = out_dir / f"{stem or 'compare_' + kit}_by_{by}.png"
         tmp = path.with_name(f".{path.stem}.tmp.png")
         fig.savefig(tmp, dpi=70)
         plt.close(fig)
@@ -432,7 +434,7 @@ def run(args) -> None:
     report = Path(args.report) if args.report else None
     pngs = []
     if report:
-        pngs = histograms(df[df.matched == "exact"], args.kit, report.parent)
+        pngs = histograms(df[df.matched == "exact"], f"{args.kit} {args.corner}", report.parent, report.stem)
         rel = [p.relative_to(report.parent).as_posix() for p in pngs]
         atomic_write(report, markdown(df, unmatched, args.kit, args.corner, rel))
     for _, r in _sorted(summarise(df[df.matched == "exact"], ["arc_type"]), "arc_type").iterrows():
