@@ -28,8 +28,8 @@ extracted netlists are 10% for delay, transition and pin capacitance, 15% for in
 | `sky130-sequential-rise-transition` | sky130 sequential `rise_transition` median error (clock_to_q, enable_to_q, d_to_q) on extracted netlists | 10% (issue 11) | clock_to_q 14.4% (n=312), enable_to_q 13.3% (n=156), d_to_q 13.3% (n=156), sequential default cells on full grids from the extracted netlists (dlclkp_1, sdlclkp_2, dlxtp_1, sdfxtp_1, dfxtp_1; 2026-12-16, after the neighbour-started bisection); every delay class meets it (clock_to_q 3.0% / 2.4%, enable_to_q 4.3% / 2.2%, d_to_q 7.0% / 7.0%, clock_to_gclk 3.3% / 1.6%) and fall_transition does (4.3-4.5%) | ours slower on every point by a near-constant 13-15% (p90 within 1.5% of the median), on Q's rising edge only; cause not yet studied | `hapgem compare build/lib/sky130/signoff-check --kit sky130 --corner signoff-check` after the characterisation of `sky130-sequential-internal-power` |
 | `sg13g2-internal-rise-power` | sg13g2 `internal_power` `rise_power`, median error, default cells | 15% (issue 11) | 20.5% over all default cells; combinational alone 14.9%; sequential default cells on full grids (slgcp_1, dlhq_1, sdfbbp_1, dfrbpq_1, schematic view, after the neighbour-started bisection, 2026-12-16): rise_power 54.8% (n=576), fall_power 15.8% (n=648); at `slow_1p08V_125C` (issue 15, CI's extra corner, inv_1 + nand2_1 on full grids, schematic view, 2026-12-16): 25.0% (inv_1 5.8%), fall_power 7.2% | the sequential cells (with sg13g2-hidden-power's clock gate and flop); not studied | `make views` (view-study table, sg13g2); CI: `pytest tests/test_corners.py -k 'sg13g2 and rise_power'` |
 | `unmeasured-verify-paths` | issue 11 figures not yet measured: `verify` (off-grid, 5%) and `paths` (10%) on the whole default libraries as `make` now writes them (sky130 from extracted netlists) | measured and within issue 11's bounds | 2 of 2 not yet run on the whole libraries (the CI sample's verify and paths pass, worst off-grid 0.3% on dlxtp_1); measured since: sequential cells on full grids in both kits, and sg13g2's setup / hold / recovery / removal median absolute difference 14.3 / 11.3 / 11.3 / 11.7 ps (met) | not run yet: both need the whole default set characterised afresh (`make`, hours until issue 13's deck chunking) | `make verify` and `make paths` (after `make`) |
-| `power-prediction-ratio` | the early power prediction (Plib-new × Pref-mat / Plib-mat) over OpenSTA `report_power` of pe_mix on our library | 0.85–1.15 (the method's own correlation, "within 15%", docs/references/001) | sky130 5.67 (signoff-check) / 6.57 (sensor-sleep); sg13g2 5.68 / 5.78 | the cell mix (our libraries hold 5 cells: a factor 2.8 in the mature reference), our flop's clock power about half the kit's (reports/power_estimate_findings.md) | `make estimate` (reports/power_estimate.md) |
-| `sky130-ss-ff-tables` | sky130 at its shipped slow and fast corners (`ss_100C_1v60`, `ff_n40C_1v95`, issue 15): delay and slew median error 10%, internal power 15%, against the kit's tables of those corners | 10% / 15% (issue 15: as signoff-check on the extracted netlists) | inv_1 on full grids from the extracted netlist (2026-12-16): ss cell_rise 19.1%, cell_fall 21.1%, rise_transition 10.4%, fall_transition 13.3%, rise_power 14.1%, fall_power 18.3%, leakage_power 99.2% (ours 1/100 to 1/2000 of the kit's); ff cell_rise 30.4%, cell_fall 10.7%, rise_transition 41.9%, fall_transition 1.9% | ours slower than the kit's ss table by a near-constant 18-20% at every load above 10 fF (a drive-strength offset, not a slew or capacitance one), and the kit's ss leakage is 100-2000x what the combined library's `ss` section gives at 100 C; at ff only the PMOS-driven edges disagree. At tt the same netlists and decks agree (GAPS rows above aside), and sg13g2's slow and fast corners agree within 3-6%: the kit's ss/ff tables do not follow the `ss`/`ff` sections of the model library installed here; their provenance is not stated in the files | `hapgem characterize --kit sky130 --corner ss_100C_1v60 --cells ... --out build/lib` then `hapgem compare build/lib/sky130/ss_100C_1v60 --kit sky130 --corner ss_100C_1v60`; CI: `pytest tests/test_corners.py -k sky130` |
+| `power-prediction-ratio` | the early power prediction (Plib-new × Pref-mat / Plib-mat) over OpenSTA `report_power` of pe_mix on our library | 0.85–1.15 (the method's own correlation, "within 15%", docs/references/001) | `make estimate` of 2026-12-16 at every condition: sky130 3.51 (signoff-check), 0.97 (ss_100C_1v60), 4.54 (ff_n40C_1v95), 4.64 / 4.07 / 5.35 (sensor-sleep tt / ss hot / ff cold); sg13g2 5.70, 5.84 (slow), 5.67 (fast), 5.83 / 5.95 / 5.67 | the cell mix (our libraries hold 5-11 cells: a factor 2.8 in the mature reference), our flop's clock power about half the kit's (reports/power_estimate_findings.md); the six points come from each library's own index bounds, and sky130's ss library bounds the load at 0.04 pF where tt's reaches 0.17 pF, so its Plib-new falls 4.5x where report_power falls 0.8x (its 0.97 is that accident, not agreement) | `make estimate` (reports/power_estimate.md) |
+| `sky130-ss-ff-tables` | sky130 at its shipped slow and fast corners (`ss_100C_1v60`, `ff_n40C_1v95`, issue 15): delay and slew median error 10%, internal power 15%, against the kit's tables of those corners | 10% / 15% (issue 15: as signoff-check on the extracted netlists) | default gates and dfxtp_1 on full grids, extracted netlists, the other sequential cells on the CI sample's grid (reports/corners/, 2026-12-16): ss cell_rise 12.8%, cell_fall 17.9%, rise_transition 4.2% (met), fall_transition 20.1%, rise_power 4.9% (met), fall_power 21.1%, leakage_power 99.8% (ours 1/100 to 1/2000 of the kit's); ff cell_rise 30.1%, cell_fall 17.5%, rise_transition 28.8%, fall_transition 7.6% (met), rise_power 11.2% (met), fall_power 17.4%, leakage_power 66.8%; CI (inv_1 + nand2_1 at ss): cell_rise, cell_fall, fall_transition over 10% | ours slower than the kit's ss table by a near-constant 18-20% at every load above 10 fF on inv_1 (a drive-strength offset, not a slew or capacitance one), and the kit's ss leakage is 100-2000x what the combined library's `ss` section gives at 100 C; at ff the PMOS-driven edges are 30% slow. At tt the same netlists and decks agree (rows above aside), and sg13g2's slow and fast corners agree (delay and slew 1.5-3.2%, internal power 8.5-12.7%, leakage 1.1-3.6%): the kit's ss/ff tables do not follow the `ss`/`ff` sections of the model library installed here; the files do not state their provenance | `make corners` (reports/corners/compare_sky130_*.md); CI: `pytest tests/test_corners.py -k sky130` |
 | `design-total-power` | `hapgem design` total power (internal + switching + leakage), ours against the kit's library, same mapped netlist, OpenSTA | within 10% (issue 14), on each kit | design_tiny (CI, sky130 signoff-check, 2026-12-16): -36.6%, worst arrival +1.9% (met); pe_mix and ctrl_fifo: `make designs` (reports/designs.md) | the flop: dfxtp_1 -37.8% of the design's power on ours, its clock edges' energy not all characterised (issue 14, item 1: the falling clock edge and the rising edge that moves no output are written only in part) | `make designs`; CI: `pytest tests/test_design.py` |
 | `make-run-time` | `make` from an empty cache (both kits, signoff-check and sensor-sleep, the default cells), 8 cores | 20 min (issue 13) | 62.7 min (3763 s: sky130 639 + 737 s, sg13g2 1199 + 1188 s), 8 jobs, `make bench` of 2026-12-16 (reports/performance.md); the machine shared 2 cores with a test run for about 10 of those minutes. With issue 15's conditions `make` now runs 12 conditions, not timed | sg13g2's constraint bisection: 4448 / 5427 CPU s of 7979 / 9187 (9.9-11.9 trials a point on sdfbbp_1's many setup/hold tables); the pool is not the limit (busy 81-97%, wall within 1.04-1.52 of the CPU floor) | `make bench` (reports/performance.md) |
 | `deck-part-length` | no deck part longer than 60 s, so that long arcs spread over the workers (issue 13) | 60 s | longest part 82 s (sky130 signoff-check) to 99 s (sg13g2 signoff-check); parts over 60 s: sky130 4 + 4, sg13g2 29 + 32 of 295 (make bench, 2026-12-16) | the parts are sized by each kit's `[speed]`, fitted on nand2_1 and dfrbpq_1 before the run; the run's refit puts sg13g2's bisection at 1.6-2.0e-5 s per device step (5.0 trials a point in the TOML; about 7 fit) and sky130's at 4.8-6.9e-6. Refitting re-splits the decks, which re-runs every split deck: not done in the session that measured it | `make bench` (the longest-part and refit columns) |
