@@ -31,7 +31,8 @@ from hapgem.sim import spice
 
 def library_cells(kit) -> list[str]:
     """Every cell of the kit's shipped library that the engine can take: a gate (an output with a
-    `function`, no ff, latch or statetable) or a cell with a spec, present in the netlist view."""
+    `function`, none `three_state`, no ff, latch or statetable) or a cell with a spec, present in the
+    netlist view."""
     lib = lr.read_library(kit.shipped_liberty(load_corner(kit, REFERENCE_CONDITION)))
     cells = []
     for cell in lib.get_groups("cell"):
@@ -41,7 +42,10 @@ def library_cells(kit) -> list[str]:
         except HapgemError:
             continue   # not in this view (sky130's failed extractions), or not in the netlist
         state = any(cell.get_groups(k) for k in ("ff", "latch", "statetable"))
-        gate = any(lr.attr(p, "function") is not None for p in lr.pins(cell, "output"))
+        outs = list(lr.pins(cell, "output"))
+        # A three-state output floats when disabled: a DC truth table cannot hold it to a rail.
+        gate = (any(lr.attr(p, "function") is not None for p in outs)
+                and not any(lr.attr(p, "three_state") is not None for p in outs))
         if cell_spec.has_spec(name) or (gate and not state):
             cells.append(name)
     return cells

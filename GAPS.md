@@ -30,7 +30,7 @@ extracted netlists are 10% for delay, transition and pin capacitance, 15% for in
 | `unmeasured-verify-paths` | issue 11 figures not yet measured: `verify` (off-grid, 5%) and `paths` (10%) on the whole default libraries as `make` now writes them (sky130 from extracted netlists) | measured and within issue 11's bounds | 2 of 2 not yet run on the whole libraries (the CI sample's verify and paths pass, worst off-grid 0.3% on dlxtp_1); measured since: sequential cells on full grids in both kits, and sg13g2's setup / hold / recovery / removal median absolute difference 14.3 / 11.3 / 11.3 / 11.7 ps (met) | not run yet: both need the whole default set characterised afresh (`make`, hours until issue 13's deck chunking) | `make verify` and `make paths` (after `make`) |
 | `power-prediction-ratio` | the early power prediction (Plib-new × Pref-mat / Plib-mat) over OpenSTA `report_power` of pe_mix on our library | 0.85–1.15 (the method's own correlation, "within 15%", docs/references/001) | `make estimate` of 2026-12-16 at every condition: sky130 3.51 (signoff-check), 0.97 (ss_100C_1v60), 4.54 (ff_n40C_1v95), 4.64 / 4.07 / 5.35 (sensor-sleep tt / ss hot / ff cold); sg13g2 5.70, 5.84 (slow), 5.67 (fast), 5.83 / 5.95 / 5.67 | the cell mix (our libraries hold 5-11 cells: a factor 2.8 in the mature reference), our flop's clock power about half the kit's (reports/power_estimate_findings.md); the six points come from each library's own index bounds, and sky130's ss library bounds the load at 0.04 pF where tt's reaches 0.17 pF, so its Plib-new falls 4.5x where report_power falls 0.8x (its 0.97 is that accident, not agreement) | `make estimate` (reports/power_estimate.md) |
 | `sky130-ss-ff-tables` | sky130 at its shipped slow and fast corners (`ss_100C_1v60`, `ff_n40C_1v95`, issue 15): delay and slew median error 10%, internal power 15%, against the kit's tables of those corners | 10% / 15% (issue 15: as signoff-check on the extracted netlists) | default gates and dfxtp_1 on full grids, extracted netlists, the other sequential cells on the CI sample's grid (reports/corners/, 2026-12-16): ss cell_rise 12.8%, cell_fall 17.9%, rise_transition 4.2% (met), fall_transition 20.1%, rise_power 4.9% (met), fall_power 21.1%, leakage_power 99.8% (ours 1/100 to 1/2000 of the kit's); ff cell_rise 30.1%, cell_fall 17.5%, rise_transition 28.8%, fall_transition 7.6% (met), rise_power 11.2% (met), fall_power 17.4%, leakage_power 66.8%; CI (inv_1 + nand2_1 at ss): cell_rise, cell_fall, fall_transition over 10% | ours slower than the kit's ss table by a near-constant 18-20% at every load above 10 fF on inv_1 (a drive-strength offset, not a slew or capacitance one), and the kit's ss leakage is 100-2000x what the combined library's `ss` section gives at 100 C; at ff the PMOS-driven edges are 30% slow. At tt the same netlists and decks agree (rows above aside), and sg13g2's slow and fast corners agree (delay and slew 1.5-3.2%, internal power 8.5-12.7%, leakage 1.1-3.6%): the kit's ss/ff tables do not follow the `ss`/`ff` sections of the model library installed here; the files do not state their provenance | `make corners` (reports/corners/compare_sky130_*.md); CI: `pytest tests/test_corners.py -k sky130` |
-| `design-total-power` | `hapgem design` total power (internal + switching + leakage), ours against the kit's library, same mapped netlist, OpenSTA | within 10% (issue 14), on each kit | design_tiny (CI, sky130 signoff-check, 2026-12-16): -36.6%, worst arrival +1.9% (met); pe_mix and ctrl_fifo: `make designs` (reports/designs.md) | the flop: dfxtp_1 -37.8% of the design's power on ours, its clock edges' energy not all characterised (issue 14, item 1: the falling clock edge and the rising edge that moves no output are written only in part) | `make designs`; CI: `pytest tests/test_design.py` |
+| `design-total-power` | `hapgem design` total power (internal + switching + leakage), ours against the kit's library, same mapped netlist, OpenSTA | within 10% (issue 14), on each kit | design_tiny (CI, sky130 signoff-check, 2026-12-16): -36.6%, worst arrival +1.9% (met); pe_mix and ctrl_fifo not yet measured: sky130's pe_mix maps onto 53 kinds whose characterisation is 2,228 decks and 76,536 points (mux4_2 alone several hundred decks; about 2.5 h at 8 jobs, not run), and sg13g2's stopped on `sg13g2_nor4_1` A->Y at the largest load (0.3 pF, fastest slew): its output ended at 1.153 V of 1.2 V in the window, which is sized from the reference inverter's slew grid, not the cell's | the flop: dfxtp_1 -37.8% of the design's power on ours, its clock edges' energy not all characterised (issue 14, item 1: the falling clock edge and the rising edge that moves no output are written only in part) | `make designs`; CI: `pytest tests/test_design.py` |
 | `make-run-time` | `make` from an empty cache (both kits, signoff-check and sensor-sleep, the default cells), 8 cores | 20 min (issue 13) | 62.7 min (3763 s: sky130 639 + 737 s, sg13g2 1199 + 1188 s), 8 jobs, `make bench` of 2026-12-16 (reports/performance.md); the machine shared 2 cores with a test run for about 10 of those minutes. With issue 15's conditions `make` now runs 12 conditions, not timed | sg13g2's constraint bisection: 4448 / 5427 CPU s of 7979 / 9187 (9.9-11.9 trials a point on sdfbbp_1's many setup/hold tables); the pool is not the limit (busy 81-97%, wall within 1.04-1.52 of the CPU floor) | `make bench` (reports/performance.md) |
 | `deck-part-length` | no deck part longer than 60 s, so that long arcs spread over the workers (issue 13) | 60 s | longest part 82 s (sky130 signoff-check) to 99 s (sg13g2 signoff-check); parts over 60 s: sky130 4 + 4, sg13g2 29 + 32 of 295 (make bench, 2026-12-16) | the parts are sized by each kit's `[speed]`, fitted on nand2_1 and dfrbpq_1 before the run; the run's refit puts sg13g2's bisection at 1.6-2.0e-5 s per device step (5.0 trials a point in the TOML; about 7 fit) and sky130's at 4.8-6.9e-6. Refitting re-splits the decks, which re-runs every split deck: not done in the session that measured it | `make bench` (the longest-part and refit columns) |
 | `naive-speedup` | ours against one ngspice process per point, same cells and points: at least 20x on wall (issue 13) | 20x | sky130 o21ai_2 arc (156 points): 15.8x CPU, 3.5x wall at 8 jobs (ours 2 processes against 156 on 8 workers), 27x against the naive processes run one after another; sky130 dfxtp_1 setup table (9 points): 4.6x CPU; sg13g2 a21oi_1 arc: 1.4x CPU, sg13g2 dfrbpq_1 setup table: 1.9x CPU (make bench, 2026-12-16) | what one process per point costs is the model load: sky130 3.65 CPU s against about 0.3 s a point, sg13g2 0.11 s against 0.3-0.5 s a point, so sg13g2 cannot gain more than (load + point) / point, about 1.3x, on combinational arcs; the bisection gains from the neighbour-started search, 1.9-4.6x in CPU. The wall ratio at equal jobs compares one busy worker with eight | `make bench` (reports/performance.md) |

@@ -300,7 +300,7 @@ What is held (each test prints its figure and bound; `-rA` shows them):
 - `test_engine.py`: every written Liberty (per cell and merged) read by OpenSTA and Yosys with no
   warning; functions and senses as the kit's; Yosys maps a small design onto each merged library;
   the cache hits on a re-run and misses exactly where a model file changed; the time step agrees with a
-  fine fixed step; bad input gives one line and writes nothing.
+  0.5 ps fixed step on both kits; bad input gives one line and writes nothing.
 - `test_extract.py`: every layout of both kits extracted in one magic run per library and checked
   (cells, capacitors, nothing written beside the layouts); the cache key follows contents and a cached
   extraction runs no magic; the check catches no capacitors, a missing `.option scale`, a lost pin
