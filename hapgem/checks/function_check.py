@@ -32,7 +32,7 @@ from hapgem.sim import spice
 def library_cells(kit) -> list[str]:
     """Every cell of the kit's shipped library that the engine can take: a gate (an output with a
     `function`, none `three_state`, no ff, latch or statetable) or a cell with a spec, present in the
-    netlist view."""
+    netlist view, powered only through the kit's pg_pins."""
     lib = lr.read_library(kit.shipped_liberty(load_corner(kit, REFERENCE_CONDITION)))
     cells = []
     for cell in lib.get_groups("cell"):
@@ -42,6 +42,10 @@ def library_cells(kit) -> list[str]:
         except HapgemError:
             continue   # not in this view (sky130's failed extractions), or not in the netlist
         state = any(cell.get_groups(k) for k in ("ff", "latch", "statetable"))
+        # A cell with a supply the kit's TOML does not name (sky130's keep-alive KAPWR, a level
+        # shifter's LOWLVPWR) would be run with that supply left floating.
+        if any(lr.group_name(g) not in kit.pg_pins for g in cell.get_groups("pg_pin")):
+            continue
         outs = list(lr.pins(cell, "output"))
         # A three-state output floats when disabled: a DC truth table cannot hold it to a rail.
         gate = (any(lr.attr(p, "function") is not None for p in outs)
