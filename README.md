@@ -26,7 +26,9 @@ preconditioning is tried with its steps 2x and 4x longer before it is called not
 `dlxtp_1`'s D->Q at `sensor-sleep-ss-hot` takes 3.48 ns where the inverter's slowdown allowed 3.5 ns). A cell that does not work at a condition (an output off the
 rails, or a truth table other than the kit's `function`, or a sequential cell failing its functional
 transient) is an error naming cell and condition; `hapgem function-check` surveys which cells of a
-kit's library work where (`make corners`, `reports/corners/`).
+kit's library work where (`make corners`, `reports/corners/functional_<kit>.md`: at 1.0 V every sky130
+cell the engine takes works at tt 25 C, ss 100 C and ff -40 C but `dlygate4sd3_1` at ss 100 C, whose
+`pfet_01v8_hvt` bin fails BSIM4's parameter check there; at 0.8 V every sg13g2 cell works).
 
 ## Set-up: two commands
 
@@ -69,7 +71,8 @@ All three are git-ignored. Other targets: `make bench` (what the default run cos
 `reports/performance.md`: per kit and condition decks, parts, processes, CPU by kind, pool busy share,
 longest part, the floor, the cache-hit re-run, ours against one process per point, growth with cells),
 `make designs` (pe_mix and a controller with a FIFO, `tests/cases/`, on both kits: `hapgem design`
-into `reports/designs.md`), `make corners` (every shipped slow and fast corner against the kit's tables, and which cells work at
+into `reports/designs.md`; it characterises every cell kind the mappings use, about 50 per kit, which
+for sky130's pe_mix is 2,228 decks: hours), `make corners` (every shipped slow and fast corner against the kit's tables, and which cells work at
 which condition, into `reports/corners/`),
 `make references` (copies `../shared/references/` into `docs/references/`).
 
