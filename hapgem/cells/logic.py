@@ -128,7 +128,10 @@ def _bits(inputs, values: dict[str, int]) -> tuple[int, ...]:
 
 
 def evaluate(function: str, values: dict[str, int]) -> int:
-    """Value of a Liberty function string ('!', "'", '&', '*', space, '|', '+', '^', parentheses, 0/1)."""
+    """Value of a Liberty function string ('!', "'", '&', '*', space, '|', '+', '^', parentheses, 0/1).
+    A tie cell's constant function ("0", "1") reaches here as the number the parser made of it."""
+    if isinstance(function, (int, float)):
+        return int(function)
     tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_\[\]]*|[01]|[!'&*|+^()]", function)
     pos = 0
 

@@ -86,8 +86,6 @@ def kit_function_holds(setup: Setup, shipped_lib, sub, truth: dict, deck: spice.
         out, function = lr.group_name(pin), lr.attr(pin, "function")
         if out not in truth or function is None:
             continue
-        if isinstance(function, (int, float)):   # a tie cell's "0" / "1" reads as a number
-            function = str(int(function))
         for bits, got in truth[out].items():
             state = dict(zip(sub.inputs, bits))
             want = logic.evaluate(function, state)

@@ -37,6 +37,31 @@ def kind_of(cell: str):
     return KINDS["sequential" if cell_spec.has_spec(cell) else "combinational"]
 
 
+def not_taken(kit: Kit, shipped_cell) -> str | None:
+    """Why the engine cannot characterise a cell, read from the kit's Liberty (None: it can). Each would
+    otherwise fail late, on an ngspice measurement, or be called not functional when it is not."""
+    name = lr.group_name(shipped_cell)
+    # A supply the kit's TOML does not name (sky130's keep-alive KAPWR, a level shifter's LOWLVPWR)
+    # would be left floating.
+    extra = [lr.group_name(g) for g in shipped_cell.get_groups("pg_pin") if lr.group_name(g) not in kit.pg_pins]
+    if extra:
+        return f"cell {name} has supply pins {', '.join(extra)} that the kit's TOML does not name"
+    if kind_of(name) is sequential:
+        return None
+    # A DC truth table cannot see state: the kit's own library says which cells hold it.
+    kind = next((k for k in ("ff", "latch", "statetable") if shipped_cell.get_groups(k)), None)
+    if kind is not None:
+        return (f"cell {name} holds state (its {kind} group in the kit's Liberty) and has no spec "
+                f"{cell_spec.spec_path(name).relative_to(PACKAGE_DIR.parent)}")
+    outs = list(lr.pins(shipped_cell, "output"))
+    # A three-state output floats when disabled: a DC truth table cannot hold it to a rail.
+    if any(lr.attr(p, "three_state") is not None for p in outs):
+        return f"cell {name} has a three-state output; the engine takes none"
+    if not any(lr.attr(p, "function") is not None for p in outs):
+        return f"cell {name} has no output with a function in the kit's Liberty"
+    return None
+
+
 # --- conventions that need a measurement ------------------------------------------------------
 
 def load_share(shipped_lib, inverter: str) -> tuple[float, float]:
@@ -245,14 +270,10 @@ def characterize(kit_name: str, corner_name: str, cells: list[str], out: Path, j
     writable_folder(Path(out) / kit.name / corner.name, "--out")  # and an unwritable output folder
     shipped_path = kit.shipped_liberty(corner)
     shipped_lib = lr.read_library(shipped_path, sorted(set(cells) | {kit.reference_inverter}))
-    for c in (c for c in cells if kind_of(c) is combinational):
-        # A DC truth table cannot see state: a flop run as a combinational cell fails much later,
-        # on an ngspice measurement. The kit's own library says which cells hold state.
-        shipped_cell = shipped_lib.get_group("cell", c)
-        kind = next((k for k in ("ff", "latch", "statetable") if shipped_cell.get_groups(k)), None)
-        if kind is not None:
-            raise HapgemError(f"cell {c} holds state (its {kind} group in the kit's Liberty) and has no spec "
-                              f"{cell_spec.spec_path(c).relative_to(PACKAGE_DIR.parent)}")
+    for c in cells:
+        why = not_taken(kit, shipped_lib.get_group("cell", c))
+        if why:
+            raise HapgemError(why)
     planning_runs = []
     setup, ratio, grid_note = condition_setup(kit, corner, shipped_lib, jobs, use_cache, planning_runs)
     if kit.refine:

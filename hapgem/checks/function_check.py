@@ -20,7 +20,6 @@ import pandas as pd
 from joblib import delayed
 
 from hapgem import HapgemError
-from hapgem.cells import spec as cell_spec
 from hapgem.characterize import combinational
 from hapgem.characterize import pipeline as ch
 from hapgem.kit.kit import REFERENCE_CONDITION, corner_names, load_corner, load_kit
@@ -30,9 +29,8 @@ from hapgem.sim import spice
 
 
 def library_cells(kit) -> list[str]:
-    """Every cell of the kit's shipped library that the engine can take: a gate (an output with a
-    `function`, none `three_state`, no ff, latch or statetable) or a cell with a spec, present in the
-    netlist view, powered only through the kit's pg_pins."""
+    """Every cell of the kit's shipped library present in the netlist view that the engine takes
+    (characterize/pipeline.py, not_taken)."""
     lib = lr.read_library(kit.shipped_liberty(load_corner(kit, REFERENCE_CONDITION)))
     cells = []
     for cell in lib.get_groups("cell"):
@@ -41,16 +39,7 @@ def library_cells(kit) -> list[str]:
             kit.subckt(name)
         except HapgemError:
             continue   # not in this view (sky130's failed extractions), or not in the netlist
-        state = any(cell.get_groups(k) for k in ("ff", "latch", "statetable"))
-        # A cell with a supply the kit's TOML does not name (sky130's keep-alive KAPWR, a level
-        # shifter's LOWLVPWR) would be run with that supply left floating.
-        if any(lr.group_name(g) not in kit.pg_pins for g in cell.get_groups("pg_pin")):
-            continue
-        outs = list(lr.pins(cell, "output"))
-        # A three-state output floats when disabled: a DC truth table cannot hold it to a rail.
-        gate = (any(lr.attr(p, "function") is not None for p in outs)
-                and not any(lr.attr(p, "three_state") is not None for p in outs))
-        if cell_spec.has_spec(name) or (gate and not state):
+        if ch.not_taken(kit, cell) is None:
             cells.append(name)
     return cells
 
