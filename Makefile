@@ -45,7 +45,7 @@ install: $(VENV)/.installed
 characterize: install
 	$(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),\
 	  $(HAPGEM) characterize --kit $(k) --corner $(c) --cells $(CELLS_$(k)) $(SEQ_CELLS_$(k)) \
-	    --out $(OUT) --jobs $(JOBS) &&)) true
+	    --out $(OUT) --tables $(OUT)/$(k)/$(c) --jobs $(JOBS) &&)) true
 
 merge: install
 	$(foreach k,$(KITS),$(foreach c,$(CORNERS_$(k)),$(HAPGEM) merge $(OUT) --kit $(k) --corner $(c) &&)) true

@@ -11,7 +11,8 @@ from hapgem import HapgemError
 SUBCOMMAND_MODULES = ["characterize.pipeline", "checks.summary", "characterize.bench",
                       "characterize.bisect_bench", "estimate.report", "checks.compare", "checks.verify",
                       "checks.paths", "checks.power_study", "checks.view_study", "checks.function_check",
-                      "estimate.playback", "estimate.design_check"]
+                      "estimate.playback", "estimate.design_check", "checks.leakage",
+                      "estimate.activity"]
 
 
 def build_parser() -> argparse.ArgumentParser:

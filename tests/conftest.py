@@ -44,8 +44,10 @@ def sample(tmp_path_factory):
     out = tmp_path_factory.mktemp("engine") / "lib"
     results = {}
     for kit, cells in SAMPLE.items():
+        # The measurement tables beside the Liberty files: compare holds the kits' per-sensitisation
+        # energy tables against them (compare.with_measured_sensitisations).
         results[kit] = ch.characterize(kit, "signoff-check", cells, out, jobs=JOBS, use_cache=False,
-                                       view=VIEW)
+                                       view=VIEW, tables=out / kit / "signoff-check")
         results[kit, "merged"] = ch.merge(out, kit, "signoff-check")
     results["sleep"] = ch.characterize("sg13g2", "sensor-sleep", ["sg13g2_nand2_1"], out, jobs=JOBS,
                                       view=VIEW)

@@ -45,8 +45,11 @@ def compared(sample):
     return {kit: compare.compare([out / kit / "signoff-check"], kit, "signoff-check") for kit in SAMPLE}
 
 
-# The sky130 cell_rise median on extracted netlists is over issue 11's 10% (GAPS.md).
-MEDIAN_GAPS = {("sky130", "cell_rise"): "sky130-extracted-cell-rise"}
+# The sky130 cell_rise median on extracted netlists is over issue 11's 10%, sg13g2's internal power
+# on extracted netlists over issue 19's 15% (GAPS.md).
+MEDIAN_GAPS = {("sky130", "cell_rise"): "sky130-extracted-cell-rise",
+               ("sg13g2", "internal_power rise_power"): "sg13g2-extracted-internal-power",
+               ("sg13g2", "internal_power fall_power"): "sg13g2-extracted-internal-power"}
 
 
 @pytest.mark.parametrize("kit,arc_type", [

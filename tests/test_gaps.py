@@ -101,7 +101,7 @@ MET = {
 @pytest.fixture(scope="module")
 def medians(sample_errors):
     """{(kit, 'seq' or 'both'): {arc type: median |error|}} over the CI samples."""
-    return {key: compare.summarise(df[df.matched == "exact"], ["arc_type"]).set_index("arc_type")["median"].to_dict()
+    return {key: compare.summarise(compare.figures(df), ["arc_type"]).set_index("arc_type")["median"].to_dict()
             for key, df in sample_errors.items()}
 
 

@@ -25,7 +25,6 @@ def played(sample):
     out = {}
     for kit, corner, key, cells in PLAYED:
         setup = pb.setup_for(_lib(sample, key), kit, corner, JOBS)
-        print(f"{kit}/{corner}: {pb.shares_line(setup)}")
         out[kit, corner] = (setup, pb.playback(_lib(sample, key), setup, cells, JOBS))
     return out
 

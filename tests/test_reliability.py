@@ -15,6 +15,7 @@ from pathlib import Path
 
 import pytest
 
+from hapgem import cli
 from hapgem.kit.kit import load_corner, load_kit
 from hapgem.liberty.write import atomic_write
 from hapgem.sim import measure, spice
@@ -340,3 +341,13 @@ def test_sequential_cell_without_a_spec_is_one_line(tmp_path, kit, cell, kind):
         f"hapgem: error: cell {cell} holds state (its {kind} group in the kit's Liberty) and has no spec "
         f"hapgem/cells/specs/{cell}.toml")
     assert not (tmp_path / "decks").exists(), "a deck was rendered before the cell was refused"
+
+
+def test_every_sub_command_prints_its_help():
+    """A `%` in a help string made `hapgem playback --help` a traceback; each sub-command's help must
+    print and exit 0."""
+    names = sorted(cli.build_parser()._subparsers._group_actions[0].choices)
+    assert {"characterize", "compare", "leakage", "power-playback", "playback"} <= set(names)
+    for name in names:
+        r = _cli(name, "--help")
+        assert r.returncode == 0 and "usage:" in r.stdout, f"hapgem {name} --help: {r.stderr[-300:]}"

@@ -176,14 +176,18 @@ def describe(setup: Setup, plan: CellPlan, table: pd.DataFrame) -> dict:
             arcs.sort(key=lambda a: -mean_delay[a.tag])
             sense_all = logic.overall_sense(plan.arcs, out, pin)
             for k, a in enumerate(arcs):
-                select = {"pin": out, "arc": a.tag}
                 timing.append({"related_pin": pin, "timing_type": "combinational",
                                "timing_sense": sense_all if k == 0 else dict(a.senses)[out],
                                "when": None if k == 0 else logic.when_string(a.side_dict),
                                "sdf_cond": None if k == 0 else logic.sdf_cond_string(a.side_dict),
-                               "select": select})
-                power.append({"related_pin": pin, "select": select,
-                              "when": logic.when_string(a.side_dict) if len(arcs) > 1 else None})
+                               "select": {"pin": out, "arc": a.tag}})
+            # One internal_power group per related pin, without `when`: the mean over the pin's
+            # sensitising side states. OpenSTA's report_power gives every group of a related pin the
+            # pin's whole weight where the function holds the pin (`when` unread) and then normalises
+            # over all groups of the output, so a pin with three `when` groups counted three times
+            # (issue 19, measured by hapgem power-playback: sky130 o21ai_2 -5.84% with one group per
+            # side state, -1.03% with the mean). The per-state energies stay in the measurement table.
+            power.append({"related_pin": pin, "select": {"pin": out, "arc": [a.tag for a in arcs]}})
         outputs.append({"name": out, "attrs": [("function", logic.function_string(sub.inputs, plan.truth[out]))],
                         "max_capacitance": grids.max_capacitance[out],
                         "max_transition": grids.max_transition.get(out, max(grids.delay_slew)),

@@ -15,13 +15,12 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import numpy as np
 from joblib import delayed
 
 from hapgem import PACKAGE_DIR, HapgemError
 from hapgem.cells import spec as cell_spec
 from hapgem.characterize import combinational, sequential
-from hapgem.kit.kit import REFERENCE_CONDITION, VIEWS, Corner, Kit, load_corner, load_kit
+from hapgem.kit.kit import ENERGY_READINGS, REFERENCE_CONDITION, VIEWS, Corner, Kit, load_corner, load_kit
 from hapgem.liberty import merge as liberty_merge
 from hapgem.liberty import read as lr
 from hapgem.liberty import write
@@ -62,39 +61,14 @@ def not_taken(kit: Kit, shipped_cell) -> str | None:
     return None
 
 
-# --- conventions that need a measurement ------------------------------------------------------
-
-def load_share(shipped_lib, inverter: str) -> tuple[float, float]:
-    """Shares of C*V^2 to take out of a rising and a falling output's energy, as the kit did.
-
-    Read from the shipped reference inverter: the slopes of rise_power and fall_power against load
-    at the fastest input, per V^2. The energy Hapgem reads (the mean of supply and ground charge,
-    times V) grows by C*V^2/2 per edge, so the share is 0.5 less that slope: sky130 (+0.5 / -0.5)
-    gives about 0 / 1, sg13g2 (0 / 0) gives 0.5 / 0.5. The internal-power study measured this
-    against every table of the default cells (reports/internal_power_study.md).
-    """
-    cell = shipped_lib.get_group("cell", inverter)
-    v = lr.attr(shipped_lib, "nom_voltage")
-    tpl = lr.templates(shipped_lib)
-    slopes = {}
-    for pin in lr.pins(cell, "output"):
-        for ip in pin.get_groups("internal_power"):
-            for kind in ("rise_power", "fall_power"):
-                tab = lr.first_table(ip, kind, tpl)
-                if tab is not None and len(tab.index) == 2 and kind not in slopes:
-                    slopes[kind] = float(np.polyfit(tab.index[1], tab.values[0], 1)[0]) / (v * v)
-    if len(slopes) != 2:
-        raise HapgemError(f"shipped Liberty has no 2-D rise_power and fall_power on {inverter} to read "
-                          f"the load-energy convention from")
-    return 0.5 - slopes["rise_power"], 0.5 - slopes["fall_power"]
-
+# --- the measuring setup of an operating condition ----------------------------------------------
 
 def make_setup(kit: Kit, corner: Corner, shipped_lib, slew_scale: float = 1.0) -> Setup:
     conv = lr.conventions(shipped_lib)
     max_slew = max(lr.cell_grids(shipped_lib, kit.reference_inverter).delay_slew)
     # Long enough for the slowest output to settle (checked on every point, never assumed).
     settle = max(2e-9, 4 * max_slew * slew_scale * conv.time)
-    return Setup(kit, corner, conv, settle, slew_scale, load_share(shipped_lib, kit.reference_inverter))
+    return Setup(kit, corner, conv, settle, slew_scale)
 
 
 def slew_ratio(kit: Kit, corner: Corner, shipped_lib, jobs: int, use_cache: bool,
@@ -247,8 +221,8 @@ def header(setup: Setup, grid_note: str, sample: int = 0, what: str = "cells") -
             "corner": {"name": corner.name, "section": corner.section, "voltage": corner.voltage,
                        "temperature": corner.temperature},
             "conv": dataclasses.asdict(setup.conv), "shipped_name": kit.shipped_liberty(corner).name,
-            "grid_note": grid_note, "share": setup.load_share,
-            "weight": setup.power_weight, "gmin": measure.LEAKAGE_GMIN,
+            "grid_note": grid_note, "energy_reading": kit.energy_reading,
+            "energy_text": ENERGY_READINGS[kit.energy_reading], "gmin": measure.LEAKAGE_GMIN,
             "notes": [kit.view_note(), constraint.criterion_note(setup)],
             "opc": write.operating_condition_name(corner),
             "voltage_map": [(p, kit.pg_voltage(p, corner)) for p in kit.pg_pins]}

@@ -8,8 +8,10 @@ bounds use these exact matches only; an arc of ours whose `when` the kit does no
 with the kit's default arc (no `when`) in a separate table, since the kit's default arc stands for
 one side state that need not be ours.
 
-Relative error = (ours - shipped) / max(|shipped|, floor), with the absolute floors in FLOORS; the
-report says how many points a floor touched. Errors are grouped by arc type (arc_type below), a
+Relative error = (ours - shipped) / max(|shipped|, floor), with the absolute floors in FLOORS, each
+below the quantity it guards; the report shows the medians with and without the floors, how many
+points a floor touched, and beside every relative error the absolute difference (ps, fJ, fF, pW),
+since the kits' energy tables cross zero. Errors are grouped by arc type (arc_type below), a
 table of names so that sequential arcs (setup_*/hold_*, clock-to-Q, enable-to-Q) fall into their own
 groups without new code.
 
@@ -22,6 +24,7 @@ table (the kit's default where it ships several `when` variants); constraints as
 """
 from __future__ import annotations
 
+import dataclasses
 import itertools
 import re
 from pathlib import Path
@@ -34,28 +37,44 @@ from hapgem.cells import logic
 from hapgem.cells import spec as cell_spec
 from hapgem.kit.kit import load_corner, load_kit
 from hapgem.liberty import read as lr
-from hapgem.liberty.write import atomic_write
+from hapgem.liberty.write import atomic_write, load_input
 
 PIN_SCALARS = lr.PIN_SCALARS
 POWER_TABLES = lr.POWER_TABLES
 
-# Absolute floors of the relative error, in SI units. Below them a difference is not a percentage:
+# Absolute floors of the relative error, in SI units, each below the quantity it guards (a floor
+# above it would hide the error: issue 19):
 # - time 1 ps: sub-picosecond delays (a fast input into a light load) and delays that cross zero
-#   (slow input, light load) are within a time step of the simulation;
-# - energy 1 fJ: internal energies cross zero where the load share of C*V^2 is taken out;
-# - capacitance 0.1 fF, leakage power 10 pW: below what either library resolves.
-FLOORS = {"time": 1e-12, "energy": 1e-15, "cap": 0.1e-15, "leakage": 10e-12}
+#   (slow input, light load) are within a time step of the simulation; the smallest delays of
+#   either kit's tables are tens of ps;
+# - energy 0.01 fJ: the kits' internal energies are 0.1-100 fJ, and cross zero where C*V^2/2 is
+#   taken out: the absolute difference in fJ stands beside every relative error;
+# - capacitance 0.01 fF: the smallest pin capacitances are about 0.5 fF;
+# - leakage power 0.01 pW: sky130's states at tt 25 C are 0.1-20 pW.
+FLOORS = {"time": 1e-12, "energy": 1e-17, "cap": 1e-17, "leakage": 1e-14}
+# The unit of each quantity's absolute difference in the reports.
+DIFF_UNITS = {"time": (1e-12, "ps"), "energy": (1e-15, "fJ"), "cap": (1e-15, "fF"), "leakage": (1e-12, "pW")}
 
 # Bounds on the median |relative error| per arc type, on both kits: delay and transition 10%, the
-# bound of issue 11 for libraries from extracted netlists (CI's sample is one); internal power 35%,
-# issue 3's (issue 11's figure, 15% on every default cell, is reported by hapgem view-study).
+# bound of issue 11 for libraries from extracted netlists (CI's sample is one); internal power 15%,
+# issue 19's (the energy read as each kit books it).
 MEDIAN_BOUNDS = {"cell_rise": 0.10, "cell_fall": 0.10, "rise_transition": 0.10,
-                 "fall_transition": 0.10, "internal_power rise_power": 0.35,
-                 "internal_power fall_power": 0.35}
+                 "fall_transition": 0.10, "internal_power rise_power": 0.15,
+                 "internal_power fall_power": 0.15}
 # Issue 11's bounds on leakage and hidden power (reports/leakage_study.md, hidden_power_study.md).
 # Kept apart from issue 3's: the combinational sample of one kit may have no hidden-power toggle
 # that the kit ships, and CI holds them on the combinational and sequential samples together.
 POWER_BOUNDS = {"leakage_power": 0.25, "cell_leakage_power": 0.25, "hidden_power": 0.25}
+# Arc types reported against a kit's tables but bounded elsewhere (issue 19): sky130's leakage tables
+# were not made with the models installed here (its states are 350-600x our channel leakage and carry
+# no GIDL, which is most of ours: reports/leakage_split.md), so its leakage is held against an
+# independent DC simulation of the same netlist instead (hapgem leakage, 2% per state).
+UNBOUNDED = {"sky130": ("leakage_power", "cell_leakage_power")}
+
+
+def bounds(kit: str) -> dict:
+    """The median bounds compare --check holds a kit's library to."""
+    return {g: b for g, b in {**MEDIAN_BOUNDS, **POWER_BOUNDS}.items() if g not in UNBOUNDED.get(kit, ())}
 
 
 # --- matching arcs by their conditions ---------------------------------------------------------------
@@ -107,10 +126,38 @@ def _key(t: lr.Table):
     return (t.pin, t.related_pin, t.timing_type, t.table)
 
 
+def described_side(info: lr.CellInfo, pin: str, related: str) -> dict | None:
+    """The side state that a kit's internal_power group of output `pin` related to `related`, written
+    without `when`, is held against where the output's function makes that pin non-unate (several
+    sensitisations of both senses); None for a unate pin or no function. The rule reads the kit's
+    function alone, never its numbers: the sensitisation with the most side inputs high, the last
+    of them in the kit's pin order where several tie. Measured on sky130's tables (README, 'Comparing
+    with the kits' tables'): it is xor2_1's and xnor2_1's (the other input high, both edges); of 32
+    non-unate tables of nine cells 17 sit within 15% of the state it names, no rule from the function
+    and sense alone did better (the kit's mux S tables follow the state in which S rises, per edge)."""
+    function = info.functions.get(pin)
+    if not function:
+        return None
+    others = [p for p in info.inputs if p != related]
+    found = []
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, bits))
+        low, high = (logic.evaluate(function, {**side, related: b}) for b in (0, 1))
+        if low != high:
+            found.append((side, high))
+    if len({high for _, high in found}) < 2:
+        return None   # unate: the kit's table is held against our group without `when`, the mean
+    most = max(sum(side.values()) for side, _ in found)
+    return [side for side, _ in found if sum(side.values()) == most][-1]
+
+
 def match(ours: lr.CellInfo, shipped: lr.CellInfo) -> list[tuple[lr.Table, lr.Table | None, str]]:
-    """(our table, the shipped one or None, how: 'exact' | 'default' | 'none').
+    """(our table, the shipped one or None, how: 'exact' | 'sensitisation' | 'default' | 'none').
 
     'exact': the same `when` (as a set of input states; no `when` matches no `when`);
+    'sensitisation': an output's `when` group of ours against the kit's one group without `when` of
+    that pin and related pin, where the kit's function has several sensitisations and the group is
+    the one that table describes (described_side);
     'default': a `when` arc of ours that the kit does not ship, against the kit's default arc."""
     by_key = {}
     for s in shipped.tables:
@@ -128,11 +175,24 @@ def match(ours: lr.CellInfo, shipped: lr.CellInfo) -> list[tuple[lr.Table, lr.Ta
             exact = default   # one hidden-power group without `when`: it covers every hidden state
         if exact:
             out.append((t, exact[0], "exact"))
+        elif default and t.table in POWER_TABLES and t.related_pin and len(cands) == 1 and \
+                (side := described_side(shipped, t.pin, t.related_pin)) is not None and \
+                when_states(logic.when_string(side), shipped) == when_states(t.when, shipped):
+            out.append((t, default[0], "sensitisation"))
         elif default:
             out.append((t, default[0], "default"))
         else:
             out.append((t, None, "none"))
     return out
+
+
+# The points the figures and bounds are taken over: exact matches, and our `when` groups against the
+# kit's table without `when` of the sensitisation it describes.
+FIGURE_MATCHES = ("exact", "sensitisation")
+
+
+def figures(df: pd.DataFrame) -> pd.DataFrame:
+    return df[df.matched.isin(FIGURE_MATCHES)]
 
 
 # --- errors ---------------------------------------------------------------------------------------------
@@ -141,6 +201,11 @@ def rel_error(ours: float, ref: float, quantity: str) -> tuple[float, bool]:
     """(relative error, whether the floor was used)."""
     floor = FLOORS[quantity]
     return (ours - ref) / max(abs(ref), floor), abs(ref) < floor
+
+
+def raw_error(ours: float, ref: float) -> float:
+    """The relative error without any floor (infinite where the kit's value is 0)."""
+    return (ours - ref) / abs(ref) if ref else (0.0 if ours == ref else np.inf)
 
 
 def compare_cell(ours: lr.CellInfo, shipped: lr.CellInfo) -> tuple[pd.DataFrame, list]:
@@ -159,21 +224,28 @@ def compare_cell(ours: lr.CellInfo, shipped: lr.CellInfo) -> tuple[pd.DataFrame,
                 point_s = point
             ref = s.at(point_s)
             err, floored = rel_error(value, ref, t.quantity)
+            scale, unit = DIFF_UNITS[t.quantity]
             rows.append({"cell": t.cell, "arc_type": group, "arc": t.arc, "matched": how,
                          "point": " ".join(f"{k}={v:.4g}" for k, v in point.items()),
-                         "ours": value, "shipped": ref, "error": err, "floored": floored})
+                         "ours": value, "shipped": ref, "error": err, "floored": floored,
+                         "error_raw": raw_error(value, ref), "diff": (value - ref) / scale, "unit": unit})
     return pd.DataFrame(rows), unmatched
 
 
 def summarise(df: pd.DataFrame, by: list[str]) -> pd.DataFrame:
-    """count, median, p90 and worst |error| per group, the worst point named."""
+    """count, median, p90 and worst |error| per group, the worst point named; the median without the
+    floors, how many points a floor touched, and the median and worst absolute difference (in the
+    group's unit)."""
     out = []
     for key, g in df.groupby(by, sort=True):
         a = g.error.abs()
         w = g.loc[a.idxmax()]
+        d = g["diff"].abs()
         out.append({**dict(zip(by, key if isinstance(key, tuple) else (key,))),
                     "count": len(g), "median": a.median(), "p90": a.quantile(0.9), "worst": w.error,
-                    "floored": int(g.floored.sum()),
+                    "median_raw": g.error_raw.abs().median(), "floored": int(g.floored.sum()),
+                    "median_diff": d.median(), "worst_diff": g["diff"].loc[d.idxmax()],
+                    "unit": "/".join(sorted(g.unit.unique())),
                     "worst_at": f"{w.cell} {w.arc} at {w.point}" if w.point else f"{w.cell} {w.arc}"})
     return pd.DataFrame(out)
 
@@ -199,6 +271,36 @@ def liberty_files(paths) -> list[Path]:
     return out
 
 
+def with_measured_sensitisations(info: lr.CellInfo, lib_path: Path) -> lr.CellInfo:
+    """Our cell with one table per sensitisation, its `when` the side state, beside each output
+    `internal_power` group that averages several sensitisations of its related pin (the writer's one
+    group per related pin, for OpenSTA), from the measurement table the writer was given
+    (`<cell>.table.csv` beside the Liberty file: `hapgem characterize --tables` into the same folder).
+    The kits' tables are per sensitisation (sg13g2's with `when`; sky130's one without `when` of a
+    non-unate pin describes one of them, described_side), so that is what they are held against; of a
+    non-unate pin the mean group is dropped (no kit's table is the mean of two senses). The cell as
+    written where there is no measurement table."""
+    if info.kind != "combinational" or not (lib_path.parent / f"{info.name}.table.csv").is_file():
+        return info
+    _, _, table = load_input(lib_path.parent, info.name)
+    power = table[table.table.isin(("rise_power", "fall_power")) & table.pin.isin(info.outputs)]
+    tables = list(info.tables)
+    u = info.units
+    for (pin, related), rows in power.groupby(["pin", "related_pin"]):
+        if rows.arc.nunique() < 2:
+            continue
+        if rows.sense.nunique() > 1:   # non-unate: the mean of both senses is no kit's table
+            tables = [t for t in tables if not (t.pin == pin and t.related_pin == related and t.table in POWER_TABLES)]
+        for (arc, kind), d in rows.groupby(["arc", "table"]):
+            grid = d.pivot_table(index="index_1", columns="index_2", values="value", aggfunc="first")
+            tables.append(lr.Table(
+                cell=info.name, pin=pin, related_pin=related, timing_type="", when=d.when.iloc[0], table=kind,
+                quantity="energy", variables=("input_transition", "total_output_net_capacitance"),
+                index=(grid.index.to_numpy() * u["time"], grid.columns.to_numpy() * u["cap"]),
+                values=grid.to_numpy() * u["energy"]))
+    return dataclasses.replace(info, tables=tables)
+
+
 def compare(paths, kit_name: str, corner_name: str, cells=None) -> tuple[pd.DataFrame, list]:
     kit = load_kit(kit_name)
     corner = load_corner(kit, corner_name)
@@ -208,7 +310,7 @@ def compare(paths, kit_name: str, corner_name: str, cells=None) -> tuple[pd.Data
     for f in liberty_files(paths):
         for name, info in lr.read_tables(f).items():
             if cells is None or name in cells:
-                ours[name] = info
+                ours[name] = with_measured_sensitisations(info, f)
     if cells:
         missing = sorted(set(cells) - set(ours))
         if missing:
@@ -233,33 +335,44 @@ def _sorted(s: pd.DataFrame, *cols) -> pd.DataFrame:
     return s.loc[sorted(s.index, key=key)]
 
 
+def _diff(x: float, unit: str) -> str:
+    return f"{x:.3g} {unit}"
+
+
 def markdown(df_all: pd.DataFrame, unmatched: list, kit: str, corner: str, pngs: list[str]) -> str:
-    df = df_all[df_all.matched == "exact"]
+    df = figures(df_all)
     other = df_all[df_all.matched == "default"]
     by_type = _sorted(summarise(df, ["arc_type"]), "arc_type")
+    n_sens = int((df.matched == "sensitisation").sum())
     lines = [f"## {kit} {corner}: ours against the shipped tables", "",
              f"{len(df)} points in {df.cell.nunique()} cells; relative error = (ours - shipped) / "
-             f"max(|shipped|, floor), floors {', '.join(f'{k} {v:g}' for k, v in FLOORS.items())} (SI). "
-             f"Arcs matched on the same `when`; {len(other)} points of our `when` arcs that the kit "
-             f"does not ship are in the second table, {len(unmatched)} tables had no shipped "
-             f"counterpart at all.", "",
-             "| arc type | count | median | p90 | worst | floor used | bound (median) | worst point |",
-             "|---|---:|---:|---:|---:|---:|---:|---|"]
+             f"max(|shipped|, floor), floors {', '.join(f'{k} {v:g}' for k, v in FLOORS.items())} (SI), each "
+             f"below the quantity it guards; the median without floors and the absolute difference stand "
+             f"beside it. Arcs matched on the same `when`; {n_sens} points of our `when` groups held "
+             f"against a kit table without `when` of the sensitisation it describes (README, 'Comparing "
+             f"with the kits' tables'); {len(other)} points of our `when` arcs that the kit does not ship "
+             f"are in the second table, {len(unmatched)} tables had no shipped counterpart at all.", "",
+             "| arc type | count | median | median without floors | p90 | worst | floor used | median abs diff "
+             "| worst diff | bound (median) | worst point |",
+             "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|"]
     for _, r in by_type.iterrows():
-        bound = {**MEDIAN_BOUNDS, **POWER_BOUNDS}.get(r.arc_type)
+        bound = bounds(kit).get(r.arc_type)
         mark = "" if bound is None else (f"{_pct(bound)} {'ok' if r['median'] <= bound else 'FAIL'}")
-        lines.append(f"| {r.arc_type} | {r['count']} | {_pct(r['median'])} | {_pct(r.p90)} | "
-                     f"{_pct(r.worst)} | {r.floored} | {mark} | {r.worst_at} |")
-    lines += ["", "Per cell (median / p90 / worst of |error|):", "",
-              "| cell | arc type | count | median | p90 | worst |", "|---|---|---:|---:|---:|---:|"]
+        lines.append(f"| {r.arc_type} | {r['count']} | {_pct(r['median'])} | {_pct(r.median_raw)} | {_pct(r.p90)} | "
+                     f"{_pct(r.worst)} | {r.floored} | {_diff(r.median_diff, r.unit)} | {_diff(r.worst_diff, r.unit)} | "
+                     f"{mark} | {r.worst_at} |")
+    lines += ["", "Per cell (median / p90 / worst of |error|, median |difference|):", "",
+              "| cell | arc type | count | median | p90 | worst | median abs diff |",
+              "|---|---|---:|---:|---:|---:|---:|"]
     for _, r in _sorted(summarise(df, ["cell", "arc_type"]), "cell", "arc_type").iterrows():
         lines.append(f"| {r.cell} | {r.arc_type} | {r['count']} | {_pct(r['median'])} | {_pct(r.p90)} | "
-                     f"{_pct(r.worst)} |")
+                     f"{_pct(r.worst)} | {_diff(r.median_diff, r.unit)} |")
     if len(other):
         lines += ["", "Our `when` arcs against the kit's default arc (not in the figures above):", "",
-                  "| arc type | count | median | p90 | worst |", "|---|---:|---:|---:|---:|"]
+                  "| arc type | count | median | p90 | worst | median abs diff |", "|---|---:|---:|---:|---:|---:|"]
         for _, r in _sorted(summarise(other, ["arc_type"]), "arc_type").iterrows():
-            lines.append(f"| {r.arc_type} | {r['count']} | {_pct(r['median'])} | {_pct(r.p90)} | {_pct(r.worst)} |")
+            lines.append(f"| {r.arc_type} | {r['count']} | {_pct(r['median'])} | {_pct(r.p90)} | {_pct(r.worst)} | "
+                         f"{_diff(r.median_diff, r.unit)} |")
     if unmatched:
         lines += ["", "Without a shipped counterpart: " +
                   "; ".join(sorted({f"{t.cell} {t.arc}" for t in unmatched}))]
@@ -310,14 +423,20 @@ def histograms(df: pd.DataFrame, kit: str, out_dir: Path, stem: str | None = Non
 
 
 def check_bounds(df: pd.DataFrame, bounds: dict = MEDIAN_BOUNDS) -> list[str]:
-    """One line per bounded arc type: its median over exactly matched arcs, the bound and ok/FAIL."""
+    """One line per bounded arc type: its median over the figures' points, the bound and ok/FAIL; an
+    arc type with no point to compare fails (a figure never measured is not met)."""
     lines = []
-    s = summarise(df[df.matched == "exact"], ["arc_type"]).set_index("arc_type")
+    s = summarise(figures(df), ["arc_type"]).set_index("arc_type")
     for group, bound in bounds.items():
         if group not in s.index:
+            lines.append(f"FAIL: {group} median |error| not measured: no point of ours matched a shipped table "
+                         f"(bound {_pct(bound)})")
             continue
         m = s.loc[group, "median"]
-        lines.append(f"{'ok' if m <= bound else 'FAIL'}: {group} median |error| {_pct(m)} (bound {_pct(bound)})")
+        lines.append(f"{'ok' if m <= bound else 'FAIL'}: {group} median |error| {_pct(m)} (bound {_pct(bound)}; "
+                     f"without floors {_pct(s.loc[group, 'median_raw'])}, {s.loc[group, 'floored']} of "
+                     f"{s.loc[group, 'count']} points floored, median abs diff "
+                     f"{_diff(s.loc[group, 'median_diff'], s.loc[group, 'unit'])})")
     return lines
 
 
@@ -434,13 +553,14 @@ def run(args) -> None:
     report = Path(args.report) if args.report else None
     pngs = []
     if report:
-        pngs = histograms(df[df.matched == "exact"], f"{args.kit} {args.corner}", report.parent, report.stem)
+        pngs = histograms(figures(df), f"{args.kit} {args.corner}", report.parent, report.stem)
         rel = [p.relative_to(report.parent).as_posix() for p in pngs]
         atomic_write(report, markdown(df, unmatched, args.kit, args.corner, rel))
-    for _, r in _sorted(summarise(df[df.matched == "exact"], ["arc_type"]), "arc_type").iterrows():
+    for _, r in _sorted(summarise(figures(df), ["arc_type"]), "arc_type").iterrows():
         print(f"{args.kit} {r.arc_type:28s} n={r['count']:5d} median {_pct(r['median']):>7s} "
-              f"p90 {_pct(r.p90):>7s} worst {_pct(r.worst):>8s}  ({r.worst_at})")
-    lines = check_bounds(df, {**MEDIAN_BOUNDS, **POWER_BOUNDS})
+              f"(no floor {_pct(r.median_raw):>7s}, {r.floored} floored) p90 {_pct(r.p90):>7s} "
+              f"worst {_pct(r.worst):>8s} median |diff| {_diff(r.median_diff, r.unit)}  ({r.worst_at})")
+    lines = check_bounds(df, bounds(args.kit))
     print("\n".join(lines))
     if args.check and any(l.startswith("FAIL") for l in lines):
         raise HapgemError(f"{args.kit}: median error over a bound ({sum(l.startswith('FAIL') for l in lines)} arc types)")

@@ -186,13 +186,15 @@ def parse_report_power(log: str) -> dict[str, float]:
 
 
 def report_power(liberty_paths, netlist, top: str, clock_port: str | None, period_ns: float,
-                 global_activity: float, input_activity: float,
+                 global_activity: float | None, input_activity: float,
                  input_transition_ns: float | None = None, output_load_pf: float | None = None,
                  workdir: Path | None = None) -> dict[str, float]:
     """OpenSTA report_power of a mapped netlist at a fixed set_power_activity.
 
     Returns {"internal", "switching", "leakage", "total"} in W. clock_port None makes a
-    virtual clock (only the activities' time base). No parasitics are read.
+    virtual clock (only the activities' time base). global_activity None sets none: every net then
+    takes what OpenSTA propagates from the inputs (a global activity overrides it on every pin). No
+    parasitics are read.
     """
     libs = _paths(liberty_paths)
     (net,) = _paths([netlist])

@@ -55,7 +55,7 @@ WINDOWS = {
 }
 # Raw slope of each supply reading against load, per V^2, on a rising and a falling output: the
 # powered supply delivers C*V^2 on a rising output, the ground takes C*V (times V) on a falling one.
-RAW_SLOPE = {"power": (1.0, 0.0), "ground": (0.0, 1.0), "both": (0.5, 0.5)}
+RAW_SLOPE = {"power": (1.0, 0.0), "ground": (0.0, 1.0), "mean": (0.5, 0.5)}
 
 
 def kit_slopes(shipped: dict[str, lr.CellInfo], voltage: float) -> tuple[float, float]:
@@ -88,14 +88,9 @@ def variants(slopes: tuple[float, float], setup) -> list[tuple[str, str, EnergyM
     dimension at a time from the previous one (VDD only), then combinations with VDD and VSS."""
     split = lambda s: dict(zip(("load_split_rise", "load_split_fall"), matched_split(s, slopes)))
     base = EnergyMethod(supplies="power", **split("power"))
-    # The previous engine took -(fall slope / V^2) out of a falling output; load_share's fall share
-    # is 0.5 less that slope, so the same number is load_share[1] - 0.5.
-    previous_fall = setup.load_share[1] - 0.5
-    out = [("previous engine", "ramp start to next ramp, VDD only, leakage out, load shares from the "
-                               "shipped inverter's fall slope",
-            EnergyMethod(supplies="power", load_split_rise=1 - previous_fall,
-                         load_split_fall=previous_fall)),
-           ("engine (chosen)", "as 'both', load shares from the shipped inverter's rise and fall slopes",
+    out = [("issue 11 engine", "mean of VDD and VSS, load shares matched to the shipped slopes",
+            EnergyMethod(supplies="mean", **split("mean"))),
+           ("engine (issue 19)", f"the kit's reading ({setup.kit.energy_reading}), C*V^2/2 out of each edge",
             measure.DEFAULT_ENERGY)]
     out.append(("slopes", "VDD only, load shares matched to the median shipped rise and fall slopes", base))
     for tag, what in WINDOWS.items():
@@ -108,10 +103,10 @@ def variants(slopes: tuple[float, float], setup) -> list[tuple[str, str, EnergyM
     out.append(("split 1/0", "all of C*V^2 out of the rising edge", replace(base, load_split_rise=1.0, load_split_fall=0.0)))
     out.append(("input -", "input source energy subtracted", replace(base, input_energy=-1.0)))
     out.append(("input +", "input source energy added", replace(base, input_energy=1.0)))
-    for s in ("ground", "both"):
+    for s in ("ground", "mean"):
         out.append((f"{s}", f"{'VSS' if s == 'ground' else 'mean of VDD and VSS'} with load shares matched",
                     EnergyMethod(supplies=s, **split(s))))
-    both = EnergyMethod(supplies="both", **split("both"))
+    both = EnergyMethod(supplies="mean", **split("mean"))
     out += [("both, input -", "mean of VDD and VSS, input source energy subtracted", replace(both, input_energy=-1.0)),
             ("both, input +", "mean of VDD and VSS, input source energy added", replace(both, input_energy=1.0)),
             ("both, win", "mean of VDD and VSS, from the input threshold crossing", replace(both, window="win")),
@@ -263,7 +258,7 @@ def variant_tables(study: KitStudy, method: EnergyMethod) -> pd.DataFrame:
                            {o: logic.function_string(plan.subckt.inputs, plan.truth[o]) for o in plan.subckt.outputs},
                            "combinational", tables)
         df, _ = compare.compare_cell(info, study.shipped[plan.cell])
-        frames.append(df[df.matched == "exact"])
+        frames.append(compare.figures(df))
     return pd.concat(frames, ignore_index=True)
 
 
@@ -304,9 +299,8 @@ def markdown(table: pd.DataFrame, studies: list[KitStudy], png: str | None) -> s
     lines += ["", "Shipped slope of energy against load, per V^2 (median over every row of every "
                   "2-D internal-power table of the cells studied):", ""]
     for s in studies:
-        lines.append(f"- {s.kit}: rise_power {s.slopes[0]:+.3f}, fall_power {s.slopes[1]:+.3f}; the chosen "
-                     f"method's load shares, from the reference inverter {s.setup.kit.reference_inverter}: "
-                     f"{s.setup.load_share[0]:.3f} (rise) / {s.setup.load_share[1]:.3f} (fall) of C*V^2")
+        lines.append(f"- {s.kit}: rise_power {s.slopes[0]:+.3f}, fall_power {s.slopes[1]:+.3f}; the engine reads "
+                     f"'{s.setup.kit.energy_reading}' (the kit's TOML) less C*V^2/2 on each edge")
     n = table.groupby("kit").points.first()
     lines += ["", "Points per kit (exactly matched arcs, every grid point): " +
               ", ".join(f"{k} {n[k]}" for k in kits) + "."]

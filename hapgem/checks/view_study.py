@@ -40,7 +40,7 @@ def bound(arc_type: str) -> str:
 
 def errors(dirs: list[Path], kit: str) -> pd.DataFrame:
     df, _ = compare.compare(dirs, kit, "signoff-check")
-    df = df[df.matched == "exact"].copy()
+    df = compare.figures(df).copy()
     cons = df.arc_type.str.startswith(CONSTRAINT)
     df["figure"] = df.error.abs()
     df.loc[cons, "figure"] = (df.ours[cons] - df.shipped[cons]).abs() * 1e12

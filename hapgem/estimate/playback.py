@@ -11,20 +11,19 @@ Playback simulates exactly that sum. Every internal_power group the estimate rea
 toggle of the kit's netlist: the group's pin (the related pin of an output group, the pin itself
 of a hidden-power group) rises then falls (one full cycle) with the other inputs held in the
 group's state, the input ramp at the point's slew (the library's own slew thresholds and derate),
-the point's load on the output. A group without `when` takes the one side state in which the
-library's `function` says the toggle flips the output (hidden power: does not); no state or several
-is an error. The energy of the cycle is drawn from the supplies as hapgem/sim/measure.py reads it (the
-mean of the charge from the powered and into the grounded sources, times the supply, leakage x time
-taken out, over the two windows of the arc decks); the output must swing rail to rail (a hidden
-toggle must leave it where it was), as in characterisation. The played-back energy per cycle at a
+the point's load on the output. A group without `when` stands for every side state in which the
+library's `function` says the toggle flips the output (hidden power: does not), played each with an
+equal share (the mean our writer puts in such a group); no state is an error. The energy of the cycle is drawn from the supplies as hapgem/sim/measure.py reads it
+(the kit's reading, leakage x time taken out, over the two windows of the arc decks); the output must
+swing rail to rail (a hidden toggle must leave it where it was), as in characterisation. The played-back energy per cycle at a
 point is the estimate's weighted sum of these toggles' cycle energies; the estimate's own is twice
-its event energy. The per-cycle comparison is independent of the load convention where the rise and
-fall load shares sum to 1 (then the tables' rise + fall plus C V^2 is what the supplies deliver);
-the shares in use are printed, and (1 - their sum) C V^2 is the part of any error they explain.
+its event energy. Over a whole cycle the reading of the supplies does not matter (the charge the
+powered pins deliver returns through the grounded ones), and the tables' rise + fall plus C V^2 is
+what the supplies deliver, since C*V^2/2 is taken out of each edge (measure.LOAD_SHARE).
 
 Bound: BOUND on every point and on the figure. At grid points the estimate reads our own tables,
 written from the same measurement; what separates them is the simulation's repeatability (the
-verifier holds re-simulated table energies to the same 5%) and the load-share residual above. Where
+verifier holds re-simulated table energies to the same 5%). Where
 a point lies off a table's grid the estimate's OpenSTA-style interpolation is part of what is
 measured, and the report says which points those are.
 
@@ -74,19 +73,11 @@ class CellPlayback:
     estimate_j: list          # the estimate's energy per cycle at the six points (J)
     played_j: list            # the netlist's, from the toggles (J)
     off_grid: list            # per point: the tables that point lies off (empty: on every grid)
-    load_cv2_j: list          # C V^2 at each point (J), for the load-share residual
-    share_sum: float          # rise + fall load shares the tables were written with
     deck: Path
 
     @property
     def errors(self) -> list[float]:
         return [(e - p) / p for e, p in zip(self.estimate_j, self.played_j)]
-
-    @property
-    def residual_errors(self) -> list[float]:
-        """The part of each point's error the load shares explain: the tables' rise + fall + C V^2
-        falls short of the supplies' cycle energy by (share sum - 1) C V^2."""
-        return [-(self.share_sum - 1) * c / p for c, p in zip(self.load_cv2_j, self.played_j)]
 
     @property
     def played_w_per_mhz(self) -> float:
@@ -107,8 +98,7 @@ class CellPlayback:
         return (f"{self.cell}: estimate {self.figure.w_per_mhz:.4e} W/MHz, playback "
                 f"{self.played_w_per_mhz:.4e} W/MHz, error {self.figure_error:+.2%}; worst point "
                 f"{_point_name(worst)} {self.errors[worst]:+.2%} (estimate {self.estimate_j[worst]:.4g} J, "
-                f"playback {self.played_j[worst]:.4g} J per cycle, load-share residual "
-                f"{self.residual_errors[worst]:+.2%}); {grid}; bound {bound:.0%}: "
+                f"playback {self.played_j[worst]:.4g} J per cycle); {grid}; bound {bound:.0%}: "
                 f"{'within' if self.within(bound) else 'OUT OF BOUND'}")
 
 
@@ -122,9 +112,9 @@ def _name(group) -> str:
     return str(group.args[0]).strip('"')
 
 
-def _side_state(cell: str, pin: str, when: str, inputs, function: str, switching: bool) -> dict:
-    """The one side state that `when` allows and in which toggling `pin` flips the function
-    (switching) or does not (hidden power)."""
+def _side_states(cell: str, pin: str, when: str, inputs, function: str, switching: bool) -> list[dict]:
+    """The side states that `when` allows and in which toggling `pin` flips the function
+    (switching) or does not (hidden power); none is an error."""
     others = [p for p in inputs if p != pin]
     found = []
     try:
@@ -137,11 +127,10 @@ def _side_state(cell: str, pin: str, when: str, inputs, function: str, switching
                 found.append(side)
     except ValueError as exc:
         raise HapgemError(f"cell {cell}: cannot read when \"{when}\" or function \"{function}\": {exc}") from None
-    if len(found) != 1:
+    if not found:
         kind = "flips" if switching else "leaves"
-        raise HapgemError(f"cell {cell}: {len(found)} side states in which {pin} {kind} the output "
-                          f"under when \"{when}\"; playback needs exactly one")
-    return found[0]
+        raise HapgemError(f"cell {cell}: no side state in which {pin} {kind} the output under when \"{when}\"")
+    return found
 
 
 def toggles(cell_group, cell: str) -> tuple[str, list[Toggle]]:
@@ -164,17 +153,19 @@ def toggles(cell_group, cell: str) -> tuple[str, list[Toggle]]:
             raise HapgemError(f"cell {cell}: internal_power of {out} related to {related!r}, not an input")
         for ip in groups:
             when = str(lr.attr(ip, "when", "") or "")
-            side = _side_state(cell, related, when, inputs, function, True)
-            high = logic.evaluate(function, {**side, related: 1})
-            found.append(Toggle(related, side, ((out, "positive_unate" if high else "negative_unate"),),
-                                1 / (len(by_related) * len(groups)),
-                                f"pin {out} related_pin {related} when \"{when}\""))
+            sides = _side_states(cell, related, when, inputs, function, True)
+            for side in sides:   # a group without `when` is the mean over its pin's sensitisations
+                high = logic.evaluate(function, {**side, related: 1})
+                found.append(Toggle(related, side, ((out, "positive_unate" if high else "negative_unate"),),
+                                    1 / (len(by_related) * len(groups) * len(sides)),
+                                    f"pin {out} related_pin {related} when \"{when}\""))
     for pin in inputs:
         groups = pins[pin].get_groups("internal_power")
         for ip in groups:
             when = str(lr.attr(ip, "when", "") or "")
-            side = _side_state(cell, pin, when, inputs, function, False)
-            found.append(Toggle(pin, side, (), 1 / len(groups), f"pin {pin} (hidden) when \"{when}\""))
+            sides = _side_states(cell, pin, when, inputs, function, False)
+            found += [Toggle(pin, side, (), 1 / (len(groups) * len(sides)), f"pin {pin} (hidden) when \"{when}\"")
+                      for side in sides]
     if not by_related:
         raise HapgemError(f"cell {cell}: no internal_power on its output; the estimate gives it no figure")
     return out, found
@@ -229,9 +220,8 @@ def cycle_energy(setup: measure.Setup, cell: str, sub, t: Toggle, run: spice.Run
     where = f"cell {cell}, arc playback {t.group}, point {pt['id']}, deck {run.deck.path}"
     measure.reduce_arc(setup, cell, t.pin, sub.outputs, t.senses, t.side, run.points, [pt], where)
     res = run.points[pt["id"]]
-    method = measure.DEFAULT_ENERGY.for_window(switching=bool(t.senses))   # as the library was read
-    return (measure.window_energy(setup, res, 1, pt["t1"], pt["t2"], method)
-            + measure.window_energy(setup, res, 2, pt["t2"], pt["tstop"], method))
+    return (measure.window_energy(setup, res, 1, pt["t1"], pt["t2"])     # as the library was read
+            + measure.window_energy(setup, res, 2, pt["t2"], pt["tstop"]))
 
 
 def setup_for(lib_path, kit_name: str, corner_name: str, jobs: int = 1, use_cache: bool = True):
@@ -277,15 +267,8 @@ def playback(lib_path, setup: measure.Setup, cells=None, jobs: int = 1, use_cach
         slews = [s for s in fig.slews for _ in (0, 1)]
         results.append(CellPlayback(
             cell, fig, tgs, [2 * w / rate for w in fig.total_w], list(played),
-            [_off_grid(lib, cell, templates, s, c) for s, c in zip(slews, loads)],
-            [c * units.cap_f * units.voltage ** 2 for c in loads], sum(setup.load_share), deck.path))
+            [_off_grid(lib, cell, templates, s, c) for s, c in zip(slews, loads)], deck.path))
     return results
-
-
-def shares_line(setup: measure.Setup) -> str:
-    r, f = setup.load_share
-    return (f"load shares of C*V^2 taken out of rise / fall energy: {r:.4f} / {f:.4f}, sum {r + f:.4f}: "
-            f"the tables' rise + fall + C*V^2 is the supplies' cycle energy less {r + f - 1:+.4f} C*V^2")
 
 
 def register(sub):
@@ -296,7 +279,7 @@ def register(sub):
     p.add_argument("--cells", nargs="+", help="only these cells (default: all)")
     p.add_argument("--jobs", type=int, default=1)
     p.add_argument("--no-cache", action="store_true")
-    p.add_argument("--check", action="store_true", help=f"fail when a cell is not within {BOUND:.0%}")
+    p.add_argument("--check", action="store_true", help=f"fail when a cell is not within {100 * BOUND:.0f}%%")
     p.set_defaults(func=run)
 
 
@@ -304,7 +287,6 @@ def run(args) -> None:
     if not args.lib.is_file():
         raise HapgemError(f"no such Liberty file: {args.lib}")
     setup = setup_for(args.lib, args.kit, args.corner, args.jobs, not args.no_cache)
-    print(shares_line(setup))
     results = playback(args.lib, setup, args.cells, args.jobs, not args.no_cache)
     for r in results:
         print(r.line())

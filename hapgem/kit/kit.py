@@ -21,6 +21,10 @@ CORNERS_FILE = Path(__file__).resolve().parent / "corners.toml"
 # The kit's typical shipped corner: every operating condition the kit ships no Liberty for takes its
 # conventions and index grids from this one's (its slew grid scaled by a measured ratio).
 REFERENCE_CONDITION = "signoff-check"
+# The supplies an internal energy is read from, as a kit's [energy] reading names them.
+ENERGY_READINGS = {"power": "the charge drawn from the powered pg_pins times their voltage",
+                   "mean": "the mean of the charge drawn from the powered pg_pins and the charge returned "
+                           "to the grounded ones, times the supply"}
 
 
 @dataclass(frozen=True)
@@ -68,6 +72,11 @@ class Kit:
     # What ngspice costs with this kit's models ([speed] in the kit's TOML, measured by make bench):
     # the pool sizes its decks from it (hapgem.sim.spice.estimated_seconds).
     speed: dict = field(default_factory=dict, hash=False)
+    # How the kit's tables book an internal energy ([energy] in the kit's TOML, issue 19): 'power',
+    # the charge drawn from the powered pg_pins times their voltage; 'mean', the mean of that and the
+    # charge returned to the grounded pg_pins times the supply. Either less C*V^2/2 on every output
+    # edge (hapgem.sim.measure.LOAD_SHARE).
+    energy_reading: str = "mean"
 
     def view_note(self) -> str:
         """The library header's statement of the netlist view."""
@@ -254,7 +263,11 @@ def load_kit(name: str, netlist: str | Path | None = None, view: str | None = No
         refine=tuple(raw.get("refine", ())),
         view=view, schematic=schematic, extract={k: fmt(v) for k, v in raw["extract"].items()},
         speed=dict(raw["speed"]),
+        energy_reading=raw["energy"]["reading"],
     )
+    if kit.energy_reading not in ENERGY_READINGS:
+        raise HapgemError(f"kit {name}: [energy] reading '{kit.energy_reading}' is not one of "
+                          f"{', '.join(ENERGY_READINGS)}")
     for path in {kit.schematic, kit.netlist}:
         if not path.is_file():
             raise HapgemError(f"kit {name}: cell netlist {path} is missing (is PDK_ROOT={root} right?)")

@@ -102,7 +102,8 @@ def lut(df: pd.DataFrame, template: str, one_d: bool = False) -> dict:
         return {"template": f"{template}_{len(idx1)}", "index_1": idx1.tolist(), "index_2": None,
                 "rows": vals.tolist()}
     idx2 = df.groupby("j").index_2.first().sort_index().to_numpy()
-    vals = df.pivot_table(index="i", columns="j", values="value", aggfunc="first").sort_index()
+    # One row a point, or one a point for each of the sensitisations a group averages.
+    vals = df.pivot_table(index="i", columns="j", values="value", aggfunc="mean").sort_index()
     vals = vals[sorted(vals.columns)].to_numpy()
     if np.isnan(vals).any():
         raise HapgemError("internal: a table has a missing point")
@@ -144,9 +145,11 @@ def lut_templates(tables) -> list[dict]:
 
 
 def _rows(table: pd.DataFrame, select: dict) -> pd.DataFrame:
+    """The rows a group's `select` picks: {column: value}, a list of values picking any of them (a
+    gate's internal_power group averages the tables of its related pin's sensitisations)."""
     mask = np.ones(len(table), dtype=bool)
     for column, value in select.items():
-        mask &= (table[column] == value).to_numpy()
+        mask &= (table[column].isin(value) if isinstance(value, list) else table[column] == value).to_numpy()
     return table[mask]
 
 
@@ -220,8 +223,8 @@ def cell_context(cell: dict, table: pd.DataFrame) -> tuple[dict, list]:
 
 def library_text(header: dict, cells: list[tuple[dict, pd.DataFrame]]) -> str:
     """A whole library: the header (name, kit {name, library, reference_inverter}, corner {name,
-    section, voltage, temperature}, conv (the library's conventions), shipped_name, grid_note, share,
-    weight (hidden power's reading of the powered pins), gmin (of the leakage decks), notes, voltage_map, opc: the operating_conditions name) and its cells, each a (description, measurement table) pair."""
+    section, voltage, temperature}, conv (the library's conventions), shipped_name, grid_note,
+    energy_reading and energy_text (the kit's reading of the supplies, and what it is), gmin (of the leakage decks), notes, voltage_map, opc: the operating_conditions name) and its cells, each a (description, measurement table) pair."""
     texts, used = [], []
     for cell, table in cells:
         context, tabs = cell_context(cell, table)

@@ -6,13 +6,15 @@ Conventions used (all stated again in the deck template and the README):
 - transition: output between slew_lower/upper_threshold_pct_*, divided by slew_derate_from_library;
   the input ramp is linear 0-100% of the supply, its threshold-to-threshold time being the index value
   times slew_derate_from_library;
-- energy (chosen by the internal-power study, reports/internal_power_study.md): the mean of the
-  charge drawn from the powered supply sources (primary_power, nwell) and the charge returned to the
-  grounded ones (primary_ground, pwell), times the supply voltage, integrated from the start of the
-  input ramp to the start of the next ramp, each less its settled current at the end of the window
-  times the window (leakage); minus the load's share of C*V^2 on that edge (Setup.load_share, set so
-  that the energy's slope against load is the shipped reference inverter's); divided among the
-  outputs that switch in that window;
+- energy (issue 19: as each kit's tables book it, the kit's TOML [energy] saying which): the kit's
+  reading of the supplies (Kit.energy_reading: sky130 'power', the charge drawn from the powered
+  pg_pins, VPWR and VPB; sg13g2 'mean', the mean of that and the charge returned to the grounded
+  ones) times the supply voltage, integrated from the start of the input ramp to the start of the
+  next ramp, each pin less its settled current at the end of the window times the window
+  (leakage); less C*V^2/2 on every output edge (LOAD_SHARE); divided among the outputs that switch
+  in that window. A window in which no output moves (hidden power) is read the same way. No share
+  is fitted from a kit's table: the kits' tables are checked against the stated convention
+  (tests/test_power.py reads their slopes against load);
 - pin capacitance: charge through the input source during the input ramp divided by the supply
   voltage (PIN_CAP_WINDOW; the pin-capacitance study, reports/extraction.md, chose it over the whole
   window: after the ramp the input source also carries the Miller charge of the output's swing
@@ -37,10 +39,16 @@ T_START = 50e-12  # the first ramp starts here, after the operating point
 TMAX_CAP = 5e-12
 # gmin of the leakage decks. ngspice's default, 1e-12 S across every junction, passes 1.8 pA at
 # 1.8 V: on sky130 inv_1 with A=0 that is 3.46 pW against 0.22 pW of channel leakage (+1500%).
-# At 1e-15 the shunt is below 1% of the smallest state current; 1e-18 changed no state by more than
-# 1% (reports/leakage_study.md). The other decks keep the default: their leakage is subtracted in
-# the same deck and their operating points are the ones the delay tables were measured with.
-LEAKAGE_GMIN = 1e-15
+# 1e-15 was taken as converged from medians (reports/leakage_study.md), but per state it was not: the
+# independent DC check of issue 19 (hapgem leakage, reports/leakage_split.md) found sky130 nand2_1
+# !A&!B +19.6% at 1e-15 (0.0210 against 0.0176 pW), nor3_1 +12%, o21ai_2 +11%; at 1e-18 and 1e-20
+# every state agrees with it to 0.2%. The other decks keep the default: their leakage is subtracted
+# in the same deck and their operating points are the ones the delay tables were measured with.
+LEAKAGE_GMIN = 1e-18
+# The share of C*V^2 taken out of the energy of every output edge, rising or falling: the kits'
+# tables book half of the load's C*V^2 on each edge (sky130's move with load by +0.5 V^2 rising and
+# -0.5 V^2 falling on the powered pins' reading, sg13g2's by 0 on the mean reading).
+LOAD_SHARE = 0.5
 
 
 @dataclass(frozen=True)
@@ -51,9 +59,6 @@ class Setup:
     conv: Conventions
     settle: float          # seconds after a ramp for the output to settle (checked, not assumed)
     slew_scale: float = 1.0  # how much slower than signoff-check (pipeline.condition_setup): stretches settling, tmax, bisection step
-    # Shares of C*V^2 taken out of the energy of a rising and a falling output (the default
-    # EnergyMethod, which reads the mean of supply and ground charge).
-    load_share: tuple[float, float] | None = None
     # Preconditioning steps of a sequential cell settle stimulus.PREP_SETTLE x slew_scale x this: 1,
     # or more where the cell's functional check found its slowest stage needs longer at this
     # condition (characterize/sequential.py, check_function).
@@ -76,17 +81,6 @@ class Setup:
     def powered_sources(self) -> list[str]:
         return [p for p in self.kit.pg_pins if self.kit.pg_voltage(p, self.corner) > 0]
 
-    @property
-    def power_weight(self) -> float:
-        """Weight of the powered pins' reading in the kit's energy convention (the grounded pins'
-        is 1 less it). Every output energy the engine writes is the mean of the two readings less
-        load_share x C*V^2, which is the same as this weighted reading less C*V^2/2 on every edge
-        when the shares sum to 1: the weight is 1 - rise share = fall share (their mean is taken).
-        sky130 reads 0.997 (its power pins alone), sg13g2 0.500 (the mean)."""
-        if self.load_share is None:
-            raise HapgemError("internal: Setup has no load_share (make it with characterize.make_setup)")
-        return (1 - self.load_share[0] + self.load_share[1]) / 2
-
     def static_power(self, supply_current: dict, input_current: dict, input_level: dict) -> float:
         """Leakage (W) of one held state: the power every source delivers into the cell.
 
@@ -102,35 +96,26 @@ class Setup:
 @dataclass(frozen=True)
 class EnergyMethod:
     """How a window's supply charge becomes a Liberty energy. The defaults are what the engine writes
-    (chosen by the internal-power study); the other settings exist for that study.
+    (the kit's reading, issue 19); the other settings exist for the internal-power study.
 
     window: 'full' is the ramp start to the next ramp start; any other name is a study window whose
       charges (q<window>_<source>_<w>) and bounds (a<window>_<w>, b<window>_<w>) the deck measured;
-    supplies: 'power' integrates the powered pg_pins (primary_power, nwell) times their voltage;
-      'ground' the charge into the grounded pg_pins times the supply; 'both' the mean of the two;
+    supplies: None reads the supplies as the kit books its tables (Kit.energy_reading); 'power'
+      integrates the powered pg_pins (primary_power, nwell) times their voltage, 'ground' the charge
+      into the grounded pg_pins times the supply, 'mean' the mean of the two;
     subtract_leakage: take out the settled supply current x the window;
     input_energy: times the energy the input source delivers (study decks only), added;
-    load_split_rise/fall: share of C*V^2 taken out on a rising/falling output (None: Setup.load_share);
-    hidden_supplies: the reading of a window in which no output moves (hidden power), None: as
-      `supplies`; 'kit' weighs the powered and the grounded pins' readings as the kit's own tables
-      do (Setup.power_weight; reports/hidden_power_study.md).
+    load_split_rise/fall: share of C*V^2 taken out on a rising/falling output.
     """
     window: str = "full"
-    supplies: str = "both"
+    supplies: str | None = None
     subtract_leakage: bool = True
     input_energy: float = 0.0
-    load_split_rise: float | None = None
-    load_split_fall: float | None = None
-    hidden_supplies: str | None = None
-
-    def for_window(self, switching: bool) -> "EnergyMethod":
-        """The method of one window: hidden windows read the supplies as hidden_supplies says."""
-        if switching or self.hidden_supplies is None:
-            return self
-        return replace(self, supplies=self.hidden_supplies)
+    load_split_rise: float = LOAD_SHARE
+    load_split_fall: float = LOAD_SHARE
 
 
-DEFAULT_ENERGY = EnergyMethod(hidden_supplies="kit")
+DEFAULT_ENERGY = EnergyMethod()
 
 
 def window_energy(setup: "Setup", res: dict, w: int, ws: float, we: float,
@@ -149,22 +134,17 @@ def window_energy(setup: "Setup", res: dict, w: int, ws: float, we: float,
             power += -vs * (q - il * (we - ws))   # source current is negative when delivering
         else:
             ground += v * (q - il * (we - ws))    # charge into the grounded source, at the supply
-    a = setup.power_weight if method.supplies == "kit" else 0.5
-    energy = {"power": power, "ground": ground, "both": (power + ground) / 2,
-              "kit": a * power + (1 - a) * ground}[method.supplies]
+    supplies = method.supplies or setup.kit.energy_reading
+    energy = {"power": power, "ground": ground, "mean": (power + ground) / 2}[supplies]
     if method.input_energy:
         energy += method.input_energy * -res[f"ein{tag}_{w}"]
     return energy
 
 
-def load_shares(setup: "Setup", method: EnergyMethod = DEFAULT_ENERGY) -> tuple[float, float]:
-    """(rise, fall) shares of C*V^2 a method takes out of an output's energy."""
-    if method.load_split_rise is not None and method.load_split_fall is not None:
-        return method.load_split_rise, method.load_split_fall
-    if setup.load_share is None:
-        raise HapgemError("internal: Setup has no load_share (make it with characterize.make_setup)")
-    return (method.load_split_rise if method.load_split_rise is not None else setup.load_share[0],
-            method.load_split_fall if method.load_split_fall is not None else setup.load_share[1])
+def load_energy(method: EnergyMethod, edges, loads: dict, v: float) -> float:
+    """The part of C*V^2 a method takes out of a window: edges are (output, 'rise'|'fall')."""
+    return sum((method.load_split_rise if e == "rise" else method.load_split_fall) * loads[o] * v * v
+               for o, e in edges)
 
 
 def edge_meas(setup: Setup, pin: str, out: str, w: int, in_edge: str, out_edge: str, ws: float):
@@ -278,7 +258,7 @@ def reduce_arc(setup: Setup, cell: str, pin: str, all_outputs, senses: tuple, si
                         raise HapgemError(
                             f"output {o} did not switch rail to rail (ends at {vf:.4g} V, expected "
                             f"{target:.4g} V) at point {pt['id']} window {w}; {where}")
-            energy = window_energy(setup, res, w, ws, we, energy_method.for_window(bool(switching)))
+            energy = window_energy(setup, res, w, ws, we, energy_method)
             rows.append({**base, "pin": pin, "table": f"pin_charge_{in_edge}", "index_2": np.nan,
                          "value": pin_charge(res, w) / v / c.cap})
             if not switching:
@@ -290,13 +270,9 @@ def reduce_arc(setup: Setup, cell: str, pin: str, all_outputs, senses: tuple, si
                 rows.append({**base, "pin": pin, "table": f"{in_edge}_power", "index_2": np.nan,
                              "value": energy / c.energy})
                 continue
-            load_energy = 0.0
-            split_rise, split_fall = load_shares(setup, energy_method)
-            for o, sense in switching.items():
-                rising = (in_edge == "rise") == (sense == "positive_unate")
-                share = split_rise if rising else split_fall
-                load_energy += share * loads[o] * v * v
-            internal = (energy - load_energy) / len(switching)
+            edges = [(o, "rise" if (in_edge == "rise") == (sense == "positive_unate") else "fall")
+                     for o, sense in switching.items()]
+            internal = (energy - load_energy(energy_method, edges, loads, v)) / len(switching)
             for o, sense in switching.items():
                 rising = (in_edge == "rise") == (sense == "positive_unate")
                 edge = "rise" if rising else "fall"

@@ -7,7 +7,7 @@ every output against the model (2% of the supply), so an unsettled or wrong stat
 a table. A measured step has exactly one changing pin (the related pin); its window, from the start
 of its ramp to the start of the next step, is measured as the combinational arc decks are (delay,
 transition, supply charge, settled supply current, input charge; hapgem.sim.measure, whose
-window_energy and load_shares turn the charges into Liberty energies here too).
+window_energy and load_energy turn the charges into Liberty energies here too).
 """
 from __future__ import annotations
 
@@ -161,19 +161,15 @@ def reduce_windows(setup: Setup, cell: str, res: dict, pt: dict, where: str) -> 
         base = {"cell": cell, "related_pin": pin, "arc": win["arc"], "when": win["when"],
                 "i": pt.get("i", 0), "j": pt.get("j", 0), "index_1": win["slew"]}
         # The engine's energy convention (the library header states it), read the engine's way.
-        energy = measure.window_energy(setup, res, w, win["ws"], win["we"],
-                                       measure.DEFAULT_ENERGY.for_window(bool(win["switching"])))
+        energy = measure.window_energy(setup, res, w, win["ws"], win["we"])
         rows.append({**base, "pin": pin, "table": f"pin_charge_{in_edge}", "index_2": np.nan,
                      "value": measure.pin_charge(res, w) / v / c.cap})
         if not win["switching"]:
             rows.append({**base, "pin": pin, "table": f"{in_edge}_power", "index_2": np.nan,
                          "value": energy / c.energy})
             continue
-        load_energy = 0.0
-        rise_share, fall_share = measure.load_shares(setup)
-        for o, edge in win["switching"]:
-            load_energy += (rise_share if edge == "rise" else fall_share) * loads[o] * v * v
-        internal = (energy - load_energy) / len(win["switching"])
+        load = measure.load_energy(measure.DEFAULT_ENERGY, win["switching"], loads, v)
+        internal = (energy - load) / len(win["switching"])
         for o, edge in win["switching"]:
             out = {**base, "pin": o, "index_2": loads[o] / c.cap}
             rows.append({**out, "table": f"cell_{edge}", "value": res[f"d_{o}_{w}".lower()] / c.time})

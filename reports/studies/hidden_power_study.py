@@ -18,8 +18,8 @@ from hapgem.characterize import pipeline as ch
 from hapgem.checks import compare
 from hapgem.sim import measure
 
-READINGS = {"both": measure.EnergyMethod(), "power": measure.EnergyMethod(supplies="power"),
-            "ground": measure.EnergyMethod(supplies="ground"), "weighted": measure.EnergyMethod(supplies="kit")}
+READINGS = {"both": measure.EnergyMethod(supplies="mean"), "power": measure.EnergyMethod(supplies="power"),
+            "ground": measure.EnergyMethod(supplies="ground"), "weighted": measure.EnergyMethod()}  # weighted: as the kit books it (issue 19)
 
 
 def shipped_value(info, pin, when, table, slew):

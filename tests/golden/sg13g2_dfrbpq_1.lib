@@ -3,15 +3,20 @@
  * Conventions (thresholds, units, index grids, limits) follow the kit's shipped Liberty sg13g2_stdcell_typ_1p20V_25C.lib;
  * every value table comes from our simulations.
  * slew grid as shipped; total_output_net_capacitance index refined: 2 geometric point(s) in interval(s) 0 (0 = first); input_net_transition index refined: 1 geometric point(s) in interval(s) 0 (0 = first); CI sample: sequential cells on the first point of every delay, power and hidden-power index and the first point of every constraint index only (fastest slews, smallest loads), not a library to sign off with.
- * Energy: the mean of the charge drawn from the supplies and returned to the grounds, times the supply
- * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
- * minus the load share of C*V^2 (0.500 on a rising output, 0.501 on a falling one:
- * the shipped sg13g2_inv_1's rise_power and fall_power slopes against load).
- * Hidden power (internal_power on input pins, per `when`): energy per input edge, the supplies' reading
- * weighted 0.500 on the powered pins and 0.500 on the grounded ones (1 - the rising share,
- * the falling share), as the kit's output energies weigh them; leakage x window taken out.
+ * Energy (internal_power), as the kit's own tables book it (sg13g2's TOML [energy], reading "mean"):
+ * the mean of the charge drawn from the powered pg_pins and the charge returned to the grounded ones, times the supply,
+ * from the start of the input ramp to the start of the next ramp, less settled leakage x window, less C*V^2/2
+ * on every output edge; divided among the outputs that switch together.
+ * Hidden power (internal_power on input pins, per `when`): the same reading of an input edge that moves no output.
+ * A gate's output has one internal_power group per related pin, without `when`: the mean over the pin's
+ * sensitising side states (each state's own energies are in the measurement table). OpenSTA's report_power
+ * gives every group of a related pin the pin's whole weight where the output's function holds the pin (its
+ * Boolean difference; `when` is not read), so a group per side state, or one without `when` beside them, would
+ * count that pin more than once (measured against ngspice with random inputs, hapgem power-playback:
+ * sky130 o21ai_2 -5.84% with a group per side state, -1.03% with the mean).
  * leakage_power (per `when`): the power every source delivers into the cell in the held state (powered
- * pg_pins, and inputs held high: their gate current), gmin 1e-15 S; cell_leakage_power: their mean.
+ * pg_pins, and inputs held high: their gate current), gmin 1e-18 S; cell_leakage_power: their mean.
+ * netlist view: extracted from the kit's layouts by magic 8.3.629 (device AD/AS/PD/PS, capacitance to ground and coupling)
  * Setup, hold, recovery, removal, min_pulse_width: bisection to 1 ps on a 10% clock-to-output delay pushout (the shipped library states none), or the output failing to switch, or glitching through its threshold where it should hold.
  */
 library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
@@ -113,7 +118,7 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&!Q";
-      value : 552.244;
+      value : 552.246;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&Q";
@@ -145,30 +150,30 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
       clock : true;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00374515;
-      rise_capacitance : 0.00374724;
-      fall_capacitance : 0.00374305;
+      capacitance : 0.00316026;
+      rise_capacitance : 0.00319836;
+      fall_capacitance : 0.00312216;
       max_transition : 2.5074;
       internal_power () {
         when : "!D&RESET_B&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.010051");
+          values ("0.0137408");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00973806");
+          values ("0.0134328");
         }
       }
       internal_power () {
         when : "D&RESET_B&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.0102872");
+          values ("0.0138639");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00963583");
+          values ("0.0134072");
         }
       }
       timing () {
@@ -176,11 +181,11 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
         timing_type : min_pulse_width;
         rise_constraint ("hapgem_mpw_1") {
           index_1 ("0.0186");
-          values ("0.059002");
+          values ("0.0766328");
         }
         fall_constraint ("hapgem_mpw_1") {
           index_1 ("0.0186");
-          values ("0.146638");
+          values ("0.200049");
         }
       }
     }
@@ -189,52 +194,52 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
       nextstate_type : data;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00171729;
-      rise_capacitance : 0.00171654;
-      fall_capacitance : 0.00171803;
+      capacitance : 0.00172691;
+      rise_capacitance : 0.00168489;
+      fall_capacitance : 0.00176893;
       max_transition : 2.5074;
       internal_power () {
         when : "!CLK&RESET_B&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00954872");
+          values ("0.0174352");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00874606");
+          values ("0.0129397");
         }
       }
       internal_power () {
         when : "!CLK&RESET_B&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00936898");
+          values ("0.0164308");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00874635");
+          values ("0.0131872");
         }
       }
       internal_power () {
         when : "CLK&RESET_B&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00167159");
+          values ("0.00484068");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00143907");
+          values ("0.00307501");
         }
       }
       internal_power () {
         when : "CLK&RESET_B&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00165552");
+          values ("0.00382616");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00143658");
+          values ("0.00375361");
         }
       }
       timing () {
@@ -244,14 +249,14 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
           index_1 ("0.0186");
           index_2 ("0.0186");
           values ( \
-            "0.123486" \
+            "0.197029" \
             );
         }
         fall_constraint ("hapgem_constraint_1x1") {
           index_1 ("0.0186");
           index_2 ("0.0186");
           values ( \
-            "0.1169" \
+            "0.174527" \
             );
         }
       }
@@ -262,14 +267,14 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
           index_1 ("0.0186");
           index_2 ("0.0186");
           values ( \
-            "-0.047748" \
+            "-0.0362227" \
             );
         }
         fall_constraint ("hapgem_constraint_1x1") {
           index_1 ("0.0186");
           index_2 ("0.0186");
           values ( \
-            "-0.0203066" \
+            "-0.0362227" \
             );
         }
       }
@@ -278,52 +283,52 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0039175;
-      rise_capacitance : 0.00376543;
-      fall_capacitance : 0.00406958;
+      capacitance : 0.00669014;
+      rise_capacitance : 0.00668744;
+      fall_capacitance : 0.00669283;
       max_transition : 2.5074;
       internal_power () {
         when : "!CLK&!D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00014653");
+          values ("2.31275e-05");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("-0.000104943");
+          values ("6.26414e-05");
         }
       }
       internal_power () {
         when : "CLK&!D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.000139489");
+          values ("-0.000527065");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("-0.000103557");
+          values ("0.000629413");
         }
       }
       internal_power () {
         when : "!CLK&D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.010409");
+          values ("0.0185226");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.009774");
+          values ("0.0145154");
         }
       }
       internal_power () {
         when : "CLK&D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.002191");
+          values ("0.00420806");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00202014");
+          values ("0.00398041");
         }
       }
       timing () {
@@ -333,7 +338,7 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
           index_1 ("0.0186");
           index_2 ("0.0186");
           values ( \
-            "0.131719" \
+            "0.205811" \
             );
         }
       }
@@ -344,7 +349,7 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
           index_1 ("0.0186");
           index_2 ("0.0186");
           values ( \
-            "-0.0998867" \
+            "-0.141049" \
             );
         }
       }
@@ -353,7 +358,7 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
         timing_type : min_pulse_width;
         fall_constraint ("hapgem_mpw_1") {
           index_1 ("0.0186");
-          values ("0.0828555");
+          values ("0.102042");
         }
       }
     }
@@ -372,28 +377,28 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
           index_1 ("0.0186");
           index_2 ("0.001");
           values ( \
-            "0.146477" \
+            "0.169299" \
             );
         }
         rise_transition ("hapgem_delay_1x1") {
           index_1 ("0.0186");
           index_2 ("0.001");
           values ( \
-            "0.01644" \
+            "0.0198229" \
             );
         }
         cell_fall ("hapgem_delay_1x1") {
           index_1 ("0.0186");
           index_2 ("0.001");
           values ( \
-            "0.141433" \
+            "0.178569" \
             );
         }
         fall_transition ("hapgem_delay_1x1") {
           index_1 ("0.0186");
           index_2 ("0.001");
           values ( \
-            "0.0139306" \
+            "0.0169292" \
             );
         }
       }
@@ -405,14 +410,14 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
           index_1 ("0.0186");
           index_2 ("0.001");
           values ( \
-            "0.199133" \
+            "0.236349" \
             );
         }
         fall_transition ("hapgem_delay_1x1") {
           index_1 ("0.0186");
           index_2 ("0.001");
           values ( \
-            "0.0151324" \
+            "0.0180312" \
             );
         }
       }
@@ -422,14 +427,14 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
           index_1 ("0.0186");
           index_2 ("0.001");
           values ( \
-            "0.0240276" \
+            "0.030488" \
             );
         }
         fall_power ("hapgem_power_1x1") {
           index_1 ("0.0186");
           index_2 ("0.001");
           values ( \
-            "0.024364" \
+            "0.0319582" \
             );
         }
       }
@@ -439,7 +444,7 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
           index_1 ("0.0186");
           index_2 ("0.001");
           values ( \
-            "0.015668" \
+            "0.0185734" \
             );
         }
       }

@@ -3,15 +3,20 @@
  * Conventions (thresholds, units, index grids, limits) follow the kit's shipped Liberty sky130_fd_sc_hd__tt_025C_1v80.lib;
  * every value table comes from our simulations.
  * slew grid as shipped; input_net_transition index refined: 1 geometric point(s) in interval(s) 3, 4 (0 = first); input_net_transition index refined: 3 geometric point(s) in interval(s) 5 (0 = first); total_output_net_capacitance index refined: 1 geometric point(s) in interval(s) 0, 1, 2 (0 = first); total_output_net_capacitance index refined: 3 geometric point(s) in interval(s) 5 (0 = first); CI sample: sequential cells on the first point of every delay, power and hidden-power index and the first point of every constraint index only (fastest slews, smallest loads), not a library to sign off with.
- * Energy: the mean of the charge drawn from the supplies and returned to the grounds, times the supply
- * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
- * minus the load share of C*V^2 (0.005 on a rising output, 0.999 on a falling one:
- * the shipped sky130_fd_sc_hd__inv_1's rise_power and fall_power slopes against load).
- * Hidden power (internal_power on input pins, per `when`): energy per input edge, the supplies' reading
- * weighted 0.997 on the powered pins and 0.003 on the grounded ones (1 - the rising share,
- * the falling share), as the kit's output energies weigh them; leakage x window taken out.
+ * Energy (internal_power), as the kit's own tables book it (sky130's TOML [energy], reading "power"):
+ * the charge drawn from the powered pg_pins times their voltage,
+ * from the start of the input ramp to the start of the next ramp, less settled leakage x window, less C*V^2/2
+ * on every output edge; divided among the outputs that switch together.
+ * Hidden power (internal_power on input pins, per `when`): the same reading of an input edge that moves no output.
+ * A gate's output has one internal_power group per related pin, without `when`: the mean over the pin's
+ * sensitising side states (each state's own energies are in the measurement table). OpenSTA's report_power
+ * gives every group of a related pin the pin's whole weight where the output's function holds the pin (its
+ * Boolean difference; `when` is not read), so a group per side state, or one without `when` beside them, would
+ * count that pin more than once (measured against ngspice with random inputs, hapgem power-playback:
+ * sky130 o21ai_2 -5.84% with a group per side state, -1.03% with the mean).
  * leakage_power (per `when`): the power every source delivers into the cell in the held state (powered
- * pg_pins, and inputs held high: their gate current), gmin 1e-15 S; cell_leakage_power: their mean.
+ * pg_pins, and inputs held high: their gate current), gmin 1e-18 S; cell_leakage_power: their mean.
+ * netlist view: extracted from the kit's layouts by magic 8.3.629 (device AD/AS/PD/PS, capacitance to ground and coupling)
  * Setup, hold, recovery, removal, min_pulse_width: bisection to 1 ps on a 10% clock-to-output delay pushout (as the shipped library's violation_delay_degrade_pct), or the output failing to switch, or glitching through its threshold where it should hold.
  */
 library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
@@ -81,30 +86,30 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
   cell ("sky130_fd_sc_hd__dlclkp_1") {
     area : 17.5168;
     clock_gating_integrated_cell : "latch_posedge";
-    cell_leakage_power : 0.0100341;
+    cell_leakage_power : 0.00983842;
     leakage_power () {
       when : "!CLK&!GATE&!GCLK";
-      value : 0.00830401;
+      value : 0.00810296;
     }
     leakage_power () {
       when : "CLK&!GATE&!GCLK";
-      value : 0.00833449;
+      value : 0.00815274;
     }
     leakage_power () {
       when : "CLK&!GATE&GCLK";
-      value : 0.0126082;
+      value : 0.0124119;
     }
     leakage_power () {
       when : "!CLK&GATE&!GCLK";
-      value : 0.00996505;
+      value : 0.00974789;
     }
     leakage_power () {
       when : "CLK&GATE&!GCLK";
-      value : 0.00838872;
+      value : 0.00820698;
     }
     leakage_power () {
       when : "CLK&GATE&GCLK";
-      value : 0.0126041;
+      value : 0.0124081;
     }
     pg_pin ("VPWR") {
       voltage_name : "VPWR";
@@ -137,19 +142,19 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
       clock_gate_clock_pin : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00262674;
-      rise_capacitance : 0.00262649;
-      fall_capacitance : 0.00262698;
+      capacitance : 0.00384114;
+      rise_capacitance : 0.00390713;
+      fall_capacitance : 0.00377514;
       max_transition : 1.5;
       internal_power () {
         when : "!GATE&!GCLK";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.00235552");
+          values ("0.00577455");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.0107323");
+          values ("0.0211215");
         }
       }
       timing () {
@@ -157,7 +162,7 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
         timing_type : min_pulse_width;
         fall_constraint ("hapgem_mpw_1") {
           index_1 ("0.01");
-          values ("0.153402");
+          values ("0.2639");
         }
       }
     }
@@ -166,41 +171,41 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
       clock_gate_enable_pin : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00127818;
-      rise_capacitance : 0.00128616;
-      fall_capacitance : 0.0012702;
+      capacitance : 0.00167828;
+      rise_capacitance : 0.00171864;
+      fall_capacitance : 0.00163792;
       max_transition : 1.5;
       internal_power () {
         when : "!CLK&!GCLK";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.00870022");
+          values ("0.0140856");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.0133387");
+          values ("0.0213207");
         }
       }
       internal_power () {
         when : "CLK&!GCLK";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("-0.00201562");
+          values ("-0.00292884");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.0020678");
+          values ("0.00299566");
         }
       }
       internal_power () {
         when : "CLK&GCLK";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("-0.00199895");
+          values ("-0.00291945");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.00205168");
+          values ("0.00296127");
         }
       }
       timing () {
@@ -210,14 +215,14 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
           index_1 ("0.01");
           index_2 ("0.01");
           values ( \
-            "0.090625" \
+            "0.144792" \
             );
         }
         fall_constraint ("hapgem_constraint_1x1") {
           index_1 ("0.01");
           index_2 ("0.01");
           values ( \
-            "0.111979" \
+            "0.1625" \
             );
         }
       }
@@ -228,14 +233,14 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
           index_1 ("0.01");
           index_2 ("0.01");
           values ( \
-            "-0.0390625" \
+            "-0.0567708" \
             );
         }
         fall_constraint ("hapgem_constraint_1x1") {
           index_1 ("0.01");
           index_2 ("0.01");
           values ( \
-            "-0.104687" \
+            "-0.14375" \
             );
         }
       }
@@ -256,28 +261,28 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
           index_1 ("0.01");
           index_2 ("0.0005");
           values ( \
-            "0.0612913" \
+            "0.0923972" \
             );
         }
         rise_transition ("hapgem_delay_1x1") {
           index_1 ("0.01");
           index_2 ("0.0005");
           values ( \
-            "0.016475" \
+            "0.0280845" \
             );
         }
         cell_fall ("hapgem_delay_1x1") {
           index_1 ("0.01");
           index_2 ("0.0005");
           values ( \
-            "0.0652861" \
+            "0.0953767" \
             );
         }
         fall_transition ("hapgem_delay_1x1") {
           index_1 ("0.01");
           index_2 ("0.0005");
           values ( \
-            "0.0117022" \
+            "0.0197674" \
             );
         }
       }
@@ -287,14 +292,14 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
           index_1 ("0.01");
           index_2 ("0.0005");
           values ( \
-            "0.014783" \
+            "0.0186547" \
             );
         }
         fall_power ("hapgem_power_1x1") {
           index_1 ("0.01");
           index_2 ("0.0005");
           values ( \
-            "0.011861" \
+            "0.030077" \
             );
         }
       }

@@ -3,15 +3,20 @@
  * Conventions (thresholds, units, index grids, limits) follow the kit's shipped Liberty sky130_fd_sc_hd__tt_025C_1v80.lib;
  * every value table comes from our simulations.
  * slew grid as shipped; input_net_transition index refined: 1 geometric point(s) in interval(s) 3, 4 (0 = first); input_net_transition index refined: 3 geometric point(s) in interval(s) 5 (0 = first); total_output_net_capacitance index refined: 1 geometric point(s) in interval(s) 0, 1, 2 (0 = first); total_output_net_capacitance index refined: 3 geometric point(s) in interval(s) 5 (0 = first); CI sample: gates on the first 2 points of every delay, power and hidden-power index and the first point of every constraint index only (fastest slews, smallest loads), not a library to sign off with.
- * Energy: the mean of the charge drawn from the supplies and returned to the grounds, times the supply
- * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
- * minus the load share of C*V^2 (0.005 on a rising output, 0.999 on a falling one:
- * the shipped sky130_fd_sc_hd__inv_1's rise_power and fall_power slopes against load).
- * Hidden power (internal_power on input pins, per `when`): energy per input edge, the supplies' reading
- * weighted 0.997 on the powered pins and 0.003 on the grounded ones (1 - the rising share,
- * the falling share), as the kit's output energies weigh them; leakage x window taken out.
+ * Energy (internal_power), as the kit's own tables book it (sky130's TOML [energy], reading "power"):
+ * the charge drawn from the powered pg_pins times their voltage,
+ * from the start of the input ramp to the start of the next ramp, less settled leakage x window, less C*V^2/2
+ * on every output edge; divided among the outputs that switch together.
+ * Hidden power (internal_power on input pins, per `when`): the same reading of an input edge that moves no output.
+ * A gate's output has one internal_power group per related pin, without `when`: the mean over the pin's
+ * sensitising side states (each state's own energies are in the measurement table). OpenSTA's report_power
+ * gives every group of a related pin the pin's whole weight where the output's function holds the pin (its
+ * Boolean difference; `when` is not read), so a group per side state, or one without `when` beside them, would
+ * count that pin more than once (measured against ngspice with random inputs, hapgem power-playback:
+ * sky130 o21ai_2 -5.84% with a group per side state, -1.03% with the mean).
  * leakage_power (per `when`): the power every source delivers into the cell in the held state (powered
- * pg_pins, and inputs held high: their gate current), gmin 1e-15 S; cell_leakage_power: their mean.
+ * pg_pins, and inputs held high: their gate current), gmin 1e-18 S; cell_leakage_power: their mean.
+ * netlist view: extracted from the kit's layouts by magic 8.3.629 (device AD/AS/PD/PS, capacitance to ground and coupling)
  * Setup, hold, recovery, removal, min_pulse_width: bisection to 1 ps on a 10% clock-to-output delay pushout (as the shipped library's violation_delay_degrade_pct), or the output failing to switch, or glitching through its threshold where it should hold.
  */
 library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
@@ -70,38 +75,38 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
   }
   cell ("sky130_fd_sc_hd__o21ai_2") {
     area : 8.7584;
-    cell_leakage_power : 0.00373942;
+    cell_leakage_power : 0.00365031;
     leakage_power () {
       when : "!A1&!A2&!B1";
-      value : 0.000161205;
+      value : 6.07827e-05;
     }
     leakage_power () {
       when : "!A1&!A2&B1";
-      value : 0.000772752;
+      value : 0.000613956;
     }
     leakage_power () {
       when : "!A1&A2&!B1";
-      value : 0.000449828;
+      value : 0.00040818;
     }
     leakage_power () {
       when : "!A1&A2&B1";
-      value : 0.0109109;
+      value : 0.0108272;
     }
     leakage_power () {
       when : "A1&!A2&!B1";
-      value : 0.000449832;
+      value : 0.000408182;
     }
     leakage_power () {
       when : "A1&!A2&B1";
-      value : 0.0058135;
+      value : 0.00566273;
     }
     leakage_power () {
       when : "A1&A2&!B1";
-      value : 0.00044983;
+      value : 0.000408091;
     }
     leakage_power () {
       when : "A1&A2&B1";
-      value : 0.0109075;
+      value : 0.0108133;
     }
     pg_pin ("VPWR") {
       voltage_name : "VPWR";
@@ -123,41 +128,41 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00396156;
-      rise_capacitance : 0.00398446;
-      fall_capacitance : 0.00393866;
+      capacitance : 0.00437245;
+      rise_capacitance : 0.00448818;
+      fall_capacitance : 0.00425672;
       max_transition : 1.5;
       internal_power () {
         when : "!A2&!B1";
         rise_power ("hapgem_passive_2") {
           index_1 ("0.01, 0.0230506");
-          values ("-0.00647131, -0.00647988");
+          values ("-0.00758998, -0.00760291");
         }
         fall_power ("hapgem_passive_2") {
           index_1 ("0.01, 0.0230506");
-          values ("0.00647581, 0.00644744");
+          values ("0.00759921, 0.00759461");
         }
       }
       internal_power () {
         when : "A2&!B1";
         rise_power ("hapgem_passive_2") {
           index_1 ("0.01, 0.0230506");
-          values ("-0.00612313, -0.00613631");
+          values ("-0.00714207, -0.00726377");
         }
         fall_power ("hapgem_passive_2") {
           index_1 ("0.01, 0.0230506");
-          values ("0.00615721, 0.0061479");
+          values ("0.00716822, 0.0072386");
         }
       }
       internal_power () {
         when : "A2&B1";
         rise_power ("hapgem_passive_2") {
           index_1 ("0.01, 0.0230506");
-          values ("-0.00583721, -0.00598511");
+          values ("-0.0065276, -0.00676655");
         }
         fall_power ("hapgem_passive_2") {
           index_1 ("0.01, 0.0230506");
-          values ("0.00619556, 0.00619207");
+          values ("0.00673843, 0.00676728");
         }
       }
     }
@@ -165,41 +170,41 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00401877;
-      rise_capacitance : 0.00404157;
-      fall_capacitance : 0.00399598;
+      capacitance : 0.00385367;
+      rise_capacitance : 0.00407409;
+      fall_capacitance : 0.00363326;
       max_transition : 1.5;
       internal_power () {
         when : "!A1&!B1";
         rise_power ("hapgem_passive_2") {
           index_1 ("0.01, 0.0230506");
-          values ("-0.00647282, -0.00648134");
+          values ("-0.00686201, -0.0068732");
         }
         fall_power ("hapgem_passive_2") {
           index_1 ("0.01, 0.0230506");
-          values ("0.00647455, 0.00644441");
+          values ("0.00687027, 0.00686341");
         }
       }
       internal_power () {
         when : "A1&!B1";
         rise_power ("hapgem_passive_2") {
           index_1 ("0.01, 0.0230506");
-          values ("-0.00612108, -0.00613092");
+          values ("-0.00637654, -0.00644901");
         }
         fall_power ("hapgem_passive_2") {
           index_1 ("0.01, 0.0230506");
-          values ("0.00615216, 0.00616134");
+          values ("0.00641714, 0.00644808");
         }
       }
       internal_power () {
         when : "A1&B1";
         rise_power ("hapgem_passive_2") {
           index_1 ("0.01, 0.0230506");
-          values ("-0.00247274, -0.0024783");
+          values ("-0.0028158, -0.00282244");
         }
         fall_power ("hapgem_passive_2") {
           index_1 ("0.01, 0.0230506");
-          values ("0.00245423, 0.00245193");
+          values ("0.00279553, 0.00279294");
         }
       }
     }
@@ -207,19 +212,19 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00410821;
-      rise_capacitance : 0.00411171;
-      fall_capacitance : 0.00410472;
+      capacitance : 0.00384625;
+      rise_capacitance : 0.00384287;
+      fall_capacitance : 0.00384963;
       max_transition : 1.5;
       internal_power () {
         when : "!A1&!A2";
         rise_power ("hapgem_passive_2") {
           index_1 ("0.01, 0.0230506");
-          values ("-0.00527626, -0.00528699");
+          values ("-0.00318636, -0.00319644");
         }
         fall_power ("hapgem_passive_2") {
           index_1 ("0.01, 0.0230506");
-          values ("0.00751334, 0.00751065");
+          values ("0.00839306, 0.00838992");
         }
       }
     }
@@ -238,32 +243,32 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
           index_1 ("0.01, 0.0230506");
           index_2 ("0.0005, 0.000799");
           values ( \
-            "0.0629798, 0.065442", \
-            "0.0679773, 0.0704538" \
+            "0.0881793, 0.0906331", \
+            "0.0927483, 0.0952349" \
             );
         }
         rise_transition ("hapgem_delay_2x2") {
           index_1 ("0.01, 0.0230506");
           index_2 ("0.0005, 0.000799");
           values ( \
-            "0.0435723, 0.0467362", \
-            "0.0435899, 0.0467574" \
+            "0.0642719, 0.0674461", \
+            "0.0642767, 0.0674574" \
             );
         }
         cell_fall ("hapgem_delay_2x2") {
           index_1 ("0.01, 0.0230506");
           index_2 ("0.0005, 0.000799");
           values ( \
-            "0.0250335, 0.0260183", \
-            "0.0292848, 0.0302802" \
+            "0.0335069, 0.034464", \
+            "0.0381237, 0.0390863" \
             );
         }
         fall_transition ("hapgem_delay_2x2") {
           index_1 ("0.01, 0.0230506");
           index_2 ("0.0005, 0.000799");
           values ( \
-            "0.0144043, 0.0155017", \
-            "0.0143923, 0.0155012" \
+            "0.0201413, 0.0212288", \
+            "0.0201357, 0.0212383" \
             );
         }
       }
@@ -275,32 +280,32 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
           index_1 ("0.01, 0.0230506");
           index_2 ("0.0005, 0.000799");
           values ( \
-            "0.0525596, 0.0550629", \
-            "0.0560079, 0.0585507" \
+            "0.0729075, 0.0753681", \
+            "0.0762934, 0.0787861" \
             );
         }
         rise_transition ("hapgem_delay_2x2") {
           index_1 ("0.01, 0.0230506");
           index_2 ("0.0005, 0.000799");
           values ( \
-            "0.0435622, 0.0467282", \
-            "0.0435518, 0.0467284" \
+            "0.0642642, 0.0674395", \
+            "0.0642722, 0.0674471" \
             );
         }
         cell_fall ("hapgem_delay_2x2") {
           index_1 ("0.01, 0.0230506");
           index_2 ("0.0005, 0.000799");
           values ( \
-            "0.0195757, 0.0205505", \
-            "0.0235638, 0.024569" \
+            "0.0266276, 0.0274966", \
+            "0.0312029, 0.0321048" \
             );
         }
         fall_transition ("hapgem_delay_2x2") {
           index_1 ("0.01, 0.0230506");
           index_2 ("0.0005, 0.000799");
           values ( \
-            "0.00870672, 0.00976994", \
-            "0.00897367, 0.00997377" \
+            "0.0133795, 0.0144514", \
+            "0.0134628, 0.0145325" \
             );
         }
       }
@@ -312,32 +317,32 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
           index_1 ("0.01, 0.0230506");
           index_2 ("0.0005, 0.000799");
           values ( \
-            "0.0178016, 0.019185", \
-            "0.0234267, 0.0246836" \
+            "0.0237074, 0.02501", \
+            "0.028984, 0.0302234" \
             );
         }
         rise_transition ("hapgem_delay_2x2") {
           index_1 ("0.01, 0.0230506");
           index_2 ("0.0005, 0.000799");
           values ( \
-            "0.0182484, 0.0200292", \
-            "0.0185241, 0.0200936" \
+            "0.0251281, 0.0268943", \
+            "0.0251459, 0.0268951" \
             );
         }
         cell_fall ("hapgem_delay_2x2") {
           index_1 ("0.01, 0.0230506");
           index_2 ("0.0005, 0.000799");
           values ( \
-            "0.0206009, 0.0216379", \
-            "0.0247764, 0.0257989" \
+            "0.0250952, 0.0260904", \
+            "0.0292708, 0.030262" \
             );
         }
         fall_transition ("hapgem_delay_2x2") {
           index_1 ("0.01, 0.0230506");
           index_2 ("0.0005, 0.000799");
           values ( \
-            "0.0144089, 0.0155062", \
-            "0.0141307, 0.0151984" \
+            "0.0201514, 0.0212418", \
+            "0.0196943, 0.0208408" \
             );
         }
       }
@@ -351,32 +356,32 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
           index_1 ("0.01, 0.0230506");
           index_2 ("0.0005, 0.000799");
           values ( \
-            "0.0174573, 0.0188318", \
-            "0.0230601, 0.0243111" \
+            "0.0233823, 0.0246784", \
+            "0.028643, 0.0298817" \
             );
         }
         rise_transition ("hapgem_delay_2x2") {
           index_1 ("0.01, 0.0230506");
           index_2 ("0.0005, 0.000799");
           values ( \
-            "0.0113528, 0.0129185", \
-            "0.0116183, 0.0130188" \
+            "0.0178641, 0.0194333", \
+            "0.017878, 0.019433" \
             );
         }
         cell_fall ("hapgem_delay_2x2") {
           index_1 ("0.01, 0.0230506");
           index_2 ("0.0005, 0.000799");
           values ( \
-            "0.0141909, 0.0151552", \
-            "0.0180961, 0.0191518" \
+            "0.0182575, 0.0191451", \
+            "0.022208, 0.0230979" \
             );
         }
         fall_transition ("hapgem_delay_2x2") {
           index_1 ("0.01, 0.0230506");
           index_2 ("0.0005, 0.000799");
           values ( \
-            "0.00865334, 0.00973655", \
-            "0.00991557, 0.0107456" \
+            "0.0132214, 0.0143129", \
+            "0.0134756, 0.0144976" \
             );
         }
       }
@@ -390,32 +395,32 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
           index_1 ("0.01, 0.0230506");
           index_2 ("0.0005, 0.000799");
           values ( \
-            "0.0172433, 0.0185927", \
-            "0.0229142, 0.0241349" \
+            "0.023117, 0.0244007", \
+            "0.0283923, 0.0296145" \
             );
         }
         rise_transition ("hapgem_delay_2x2") {
           index_1 ("0.01, 0.0230506");
           index_2 ("0.0005, 0.000799");
           values ( \
-            "0.0113506, 0.0129091", \
-            "0.0116909, 0.0130574" \
+            "0.0178402, 0.0194117", \
+            "0.0178703, 0.0194273" \
             );
         }
         cell_fall ("hapgem_delay_2x2") {
           index_1 ("0.01, 0.0230506");
           index_2 ("0.0005, 0.000799");
           values ( \
-            "0.0122276, 0.012979", \
-            "0.0161389, 0.0170596" \
+            "0.0156544, 0.0163488", \
+            "0.0199975, 0.020692" \
             );
         }
         fall_transition ("hapgem_delay_2x2") {
           index_1 ("0.01, 0.0230506");
           index_2 ("0.0005, 0.000799");
           values ( \
-            "0.0063105, 0.00712832", \
-            "0.00823221, 0.0088324" \
+            "0.00975904, 0.010599", \
+            "0.0106934, 0.0114159" \
             );
         }
       }
@@ -425,16 +430,16 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
           index_1 ("0.01, 0.0230506");
           index_2 ("0.0005, 0.000799");
           values ( \
-            "0.0107015, 0.0111954", \
-            "0.0103968, 0.010895" \
+            "0.027952, 0.0284452", \
+            "0.0275477, 0.0280477" \
             );
         }
         fall_power ("hapgem_power_2x2") {
           index_1 ("0.01, 0.0230506");
           index_2 ("0.0005, 0.000799");
           values ( \
-            "0.0109301, 0.0104494", \
-            "0.0106745, 0.0101974" \
+            "0.00272411, 0.00224072", \
+            "0.0024491, 0.00197084" \
             );
         }
       }
@@ -444,76 +449,35 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
           index_1 ("0.01, 0.0230506");
           index_2 ("0.0005, 0.000799");
           values ( \
-            "0.00860326, 0.0091064", \
-            "0.00818432, 0.00869333" \
+            "0.0231215, 0.0236163", \
+            "0.0226822, 0.0231851" \
             );
         }
         fall_power ("hapgem_power_2x2") {
           index_1 ("0.01, 0.0230506");
           index_2 ("0.0005, 0.000799");
           values ( \
-            "0.00653284, 0.00614569", \
-            "0.00608713, 0.0057196" \
+            "-0.000330155, -0.000778823", \
+            "-0.00063864, -0.00106646" \
             );
         }
       }
       internal_power () {
         related_pin : "B1";
-        when : "A1&!A2";
         rise_power ("hapgem_power_2x2") {
           index_1 ("0.01, 0.0230506");
           index_2 ("0.0005, 0.000799");
           values ( \
-            "0.00602862, 0.00664092", \
-            "0.00568911, 0.00625106" \
+            "0.0151947, 0.0157692", \
+            "0.0147119, 0.015267" \
             );
         }
         fall_power ("hapgem_power_2x2") {
           index_1 ("0.01, 0.0230506");
           index_2 ("0.0005, 0.000799");
           values ( \
-            "0.00865282, 0.0082055", \
-            "0.00833144, 0.00787958" \
-            );
-        }
-      }
-      internal_power () {
-        related_pin : "B1";
-        when : "!A1&A2";
-        rise_power ("hapgem_power_2x2") {
-          index_1 ("0.01, 0.0230506");
-          index_2 ("0.0005, 0.000799");
-          values ( \
-            "0.00407009, 0.00468099", \
-            "0.00372692, 0.00428893" \
-            );
-        }
-        fall_power ("hapgem_power_2x2") {
-          index_1 ("0.01, 0.0230506");
-          index_2 ("0.0005, 0.000799");
-          values ( \
-            "0.00363476, 0.00324568", \
-            "0.00316317, 0.0027635" \
-            );
-        }
-      }
-      internal_power () {
-        related_pin : "B1";
-        when : "A1&A2";
-        rise_power ("hapgem_power_2x2") {
-          index_1 ("0.01, 0.0230506");
-          index_2 ("0.0005, 0.000799");
-          values ( \
-            "0.00395375, 0.00455127", \
-            "0.0036453, 0.0041953" \
-            );
-        }
-        fall_power ("hapgem_power_2x2") {
-          index_1 ("0.01, 0.0230506");
-          index_2 ("0.0005, 0.000799");
-          values ( \
-            "0.0036436, 0.00325222", \
-            "0.00318241, 0.00278096" \
+            "0.00015039, -0.000294407", \
+            "-0.000288821, -0.000724282" \
             );
         }
       }

@@ -1,5 +1,6 @@
 # Vector-free power of a mapped netlist: one clock, one global activity for
-# every net, one activity for the data inputs (transitions per clock period).
+# every net (or none: OpenSTA then propagates the inputs' activity through each
+# cell's function), one activity for the data inputs (transitions per clock period).
 {% for lib in liberty_paths -%}
 read_liberty {{ lib | tcl }}
 {% endfor -%}
@@ -18,6 +19,8 @@ set_input_transition {{ input_transition_ns }} [all_inputs]
 {% if output_load_pf is not none -%}
 set_load {{ output_load_pf }} [all_outputs]
 {% endif -%}
+{% if global_activity is not none -%}
 set_power_activity -global -activity {{ global_activity }}
+{% endif -%}
 set_power_activity -input -activity {{ input_activity }}
 report_power -digits 6

@@ -3,13 +3,17 @@
  * Conventions (thresholds, units, index grids, limits) follow the kit's shipped Liberty {{ shipped_name }};
  * every value table comes from our simulations.
  * {{ grid_note }}
- * Energy: the mean of the charge drawn from the supplies and returned to the grounds, times the supply
- * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
- * minus the load share of C*V^2 ({{ '%.3f' % share[0] }} on a rising output, {{ '%.3f' % share[1] }} on a falling one:
- * the shipped {{ kit.reference_inverter }}'s rise_power and fall_power slopes against load).
- * Hidden power (internal_power on input pins, per `when`): energy per input edge, the supplies' reading
- * weighted {{ '%.3f' % weight }} on the powered pins and {{ '%.3f' % (1 - weight) }} on the grounded ones (1 - the rising share,
- * the falling share), as the kit's output energies weigh them; leakage x window taken out.
+ * Energy (internal_power), as the kit's own tables book it ({{ kit.name }}'s TOML [energy], reading "{{ energy_reading }}"):
+ * {{ energy_text }},
+ * from the start of the input ramp to the start of the next ramp, less settled leakage x window, less C*V^2/2
+ * on every output edge; divided among the outputs that switch together.
+ * Hidden power (internal_power on input pins, per `when`): the same reading of an input edge that moves no output.
+ * A gate's output has one internal_power group per related pin, without `when`: the mean over the pin's
+ * sensitising side states (each state's own energies are in the measurement table). OpenSTA's report_power
+ * gives every group of a related pin the pin's whole weight where the output's function holds the pin (its
+ * Boolean difference; `when` is not read), so a group per side state, or one without `when` beside them, would
+ * count that pin more than once (measured against ngspice with random inputs, hapgem power-playback:
+ * sky130 o21ai_2 -5.84% with a group per side state, -1.03% with the mean).
  * leakage_power (per `when`): the power every source delivers into the cell in the held state (powered
  * pg_pins, and inputs held high: their gate current), gmin {{ '%g' % gmin }} S; cell_leakage_power: their mean.
 {% for line in notes %}

@@ -3,15 +3,19 @@
  * Conventions (thresholds, units, index grids, limits) follow the kit's shipped Liberty sg13g2_stdcell_typ_1p20V_25C.lib;
  * every value table comes from our simulations.
  * slew grid = shipped typ_1p20V_25C grid x 2.5993, the ratio of sg13g2_inv_1 output transition (mean of rise and fall, input 0.3294, load 0.0648) at 0.8 V to that at 1.2 V; total_output_net_capacitance index refined: 2 geometric point(s) in interval(s) 0 (0 = first); input_net_transition index refined: 1 geometric point(s) in interval(s) 0 (0 = first); CI sample: sequential cells on the first point of every delay, power and hidden-power index and the first point of every constraint index only (fastest slews, smallest loads), not a library to sign off with.
- * Energy: the mean of the charge drawn from the supplies and returned to the grounds, times the supply
- * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
- * minus the load share of C*V^2 (0.500 on a rising output, 0.501 on a falling one:
- * the shipped sg13g2_inv_1's rise_power and fall_power slopes against load).
- * Hidden power (internal_power on input pins, per `when`): energy per input edge, the supplies' reading
- * weighted 0.500 on the powered pins and 0.500 on the grounded ones (1 - the rising share,
- * the falling share), as the kit's output energies weigh them; leakage x window taken out.
+ * Energy (internal_power), as the kit's own tables book it (sg13g2's TOML [energy], reading "mean"):
+ * the mean of the charge drawn from the powered pg_pins and the charge returned to the grounded ones, times the supply,
+ * from the start of the input ramp to the start of the next ramp, less settled leakage x window, less C*V^2/2
+ * on every output edge; divided among the outputs that switch together.
+ * Hidden power (internal_power on input pins, per `when`): the same reading of an input edge that moves no output.
+ * A gate's output has one internal_power group per related pin, without `when`: the mean over the pin's
+ * sensitising side states (each state's own energies are in the measurement table). OpenSTA's report_power
+ * gives every group of a related pin the pin's whole weight where the output's function holds the pin (its
+ * Boolean difference; `when` is not read), so a group per side state, or one without `when` beside them, would
+ * count that pin more than once (measured against ngspice with random inputs, hapgem power-playback:
+ * sky130 o21ai_2 -5.84% with a group per side state, -1.03% with the mean).
  * leakage_power (per `when`): the power every source delivers into the cell in the held state (powered
- * pg_pins, and inputs held high: their gate current), gmin 1e-15 S; cell_leakage_power: their mean.
+ * pg_pins, and inputs held high: their gate current), gmin 1e-18 S; cell_leakage_power: their mean.
  * netlist view: schematic, /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
  * Setup, hold, recovery, removal, min_pulse_width: bisection to 2.6 ps on a 10% clock-to-output delay pushout (the shipped library states none), or the output failing to switch, or glitching through its threshold where it should hold.
  */
@@ -82,7 +86,7 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
     cell_leakage_power : 146.5;
     leakage_power () {
       when : "!CLK&!D&!RESET_B&!Q";
-      value : 124.992;
+      value : 124.991;
     }
     leakage_power () {
       when : "CLK&!D&!RESET_B&!Q";
@@ -114,7 +118,7 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&!Q";
-      value : 180.522;
+      value : 180.523;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&Q";
@@ -154,22 +158,22 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
         when : "!D&RESET_B&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00440361");
+          values ("0.00440431");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00430841");
+          values ("0.00430771");
         }
       }
       internal_power () {
         when : "D&RESET_B&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.0045023");
+          values ("0.00450299");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00425837");
+          values ("0.00425767");
         }
       }
       timing () {
@@ -198,44 +202,44 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
         when : "!CLK&RESET_B&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00414596");
+          values ("0.00414635");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00378038");
+          values ("0.00377999");
         }
       }
       internal_power () {
         when : "!CLK&RESET_B&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00407459");
+          values ("0.00407498");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00378054");
+          values ("0.00378015");
         }
       }
       internal_power () {
         when : "CLK&RESET_B&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.000761806");
+          values ("0.000762162");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.000676428");
+          values ("0.000676072");
         }
       }
       internal_power () {
         when : "CLK&RESET_B&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.000757174");
+          values ("0.00075753");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.000675535");
+          values ("0.000675179");
         }
       }
       timing () {
@@ -287,44 +291,44 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
         when : "!CLK&!D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("3.60049e-05");
+          values ("3.66639e-05");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("-2.47159e-05");
+          values ("-2.53759e-05");
         }
       }
       internal_power () {
         when : "CLK&!D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("3.08763e-05");
+          values ("3.15344e-05");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("-2.50381e-05");
+          values ("-2.5698e-05");
         }
       }
       internal_power () {
         when : "!CLK&D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00447017");
+          values ("0.00447109");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00415287");
+          values ("0.00415197");
         }
       }
       internal_power () {
         when : "CLK&D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.000936378");
+          values ("0.000937254");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.000879938");
+          values ("0.000879061");
         }
       }
       timing () {
@@ -423,14 +427,14 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
           index_1 ("0.048347");
           index_2 ("0.001");
           values ( \
-            "0.0105253" \
+            "0.0105256" \
             );
         }
         fall_power ("hapgem_power_1x1") {
           index_1 ("0.048347");
           index_2 ("0.001");
           values ( \
-            "0.0106685" \
+            "0.0106692" \
             );
         }
       }
@@ -440,7 +444,7 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
           index_1 ("0.048347");
           index_2 ("0.001");
           values ( \
-            "0.0067373" \
+            "0.00673799" \
             );
         }
       }

@@ -3,15 +3,19 @@
  * Conventions (thresholds, units, index grids, limits) follow the kit's shipped Liberty sg13g2_stdcell_typ_1p20V_25C.lib;
  * every value table comes from our simulations.
  * slew grid = shipped typ_1p20V_25C grid x 2.5993, the ratio of sg13g2_inv_1 output transition (mean of rise and fall, input 0.3294, load 0.0648) at 0.8 V to that at 1.2 V; total_output_net_capacitance index refined: 2 geometric point(s) in interval(s) 0 (0 = first); input_net_transition index refined: 1 geometric point(s) in interval(s) 0 (0 = first)
- * Energy: the mean of the charge drawn from the supplies and returned to the grounds, times the supply
- * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
- * minus the load share of C*V^2 (0.500 on a rising output, 0.501 on a falling one:
- * the shipped sg13g2_inv_1's rise_power and fall_power slopes against load).
- * Hidden power (internal_power on input pins, per `when`): energy per input edge, the supplies' reading
- * weighted 0.500 on the powered pins and 0.500 on the grounded ones (1 - the rising share,
- * the falling share), as the kit's output energies weigh them; leakage x window taken out.
+ * Energy (internal_power), as the kit's own tables book it (sg13g2's TOML [energy], reading "mean"):
+ * the mean of the charge drawn from the powered pg_pins and the charge returned to the grounded ones, times the supply,
+ * from the start of the input ramp to the start of the next ramp, less settled leakage x window, less C*V^2/2
+ * on every output edge; divided among the outputs that switch together.
+ * Hidden power (internal_power on input pins, per `when`): the same reading of an input edge that moves no output.
+ * A gate's output has one internal_power group per related pin, without `when`: the mean over the pin's
+ * sensitising side states (each state's own energies are in the measurement table). OpenSTA's report_power
+ * gives every group of a related pin the pin's whole weight where the output's function holds the pin (its
+ * Boolean difference; `when` is not read), so a group per side state, or one without `when` beside them, would
+ * count that pin more than once (measured against ngspice with random inputs, hapgem power-playback:
+ * sky130 o21ai_2 -5.84% with a group per side state, -1.03% with the mean).
  * leakage_power (per `when`): the power every source delivers into the cell in the held state (powered
- * pg_pins, and inputs held high: their gate current), gmin 1e-15 S; cell_leakage_power: their mean.
+ * pg_pins, and inputs held high: their gate current), gmin 1e-18 S; cell_leakage_power: their mean.
  * netlist view: schematic, /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
  * Setup, hold, recovery, removal, min_pulse_width: bisection to 2.6 ps on a 10% clock-to-output delay pushout (the shipped library states none), or the output failing to switch, or glitching through its threshold where it should hold.
  */
@@ -165,28 +169,28 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80") {
           index_1 ("0.048347, 0.11018, 0.251093, 0.452279, 0.85621, 1.66563, 3.28292, 6.51749");
           index_2 ("0.001, 0.00286, 0.008181, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.000755644, 0.000808879, 0.000864574, 0.000896153, 0.000901092, 0.000899464, 0.000890302, 0.000871127, 0.000836526", \
-            "0.000698202, 0.000746294, 0.000811997, 0.000866613, 0.000880693, 0.000885605, 0.000880867, 0.000864518, 0.0008316", \
-            "0.000670292, 0.000697005, 0.000751677, 0.000820659, 0.000846716, 0.000862374, 0.000865892, 0.000855134, 0.000825732", \
-            "0.000649769, 0.000673163, 0.00071479, 0.000779501, 0.000811427, 0.000835577, 0.000847437, 0.000843408, 0.000818765", \
-            "0.000644945, 0.000657971, 0.000686866, 0.000735833, 0.000766347, 0.00079543, 0.000816087, 0.000820905, 0.000804048", \
-            "0.000665259, 0.000665836, 0.000675925, 0.000704399, 0.000725368, 0.000749903, 0.00077315, 0.000786302, 0.000778581", \
-            "0.000738891, 0.00072217, 0.000705142, 0.000701557, 0.000707628, 0.000718529, 0.000732471, 0.000743827, 0.000742084", \
-            "0.000929915, 0.000885414, 0.000824485, 0.000766163, 0.000745383, 0.000731373, 0.000723055, 0.000717121, 0.000706701" \
+            "0.000755945, 0.00080974, 0.000867036, 0.000903194, 0.000912828, 0.000918962, 0.0009228, 0.00092529, 0.000926798", \
+            "0.000698503, 0.000747154, 0.000814459, 0.000873655, 0.000892428, 0.000905103, 0.000913365, 0.000918681, 0.000921872", \
+            "0.000670593, 0.000697866, 0.000754138, 0.0008277, 0.000858451, 0.000881873, 0.00089839, 0.000909298, 0.000916004", \
+            "0.00065007, 0.000674023, 0.000717251, 0.000786543, 0.000823162, 0.000855076, 0.000879935, 0.000897571, 0.000909037", \
+            "0.000645246, 0.000658831, 0.000689328, 0.000742874, 0.000778082, 0.000814929, 0.000848585, 0.000875068, 0.00089432", \
+            "0.00066556, 0.000666697, 0.000678387, 0.00071144, 0.000737103, 0.000769401, 0.000805648, 0.000840465, 0.000868853", \
+            "0.000739192, 0.00072303, 0.000707604, 0.000708598, 0.000719364, 0.000738028, 0.000764968, 0.00079799, 0.000832355", \
+            "0.000930216, 0.000886275, 0.000826947, 0.000773204, 0.000757118, 0.000750871, 0.000755553, 0.000771284, 0.000796972" \
             );
         }
         fall_power ("hapgem_power_8x9") {
           index_1 ("0.048347, 0.11018, 0.251093, 0.452279, 0.85621, 1.66563, 3.28292, 6.51749");
           index_2 ("0.001, 0.00286, 0.008181, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.000674179, 0.000737457, 0.000800659, 0.000830621, 0.000830387, 0.000819184, 0.000793413, 0.000746162, 0.000664461", \
-            "0.000599237, 0.000660645, 0.000739251, 0.000797559, 0.000807788, 0.000803931, 0.000783025, 0.000738907, 0.000659003", \
-            "0.000571336, 0.000596915, 0.000664944, 0.000744044, 0.000769118, 0.000777839, 0.000766266, 0.00072822, 0.000652815", \
-            "0.000542513, 0.000569352, 0.000617086, 0.000694585, 0.000728021, 0.000747557, 0.000745861, 0.000715418, 0.000645055", \
-            "0.000539378, 0.000552429, 0.000584095, 0.000640083, 0.000673512, 0.000700561, 0.000710216, 0.000690989, 0.000629349", \
-            "0.000565877, 0.00056484, 0.000572946, 0.000601343, 0.000622364, 0.000645126, 0.000659721, 0.000651114, 0.000600823", \
-            "0.000654207, 0.000635582, 0.000612984, 0.000600794, 0.000602101, 0.000606793, 0.000610488, 0.00060135, 0.000558984", \
-            "0.000871005, 0.000828199, 0.000761998, 0.000687128, 0.000654808, 0.000627132, 0.000601409, 0.000570487, 0.000518554" \
+            "0.000674872, 0.000739441, 0.000806335, 0.000846856, 0.000857446, 0.000864142, 0.000868343, 0.000871046, 0.000872601", \
+            "0.000599931, 0.000662629, 0.000744927, 0.000813794, 0.000834846, 0.000848889, 0.000857955, 0.000863791, 0.000867143", \
+            "0.000572029, 0.000598899, 0.00067062, 0.000760279, 0.000796176, 0.000822797, 0.000841196, 0.000853104, 0.000860955", \
+            "0.000543206, 0.000571336, 0.000622762, 0.00071082, 0.000755079, 0.000792516, 0.000820792, 0.000840302, 0.000853195", \
+            "0.000540072, 0.000554414, 0.000589771, 0.000656318, 0.00070057, 0.000745519, 0.000785146, 0.000815873, 0.000837489", \
+            "0.000566571, 0.000566824, 0.000578622, 0.000617578, 0.000649422, 0.000690084, 0.000734652, 0.000775998, 0.000808963", \
+            "0.0006549, 0.000637566, 0.00061866, 0.000617029, 0.000629159, 0.000651751, 0.000685418, 0.000726234, 0.000767124", \
+            "0.000871698, 0.000830184, 0.000767674, 0.000703363, 0.000681866, 0.00067209, 0.000676339, 0.000695371, 0.000726694" \
             );
         }
       }

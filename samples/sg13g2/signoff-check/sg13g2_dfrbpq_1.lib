@@ -3,15 +3,19 @@
  * Conventions (thresholds, units, index grids, limits) follow the kit's shipped Liberty sg13g2_stdcell_typ_1p20V_25C.lib;
  * every value table comes from our simulations.
  * slew grid as shipped; total_output_net_capacitance index refined: 2 geometric point(s) in interval(s) 0 (0 = first); input_net_transition index refined: 1 geometric point(s) in interval(s) 0 (0 = first); CI sample: sequential cells on the first point of every delay, power and hidden-power index and the first point of every constraint index only (fastest slews, smallest loads), not a library to sign off with.
- * Energy: the mean of the charge drawn from the supplies and returned to the grounds, times the supply
- * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
- * minus the load share of C*V^2 (0.500 on a rising output, 0.501 on a falling one:
- * the shipped sg13g2_inv_1's rise_power and fall_power slopes against load).
- * Hidden power (internal_power on input pins, per `when`): energy per input edge, the supplies' reading
- * weighted 0.500 on the powered pins and 0.500 on the grounded ones (1 - the rising share,
- * the falling share), as the kit's output energies weigh them; leakage x window taken out.
+ * Energy (internal_power), as the kit's own tables book it (sg13g2's TOML [energy], reading "mean"):
+ * the mean of the charge drawn from the powered pg_pins and the charge returned to the grounded ones, times the supply,
+ * from the start of the input ramp to the start of the next ramp, less settled leakage x window, less C*V^2/2
+ * on every output edge; divided among the outputs that switch together.
+ * Hidden power (internal_power on input pins, per `when`): the same reading of an input edge that moves no output.
+ * A gate's output has one internal_power group per related pin, without `when`: the mean over the pin's
+ * sensitising side states (each state's own energies are in the measurement table). OpenSTA's report_power
+ * gives every group of a related pin the pin's whole weight where the output's function holds the pin (its
+ * Boolean difference; `when` is not read), so a group per side state, or one without `when` beside them, would
+ * count that pin more than once (measured against ngspice with random inputs, hapgem power-playback:
+ * sky130 o21ai_2 -5.84% with a group per side state, -1.03% with the mean).
  * leakage_power (per `when`): the power every source delivers into the cell in the held state (powered
- * pg_pins, and inputs held high: their gate current), gmin 1e-15 S; cell_leakage_power: their mean.
+ * pg_pins, and inputs held high: their gate current), gmin 1e-18 S; cell_leakage_power: their mean.
  * netlist view: schematic, /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
  * Setup, hold, recovery, removal, min_pulse_width: bisection to 1 ps on a 10% clock-to-output delay pushout (the shipped library states none), or the output failing to switch, or glitching through its threshold where it should hold.
  */
@@ -110,11 +114,11 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
     }
     leakage_power () {
       when : "CLK&!D&RESET_B&Q";
-      value : 514.72;
+      value : 514.721;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&!Q";
-      value : 552.244;
+      value : 552.246;
     }
     leakage_power () {
       when : "!CLK&D&RESET_B&Q";
@@ -154,22 +158,22 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
         when : "!D&RESET_B&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.010051");
+          values ("0.0100526");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00973806");
+          values ("0.00973641");
         }
       }
       internal_power () {
         when : "D&RESET_B&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.0102872");
+          values ("0.0102888");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00963583");
+          values ("0.00963418");
         }
       }
       timing () {
@@ -198,44 +202,44 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
         when : "!CLK&RESET_B&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00954872");
+          values ("0.00954964");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00874606");
+          values ("0.00874514");
         }
       }
       internal_power () {
         when : "!CLK&RESET_B&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00936898");
+          values ("0.00936989");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00874635");
+          values ("0.00874543");
         }
       }
       internal_power () {
         when : "CLK&RESET_B&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00167159");
+          values ("0.00167243");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00143907");
+          values ("0.00143823");
         }
       }
       internal_power () {
         when : "CLK&RESET_B&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00165552");
+          values ("0.00165636");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00143658");
+          values ("0.00143574");
         }
       }
       timing () {
@@ -287,44 +291,44 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
         when : "!CLK&!D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00014653");
+          values ("0.000148173");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("-0.000104943");
+          values ("-0.00010658");
         }
       }
       internal_power () {
         when : "CLK&!D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.000139489");
+          values ("0.000141124");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("-0.000103557");
+          values ("-0.000105194");
         }
       }
       internal_power () {
         when : "!CLK&D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.010409");
+          values ("0.0104112");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.009774");
+          values ("0.00977175");
         }
       }
       internal_power () {
         when : "CLK&D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.002191");
+          values ("0.00219316");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00202014");
+          values ("0.00201797");
         }
       }
       timing () {
@@ -423,14 +427,14 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
           index_1 ("0.0186");
           index_2 ("0.001");
           values ( \
-            "0.0240276" \
+            "0.0240283" \
             );
         }
         fall_power ("hapgem_power_1x1") {
           index_1 ("0.0186");
           index_2 ("0.001");
           values ( \
-            "0.024364" \
+            "0.0243656" \
             );
         }
       }
@@ -440,7 +444,7 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
           index_1 ("0.0186");
           index_2 ("0.001");
           values ( \
-            "0.015668" \
+            "0.0156695" \
             );
         }
       }

@@ -3,15 +3,19 @@
  * Conventions (thresholds, units, index grids, limits) follow the kit's shipped Liberty sg13g2_stdcell_typ_1p20V_25C.lib;
  * every value table comes from our simulations.
  * slew grid as shipped; total_output_net_capacitance index refined: 2 geometric point(s) in interval(s) 0 (0 = first); input_net_transition index refined: 1 geometric point(s) in interval(s) 0 (0 = first)
- * Energy: the mean of the charge drawn from the supplies and returned to the grounds, times the supply
- * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
- * minus the load share of C*V^2 (0.500 on a rising output, 0.501 on a falling one:
- * the shipped sg13g2_inv_1's rise_power and fall_power slopes against load).
- * Hidden power (internal_power on input pins, per `when`): energy per input edge, the supplies' reading
- * weighted 0.500 on the powered pins and 0.500 on the grounded ones (1 - the rising share,
- * the falling share), as the kit's output energies weigh them; leakage x window taken out.
+ * Energy (internal_power), as the kit's own tables book it (sg13g2's TOML [energy], reading "mean"):
+ * the mean of the charge drawn from the powered pg_pins and the charge returned to the grounded ones, times the supply,
+ * from the start of the input ramp to the start of the next ramp, less settled leakage x window, less C*V^2/2
+ * on every output edge; divided among the outputs that switch together.
+ * Hidden power (internal_power on input pins, per `when`): the same reading of an input edge that moves no output.
+ * A gate's output has one internal_power group per related pin, without `when`: the mean over the pin's
+ * sensitising side states (each state's own energies are in the measurement table). OpenSTA's report_power
+ * gives every group of a related pin the pin's whole weight where the output's function holds the pin (its
+ * Boolean difference; `when` is not read), so a group per side state, or one without `when` beside them, would
+ * count that pin more than once (measured against ngspice with random inputs, hapgem power-playback:
+ * sky130 o21ai_2 -5.84% with a group per side state, -1.03% with the mean).
  * leakage_power (per `when`): the power every source delivers into the cell in the held state (powered
- * pg_pins, and inputs held high: their gate current), gmin 1e-15 S; cell_leakage_power: their mean.
+ * pg_pins, and inputs held high: their gate current), gmin 1e-18 S; cell_leakage_power: their mean.
  * netlist view: schematic, /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
  * Setup, hold, recovery, removal, min_pulse_width: bisection to 1 ps on a 10% clock-to-output delay pushout (the shipped library states none), or the output failing to switch, or glitching through its threshold where it should hold.
  */
@@ -165,28 +169,28 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20") {
           index_1 ("0.0186, 0.042388, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.00286, 0.008181, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0015768, 0.00170646, 0.00188584, 0.00201704, 0.00204772, 0.00205721, 0.00204503, 0.00200704, 0.00193182", \
-            "0.00150328, 0.00157212, 0.00172795, 0.00190931, 0.00197045, 0.00200446, 0.00201025, 0.00198355, 0.00191635", \
-            "0.00156751, 0.00157845, 0.00163103, 0.00177918, 0.00185976, 0.00192161, 0.00195355, 0.00194716, 0.0018936", \
-            "0.00176262, 0.00171789, 0.00168705, 0.00173177, 0.00179039, 0.00185266, 0.00189771, 0.0019077, 0.00186756", \
-            "0.00227005, 0.00214804, 0.0019825, 0.00184946, 0.00182676, 0.00183543, 0.00185808, 0.00186712, 0.00183542", \
-            "0.0034505, 0.00321234, 0.00283661, 0.00240599, 0.00222114, 0.00207781, 0.00198099, 0.00191588, 0.00184819", \
-            "0.00602927, 0.00563439, 0.00493294, 0.00400164, 0.00352713, 0.00308054, 0.00268829, 0.00237131, 0.00212004", \
-            "0.0114484, 0.0108658, 0.00972194, 0.00797356, 0.00699008, 0.00598769, 0.00500538, 0.0041059, 0.00333254" \
+            "0.00157748, 0.0017084, 0.00189138, 0.00203289, 0.00207413, 0.00210108, 0.00211815, 0.00212891, 0.00213493", \
+            "0.00150396, 0.00157405, 0.00173349, 0.00192516, 0.00199686, 0.00204833, 0.00208337, 0.00210542, 0.00211946", \
+            "0.00156819, 0.00158038, 0.00163657, 0.00179502, 0.00188617, 0.00196548, 0.00202667, 0.00206902, 0.00209671", \
+            "0.0017633, 0.00171982, 0.00169259, 0.00174761, 0.0018168, 0.00189653, 0.00197083, 0.00202956, 0.00207067", \
+            "0.00227073, 0.00214998, 0.00198804, 0.0018653, 0.00185317, 0.0018793, 0.0019312, 0.00198899, 0.00203853", \
+            "0.00345117, 0.00321428, 0.00284215, 0.00242183, 0.00224755, 0.00212168, 0.00205411, 0.00203775, 0.0020513", \
+            "0.00602995, 0.00563633, 0.00493847, 0.00401749, 0.00355354, 0.00312442, 0.00276141, 0.00249318, 0.00232315", \
+            "0.011449, 0.0108678, 0.00972748, 0.0079894, 0.00701648, 0.00603156, 0.0050785, 0.00422777, 0.00353566" \
             );
         }
         fall_power ("hapgem_power_8x9") {
           index_1 ("0.0186, 0.042388, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.00286, 0.008181, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00144867, 0.00160063, 0.00178141, 0.00188513, 0.00189527, 0.00187712, 0.00182352, 0.00171957, 0.00153782", \
-            "0.00133783, 0.00141993, 0.00161591, 0.00178827, 0.00182878, 0.00183288, 0.00179442, 0.00170025, 0.00152469", \
-            "0.00135285, 0.00138091, 0.00147131, 0.00165398, 0.00172489, 0.00175971, 0.00174646, 0.00167012, 0.0015052", \
-            "0.00152723, 0.00149382, 0.00149403, 0.00158232, 0.00164823, 0.00169461, 0.00169852, 0.00163794, 0.00148564", \
-            "0.00201361, 0.00189644, 0.00174656, 0.00165217, 0.00164878, 0.00166181, 0.00165856, 0.00160469, 0.00146131", \
-            "0.00317568, 0.00293475, 0.00255857, 0.00214541, 0.00197889, 0.00185179, 0.00175314, 0.00164576, 0.00147805", \
-            "0.0057387, 0.00533379, 0.00461345, 0.00366682, 0.00319599, 0.00276105, 0.0023788, 0.00204753, 0.00172587", \
-            "0.0111474, 0.0105469, 0.00936528, 0.00755397, 0.0065432, 0.00552815, 0.00454585, 0.00364527, 0.00283787" \
+            "0.00145023, 0.0016051, 0.00179418, 0.00192166, 0.00195615, 0.00197828, 0.00199211, 0.00200056, 0.00200614", \
+            "0.0013394, 0.00142439, 0.00162868, 0.0018248, 0.00188966, 0.00193403, 0.00196301, 0.00198124, 0.001993", \
+            "0.00135441, 0.00138537, 0.00148409, 0.00169051, 0.00178577, 0.00186087, 0.00191505, 0.00195111, 0.00197352", \
+            "0.00152879, 0.00149828, 0.0015068, 0.00161884, 0.00170911, 0.00179577, 0.00186711, 0.00191893, 0.00195396", \
+            "0.00201517, 0.0019009, 0.00175933, 0.00168869, 0.00170966, 0.00176297, 0.00182715, 0.00188568, 0.00192963", \
+            "0.00317724, 0.00293921, 0.00257134, 0.00218194, 0.00203977, 0.00195294, 0.00192173, 0.00192674, 0.00194636", \
+            "0.00574026, 0.00533826, 0.00462622, 0.00370335, 0.00325687, 0.00286221, 0.0025474, 0.00232852, 0.00219419", \
+            "0.011149, 0.0105514, 0.00937805, 0.0075905, 0.00660408, 0.00562931, 0.00471444, 0.00392625, 0.00330618" \
             );
         }
       }

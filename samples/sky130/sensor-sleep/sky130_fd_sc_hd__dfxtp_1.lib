@@ -3,15 +3,19 @@
  * Conventions (thresholds, units, index grids, limits) follow the kit's shipped Liberty sky130_fd_sc_hd__tt_025C_1v80.lib;
  * every value table comes from our simulations.
  * slew grid = shipped tt_025C_1v80 grid x 8.7020, the ratio of sky130_fd_sc_hd__inv_1 output transition (mean of rise and fall, input 0.122474, load 0.00952062) at 1 V to that at 1.8 V; input_net_transition index refined: 1 geometric point(s) in interval(s) 3, 4 (0 = first); input_net_transition index refined: 3 geometric point(s) in interval(s) 5 (0 = first); total_output_net_capacitance index refined: 1 geometric point(s) in interval(s) 0, 1, 2 (0 = first); total_output_net_capacitance index refined: 3 geometric point(s) in interval(s) 5 (0 = first); CI sample: sequential cells on the first point of every delay, power and hidden-power index and the first point of every constraint index only (fastest slews, smallest loads), not a library to sign off with.
- * Energy: the mean of the charge drawn from the supplies and returned to the grounds, times the supply
- * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
- * minus the load share of C*V^2 (0.005 on a rising output, 0.999 on a falling one:
- * the shipped sky130_fd_sc_hd__inv_1's rise_power and fall_power slopes against load).
- * Hidden power (internal_power on input pins, per `when`): energy per input edge, the supplies' reading
- * weighted 0.997 on the powered pins and 0.003 on the grounded ones (1 - the rising share,
- * the falling share), as the kit's output energies weigh them; leakage x window taken out.
+ * Energy (internal_power), as the kit's own tables book it (sky130's TOML [energy], reading "power"):
+ * the charge drawn from the powered pg_pins times their voltage,
+ * from the start of the input ramp to the start of the next ramp, less settled leakage x window, less C*V^2/2
+ * on every output edge; divided among the outputs that switch together.
+ * Hidden power (internal_power on input pins, per `when`): the same reading of an input edge that moves no output.
+ * A gate's output has one internal_power group per related pin, without `when`: the mean over the pin's
+ * sensitising side states (each state's own energies are in the measurement table). OpenSTA's report_power
+ * gives every group of a related pin the pin's whole weight where the output's function holds the pin (its
+ * Boolean difference; `when` is not read), so a group per side state, or one without `when` beside them, would
+ * count that pin more than once (measured against ngspice with random inputs, hapgem power-playback:
+ * sky130 o21ai_2 -5.84% with a group per side state, -1.03% with the mean).
  * leakage_power (per `when`): the power every source delivers into the cell in the held state (powered
- * pg_pins, and inputs held high: their gate current), gmin 1e-15 S; cell_leakage_power: their mean.
+ * pg_pins, and inputs held high: their gate current), gmin 1e-18 S; cell_leakage_power: their mean.
  * netlist view: extracted from the kit's layouts by magic 8.3.629 (device AD/AS/PD/PS, capacitance to ground and coupling)
  * Setup, hold, recovery, removal, min_pulse_width: bisection to 8.7 ps on a 10% clock-to-output delay pushout (as the shipped library's violation_delay_degrade_pct), or the output failing to switch, or glitching through its threshold where it should hold.
  */
@@ -81,38 +85,38 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00__ci_sample") {
   }
   cell ("sky130_fd_sc_hd__dfxtp_1") {
     area : 20.0192;
-    cell_leakage_power : 0.00014427;
+    cell_leakage_power : 0.000121439;
     leakage_power () {
       when : "!CLK&!D&!Q";
-      value : 0.000111321;
+      value : 9.02798e-05;
     }
     leakage_power () {
       when : "!CLK&!D&Q";
-      value : 0.000145848;
+      value : 0.000120084;
     }
     leakage_power () {
       when : "CLK&!D&!Q";
-      value : 0.000126394;
+      value : 9.96368e-05;
     }
     leakage_power () {
       when : "CLK&!D&Q";
-      value : 0.00017468;
+      value : 0.000154263;
     }
     leakage_power () {
       when : "!CLK&D&!Q";
-      value : 0.000171476;
+      value : 0.000143593;
     }
     leakage_power () {
       when : "!CLK&D&Q";
-      value : 0.000146249;
+      value : 0.000132503;
     }
     leakage_power () {
       when : "CLK&D&!Q";
-      value : 0.000133652;
+      value : 0.000106815;
     }
     leakage_power () {
       when : "CLK&D&Q";
-      value : 0.000144544;
+      value : 0.000124341;
     }
     pg_pin ("VPWR") {
       voltage_name : "VPWR";
@@ -147,22 +151,22 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00__ci_sample") {
         when : "!D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.08702");
-          values ("0.00524173");
+          values ("0.0052372");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.08702");
-          values ("0.00179583");
+          values ("0.0017999");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.08702");
-          values ("0.00499563");
+          values ("0.00499108");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.08702");
-          values ("0.00117431");
+          values ("0.00117852");
         }
       }
       timing () {
@@ -191,44 +195,44 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00__ci_sample") {
         when : "!CLK&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.08702");
-          values ("0.00402291");
+          values ("0.00401858");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.08702");
-          values ("0.00113564");
+          values ("0.00113992");
         }
       }
       internal_power () {
         when : "!CLK&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.08702");
-          values ("0.0037009");
+          values ("0.00369661");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.08702");
-          values ("0.00112592");
+          values ("0.0011302");
         }
       }
       internal_power () {
         when : "CLK&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.08702");
-          values ("1.14912e-05");
+          values ("7.13714e-06");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.08702");
-          values ("0.00166159");
+          values ("0.00166593");
         }
       }
       internal_power () {
         when : "CLK&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.08702");
-          values ("-2.40898e-05");
+          values ("-2.84273e-05");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.08702");
-          values ("0.0016946");
+          values ("0.00169895");
         }
       }
       timing () {
@@ -314,14 +318,14 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00__ci_sample") {
           index_1 ("0.08702");
           index_2 ("0.0005");
           values ( \
-            "0.0124289" \
+            "0.0115885" \
             );
         }
         fall_power ("hapgem_power_1x1") {
           index_1 ("0.08702");
           index_2 ("0.0005");
           values ( \
-            "0.0132" \
+            "0.0123653" \
             );
         }
       }

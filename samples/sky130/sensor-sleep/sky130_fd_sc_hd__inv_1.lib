@@ -3,15 +3,19 @@
  * Conventions (thresholds, units, index grids, limits) follow the kit's shipped Liberty sky130_fd_sc_hd__tt_025C_1v80.lib;
  * every value table comes from our simulations.
  * slew grid = shipped tt_025C_1v80 grid x 8.7020, the ratio of sky130_fd_sc_hd__inv_1 output transition (mean of rise and fall, input 0.122474, load 0.00952062) at 1 V to that at 1.8 V; input_net_transition index refined: 1 geometric point(s) in interval(s) 3, 4 (0 = first); input_net_transition index refined: 3 geometric point(s) in interval(s) 5 (0 = first); total_output_net_capacitance index refined: 1 geometric point(s) in interval(s) 0, 1, 2 (0 = first); total_output_net_capacitance index refined: 3 geometric point(s) in interval(s) 5 (0 = first)
- * Energy: the mean of the charge drawn from the supplies and returned to the grounds, times the supply
- * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
- * minus the load share of C*V^2 (0.005 on a rising output, 0.999 on a falling one:
- * the shipped sky130_fd_sc_hd__inv_1's rise_power and fall_power slopes against load).
- * Hidden power (internal_power on input pins, per `when`): energy per input edge, the supplies' reading
- * weighted 0.997 on the powered pins and 0.003 on the grounded ones (1 - the rising share,
- * the falling share), as the kit's output energies weigh them; leakage x window taken out.
+ * Energy (internal_power), as the kit's own tables book it (sky130's TOML [energy], reading "power"):
+ * the charge drawn from the powered pg_pins times their voltage,
+ * from the start of the input ramp to the start of the next ramp, less settled leakage x window, less C*V^2/2
+ * on every output edge; divided among the outputs that switch together.
+ * Hidden power (internal_power on input pins, per `when`): the same reading of an input edge that moves no output.
+ * A gate's output has one internal_power group per related pin, without `when`: the mean over the pin's
+ * sensitising side states (each state's own energies are in the measurement table). OpenSTA's report_power
+ * gives every group of a related pin the pin's whole weight where the output's function holds the pin (its
+ * Boolean difference; `when` is not read), so a group per side state, or one without `when` beside them, would
+ * count that pin more than once (measured against ngspice with random inputs, hapgem power-playback:
+ * sky130 o21ai_2 -5.84% with a group per side state, -1.03% with the mean).
  * leakage_power (per `when`): the power every source delivers into the cell in the held state (powered
- * pg_pins, and inputs held high: their gate current), gmin 1e-15 S; cell_leakage_power: their mean.
+ * pg_pins, and inputs held high: their gate current), gmin 1e-18 S; cell_leakage_power: their mean.
  * netlist view: extracted from the kit's layouts by magic 8.3.629 (device AD/AS/PD/PS, capacitance to ground and coupling)
  * Setup, hold, recovery, removal, min_pulse_width: bisection to 8.7 ps on a 10% clock-to-output delay pushout (as the shipped library's violation_delay_degrade_pct), or the output failing to switch, or glitching through its threshold where it should hold.
  */
@@ -67,14 +71,14 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00") {
   }
   cell ("sky130_fd_sc_hd__inv_1") {
     area : 3.7536;
-    cell_leakage_power : 2.77094e-05;
+    cell_leakage_power : 2.67043e-05;
     leakage_power () {
       when : "!A";
-      value : 5.14371e-05;
+      value : 5.04297e-05;
     }
     leakage_power () {
       when : "A";
-      value : 3.98162e-06;
+      value : 2.97895e-06;
     }
     pg_pin ("VPWR") {
       voltage_name : "VPWR";
@@ -191,36 +195,36 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00") {
           index_1 ("0.08702, 0.200587, 0.462363, 1.06577, 1.6181, 2.45667, 3.72982, 5.66277, 6.9775, 8.59746, 10.5935, 13.053");
           index_2 ("0.0005, 0.000817, 0.00133517, 0.002182, 0.00356533, 0.005826, 0.00952062, 0.0254232, 0.0678883, 0.086783, 0.110937, 0.141814, 0.181284");
           values ( \
-            "0.00112512, 0.00129001, 0.00155709, 0.00198915, 0.00268785, 0.00382033, 0.00566093, 0.0135506, 0.0345877, 0.0439462, 0.0559074, 0.0710987, 0.0882046", \
-            "0.00108993, 0.00125372, 0.00151988, 0.00195193, 0.00265261, 0.00378947, 0.00563606, 0.0135375, 0.0345817, 0.0439412, 0.0559033, 0.0710951, 0.0882052", \
-            "0.00105965, 0.00122224, 0.00148655, 0.00191617, 0.00261451, 0.00375053, 0.00559929, 0.0135125, 0.0345684, 0.0439301, 0.0558937, 0.0710874, 0.0881967", \
-            "0.00103911, 0.00120087, 0.00146363, 0.00189136, 0.002587, 0.00371966, 0.00556526, 0.0134803, 0.034549, 0.043914, 0.0558811, 0.0710781, 0.0882027", \
-            "0.00103022, 0.00119088, 0.00145361, 0.00188062, 0.0025754, 0.0037068, 0.00555066, 0.0134627, 0.0345349, 0.0439017, 0.0558705, 0.0710705, 0.0882022", \
-            "0.00102015, 0.00118155, 0.00144406, 0.00187057, 0.0025646, 0.00369497, 0.0055375, 0.0134458, 0.0345181, 0.0438862, 0.0558568, 0.0710589, 0.0881979", \
-            "0.00101325, 0.00117425, 0.00143477, 0.00186105, 0.00255445, 0.00368398, 0.00552541, 0.0134303, 0.0345, 0.0438684, 0.0558398, 0.0710461, 0.088209", \
-            "0.00100479, 0.00116533, 0.00142686, 0.00185263, 0.00254484, 0.00367381, 0.00551431, 0.0134165, 0.0344823, 0.0438503, 0.0558217, 0.0710311, 0.0882216", \
-            "0.00100099, 0.00116136, 0.00142266, 0.00184829, 0.00254043, 0.00366898, 0.00550909, 0.0134101, 0.034474, 0.0438415, 0.0558127, 0.0710244, 0.0882391", \
-            "0.000997356, 0.0011576, 0.0014187, 0.00184395, 0.00253644, 0.00366422, 0.00550407, 0.013404, 0.0344662, 0.0438331, 0.0558038, 0.0710176, 0.0882653", \
-            "0.000993952, 0.00115406, 0.00141496, 0.00183999, 0.0025321, 0.00366005, 0.00549923, 0.0133982, 0.0344587, 0.0438252, 0.0557956, 0.0710125, 0.0883087", \
-            "0.000990814, 0.00115075, 0.00141146, 0.00183623, 0.00252805, 0.00365572, 0.00549454, 0.0133926, 0.0344517, 0.0438177, 0.0557877, 0.071008, 0.088363" \
+            "0.00215421, 0.00232055, 0.00259003, 0.00302603, 0.00373124, 0.00487439, 0.0067325, 0.0146976, 0.0359363, 0.0453845, 0.0574585, 0.0726958, 0.0875598", \
+            "0.00211853, 0.00228369, 0.00255215, 0.00298808, 0.00369519, 0.00484269, 0.00670672, 0.0146835, 0.0359292, 0.0453784, 0.0574534, 0.0726913, 0.0875629", \
+            "0.00208732, 0.0022508, 0.00251727, 0.0029505, 0.00365511, 0.00480163, 0.00666781, 0.0146563, 0.0359136, 0.045365, 0.0574414, 0.0726814, 0.0875505", \
+            "0.00206778, 0.00223053, 0.0024956, 0.00292709, 0.00362906, 0.00477231, 0.00663533, 0.0146257, 0.0358959, 0.0453506, 0.0574308, 0.0726749, 0.0875722", \
+            "0.002059, 0.00222098, 0.00248606, 0.00291694, 0.00361816, 0.00476019, 0.00662147, 0.0146089, 0.0358827, 0.0453391, 0.0574209, 0.0726693, 0.0875792", \
+            "0.00204873, 0.00221198, 0.00247685, 0.0029073, 0.00360783, 0.00474885, 0.00660886, 0.0145925, 0.0358664, 0.0453242, 0.057408, 0.0726589, 0.0875814", \
+            "0.00204273, 0.00220545, 0.00246755, 0.00289804, 0.00359795, 0.00473814, 0.00659708, 0.0145774, 0.0358486, 0.0453067, 0.0573912, 0.0726488, 0.0876173", \
+            "0.00203416, 0.00219622, 0.00246028, 0.00289016, 0.00358842, 0.00472819, 0.00658619, 0.0145638, 0.0358312, 0.0452888, 0.0573734, 0.0726366, 0.0876592", \
+            "0.00203006, 0.00219194, 0.00245573, 0.00288551, 0.00358385, 0.00472315, 0.00658079, 0.0145572, 0.0358227, 0.0452799, 0.0573643, 0.0726322, 0.0877028", \
+            "0.00202673, 0.00218848, 0.00245203, 0.00288131, 0.00358049, 0.00471861, 0.00657609, 0.0145514, 0.0358152, 0.0452718, 0.0573556, 0.0726282, 0.0877646", \
+            "0.00202334, 0.00218493, 0.00244831, 0.00287733, 0.00357604, 0.00471475, 0.00657129, 0.0145457, 0.0358078, 0.0452639, 0.0573478, 0.0726267, 0.0878603", \
+            "0.0020202, 0.00218163, 0.0024448, 0.00287359, 0.00357198, 0.00471043, 0.0065666, 0.0145402, 0.0358008, 0.0452565, 0.05734, 0.0726264, 0.0879776" \
             );
         }
         fall_power ("hapgem_power_12x13") {
           index_1 ("0.08702, 0.200587, 0.462363, 1.06577, 1.6181, 2.45667, 3.72982, 5.66277, 6.9775, 8.59746, 10.5935, 13.053");
           index_2 ("0.0005, 0.000817, 0.00133517, 0.002182, 0.00356533, 0.005826, 0.00952062, 0.0254232, 0.0678883, 0.086783, 0.110937, 0.141814, 0.181284");
           values ( \
-            "0.00077696, 0.000622215, 0.000367293, -5.16699e-05, -0.000739029, -0.00186534, -0.00370864, -0.0116491, -0.0328578, -0.0422947, -0.0543586, -0.0697804, -0.0894942", \
-            "0.000740314, 0.000587563, 0.000344566, -6.83376e-05, -0.000753213, -0.00187669, -0.00371781, -0.0116553, -0.0328629, -0.0422997, -0.0543635, -0.0697853, -0.089499", \
-            "0.0007465, 0.000584743, 0.000325307, -9.70012e-05, -0.000806197, -0.00189875, -0.00374005, -0.0116695, -0.0328744, -0.0423109, -0.0543747, -0.0697958, -0.0895094", \
-            "0.00069338, 0.000548017, 0.000280963, -0.000140772, -0.000776191, -0.00190809, -0.00376085, -0.0116715, -0.0328709, -0.0423066, -0.0543694, -0.0697903, -0.0895037", \
-            "0.000659265, 0.000516498, 0.000266834, -0.00015298, -0.000813986, -0.00192333, -0.00376098, -0.0116765, -0.0328711, -0.0423061, -0.0543685, -0.0697886, -0.0895014", \
-            "0.000646783, 0.000494167, 0.000241449, -0.000164547, -0.000838614, -0.00194987, -0.00377288, -0.0116853, -0.032874, -0.0423081, -0.0543697, -0.0697895, -0.0895015", \
-            "0.000629101, 0.000475369, 0.000227034, -0.000184773, -0.000860544, -0.00197057, -0.00379566, -0.0116972, -0.0328799, -0.0423125, -0.0543731, -0.069792, -0.089503", \
-            "0.000614007, 0.000460439, 0.000210047, -0.000201988, -0.000879356, -0.00199105, -0.00381611, -0.0117128, -0.0328891, -0.04232, -0.054379, -0.0697962, -0.0895067", \
-            "0.000606514, 0.000453712, 0.000202566, -0.000210211, -0.000887697, -0.00200047, -0.00382634, -0.0117235, -0.0328951, -0.042325, -0.0543827, -0.0697996, -0.0895092", \
-            "0.000600116, 0.000446884, 0.000195401, -0.000217764, -0.000895985, -0.00200943, -0.00383608, -0.0117339, -0.032902, -0.0423309, -0.0543878, -0.0698037, -0.0895125", \
-            "0.000593999, 0.000440511, 0.000188653, -0.000224944, -0.000903763, -0.00201795, -0.00384536, -0.0117444, -0.0329088, -0.0423378, -0.0543938, -0.0698088, -0.0895166", \
-            "0.000588324, 0.000434607, 0.000182361, -0.000231756, -0.000911169, -0.00202604, -0.00385433, -0.0117549, -0.0329178, -0.0423448, -0.0544003, -0.0698142, -0.0895211" \
+            "-0.000249163, -0.000403408, -0.000658458, -0.00107753, -0.00176536, -0.00289266, -0.00473775, -0.0126865, -0.033918, -0.0433651, -0.0554419, -0.0708804, -0.0906153", \
+            "-0.000278897, -0.000431059, -0.000678757, -0.00109191, -0.00177665, -0.00290059, -0.00474309, -0.0126887, -0.0339189, -0.0433659, -0.0554426, -0.0708809, -0.0906157", \
+            "-0.000288664, -0.000447933, -0.000702725, -0.00111782, -0.00180351, -0.0029169, -0.00475486, -0.0126937, -0.0339209, -0.0433675, -0.0554439, -0.070882, -0.0906166", \
+            "-0.000340261, -0.000487434, -0.000743793, -0.00115834, -0.00182347, -0.00294066, -0.00477532, -0.0127032, -0.0339249, -0.0433708, -0.0554465, -0.0708841, -0.0906183", \
+            "-0.000367665, -0.000514437, -0.000762471, -0.0011765, -0.00184722, -0.00295915, -0.00478878, -0.0127111, -0.0339284, -0.0433735, -0.0554487, -0.0708858, -0.0906196", \
+            "-0.000382141, -0.000533632, -0.000785113, -0.00119392, -0.0018695, -0.00298065, -0.00480688, -0.0127223, -0.0339337, -0.0433778, -0.0554522, -0.0708886, -0.090622", \
+            "-0.000398802, -0.000551699, -0.000801508, -0.00121334, -0.00188977, -0.00300137, -0.00482748, -0.0127367, -0.0339409, -0.0433837, -0.055457, -0.0708925, -0.090625", \
+            "-0.000413684, -0.000566852, -0.000817865, -0.00123036, -0.00190822, -0.00302133, -0.00484832, -0.0127544, -0.0339511, -0.0433921, -0.0554639, -0.070898, -0.0906295", \
+            "-0.000420839, -0.000573846, -0.000825245, -0.00123842, -0.00191675, -0.00303071, -0.00485847, -0.0127643, -0.0339573, -0.0433974, -0.0554683, -0.0709017, -0.0906325", \
+            "-0.000427237, -0.000580651, -0.000832395, -0.00124599, -0.00192495, -0.00303963, -0.00486826, -0.0127746, -0.0339645, -0.0434036, -0.0554735, -0.070906, -0.090636", \
+            "-0.000433337, -0.000586963, -0.000839129, -0.00125318, -0.00193275, -0.00304814, -0.0048776, -0.0127851, -0.0339725, -0.0434106, -0.0554795, -0.0709111, -0.0906402", \
+            "-0.00043898, -0.000592818, -0.000845345, -0.00125996, -0.00194011, -0.00305618, -0.00488645, -0.0127956, -0.0339814, -0.0434185, -0.0554864, -0.0709169, -0.0906451" \
             );
         }
       }

@@ -3,15 +3,19 @@
  * Conventions (thresholds, units, index grids, limits) follow the kit's shipped Liberty sky130_fd_sc_hd__tt_025C_1v80.lib;
  * every value table comes from our simulations.
  * slew grid as shipped; input_net_transition index refined: 1 geometric point(s) in interval(s) 3, 4 (0 = first); input_net_transition index refined: 3 geometric point(s) in interval(s) 5 (0 = first); total_output_net_capacitance index refined: 1 geometric point(s) in interval(s) 0, 1, 2 (0 = first); total_output_net_capacitance index refined: 3 geometric point(s) in interval(s) 5 (0 = first); CI sample: sequential cells on the first point of every delay, power and hidden-power index and the first point of every constraint index only (fastest slews, smallest loads), not a library to sign off with.
- * Energy: the mean of the charge drawn from the supplies and returned to the grounds, times the supply
- * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
- * minus the load share of C*V^2 (0.005 on a rising output, 0.999 on a falling one:
- * the shipped sky130_fd_sc_hd__inv_1's rise_power and fall_power slopes against load).
- * Hidden power (internal_power on input pins, per `when`): energy per input edge, the supplies' reading
- * weighted 0.997 on the powered pins and 0.003 on the grounded ones (1 - the rising share,
- * the falling share), as the kit's output energies weigh them; leakage x window taken out.
+ * Energy (internal_power), as the kit's own tables book it (sky130's TOML [energy], reading "power"):
+ * the charge drawn from the powered pg_pins times their voltage,
+ * from the start of the input ramp to the start of the next ramp, less settled leakage x window, less C*V^2/2
+ * on every output edge; divided among the outputs that switch together.
+ * Hidden power (internal_power on input pins, per `when`): the same reading of an input edge that moves no output.
+ * A gate's output has one internal_power group per related pin, without `when`: the mean over the pin's
+ * sensitising side states (each state's own energies are in the measurement table). OpenSTA's report_power
+ * gives every group of a related pin the pin's whole weight where the output's function holds the pin (its
+ * Boolean difference; `when` is not read), so a group per side state, or one without `when` beside them, would
+ * count that pin more than once (measured against ngspice with random inputs, hapgem power-playback:
+ * sky130 o21ai_2 -5.84% with a group per side state, -1.03% with the mean).
  * leakage_power (per `when`): the power every source delivers into the cell in the held state (powered
- * pg_pins, and inputs held high: their gate current), gmin 1e-15 S; cell_leakage_power: their mean.
+ * pg_pins, and inputs held high: their gate current), gmin 1e-18 S; cell_leakage_power: their mean.
  * netlist view: extracted from the kit's layouts by magic 8.3.629 (device AD/AS/PD/PS, capacitance to ground and coupling)
  * Setup, hold, recovery, removal, min_pulse_width: bisection to 1 ps on a 10% clock-to-output delay pushout (as the shipped library's violation_delay_degrade_pct), or the output failing to switch, or glitching through its threshold where it should hold.
  */
@@ -81,38 +85,38 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
   }
   cell ("sky130_fd_sc_hd__dfxtp_1") {
     area : 20.0192;
-    cell_leakage_power : 0.0152816;
+    cell_leakage_power : 0.0152217;
     leakage_power () {
       when : "!CLK&!D&!Q";
-      value : 0.0165118;
+      value : 0.0164677;
     }
     leakage_power () {
       when : "!CLK&!D&Q";
-      value : 0.01247;
+      value : 0.0123991;
     }
     leakage_power () {
       when : "CLK&!D&!Q";
-      value : 0.0123812;
+      value : 0.0123164;
     }
     leakage_power () {
       when : "CLK&!D&Q";
-      value : 0.0101498;
+      value : 0.0100836;
     }
     leakage_power () {
       when : "!CLK&D&!Q";
-      value : 0.0181819;
+      value : 0.0181245;
     }
     leakage_power () {
       when : "!CLK&D&Q";
-      value : 0.0139407;
+      value : 0.0138926;
     }
     leakage_power () {
       when : "CLK&D&!Q";
-      value : 0.0205018;
+      value : 0.0204386;
     }
     leakage_power () {
       when : "CLK&D&Q";
-      value : 0.0181159;
+      value : 0.018051;
     }
     pg_pin ("VPWR") {
       voltage_name : "VPWR";
@@ -147,22 +151,22 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
         when : "!D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.0193289");
+          values ("0.0193124");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.0232697");
+          values ("0.0232862");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.0180423");
+          values ("0.0180258");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.0245812");
+          values ("0.0245977");
         }
       }
       timing () {
@@ -191,44 +195,44 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
         when : "!CLK&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.0134659");
+          values ("0.0134502");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.0173256");
+          values ("0.0173412");
         }
       }
       internal_power () {
         when : "!CLK&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.0128412");
+          values ("0.0128257");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.0174462");
+          values ("0.0174618");
         }
       }
       internal_power () {
         when : "CLK&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("-0.000158119");
+          values ("-0.000173734");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.00554363");
+          values ("0.00555929");
         }
       }
       internal_power () {
         when : "CLK&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("-0.000334476");
+          values ("-0.00035014");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.00565789");
+          values ("0.0056735");
         }
       }
       timing () {
@@ -314,14 +318,14 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
           index_1 ("0.01");
           index_2 ("0.0005");
           values ( \
-            "0.0414337" \
+            "0.0383218" \
             );
         }
         fall_power ("hapgem_power_1x1") {
           index_1 ("0.01");
           index_2 ("0.0005");
           values ( \
-            "0.0438568" \
+            "0.0407594" \
             );
         }
       }

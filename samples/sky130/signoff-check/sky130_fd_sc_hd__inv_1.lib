@@ -3,15 +3,19 @@
  * Conventions (thresholds, units, index grids, limits) follow the kit's shipped Liberty sky130_fd_sc_hd__tt_025C_1v80.lib;
  * every value table comes from our simulations.
  * slew grid as shipped; input_net_transition index refined: 1 geometric point(s) in interval(s) 3, 4 (0 = first); input_net_transition index refined: 3 geometric point(s) in interval(s) 5 (0 = first); total_output_net_capacitance index refined: 1 geometric point(s) in interval(s) 0, 1, 2 (0 = first); total_output_net_capacitance index refined: 3 geometric point(s) in interval(s) 5 (0 = first)
- * Energy: the mean of the charge drawn from the supplies and returned to the grounds, times the supply
- * voltage, from the start of the input ramp to the start of the next ramp, less settled leakage x window,
- * minus the load share of C*V^2 (0.005 on a rising output, 0.999 on a falling one:
- * the shipped sky130_fd_sc_hd__inv_1's rise_power and fall_power slopes against load).
- * Hidden power (internal_power on input pins, per `when`): energy per input edge, the supplies' reading
- * weighted 0.997 on the powered pins and 0.003 on the grounded ones (1 - the rising share,
- * the falling share), as the kit's output energies weigh them; leakage x window taken out.
+ * Energy (internal_power), as the kit's own tables book it (sky130's TOML [energy], reading "power"):
+ * the charge drawn from the powered pg_pins times their voltage,
+ * from the start of the input ramp to the start of the next ramp, less settled leakage x window, less C*V^2/2
+ * on every output edge; divided among the outputs that switch together.
+ * Hidden power (internal_power on input pins, per `when`): the same reading of an input edge that moves no output.
+ * A gate's output has one internal_power group per related pin, without `when`: the mean over the pin's
+ * sensitising side states (each state's own energies are in the measurement table). OpenSTA's report_power
+ * gives every group of a related pin the pin's whole weight where the output's function holds the pin (its
+ * Boolean difference; `when` is not read), so a group per side state, or one without `when` beside them, would
+ * count that pin more than once (measured against ngspice with random inputs, hapgem power-playback:
+ * sky130 o21ai_2 -5.84% with a group per side state, -1.03% with the mean).
  * leakage_power (per `when`): the power every source delivers into the cell in the held state (powered
- * pg_pins, and inputs held high: their gate current), gmin 1e-15 S; cell_leakage_power: their mean.
+ * pg_pins, and inputs held high: their gate current), gmin 1e-18 S; cell_leakage_power: their mean.
  * netlist view: extracted from the kit's layouts by magic 8.3.629 (device AD/AS/PD/PS, capacitance to ground and coupling)
  * Setup, hold, recovery, removal, min_pulse_width: bisection to 1 ps on a 10% clock-to-output delay pushout (as the shipped library's violation_delay_degrade_pct), or the output failing to switch, or glitching through its threshold where it should hold.
  */
@@ -67,14 +71,14 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80") {
   }
   cell ("sky130_fd_sc_hd__inv_1") {
     area : 3.7536;
-    cell_leakage_power : 0.00145957;
+    cell_leakage_power : 0.00145634;
     leakage_power () {
       when : "!A";
-      value : 0.000208132;
+      value : 0.000204913;
     }
     leakage_power () {
       when : "A";
-      value : 0.002711;
+      value : 0.00270776;
     }
     pg_pin ("VPWR") {
       voltage_name : "VPWR";
@@ -191,36 +195,36 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.185946, 0.282311, 0.428616, 0.650743, 0.801826, 0.987985, 1.21737, 1.5");
           index_2 ("0.0005, 0.000817, 0.00133517, 0.002182, 0.00356533, 0.005826, 0.00952062, 0.0254232, 0.0678883, 0.086783, 0.110937, 0.141814, 0.181284");
           values ( \
-            "0.00369884, 0.00426606, 0.00517425, 0.00662368, 0.00893764, 0.012651, 0.0186489, 0.0442533, 0.112431, 0.142752, 0.18143, 0.229897, 0.28533", \
-            "0.00347908, 0.0040331, 0.00493008, 0.00637739, 0.00870598, 0.012452, 0.0184929, 0.0441752, 0.112398, 0.142725, 0.181409, 0.229883, 0.285332", \
-            "0.00334077, 0.00387714, 0.00475132, 0.0061691, 0.00847166, 0.0122075, 0.0182636, 0.0440286, 0.112327, 0.142668, 0.181363, 0.229856, 0.285353", \
-            "0.00332487, 0.0038414, 0.00469073, 0.00607355, 0.00833587, 0.0120278, 0.0180469, 0.043816, 0.112199, 0.142561, 0.181277, 0.2298, 0.285361", \
-            "0.0033685, 0.00387906, 0.0047163, 0.0060866, 0.00832701, 0.0119916, 0.0179815, 0.043707, 0.112109, 0.142481, 0.18121, 0.229758, 0.285384", \
-            "0.00347511, 0.00397766, 0.00480201, 0.00615497, 0.00837364, 0.0120103, 0.0179661, 0.0436231, 0.112009, 0.142389, 0.181129, 0.229709, 0.285431", \
-            "0.00367903, 0.00417122, 0.00498082, 0.00631339, 0.00850541, 0.0121091, 0.0180251, 0.0435919, 0.111917, 0.142295, 0.181041, 0.229657, 0.285512", \
-            "0.00403933, 0.00451726, 0.00530737, 0.00661401, 0.00877257, 0.0123344, 0.0182008, 0.0436498, 0.111867, 0.142228, 0.18097, 0.229624, 0.285657", \
-            "0.00430645, 0.00477507, 0.00555249, 0.00684266, 0.0089805, 0.012517, 0.0183531, 0.0437292, 0.111872, 0.14222, 0.180953, 0.229629, 0.285801", \
-            "0.00465323, 0.0051105, 0.00587247, 0.00714275, 0.00925619, 0.0127633, 0.0185644, 0.0438558, 0.111909, 0.142237, 0.180957, 0.22966, 0.286006", \
-            "0.00510137, 0.00554484, 0.00628793, 0.00753398, 0.00961798, 0.0130905, 0.018851, 0.0440434, 0.111989, 0.142292, 0.180994, 0.229721, 0.28627", \
-            "0.00567796, 0.00610486, 0.00682504, 0.00804144, 0.0100895, 0.0135206, 0.0192336, 0.0443101, 0.112124, 0.142396, 0.181074, 0.229831, 0.286649" \
+            "0.00762172, 0.00819385, 0.00910999, 0.0105724, 0.0129076, 0.0166556, 0.0227101, 0.0485591, 0.11739, 0.147998, 0.186963, 0.234831, 0.283003", \
+            "0.00740019, 0.00795912, 0.00886407, 0.0103244, 0.0126742, 0.0164547, 0.0225523, 0.048479, 0.117354, 0.147969, 0.186941, 0.234818, 0.283018", \
+            "0.00725844, 0.00779952, 0.00868203, 0.0101129, 0.0124367, 0.0162073, 0.0223201, 0.0483294, 0.117281, 0.147909, 0.186894, 0.234799, 0.283089", \
+            "0.00725798, 0.00777981, 0.00863658, 0.0100309, 0.0123142, 0.0160408, 0.0221165, 0.0481299, 0.117166, 0.147815, 0.186823, 0.234772, 0.283175", \
+            "0.00730147, 0.00781701, 0.00866248, 0.0100459, 0.0123066, 0.0160051, 0.022052, 0.0480216, 0.117076, 0.147736, 0.186758, 0.234746, 0.283268", \
+            "0.00740797, 0.00791546, 0.00874782, 0.0101139, 0.012354, 0.016025, 0.0220369, 0.0479383, 0.116977, 0.147645, 0.18668, 0.23472, 0.283425", \
+            "0.00761213, 0.00810918, 0.00892677, 0.0102723, 0.0124858, 0.0161243, 0.0220967, 0.0479076, 0.116886, 0.147552, 0.186597, 0.234702, 0.283665", \
+            "0.00797116, 0.00845399, 0.00925211, 0.0105718, 0.0127517, 0.0163483, 0.0222717, 0.0479647, 0.116834, 0.147485, 0.18653, 0.234716, 0.284031", \
+            "0.00823855, 0.00871208, 0.0094975, 0.0108007, 0.0129599, 0.0165312, 0.0224242, 0.0480445, 0.11684, 0.147477, 0.186517, 0.234756, 0.284353", \
+            "0.00858552, 0.00904768, 0.00981764, 0.011101, 0.0132358, 0.0167776, 0.0226356, 0.0481715, 0.116878, 0.147493, 0.186525, 0.234829, 0.284783", \
+            "0.00903379, 0.00948215, 0.0102332, 0.0114923, 0.0135977, 0.017105, 0.0229223, 0.0483594, 0.116957, 0.14755, 0.186566, 0.234939, 0.285312", \
+            "0.00961098, 0.0100428, 0.0107709, 0.0120004, 0.0140697, 0.0175356, 0.0233054, 0.0486266, 0.117093, 0.147655, 0.186653, 0.23511, 0.286044" \
             );
         }
         fall_power ("hapgem_power_12x13") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.185946, 0.282311, 0.428616, 0.650743, 0.801826, 0.987985, 1.21737, 1.5");
           index_2 ("0.0005, 0.000817, 0.00133517, 0.002182, 0.00356533, 0.005826, 0.00952062, 0.0254232, 0.0678883, 0.086783, 0.110937, 0.141814, 0.181284");
           values ( \
-            "0.00254203, 0.00207015, 0.00128116, -3.68549e-05, -0.0022275, -0.00584728, -0.0117982, -0.0375013, -0.106207, -0.136782, -0.175868, -0.225834, -0.289706", \
-            "0.00230269, 0.00184717, 0.00107939, -0.000209524, -0.00236526, -0.00594938, -0.0118695, -0.0375332, -0.106222, -0.136795, -0.175879, -0.225843, -0.289713", \
-            "0.00207456, 0.00162857, 0.000865552, -0.000452449, -0.00259983, -0.00612918, -0.0120056, -0.0375989, -0.106252, -0.136819, -0.175899, -0.22586, -0.289728", \
-            "0.00192659, 0.00144424, 0.000635447, -0.000661596, -0.00281336, -0.00635035, -0.0122119, -0.0377112, -0.1063, -0.136856, -0.175929, -0.225882, -0.289745", \
-            "0.00192097, 0.00142213, 0.000604728, -0.000723027, -0.00289417, -0.00645703, -0.0123083, -0.0377919, -0.106339, -0.136889, -0.175954, -0.225903, -0.289761", \
-            "0.00198526, 0.00147413, 0.0006409, -0.000713662, -0.00291836, -0.00651498, -0.0123977, -0.0378826, -0.106392, -0.136931, -0.175989, -0.225931, -0.289784", \
-            "0.00215787, 0.00163134, 0.000775773, -0.000608173, -0.00285124, -0.0064933, -0.0124237, -0.0379582, -0.106451, -0.136983, -0.176032, -0.225967, -0.289812", \
-            "0.0025027, 0.00195478, 0.0010713, -0.000351221, -0.00264262, -0.00634329, -0.0123385, -0.0379858, -0.106505, -0.137031, -0.176075, -0.226004, -0.289843", \
-            "0.00276855, 0.00220916, 0.00130832, -0.000138299, -0.00245998, -0.0061968, -0.0122326, -0.0379604, -0.106518, -0.137047, -0.176092, -0.226019, -0.289857", \
-            "0.00312058, 0.00254726, 0.00162639, 0.00015235, -0.00220494, -0.0059839, -0.0120677, -0.0378946, -0.106514, -0.137051, -0.176098, -0.226027, -0.289865", \
-            "0.00358048, 0.00299145, 0.00204781, 0.000542053, -0.00185644, -0.00568576, -0.0118267, -0.037774, -0.106483, -0.137032, -0.176088, -0.226022, -0.289864", \
-            "0.00417472, 0.00356842, 0.00259934, 0.00105759, -0.0013888, -0.00527754, -0.0114867, -0.0375808, -0.106412, -0.136981, -0.176051, -0.225997, -0.289847" \
+            "-0.0013832, -0.00185554, -0.00264517, -0.00396433, -0.0061571, -0.00978062, -0.0157378, -0.0414685, -0.110248, -0.140856, -0.179984, -0.230004, -0.293945", \
+            "-0.00162279, -0.00208166, -0.00284965, -0.00414069, -0.0062984, -0.00988648, -0.0158127, -0.0415037, -0.110267, -0.140872, -0.179998, -0.230016, -0.293955", \
+            "-0.00185581, -0.00231215, -0.00307662, -0.00437311, -0.00651082, -0.0100566, -0.0159389, -0.0415592, -0.110286, -0.140886, -0.180008, -0.230022, -0.293959", \
+            "-0.00200466, -0.00248479, -0.00328763, -0.00459351, -0.00674586, -0.0102901, -0.0161439, -0.0416757, -0.110338, -0.140928, -0.180042, -0.23005, -0.293981", \
+            "-0.00200801, -0.00250429, -0.0033226, -0.00465047, -0.006825, -0.0103922, -0.0162532, -0.0417579, -0.11038, -0.140962, -0.180069, -0.230072, -0.293998", \
+            "-0.00194279, -0.00245266, -0.00328701, -0.00464159, -0.00685022, -0.0104503, -0.0163394, -0.0418496, -0.110433, -0.141006, -0.180105, -0.230101, -0.294022", \
+            "-0.00176807, -0.00229589, -0.00315188, -0.00453721, -0.00678281, -0.0104288, -0.0163654, -0.0419281, -0.110493, -0.141058, -0.180149, -0.230137, -0.294052", \
+            "-0.00142344, -0.00197204, -0.00285645, -0.00428047, -0.00657418, -0.0102788, -0.0162803, -0.0419555, -0.110547, -0.141107, -0.180193, -0.230175, -0.294084", \
+            "-0.00115766, -0.00171756, -0.00261925, -0.00406752, -0.00639164, -0.0101321, -0.0161744, -0.0419301, -0.110561, -0.141124, -0.180209, -0.230191, -0.294098", \
+            "-0.000805671, -0.00137952, -0.00230129, -0.00377683, -0.00613654, -0.00991939, -0.0160097, -0.0418642, -0.110558, -0.141127, -0.180216, -0.230199, -0.294106", \
+            "-0.000345765, -0.000935339, -0.00187985, -0.00338712, -0.00578794, -0.00962125, -0.0157686, -0.0417437, -0.110527, -0.141109, -0.180206, -0.230195, -0.294105", \
+            "0.000248499, -0.000358334, -0.00132833, -0.00287155, -0.0053204, -0.00921301, -0.0154286, -0.0415504, -0.110456, -0.141057, -0.18017, -0.230169, -0.294087" \
             );
         }
       }

@@ -65,7 +65,8 @@ per kit and operating condition `inv_1` on its full grids and the flop (`sky130_
 header). Each file's header comment says how it was made (conditions, grids, slew scale, criteria).
 `tests/test_samples.py` reads them in OpenSTA and Yosys and allows no warning.
 
-Outputs go to `build/lib/` (per-cell files in `build/lib/<kit>/<corner>/`, merged libraries beside them,
+Outputs go to `build/lib/` (per-cell files in `build/lib/<kit>/<corner>/`, each with the writer's input beside it:
+measurement table, description and header, `--tables`, which `compare` reads; merged libraries beside them,
 `build/lib/summary.md`); rendered decks and ngspice logs to `build/decks/`; the result cache to `cache/`.
 All three are git-ignored. Other targets: `make bench` (what the default run costs, accounted, into
 `reports/performance.md`: per kit and condition decks, parts, processes, CPU by kind, pool busy share,
@@ -101,9 +102,16 @@ hapgem design RTL.v ... --top TOP --kit K [--corner SHIPPED] [--clock-period NS]
     # the design mapped onto the kit's library, missing cells characterised, OpenSTA with the kit's
     # library and with ours; prints `total_power kit= ours= error=` and `worst_arrival ...`
 hapgem playback LIB --kit K --corner C [--cells ...] [--check]   # estimate's figures vs ngspice
+hapgem power-playback LIB --kit K --corner C --cell CELL [--cycles N] [--activity A] [--seed S] [--slew NS]
+                    [--load PF] [--independent] [--kit-liberty] [--whenless-copy] [--jobs N] [--check]
+    # one cell's report_power against ngspice with random inputs: `total_power spice= sta= error=`
 hapgem compare LIB|DIR ... --kit K --corner SHIPPED [--report MD] [--check]   # vs the kit's tables of that corner
 hapgem compare DIR ... --kit K --corner SHIPPED --timing-report MD   # sequential timing vs shipped
 hapgem verify LIB|DIR ... --kit K --corner C [--jobs N] [--netlist F]   # re-simulate grid and off-grid points
+hapgem leakage LIB|DIR ... --kit K --corner C [--cells ...] [--report MD] [--check] [--jobs N]
+    # every leakage_power state against an independent DC run of the same netlist (2% per state, no
+    # floor; its own deck, gmin 1e-20 S), split by source: VPWR, VPB / VDD, ground pins, inputs, and
+    # igidl + igisl of the transistors on the body pin; the kit's value beside (reports/leakage_split.md)
 hapgem paths [--kits K ...]                                  # whole paths: OpenSTA vs ngspice
 hapgem power-study [--kits K ...]                            # internal-energy conventions
 hapgem view-study --kit K --lib VIEW=DIR ... [--pin-cap COMB SEQ]   # netlist views side by side (issue 11)
@@ -182,15 +190,22 @@ against `tests/golden/*.lib`, so that a change of format shows as a diff.
   `function`, a minimal sum of products) and the current of every supply and input source (hence one
   `leakage_power` with `when` per state, and `cell_leakage_power`, their mean). Leakage is the power
   every source delivers into the cell: the powered pg_pins (`primary_power`, `nwell`: the PMOS body
-  current counts) and the inputs held high (sg13g2's gate current), with `gmin` 1e-15 S in the leakage
+  current counts) and the inputs held high (sg13g2's gate current), with `gmin` 1e-18 S in the leakage
   decks, since ngspice's default 1e-12 S across every junction outweighs sky130's picoamperes
   (reports/leakage_study.md). An input is related to
   an output under every side-input state in which flipping it flips the output; `timing_sense` follows
   from the function and is confirmed by the simulated edge (the `meas` looks for the output edge the
   function predicts; if it is not there the run fails). Where several side states sensitise an arc,
   all are characterised: the worst (largest mean delay) is the default `timing` group, the others carry
-  `when` and `sdf_cond`; `internal_power` then has one group per side state with `when`. Input toggles
-  that switch no output give hidden power: `internal_power` on the input pin with `when`.
+  `when` and `sdf_cond`. `internal_power` has one group per related pin, without `when`: the mean over
+  the pin's sensitising side states (their own energies stay in the measurement table). That is what
+  OpenSTA's `report_power` reads right: it gives every group of a related pin the pin's whole weight
+  where the function holds the pin (its Boolean difference; `when` unread) and normalises over all the
+  output's groups, so a pin written as three `when` groups counted three times (issue 19, `hapgem
+  power-playback` against a transistor-level run: sky130 `o21ai_2` −5.84% with a group per side state,
+  −1.03% with the mean; a group without `when` beside `when` groups counts once more, `xor2_1` −1.06% →
+  −3.40%). Input toggles that switch no output give hidden power: `internal_power` on the input pin
+  with `when`.
 - **Grids and limits** are each cell's own, read from the kit's shipped Liberty (`index_1`/`index_2` per
   table kind, `max_transition`, `max_capacitance`), with index points added where the off-grid check
   measured more than 5% error (`[[refine]]` in `kit/kits/*.toml`, stated in each library's header): sky130
@@ -202,22 +217,21 @@ against `tests/golden/*.lib`, so that a change of format shows as a diff.
   library's `input_threshold_pct_*` and `output_threshold_pct_*`; transition between
   `slew_lower/upper_threshold_pct_*`, divided by `slew_derate_from_library`; the input is a linear
   full-swing ramp whose threshold-to-threshold time is the index value times the derate.
-- **Energy** (`internal_power`, in voltage_unit × capacitive_load_unit), chosen by the internal-power
-  study (`reports/internal_power_study.md`): each transient has two windows, the input rising then
-  falling. Supply-integration window: from the start of the input ramp to the start of the next ramp
-  (long enough for the output to settle, which is checked). The energy is the mean of the charge drawn
-  from the powered supply sources (`primary_power`, `nwell`) and the charge returned to the grounded ones
-  (`primary_ground`, `pwell`), times the supply voltage, each less its settled current at the window's
-  end times the window (leakage), minus the load's share of C·V² on that edge. The shares are read from
-  the kit's own tables (slopes of the shipped `inv_1` `rise_power` and `fall_power` against load, over
-  V²; the mean reading grows by C·V²/2 per edge, so share = 0.5 − slope): sky130 takes out about 0 on a
-  rising and all of C·V² on a falling output, sg13g2 half on each. Against the shipped tables this gave
-  median errors of 8% / 7% (sky130 rise / fall) and 15% / 12% (sg13g2), where the VDD-only reading
-  gave 9% / 30% and 109% / 106%. Where one toggle switches two outputs (`fa_1`), the internal energy is
-  split equally between them. Hidden power (no output moves, so no load term) reads the supplies with
-  the weights these shares stand for: w on the powered pins, 1 − w on the grounded ones, w = 1 − rising
-  share = falling share (sky130 0.997, its power pins; sg13g2 0.500); the plain mean put sky130's
-  hidden power 90% off (reports/hidden_power_study.md).
+- **Energy** (`internal_power`, in voltage_unit × capacitive_load_unit), as each kit's own tables book it
+  (issue 19; the kit's TOML `[energy]` says which, with the measurement behind it, and every library
+  header states it): each transient has two windows, the input rising then falling, each from the start
+  of the input ramp to the start of the next ramp (long enough for the output to settle, which is
+  checked). sky130 (`reading = "power"`) books the charge drawn from the powered pins (VPWR + VPB) times
+  the supply; sg13g2 (`reading = "mean"`) the mean of that and the charge returned to the grounded pins
+  (VSS). Each pin less its settled current at the window's end times the window (leakage); then C·V²/2
+  of the external load is taken out of every output edge, rising or falling. No share is fitted from a
+  kit's table: `tests/test_power.py` checks the convention against the kits' tables instead, by the
+  slope of every gate's `rise_power` and `fall_power` against load (sky130 +0.496 / −0.496 V², what the
+  powered pins less C·V²/2 give, ±0.5; sg13g2 −0.001 / −0.001, what the mean less C·V²/2 gives, 0).
+  Over a whole rise-and-fall cycle both readings are the energy the supplies deliver, so rise + fall +
+  C·V² is the cycle's energy whichever reading a kit uses. Where one toggle switches two outputs
+  (`fa_1`), the internal energy is split equally between them. Hidden power (no output moves, so no
+  load term) is the same reading of the input's window.
 - **Pin capacitance** by charge integration: the charge through the input source during the input
   ramp of each window, at the middle slew and smallest load of the pin's default arc, over the supply
   voltage (`rise_capacitance`, `fall_capacitance`, `capacitance` their mean). The whole window also
@@ -225,6 +239,29 @@ against `tests/golden/*.lib`, so that a change of format shows as a diff.
   (`reports/extraction.md`) chose the ramp on every default cell of both kits.
 - **Liberty** also carries `pg_pin` groups (`voltage_name`, `pg_type`), `related_power_pin`/
   `related_ground_pin` on every pin, `voltage_map`, `area` from the kit's LEF.
+
+## Comparing with the kits' tables
+
+`hapgem compare` holds every table of ours against the kit's table of the same arc (cell, pin,
+related_pin, timing_type, `when` as a set of input states), the kit's looked up as OpenSTA does.
+- Relative error = (ours − kit) / max(|kit|, floor). The floors sit below the quantities they guard
+  (issue 19): time 1 ps, energy 0.01 fJ, capacitance 0.01 fF, leakage 0.01 pW. The report shows each
+  median with and without the floors, how many points a floor touched, and the absolute difference
+  (ps, fJ, fF, pW) beside every relative error, since the kits' energy tables cross zero.
+  `--check` fails on a median over its bound and on a bounded arc type with no point compared.
+- Energy per sensitisation: our Liberty's group averages the side states of a related pin, the
+  kits' tables do not, so compare reads our per-state energies from the measurement table beside the
+  Liberty file (`hapgem characterize --tables` into the `--out` folder, as `make` and CI do). sg13g2
+  ships a group per state with `when` (held against ours exactly). sky130 ships one group without
+  `when` per related pin: of a unate pin it is held against our mean; of a non-unate pin against one
+  sensitisation, found from the kit's `function` alone, never from its numbers
+  (`compare.described_side`): the one with the most side inputs high, the last in the kit's pin order
+  where several tie. Measured on the kit's tables: that is `xor2_1`'s and `xnor2_1`'s state (the other
+  input high, both edges; the other state is 33-200% off); of 32 non-unate tables of nine cells
+  (`xor2`, `xnor2`, `xor3`, `xnor3`, `mux2`, `mux2i`) 17 lie within 15% of the state it names, and no
+  other rule from the function and the sense did better (the kit's mux `S` tables follow, edge by
+  edge, the state in which `S` rises; its `xor3` tables no single state). A `when` group of ours the
+  kit does not ship is reported apart, against the kit's default group, never in the figures.
 
 ## Sequential cells
 
@@ -310,7 +347,8 @@ What is held (each test prints its figure and bound; `-rA` shows them):
   and a narrower device; pins mapped by name; a cell that failed the check is named with the reason;
   every written library's header states the view and magic's version.
 - `test_accuracy.py`: median error against the shipped tables, per kit and arc type (delay and slew
-  10%, issue 11's bound for extracted netlists, sky130 `cell_rise` marked `gap()`; internal power 35%); worst error at points the grid never saw (`hapgem verify` on the inverter and NAND2: 5% or
+  10%, issue 11's bound for extracted netlists, sky130 `cell_rise` marked `gap()`; internal power 15%,
+  issue 19's); worst error at points the grid never saw (`hapgem verify` on the inverter and NAND2: 5% or
   1 ps); a six-stage path of those cells in OpenSTA against ngspice (10%, `tests/cases/ci_path_*`);
   faults planted in a copy of a written library caught on their arcs.
 - `test_sequential.py`: the spec model and a wrong spec refused; the Liberty groups (`ff`, `latch`,
@@ -343,8 +381,17 @@ What is held (each test prints its figure and bound; `-rA` shows them):
 - `test_power.py` (issue 11): medians of `leakage_power`, `cell_leakage_power` and hidden power
   against the shipped tables on both samples (25%; a figure with a row in `GAPS.md` is marked
   `gap("id")`, strictly, so the test fails once it is met); sky130 inv_1 `!A` leakage free of gmin;
-  sg13g2 nand2_1 `A&B` with its inputs' gate current (10%); the leakage decks' gmin; the hidden-power
-  weighting read from each kit (sky130 1, sg13g2 0.5).
+  sg13g2 nand2_1 `A&B` with its inputs' gate current (10%); the leakage decks' gmin. Issue 19: each
+  kit's energy reading (its TOML `[energy]`) against the slopes of every gate table of its Liberty (and
+  the other reading refused); the fall_power check fed the kit's own tables ×1.16 / ×0.84 (fail) and
+  ×1.14 / ×0.86 (pass); `--check` failing an arc type with no data; the floors under 1% of the kits'
+  values; sky130 `xor2_1`'s energies of the sensitisation the kit describes within 1 fJ of the kit's on
+  the sample's grid (`gap()`: 1.47 fJ), the 1 fJ gate fed the kit's tables shifted by ±1.01 / ±0.99 fJ.
+- `test_leakage.py` (issue 19): every `leakage_power` state of the sample within 2% of an independent
+  DC simulation (`hapgem leakage`, its own deck and reduction), with values ×1.021 / ×0.979 caught;
+  sky130 `nor3_1`'s C-high states carried by VPB, the PMOS's GIDL (`igidl` + `igisl`).
+- `test_activity.py` (issue 19): `hapgem power-playback`, one cell with random inputs in ngspice
+  against OpenSTA `report_power` on our Liberty (5%; energies scaled to land 5.5% high and low caught).
 - `test_corners.py` (issue 15): every shipped condition of `corners.toml` is the kit's own (its
   Liberty at the same supply and temperature, its process section in the model include); the low
   supply at tt, at ss hot and at ff cold; library names by process, voltage and temperature; a

@@ -53,7 +53,9 @@ The committed `reports/accuracy/compare_sky130.md` (written before this study) g
 1. **gmin.** ngspice puts 1e-12 S across every junction: 1.8 pA at 1.8 V. sky130 channel leakage
    is 0.03-0.3 pA in many states, so gmin set the answer: inv_1 with A=0 read 3.46 pW (VPWR 1.92 pA
    flowing to VNB through the gmin of the off NMOS drain) against 0.196 pW shipped; with 1e-15 it
-   reads 0.225 pW. 1e-15 and 1e-18 agree to 1% on every state (table), so 1e-15 is converged. The
+   reads 0.225 pW. 1e-15 and 1e-18 agree to 1% in the medians (table), so 1e-15 was taken as converged;
+   per state it is not (issue 19, reports/leakage_split.md: sky130 nand2_1 !A&!B +19.6% at 1e-15), and the
+   engine now uses 1e-18. The
    leakage decks (DC and sequential) set `gmin=1e-15` (`measure.LEAKAGE_GMIN`); the transient decks
    keep the default, since their leakage is subtracted in the same deck. sg13g2's PSP devices do not
    take gmin across their junctions: no change there.

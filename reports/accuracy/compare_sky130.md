@@ -1,195 +1,199 @@
 ## sky130 signoff-check: ours against the shipped tables
 
-19320 points in 11 cells; relative error = (ours - shipped) / max(|shipped|, floor), floors time 1e-12, energy 1e-15, cap 1e-16, leakage 1e-11 (SI). Arcs matched on the same `when`; 19032 points of our `when` arcs that the kit does not ship are in the second table, 18 tables had no shipped counterpart at all.
+22458 points in 11 cells; relative error = (ours - shipped) / max(|shipped|, floor), floors time 1e-12, energy 1e-17, cap 1e-17, leakage 1e-14 (SI), each below the quantity it guards; the median without floors and the absolute difference stand beside it. Arcs matched on the same `when`; 1248 points of our `when` groups held against a kit table without `when` of the sensitisation it describes (README, 'Comparing with the kits' tables'); 17784 points of our `when` arcs that the kit does not ship are in the second table, 0 tables had no shipped counterpart at all.
 
-| arc type | count | median | p90 | worst | floor used | bound (median) | worst point |
-|---|---:|---:|---:|---:|---:|---:|---|
-| cell_rise | 2496 | 12.6% | 93.6% | 194.6% | 0 | 25.0% ok | sky130_fd_sc_hd__fa_1 pin SUM related_pin B timing_type combinational table cell_rise at input_transition=1.5e-09 total_output_net_capacitance=5e-16 |
-| cell_fall | 2496 | 14.8% | 40.2% | -629.0% | 0 | 25.0% ok | sky130_fd_sc_hd__o21ai_2 pin Y related_pin A2 timing_type combinational table cell_fall at input_transition=1.5e-09 total_output_net_capacitance=5e-16 |
-| rise_transition | 2496 | 10.0% | 25.0% | -57.1% | 0 | 25.0% ok | sky130_fd_sc_hd__fa_1 pin SUM related_pin CIN timing_type combinational table rise_transition at input_transition=1.5e-09 total_output_net_capacitance=5e-16 |
-| fall_transition | 2496 | 11.5% | 36.5% | -63.1% | 0 | 25.0% ok | sky130_fd_sc_hd__fa_1 pin SUM related_pin CIN timing_type combinational table fall_transition at input_transition=1.5e-09 total_output_net_capacitance=5e-16 |
-| internal_power rise_power | 1872 | 6.6% | 35.6% | -72.9% | 0 | 35.0% ok | sky130_fd_sc_hd__inv_1 pin Y related_pin A table rise_power at input_transition=5.313e-11 total_output_net_capacitance=5e-16 |
-| internal_power fall_power | 1872 | 7.5% | 70.7% | -714.8% | 67 | 35.0% ok | sky130_fd_sc_hd__buf_1 pin X related_pin A table fall_power at input_transition=1.5e-09 total_output_net_capacitance=8.063e-15 |
-| hidden_power | 1372 | 90.2% | 305.1% | 1505.2% | 142 |  | sky130_fd_sc_hd__sdfxtp_1 pin SCE when "!CLK&!D&SCD&!Q" table rise_power at input_transition=1.5e-09 |
-| leakage_power | 78 | 467.8% | 620.4% | 697.3% | 66 |  | sky130_fd_sc_hd__sdfxtp_1 when "!CLK&D&!SCD&SCE&!Q" table leakage_power |
-| cell_leakage_power | 11 | 287.3% | 507.4% | 607.1% | 10 |  | sky130_fd_sc_hd__sdfxtp_1 table cell_leakage_power |
-| pin capacitance | 78 | 24.9% | 38.6% | -44.5% | 0 |  | sky130_fd_sc_hd__fa_1 pin B table rise_capacitance |
-| clock_to_gclk cell_fall | 312 | 10.8% | 18.9% | -30.1% | 0 |  | sky130_fd_sc_hd__dlclkp_1 pin GCLK related_pin CLK timing_type combinational table cell_fall at input_transition=1e-11 total_output_net_capacitance=5e-16 |
-| clock_to_gclk cell_rise | 312 | 14.5% | 25.7% | -35.3% | 0 |  | sky130_fd_sc_hd__dlclkp_1 pin GCLK related_pin CLK timing_type combinational table cell_rise at input_transition=1.5e-09 total_output_net_capacitance=5e-16 |
-| clock_to_gclk fall_transition | 312 | 10.4% | 23.1% | -38.9% | 0 |  | sky130_fd_sc_hd__dlclkp_1 pin GCLK related_pin CLK timing_type combinational table fall_transition at input_transition=1e-11 total_output_net_capacitance=5e-16 |
-| clock_to_gclk rise_transition | 312 | 7.5% | 22.0% | -35.8% | 0 |  | sky130_fd_sc_hd__dlclkp_1 pin GCLK related_pin CLK timing_type combinational table rise_transition at input_transition=1e-11 total_output_net_capacitance=5e-16 |
-| clock_to_q cell_fall | 312 | 37.7% | 44.0% | -49.6% | 0 |  | sky130_fd_sc_hd__sdfxtp_1 pin Q related_pin CLK timing_type rising_edge table cell_fall at input_transition=1.5e-09 total_output_net_capacitance=5e-16 |
-| clock_to_q cell_rise | 312 | 29.5% | 39.1% | -45.2% | 0 |  | sky130_fd_sc_hd__sdfxtp_1 pin Q related_pin CLK timing_type rising_edge table cell_rise at input_transition=1.5e-09 total_output_net_capacitance=5e-16 |
-| clock_to_q fall_transition | 312 | 15.4% | 32.3% | -38.2% | 0 |  | sky130_fd_sc_hd__sdfxtp_1 pin Q related_pin CLK timing_type rising_edge table fall_transition at input_transition=1e-11 total_output_net_capacitance=5e-16 |
-| clock_to_q rise_transition | 312 | 13.9% | 31.5% | -38.3% | 0 |  | sky130_fd_sc_hd__sdfxtp_1 pin Q related_pin CLK timing_type rising_edge table rise_transition at input_transition=1e-11 total_output_net_capacitance=5e-16 |
-| d_to_q cell_fall | 156 | 15.0% | 24.8% | -28.9% | 0 |  | sky130_fd_sc_hd__dlxtp_1 pin Q related_pin D timing_type combinational table cell_fall at input_transition=1e-11 total_output_net_capacitance=5e-16 |
-| d_to_q cell_rise | 156 | 22.9% | 33.4% | -40.3% | 0 |  | sky130_fd_sc_hd__dlxtp_1 pin Q related_pin D timing_type combinational table cell_rise at input_transition=1.5e-09 total_output_net_capacitance=5e-16 |
-| d_to_q fall_transition | 156 | 14.5% | 29.9% | -34.8% | 0 |  | sky130_fd_sc_hd__dlxtp_1 pin Q related_pin D timing_type combinational table fall_transition at input_transition=1e-11 total_output_net_capacitance=5e-16 |
-| d_to_q rise_transition | 156 | 12.6% | 30.6% | -37.3% | 0 |  | sky130_fd_sc_hd__dlxtp_1 pin Q related_pin D timing_type combinational table rise_transition at input_transition=1e-11 total_output_net_capacitance=5e-16 |
-| enable_to_q cell_fall | 156 | 34.4% | 42.0% | -48.7% | 0 |  | sky130_fd_sc_hd__dlxtp_1 pin Q related_pin GATE timing_type rising_edge table cell_fall at input_transition=1.5e-09 total_output_net_capacitance=5e-16 |
-| enable_to_q cell_rise | 156 | 25.7% | 35.6% | -41.8% | 0 |  | sky130_fd_sc_hd__dlxtp_1 pin Q related_pin GATE timing_type rising_edge table cell_rise at input_transition=1.5e-09 total_output_net_capacitance=5e-16 |
-| enable_to_q fall_transition | 156 | 14.8% | 30.8% | -36.2% | 0 |  | sky130_fd_sc_hd__dlxtp_1 pin Q related_pin GATE timing_type rising_edge table fall_transition at input_transition=1e-11 total_output_net_capacitance=5e-16 |
-| enable_to_q rise_transition | 156 | 12.6% | 30.3% | -36.4% | 0 |  | sky130_fd_sc_hd__dlxtp_1 pin Q related_pin GATE timing_type rising_edge table rise_transition at input_transition=1e-11 total_output_net_capacitance=5e-16 |
-| hold_falling fall_constraint | 9 | 10.2% | 204.3% | -722.8% | 0 |  | sky130_fd_sc_hd__dlxtp_1 pin D related_pin GATE timing_type hold_falling table fall_constraint at related_pin_transition=1.5e-09 constrained_pin_transition=1.5e-09 |
-| hold_falling rise_constraint | 9 | 44.9% | 360.5% | 1345.3% | 0 |  | sky130_fd_sc_hd__dlxtp_1 pin D related_pin GATE timing_type hold_falling table rise_constraint at related_pin_transition=1.5e-09 constrained_pin_transition=1e-11 |
-| hold_rising fall_constraint | 63 | 20.9% | 154.9% | -3221.7% | 0 |  | sky130_fd_sc_hd__sdfxtp_1 pin SCD related_pin CLK timing_type hold_rising table fall_constraint at related_pin_transition=1.5e-09 constrained_pin_transition=1e-11 |
-| hold_rising rise_constraint | 63 | 32.1% | 305.4% | -2774.7% | 0 |  | sky130_fd_sc_hd__sdlclkp_2 pin GATE related_pin CLK timing_type hold_rising table rise_constraint at related_pin_transition=5e-10 constrained_pin_transition=1e-11 |
-| min_pulse_width fall_constraint | 12 | 0.0% | 36.4% | -40.3% | 0 |  | sky130_fd_sc_hd__sdfxtp_1 pin CLK related_pin CLK timing_type min_pulse_width table fall_constraint at related_pin_transition=1e-11 |
-| min_pulse_width rise_constraint | 9 | 0.0% | 69.4% | -71.6% | 0 |  | sky130_fd_sc_hd__dlxtp_1 pin GATE related_pin GATE timing_type min_pulse_width table rise_constraint at related_pin_transition=1e-11 |
-| setup_falling fall_constraint | 9 | 6.1% | 33.7% | 118.6% | 0 |  | sky130_fd_sc_hd__dlxtp_1 pin D related_pin GATE timing_type setup_falling table fall_constraint at related_pin_transition=1.5e-09 constrained_pin_transition=1.5e-09 |
-| setup_falling rise_constraint | 9 | 44.0% | 61.3% | -74.7% | 0 |  | sky130_fd_sc_hd__dlxtp_1 pin D related_pin GATE timing_type setup_falling table rise_constraint at related_pin_transition=1.5e-09 constrained_pin_transition=1.5e-09 |
-| setup_rising fall_constraint | 63 | 20.2% | 151.7% | 2186.3% | 0 |  | sky130_fd_sc_hd__sdfxtp_1 pin D related_pin CLK timing_type setup_rising table fall_constraint at related_pin_transition=1.5e-09 constrained_pin_transition=1e-11 |
-| setup_rising rise_constraint | 63 | 28.8% | 86.0% | 1154.7% | 0 |  | sky130_fd_sc_hd__sdfxtp_1 pin D related_pin CLK timing_type setup_rising table rise_constraint at related_pin_transition=1.5e-09 constrained_pin_transition=1e-11 |
+| arc type | count | median | median without floors | p90 | worst | floor used | median abs diff | worst diff | bound (median) | worst point |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
+| cell_rise | 2496 | 9.8% | 9.8% | 163.7% | 361.5% | 0 | 28.9 ps | 891 ps | 10.0% ok | sky130_fd_sc_hd__fa_1 pin SUM related_pin A timing_type combinational table cell_rise at input_transition=1e-11 total_output_net_capacitance=5e-16 |
+| cell_fall | 2496 | 5.6% | 5.6% | 17.7% | 1004.2% | 0 | 25.7 ps | -428 ps | 10.0% ok | sky130_fd_sc_hd__o21ai_2 pin Y related_pin A2 timing_type combinational table cell_fall at input_transition=1.5e-09 total_output_net_capacitance=7.99e-16 |
+| rise_transition | 2496 | 9.0% | 9.0% | 19.5% | 38.9% | 0 | 9.77 ps | 448 ps | 10.0% ok | sky130_fd_sc_hd__inv_1 pin Y related_pin A timing_type combinational table rise_transition at input_transition=1e-11 total_output_net_capacitance=5e-16 |
+| fall_transition | 2496 | 5.7% | 5.7% | 16.4% | -37.7% | 0 | 7.13 ps | 78.8 ps | 10.0% ok | sky130_fd_sc_hd__fa_1 pin SUM related_pin CIN timing_type combinational table fall_transition at input_transition=1.5e-09 total_output_net_capacitance=5e-16 |
+| internal_power rise_power | 3432 | 15.1% | 15.1% | 109.6% | 24274.9% | 0 | 6.43 fJ | -235 fJ | 15.0% FAIL | sky130_fd_sc_hd__fa_1 pin COUT related_pin B table rise_power at input_transition=6.507e-10 total_output_net_capacitance=5e-16 |
+| internal_power fall_power | 3432 | 51.3% | 51.3% | 366.2% | 61248.8% | 1 | 9.23 fJ | 209 fJ | 15.0% FAIL | sky130_fd_sc_hd__dlclkp_1 pin GCLK related_pin CLK table fall_power at input_transition=5.313e-11 total_output_net_capacitance=5.427e-15 |
+| hidden_power | 1372 | 38.2% | 38.2% | 641.1% | 168630.3% | 0 | 1.24 fJ | -24.7 fJ | 25.0% FAIL | sky130_fd_sc_hd__sdfxtp_1 pin SCE when "!CLK&D&!SCD&Q" table rise_power at input_transition=5.313e-11 |
+| leakage_power | 96 | 52.7% | 52.7% | 130.4% | 700.6% | 0 | 4.02 pW | 13.5 pW |  | sky130_fd_sc_hd__fa_1 when "A&B&CIN" table leakage_power |
+| cell_leakage_power | 11 | 47.6% | 47.6% | 80.4% | 132.9% | 0 | 1.57 pW | 6.78 pW |  | sky130_fd_sc_hd__buf_1 table cell_leakage_power |
+| pin capacitance | 78 | 5.5% | 5.5% | 9.6% | 18.2% | 0 | 0.135 fF | 0.554 fF |  | sky130_fd_sc_hd__dlxtp_1 pin D table fall_capacitance |
+| clock_to_gclk cell_fall | 312 | 1.6% | 1.6% | 3.0% | 3.8% | 0 | 4.26 ps | -22.5 ps |  | sky130_fd_sc_hd__sdlclkp_2 pin GCLK related_pin CLK timing_type combinational table cell_fall at input_transition=9.88e-10 total_output_net_capacitance=7.199e-15 |
+| clock_to_gclk cell_rise | 312 | 3.3% | 3.3% | 7.0% | 8.3% | 0 | 7.81 ps | 93.5 ps |  | sky130_fd_sc_hd__dlclkp_1 pin GCLK related_pin CLK timing_type combinational table cell_rise at input_transition=1e-11 total_output_net_capacitance=1.529e-13 |
+| clock_to_gclk fall_transition | 312 | 3.5% | 3.5% | 7.9% | 11.0% | 0 | 2.78 ps | -43.5 ps |  | sky130_fd_sc_hd__sdlclkp_2 pin GCLK related_pin CLK timing_type combinational table fall_transition at input_transition=5.313e-11 total_output_net_capacitance=5e-16 |
+| clock_to_gclk rise_transition | 312 | 7.4% | 7.4% | 9.1% | 11.3% | 0 | 6.48 ps | 127 ps |  | sky130_fd_sc_hd__sdlclkp_2 pin GCLK related_pin CLK timing_type combinational table rise_transition at input_transition=1.225e-10 total_output_net_capacitance=5e-16 |
+| clock_to_q cell_fall | 312 | 2.4% | 2.4% | 7.0% | 8.1% | 0 | 12.1 ps | -24.4 ps |  | sky130_fd_sc_hd__dfxtp_1 pin Q related_pin CLK timing_type rising_edge table cell_fall at input_transition=1e-11 total_output_net_capacitance=5e-16 |
+| clock_to_q cell_rise | 312 | 3.0% | 3.0% | 10.3% | 12.0% | 0 | 15.3 ps | 159 ps |  | sky130_fd_sc_hd__dfxtp_1 pin Q related_pin CLK timing_type rising_edge table cell_rise at input_transition=2.305e-11 total_output_net_capacitance=1.621e-13 |
+| clock_to_q fall_transition | 312 | 4.3% | 4.3% | 6.2% | 10.1% | 0 | 1.51 ps | -41 ps |  | sky130_fd_sc_hd__dfxtp_1 pin Q related_pin CLK timing_type rising_edge table fall_transition at input_transition=1.225e-10 total_output_net_capacitance=5e-16 |
+| clock_to_q rise_transition | 312 | 14.4% | 14.4% | 15.2% | 15.5% | 0 | 14.2 ps | 227 ps |  | sky130_fd_sc_hd__dfxtp_1 pin Q related_pin CLK timing_type rising_edge table rise_transition at input_transition=2.305e-11 total_output_net_capacitance=2.359e-14 |
+| d_to_q cell_fall | 156 | 7.0% | 7.0% | 11.3% | 12.1% | 0 | 22.2 ps | 62.9 ps |  | sky130_fd_sc_hd__dlxtp_1 pin Q related_pin D timing_type combinational table cell_fall at input_transition=1.217e-09 total_output_net_capacitance=5e-16 |
+| d_to_q cell_rise | 156 | 7.0% | 7.0% | 11.4% | 12.5% | 0 | 23.6 ps | 166 ps |  | sky130_fd_sc_hd__dlxtp_1 pin Q related_pin D timing_type combinational table cell_rise at input_transition=2.305e-11 total_output_net_capacitance=1.602e-13 |
+| d_to_q fall_transition | 156 | 4.5% | 4.5% | 8.5% | 11.7% | 0 | 1.79 ps | -39.7 ps |  | sky130_fd_sc_hd__dlxtp_1 pin Q related_pin D timing_type combinational table fall_transition at input_transition=6.507e-10 total_output_net_capacitance=5e-16 |
+| d_to_q rise_transition | 156 | 13.3% | 13.3% | 13.9% | 14.3% | 0 | 13.3 ps | 206 ps |  | sky130_fd_sc_hd__dlxtp_1 pin Q related_pin D timing_type combinational table rise_transition at input_transition=6.507e-10 total_output_net_capacitance=2.341e-14 |
+| enable_to_q cell_fall | 156 | 2.2% | 2.2% | 6.9% | 7.6% | 0 | 9.73 ps | -25.1 ps |  | sky130_fd_sc_hd__dlxtp_1 pin Q related_pin GATE timing_type rising_edge table cell_fall at input_transition=1e-11 total_output_net_capacitance=8.09e-16 |
+| enable_to_q cell_rise | 156 | 4.3% | 4.3% | 10.5% | 11.9% | 0 | 18 ps | 156 ps |  | sky130_fd_sc_hd__dlxtp_1 pin Q related_pin GATE timing_type rising_edge table cell_rise at input_transition=2.305e-11 total_output_net_capacitance=1.602e-13 |
+| enable_to_q fall_transition | 156 | 4.4% | 4.4% | 7.6% | 10.0% | 0 | 1.54 ps | -39.9 ps |  | sky130_fd_sc_hd__dlxtp_1 pin Q related_pin GATE timing_type rising_edge table fall_transition at input_transition=8.018e-10 total_output_net_capacitance=5e-16 |
+| enable_to_q rise_transition | 156 | 13.3% | 13.3% | 13.9% | 14.1% | 0 | 13.3 ps | 204 ps |  | sky130_fd_sc_hd__dlxtp_1 pin Q related_pin GATE timing_type rising_edge table rise_transition at input_transition=2.823e-10 total_output_net_capacitance=2.341e-14 |
+| hold_falling fall_constraint | 9 | 13.7% | 13.7% | 138.8% | 586.1% | 0 | 15.5 ps | 60.3 ps |  | sky130_fd_sc_hd__dlxtp_1 pin D related_pin GATE timing_type hold_falling table fall_constraint at related_pin_transition=1.5e-09 constrained_pin_transition=1.5e-09 |
+| hold_falling rise_constraint | 9 | 11.6% | 11.6% | 397.8% | 1697.7% | 0 | 18.7 ps | 80 ps |  | sky130_fd_sc_hd__dlxtp_1 pin D related_pin GATE timing_type hold_falling table rise_constraint at related_pin_transition=1.5e-09 constrained_pin_transition=1e-11 |
+| hold_rising fall_constraint | 63 | 14.8% | 14.8% | 100.0% | -367.7% | 0 | 33.1 ps | -145 ps |  | sky130_fd_sc_hd__sdfxtp_1 pin SCE related_pin CLK timing_type hold_rising table fall_constraint at related_pin_transition=1.5e-09 constrained_pin_transition=1e-11 |
+| hold_rising rise_constraint | 63 | 13.4% | 13.4% | 151.7% | -1769.3% | 0 | 18.8 ps | 93.8 ps |  | sky130_fd_sc_hd__sdlclkp_2 pin GATE related_pin CLK timing_type hold_rising table rise_constraint at related_pin_transition=5e-10 constrained_pin_transition=1e-11 |
+| min_pulse_width fall_constraint | 12 | 0.0% | 0.0% | 63.1% | 98.7% | 0 | 0.0003 ps | 131 ps |  | sky130_fd_sc_hd__dlclkp_1 pin CLK related_pin CLK timing_type min_pulse_width table fall_constraint at related_pin_transition=1e-11 |
+| min_pulse_width rise_constraint | 9 | 0.0% | 0.0% | 30.6% | -44.8% | 0 | 0.0003 ps | -79.6 ps |  | sky130_fd_sc_hd__dlxtp_1 pin GATE related_pin GATE timing_type min_pulse_width table rise_constraint at related_pin_transition=1e-11 |
+| setup_falling fall_constraint | 9 | 12.4% | 12.4% | 67.8% | -214.5% | 0 | 16 ps | -60.7 ps |  | sky130_fd_sc_hd__dlxtp_1 pin D related_pin GATE timing_type setup_falling table fall_constraint at related_pin_transition=1.5e-09 constrained_pin_transition=1.5e-09 |
+| setup_falling rise_constraint | 9 | 9.9% | 9.9% | 24.7% | -31.9% | 0 | 18.7 ps | -49.7 ps |  | sky130_fd_sc_hd__dlxtp_1 pin D related_pin GATE timing_type setup_falling table rise_constraint at related_pin_transition=1.5e-09 constrained_pin_transition=1.5e-09 |
+| setup_rising fall_constraint | 63 | 17.3% | 17.3% | 157.8% | 1282.5% | 0 | 42.8 ps | 136 ps |  | sky130_fd_sc_hd__sdfxtp_1 pin D related_pin CLK timing_type setup_rising table fall_constraint at related_pin_transition=1.5e-09 constrained_pin_transition=1e-11 |
+| setup_rising rise_constraint | 63 | 22.5% | 22.5% | 92.7% | 798.6% | 0 | 34.4 ps | 117 ps |  | sky130_fd_sc_hd__sdfxtp_1 pin D related_pin CLK timing_type setup_rising table rise_constraint at related_pin_transition=1.5e-09 constrained_pin_transition=1e-11 |
 
-Per cell (median / p90 / worst of |error|):
+Per cell (median / p90 / worst of |error|, median |difference|):
 
-| cell | arc type | count | median | p90 | worst |
-|---|---|---:|---:|---:|---:|
-| sky130_fd_sc_hd__buf_1 | cell_rise | 156 | 14.3% | 31.4% | -51.2% |
-| sky130_fd_sc_hd__buf_1 | cell_fall | 156 | 4.5% | 15.7% | -24.8% |
-| sky130_fd_sc_hd__buf_1 | rise_transition | 156 | 14.5% | 21.3% | -32.1% |
-| sky130_fd_sc_hd__buf_1 | fall_transition | 156 | 11.5% | 24.3% | -37.1% |
-| sky130_fd_sc_hd__buf_1 | internal_power rise_power | 156 | 1.6% | 8.7% | 11.8% |
-| sky130_fd_sc_hd__buf_1 | internal_power fall_power | 156 | 60.5% | 187.2% | -714.8% |
-| sky130_fd_sc_hd__buf_1 | leakage_power | 2 | 80.8% | 80.8% | 80.8% |
-| sky130_fd_sc_hd__buf_1 | cell_leakage_power | 1 | 80.8% | 80.8% | 80.8% |
-| sky130_fd_sc_hd__buf_1 | pin capacitance | 3 | 22.0% | 24.4% | -25.1% |
-| sky130_fd_sc_hd__dfxtp_1 | internal_power rise_power | 156 | 9.4% | 19.8% | 23.4% |
-| sky130_fd_sc_hd__dfxtp_1 | internal_power fall_power | 156 | 12.4% | 21.6% | 41.7% |
-| sky130_fd_sc_hd__dfxtp_1 | hidden_power | 84 | 66.0% | 970.2% | 1000.7% |
-| sky130_fd_sc_hd__dfxtp_1 | leakage_power | 8 | 510.4% | 542.8% | 554.5% |
-| sky130_fd_sc_hd__dfxtp_1 | cell_leakage_power | 1 | 507.4% | 507.4% | 507.4% |
-| sky130_fd_sc_hd__dfxtp_1 | pin capacitance | 6 | 31.9% | 35.1% | -35.2% |
-| sky130_fd_sc_hd__dfxtp_1 | clock_to_q cell_fall | 156 | 37.6% | 43.8% | -49.5% |
-| sky130_fd_sc_hd__dfxtp_1 | clock_to_q cell_rise | 156 | 29.4% | 39.1% | -45.2% |
-| sky130_fd_sc_hd__dfxtp_1 | clock_to_q fall_transition | 156 | 15.1% | 31.1% | -36.7% |
-| sky130_fd_sc_hd__dfxtp_1 | clock_to_q rise_transition | 156 | 13.9% | 30.6% | -37.2% |
-| sky130_fd_sc_hd__dfxtp_1 | hold_rising fall_constraint | 9 | 19.2% | 94.5% | -166.2% |
-| sky130_fd_sc_hd__dfxtp_1 | hold_rising rise_constraint | 9 | 41.9% | 176.7% | -186.8% |
-| sky130_fd_sc_hd__dfxtp_1 | min_pulse_width fall_constraint | 3 | 0.0% | 31.0% | -38.7% |
-| sky130_fd_sc_hd__dfxtp_1 | min_pulse_width rise_constraint | 3 | 0.0% | 55.1% | -68.9% |
-| sky130_fd_sc_hd__dfxtp_1 | setup_rising fall_constraint | 9 | 15.8% | 132.8% | 244.6% |
-| sky130_fd_sc_hd__dfxtp_1 | setup_rising rise_constraint | 9 | 40.1% | 160.3% | 194.7% |
-| sky130_fd_sc_hd__dlclkp_1 | internal_power rise_power | 156 | 12.7% | 25.3% | 31.4% |
-| sky130_fd_sc_hd__dlclkp_1 | internal_power fall_power | 156 | 63.9% | 160.8% | 534.9% |
-| sky130_fd_sc_hd__dlclkp_1 | hidden_power | 56 | 83.7% | 101.4% | -101.7% |
-| sky130_fd_sc_hd__dlclkp_1 | cell_leakage_power | 1 | 306.0% | 306.0% | 306.0% |
-| sky130_fd_sc_hd__dlclkp_1 | pin capacitance | 6 | 32.4% | 37.8% | -38.9% |
-| sky130_fd_sc_hd__dlclkp_1 | clock_to_gclk cell_fall | 156 | 13.5% | 22.9% | -30.1% |
-| sky130_fd_sc_hd__dlclkp_1 | clock_to_gclk cell_rise | 156 | 16.7% | 28.3% | -35.3% |
-| sky130_fd_sc_hd__dlclkp_1 | clock_to_gclk fall_transition | 156 | 16.5% | 29.5% | -38.9% |
-| sky130_fd_sc_hd__dlclkp_1 | clock_to_gclk rise_transition | 156 | 7.7% | 25.1% | -35.8% |
-| sky130_fd_sc_hd__dlclkp_1 | hold_rising fall_constraint | 9 | 21.1% | 163.5% | -164.2% |
-| sky130_fd_sc_hd__dlclkp_1 | hold_rising rise_constraint | 9 | 32.1% | 233.9% | -391.6% |
-| sky130_fd_sc_hd__dlclkp_1 | min_pulse_width fall_constraint | 3 | 0.0% | 12.4% | 15.5% |
-| sky130_fd_sc_hd__dlclkp_1 | setup_rising fall_constraint | 9 | 22.8% | 167.1% | 181.9% |
-| sky130_fd_sc_hd__dlclkp_1 | setup_rising rise_constraint | 9 | 23.3% | 95.7% | 121.5% |
-| sky130_fd_sc_hd__dlxtp_1 | internal_power rise_power | 312 | 1.8% | 12.8% | -14.9% |
-| sky130_fd_sc_hd__dlxtp_1 | internal_power fall_power | 312 | 2.3% | 19.2% | -54.4% |
-| sky130_fd_sc_hd__dlxtp_1 | hidden_power | 56 | 50.7% | 67.4% | -68.1% |
-| sky130_fd_sc_hd__dlxtp_1 | leakage_power | 6 | 288.2% | 306.1% | 311.5% |
-| sky130_fd_sc_hd__dlxtp_1 | cell_leakage_power | 1 | 287.3% | 287.3% | 287.3% |
-| sky130_fd_sc_hd__dlxtp_1 | pin capacitance | 6 | 24.5% | 27.5% | -28.0% |
-| sky130_fd_sc_hd__dlxtp_1 | d_to_q cell_fall | 156 | 15.0% | 24.8% | -28.9% |
-| sky130_fd_sc_hd__dlxtp_1 | d_to_q cell_rise | 156 | 22.9% | 33.4% | -40.3% |
-| sky130_fd_sc_hd__dlxtp_1 | d_to_q fall_transition | 156 | 14.5% | 29.9% | -34.8% |
-| sky130_fd_sc_hd__dlxtp_1 | d_to_q rise_transition | 156 | 12.6% | 30.6% | -37.3% |
-| sky130_fd_sc_hd__dlxtp_1 | enable_to_q cell_fall | 156 | 34.4% | 42.0% | -48.7% |
-| sky130_fd_sc_hd__dlxtp_1 | enable_to_q cell_rise | 156 | 25.7% | 35.6% | -41.8% |
-| sky130_fd_sc_hd__dlxtp_1 | enable_to_q fall_transition | 156 | 14.8% | 30.8% | -36.2% |
-| sky130_fd_sc_hd__dlxtp_1 | enable_to_q rise_transition | 156 | 12.6% | 30.3% | -36.4% |
-| sky130_fd_sc_hd__dlxtp_1 | hold_falling fall_constraint | 9 | 10.2% | 204.3% | -722.8% |
-| sky130_fd_sc_hd__dlxtp_1 | hold_falling rise_constraint | 9 | 44.9% | 360.5% | 1345.3% |
-| sky130_fd_sc_hd__dlxtp_1 | min_pulse_width rise_constraint | 3 | 0.0% | 57.2% | -71.6% |
-| sky130_fd_sc_hd__dlxtp_1 | setup_falling fall_constraint | 9 | 6.1% | 33.7% | 118.6% |
-| sky130_fd_sc_hd__dlxtp_1 | setup_falling rise_constraint | 9 | 44.0% | 61.3% | -74.7% |
-| sky130_fd_sc_hd__fa_1 | cell_rise | 936 | 31.4% | 141.3% | 194.6% |
-| sky130_fd_sc_hd__fa_1 | cell_fall | 936 | 29.1% | 45.5% | -58.4% |
-| sky130_fd_sc_hd__fa_1 | rise_transition | 936 | 10.2% | 31.7% | -57.1% |
-| sky130_fd_sc_hd__fa_1 | fall_transition | 936 | 20.5% | 48.7% | -63.1% |
-| sky130_fd_sc_hd__fa_1 | leakage_power | 8 | 290.1% | 350.7% | 399.6% |
-| sky130_fd_sc_hd__fa_1 | cell_leakage_power | 1 | 298.7% | 298.7% | 298.7% |
-| sky130_fd_sc_hd__fa_1 | pin capacitance | 9 | 41.4% | 43.4% | -44.5% |
-| sky130_fd_sc_hd__inv_1 | cell_rise | 156 | 21.6% | 30.0% | 35.4% |
-| sky130_fd_sc_hd__inv_1 | cell_fall | 156 | 9.3% | 69.4% | -298.0% |
-| sky130_fd_sc_hd__inv_1 | rise_transition | 156 | 13.9% | 29.1% | 29.9% |
-| sky130_fd_sc_hd__inv_1 | fall_transition | 156 | 5.7% | 15.4% | -42.1% |
-| sky130_fd_sc_hd__inv_1 | internal_power rise_power | 156 | 24.7% | 63.9% | -72.9% |
-| sky130_fd_sc_hd__inv_1 | internal_power fall_power | 156 | 15.7% | 112.8% | 206.0% |
-| sky130_fd_sc_hd__inv_1 | leakage_power | 2 | 37.8% | 41.9% | -43.0% |
-| sky130_fd_sc_hd__inv_1 | cell_leakage_power | 1 | 6.1% | 6.1% | -6.1% |
-| sky130_fd_sc_hd__inv_1 | pin capacitance | 3 | 10.7% | 13.4% | -14.0% |
-| sky130_fd_sc_hd__mux2_4 | cell_rise | 468 | 7.0% | 14.3% | -20.2% |
-| sky130_fd_sc_hd__mux2_4 | cell_fall | 468 | 9.2% | 17.0% | -24.0% |
-| sky130_fd_sc_hd__mux2_4 | rise_transition | 468 | 10.1% | 21.3% | -26.5% |
-| sky130_fd_sc_hd__mux2_4 | fall_transition | 468 | 13.2% | 20.7% | -24.7% |
-| sky130_fd_sc_hd__mux2_4 | hidden_power | 84 | 94.0% | 319.4% | 580.7% |
-| sky130_fd_sc_hd__mux2_4 | leakage_power | 8 | 251.8% | 322.1% | 327.7% |
-| sky130_fd_sc_hd__mux2_4 | cell_leakage_power | 1 | 265.5% | 265.5% | 265.5% |
-| sky130_fd_sc_hd__mux2_4 | pin capacitance | 9 | 14.6% | 22.1% | -24.6% |
-| sky130_fd_sc_hd__nand2_1 | cell_rise | 312 | 11.7% | 17.8% | 19.5% |
-| sky130_fd_sc_hd__nand2_1 | cell_fall | 312 | 5.1% | 32.6% | -182.5% |
-| sky130_fd_sc_hd__nand2_1 | rise_transition | 312 | 10.2% | 19.3% | -21.4% |
-| sky130_fd_sc_hd__nand2_1 | fall_transition | 312 | 4.7% | 11.3% | -27.9% |
-| sky130_fd_sc_hd__nand2_1 | internal_power rise_power | 312 | 8.3% | 33.2% | -40.3% |
-| sky130_fd_sc_hd__nand2_1 | internal_power fall_power | 312 | 1.5% | 53.1% | -149.2% |
-| sky130_fd_sc_hd__nand2_1 | hidden_power | 28 | 80.4% | 92.9% | 92.9% |
-| sky130_fd_sc_hd__nand2_1 | leakage_power | 4 | 36.6% | 70.0% | 82.9% |
-| sky130_fd_sc_hd__nand2_1 | cell_leakage_power | 1 | 47.0% | 47.0% | 47.0% |
-| sky130_fd_sc_hd__nand2_1 | pin capacitance | 6 | 12.3% | 15.1% | -16.8% |
-| sky130_fd_sc_hd__o21ai_2 | cell_rise | 468 | 4.4% | 15.5% | -27.8% |
-| sky130_fd_sc_hd__o21ai_2 | cell_fall | 468 | 5.7% | 21.1% | -629.0% |
-| sky130_fd_sc_hd__o21ai_2 | rise_transition | 468 | 5.9% | 17.9% | -28.3% |
-| sky130_fd_sc_hd__o21ai_2 | fall_transition | 468 | 5.2% | 16.4% | -33.4% |
-| sky130_fd_sc_hd__o21ai_2 | internal_power rise_power | 312 | 23.9% | 43.1% | -46.1% |
-| sky130_fd_sc_hd__o21ai_2 | internal_power fall_power | 312 | 9.3% | 36.9% | 136.6% |
-| sky130_fd_sc_hd__o21ai_2 | hidden_power | 98 | 93.6% | 121.7% | 121.8% |
-| sky130_fd_sc_hd__o21ai_2 | leakage_power | 8 | 129.5% | 215.9% | 232.8% |
-| sky130_fd_sc_hd__o21ai_2 | cell_leakage_power | 1 | 136.2% | 136.2% | 136.2% |
-| sky130_fd_sc_hd__o21ai_2 | pin capacitance | 9 | 9.1% | 18.6% | -21.4% |
-| sky130_fd_sc_hd__sdfxtp_1 | internal_power rise_power | 156 | 5.9% | 13.2% | 16.3% |
-| sky130_fd_sc_hd__sdfxtp_1 | internal_power fall_power | 156 | 12.1% | 21.3% | 41.2% |
-| sky130_fd_sc_hd__sdfxtp_1 | hidden_power | 784 | 90.7% | 527.6% | 1505.2% |
-| sky130_fd_sc_hd__sdfxtp_1 | leakage_power | 32 | 604.7% | 650.9% | 697.3% |
-| sky130_fd_sc_hd__sdfxtp_1 | cell_leakage_power | 1 | 607.1% | 607.1% | 607.1% |
-| sky130_fd_sc_hd__sdfxtp_1 | pin capacitance | 12 | 28.5% | 37.1% | -38.6% |
-| sky130_fd_sc_hd__sdfxtp_1 | clock_to_q cell_fall | 156 | 37.7% | 43.9% | -49.6% |
-| sky130_fd_sc_hd__sdfxtp_1 | clock_to_q cell_rise | 156 | 29.7% | 39.2% | -45.2% |
-| sky130_fd_sc_hd__sdfxtp_1 | clock_to_q fall_transition | 156 | 15.7% | 32.9% | -38.2% |
-| sky130_fd_sc_hd__sdfxtp_1 | clock_to_q rise_transition | 156 | 13.9% | 31.7% | -38.3% |
-| sky130_fd_sc_hd__sdfxtp_1 | hold_rising fall_constraint | 27 | 22.8% | 98.3% | -3221.7% |
-| sky130_fd_sc_hd__sdfxtp_1 | hold_rising rise_constraint | 27 | 32.3% | 234.9% | -1014.0% |
-| sky130_fd_sc_hd__sdfxtp_1 | min_pulse_width fall_constraint | 3 | 0.0% | 32.2% | -40.3% |
-| sky130_fd_sc_hd__sdfxtp_1 | min_pulse_width rise_constraint | 3 | 0.0% | 54.9% | -68.7% |
-| sky130_fd_sc_hd__sdfxtp_1 | setup_rising fall_constraint | 27 | 21.9% | 68.1% | 2186.3% |
-| sky130_fd_sc_hd__sdfxtp_1 | setup_rising rise_constraint | 27 | 30.4% | 57.4% | 1154.7% |
-| sky130_fd_sc_hd__sdlclkp_2 | internal_power rise_power | 156 | 13.5% | 29.7% | 34.6% |
-| sky130_fd_sc_hd__sdlclkp_2 | internal_power fall_power | 156 | 23.3% | 58.8% | 225.2% |
-| sky130_fd_sc_hd__sdlclkp_2 | hidden_power | 182 | 92.7% | 102.0% | -102.2% |
-| sky130_fd_sc_hd__sdlclkp_2 | cell_leakage_power | 1 | 437.2% | 437.2% | 437.2% |
-| sky130_fd_sc_hd__sdlclkp_2 | pin capacitance | 9 | 28.2% | 32.1% | -35.5% |
-| sky130_fd_sc_hd__sdlclkp_2 | clock_to_gclk cell_fall | 156 | 8.7% | 17.2% | -22.1% |
-| sky130_fd_sc_hd__sdlclkp_2 | clock_to_gclk cell_rise | 156 | 13.7% | 20.1% | -24.7% |
-| sky130_fd_sc_hd__sdlclkp_2 | clock_to_gclk fall_transition | 156 | 9.1% | 19.6% | -24.3% |
-| sky130_fd_sc_hd__sdlclkp_2 | clock_to_gclk rise_transition | 156 | 6.1% | 17.8% | -25.5% |
-| sky130_fd_sc_hd__sdlclkp_2 | hold_rising fall_constraint | 18 | 18.3% | 98.8% | -262.5% |
-| sky130_fd_sc_hd__sdlclkp_2 | hold_rising rise_constraint | 18 | 30.5% | 855.1% | -2774.7% |
-| sky130_fd_sc_hd__sdlclkp_2 | min_pulse_width fall_constraint | 3 | 0.0% | 3.6% | -4.5% |
-| sky130_fd_sc_hd__sdlclkp_2 | setup_rising fall_constraint | 18 | 14.9% | 74.2% | 195.4% |
-| sky130_fd_sc_hd__sdlclkp_2 | setup_rising rise_constraint | 18 | 27.8% | 41.2% | 72.8% |
+| cell | arc type | count | median | p90 | worst | median abs diff |
+|---|---|---:|---:|---:|---:|---:|
+| sky130_fd_sc_hd__buf_1 | cell_rise | 156 | 11.8% | 16.7% | 17.6% | 17.1 ps |
+| sky130_fd_sc_hd__buf_1 | cell_fall | 156 | 10.0% | 16.9% | 18.5% | 21.6 ps |
+| sky130_fd_sc_hd__buf_1 | rise_transition | 156 | 15.8% | 17.5% | 19.5% | 17.5 ps |
+| sky130_fd_sc_hd__buf_1 | fall_transition | 156 | 1.5% | 7.3% | 12.5% | 2.1 ps |
+| sky130_fd_sc_hd__buf_1 | internal_power rise_power | 156 | 2.4% | 9.8% | 12.8% | 0.8 fJ |
+| sky130_fd_sc_hd__buf_1 | internal_power fall_power | 156 | 1.9% | 12.7% | -198.5% | 0.453 fJ |
+| sky130_fd_sc_hd__buf_1 | leakage_power | 2 | 132.9% | 132.9% | 132.9% | 1.57 pW |
+| sky130_fd_sc_hd__buf_1 | cell_leakage_power | 1 | 132.9% | 132.9% | 132.9% | 1.57 pW |
+| sky130_fd_sc_hd__buf_1 | pin capacitance | 3 | 5.5% | 8.6% | 9.4% | 0.115 fF |
+| sky130_fd_sc_hd__dfxtp_1 | internal_power rise_power | 156 | 60.5% | 111.6% | 119.5% | 20 fJ |
+| sky130_fd_sc_hd__dfxtp_1 | internal_power fall_power | 156 | 113.5% | 178.6% | 342.1% | 20.5 fJ |
+| sky130_fd_sc_hd__dfxtp_1 | hidden_power | 84 | 8.4% | 2730.5% | 5646.8% | 0.635 fJ |
+| sky130_fd_sc_hd__dfxtp_1 | leakage_power | 8 | 83.4% | 124.1% | 124.5% | 7.08 pW |
+| sky130_fd_sc_hd__dfxtp_1 | cell_leakage_power | 1 | 80.4% | 80.4% | 80.4% | 6.78 pW |
+| sky130_fd_sc_hd__dfxtp_1 | pin capacitance | 6 | 4.6% | 6.7% | 7.6% | 0.079 fF |
+| sky130_fd_sc_hd__dfxtp_1 | clock_to_q cell_fall | 156 | 2.6% | 7.5% | 8.1% | 12.8 ps |
+| sky130_fd_sc_hd__dfxtp_1 | clock_to_q cell_rise | 156 | 3.0% | 10.4% | 12.0% | 15 ps |
+| sky130_fd_sc_hd__dfxtp_1 | clock_to_q fall_transition | 156 | 4.5% | 8.0% | 10.1% | 1.64 ps |
+| sky130_fd_sc_hd__dfxtp_1 | clock_to_q rise_transition | 156 | 14.6% | 15.2% | 15.5% | 14.4 ps |
+| sky130_fd_sc_hd__dfxtp_1 | hold_rising fall_constraint | 9 | 7.2% | 27.2% | 29.9% | 14 ps |
+| sky130_fd_sc_hd__dfxtp_1 | hold_rising rise_constraint | 9 | 11.2% | 59.0% | -70.8% | 10.2 ps |
+| sky130_fd_sc_hd__dfxtp_1 | min_pulse_width fall_constraint | 3 | 0.0% | 10.1% | 12.7% | 0.0003 ps |
+| sky130_fd_sc_hd__dfxtp_1 | min_pulse_width rise_constraint | 3 | 0.0% | 21.6% | -27.0% | 0.0003 ps |
+| sky130_fd_sc_hd__dfxtp_1 | setup_rising fall_constraint | 9 | 12.7% | 67.1% | 174.6% | 33.6 ps |
+| sky130_fd_sc_hd__dfxtp_1 | setup_rising rise_constraint | 9 | 22.7% | 89.8% | 102.4% | 19.5 ps |
+| sky130_fd_sc_hd__dlclkp_1 | internal_power rise_power | 156 | 25.8% | 51.9% | 62.0% | 6.49 fJ |
+| sky130_fd_sc_hd__dlclkp_1 | internal_power fall_power | 156 | 289.5% | 806.8% | 61248.8% | 21.8 fJ |
+| sky130_fd_sc_hd__dlclkp_1 | hidden_power | 56 | 53.3% | 122.9% | -123.0% | 8.62 fJ |
+| sky130_fd_sc_hd__dlclkp_1 | leakage_power | 6 | 29.3% | 149.5% | 155.5% | 3.4 pW |
+| sky130_fd_sc_hd__dlclkp_1 | cell_leakage_power | 1 | 11.7% | 11.7% | 11.7% | 1.03 pW |
+| sky130_fd_sc_hd__dlclkp_1 | pin capacitance | 6 | 6.8% | 9.3% | 9.9% | 0.221 fF |
+| sky130_fd_sc_hd__dlclkp_1 | clock_to_gclk cell_fall | 156 | 1.6% | 2.5% | -3.3% | 5 ps |
+| sky130_fd_sc_hd__dlclkp_1 | clock_to_gclk cell_rise | 156 | 3.6% | 7.7% | 8.3% | 7.6 ps |
+| sky130_fd_sc_hd__dlclkp_1 | clock_to_gclk fall_transition | 156 | 4.2% | 5.8% | 6.3% | 1.91 ps |
+| sky130_fd_sc_hd__dlclkp_1 | clock_to_gclk rise_transition | 156 | 8.5% | 9.2% | 10.5% | 9.01 ps |
+| sky130_fd_sc_hd__dlclkp_1 | hold_rising fall_constraint | 9 | 26.7% | 110.6% | -188.2% | 45.1 ps |
+| sky130_fd_sc_hd__dlclkp_1 | hold_rising rise_constraint | 9 | 13.3% | 104.5% | -175.6% | 11.5 ps |
+| sky130_fd_sc_hd__dlclkp_1 | min_pulse_width fall_constraint | 3 | 0.0% | 79.0% | 98.7% | 0.0003 ps |
+| sky130_fd_sc_hd__dlclkp_1 | setup_rising fall_constraint | 9 | 44.0% | 210.2% | 335.4% | 79 ps |
+| sky130_fd_sc_hd__dlclkp_1 | setup_rising rise_constraint | 9 | 36.6% | 137.3% | 151.4% | 55.6 ps |
+| sky130_fd_sc_hd__dlxtp_1 | internal_power rise_power | 312 | 12.2% | 55.7% | 65.0% | 5.84 fJ |
+| sky130_fd_sc_hd__dlxtp_1 | internal_power fall_power | 312 | 54.6% | 101.3% | 212.0% | 10.5 fJ |
+| sky130_fd_sc_hd__dlxtp_1 | hidden_power | 56 | 2.9% | 14.2% | -28.0% | 0.265 fJ |
+| sky130_fd_sc_hd__dlxtp_1 | leakage_power | 6 | 29.4% | 39.9% | 43.0% | 2.17 pW |
+| sky130_fd_sc_hd__dlxtp_1 | cell_leakage_power | 1 | 13.5% | 13.5% | 13.5% | 1.07 pW |
+| sky130_fd_sc_hd__dlxtp_1 | pin capacitance | 6 | 9.4% | 16.2% | 18.2% | 0.172 fF |
+| sky130_fd_sc_hd__dlxtp_1 | d_to_q cell_fall | 156 | 7.0% | 11.3% | 12.1% | 22.2 ps |
+| sky130_fd_sc_hd__dlxtp_1 | d_to_q cell_rise | 156 | 7.0% | 11.4% | 12.5% | 23.6 ps |
+| sky130_fd_sc_hd__dlxtp_1 | d_to_q fall_transition | 156 | 4.5% | 8.5% | 11.7% | 1.79 ps |
+| sky130_fd_sc_hd__dlxtp_1 | d_to_q rise_transition | 156 | 13.3% | 13.9% | 14.3% | 13.3 ps |
+| sky130_fd_sc_hd__dlxtp_1 | enable_to_q cell_fall | 156 | 2.2% | 6.9% | 7.6% | 9.73 ps |
+| sky130_fd_sc_hd__dlxtp_1 | enable_to_q cell_rise | 156 | 4.3% | 10.5% | 11.9% | 18 ps |
+| sky130_fd_sc_hd__dlxtp_1 | enable_to_q fall_transition | 156 | 4.4% | 7.6% | 10.0% | 1.54 ps |
+| sky130_fd_sc_hd__dlxtp_1 | enable_to_q rise_transition | 156 | 13.3% | 13.9% | 14.1% | 13.3 ps |
+| sky130_fd_sc_hd__dlxtp_1 | hold_falling fall_constraint | 9 | 13.7% | 138.8% | 586.1% | 15.5 ps |
+| sky130_fd_sc_hd__dlxtp_1 | hold_falling rise_constraint | 9 | 11.6% | 397.8% | 1697.7% | 18.7 ps |
+| sky130_fd_sc_hd__dlxtp_1 | min_pulse_width rise_constraint | 3 | 0.0% | 35.9% | -44.8% | 0.0003 ps |
+| sky130_fd_sc_hd__dlxtp_1 | setup_falling fall_constraint | 9 | 12.4% | 67.8% | -214.5% | 16 ps |
+| sky130_fd_sc_hd__dlxtp_1 | setup_falling rise_constraint | 9 | 9.9% | 24.7% | -31.9% | 18.7 ps |
+| sky130_fd_sc_hd__fa_1 | cell_rise | 936 | 25.6% | 245.7% | 361.5% | 259 ps |
+| sky130_fd_sc_hd__fa_1 | cell_fall | 936 | 7.2% | 23.6% | -36.5% | 43.1 ps |
+| sky130_fd_sc_hd__fa_1 | rise_transition | 936 | 10.4% | 14.4% | -30.7% | 11.1 ps |
+| sky130_fd_sc_hd__fa_1 | fall_transition | 936 | 9.6% | 20.7% | -37.7% | 12.9 ps |
+| sky130_fd_sc_hd__fa_1 | internal_power rise_power | 936 | 91.1% | 1963.2% | 24274.9% | 5.55 fJ |
+| sky130_fd_sc_hd__fa_1 | internal_power fall_power | 936 | 117.6% | 601.7% | 1450.9% | 15.1 fJ |
+| sky130_fd_sc_hd__fa_1 | leakage_power | 8 | 28.5% | 249.4% | 700.6% | 2.11 pW |
+| sky130_fd_sc_hd__fa_1 | cell_leakage_power | 1 | 19.2% | 19.2% | 19.2% | 1.4 pW |
+| sky130_fd_sc_hd__fa_1 | pin capacitance | 9 | 4.2% | 8.4% | 10.4% | 0.258 fF |
+| sky130_fd_sc_hd__inv_1 | cell_rise | 156 | 27.2% | 44.9% | 60.1% | 96.9 ps |
+| sky130_fd_sc_hd__inv_1 | cell_fall | 156 | 3.6% | 34.1% | -170.5% | 11.1 ps |
+| sky130_fd_sc_hd__inv_1 | rise_transition | 156 | 20.5% | 30.5% | 38.9% | 23 ps |
+| sky130_fd_sc_hd__inv_1 | fall_transition | 156 | 4.1% | 5.8% | -6.9% | 5.69 ps |
+| sky130_fd_sc_hd__inv_1 | internal_power rise_power | 156 | 1.3% | 9.8% | -19.3% | 0.588 fJ |
+| sky130_fd_sc_hd__inv_1 | internal_power fall_power | 156 | 1.8% | 29.8% | -734.1% | 0.455 fJ |
+| sky130_fd_sc_hd__inv_1 | leakage_power | 2 | 39.4% | 67.2% | -74.1% | 3.88 pW |
+| sky130_fd_sc_hd__inv_1 | cell_leakage_power | 1 | 72.7% | 72.7% | -72.7% | 3.87 pW |
+| sky130_fd_sc_hd__inv_1 | pin capacitance | 3 | 5.1% | 8.3% | 9.1% | 0.117 fF |
+| sky130_fd_sc_hd__mux2_4 | cell_rise | 468 | 5.2% | 12.4% | 16.0% | 13.1 ps |
+| sky130_fd_sc_hd__mux2_4 | cell_fall | 468 | 3.1% | 7.3% | 9.2% | 16.7 ps |
+| sky130_fd_sc_hd__mux2_4 | rise_transition | 468 | 5.0% | 9.3% | 13.2% | 5.14 ps |
+| sky130_fd_sc_hd__mux2_4 | fall_transition | 468 | 7.0% | 8.7% | 14.5% | 5.25 ps |
+| sky130_fd_sc_hd__mux2_4 | internal_power rise_power | 468 | 2.3% | 47.2% | 57.1% | 3.68 fJ |
+| sky130_fd_sc_hd__mux2_4 | internal_power fall_power | 468 | 12.0% | 83.6% | 35808.7% | 5.75 fJ |
+| sky130_fd_sc_hd__mux2_4 | hidden_power | 84 | 20.8% | 67.3% | -177.2% | 0.976 fJ |
+| sky130_fd_sc_hd__mux2_4 | leakage_power | 8 | 43.5% | 77.6% | 84.1% | 4.19 pW |
+| sky130_fd_sc_hd__mux2_4 | cell_leakage_power | 1 | 15.5% | 15.5% | 15.5% | 1.27 pW |
+| sky130_fd_sc_hd__mux2_4 | pin capacitance | 9 | 5.4% | 6.6% | 7.6% | 0.122 fF |
+| sky130_fd_sc_hd__nand2_1 | cell_rise | 312 | 18.0% | 24.8% | 32.8% | 67.9 ps |
+| sky130_fd_sc_hd__nand2_1 | cell_fall | 312 | 5.0% | 7.5% | -43.5% | 7.49 ps |
+| sky130_fd_sc_hd__nand2_1 | rise_transition | 312 | 15.2% | 23.3% | 34.8% | 18.4 ps |
+| sky130_fd_sc_hd__nand2_1 | fall_transition | 312 | 6.4% | 11.1% | 19.9% | 10.6 ps |
+| sky130_fd_sc_hd__nand2_1 | internal_power rise_power | 312 | 21.2% | 72.3% | 147.2% | 4.6 fJ |
+| sky130_fd_sc_hd__nand2_1 | internal_power fall_power | 312 | 28.3% | 369.0% | -32550.8% | 3.28 fJ |
+| sky130_fd_sc_hd__nand2_1 | hidden_power | 28 | 10.5% | 14.1% | 14.3% | 0.451 fJ |
+| sky130_fd_sc_hd__nand2_1 | leakage_power | 4 | 30.2% | 38.7% | -41.6% | 0.0688 pW |
+| sky130_fd_sc_hd__nand2_1 | cell_leakage_power | 1 | 31.6% | 31.6% | -31.6% | 0.67 pW |
+| sky130_fd_sc_hd__nand2_1 | pin capacitance | 6 | 5.6% | 8.5% | 9.8% | 0.131 fF |
+| sky130_fd_sc_hd__o21ai_2 | cell_rise | 468 | 2.5% | 5.5% | 8.8% | 10.3 ps |
+| sky130_fd_sc_hd__o21ai_2 | cell_fall | 468 | 4.5% | 16.5% | 1004.2% | 8.76 ps |
+| sky130_fd_sc_hd__o21ai_2 | rise_transition | 468 | 2.2% | 4.7% | 8.1% | 4.37 ps |
+| sky130_fd_sc_hd__o21ai_2 | fall_transition | 468 | 1.4% | 4.1% | -6.2% | 1.86 ps |
+| sky130_fd_sc_hd__o21ai_2 | internal_power rise_power | 468 | 27.1% | 51.0% | 70.3% | 8.17 fJ |
+| sky130_fd_sc_hd__o21ai_2 | internal_power fall_power | 468 | 82.2% | 286.1% | -6971.4% | 6.46 fJ |
+| sky130_fd_sc_hd__o21ai_2 | hidden_power | 98 | 11.3% | 62.8% | -63.2% | 0.853 fJ |
+| sky130_fd_sc_hd__o21ai_2 | leakage_power | 8 | 53.2% | 166.4% | 234.6% | 0.6 pW |
+| sky130_fd_sc_hd__o21ai_2 | cell_leakage_power | 1 | 75.4% | 75.4% | 75.4% | 1.57 pW |
+| sky130_fd_sc_hd__o21ai_2 | pin capacitance | 9 | 6.1% | 10.2% | 13.1% | 0.251 fF |
+| sky130_fd_sc_hd__sdfxtp_1 | internal_power rise_power | 156 | 57.4% | 103.4% | 110.2% | 19.6 fJ |
+| sky130_fd_sc_hd__sdfxtp_1 | internal_power fall_power | 156 | 116.4% | 183.9% | 350.3% | 21.2 fJ |
+| sky130_fd_sc_hd__sdfxtp_1 | hidden_power | 784 | 66.8% | 944.8% | 168630.3% | 1.77 fJ |
+| sky130_fd_sc_hd__sdfxtp_1 | leakage_power | 32 | 67.7% | 115.2% | 128.0% | 6.29 pW |
+| sky130_fd_sc_hd__sdfxtp_1 | cell_leakage_power | 1 | 68.6% | 68.6% | 68.6% | 6.59 pW |
+| sky130_fd_sc_hd__sdfxtp_1 | pin capacitance | 12 | 7.2% | 8.7% | -11.3% | 0.136 fF |
+| sky130_fd_sc_hd__sdfxtp_1 | clock_to_q cell_fall | 156 | 2.3% | 6.8% | 7.4% | 11.6 ps |
+| sky130_fd_sc_hd__sdfxtp_1 | clock_to_q cell_rise | 156 | 3.1% | 10.1% | 11.9% | 16 ps |
+| sky130_fd_sc_hd__sdfxtp_1 | clock_to_q fall_transition | 156 | 3.9% | 5.2% | 6.7% | 1.3 ps |
+| sky130_fd_sc_hd__sdfxtp_1 | clock_to_q rise_transition | 156 | 14.3% | 15.1% | 15.4% | 13.9 ps |
+| sky130_fd_sc_hd__sdfxtp_1 | hold_rising fall_constraint | 27 | 9.9% | 120.7% | -367.7% | 21.4 ps |
+| sky130_fd_sc_hd__sdfxtp_1 | hold_rising rise_constraint | 27 | 15.4% | 143.8% | -470.8% | 22 ps |
+| sky130_fd_sc_hd__sdfxtp_1 | min_pulse_width fall_constraint | 3 | 0.0% | 7.4% | 9.3% | 0.0003 ps |
+| sky130_fd_sc_hd__sdfxtp_1 | min_pulse_width rise_constraint | 3 | 0.0% | 21.5% | -26.8% | 0.0003 ps |
+| sky130_fd_sc_hd__sdfxtp_1 | setup_rising fall_constraint | 27 | 7.4% | 63.2% | 1282.5% | 27 ps |
+| sky130_fd_sc_hd__sdfxtp_1 | setup_rising rise_constraint | 27 | 20.1% | 80.4% | 798.6% | 25.9 ps |
+| sky130_fd_sc_hd__sdlclkp_2 | internal_power rise_power | 156 | 27.6% | 60.9% | 69.9% | 9.54 fJ |
+| sky130_fd_sc_hd__sdlclkp_2 | internal_power fall_power | 156 | 159.0% | 431.5% | 1473.8% | 21.5 fJ |
+| sky130_fd_sc_hd__sdlclkp_2 | hidden_power | 182 | 90.7% | 114.0% | -115.0% | 16.2 fJ |
+| sky130_fd_sc_hd__sdlclkp_2 | leakage_power | 12 | 58.1% | 195.9% | 238.0% | 4.69 pW |
+| sky130_fd_sc_hd__sdlclkp_2 | cell_leakage_power | 1 | 47.6% | 47.6% | 47.6% | 4.9 pW |
+| sky130_fd_sc_hd__sdlclkp_2 | pin capacitance | 9 | 4.6% | 6.2% | 6.4% | 0.0804 fF |
+| sky130_fd_sc_hd__sdlclkp_2 | clock_to_gclk cell_fall | 156 | 1.7% | 3.3% | 3.8% | 4.17 ps |
+| sky130_fd_sc_hd__sdlclkp_2 | clock_to_gclk cell_rise | 156 | 3.0% | 6.4% | 7.1% | 8.34 ps |
+| sky130_fd_sc_hd__sdlclkp_2 | clock_to_gclk fall_transition | 156 | 3.0% | 9.4% | 11.0% | 3.07 ps |
+| sky130_fd_sc_hd__sdlclkp_2 | clock_to_gclk rise_transition | 156 | 6.6% | 8.8% | 11.3% | 5.36 ps |
+| sky130_fd_sc_hd__sdlclkp_2 | hold_rising fall_constraint | 18 | 19.8% | 135.2% | -358.3% | 55 ps |
+| sky130_fd_sc_hd__sdlclkp_2 | hold_rising rise_constraint | 18 | 15.0% | 422.0% | -1769.3% | 16.3 ps |
+| sky130_fd_sc_hd__sdlclkp_2 | min_pulse_width fall_constraint | 3 | 0.0% | 55.0% | 68.7% | 0.0003 ps |
+| sky130_fd_sc_hd__sdlclkp_2 | setup_rising fall_constraint | 18 | 19.0% | 105.8% | 257.9% | 63.5 ps |
+| sky130_fd_sc_hd__sdlclkp_2 | setup_rising rise_constraint | 18 | 24.8% | 81.1% | 100.0% | 45 ps |
 
 Our `when` arcs against the kit's default arc (not in the figures above):
 
-| arc type | count | median | p90 | worst |
-|---|---:|---:|---:|---:|
-| cell_rise | 2652 | 12.9% | 71.3% | 185.8% |
-| cell_fall | 2652 | 26.5% | 48.5% | -194.0% |
-| rise_transition | 2652 | 10.2% | 33.3% | -58.2% |
-| fall_transition | 2652 | 17.4% | 44.5% | -69.6% |
-| internal_power rise_power | 4212 | 50.9% | 530.4% | 902.4% |
-| internal_power fall_power | 4212 | 44.8% | 215.2% | -1073.0% |
-
-Without a shipped counterpart: sky130_fd_sc_hd__dlclkp_1 when "!CLK&!GATE&!GCLK" table leakage_power; sky130_fd_sc_hd__dlclkp_1 when "!CLK&GATE&!GCLK" table leakage_power; sky130_fd_sc_hd__dlclkp_1 when "CLK&!GATE&!GCLK" table leakage_power; sky130_fd_sc_hd__dlclkp_1 when "CLK&!GATE&GCLK" table leakage_power; sky130_fd_sc_hd__dlclkp_1 when "CLK&GATE&!GCLK" table leakage_power; sky130_fd_sc_hd__dlclkp_1 when "CLK&GATE&GCLK" table leakage_power; sky130_fd_sc_hd__sdlclkp_2 when "!CLK&!GATE&!SCE&!GCLK" table leakage_power; sky130_fd_sc_hd__sdlclkp_2 when "!CLK&!GATE&SCE&!GCLK" table leakage_power; sky130_fd_sc_hd__sdlclkp_2 when "!CLK&GATE&!SCE&!GCLK" table leakage_power; sky130_fd_sc_hd__sdlclkp_2 when "!CLK&GATE&SCE&!GCLK" table leakage_power; sky130_fd_sc_hd__sdlclkp_2 when "CLK&!GATE&!SCE&!GCLK" table leakage_power; sky130_fd_sc_hd__sdlclkp_2 when "CLK&!GATE&!SCE&GCLK" table leakage_power; sky130_fd_sc_hd__sdlclkp_2 when "CLK&!GATE&SCE&!GCLK" table leakage_power; sky130_fd_sc_hd__sdlclkp_2 when "CLK&!GATE&SCE&GCLK" table leakage_power; sky130_fd_sc_hd__sdlclkp_2 when "CLK&GATE&!SCE&!GCLK" table leakage_power; sky130_fd_sc_hd__sdlclkp_2 when "CLK&GATE&!SCE&GCLK" table leakage_power; sky130_fd_sc_hd__sdlclkp_2 when "CLK&GATE&SCE&!GCLK" table leakage_power; sky130_fd_sc_hd__sdlclkp_2 when "CLK&GATE&SCE&GCLK" table leakage_power
+| arc type | count | median | p90 | worst | median abs diff |
+|---|---:|---:|---:|---:|---:|
+| cell_rise | 2652 | 10.3% | 131.1% | 353.7% | 36.9 ps |
+| cell_fall | 2652 | 7.6% | 28.4% | -134.6% | 35.2 ps |
+| rise_transition | 2652 | 10.2% | 15.5% | -39.3% | 12.1 ps |
+| fall_transition | 2652 | 7.9% | 20.4% | -53.0% | 11.2 ps |
+| internal_power rise_power | 3588 | 66.4% | 968.4% | 24872.2% | 7.2 fJ |
+| internal_power fall_power | 3588 | 104.1% | 394.6% | 39281.2% | 10.2 fJ |
 
 ![compare_sky130_by_arc_type](compare_sky130_by_arc_type.png)
 ![compare_sky130_by_cell](compare_sky130_by_cell.png)
