@@ -138,17 +138,13 @@ def described_side(info: lr.CellInfo, pin: str, related: str) -> dict | None:
     function = info.functions.get(pin)
     if not function:
         return None
-    others = [p for p in info.inputs if p != related]
-    found = []
-    for bits in itertools.product((0, 1), repeat=len(others)):
-        side = dict(zip(others, bits))
-        low, high = (logic.evaluate(function, {**side, related: b}) for b in (0, 1))
-        if low != high:
-            found.append((side, high))
-    if len({high for _, high in found}) < 2:
+    inputs = tuple(info.inputs)
+    truth = {pin: {tuple(s.values()): logic.evaluate(function, s) for s in logic.states(inputs)}}
+    arcs = [a for a in logic.sensitisations(inputs, (pin,), truth)[0] if a.related_pin == related]
+    if not arcs or logic.overall_sense(arcs, pin, related) != "non_unate":
         return None   # unate: the kit's table is held against our group without `when`, the mean
-    most = max(sum(side.values()) for side, _ in found)
-    return [side for side, _ in found if sum(side.values()) == most][-1]
+    most = max(sum(a.side_dict.values()) for a in arcs)
+    return [a.side_dict for a in arcs if sum(a.side_dict.values()) == most][-1]
 
 
 def match(ours: lr.CellInfo, shipped: lr.CellInfo) -> list[tuple[lr.Table, lr.Table | None, str]]:
@@ -285,20 +281,25 @@ def with_measured_sensitisations(info: lr.CellInfo, lib_path: Path) -> lr.CellIn
     _, _, table = load_input(lib_path.parent, info.name)
     power = table[table.table.isin(("rise_power", "fall_power")) & table.pin.isin(info.outputs)]
     tables = list(info.tables)
-    u = info.units
     for (pin, related), rows in power.groupby(["pin", "related_pin"]):
         if rows.arc.nunique() < 2:
             continue
         if rows.sense.nunique() > 1:   # non-unate: the mean of both senses is no kit's table
             tables = [t for t in tables if not (t.pin == pin and t.related_pin == related and t.table in POWER_TABLES)]
-        for (arc, kind), d in rows.groupby(["arc", "table"]):
-            grid = d.pivot_table(index="index_1", columns="index_2", values="value", aggfunc="first")
-            tables.append(lr.Table(
-                cell=info.name, pin=pin, related_pin=related, timing_type="", when=d.when.iloc[0], table=kind,
-                quantity="energy", variables=("input_transition", "total_output_net_capacitance"),
-                index=(grid.index.to_numpy() * u["time"], grid.columns.to_numpy() * u["cap"]),
-                values=grid.to_numpy() * u["energy"]))
+        tables += [energy_table(info.name, pin, related, d.when.iloc[0], kind, d, info.units)
+                   for (_, kind), d in rows.groupby(["arc", "table"])]
     return dataclasses.replace(info, tables=tables)
+
+
+def energy_table(cell: str, pin: str, related: str, when: str, kind: str, rows: pd.DataFrame,
+                 units: dict) -> lr.Table:
+    """A 2-D rise_power/fall_power Table in SI from measurement-table rows of one group (index_1,
+    index_2, value in library units; units: SI per library unit of time, cap and energy)."""
+    grid = rows.pivot_table(index="index_1", columns="index_2", values="value")
+    return lr.Table(cell=cell, pin=pin, related_pin=related, timing_type="", when=when, table=kind,
+                    quantity="energy", variables=("input_transition", "total_output_net_capacitance"),
+                    index=(grid.index.to_numpy() * units["time"], grid.columns.to_numpy() * units["cap"]),
+                    values=grid.to_numpy() * units["energy"])
 
 
 def compare(paths, kit_name: str, corner_name: str, cells=None) -> tuple[pd.DataFrame, list]:

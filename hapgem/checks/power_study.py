@@ -232,6 +232,7 @@ def variant_tables(study: KitStudy, method: EnergyMethod) -> pd.DataFrame:
     """Every exactly matched internal-power point of one variant against the shipped tables (hidden
     power too, for the methods that read the characterisation window alone)."""
     c = study.setup.conv
+    units = {"time": c.time, "cap": c.cap, "energy": c.energy}
     frames = []
     for plan in study.plans:
         tables = []
@@ -246,14 +247,9 @@ def variant_tables(study: KitStudy, method: EnergyMethod) -> pd.DataFrame:
                                         run.points, pts, f"cell {plan.cell}, study deck {run.deck.path}",
                                         energy_method=method)
                 when = logic.when_string(a.side_dict) if len(arcs) > 1 else ""
-                for kind in ("rise_power", "fall_power"):
-                    d = df[(df.pin == out) & (df.table == kind)]
-                    grid = d.pivot_table(index="index_1", columns="index_2", values="value")
-                    tables.append(lr.Table(
-                        cell=plan.cell, pin=out, related_pin=pin, timing_type="", when=when, table=kind,
-                        quantity="energy", variables=("input_transition", "total_output_net_capacitance"),
-                        index=(grid.index.to_numpy() * c.time, grid.columns.to_numpy() * c.cap),
-                        values=grid.to_numpy() * c.energy))
+                tables += [compare.energy_table(plan.cell, out, pin, when, kind,
+                                                df[(df.pin == out) & (df.table == kind)], units)
+                           for kind in ("rise_power", "fall_power")]
         info = lr.CellInfo(plan.cell, plan.subckt.inputs, plan.subckt.outputs,
                            {o: logic.function_string(plan.subckt.inputs, plan.truth[o]) for o in plan.subckt.outputs},
                            "combinational", tables)
