@@ -143,7 +143,7 @@ designs: install
 	  echo "onto the kit's shipped library at signoff-check, then OpenSTA on that same netlist with the kit's"; \
 	  echo "library and with ours: clock 10 ns, activity 0.1 on every net, no parasitics."; } > reports/designs.md
 	$(foreach k,$(KITS),$(foreach d,$(DESIGNS),$(HAPGEM) design tests/cases/$(d).v --top $(d) --kit $(k) \
-	  --corner signoff-check --jobs $(JOBS) --report reports/designs.md \
+	  --corner signoff-check --jobs $(JOBS) --spice 100 --report reports/designs.md \
 	  $(if $(DESIGN_DONT_USE_$(k)),--dont-use $(DESIGN_DONT_USE_$(k))) &&)) true
 
 # A release: refused in one line while GAPS.md holds a row (a figure not yet met). Otherwise the

@@ -12,7 +12,7 @@ SUBCOMMAND_MODULES = ["characterize.pipeline", "checks.summary", "characterize.b
                       "characterize.bisect_bench", "estimate.report", "checks.compare", "checks.verify",
                       "checks.paths", "checks.power_study", "checks.view_study", "checks.function_check",
                       "estimate.playback", "estimate.design_check", "checks.leakage",
-                      "estimate.activity"]
+                      "estimate.activity", "estimate.clocked"]
 
 
 def build_parser() -> argparse.ArgumentParser:

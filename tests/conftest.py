@@ -70,8 +70,10 @@ def seq_sample(tmp_path_factory, sample):
     _, results = sample
     written = {}
     for kit in SEQ:
+        # The measurement tables beside the files: compare holds the kit's hidden-power tables against
+        # our energy per measured state (compare.with_measured_states).
         seq = ch.characterize(kit, "signoff-check", SEQ[kit], root / "seq", jobs=JOBS, use_cache=False,
-                              sample=True, view=VIEW).written
+                              sample=True, view=VIEW, tables=root / "seq" / kit / "signoff-check").written
         written[kit] = {"seq": dict(zip(SEQ[kit], seq)), "seq_lib": ch.merge(root / "seq", kit, "signoff-check"),
                         "comb_lib": results[kit, "merged"]}
     return written

@@ -16,12 +16,15 @@ import pandas as pd
 import pytest
 
 from conftest import JOBS, SAMPLE
+from hapgem import HapgemError
 from gaps import gap
 from hapgem.characterize import combinational
 from hapgem.characterize import pipeline as ch
 from hapgem.checks import compare, power_study
 from hapgem.kit.kit import ENERGY_READINGS, load_corner, load_kit
+from hapgem.kit import kit as kit_module
 from hapgem.liberty import read as lr
+from hapgem.liberty.write import load_input
 from hapgem.sim import measure
 
 # The figures of issue 11 the CI sample does not meet yet: their rows of GAPS.md.
@@ -247,3 +250,87 @@ def test_floors_sit_below_the_quantities_they_guard(name):
         assert not floor_guards(v, just_past) and floor_guards(v, ranked[int(0.009 * len(v))])
     if name == "sky130":   # the 10 pW floor issue 19 replaced sat above most of sky130's states
         assert not floor_guards(values["leakage"], 10e-12)
+
+
+# --- sequential cells (issue 20) ----------------------------------------------------------------------
+
+# Issue 20's bounds on the sequential CI sample (a flop, a latch and the clock gates of each kit, first
+# grid point): the clocked output arcs' internal_power as each kit books them, median per edge 15%;
+# hidden power per measured state against the kit's table of that state, 25%.
+SEQ_BOUNDS = {"internal_power rise_power": 0.15, "internal_power fall_power": 0.15, "hidden_power": 0.25}
+# Not met on the sample (GAPS.md; the default cells on full grids, sg13g2 from its schematic view as
+# `make` characterises it, meet them): sky130's fall_power at the first grid point; sg13g2 from the
+# extracted netlists, whose wiring capacitance the kit's tables do not hold.
+SEQ_LISTED = {("sky130", "internal_power fall_power"): "sky130-sequential-fall-power-sample",
+              ("sg13g2", "internal_power rise_power"): "sg13g2-extracted-internal-power",
+              ("sg13g2", "internal_power fall_power"): "sg13g2-extracted-internal-power",
+              ("sg13g2", "hidden_power"): "sg13g2-hidden-power"}
+
+
+@pytest.mark.parametrize("kit,group", [
+    pytest.param(k, g, id=f"{k}-{g.replace(' ', '-')}", marks=[gap(SEQ_LISTED[k, g])] if (k, g) in SEQ_LISTED else [])
+    for k in ("sky130", "sg13g2") for g in SEQ_BOUNDS])
+def test_sequential_power_median_against_the_kits_tables(sample_errors, kit, group):
+    df = compare.figures(sample_errors[kit, "seq"])
+    e = df[df.arc_type == group]
+    print(compare.summarise(e, ["cell"]).to_string() if len(e) else "nothing compared")
+    assert len(e), f"{kit} {group}: nothing compared on the sequential sample"
+    assert e.error.abs().median() <= SEQ_BOUNDS[group]
+
+
+@pytest.mark.parametrize("edit,message", [
+    (('clock_gate = "de-embedded"', 'clock_gate = "whole"'), "clock_gate must be de-embedded"),
+    (('latch = "de-embedded"\n', ''), r"must name ff, latch, clock_gate"),
+    (('ff = "de-embedded"', 'ff = "halved"'), "ff = 'halved' is not one of de-embedded, whole"),
+])
+def test_a_kit_toml_with_a_wrong_clocked_convention_is_refused(tmp_path, monkeypatch, edit, message):
+    """[energy.clocked] names how each sequential kind books the clock's edge; a missing kind, an
+    unknown value, or a clock gate booking the whole edge (its state is no pin a `when` could name)
+    is a one-line error."""
+    text = (kit_module.KITS_DIR / "sky130.toml").read_text()
+    assert edit[0] in text
+    (tmp_path / "sky130.toml").write_text(text.replace(edit[0], edit[1], 1))
+    monkeypatch.setattr(kit_module, "KITS_DIR", tmp_path)
+    with pytest.raises(HapgemError, match=message):
+        kit_module.load_kit("sky130")
+
+
+def clocked_errors(lib_path, cell: str, shipped: lr.CellInfo) -> pd.DataFrame:
+    """Per point of a written cell's clocked output arcs (the measurement table beside the file):
+    |error| against the kit's table of the energy as written and as the other convention would book
+    it (the holding edge's share, column clock_edge, added back or taken out)."""
+    header, _, table = load_input(lib_path.parent, cell)
+    units = lr.read_tables(lib_path, [cell])[cell].units
+    de_embedded = load_kit(header["kit"]["name"]).clocked_energy
+    rows = table[table.clock_edge.notna() & table.table.isin(["rise_power", "fall_power"])] \
+        if "clock_edge" in table else table.iloc[:0]
+    out = []
+    for _, r in rows.iterrows():
+        (kit_t,) = [t for t in shipped.tables if (t.pin, t.related_pin, t.table, t.when) == (r.pin, r.related_pin, r.table, "")]
+        ref = kit_t.at({lr.SLEW: r.index_1 * units["time"], "related_pin_transition": r.index_1 * units["time"],
+                        lr.LOAD: r.index_2 * units["cap"]})
+        kind = {"ff": "ff", "latch": "latch", "statetable": "clock_gate"}[shipped.kind]
+        sign = 1 if de_embedded[kind] == "de-embedded" else -1
+        written, other = r.value * units["energy"], (r.value + sign * r.clock_edge) * units["energy"]
+        out.append({"cell": cell, "kind": kind, "stated": de_embedded[kind],
+                    "written": abs(written - ref) / abs(ref), "other": abs(other - ref) / abs(ref)})
+    return pd.DataFrame(out)
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_each_kind_books_the_clock_edge_as_the_kits_tables_do(seq_sample, kit_name):
+    """Issue 20: each kit's TOML says per sequential kind whether a clocked output arc books the whole
+    clock edge or the edge less the same edge with the output holding; checked, not fitted: on the
+    sequential sample, per kind, the stated convention's median |error| against the kit's tables must
+    be below the other's (measured at the first grid point: sky130 dfxtp_1 +14.6% de-embedded against
+    +115% whole; sg13g2 dfrbpq_1 -4.3% whole against -45%, dlhq_1 -3.6% de-embedded against +62%,
+    slgcp_1 -6.0% against +75%)."""
+    kit = load_kit(kit_name)
+    shipped_path = kit.shipped_liberty(load_corner(kit, "signoff-check"))
+    frames = [clocked_errors(path, cell, lr.read_tables(shipped_path, [cell])[cell])
+              for cell, path in seq_sample[kit_name]["seq"].items()]
+    df = pd.concat(frames, ignore_index=True)
+    summary = df.groupby(["kind", "stated"])[["written", "other"]].median()
+    print(summary.to_string())
+    assert set(summary.index.get_level_values("kind")) == {"ff", "latch", "clock_gate"}
+    assert (summary.written < summary.other).all()

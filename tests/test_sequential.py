@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 from hapgem import HapgemError
+from hapgem.cells import logic, seqarcs
 from hapgem.cells import spec as cell_spec
 from hapgem.cells.seqarcs import Step
 from hapgem.characterize import pipeline as ch
@@ -68,6 +69,74 @@ def test_a_spec_that_does_not_match_the_netlist_is_an_error(tmp_path):
         sequential.plan_cell(setup, shipped, cell, 1.0, use_cache=False, spec_path=CASES / "bad_spec_dfxtp.toml")
 
 
+# --- how hidden power is grouped (issue 20) -----------------------------------------------------------
+
+SPEC_CELLS = sorted(p.stem for p in cell_spec.SPECS_DIR.glob("*.toml"))
+
+
+def when_probability(when: str | None, duty: dict) -> float:
+    """OpenSTA's weight of an internal_power group of an input pin: 1 without `when`, else the
+    probability of `when` with every pin independent at its duty (power/Power.cc, evalActivity)."""
+    if not when:
+        return 1.0
+    pins = sorted(set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", when)))
+    total = 0.0
+    for bits in range(2 ** len(pins)):
+        values = {p: (bits >> k) & 1 for k, p in enumerate(pins)}
+        weight = 1.0
+        for p, v in values.items():
+            weight *= duty[p] if v else 1 - duty[p]
+        total += weight * logic.evaluate(when, values)
+    return total
+
+
+@pytest.mark.parametrize("cell", SPEC_CELLS)
+@pytest.mark.parametrize("clocked", ["de-embedded", "whole"])
+def test_hidden_groups_count_every_edge_once_in_report_power(cell, clocked):
+    """Every input's hidden-power groups weigh 1 in all under OpenSTA's rule, whatever the pins'
+    duties (no edge dropped, none counted twice), name no asynchronous pin (a pin tied inactive has
+    duty 0 there), and a data pin's groups hold only toggles with its capturing latch open where
+    it has any."""
+    kit = load_kit("sky130" if cell.startswith("sky130") else "sg13g2")
+    sub = kit.subckt(cell)
+    model = cell_spec.Model(cell_spec.load_spec(cell, sub.inputs, sub.outputs), sub.inputs)
+    spec = model.spec
+    toggles = seqarcs.hidden_toggles(model)
+    if clocked == "whole" and spec.kind == "clock_gate":   # its latch's state is no pin a `when` can name
+        with pytest.raises(HapgemError, match="cannot book the whole edge"):
+            seqarcs.hidden_groups(model, toggles, clocked)
+        return
+    groups = seqarcs.hidden_groups(model, toggles, clocked)
+    names = set(sub.inputs) | set(spec.outputs)
+    for duties in ({n: 0.5 for n in names}, {n: 0.1 + 0.8 * (k % 3) / 2 for k, n in enumerate(sorted(names))}):
+        for pin in sub.inputs:
+            assert sum(when_probability(g.when, duties) for g in groups[pin]) == pytest.approx(1.0), (pin, groups[pin])
+    for pin, gs in groups.items():
+        measured = {e.when: dict(e.cond) for e in toggles[pin]}
+        for g in gs:
+            assert not set(re.findall(r"\w+", g.when or "")) & set(spec.async_pins), g
+            assert set(g.fall) <= set(measured) and set(g.rise or ()) <= set(measured), g
+            if pin in model.data_pins() and any(c.get(spec.clock) == spec.open_level for c in measured.values()):
+                assert all(measured[w][spec.clock] == spec.open_level for w in g.fall), (pin, g)
+    # The clock: without `when` where the clock edge is de-embedded (a clock gate's always), else
+    # rise_power 0 exactly in the states where the clock's rise moves an output.
+    clock = groups[spec.clock]
+    if clocked == "de-embedded":
+        assert len(clock) == 1 and clock[0].when is None
+    else:
+        assert all(g.when for g in clock) and any(g.rise is None for g in clock)
+
+
+def test_the_weight_check_fails_on_the_groups_written_before_issue_20():
+    """The clock's hidden power as written before: a group per state in which the clock moves no
+    output (dfxtp_1: D&Q and !D&!Q) weighs 0.5 at duty 0.5, half the clock energy dropped; with a group
+    without `when` beside them, 1.5."""
+    duty = {"D": 0.5, "Q": 0.5}
+    old = sum(when_probability(w, duty) for w in ("D&Q", "!D&!Q"))
+    assert old == pytest.approx(0.5) and old != pytest.approx(1.0)
+    assert old + when_probability(None, duty) == pytest.approx(1.5)
+
+
 # --- the written libraries ---------------------------------------------------------------------------
 
 def test_written_sequential_liberty_reads_clean(seq_sample):
@@ -90,7 +159,10 @@ def test_library_groups_a_library_engineer_expects(seq_sample):
     for ttype in ("rising_edge", "setup_rising", "hold_rising", "min_pulse_width"):
         assert f"timing_type : {ttype};" in ff
     assert re.search(r'leakage_power \(\) \{\s+when : "CLK&D&Q";', ff)   # state in the `when`
-    assert re.search(r'internal_power \(\) \{\s+when : "D&Q";', ff)        # clock toggling, Q stays
+    # sky130 de-embeds the clock edge from CLK -> Q: its CLK and D groups are one each, without `when`.
+    for pin in ("CLK", "D"):
+        body = re.search(rf'pin \("{pin}"\) \{{(.*?)\n    \}}', ff, re.S).group(1)
+        assert body.count("internal_power ()") == 1 and "when :" not in body, pin
     latch = _cell_text(sky["sky130_fd_sc_hd__dlxtp_1"], "sky130_fd_sc_hd__dlxtp_1")
     assert re.search(r'latch \("IQ", "IQN"\) \{\s+enable : "GATE";\s+data_in : "D";', latch)
     for ttype in ("combinational", "rising_edge", "setup_falling", "hold_falling"):
@@ -100,7 +172,8 @@ def test_library_groups_a_library_engineer_expects(seq_sample):
     for flag in ("clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin"):
         assert f"{flag} : true;" in gate
     assert 'statetable ("CLK GATE", "M0")' in gate and 'state_function : "CLK&M0";' in gate
-    assert re.search(r'internal_power \(\) \{\s+when : "!GATE&!GCLK";', gate)   # CLK, gate closed
+    clk = re.search(r'pin \("CLK"\) \{(.*?)\n    \}', gate, re.S).group(1)
+    assert clk.count("internal_power ()") == 1 and "when :" not in clk   # the disabled edge, counted in full
     sg = _cell_text(seq_sample["sg13g2"]["seq"]["sg13g2_slgcp_1"], "sg13g2_slgcp_1")
     assert 'clock_gating_integrated_cell : "latch_posedge_precontrol";' in sg
     assert "clock_gate_test_pin : true;" in sg
@@ -109,6 +182,14 @@ def test_library_groups_a_library_engineer_expects(seq_sample):
     for ttype in ("clear", "recovery_rising", "removal_rising"):
         assert f"timing_type : {ttype};" in flop
     assert "pg_pin (\"VDD\")" in flop
+    # sg13g2 keeps the whole clock edge on Q: a CLK group per D / Q state, rise_power 0 where Q switches.
+    clk = re.search(r'pin \("CLK"\) \{(.*?)\n    \}', flop, re.S).group(1)
+    whens = re.findall(r'when : "([^"]*)";', clk)
+    assert sorted(whens) == ["!D&!Q", "!D&Q", "D&!Q", "D&Q"], whens
+    for when in ("!D&Q", "D&!Q"):
+        group = re.search(rf'when : "{when}";\s+rise_power \("[^"]*"\) \{{\s+index_1 \("[^"]*"\);\s+values \("([^"]*)"\)',
+                          clk).group(1)
+        assert all(float(v) == 0.0 for v in group.split(",")), (when, group)
 
 
 def _sta(kit: str, check: str, kit_libs, tmp_path: Path, monkeypatch) -> str:

@@ -11,9 +11,15 @@ Arcs (one deck each, points over the delay grid, both output edges):
                `preset` where it rises;
 - latch:       data_in -> Q with the latch open (combinational), enable -> Q (rising_edge);
 - clock gate:  clock -> out with the latch holding 1 (combinational, positive_unate).
+Clocked arcs (the ff's clock, the latch's enable, the clock gate's clock) also measure, after each
+switching edge and at the same slew and load, a holding edge (hold_edge): the same pin and edge in
+the state nearest the switching one in which no output moves and no state changes, so that a kit
+that de-embeds the clock's own edge from the output's energy (its TOML [energy] clocked) can be
+followed (hapgem/characterize/sequential.py).
 Hidden power: every input toggled (rise then fall) in every side state in which no output moves;
 the other asynchronous pins stay inactive (clear and preset together is not a working state). `when` names the side inputs and the
-outputs (the state, as the output shows it).
+outputs (the state, as the output shows it); each toggle keeps its condition (Edge.cond), from which
+the writer's groups are formed (hidden_groups).
 Leakage: every input vector with every state the model says it can hold, set by a clocked
 preconditioning, then held still.
 """
@@ -45,6 +51,7 @@ class Edge:
     pin: str
     level: int
     when: str
+    cond: tuple = ()       # hidden toggles: ((pin or output, level), ...) that `when` names
 
 
 def sides(model: Model, pin: str, async_free: bool):
@@ -77,6 +84,32 @@ def find_edge(model: Model, pin: str, level: int, want: dict, async_free: bool =
     return min(found, key=lambda f: f[:2])[2]
 
 
+def hold_edge(model: Model, edge: Edge) -> Edge:
+    """The same pin and edge as `edge` with no output moving and no state changing, in the state
+    nearest the switching edge's (fewest side inputs different, then the state it would have left):
+    the edge a de-embedded clocked arc subtracts. Its `when` names the side inputs and outputs."""
+    spec, pin, level = model.spec, edge.pin, edge.level
+    switching = edge.prep[-1]
+    found = []
+    for side in sides(model, pin, False):
+        before = {**side, pin: 1 - level}
+        for state in (0, 1):
+            prep = model.prepare(before, state)
+            if prep is None:
+                continue
+            (st0, out0), (st1, out1) = model.run(prep + [{**side, pin: level}])[-2:]
+            if st0 != st1 or out0 != out1 or None in out0.values():
+                continue
+            distance = sum(before[p] != switching[p] for p in before)
+            cond = {p: v for p, v in side.items() if p != pin and p not in spec.async_pins}
+            cond.update(out0)
+            found.append((distance, len(found), Edge(tuple(prep), pin, level, when_string(cond))))
+    if not found:
+        raise HapgemError(f"{spec.cell}: no state in which {pin} -> {level} moves no output (the holding "
+                          f"edge a clocked arc is de-embedded with)")
+    return min(found, key=lambda f: f[:2])[2]
+
+
 def edge_steps(edges: list[Edge], slew: float, prep_slew: float, settle: float, label: str) -> list[Step]:
     """Concatenate preconditioning and measured toggles into one step sequence."""
     steps = []
@@ -97,6 +130,7 @@ class Arc:
     timing_sense: dict     # output -> timing_sense
     edges: tuple           # the Edge toggles measured, in order
     label: str
+    holds: tuple = ()      # clocked arcs: per edge, the same edge with every output holding (hold_edge)
 
 
 def _sense(in_level: int, out_rises: bool) -> str:
@@ -115,7 +149,7 @@ def delay_arcs(model: Model) -> list[Arc]:
         # Both output edges of the first output; the others (Q_N) move with it.
         edges = tuple(find_edge(model, clk, closed, {first: (1 - r, r)}) for r in (1, 0))
         arcs.append(Arc(clk, {o: edge_type for o in outs}, {o: "non_unate" for o in outs}, edges,
-                        f"{clk}->{','.join(outs)}"))
+                        f"{clk}->{','.join(outs)}", tuple(hold_edge(model, e) for e in edges)))
         for expr, name in ((spec.clear, "clear"), (spec.preset, "preset")):
             if expr is None:
                 continue
@@ -140,12 +174,12 @@ def delay_arcs(model: Model) -> list[Arc]:
         edge_type = "rising_edge" if opening == 1 else "falling_edge"
         edges = tuple(find_edge(model, en, opening, {first: (1 - r, r)}) for r in (1, 0))
         arcs.append(Arc(en, {o: edge_type for o in outs}, {o: "non_unate" for o in outs}, edges,
-                        f"{en}->{','.join(outs)}"))
+                        f"{en}->{','.join(outs)}", tuple(hold_edge(model, e) for e in edges)))
     else:
         clk = spec.clock
         edges = tuple(find_edge(model, clk, r, {first: (1 - r, r)}) for r in (1, 0))
         arcs.append(Arc(clk, {first: "combinational"}, {first: "positive_unate"}, edges,
-                        f"{clk}->{first}"))
+                        f"{clk}->{first}", tuple(hold_edge(model, e) for e in edges)))
     return arcs
 
 
@@ -158,8 +192,25 @@ def _moves(model: Model, output: str, iq: int) -> tuple[int, int]:
     return before, after
 
 
+def switched(model: Model, edge: Edge) -> dict[str, str]:
+    """The outputs a measured toggle moves: output -> 'rise' | 'fall'."""
+    (_, before), (_, after) = model.run(list(edge.prep) + [{**edge.prep[-1], edge.pin: edge.level}])[-2:]
+    return {o: "rise" if after[o] else "fall" for o in before if before[o] != after[o]}
+
+
+def hold_label(arc: Arc, k: int) -> str:
+    """The label of the window that measures arc.holds[k] (rows of the measurement table keep it)."""
+    return f"{arc.label}:hold{k}"
+
+
 def arc_steps(arc: Arc, slew: float, prep_slew: float, settle: float) -> list[Step]:
-    return edge_steps(list(arc.edges), slew, prep_slew, settle, arc.label)
+    """Each switching edge, then (a clocked arc) its holding edge, at the same slew."""
+    steps = []
+    for k, edge in enumerate(arc.edges):
+        steps += edge_steps([edge], slew, prep_slew, settle, arc.label)
+        if arc.holds:
+            steps += edge_steps([arc.holds[k]], slew, prep_slew, settle, hold_label(arc, k))
+    return steps
 
 
 # --- hidden power and leakage ---------------------------------------------------------------------
@@ -184,7 +235,7 @@ def hidden_toggles(model: Model) -> dict[str, list[Edge]]:
                 cond = {p: v for p, v in side.items() if p != pin}
                 cond.update({o: o0[o] for o in outs})
                 when = when_string(cond)
-                seen.setdefault(when, Edge(tuple(prep), pin, 1, when))
+                seen.setdefault(when, Edge(tuple(prep), pin, 1, when, tuple(cond.items())))
         out[pin] = list(seen.values())
     return out
 
@@ -210,3 +261,80 @@ def leakage_states(model: Model) -> list[tuple[str, list[dict]]]:
                 seen.add(when)
                 out.append((when, prep))
     return out
+
+
+# --- the hidden-power groups written ----------------------------------------------------------------
+
+@dataclass(frozen=True)
+class HiddenGroup:
+    """One internal_power group of an input pin: its `when` (None: without), and the `when`s of the
+    measured toggles whose mean it holds for rise_power and for fall_power (rise None: the edge is
+    booked on the output's arc in these states, written 0)."""
+    when: str | None
+    rise: tuple | None
+    fall: tuple
+
+
+def hidden_groups(model: Model, toggles: dict[str, list[Edge]], clocked: str) -> dict[str, list[HiddenGroup]]:
+    """The groups each input's hidden power is written in (issue 20), so that OpenSTA's report_power,
+    which weighs a `when` group by the product of its literals' probabilities and a group without
+    `when` by 1, counts each edge once:
+
+    - the clock pin (a flop's clock, a latch's enable, a clock gate's clock), `clocked` being the
+      kit's [energy] clocked: 'de-embedded', one group without `when`, the mean of the toggles that
+      move no output (the clocked arcs book only what switching adds); 'whole', one group per state
+      of the data pins and the state (the first output), whose `when`s sum to one: the toggle measured
+      in that state where it moves no output, else rise_power 0 (the whole edge is on the output's
+      arc) and the mean fall. A clock gate's state is no pin a `when` can name: its clock cannot be
+      'whole' (the kit's TOML is refused so);
+    - a data, scan or enable pin: measured with the latch that captures it open (the clock at its
+      open level), so the capture rides on the pin's own toggle and not on the clock edge that would
+      open the latch later; one group per state of the other data pins (none: one group without
+      `when`), the mean over the state. A pin with no such toggle (a latch's data, which moves Q while
+      open) takes every toggle it has;
+    - asynchronous pins (clear, preset): one group without `when`, the mean of their toggles that
+      move no output (those that do are the clear / preset arcs).
+    The `when`s never name an asynchronous pin (OpenSTA gives a pin tied inactive duty 0, and
+    clear and preset held inactive are every measured state's).
+    """
+    spec = model.spec
+    if clocked == "whole" and spec.kind == "clock_gate":
+        raise HapgemError(f"{spec.cell}: a clock gate's clock cannot book the whole edge on GCLK (its latch's "
+                          f"state is no pin a `when` can name)")
+    data = model.data_pins()
+    state_out = next(iter(spec.outputs))
+    groups = {}
+    for pin, edges in toggles.items():
+        conds = [dict(e.cond) for e in edges]
+        whens = [e.when for e in edges]
+        if pin == spec.clock and clocked == "de-embedded":
+            groups[pin] = [HiddenGroup(None, tuple(whens), tuple(whens))]
+        elif pin == spec.clock:
+            named = [p for p in data] + [state_out]
+            out = []
+            for bits in _levels(len(named)):
+                state = dict(zip(named, bits))
+                mine = tuple(w for w, c in zip(whens, conds) if all(c.get(p) == v for p, v in state.items()))
+                out.append(HiddenGroup(when_string(state), mine or None, mine or tuple(whens)))
+            groups[pin] = out
+        elif pin in data:
+            open_ = [(w, c) for w, c in zip(whens, conds) if c.get(spec.clock) == spec.open_level]
+            chosen = open_ or list(zip(whens, conds))
+            others = [p for p in data if p != pin]
+            out = []
+            for bits in _levels(len(others)):
+                state = dict(zip(others, bits))
+                mine = tuple(w for w, c in chosen if all(c.get(p) == v for p, v in state.items()))
+                out.append(HiddenGroup(when_string(state) or None, mine, mine))
+            if not all(g.fall for g in out):   # a state with no toggle: one group over every state
+                out = [HiddenGroup(None, tuple(w for w, _ in chosen), tuple(w for w, _ in chosen))]
+            groups[pin] = out
+        else:
+            groups[pin] = [HiddenGroup(None, tuple(whens), tuple(whens))]
+    return groups
+
+
+def _levels(n: int):
+    """Every assignment of n pins, all low first."""
+    for k in range(2 ** n):
+        yield tuple((k >> b) & 1 for b in range(n))

@@ -157,8 +157,8 @@ def describe(setup: Setup, plan: CellPlan, table: pd.DataFrame) -> dict:
         rise, fall = measure.pin_capacitance(table, pin)
         hidden_arcs = sorted(a for a in table[table.related_pin == pin].arc.dropna().unique()
                              if a.startswith("hidden"))
-        hidden = [{"when": table[table.arc == a].when.iloc[0], "select": {"arc": a, "related_pin": pin}}
-                  for a in hidden_arcs]
+        hidden = [{"when": table[table.arc == a].when.iloc[0], "rise": {"arc": a, "related_pin": pin},
+                   "fall": {"arc": a, "related_pin": pin}} for a in hidden_arcs]
         inputs.append({"name": pin, "attrs": [], "rise_capacitance": rise, "fall_capacitance": fall,
                        "max_transition": grids.max_transition.get(pin, max(grids.delay_slew)), "hidden": hidden})
     outputs = []

@@ -20,7 +20,7 @@ from joblib import delayed
 from hapgem import PACKAGE_DIR, HapgemError
 from hapgem.cells import spec as cell_spec
 from hapgem.characterize import combinational, sequential
-from hapgem.kit.kit import ENERGY_READINGS, REFERENCE_CONDITION, VIEWS, Corner, Kit, load_corner, load_kit
+from hapgem.kit.kit import CLOCKED_ENERGIES, ENERGY_READINGS, REFERENCE_CONDITION, VIEWS, Corner, Kit, load_corner, load_kit
 from hapgem.liberty import merge as liberty_merge
 from hapgem.liberty import read as lr
 from hapgem.liberty import write
@@ -222,7 +222,9 @@ def header(setup: Setup, grid_note: str, sample: int = 0, what: str = "cells") -
                        "temperature": corner.temperature},
             "conv": dataclasses.asdict(setup.conv), "shipped_name": kit.shipped_liberty(corner).name,
             "grid_note": grid_note, "energy_reading": kit.energy_reading,
-            "energy_text": ENERGY_READINGS[kit.energy_reading], "gmin": measure.LEAKAGE_GMIN,
+            "energy_text": ENERGY_READINGS[kit.energy_reading], "clocked_energy": kit.clocked_energy,
+            "clocked_text": {w: CLOCKED_ENERGIES[w] for w in sorted(set(kit.clocked_energy.values()))},
+            "gmin": measure.LEAKAGE_GMIN,
             "notes": [kit.view_note(), constraint.criterion_note(setup)],
             "opc": write.operating_condition_name(corner),
             "voltage_map": [(p, kit.pg_voltage(p, corner)) for p in kit.pg_pins]}

@@ -18,6 +18,7 @@ import itertools
 import sys
 from dataclasses import dataclass, field, replace
 
+import numpy as np
 import pandas as pd
 
 from hapgem import HapgemError
@@ -233,9 +234,45 @@ def leakage(setup: Setup, plan: SeqPlan, sd: SeqDeck, run: spice.Run) -> list[tu
     return out
 
 
+def de_embedded(setup: Setup, plan: SeqPlan) -> bool:
+    """Whether the cell's clocked arcs book the clock's own edge apart (the kit's [energy.clocked] of
+    its kind)."""
+    return setup.kit.clocked_energy[plan.spec.kind] == "de-embedded"
+
+
+def de_embed(table: pd.DataFrame, plan: SeqPlan, subtract: bool = True) -> pd.DataFrame:
+    """The clocked arcs' output energies less the same clock edge with the outputs holding, measured
+    in the same point right after (seqarcs.arc_steps), shared among the outputs that switch as the
+    energy is; that share is kept in the column clock_edge (so the whole edge is value + clock_edge).
+    subtract False: the share is only recorded (a kit that books the whole edge), so that either
+    convention can be held against a kit's tables."""
+    table = table.copy()
+    if "clock_edge" not in table:
+        table["clock_edge"] = np.nan
+    for arc in plan.arcs:
+        for k, edge in enumerate(arc.holds):
+            in_edge = "rise" if edge.level else "fall"
+            hold = table[(table.arc == seqarcs.hold_label(arc, k)) & (table.table == f"{in_edge}_power")]
+            hold = dict(zip(zip(hold.i, hold.j), hold.value))
+            outs = seqarcs.switched(plan.model, arc.edges[k])
+            for o, out_edge in outs.items():
+                rows = table.index[(table.arc == arc.label) & (table.pin == o) & (table.table == f"{out_edge}_power")]
+                for r in rows:
+                    point = (table.at[r, "i"], table.at[r, "j"])
+                    if point not in hold:
+                        raise HapgemError(f"internal: cell {plan.cell}, arc {arc.label}: point {point} has no "
+                                          f"holding edge")
+                    if subtract:
+                        table.at[r, "value"] -= hold[point] / len(outs)
+                    table.at[r, "clock_edge"] = hold[point] / len(outs)
+    return table
+
+
 def measure_cell(setup: Setup, plan: SeqPlan, runs: list[spice.Run]) -> pd.DataFrame:
     """The measurement table of one cell: leakage per state, window rows (arc = the arc's label,
-    deck = the deck's name), constraint rows (arc = the check's name, timing_type)."""
+    deck = the deck's name; a clocked arc's holding edges as <label>:hold<k>, its energies
+    de-embedded where the kit books them so, the holding edge's share in column clock_edge either
+    way: de_embed), constraint rows (arc = the check's name, timing_type)."""
     frames = []
     for sd, run in zip(plan.decks, runs):
         where = f"cell {plan.cell}, arc {sd.deck.arc}, deck {sd.deck.path}"
@@ -248,7 +285,30 @@ def measure_cell(setup: Setup, plan: SeqPlan, runs: list[spice.Run]) -> pd.DataF
         else:
             df = constraint.reduce(setup, plan.cell, sd.what, run.points, sd.points, where)
             frames.append(df.assign(arc=df.check, deck=sd.deck.arc))
-    return pd.concat(frames, ignore_index=True)
+    return de_embed(pd.concat(frames, ignore_index=True), plan, subtract=de_embedded(setup, plan))
+
+
+def hidden_groups(setup: Setup, plan: SeqPlan) -> dict[str, list[seqarcs.HiddenGroup]]:
+    """The hidden-power groups each input is written in (seqarcs.hidden_groups, as the kit books the
+    clocked arcs)."""
+    clocked = "de-embedded" if de_embedded(setup, plan) else "whole"
+    return seqarcs.hidden_groups(plan.model, seqarcs.hidden_toggles(plan.model), clocked)
+
+
+def hidden_group_rows(table: pd.DataFrame, pin: str, group: seqarcs.HiddenGroup) -> pd.DataFrame:
+    """A hidden-power group's rise_power and fall_power per point, as the writer writes it: the mean
+    of its states' rows (hidden:<pin> rows of the measurement table), rise_power 0 where the group
+    books the rise on an output's arc; `when` the group's ('' for none)."""
+    mine = table[table.arc == f"hidden:{pin}"]
+    out = []
+    for kind, whens in (("rise_power", group.rise), ("fall_power", group.fall)):
+        rows = mine[(mine.table == kind) & mine.when.isin(whens or group.fall)]
+        rows = rows.groupby("i", as_index=False).agg({**{c: "first" for c in rows.columns if c not in ("i", "value")},
+                                                     "value": "mean"})
+        if whens is None:
+            rows["value"] = 0.0
+        out.append(rows.assign(table=kind, when=group.when or ""))
+    return pd.concat(out, ignore_index=True)
 
 
 # --- Liberty groups -------------------------------------------------------------------------------
@@ -274,6 +334,7 @@ def describe(setup: Setup, plan: SeqPlan, table: pd.DataFrame) -> dict:
         if spec.test:
             clock_flags[spec.test] = "clock_gate_test_pin"
     cons = table[table.table.isin(["rise_constraint", "fall_constraint"])]
+    groups = hidden_groups(setup, plan)
     inputs = []
     for pin in sub.inputs:
         attrs = []
@@ -284,9 +345,8 @@ def describe(setup: Setup, plan: SeqPlan, table: pd.DataFrame) -> dict:
         if pin in spec.nextstate_type:
             attrs.append(("nextstate_type", spec.nextstate_type[pin]))
         rise, fall = measure.pin_capacitance(table, pin)
-        h = table[(table.arc == f"hidden:{pin}") & table.table.str.endswith("_power")]
-        hidden = [{"when": when, "select": {"arc": f"hidden:{pin}", "when": when}}
-                  for when in h.when.unique()]
+        hidden = [{"when": g.when, "rise": {"arc": f"hidden:{pin}", "when": list(g.rise)} if g.rise else None,
+                   "fall": {"arc": f"hidden:{pin}", "when": list(g.fall)}} for g in groups.get(pin, ())]
         mine = cons[cons.pin == pin]
         timing = [{"related_pin": related, "timing_type": ttype,
                    "select": {"pin": pin, "timing_type": ttype, "related_pin": related}}

@@ -27,6 +27,7 @@ from __future__ import annotations
 import dataclasses
 import itertools
 import re
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -147,14 +148,101 @@ def described_side(info: lr.CellInfo, pin: str, related: str) -> dict | None:
     return [a.side_dict for a in arcs if sum(a.side_dict.values()) == most][-1]
 
 
-def match(ours: lr.CellInfo, shipped: lr.CellInfo) -> list[tuple[lr.Table, lr.Table | None, str]]:
+# What a kit's one input table without `when` describes of a flop's data pin or a clock gate's enable
+# and test pins, by which level the latch that captures the pin is at (issue 20's study, reproduced
+# in reports/accuracy/compare_<kit>.md): sky130's flops book the data toggle with the master latch
+# closed (dfxtp_1 D: -0.4 / 5.5 fJ, its open-latch toggle 13.0 / 17.1 fJ, the kit's table 0.2 / 5.4
+# fJ at the first point), its clock gates the enable toggle with the latch open (dlclkp_1 GATE). Our
+# states at the other level are booked by the kit on other edges (a flop's capture on the clock edge
+# that opens the master) and are held against nothing.
+KIT_DATA_LATCH = {("sky130", "ff"): "closed", ("sky130", "statetable"): "open"}
+
+
+def kit_state_table(t: lr.Table, cands: list[lr.Table], ours: lr.CellInfo, shipped: lr.CellInfo,
+                    kit: str) -> lr.Table | None:
+    """The kit's hidden-power table that describes the measured state of our table t (a per-state
+    table of a sequential cell, with_measured_states): of the kit's tables of that pin, the one with
+    the fewest states whose `when` holds in t's state, clear and preset inactive on both sides; the
+    kit's table without `when` only where it writes no other (then it describes every state of the
+    pin, but a data pin's only at the latch level KIT_DATA_LATCH names). A data pin's state in which
+    its toggle changes nothing the latch would take (a flop's D with its scan enable high) is held
+    against nothing: both kits book a data pin where it is sensitised (sg13g2's groups name exactly
+    those states: D with !SCE, SCD with SCE, SCE with D != SCD). None: no kit table describes it."""
+    spec = _spec(ours)
+    state = {k: int(v) for k, v in (item.split("=") for item in _literals(t.when))}
+    if t.pin in _data_pins(spec, ours) and not _sensitised(spec, t.pin, state):
+        return None   # the toggle changes nothing the latch would take: no kit books such a state
+    pins = _state_pins(ours, shipped)
+    mine = _active_free(t.when, pins, spec)
+    whens = [s for s in cands if s.when]
+    if whens:
+        fits = [(len(st), s) for s in whens if (st := _active_free(s.when, pins, spec)) and mine <= st]
+        return min(fits, key=lambda f: f[0])[1] if fits else None
+    if not cands:
+        return None
+    level = KIT_DATA_LATCH.get((kit, ours.kind))
+    if level and t.pin in _data_pins(spec, ours):
+        if (state.get(spec.clock) == spec.open_level) != (level == "open"):
+            return None
+    return cands[0]
+
+
+def _sensitised(spec, pin: str, state: dict) -> bool:
+    """Whether a data pin's toggle in `state` changes what the latch that captures it would take."""
+    values = {p: state.get(p, 0) for p in spec.capture.names}
+    return spec.capture({**values, pin: 0}) != spec.capture({**values, pin: 1})
+
+
+def _spec(info: lr.CellInfo):
+    # The spec's outputs: the Liberty's internal node (a clock gate's M0) is no pin of the netlist.
+    spec_outputs = tomllib.loads(cell_spec.spec_path(info.name).read_text()).get("outputs", {})
+    return cell_spec.load_spec(info.name, tuple(info.inputs), tuple(o for o in info.outputs if o in spec_outputs))
+
+
+def _data_pins(spec, info: lr.CellInfo) -> list[str]:
+    return [p for p in info.inputs if p != spec.clock and p not in spec.async_pins]
+
+
+def _literals(when: str) -> list[str]:
+    """'!CLK&D' -> ['CLK=0', 'D=1'] (the conjunctions seqarcs writes)."""
+    return [f"{x.strip().lstrip('!')}={0 if x.strip().startswith('!') else 1}" for x in when.split("&") if x.strip()]
+
+
+def _state_pins(ours: lr.CellInfo, shipped: lr.CellInfo) -> tuple:
+    """The pins a sequential cell's states run over in both files: the inputs, then the outputs that
+    hold state (not a function of the inputs) in both, each in name order."""
+    def held(info):
+        return {o for o in info.outputs if not _pins_of(info.functions.get(o, "IQ")) <= set(info.inputs)}
+    return tuple(sorted(ours.inputs)) + tuple(sorted(held(ours) & held(shipped)))
+
+
+def _active_free(when: str, pins: tuple, spec) -> frozenset:
+    """The states over `pins` in which `when` holds, clear and preset inactive; empty where `when`
+    names a pin outside them (an internal node one file has and the other not)."""
+    fixed = {p: spec.async_inactive_level(p) for p in spec.async_pins}
+    out = set()
+    for bits in itertools.product((0, 1), repeat=len(pins)):
+        values = dict(zip(pins, bits))
+        if any(values.get(p, v) != v for p, v in fixed.items()):
+            continue
+        try:
+            if logic.evaluate(when, values):
+                out.add(bits)
+        except (ValueError, KeyError, HapgemError):
+            return frozenset()
+    return frozenset(out)
+
+
+def match(ours: lr.CellInfo, shipped: lr.CellInfo, kit: str = "") -> list[tuple[lr.Table, lr.Table | None, str]]:
     """(our table, the shipped one or None, how: 'exact' | 'sensitisation' | 'default' | 'none').
 
     'exact': the same `when` (as a set of input states; no `when` matches no `when`);
     'sensitisation': an output's `when` group of ours against the kit's one group without `when` of
     that pin and related pin, where the kit's function has several sensitisations and the group is
     the one that table describes (described_side);
-    'default': a `when` arc of ours that the kit does not ship, against the kit's default arc."""
+    'default': a `when` arc of ours that the kit does not ship, against the kit's default arc;
+    'state': a sequential cell's hidden power per measured state (with_measured_states) against the
+    kit's table that describes that state (kit_state_table), 'none' where the kit books it elsewhere."""
     by_key = {}
     for s in shipped.tables:
         by_key.setdefault(_key(s), []).append(s)
@@ -163,6 +251,10 @@ def match(ours: lr.CellInfo, shipped: lr.CellInfo) -> list[tuple[lr.Table, lr.Ta
         cands = by_key.get(_key(t), [])
         if t.table == "cell_leakage_power":
             out.append((t, cands[0] if cands else None, "exact" if cands else "none"))
+            continue
+        if ours.kind != "combinational" and t.table in POWER_TABLES and t.pin in ours.inputs:
+            s = kit_state_table(t, cands, ours, shipped, kit)
+            out.append((t, s, "state" if s is not None else "none"))
             continue
         mine = when_states(t.when, ours)
         exact = [s for s in cands if when_states(s.when, shipped) == mine]
@@ -182,9 +274,10 @@ def match(ours: lr.CellInfo, shipped: lr.CellInfo) -> list[tuple[lr.Table, lr.Ta
     return out
 
 
-# The points the figures and bounds are taken over: exact matches, and our `when` groups against the
-# kit's table without `when` of the sensitisation it describes.
-FIGURE_MATCHES = ("exact", "sensitisation")
+# The points the figures and bounds are taken over: exact matches, our `when` groups against the
+# kit's table without `when` of the sensitisation it describes, and a sequential cell's measured
+# hidden-power states against the kit's table of that state.
+FIGURE_MATCHES = ("exact", "sensitisation", "state")
 
 
 def figures(df: pd.DataFrame) -> pd.DataFrame:
@@ -204,9 +297,9 @@ def raw_error(ours: float, ref: float) -> float:
     return (ours - ref) / abs(ref) if ref else (0.0 if ours == ref else np.inf)
 
 
-def compare_cell(ours: lr.CellInfo, shipped: lr.CellInfo) -> tuple[pd.DataFrame, list]:
+def compare_cell(ours: lr.CellInfo, shipped: lr.CellInfo, kit: str = "") -> tuple[pd.DataFrame, list]:
     rows, unmatched = [], []
-    for t, s, how in match(ours, shipped):
+    for t, s, how in match(ours, shipped, kit):
         if s is None:
             unmatched.append(t)
             continue
@@ -221,7 +314,7 @@ def compare_cell(ours: lr.CellInfo, shipped: lr.CellInfo) -> tuple[pd.DataFrame,
             ref = s.at(point_s)
             err, floored = rel_error(value, ref, t.quantity)
             scale, unit = DIFF_UNITS[t.quantity]
-            rows.append({"cell": t.cell, "arc_type": group, "arc": t.arc, "matched": how,
+            rows.append({"cell": t.cell, "arc_type": group, "arc": t.arc, "matched": how, "shipped_arc": s.arc,
                          "point": " ".join(f"{k}={v:.4g}" for k, v in point.items()),
                          "ours": value, "shipped": ref, "error": err, "floored": floored,
                          "error_raw": raw_error(value, ref), "diff": (value - ref) / scale, "unit": unit})
@@ -291,6 +384,27 @@ def with_measured_sensitisations(info: lr.CellInfo, lib_path: Path) -> lr.CellIn
     return dataclasses.replace(info, tables=tables)
 
 
+def with_measured_states(info: lr.CellInfo, lib_path: Path) -> lr.CellInfo:
+    """A sequential cell with its hidden power per measured state (`when`: the state's inputs and
+    outputs) in place of the groups written, from the measurement table beside the Liberty file:
+    the written groups are means over states (and over the states the kit books apart), the kits'
+    tables are per state or describe one (kit_state_table). The cell as written where there is no
+    measurement table."""
+    if info.kind == "combinational" or not (lib_path.parent / f"{info.name}.table.csv").is_file():
+        return info
+    _, _, table = load_input(lib_path.parent, info.name)
+    hidden = table[table.arc.str.startswith("hidden:") & table.table.isin(POWER_TABLES)]
+    written = {(t.pin, t.table): t for t in info.tables if t.table in POWER_TABLES and t.pin in info.inputs}
+    tables = [t for t in info.tables if not (t.table in POWER_TABLES and t.pin in info.inputs)]
+    for (pin, when, kind), rows in hidden.groupby(["related_pin", "when", "table"]):
+        like = written.get((pin, kind))
+        if like is None:
+            raise HapgemError(f"{lib_path}: cell {info.name} pin {pin} has measured {kind} but no group written")
+        values = rows.sort_values("i").value.to_numpy() * info.units["energy"]
+        tables.append(dataclasses.replace(like, when=when, values=values))
+    return dataclasses.replace(info, tables=tables)
+
+
 def energy_table(cell: str, pin: str, related: str, when: str, kind: str, rows: pd.DataFrame,
                  units: dict) -> lr.Table:
     """A 2-D rise_power/fall_power Table in SI from measurement-table rows of one group (index_1,
@@ -311,7 +425,7 @@ def compare(paths, kit_name: str, corner_name: str, cells=None) -> tuple[pd.Data
     for f in liberty_files(paths):
         for name, info in lr.read_tables(f).items():
             if cells is None or name in cells:
-                ours[name] = with_measured_sensitisations(info, f)
+                ours[name] = with_measured_states(with_measured_sensitisations(info, f), f)
     if cells:
         missing = sorted(set(cells) - set(ours))
         if missing:
@@ -319,10 +433,23 @@ def compare(paths, kit_name: str, corner_name: str, cells=None) -> tuple[pd.Data
     shipped = lr.read_tables(kit.shipped_liberty(corner), sorted(ours))
     frames, unmatched = [], []
     for name in sorted(ours):
-        df, um = compare_cell(ours[name], shipped[name])
+        df, um = compare_cell(ours[name], shipped[name], kit.name)
         frames.append(df)
         unmatched += um
-    return pd.concat(frames, ignore_index=True), unmatched
+    df = pd.concat(frames, ignore_index=True)
+    df.attrs["elsewhere"] = booked_elsewhere(df, ours, shipped)
+    return df, unmatched
+
+
+def booked_elsewhere(df: pd.DataFrame, ours: dict, shipped: dict) -> list[str]:
+    """The kit's hidden-power tables of sequential cells that no measured state of ours is held
+    against (kit_state_table): they book an edge we book elsewhere (a flop's capture on the data
+    pin, a switching clock edge on the output's arc), and are compared through the playback
+    (hapgem seq-playback) instead."""
+    held = set(zip(df.cell, df.shipped_arc))
+    return [f"{name} {s.arc}" for name, info in ours.items() if info.kind != "combinational"
+            for s in shipped[name].tables
+            if s.table in POWER_TABLES and s.pin in info.inputs and (name, s.arc) not in held]
 
 
 # --- report ---------------------------------------------------------------------------------------------
@@ -377,6 +504,10 @@ def markdown(df_all: pd.DataFrame, unmatched: list, kit: str, corner: str, pngs:
     if unmatched:
         lines += ["", "Without a shipped counterpart: " +
                   "; ".join(sorted({f"{t.cell} {t.arc}" for t in unmatched}))]
+    if df_all.attrs.get("elsewhere"):
+        lines += ["", "The kit's hidden-power tables of sequential cells that describe an edge we book elsewhere "
+                  "(no measured state of ours is held against them; compared through `hapgem seq-playback`): "
+                  + "; ".join(df_all.attrs["elsewhere"])]
     lines += [""] + [f"![{Path(p).stem}]({p})" for p in pngs] + [""]
     return "\n".join(lines)
 

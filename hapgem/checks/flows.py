@@ -243,3 +243,58 @@ def design_sta(liberty_paths, netlist, top: str, clock_port: str, period_ns: flo
             except ValueError:
                 continue   # the header lines
     return {"arrival_ns": float(arrivals[0]), "power": parse_report_power(whole), "instances": instances}
+
+
+def design_power(liberty_paths, netlist, top: str, clock_port: str, period_ns: float, slew_ns: float,
+                 load_pf: float, input_activity: dict, input_delay_ns: float = 0.0, tied: dict | None = None,
+                 workdir: Path | None = None) -> dict[str, float]:
+    """OpenSTA report_power of a mapped design as `hapgem design --spice` plays it
+    (templates/design_power.tcl.j2): the clock at `period_ns`, every input and the clock at the
+    transition `slew_ns`, `load_pf` on every output, each data input at its (activity, duty) of
+    `input_activity` (port -> pair; activity in transitions per clock period), every instance pin
+    of `tied` (instance/pin -> 0 or 1, the constant it is tied to) still at that level, no global
+    activity. Returns {"internal", "switching", "leakage", "total"} in W."""
+    libs, (net,) = _paths(liberty_paths), _paths([netlist])
+    inputs = [(port, f"{a:.6g}", f"{d:.6g}") for port, (a, d) in input_activity.items()]
+    what = f"sta report_power of {top} as played"
+    log = run_script("sta", "design_power.tcl.j2", what, workdir, liberty_paths=libs, netlist=net, top=top,
+                     clock_port=clock_port, period_ns=period_ns, slew_ns=slew_ns, load_pf=load_pf,
+                     inputs=inputs, input_delay_ns=input_delay_ns, tied=sorted((tied or {}).items()))
+    # sta goes on after an error inside a script (an unknown port, a bad value): not a result.
+    problems = [p for p in count_problems(log) if p.lower().startswith("error")]
+    if problems:
+        raise HapgemError(f"{what}: {problems[0]}")
+    return parse_report_power(log)
+
+
+_ACTIVITY_RE = re.compile(r"^(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+
+
+def clocked_report_power(liberty_paths, netlist, top: str, instance: str, clock_port: str, period_ns: float,
+                         data_port: str, activity: float, duty: float, tied, slew_ns: float, load_pf: float,
+                         workdir: Path | None = None) -> tuple[dict[str, float], dict[str, tuple]]:
+    """OpenSTA report_power of one clocked cell (templates/clocked_power.tcl.j2): a clock on
+    `clock_port` at the period, the data port at `activity` transitions a period and `duty`, the
+    instance's `tied` pins given density 0 and duty 0. Returns the Total row and, per pin of the
+    instance, (density /s, duty, origin) as OpenSTA propagated it."""
+    libs = _paths(liberty_paths)
+    (net,) = _paths([netlist])
+    if not period_ns > 0:
+        raise HapgemError(f"report_power: clock period must be positive, got {period_ns}")
+    log = run_script("sta", "clocked_power.tcl.j2", f"sta report_power of {top}", workdir, liberty_paths=libs,
+                     netlist=net, top=top, instance=instance, clock_port=clock_port, period_ns=period_ns,
+                     data_port=data_port, activity=activity, duty=duty, tied=list(tied), slew_ns=slew_ns,
+                     load_pf=load_pf)
+    errors = [p for p in count_problems(log) if p.lower().startswith("error")]
+    if errors:
+        raise HapgemError(f"sta report_power of {top}: {errors[0]}")
+    report, _, pins = log.partition("HAPGEM activities")
+    activities = {}
+    for line in pins.splitlines():
+        m = _ACTIVITY_RE.match(line)
+        if m:
+            try:
+                activities[m.group(1)] = (float(m.group(2)), float(m.group(3)), m.group(4))
+            except ValueError:
+                raise HapgemError(f"sta report_power of {top}: unreadable activity line '{line.strip()}'") from None
+    return parse_report_power(report), activities

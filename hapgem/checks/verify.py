@@ -400,7 +400,7 @@ def plan_sequential(ctx: Context, info: lr.CellInfo):
 
     def reduce(runs) -> Measured:
         c = setup.conv
-        leak, windows, frames = [], [], []
+        leak, windows, frames, hidden = [], [], [], []
         for (sd, n_mid), run in zip(decks, runs):
             where = f"cell {info.name}, arc {sd.deck.arc}, deck {sd.deck.path}"
             if sd.kind == "leakage":
@@ -414,7 +414,19 @@ def plan_sequential(ctx: Context, info: lr.CellInfo):
                 df["where"] = "grid" if n_mid is None else np.where(df.i < n_mid, "midpoint", "random")
                 if n_mid is None:
                     windows.append(df)
-                frames.append(_window_rows(df, plan, senses, c))
+                if sd.kind == "hidden":
+                    hidden.append(df)
+                    continue
+                # As characterisation books them: the clocked arcs de-embedded where the kit does so;
+                # the holding edges measured for it are no group of their own.
+                df = sequential.de_embed(df, plan, subtract=sequential.de_embedded(setup, plan))
+                frames.append(_window_rows(df[~df.arc.str.contains(":hold")], plan, senses, c))
+        # Hidden power per written group: the mean of its states, as the writer takes it.
+        measured = pd.concat(hidden, ignore_index=True) if hidden else None
+        for pin, groups in sequential.hidden_groups(setup, plan).items():
+            for g in groups:
+                for where_, rows in measured[measured.related_pin == pin].groupby("where"):
+                    frames.append(_window_rows(sequential.hidden_group_rows(rows, pin, g), plan, senses, c))
         grid = pd.concat(windows, ignore_index=True)
         cap = {}
         for pin in sub.inputs:

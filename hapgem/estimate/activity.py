@@ -489,24 +489,35 @@ def register(sub):
     p.add_argument("--load", type=float, help="load on every output, pF (default: the middle of the power grid)")
     p.add_argument("--independent", action="store_true",
                    help="one Bernoulli stream per input instead of the balanced runs")
-    p.add_argument("--kit-liberty", action="store_true",
-                   help="also report_power with the kit's shipped Liberty of the corner (reported, not a mark)")
     p.add_argument("--whenless-copy", action="store_true",
                    help="also report_power with a when-less copy of one output group added beside its when groups")
+    add_play_options(p, BOUND)
+    p.set_defaults(func=run)
+
+
+def add_play_options(p, bound: float) -> None:
+    """The options every playback command shares (power-playback, seq-playback)."""
+    p.add_argument("--kit-liberty", action="store_true",
+                   help="also with the kit's shipped Liberty of the corner (reported, not a mark)")
     p.add_argument("--jobs", type=int, default=1)
     p.add_argument("--no-cache", action="store_true")
-    p.add_argument("--check", action="store_true", help=f"fail when the error is not within {100 * BOUND:.0f}%%")
-    p.set_defaults(func=run)
+    p.add_argument("--check", action="store_true", help=f"fail when the error is not within {100 * bound:.0f}%%")
+
+
+def shipped_liberty(kit_name: str, corner_name: str, cell: str) -> Path:
+    """The kit's shipped Liberty of a corner, which must hold the cell (--kit-liberty)."""
+    kit = load_kit(kit_name, view="schematic")   # only the shipped Liberty's path is read
+    shipped = kit.shipped_liberty(load_corner(kit, corner_name))
+    if cell not in lr.cell_names(shipped):
+        raise HapgemError(f"{shipped}: no cell {cell} in the kit's Liberty")
+    return shipped
 
 
 def run(args) -> None:
     played = power_playback(args.lib, args.kit, args.corner, args.cell, args.cycles, args.activity, args.seed,
                             args.slew, args.load, args.jobs, not args.no_cache, not args.independent)
     if args.kit_liberty:
-        kit = load_kit(args.kit, view="schematic")   # only the shipped Liberty's path is read
-        shipped = kit.shipped_liberty(load_corner(kit, args.corner))
-        if args.cell not in lr.cell_names(shipped):
-            raise HapgemError(f"{shipped}: no cell {args.cell} in the kit's Liberty")
+        shipped = shipped_liberty(args.kit, args.corner, args.cell)
         played.others[f"kit ({shipped.name})"] = played.report_power(shipped)
     if args.whenless_copy:
         text, what = whenless_copy(played.lib.read_text(), args.cell)

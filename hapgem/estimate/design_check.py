@@ -9,6 +9,13 @@ every net (checks/templates/design_sta.tcl.j2). Besides the table (power per cel
 difference sits) it prints two lines for scripts:
     total_power kit=<W> ours=<W> error=<signed %>%
     worst_arrival kit=<ns> ours=<ns> error=<signed %>%
+
+With `--spice N [--seed S]` the same netlist is then played for N clock cycles at transistor level in
+ngspice and powered by OpenSTA as played, on our library and on the kit's (estimate/design_spice.py:
+the kits' libraries are no reference for clock energy, issue 20), and a third line follows:
+    total_power spice=<W> ours=<W> kit=<W> error=<signed %>%      (error: ours against spice)
+Its options are checked before anything runs, and the --report section is written only once every
+run has passed.
 """
 from __future__ import annotations
 
@@ -21,6 +28,7 @@ from pathlib import Path
 from hapgem import HapgemError
 from hapgem.characterize import pipeline as ch
 from hapgem.checks import flows
+from hapgem.estimate import design_spice
 from hapgem.estimate.design import DEFAULT_DONT_USE
 from hapgem.estimate.figure import DEFAULT_ACTIVITY
 from hapgem.kit.kit import load_corner, load_kit
@@ -40,6 +48,11 @@ class DesignCheck:
     ours_run: dict                         # ... and on ours
     kind_of_instance: dict[str, str]
     characterised: list[str]               # cell kinds this run characterised
+    netlist: Path | None = None            # the mapped netlist
+    cell_libs: dict | None = None          # cell kind -> our per-cell Liberty file
+    ours: Path | None = None               # those merged
+    workdir: Path | None = None
+    spice: design_spice.DesignSpice | None = None   # --spice: the transistor-level run and its OpenSTA
 
     def by_kind(self) -> dict[str, tuple[float, float]]:
         """Cell kind -> (total power on the kit's library, on ours), W."""
@@ -58,7 +71,8 @@ def lines_for_scripts(d: DesignCheck) -> list[str]:
     pk, po = d.kit_run["power"]["total"], d.ours_run["power"]["total"]
     ak, ao = d.kit_run["arrival_ns"], d.ours_run["arrival_ns"]
     return [f"total_power kit={pk:.6g} ours={po:.6g} error={100 * _error(po, pk):+.2f}%",
-            f"worst_arrival kit={ak:.6g} ours={ao:.6g} error={100 * _error(ao, ak):+.2f}%"]
+            f"worst_arrival kit={ak:.6g} ours={ao:.6g} error={100 * _error(ao, ak):+.2f}%"] + \
+        ([d.spice.line()] if d.spice else [])
 
 
 def markdown(d: DesignCheck) -> str:
@@ -81,6 +95,8 @@ def markdown(d: DesignCheck) -> str:
         err = f"{100 * _error(o, k):+.1f}%" if k else "-"
         share = f"{100 * (o - k) / diff:+.0f}%" if diff else "-"
         lines.append(f"| {kind} | {d.counts.get(kind, 0)} | {k:.4g} | {o:.4g} | {err} | {share} |")
+    if d.spice:
+        lines += ["", d.spice.markdown()]
     return "\n".join(lines) + "\n"
 
 
@@ -113,7 +129,25 @@ def check_design(verilog: list[Path], top: str, kit_name: str, corner_name: str,
     runs = [flows.design_sta([lib], netlist, top, clock_port, period_ns, activity, workdir=workdir / name)
             for name, lib in (("sta_kit", shipped), ("sta_ours", ours))]
     kinds = {inst: cell for cell, inst in _INSTANCE.findall(netlist.read_text()) if cell in counts}
-    return DesignCheck(top, kit.name, corner.name, counts, runs[0], runs[1], kinds, missing)
+    return DesignCheck(top, kit.name, corner.name, counts, runs[0], runs[1], kinds, missing, netlist,
+                       {c: cells_dir / f"{c}.lib" for c in counts}, ours, workdir)
+
+
+def add_spice(d: DesignCheck, cycles: int, seed: int, activity: float, period_ns: float, clock_port: str = "clk",
+              jobs: int = 1) -> DesignCheck:
+    """The design of a check played in ngspice for `cycles` clock periods and powered by OpenSTA as
+    played, on our library and the kit's (estimate/design_spice.py)."""
+    d.spice = design_spice.design_spice(d.netlist, d.top, d.kit, d.corner, d.cell_libs, d.ours, cycles, seed,
+                                        activity, period_ns, clock_port, d.workdir, jobs)
+    return d
+
+
+def _whole(text: str, option: str) -> int:
+    """An option's value as a whole number, or a one-line error naming it."""
+    try:
+        return int(text)
+    except ValueError:
+        raise HapgemError(f"{option} must be a whole number, got '{text}'") from None
 
 
 def register(sub):
@@ -131,16 +165,27 @@ def register(sub):
     p.add_argument("--dont-use", nargs="+", default=[], metavar="PATTERN",
                    help="cells (globs) the mapping must not use, beside the estimate's list")
     p.add_argument("--report", type=Path, help="also append the markdown table to this file")
+    p.add_argument("--spice", metavar="N",
+                   help=f"also play the mapped netlist for N clock cycles in ngspice (at least "
+                        f"{design_spice.LEAST_CYCLES}: {design_spice.WARMUP} are warm-up) against OpenSTA")
+    p.add_argument("--seed", metavar="S", default=str(design_spice.DEFAULT_SEED),
+                   help=f"seed of the played input streams (default {design_spice.DEFAULT_SEED})")
     p.add_argument("--jobs", type=int, default=1)
 
     def run(a):
         if not a.clock_period > 0 or not a.activity > 0:
             raise HapgemError("--clock-period and --activity must be positive")
+        cycles, seed = None, _whole(a.seed, "--seed")
+        if a.spice is not None:
+            cycles = _whole(a.spice, "--spice")
+            design_spice.check_play(cycles, a.activity, seed)
         d = check_design(a.rtl, a.top, a.kit, a.corner, a.lib_dir, a.workdir, a.clock_port, a.clock_period,
                          a.activity, a.jobs, tuple(a.dont_use))
+        if cycles is not None:
+            add_spice(d, cycles, seed, a.activity, a.clock_period, a.clock_port, a.jobs)
         text = markdown(d)
-        print(text)
-        if a.report:
+        if a.report:   # only once every run has passed: nothing half written
             atomic_write(a.report, (a.report.read_text() if a.report.is_file() else "") + "\n" + text)
+        print(text)
         print("\n".join(lines_for_scripts(d)))
     p.set_defaults(func=run)

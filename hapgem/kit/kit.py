@@ -25,6 +25,14 @@ REFERENCE_CONDITION = "signoff-check"
 ENERGY_READINGS = {"power": "the charge drawn from the powered pg_pins times their voltage",
                    "mean": "the mean of the charge drawn from the powered pg_pins and the charge returned "
                            "to the grounded ones, times the supply"}
+# How a clocked output arc (a flop's clock -> Q, a latch's enable -> Q, a clock gate's CLK -> GCLK)
+# books the clock's own edge, as a kit's [energy.clocked] names it per kind (issue 20).
+SEQUENTIAL_KINDS = ("ff", "latch", "clock_gate")
+CLOCKED_ENERGIES = {
+    "de-embedded": "the clock edge that switches the output less the same edge with the output holding "
+                   "(same slew, load and reading), so that the clock pin's own group books every clock edge",
+    "whole": "the whole clock edge that switches the output; the clock pin's groups book 0 on that edge in "
+             "the states where the output switches"}
 
 
 @dataclass(frozen=True)
@@ -77,6 +85,9 @@ class Kit:
     # charge returned to the grounded pg_pins times the supply. Either less C*V^2/2 on every output
     # edge (hapgem.sim.measure.LOAD_SHARE).
     energy_reading: str = "mean"
+    # How its clocked output arcs book the clock's own edge, per sequential kind (ff, latch,
+    # clock_gate): [energy.clocked] in the kit's TOML, values of CLOCKED_ENERGIES.
+    clocked_energy: dict = field(default_factory=dict, hash=False)
 
     def view_note(self) -> str:
         """The library header's statement of the netlist view."""
@@ -264,10 +275,20 @@ def load_kit(name: str, netlist: str | Path | None = None, view: str | None = No
         view=view, schematic=schematic, extract={k: fmt(v) for k, v in raw["extract"].items()},
         speed=dict(raw["speed"]),
         energy_reading=raw["energy"]["reading"],
+        clocked_energy=dict(raw["energy"]["clocked"]),
     )
     if kit.energy_reading not in ENERGY_READINGS:
         raise HapgemError(f"kit {name}: [energy] reading '{kit.energy_reading}' is not one of "
                           f"{', '.join(ENERGY_READINGS)}")
+    if set(kit.clocked_energy) != set(SEQUENTIAL_KINDS):
+        raise HapgemError(f"kit {name}: [energy.clocked] must name {', '.join(SEQUENTIAL_KINDS)}, "
+                          f"not {', '.join(kit.clocked_energy) or 'nothing'}")
+    for kind, way in kit.clocked_energy.items():
+        if way not in CLOCKED_ENERGIES:
+            raise HapgemError(f"kit {name}: [energy.clocked] {kind} = '{way}' is not one of {', '.join(CLOCKED_ENERGIES)}")
+    if kit.clocked_energy["clock_gate"] != "de-embedded":
+        raise HapgemError(f"kit {name}: [energy.clocked] clock_gate must be de-embedded (the latch's state is "
+                          f"no pin a `when` could name, so the clock's groups could not book 0 where GCLK moves)")
     for path in {kit.schematic, kit.netlist}:
         if not path.is_file():
             raise HapgemError(f"kit {name}: cell netlist {path} is missing (is PDK_ROOT={root} right?)")

@@ -98,7 +98,8 @@ def lut(df: pd.DataFrame, template: str, one_d: bool = False) -> dict:
         raise HapgemError("internal: empty table")
     idx1 = df.groupby("i").index_1.first().sort_index().to_numpy()
     if one_d:
-        vals = df.sort_values("i").value.to_numpy()
+        # One row a point, or one a point for each of the states a hidden-power group averages.
+        vals = df.groupby("i").value.mean().sort_index().to_numpy()
         return {"template": f"{template}_{len(idx1)}", "index_1": idx1.tolist(), "index_2": None,
                 "rows": vals.tolist()}
     idx2 = df.groupby("j").index_2.first().sort_index().to_numpy()
@@ -170,7 +171,10 @@ def cell_context(cell: dict, table: pd.DataFrame) -> tuple[dict, list]:
     cell: name, area, pg_pins [(name, pg_type)], power_pin, ground_pin, and optionally
     clock_gating_integrated_cell, seq {group, names, attrs}, statetable {inputs, internal, rows};
     inputs: [{name, attrs, rise_capacitance, fall_capacitance, max_transition,
-              hidden: [{when, select}], timing: [{related_pin, timing_type, select}]}]   (constraints)
+              hidden: [{when (None: without), rise, fall}], timing: [{related_pin, timing_type, select}]}]
+              (hidden: rise and fall are selects of rise_power / fall_power rows, their mean per point;
+              rise None: the pin's rise is booked on an output's arc in that state, written 0;
+              timing: constraints)
     outputs: [{name, attrs, max_capacitance, max_transition,
                timing: [{related_pin, timing_sense, timing_type, when?, sdf_cond?, select}],
                internal_power: [{related_pin, when?, select}]}]
@@ -184,7 +188,11 @@ def cell_context(cell: dict, table: pd.DataFrame) -> tuple[dict, list]:
     for p in cell["inputs"]:
         hidden = []
         for h in p.get("hidden", ()):
-            (_, r), (_, f) = _tables(_rows(table, h["select"]), POWER_TABLES, "hapgem_passive", one_d=True)
+            ((_, f),) = _tables(_rows(table, h["fall"]), ["fall_power"], "hapgem_passive", one_d=True)
+            if h["rise"] is None:   # booked on an output's arc in this state (the description says which)
+                r = {**f, "rows": [0.0] * len(f["rows"])}
+            else:
+                ((_, r),) = _tables(_rows(table, h["rise"]), ["rise_power"], "hapgem_passive", one_d=True)
             used += [r, f]
             hidden.append({"when": h["when"], "rise": r, "fall": f})
         timing = []
@@ -244,7 +252,7 @@ def write_cell(path: Path, header: dict, cell: dict, table: pd.DataFrame) -> Non
 
 # --- the writer's input, saved and read back (golden tests, inspection) ----------------------------
 
-NUMERIC = ("i", "j", "index_1", "index_2", "value")
+NUMERIC = ("i", "j", "index_1", "index_2", "value", "clock_edge")
 
 
 def save_input(folder: Path, header: dict, cell: dict, table: pd.DataFrame) -> None:

@@ -7,7 +7,15 @@
  * the charge drawn from the powered pg_pins times their voltage,
  * from the start of the input ramp to the start of the next ramp, less settled leakage x window, less C*V^2/2
  * on every output edge; divided among the outputs that switch together.
- * Hidden power (internal_power on input pins, per `when`): the same reading of an input edge that moves no output.
+ * Hidden power (internal_power on input pins): the same reading of an input edge that moves no output.
+ * A sequential cell's clocked output arc (clock -> Q, enable -> Q, CLK -> GCLK) books the clock's edge as the
+ * kit's tables do (sky130's TOML [energy.clocked]: ff de-embedded, latch de-embedded, clock_gate de-embedded):
+ * de-embedded: the clock edge that switches the output less the same edge with the output holding (same slew, load and reading), so that the clock pin's own group books every clock edge;
+ * the clock pin's edges that move no output are one group without `when` (de-embedded), or a group per state of
+ * the data pins and the first output (whole), `when`s that sum to one. A data, scan or enable pin's toggle is
+ * measured with the latch that captures it open (the capture rides on the toggle, not on the clock edge that
+ * opens the latch later), one group per state of the other data pins (`when`s that sum to one; none: no
+ * `when`), the mean over the state; clear and preset pins one group without `when`.
  * A gate's output has one internal_power group per related pin, without `when`: the mean over the pin's
  * sensitising side states (each state's own energies are in the measurement table). OpenSTA's report_power
  * gives every group of a related pin the pin's whole weight where the output's function holds the pin (its
@@ -142,12 +150,11 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
       clock_gate_clock_pin : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00384114;
+      capacitance : 0.00384141;
       rise_capacitance : 0.00390713;
-      fall_capacitance : 0.00377514;
+      fall_capacitance : 0.00377568;
       max_transition : 1.5;
       internal_power () {
-        when : "!GATE&!GCLK";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
           values ("0.00577455");
@@ -176,7 +183,6 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
       fall_capacitance : 0.00163792;
       max_transition : 1.5;
       internal_power () {
-        when : "!CLK&!GCLK";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
           values ("0.0140856");
@@ -184,28 +190,6 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
           values ("0.0213207");
-        }
-      }
-      internal_power () {
-        when : "CLK&!GCLK";
-        rise_power ("hapgem_passive_1") {
-          index_1 ("0.01");
-          values ("-0.00292884");
-        }
-        fall_power ("hapgem_passive_1") {
-          index_1 ("0.01");
-          values ("0.00299566");
-        }
-      }
-      internal_power () {
-        when : "CLK&GCLK";
-        rise_power ("hapgem_passive_1") {
-          index_1 ("0.01");
-          values ("-0.00291945");
-        }
-        fall_power ("hapgem_passive_1") {
-          index_1 ("0.01");
-          values ("0.00296127");
         }
       }
       timing () {
@@ -275,14 +259,14 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
           index_1 ("0.01");
           index_2 ("0.0005");
           values ( \
-            "0.0953767" \
+            "0.0953766" \
             );
         }
         fall_transition ("hapgem_delay_1x1") {
           index_1 ("0.01");
           index_2 ("0.0005");
           values ( \
-            "0.0197674" \
+            "0.0197675" \
             );
         }
       }
@@ -292,14 +276,14 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
           index_1 ("0.01");
           index_2 ("0.0005");
           values ( \
-            "0.0186547" \
+            "0.0128551" \
             );
         }
         fall_power ("hapgem_power_1x1") {
           index_1 ("0.01");
           index_2 ("0.0005");
           values ( \
-            "0.030077" \
+            "0.00890258" \
             );
         }
       }

@@ -50,7 +50,9 @@
       max_transition : {{ p.max_transition | num }};
 {% for h in p.hidden %}
       internal_power () {
+{% if h.when %}
         when : "{{ h.when }}";
+{% endif %}
 {{ lut("rise_power", h.rise) }}{{ lut("fall_power", h.fall) }}
       }
 {% endfor %}

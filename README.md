@@ -99,12 +99,21 @@ hapgem estimate --report MD [--lib-dir build/lib] [--kits K ...] [--corners C ..
     # pe_mix mapped onto shipped sky130 tt_025C_1v80 (Pref-mat, Plib-mat) and onto our merged library
     # of each kit at every condition; prediction Plib-new x Pref-mat / Plib-mat beside report_power
 hapgem design RTL.v ... --top TOP --kit K [--corner SHIPPED] [--clock-period NS] [--activity A] [--dont-use P ...]
+                    [--spice N [--seed S]]
     # the design mapped onto the kit's library, missing cells characterised, OpenSTA with the kit's
-    # library and with ours; prints `total_power kit= ours= error=` and `worst_arrival ...`
+    # library and with ours; prints `total_power kit= ours= error=` and `worst_arrival ...`; with
+    # --spice also the mapped netlist played N cycles in ngspice on the kit's cell netlists (random
+    # inputs at the activity, supplies integrated): `total_power spice= ours= kit= error=` (ours
+    # against spice; issue 20: the kits' libraries are no reference for clock energy)
 hapgem playback LIB --kit K --corner C [--cells ...] [--check]   # estimate's figures vs ngspice
 hapgem power-playback LIB --kit K --corner C --cell CELL [--cycles N] [--activity A] [--seed S] [--slew NS]
                     [--load PF] [--independent] [--kit-liberty] [--whenless-copy] [--jobs N] [--check]
     # one cell's report_power against ngspice with random inputs: `total_power spice= sta= error=`
+hapgem seq-playback LIB --kit K --corner C --cell CELL [--data PIN] [--stream random|toggle] [--rate P]
+                    [--phase high|low] [--cycles N] [--period NS] [--seed S] [--slew NS] [--load PF]
+                    [--kit-liberty] [--jobs N] [--check]
+    # a flop, latch or clock gate with a real clock and random data in ngspice, against the power
+    # the Liberty books as OpenSTA reads it: `total_power spice= predicted= sta= error=` (issue 20)
 hapgem compare LIB|DIR ... --kit K --corner SHIPPED [--report MD] [--check]   # vs the kit's tables of that corner
 hapgem compare DIR ... --kit K --corner SHIPPED --timing-report MD   # sequential timing vs shipped
 hapgem verify LIB|DIR ... --kit K --corner C [--jobs N] [--netlist F]   # re-simulate grid and off-grid points
@@ -152,7 +161,7 @@ private helper used from another module):
 | simulation | `sim/` | `spice.py` and `decks/*.sp.j2` (decks, ngspice, the result cache), `measure.py`, `stimulus.py`, `functional.py` (a spec's functional check), `constraint.py` (bisection) |
 | characterisation | `characterize/` | `pipeline.py` (the driver, `hapgem characterize` and `merge`), `combinational.py` and `sequential.py` (how each kind's arcs are found, measured and described), `bench.py`, `bisect_bench.py` |
 | checks | `checks/` | `compare.py`, `verify.py`, `paths.py`, `summary.py`, `power_study.py`, `view_study.py`, `flows.py` and `templates/` (OpenSTA, Yosys) |
-| estimate | `estimate/` | `figure.py` (six-point figure), `design.py` (Yosys/OpenSTA flow), `report.py` (`hapgem estimate`), `playback.py` |
+| estimate | `estimate/` | `figure.py` (six-point figure), `design.py` (Yosys/OpenSTA flow), `report.py` (`hapgem estimate`), `playback.py`, `activity.py` (`hapgem power-playback`), `clocked.py` (`hapgem seq-playback`), `design_check.py` (`hapgem design`) |
 
 kit + operating condition + cell → the cell's netlist in the kit's view → its arcs (from the DC truth table for gates, from the spec for
 sequential cells) → decks → ngspice, all decks of all cells in one joblib pool → one measurement table
@@ -262,6 +271,15 @@ related_pin, timing_type, `when` as a set of input states), the kit's looked up 
   other rule from the function and the sense did better (the kit's mux `S` tables follow, edge by
   edge, the state in which `S` rises; its `xor3` tables no single state). A `when` group of ours the
   kit does not ship is reported apart, against the kit's default group, never in the figures.
+- Sequential hidden power per measured state (`compare.with_measured_states`, from the measurement
+  table): each state of ours against the kit's table that describes it (`compare.kit_state_table`):
+  the kit's `when` group with the fewest states that holds in ours, clear and preset inactive on both
+  sides; the kit's one table without `when` where it writes no other, but of a data pin only at the
+  latch level it describes (`KIT_DATA_LATCH`: sky130's flops book the data toggle with the master
+  closed, its clock gates the enable toggle with the latch open). The kit's tables no state of ours
+  is held against book an edge we book elsewhere (a flop's capture, on its data pin; a switching clock
+  edge, on the output's arc); the report lists them, and `hapgem seq-playback` holds the whole
+  against a transistor-level run instead.
 
 ## Sequential cells
 
@@ -278,8 +296,27 @@ the model. Then (`cells/seqarcs.py`, `characterize/sequential.py`, `sim/constrai
   → outputs (`clear`, `preset`), latch D → Q with the latch open (`combinational`) and enable → Q
   (`rising_edge`), clock gate CLK → GCLK with the latch holding 1 (`combinational`, `positive_unate`),
   all with delay, transition and `internal_power` over the same grids as the combinational cells.
-- **Hidden power**: every input toggle that moves no output, in every side state, `internal_power`
-  with a `when` naming the side inputs and the state (as the outputs show it).
+- **Clock energy as the kits book it** (issue 20; the kit's TOML `[energy] clocked` says which, with the
+  measurement behind it, and every header states it). A clocked output arc (clock → Q, enable → Q,
+  CLK → GCLK) measures, right after each switching edge and at the same slew and load, the same pin
+  and edge in the nearest state where no output moves (`seqarcs.hold_edge`; its share is kept in the
+  measurement table's `clock_edge` column). `de-embedded` books the switching edge less that holding
+  edge less C·V²/2, `whole` the whole edge less C·V²/2: sky130 de-embeds every kind (median |error|
+  against its tables, de-embedded / whole: `dfxtp_1` 8.2% / 78.9%, `dlxtp_1` 3.1% / 43.4%, `dlclkp_1`
+  4.0% / 34.1%), sg13g2 keeps the whole edge on its flops (`dfrbpq_1` 3.7% / 44.2%) and de-embeds its
+  latch and clock gate (`dlhq_1` 3.8% / 60.6%, `slgcp_1` 3.1% / 115.7%). A clock gate cannot book
+  the whole edge: its latch's state is no pin a `when` could name (the TOML is refused so).
+- **Hidden power**: every input toggle that moves no output is measured in every side state (the
+  measurement table keeps each), and written in groups that OpenSTA's `report_power` counts once each
+  (it weighs a `when` group by the product of its literals' probabilities, a group without `when` by 1,
+  and gives a pin tied constant duty 0; `seqarcs.hidden_groups`, and a test that every input's groups
+  weigh 1 in all for any duties): the clock pin's edges that move no output in one group without
+  `when` (de-embedded), or one group per state of the data pins and the first output (`whole`:
+  `rise_power` 0 where the clock's rise moves the output, whose arc books it); a data, scan or enable
+  pin measured with the latch that captures it open, so that the capture rides on the pin's own toggle
+  rather than on the clock edge that would open the latch later, in one group per state of the other
+  data pins (none: without `when`); clear and preset pins in one group without `when`. No `when` names
+  a clear or preset pin.
 - **Leakage**: every input vector with every state the cell can hold, set by a clocked
   preconditioning and held 1 ms (stacked nodes settle through leakage itself), checked settled; the
   same sources and `gmin` as the combinational cells.
@@ -392,6 +429,15 @@ What is held (each test prints its figure and bound; `-rA` shows them):
   sky130 `nor3_1`'s C-high states carried by VPB, the PMOS's GIDL (`igidl` + `igisl`).
 - `test_activity.py` (issue 19): `hapgem power-playback`, one cell with random inputs in ngspice
   against OpenSTA `report_power` on our Liberty (5%; energies scaled to land 5.5% high and low caught).
+- `test_clocked.py` (issue 20): `hapgem seq-playback` on the sequential sample's grid, 200 cycles at
+  5 ns: sky130 `dfxtp_1` with D random changing while CLK is high and while it is low, and toggling
+  0.066 a cycle, sg13g2 `dfrbpq_1` with D random, each within 5% of the supplies' energy (clock energies
+  scaled in memory to land 5.5% high and low caught, 4.5% passing); the prediction against OpenSTA's
+  own report_power (each column within 1e-4); the output check and the period check at their edges.
+- `test_sequential.py` and `test_power.py` (issue 20): every input's hidden-power groups weigh 1 in all
+  under OpenSTA's rule for any duties; each kit's clock-edge convention per sequential kind ([energy.clocked])
+  closer to the kit's tables than the other; a TOML with a wrong one refused; the sequential sample's
+  clocked `internal_power` (15%) and hidden power per state (25%) against the kits' tables.
 - `test_corners.py` (issue 15): every shipped condition of `corners.toml` is the kit's own (its
   Liberty at the same supply and temperature, its process section in the model include); the low
   supply at tt, at ss hot and at ff cold; library names by process, voltage and temperature; a
@@ -401,10 +447,14 @@ What is held (each test prints its figure and bound; `-rA` shows them):
   `ss_100C_1v60` (full grids, each kit's own view), read clean by OpenSTA and Yosys and held to issue
   15's medians against the kit's tables of that corner (delay and slew 10%, internal power 15%; the
   figures with a `GAPS.md` row marked `gap()`).
-- `test_design.py` (issue 14): `hapgem design` on `tests/cases/design_tiny.v` (sky130, the CI sample's
-  gates plus the flop and XOR it characterises itself): the two script lines, the table by cell kind,
-  the kit's side equal to OpenSTA on the shipped library, worst arrival within 10% (total power within
-  10% marked `gap("design-total-power")`), a non-shipped corner refused.
+- `test_design.py` (issues 14, 20): `hapgem design --spice 100` on `tests/cases/design_tiny.v`, sky130
+  and sg13g2 (the CI sample's gates plus what the mapping needs beyond them, characterised by the
+  command): the script lines, the table by cell kind, the kit's side equal to OpenSTA on the shipped
+  library, worst arrival within 10% of the kit's; total power on our library within 10% of the
+  transistor-level run of the same mapped netlist (the kit's reported beside, never the mark), the gate
+  fed ±10.5% (fail) and ±9.5% (pass); the run's own checks (a stopped clock equal to the Liberty's
+  leakage sum within 1%, a wrong cell function, a wrong expected level and a floating net refused); bad
+  options and a non-shipped corner refused.
 - `test_estimate.py`, `test_flows.py`: the six-point arithmetic on a hand-written library, the
   OpenSTA `report_power` figure of the reference guide (1.50e-07 W), the estimate end to end.
 
