@@ -7,7 +7,16 @@
  * the mean of the charge drawn from the powered pg_pins and the charge returned to the grounded ones, times the supply,
  * from the start of the input ramp to the start of the next ramp, less settled leakage x window, less C*V^2/2
  * on every output edge; divided among the outputs that switch together.
- * Hidden power (internal_power on input pins, per `when`): the same reading of an input edge that moves no output.
+ * Hidden power (internal_power on input pins): the same reading of an input edge that moves no output.
+ * A sequential cell's clocked output arc (clock -> Q, enable -> Q, CLK -> GCLK) books the clock's edge as the
+ * kit's tables do (sg13g2's TOML [energy.clocked]: ff whole, latch de-embedded, clock_gate de-embedded):
+ * de-embedded: the clock edge that switches the output less the same edge with the output holding (same slew, load and reading), so that the clock pin's own group books every clock edge;
+ * whole: the whole clock edge that switches the output; the clock pin's groups book 0 on that edge in the states where the output switches;
+ * the clock pin's edges that move no output are one group without `when` (de-embedded), or a group per state of
+ * the data pins and the first output (whole), `when`s that sum to one. A data, scan or enable pin's toggle is
+ * measured with the latch that captures it open (the capture rides on the toggle, not on the clock edge that
+ * opens the latch later), one group per state of the other data pins (`when`s that sum to one; none: no
+ * `when`), the mean over the state; clear and preset pins one group without `when`.
  * A gate's output has one internal_power group per related pin, without `when`: the mean over the pin's
  * sensitising side states (each state's own energies are in the measurement table). OpenSTA's report_power
  * gives every group of a related pin the pin's whole weight where the output's function holds the pin (its

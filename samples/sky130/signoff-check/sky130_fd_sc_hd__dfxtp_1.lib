@@ -7,7 +7,15 @@
  * the charge drawn from the powered pg_pins times their voltage,
  * from the start of the input ramp to the start of the next ramp, less settled leakage x window, less C*V^2/2
  * on every output edge; divided among the outputs that switch together.
- * Hidden power (internal_power on input pins, per `when`): the same reading of an input edge that moves no output.
+ * Hidden power (internal_power on input pins): the same reading of an input edge that moves no output.
+ * A sequential cell's clocked output arc (clock -> Q, enable -> Q, CLK -> GCLK) books the clock's edge as the
+ * kit's tables do (sky130's TOML [energy.clocked]: ff de-embedded, latch de-embedded, clock_gate de-embedded):
+ * de-embedded: the clock edge that switches the output less the same edge with the output holding (same slew, load and reading), so that the clock pin's own group books every clock edge;
+ * the clock pin's edges that move no output are one group without `when` (de-embedded), or a group per state of
+ * the data pins and the first output (whole), `when`s that sum to one. A data, scan or enable pin's toggle is
+ * measured with the latch that captures it open (the capture rides on the toggle, not on the clock edge that
+ * opens the latch later), one group per state of the other data pins (`when`s that sum to one; none: no
+ * `when`), the mean over the state; clear and preset pins one group without `when`.
  * A gate's output has one internal_power group per related pin, without `when`: the mean over the pin's
  * sensitising side states (each state's own energies are in the measurement table). OpenSTA's report_power
  * gives every group of a related pin the pin's whole weight where the output's function holds the pin (its
@@ -148,25 +156,13 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
       fall_capacitance : 0.00155051;
       max_transition : 1.5;
       internal_power () {
-        when : "!D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.0193124");
+          values ("0.0186691");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.0232862");
-        }
-      }
-      internal_power () {
-        when : "D&Q";
-        rise_power ("hapgem_passive_1") {
-          index_1 ("0.01");
-          values ("0.0180258");
-        }
-        fall_power ("hapgem_passive_1") {
-          index_1 ("0.01");
-          values ("0.0245977");
+          values ("0.0239419");
         }
       }
       timing () {
@@ -192,47 +188,13 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
       fall_capacitance : 0.00149394;
       max_transition : 1.5;
       internal_power () {
-        when : "!CLK&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.0134502");
+          values ("0.013138");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.01");
-          values ("0.0173412");
-        }
-      }
-      internal_power () {
-        when : "!CLK&Q";
-        rise_power ("hapgem_passive_1") {
-          index_1 ("0.01");
-          values ("0.0128257");
-        }
-        fall_power ("hapgem_passive_1") {
-          index_1 ("0.01");
-          values ("0.0174618");
-        }
-      }
-      internal_power () {
-        when : "CLK&!Q";
-        rise_power ("hapgem_passive_1") {
-          index_1 ("0.01");
-          values ("-0.000173734");
-        }
-        fall_power ("hapgem_passive_1") {
-          index_1 ("0.01");
-          values ("0.00555929");
-        }
-      }
-      internal_power () {
-        when : "CLK&Q";
-        rise_power ("hapgem_passive_1") {
-          index_1 ("0.01");
-          values ("-0.00035014");
-        }
-        fall_power ("hapgem_passive_1") {
-          index_1 ("0.01");
-          values ("0.0056735");
+          values ("0.0174015");
         }
       }
       timing () {
@@ -301,14 +263,14 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
           index_1 ("0.01");
           index_2 ("0.0005");
           values ( \
-            "0.286853" \
+            "0.286859" \
             );
         }
         fall_transition ("hapgem_delay_1x1") {
           index_1 ("0.01");
           index_2 ("0.0005");
           values ( \
-            "0.0182263" \
+            "0.0182357" \
             );
         }
       }
@@ -318,14 +280,14 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80__ci_sample") {
           index_1 ("0.01");
           index_2 ("0.0005");
           values ( \
-            "0.0383218" \
+            "0.0203597" \
             );
         }
         fall_power ("hapgem_power_1x1") {
           index_1 ("0.01");
           index_2 ("0.0005");
           values ( \
-            "0.0407594" \
+            "0.0214814" \
             );
         }
       }
