@@ -39,7 +39,8 @@ make        # installs what is missing (a venv in .venv), characterises the defa
             # reports/performance.md; the slow, fast and low-supply conditions of issue 15 add eight
             # more, not yet timed as a whole; a re-run with nothing changed is cache hits, 26 s)
 make test   # installs what is missing and runs the tests (what CI runs, through .ci/run;
-            # pytest 13 min 23 s on 8 cores from a clean clone, 2026-12-17)
+            # pytest 50 min 5 s on 2 cores from a clean clone, 2026-12-17, issue 20's
+            # playbacks included; 13 min 23 s on 8 cores before them)
 ```
 
 Other set-up targets: `make samples` writes the committed Liberty samples (below); `make release
