@@ -22,6 +22,11 @@ def when_string(state: dict[str, int]) -> str:
     return "&".join(p if v else f"!{p}" for p, v in state.items())
 
 
+def when_state(when: str) -> dict[str, int]:
+    """{pin: 0/1} of a `when` written as a conjunction ('CLK&!D&Q'), as when_string writes them."""
+    return {t.strip().lstrip("!"): int(not t.strip().startswith("!")) for t in when.split("&") if t.strip()}
+
+
 def sdf_cond_string(state: dict[str, int]) -> str:
     return " && ".join(f"{p} == 1'b{v}" for p, v in state.items())
 

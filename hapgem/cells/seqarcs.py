@@ -64,21 +64,23 @@ def sides(model: Model, pin: str, async_free: bool):
     yield from model.assignments(free, base)
 
 
+def single_toggles(model: Model, pin: str, level: int, async_free: bool):
+    """(side, prep, (state, outputs) before, (state, outputs) after) of `pin` going to `level` in every
+    side (sides, plainest first) and state the model can prepare."""
+    for side in sides(model, pin, async_free):
+        for state in (0, 1):
+            prep = model.prepare({**side, pin: 1 - level}, state)
+            if prep is not None:
+                yield (side, prep, *model.run(prep + [{**side, pin: level}])[-2:])
+
+
 def find_edge(model: Model, pin: str, level: int, want: dict, async_free: bool = False) -> Edge:
     """The plainest (side, state) in which `pin` going to `level` gives outputs `want`
     ({output: (before, after)}), preferring a toggle that leaves the internal state alone."""
     found = []
-    for side in sides(model, pin, async_free or pin in model.spec.async_pins):
-        before = {**side, pin: 1 - level}
-        after = {**side, pin: level}
-        for state in (0, 1):
-            prep = model.prepare(before, state)
-            if prep is None:
-                continue
-            run = model.run(prep + [after])
-            (st0, out0), (st1, out1) = run[-2], run[-1]
-            if all((out0[o], out1[o]) == w for o, w in want.items()):
-                found.append((st0 != st1, len(found), Edge(tuple(prep), pin, level, "")))
+    for _, prep, (st0, out0), (st1, out1) in single_toggles(model, pin, level, async_free or pin in model.spec.async_pins):
+        if all((out0[o], out1[o]) == w for o, w in want.items()):
+            found.append((st0 != st1, len(found), Edge(tuple(prep), pin, level, "")))
     if not found:
         raise HapgemError(f"{model.spec.cell}: no state in which {pin} -> {level} gives {want}")
     return min(found, key=lambda f: f[:2])[2]
@@ -91,19 +93,13 @@ def hold_edge(model: Model, edge: Edge) -> Edge:
     spec, pin, level = model.spec, edge.pin, edge.level
     switching = edge.prep[-1]
     found = []
-    for side in sides(model, pin, False):
-        before = {**side, pin: 1 - level}
-        for state in (0, 1):
-            prep = model.prepare(before, state)
-            if prep is None:
-                continue
-            (st0, out0), (st1, out1) = model.run(prep + [{**side, pin: level}])[-2:]
-            if st0 != st1 or out0 != out1 or None in out0.values():
-                continue
-            distance = sum(before[p] != switching[p] for p in before)
-            cond = {p: v for p, v in side.items() if p != pin and p not in spec.async_pins}
-            cond.update(out0)
-            found.append((distance, len(found), Edge(tuple(prep), pin, level, when_string(cond))))
+    for side, prep, (st0, out0), (st1, out1) in single_toggles(model, pin, level, False):
+        if st0 != st1 or out0 != out1 or None in out0.values():
+            continue
+        distance = sum(prep[-1][p] != switching[p] for p in switching)
+        cond = {p: v for p, v in side.items() if p != pin and p not in spec.async_pins}
+        cond.update(out0)
+        found.append((distance, len(found), Edge(tuple(prep), pin, level, when_string(cond))))
     if not found:
         raise HapgemError(f"{spec.cell}: no state in which {pin} -> {level} moves no output (the holding "
                           f"edge a clocked arc is de-embedded with)")
@@ -314,7 +310,7 @@ def hidden_groups(model: Model, toggles: dict[str, list[Edge]], clocked: str) ->
             out = []
             for bits in _levels(len(named)):
                 state = dict(zip(named, bits))
-                mine = tuple(w for w, c in zip(whens, conds) if all(c.get(p) == v for p, v in state.items()))
+                mine = _holding(zip(whens, conds), state)
                 out.append(HiddenGroup(when_string(state), mine or None, mine or tuple(whens)))
             groups[pin] = out
         elif pin in data:
@@ -324,7 +320,7 @@ def hidden_groups(model: Model, toggles: dict[str, list[Edge]], clocked: str) ->
             out = []
             for bits in _levels(len(others)):
                 state = dict(zip(others, bits))
-                mine = tuple(w for w, c in chosen if all(c.get(p) == v for p, v in state.items()))
+                mine = _holding(chosen, state)
                 out.append(HiddenGroup(when_string(state) or None, mine, mine))
             if not all(g.fall for g in out):   # a state with no toggle: one group over every state
                 out = [HiddenGroup(None, tuple(w for w, _ in chosen), tuple(w for w, _ in chosen))]
@@ -332,6 +328,11 @@ def hidden_groups(model: Model, toggles: dict[str, list[Edge]], clocked: str) ->
         else:
             groups[pin] = [HiddenGroup(None, tuple(whens), tuple(whens))]
     return groups
+
+
+def _holding(pairs, state: dict) -> tuple:
+    """The `when`s of the (when, condition) pairs whose condition holds `state`."""
+    return tuple(w for w, c in pairs if all(c.get(p) == v for p, v in state.items()))
 
 
 def _levels(n: int):

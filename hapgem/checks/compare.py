@@ -169,7 +169,7 @@ def kit_state_table(t: lr.Table, cands: list[lr.Table], ours: lr.CellInfo, shipp
     against nothing: both kits book a data pin where it is sensitised (sg13g2's groups name exactly
     those states: D with !SCE, SCD with SCE, SCE with D != SCD). None: no kit table describes it."""
     spec = _spec(ours)
-    state = {k: int(v) for k, v in (item.split("=") for item in _literals(t.when))}
+    state = logic.when_state(t.when)
     if t.pin in _data_pins(spec, ours) and not _sensitised(spec, t.pin, state):
         return None   # the toggle changes nothing the latch would take: no kit books such a state
     pins = _state_pins(ours, shipped)
@@ -201,11 +201,6 @@ def _spec(info: lr.CellInfo):
 
 def _data_pins(spec, info: lr.CellInfo) -> list[str]:
     return [p for p in info.inputs if p != spec.clock and p not in spec.async_pins]
-
-
-def _literals(when: str) -> list[str]:
-    """'!CLK&D' -> ['CLK=0', 'D=1'] (the conjunctions seqarcs writes)."""
-    return [f"{x.strip().lstrip('!')}={0 if x.strip().startswith('!') else 1}" for x in when.split("&") if x.strip()]
 
 
 def _state_pins(ours: lr.CellInfo, shipped: lr.CellInfo) -> tuple:

@@ -185,6 +185,14 @@ def parse_report_power(log: str) -> dict[str, float]:
     return dict(zip(("internal", "switching", "leakage", "total"), values))
 
 
+def raise_on_errors(log: str, what: str) -> None:
+    """sta goes on after an error inside a script (an unknown port, a bad value); a report built on
+    one is not a result: the first error, named with `what`."""
+    errors = [p for p in count_problems(log) if p.lower().startswith("error")]
+    if errors:
+        raise HapgemError(f"{what}: {errors[0]}")
+
+
 def report_power(liberty_paths, netlist, top: str, clock_port: str | None, period_ns: float,
                  global_activity: float | None, input_activity: float,
                  input_transition_ns: float | None = None, output_load_pf: float | None = None,
@@ -205,10 +213,7 @@ def report_power(liberty_paths, netlist, top: str, clock_port: str | None, perio
                          period_ns=period_ns, global_activity=global_activity,
                          input_activity=input_activity, input_transition_ns=input_transition_ns,
                          output_load_pf=output_load_pf)
-    # sta goes on after some errors inside a script; a report built on them is not a result.
-    errors = [p for p in count_problems(log) if p.lower().startswith("error")]
-    if errors:
-        raise HapgemError(f"sta report_power of {top}: {errors[0]}")
+    raise_on_errors(log, f"sta report_power of {top}")
     return parse_report_power(log)
 
 
@@ -226,9 +231,7 @@ def design_sta(liberty_paths, netlist, top: str, clock_port: str, period_ns: flo
     log = run_script("sta", "design_sta.tcl.j2", f"sta timing and power of {top}", workdir,
                      liberty_paths=libs, netlist=net, top=top, clock_port=clock_port,
                      period_ns=period_ns, activity=activity)
-    errors = [p for p in count_problems(log) if p.lower().startswith("error")]
-    if errors:
-        raise HapgemError(f"sta timing and power of {top}: {errors[0]}")
+    raise_on_errors(log, f"sta timing and power of {top}")
     timing, _, rest = log.partition("HAPGEM power")
     whole, _, per_instance = rest.partition("HAPGEM instances")
     arrivals = _ARRIVAL_RE.findall(timing)
@@ -260,10 +263,7 @@ def design_power(liberty_paths, netlist, top: str, clock_port: str, period_ns: f
     log = run_script("sta", "design_power.tcl.j2", what, workdir, liberty_paths=libs, netlist=net, top=top,
                      clock_port=clock_port, period_ns=period_ns, slew_ns=slew_ns, load_pf=load_pf,
                      inputs=inputs, input_delay_ns=input_delay_ns, tied=sorted((tied or {}).items()))
-    # sta goes on after an error inside a script (an unknown port, a bad value): not a result.
-    problems = [p for p in count_problems(log) if p.lower().startswith("error")]
-    if problems:
-        raise HapgemError(f"{what}: {problems[0]}")
+    raise_on_errors(log, what)
     return parse_report_power(log)
 
 
@@ -285,9 +285,7 @@ def clocked_report_power(liberty_paths, netlist, top: str, instance: str, clock_
                      netlist=net, top=top, instance=instance, clock_port=clock_port, period_ns=period_ns,
                      data_port=data_port, activity=activity, duty=duty, tied=list(tied), slew_ns=slew_ns,
                      load_pf=load_pf)
-    errors = [p for p in count_problems(log) if p.lower().startswith("error")]
-    if errors:
-        raise HapgemError(f"sta report_power of {top}: {errors[0]}")
+    raise_on_errors(log, f"sta report_power of {top}")
     report, _, pins = log.partition("HAPGEM activities")
     activities = {}
     for line in pins.splitlines():

@@ -271,11 +271,6 @@ def _si(table: str, value: float, c) -> float:
 CONSTRAINT_AXES = ("related_pin_transition", "constrained_pin_transition")
 
 
-def when_state(when: str) -> dict:
-    """{pin: 0/1} of a `when` written as a conjunction ('CLK&!D&Q'), as seqarcs writes them."""
-    return {t.strip().lstrip("!"): int(not t.strip().startswith("!")) for t in when.split("&") if t.strip()}
-
-
 def _six(values) -> tuple:
     """Index values as the file wrote them (6 significant digits), so that the grid decks are the
     characterisation's own."""
@@ -363,7 +358,7 @@ def _window_rows(df: pd.DataFrame, plan, senses: dict, c) -> pd.DataFrame:
     power = df.table.str.endswith("_power")
     hidden = df.arc.str.startswith("hidden")
     df["candidate"] = np.where(hidden, df.arc + " when " + df.when, df.arc)
-    df["side"] = [tuple(sorted(when_state(w).items())) if h else () for w, h in zip(df.when, hidden)]
+    df["side"] = [tuple(sorted(logic.when_state(w).items())) if h else () for w, h in zip(df.when, hidden)]
     df["timing_type"] = ["" if p else arcs[l].timing_type[o] for p, l, o in zip(power, df.arc, df.pin)]
     df["sense"] = ["" if h else senses[(l, o)] for h, l, o in zip(hidden, df.arc, df.pin)]
     df[SLEW] = df.index_1 * c.time
@@ -404,7 +399,7 @@ def plan_sequential(ctx: Context, info: lr.CellInfo):
         for (sd, n_mid), run in zip(decks, runs):
             where = f"cell {info.name}, arc {sd.deck.arc}, deck {sd.deck.path}"
             if sd.kind == "leakage":
-                leak = [(when_state(w), v * c.leakage) for w, v in sequential.leakage(setup, plan, sd, run)]
+                leak = [(logic.when_state(w), v * c.leakage) for w, v in sequential.leakage(setup, plan, sd, run)]
             elif sd.kind == "constraint":
                 frames.append(_constraint_rows(
                     constraint.reduce(setup, info.name, sd.what, run.points, sd.points, where), setup))

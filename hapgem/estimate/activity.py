@@ -77,6 +77,7 @@ from hapgem.estimate import playback as pb
 from hapgem.kit.kit import load_corner, load_kit
 from hapgem.liberty import read as lr
 from hapgem.sim import measure, spice
+from hapgem.sim import stimulus as vectors
 
 BOUND = 0.05
 TEMPLATE = "activity_tran.sp.j2"
@@ -239,6 +240,15 @@ def play_point(setup: measure.Setup, info: lr.CellInfo, slew_ns: float, load_pf:
     return Point(slew_ns, load_pf, rise, fall, slot, slot * len(info.inputs), off)
 
 
+def pwl_text(corners: list[tuple[float, int]], vdd: float, what: str) -> str:
+    """A source's PWL text from its (time, 0/1) corners; more values than ngspice's `alter` takes
+    (ALTER_VALUES_MAX) is an error naming `what`, since alter would leave the source as it was."""
+    if 2 * len(corners) > ALTER_VALUES_MAX:
+        raise HapgemError(f"internal: {what} has {2 * len(corners)} PWL values, more than ngspice's alter takes "
+                          f"({ALTER_VALUES_MAX})")
+    return vectors.pwl_text((t, vdd * b) for t, b in corners)
+
+
 def _run_point(setup: measure.Setup, seg: Segment, pt: Point, inputs, functions: dict) -> dict:
     """One run as a point of the deck: PWL of every input, the settling checks, the measured span."""
     v, t0 = setup.vdd, measure.T_START
@@ -252,10 +262,7 @@ def _run_point(setup: measure.Setup, seg: Segment, pt: Point, inputs, functions:
             values += [(start(c, k), level), (start(c, k) + ramp, 1 - level)]
             events.append((c, k))
             level = 1 - level
-        if 2 * len(values) > ALTER_VALUES_MAX:
-            raise HapgemError(f"internal: input {p} has {2 * len(values)} PWL values in run {seg.id}, more than "
-                              f"ngspice's alter takes ({ALTER_VALUES_MAX})")
-        pwl.append((p, " ".join(f"{t:.12g} {v * b:.6g}" for t, b in values)))
+        pwl.append((p, pwl_text(values, v, f"input {p} in run {seg.id}")))
     checks, levels = [], dict(zip(inputs, seg.initial))
     for c, k in sorted(events):
         levels[inputs[k]] ^= 1

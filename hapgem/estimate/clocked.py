@@ -568,10 +568,7 @@ def data_pwl(tm: Timing, run: Run, st: Stream, vdd: float) -> str:
             mid = tm.start(j) + tm.data_mid
             values += [(mid - ramp / 2, level), (mid + ramp / 2, bit)]
             level = bit
-    if 2 * len(values) > act.ALTER_VALUES_MAX:
-        raise HapgemError(f"internal: run {run.id} has {2 * len(values)} PWL values, more than ngspice's alter takes "
-                          f"({act.ALTER_VALUES_MAX})")
-    return " ".join(f"{t:.12g} {vdd * b:.6g}" for t, b in values)
+    return act.pwl_text(values, vdd, f"the data source of run {run.id}")
 
 
 @dataclass(frozen=True)

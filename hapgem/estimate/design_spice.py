@@ -604,10 +604,7 @@ def _pwl(seg: activity.Segment, k: int, clk: Clocking, vdd: float) -> str:
         ramp = clk.ramp_rise if level == 0 else clk.ramp_fall
         values += [(clk.input_time(c), level), (clk.input_time(c) + ramp, 1 - level)]
         level = 1 - level
-    if 2 * len(values) > activity.ALTER_VALUES_MAX:
-        raise HapgemError(f"internal: {2 * len(values)} PWL values in run {seg.id}, more than ngspice's alter "
-                          f"takes ({activity.ALTER_VALUES_MAX})")
-    return " ".join(f"{t:.12g} {vdd * b:.6g}" for t, b in values)
+    return activity.pwl_text(values, vdd, f"input {k} in run {seg.id}")
 
 
 def held(d: Design, cycles: int, seed: int) -> activity.Stimulus:
