@@ -11,7 +11,7 @@ from hapgem import HapgemError
 SUBCOMMAND_MODULES = ["characterize.pipeline", "checks.summary", "characterize.bench",
                       "characterize.bisect_bench", "estimate.report", "checks.compare", "checks.verify",
                       "checks.paths", "checks.power_study", "checks.view_study", "checks.function_check",
-                      "estimate.playback", "estimate.design_check", "checks.leakage",
+                      "estimate.playback", "estimate.design_check", "checks.leakage", "checks.independent",
                       "estimate.activity", "estimate.clocked"]
 
 

@@ -25,7 +25,7 @@ preconditioning, then held still.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from hapgem import HapgemError
 from hapgem.cells.logic import when_string
@@ -42,6 +42,7 @@ class Step:
     label: str = ""              # what the window is for (arc name), kept on its rows
     when: str = ""               # the Liberty condition the window stands for
     settle: float | None = None  # seconds after the ramp; None: the preconditioning default
+    last_prep: bool = False      # the preconditioning step just before a measured toggle (settles longer)
 
 
 @dataclass(frozen=True)
@@ -110,7 +111,7 @@ def edge_steps(edges: list[Edge], slew: float, prep_slew: float, settle: float, 
     """Concatenate preconditioning and measured toggles into one step sequence."""
     steps = []
     for e in edges:
-        steps += [Step(dict(v), prep_slew) for v in e.prep]
+        steps += [Step(dict(v), prep_slew, last_prep=k == len(e.prep) - 1) for k, v in enumerate(e.prep)]
         steps.append(Step({**e.prep[-1], e.pin: e.level}, slew, measure=True, label=label,
                           when=e.when, settle=settle))
     return steps
@@ -153,6 +154,10 @@ def delay_arcs(model: Model) -> list[Arc]:
             active = 1 - spec.async_inactive_level(pin)
             target = 0 if name == "clear" else 1   # IQ after the pin asserts
             edge = find_edge(model, pin, active, {o: _moves(model, o, target) for o in outs})
+            # Measured in one state, the plainest, which the internal_power group's `when` names
+            # (issue 21: sg13g2 dfrbpq_1's RESET_B -> Q fall_power is 51-65% higher with CLK or D high).
+            edge = replace(edge, when=when_string({p: v for p, v in edge.prep[-1].items()
+                                                   if p != pin and p not in spec.async_pins}))
             types, senses = {}, {}
             for o in outs:
                 rises = _moves(model, o, target)[1] == 1

@@ -160,7 +160,7 @@ def describe(setup: Setup, plan: CellPlan, table: pd.DataFrame) -> dict:
         hidden = [{"when": table[table.arc == a].when.iloc[0], "rise": {"arc": a, "related_pin": pin},
                    "fall": {"arc": a, "related_pin": pin}} for a in hidden_arcs]
         inputs.append({"name": pin, "attrs": [], "rise_capacitance": rise, "fall_capacitance": fall,
-                       "max_transition": grids.max_transition.get(pin, max(grids.delay_slew)), "hidden": hidden})
+                       "max_transition": grids.max_transition[pin], "hidden": hidden})
     outputs = []
     for out in sub.outputs:
         timing, power = [], []
@@ -190,7 +190,7 @@ def describe(setup: Setup, plan: CellPlan, table: pd.DataFrame) -> dict:
             power.append({"related_pin": pin, "select": {"pin": out, "arc": [a.tag for a in arcs]}})
         outputs.append({"name": out, "attrs": [("function", logic.function_string(sub.inputs, plan.truth[out]))],
                         "max_capacitance": grids.max_capacitance[out],
-                        "max_transition": grids.max_transition.get(out, max(grids.delay_slew)),
+                        "max_transition": grids.max_transition[out],
                         "timing": timing, "internal_power": power})
     return {"name": plan.cell, "area": kit.area(plan.cell), "pg_pins": list(kit.pg_pins.items()),
             "power_pin": kit.pg_pin("primary_power"), "ground_pin": kit.pg_pin("primary_ground"),

@@ -175,6 +175,38 @@ def run_decks(decks: list[spice.Deck], jobs: int, use_cache: bool) -> list[spice
             for k, d in enumerate(decks)]
 
 
+def measured(setup: Setup, shipped_lib, ratio: float, use_cache: bool, sample: int, plans: list,
+             jobs: int) -> tuple[list, dict, list, dict]:
+    """Every planned cell's decks run and reduced to its measurement table: (plans, cell -> table,
+    every run, cell -> its windows' stretch where it is not 1). A cell one of whose windows had not settled (measure.Unsettled) is planned again
+    with every window twice as long and run again, at most measure.SETTLE_DOUBLINGS times; then
+    its error stands."""
+    plans = {p.cell: p for p in plans}
+    tables, all_runs, pending, stretched = {}, [], list(plans.values()), {}
+    for doubling in range(measure.SETTLE_DOUBLINGS + 1):
+        runs = iter(run_decks([d for p in pending for d in p.spice_decks()], jobs, use_cache))
+        unsettled = {}
+        for plan in pending:
+            cell_runs = [next(runs) for _ in plan.spice_decks()]
+            all_runs += cell_runs
+            try:
+                tables[plan.cell] = kind_of(plan.cell).measure_cell(setup, plan, cell_runs)
+            except measure.Unsettled as exc:
+                if doubling == measure.SETTLE_DOUBLINGS:
+                    raise HapgemError(f"{exc} (every window {2 ** doubling}x as long)") from None
+                unsettled[plan.cell] = exc
+        if not unsettled:
+            break
+        longer = dataclasses.replace(setup, settle_stretch=2.0 ** (doubling + 1))
+        for cell, exc in unsettled.items():
+            stretched[cell] = longer.settle_stretch
+            print(f"{cell}: windows {longer.settle_stretch:g}x as long ({exc})", file=sys.stderr)
+        pending = spice.pool(max(1, min(jobs, len(unsettled))))(
+            delayed(kind_of(c).plan_cell)(longer, shipped_lib, c, ratio, use_cache, sample=sample) for c in unsettled)
+        plans.update({p.cell: p for p in pending})
+    return [plans[c] for c in plans], tables, all_runs, stretched
+
+
 def _run_indexed(k, deck, use_cache):
     return k, spice.run(deck, use_cache)
 
@@ -206,9 +238,36 @@ class Result:
     tables: dict = field(default_factory=dict)
 
 
-def header(setup: Setup, grid_note: str, sample: int = 0, what: str = "cells") -> dict:
+# The library-wide limits a kit's header states and ours carries over (issue 21): the largest input
+# transition a pin without its own takes (scaled with the slew grid where the kit ships no Liberty
+# of the condition), and the load and fanout limits where the kit states them (sg13g2 does, sky130
+# not). Each pin's own max_transition / max_capacitance is the kit's (liberty/read.cell_grids).
+LIBRARY_LIMITS = ("default_max_transition", "default_max_capacitance", "default_max_fanout")
+
+
+def library_limits(shipped_lib, slew_scale: float) -> list[tuple[str, float]]:
+    """(attribute, value) of the kit header's LIBRARY_LIMITS it states; default_max_transition times
+    the slew grid's scale."""
+    out = []
+    for name in LIBRARY_LIMITS:
+        value = lr.attr(shipped_lib, name)
+        if value is not None:
+            out.append((name, round(float(value) * slew_scale, 6) if name == "default_max_transition" else float(value)))
+    if not out or out[0][0] != "default_max_transition":
+        raise HapgemError("the kit's shipped Liberty states no default_max_transition")
+    return out
+
+
+def limits_note(limits: list) -> str:
+    names = ", ".join(name for name, _ in limits)
+    return (f"Limits as the kit's header and pins give them: each pin's max_transition and max_capacitance, "
+            f"the library's {names}; every max_transition x the slew grid's scale where the grid is scaled.")
+
+
+def header(setup: Setup, grid_note: str, sample: int = 0, what: str = "cells",
+           limits: list | None = None) -> dict:
     """The library header every per-cell file carries (merge checks that they agree); `what` names
-    the cells of a sample."""
+    the cells of a sample; limits: library_limits."""
     kit, corner = setup.kit, setup.corner
     name = write.library_name(kit, corner)
     if sample:
@@ -224,8 +283,11 @@ def header(setup: Setup, grid_note: str, sample: int = 0, what: str = "cells") -
             "grid_note": grid_note, "energy_reading": kit.energy_reading,
             "energy_text": ENERGY_READINGS[kit.energy_reading], "clocked_energy": kit.clocked_energy,
             "clocked_text": {w: CLOCKED_ENERGIES[w] for w in sorted(set(kit.clocked_energy.values()))},
-            "gmin": measure.LEAKAGE_GMIN,
-            "notes": [kit.view_note(), constraint.criterion_note(setup)],
+            "gmin": measure.LEAKAGE_GMIN, "limits": limits or [],
+            "settle": {"check": measure.SETTLE_CHECK, "share": measure.SETTLE_SHARE, "floor_fj": measure.SETTLE_FLOOR * 1e15,
+                       "doublings": measure.SETTLE_DOUBLINGS, "after_ns": round(setup.after_ramp() * 1e9, 4),
+                       "hidden_ns": round(setup.after_ramp(0.0) * 1e9, 4)},
+            "notes": [kit.view_note(), constraint.criterion_note(setup)] + ([limits_note(limits)] if limits else []),
             "opc": write.operating_condition_name(corner),
             "voltage_map": [(p, kit.pg_voltage(p, corner)) for p in kit.pg_pins]}
 
@@ -264,25 +326,22 @@ def characterize(kit_name: str, corner_name: str, cells: list[str], out: Path, j
           f"{sum(d.n_points for d in decks)} points", file=sys.stderr)
     planning_runs += [r for p in plans for r in p.planning_runs]
     t_pool = time.time()
-    all_runs = run_decks(decks, jobs, use_cache)
+    plans, tables_out, all_runs, stretched = measured(setup, shipped_lib, ratio, use_cache, sample, plans, jobs)
     t_pool = time.time() - t_pool
-    runs = iter(all_runs)
-    hits = sum(r.cache_hit for r in planning_runs)
-    misses = len(planning_runs) - hits
-    tables_out = {}
+    hits = sum(r.cache_hit for r in planning_runs + all_runs)
+    misses = len(planning_runs) + len(all_runs) - hits
     kinds = {kind_of(c) for c in cells}
     head = header(setup, grid_note, sample, {sequential: "sequential cells", combinational: "gates"}.get(
-        kinds.pop() if len(kinds) == 1 else None, "cells"))
+        kinds.pop() if len(kinds) == 1 else None, "cells"), library_limits(shipped_lib, ratio))
     written = []
     for plan in plans:
         kind = kind_of(plan.cell)
-        cell_runs = [next(runs) for _ in plan.spice_decks()]
-        hits += sum(r.cache_hit for r in cell_runs)
-        misses += sum(not r.cache_hit for r in cell_runs)
-        table = kind.measure_cell(setup, plan, cell_runs)
-        tables_out[plan.cell] = table
+        table = tables_out[plan.cell]
         path = Path(out) / kit.name / corner.name / f"{plan.cell}.lib"
         description = kind.describe(setup, plan, table)
+        if plan.cell in stretched:
+            description["note"] = (f"every measured window {stretched[plan.cell]:g}x as long as the header "
+                                   f"states: at that length one had not settled")
         write.write_cell(path, head, description, table)
         written.append(path)
         if tables:

@@ -158,8 +158,8 @@ def plan_cell(setup: Setup, shipped_lib, cell: str, slew_scale: float, use_cache
 def arc_point(setup: Setup, model: Model, arc: seqarcs.Arc, slew: float, loads: dict, prep_slew: float,
               pid: str, **meta) -> dict:
     """One transient of a delay arc: its toggles (with preconditioning) at one slew and loads (F)."""
-    steps = seqarcs.arc_steps(arc, slew, prep_slew, setup.settle)
-    return stimulus.sequence_point(setup, model, steps, loads, pid, output_settle=setup.settle,
+    steps = seqarcs.arc_steps(arc, slew, prep_slew, setup.after_ramp())
+    return stimulus.sequence_point(setup, model, steps, loads, pid, output_settle=setup.after_ramp(),
                                    note=arc.label, **meta)
 
 
@@ -170,9 +170,8 @@ def hidden_points(setup: Setup, model: Model, edges: list, slews, loads: dict, p
     for k, edge in enumerate(edges):
         for i, slew in enumerate(slews):
             # No output moves and the load is the smallest: the window settles after this
-            # point's own ramp (the engine's rule with this slew for the grid's slowest).
-            settle = max(2e-9, 4 * slew * setup.conv.time)
-            steps = seqarcs.hidden_steps(edge, slew, prep_slew, settle)
+            # point's own ramp (measure.Setup.after_ramp, checked on every window).
+            steps = seqarcs.hidden_steps(edge, slew, prep_slew, setup.after_ramp(slew))
             points.append(stimulus.sequence_point(setup, model, steps, loads, f"{prefix}{k}_{i}", i=i, j=0,
                                                   note=f"hidden {edge.pin} when {edge.when}"))
     return points
@@ -352,7 +351,7 @@ def describe(setup: Setup, plan: SeqPlan, table: pd.DataFrame) -> dict:
                    "select": {"pin": pin, "timing_type": ttype, "related_pin": related}}
                   for ttype, related in dict.fromkeys(zip(mine.timing_type, mine.related_pin))]
         inputs.append({"name": pin, "attrs": attrs, "rise_capacitance": rise, "fall_capacitance": fall,
-                       "max_transition": grids.max_transition.get(pin, max(grids.delay_slew)),
+                       "max_transition": grids.max_transition[pin],
                        "hidden": hidden, "timing": timing})
     outputs = []
     for out in sub.outputs:
@@ -363,12 +362,14 @@ def describe(setup: Setup, plan: SeqPlan, table: pd.DataFrame) -> dict:
             select = {"arc": arc.label, "pin": out}
             timing.append({"related_pin": arc.related_pin, "timing_type": arc.timing_type[out],
                            "timing_sense": arc.timing_sense[out], "select": select})
-            power.append({"related_pin": arc.related_pin, "select": select})
+            # A clear or preset arc is one state's, which its power group names (its timing has no `when`).
+            state = arc.edges[0].when if set(arc.timing_type.values()) <= {"clear", "preset"} else None
+            power.append({"related_pin": arc.related_pin, "when": state or None, "select": select})
         func = spec.outputs[out].text
         attrs = [("state_function", func), ("clock_gate_out_pin", "true")] if spec.kind == "clock_gate" \
             else [("function", func)]
         outputs.append({"name": out, "attrs": attrs, "max_capacitance": grids.max_capacitance[out],
-                        "max_transition": grids.max_transition.get(out, max(grids.delay_slew)),
+                        "max_transition": grids.max_transition[out],
                         "timing": timing, "internal_power": power})
     seq = None
     if spec.kind in ("ff", "latch"):

@@ -369,6 +369,10 @@ def _window_rows(df: pd.DataFrame, plan, senses: dict, c) -> pd.DataFrame:
 
 def _constraint_rows(df: pd.DataFrame, setup) -> pd.DataFrame:
     c = setup.conv
+    # min_pulse_width is searched per output polarity; the larger is the one written.
+    mpw = df.timing_type == "min_pulse_width"
+    widest = df[mpw].sort_values("value").groupby(["pin", "table", "j"]).tail(1)
+    df = pd.concat([df[~mpw], widest], ignore_index=True)
     mpw = df.timing_type == "min_pulse_width"
     df = df.assign(candidate=df.timing_type + ":" + df.pin, side=[()] * len(df), sense="", where="grid",
                    bound=CONSTRAINT_STEPS * constraint.bisection_step(setup))

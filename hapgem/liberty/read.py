@@ -228,13 +228,13 @@ def cell_grids(lib, cell_name: str, default_max_transition: float | None = None)
                 power_load[name] = _floats(tab.index[1])
             elif len(tab.index) == 1:
                 hidden_slew = hidden_slew or _floats(tab.index[0])
+        if attr(p, "direction") in ("input", "output") and name not in max_tr and default_max_transition is not None:
+            max_tr[name] = default_max_transition
         if attr(p, "direction") == "output":
             if attr(p, "max_capacitance") is not None:
                 max_cap[name] = attr(p, "max_capacitance")
             elif attr(lib, "default_max_capacitance") is not None:
                 max_cap[name] = attr(lib, "default_max_capacitance")
-            if name not in max_tr and default_max_transition is not None:
-                max_tr[name] = default_max_transition
     if delay_slew is None:
         raise HapgemError(f"shipped Liberty cell {cell_name} has no delay table to take a grid from")
     return CellGrids(delay_slew, delay_load, power_slew or delay_slew, power_load or delay_load,

@@ -92,19 +92,20 @@ def operating_condition_name(corner) -> str:
 
 # --- tables -------------------------------------------------------------------------------------
 
-def lut(df: pd.DataFrame, template: str, one_d: bool = False) -> dict:
-    """A table group's index_1/index_2/values from rows with columns i, j, index_1, index_2, value."""
+def lut(df: pd.DataFrame, template: str, one_d: bool = False, agg: str = "mean") -> dict:
+    """A table group's index_1/index_2/values from rows with columns i, j, index_1, index_2, value;
+    several rows at a point are taken by `agg` (mean, or max: the slowest of several searches)."""
     if df.empty:
         raise HapgemError("internal: empty table")
     idx1 = df.groupby("i").index_1.first().sort_index().to_numpy()
     if one_d:
         # One row a point, or one a point for each of the states a hidden-power group averages.
-        vals = df.groupby("i").value.mean().sort_index().to_numpy()
+        vals = df.groupby("i").value.agg(agg).sort_index().to_numpy()
         return {"template": f"{template}_{len(idx1)}", "index_1": idx1.tolist(), "index_2": None,
                 "rows": vals.tolist()}
     idx2 = df.groupby("j").index_2.first().sort_index().to_numpy()
     # One row a point, or one a point for each of the sensitisations a group averages.
-    vals = df.pivot_table(index="i", columns="j", values="value", aggfunc="mean").sort_index()
+    vals = df.pivot_table(index="i", columns="j", values="value", aggfunc=agg).sort_index()
     vals = vals[sorted(vals.columns)].to_numpy()
     if np.isnan(vals).any():
         raise HapgemError("internal: a table has a missing point")
@@ -113,9 +114,10 @@ def lut(df: pd.DataFrame, template: str, one_d: bool = False) -> dict:
 
 
 def constraint_lut(df: pd.DataFrame, timing_type: str) -> dict:
-    """A constraint table; min_pulse_width has one axis, the pulsed pin's own transition."""
+    """A constraint table; min_pulse_width has one axis, the pulsed pin's own transition, and is the
+    larger of its output polarities' searches (constraint.min_pulse_widths)."""
     if timing_type == "min_pulse_width":
-        t = lut(df.assign(i=df.j, index_1=df.index_2), "hapgem_mpw", one_d=True)
+        t = lut(df.assign(i=df.j, index_1=df.index_2), "hapgem_mpw", one_d=True, agg="max")
         t["variables"] = MPW_AXES
     else:
         t = lut(df, "hapgem_constraint")
@@ -220,7 +222,7 @@ def cell_context(cell: dict, table: pd.DataFrame) -> tuple[dict, list]:
             power.append({"related_pin": ip["related_pin"], "when": ip.get("when"), "tables": tabs})
         outputs.append({"name": p["name"], "attrs": p["attrs"], "max_capacitance": p["max_capacitance"],
                         "max_transition": p["max_transition"], "timing": timing, "internal_power": power})
-    context = {"name": cell["name"], "area": cell["area"], "leakage": leakage,
+    context = {"name": cell["name"], "note": cell.get("note"), "area": cell["area"], "leakage": leakage,
                "cell_leakage_power": float(np.mean([v for _, v in leakage])),
                "pg_pins": cell["pg_pins"], "power_pin": cell["power_pin"], "ground_pin": cell["ground_pin"],
                "clock_gating_integrated_cell": cell.get("clock_gating_integrated_cell"),
@@ -238,10 +240,9 @@ def library_text(header: dict, cells: list[tuple[dict, pd.DataFrame]]) -> str:
         context, tabs = cell_context(cell, table)
         texts.append(LIBERTY.get_template("cell.lib.j2").render(c=context))
         used += tabs
+    limits = header.get("limits") or [("default_max_transition", max(float(np.max(t["index_1"])) for t in used))]
     text = LIBERTY.get_template("library.lib.j2").render(
-        cells="".join(texts), **header,
-        default_max_transition=max(float(np.max(t["index_1"])) for t in used),
-        templates=lut_templates(used))
+        cells="".join(texts), **{**header, "limits": limits}, templates=lut_templates(used))
     return indent(text)
 
 

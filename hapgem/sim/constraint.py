@@ -84,7 +84,8 @@ def criterion_note(setup: Setup) -> str:
         if _stated_degrade(setup.kit.shipped_liberty(setup.corner)) else "the shipped library states none"
     return (f"Setup, hold, recovery, removal, min_pulse_width: bisection to {bisection_step(setup) * 1e12:.3g} ps on "
             f"a {pct:g}% clock-to-output delay pushout ({src}), or the output failing to switch, "
-            f"or glitching through its threshold where it should hold.")
+            f"or glitching through its threshold where it should hold; min_pulse_width the larger of the "
+            f"searches with the output ending high and low.")
 
 
 @dataclass(frozen=True)
@@ -106,7 +107,9 @@ class Check:
 
     @property
     def name(self) -> str:
-        return f"{self.timing_type}:{self.pin}_{self.edge}"
+        name = f"{self.timing_type}:{self.pin}_{self.edge}"
+        # min_pulse_width is searched once per output polarity (min_pulse_widths): the level says which.
+        return f"{name}:{self.output}{self.level}" if self.timing_type == "min_pulse_width" else name
 
 
 def _outputs(model: Model, prep, events) -> list[dict]:
@@ -139,7 +142,9 @@ def _judge(model: Model, prep, right, wrong, moving_index: int, outs):
     return None
 
 
-def find_check(model: Model, timing_type: str, pin: str, edge: str) -> Check:
+def find_check(model: Model, timing_type: str, pin: str, edge: str, level: int | None = None) -> Check:
+    """The plainest state in which the constrained edge decides an output (level: only outcomes in
+    which that output ends at, or pulses to, this level)."""
     spec = model.spec
     outs = list(spec.outputs)
     new = 1 if edge == "rise" else 0
@@ -165,10 +170,11 @@ def find_check(model: Model, timing_type: str, pin: str, edge: str) -> Check:
                 else:
                     right, wrong, moving_index, direction = [fixed, moving], [moving, fixed], 1, 1
             j = _judge(model, prep, right, wrong, moving_index, outs)
-            if j:
+            if j and level in (None, j[2]):
                 found.append((j, prep, fixed, moving, direction))
     if not found:
-        raise HapgemError(f"{spec.cell}: no state in which {timing_type} of {pin} ({edge}) changes any output")
+        at = "" if level is None else f" to {level}"
+        raise HapgemError(f"{spec.cell}: no state in which {timing_type} of {pin} ({edge}) changes any output{at}")
     # Prefer a switching output (delay pushout applies), then the plainest condition (search order).
     order = {"switch": 0, "pulse": 1, "stay": 2}
     k = min(range(len(found)), key=lambda n: (order[found[n][0][1]], n))
@@ -194,8 +200,23 @@ def checks_for(model: Model, shipped_mpw: list[tuple[str, str]]) -> list[Check]:
             for kind in ("recovery", "removal"):
                 out.append(find_check(model, f"{kind}_{suffix}", pin, release))
     for pin, edge in shipped_mpw:
-        out.append(find_check(model, "min_pulse_width", pin, edge))
+        out += min_pulse_widths(model, pin, edge)
     return out
+
+
+def min_pulse_widths(model: Model, pin: str, edge: str) -> list[Check]:
+    """A pulse's min_pulse_width once per level its output can end at (a flop's clock pulse with Q
+    rising and with Q falling): the pulse must be as wide as the slower of them, which the writer
+    takes (sky130 dfxtp_1's high pulse: 0.123 ns with Q falling, 0.162 ns with Q rising; issue 21)."""
+    first = find_check(model, "min_pulse_width", pin, edge)
+    checks = [first]
+    try:
+        other = find_check(model, "min_pulse_width", pin, edge, 1 - first.level)
+    except HapgemError:
+        return checks   # the output takes one level only (a clock gate's GCLK pulse)
+    if other.criterion == first.criterion and other.output == first.output:
+        checks.append(other)
+    return checks
 
 
 # --- decks --------------------------------------------------------------------------------------
@@ -238,8 +259,10 @@ def check_points(setup: Setup, model: Model, chk: Check, related_slews, constrai
     whole search range, so most trials simulated up to 2 x (both ramps + margin) of idle state).
     The state sits idle for no time beyond the preconditioning's own settle."""
     v = setup.vdd
-    steps = [replace(s, settle=prep_settle * setup.slew_scale * setup.prep_stretch)
-             for s in stimulus.steps_from(list(chk.prep), prep_slew)]
+    steps = stimulus.steps_from(list(chk.prep), prep_slew)
+    # The last preconditioning step settles longer (stimulus.LAST_PREP_SETTLE): it loads the state.
+    steps = [replace(s, settle=(max(prep_settle, stimulus.LAST_PREP_SETTLE) if k == len(steps) - 1 else prep_settle)
+                     * setup.slew_scale * setup.prep_stretch) for k, s in enumerate(steps)]
     times = stimulus.timeline(setup, steps)
     t_prep = times[-1][2]
     mpw = chk.timing_type == "min_pulse_width"

@@ -11,14 +11,19 @@ Conventions used (all stated again in the deck template and the README):
   pg_pins, VPWR and VPB; sg13g2 'mean', the mean of that and the charge returned to the grounded
   ones) times the supply voltage, integrated from the start of the input ramp to the start of the
   next ramp, each pin less its settled current at the end of the window times the window
-  (leakage); less C*V^2/2 on every output edge (LOAD_SHARE); divided among the outputs that switch
+  (leakage: the last tail's current less what the outputs' loads still drew in it, and the load
+  charge still to move added: settled_energy; every window checked settled, check_settled); less
+  C*V^2/2 on every output edge (LOAD_SHARE); divided among the outputs that switch
   in that window. A window in which no output moves (hidden power) is read the same way. No share
   is fitted from a kit's table: the kits' tables are checked against the stated convention
   (tests/test_power.py reads their slopes against load);
-- pin capacitance: charge through the input source during the input ramp divided by the supply
-  voltage (PIN_CAP_WINDOW; the pin-capacitance study, reports/extraction.md, chose it over the whole
-  window: after the ramp the input source also carries the Miller charge of the output's swing
-  through the gate-drain overlap, which the kits' tables leave out).
+- pin capacitance: the settled input charge, through the input source from the start of its ramp to
+  the start of the next, divided by the supply voltage (PIN_CAP_WINDOW), the same for every cell
+  (issue 21), at the middle slew of the cell's written grid and the smallest load (pin_capacitance).
+  The charge during the input ramp alone (issue 11's choice, 0.7-4 points closer to the kits' tables,
+  reports/extraction.md) depends on the slew: a flop's internal clock and data stages switch after
+  a fast ramp ends, so it came out 15-33% below the settled charge on the CI sample's flops and
+  equal to it on a gate's middle slew, two conventions in one library.
 """
 from __future__ import annotations
 
@@ -45,6 +50,46 @@ TMAX_CAP = 5e-12
 # every state agrees with it to 0.2%. The other decks keep the default: their leakage is subtracted
 # in the same deck and their operating points are the ones the delay tables were measured with.
 LEAKAGE_GMIN = 1e-18
+# Settling of a window's energy (issue 21). The energy is read twice in every window: to its end, and
+# to SETTLE_CHECK of its settling time (after the ramp), each less its own settled current (the last
+# tail) x its length and with the load charge its switching outputs still had to move (the output
+# voltage at each reading) and, at the check, the load current of its last tail put back (that tail's
+# current is taken out as leakage). Where the supply current has settled by the check the two agree; where it
+# has not, the leakage taken out at the end is part of the edge's own current and the energy comes out
+# low (sky130 dfxtp_1 at 1.0 V: the clock's hidden fall_power 74-84% low in a 2 ns window that the
+# supply needs 1.4-4.1 ns to settle in). A window passes when the two differ by at most SETTLE_SHARE of
+# the window's energy or of the internal energy written from it, whichever is larger (a falling output's
+# window reads near 0 where the load's C*V^2/2 is taken out: sky130 xor2_1 A rising, B high, -0.39 fJ
+# against -1.2 fJ written), or SETTLE_FLOOR. A cell with a window that does not pass is measured again with
+# every window twice as long, up to SETTLE_DOUBLINGS times (a count, never a time); then it is an error
+# naming the point.
+# Where the check is read and how close: for a current settling as exp(-t/tau), the energy so read
+# misses exp(-x)(1+x) of the window's, x = settling time / tau, and the two readings differ by
+# exp(-3x/4)(1+3x/4) - exp(-x)(1+x): at 5% the check passes no window that misses more than 2.1%
+# (x >= 5.8). The load still to come is part of each reading, so that an output edge into the largest
+# load, still running at the check (sky130 buf_1 and nand2_1 at signoff-check: 8% of a 6 ns window),
+# is not taken for an unsettled supply. A node the edge leaves floating (between two stacked
+# transistors) relaxes through an exponential conduction: its current falls as 1/t for microseconds and
+# the charge it draws grows by about C*Vt*V*ln(window ratio), whatever the window, so no window takes it
+# whole and doubling cannot shrink it: sky130 o21ai_2 A1 rising (A2 low, B1 high, smallest slew and
+# load) draws 9.8 nA from VPB at 6 ns, 3.1 at 16 ns, 0.65 at 64 ns and 0.05 at 1 us, +2.5% of the
+# window's energy at each doubling at signoff-check, 1.1% between the two readings; sg13g2 dfrbpq_1's D
+# toggle with CLK high +0.7-1.5% a doubling (1.660, 1.672, 1.689, 1.710, 1.735 fJ as the window doubles
+# from 2 to 32 ns); its RESET_B toggle that moves no output, extracted, +0.013-0.014 fJ on 0.05-0.08
+# fJ. The header states each window's length, so that such a tail is written as stated; the floor sits
+# under the smallest energy that relaxes so.
+SETTLE_CHECK = 0.75
+SETTLE_SHARE = 0.05
+SETTLE_FLOOR = 0.02e-15
+SETTLE_DOUBLINGS = 3
+# A hidden-power window runs at least this long after its ramp (x the condition's slew scale).
+HIDDEN_SETTLE = 2e-9
+
+
+class Unsettled(HapgemError):
+    """A window whose supply current had not settled: measured again longer (pipeline.characterize)."""
+
+
 # The share of C*V^2 taken out of the energy of every output edge, rising or falling: the kits'
 # tables book half of the load's C*V^2 on each edge (sky130's move with load by +0.5 V^2 rising and
 # -0.5 V^2 falling on the powered pins' reading, sg13g2's by 0 on the mean reading).
@@ -63,6 +108,9 @@ class Setup:
     # or more where the cell's functional check found its slowest stage needs longer at this
     # condition (characterize/sequential.py, check_function).
     prep_stretch: float = 1.0
+    # Measured windows run after_ramp() x this: 1, doubled for a cell whose windows' energy had not
+    # settled (check_settled; pipeline.characterize doubles it up to SETTLE_DOUBLINGS times).
+    settle_stretch: float = 1.0
 
     @property
     def vdd(self) -> float:
@@ -73,6 +121,15 @@ class Setup:
         lo = getattr(self.conv, f"slew_lower_threshold_pct_{edge}")
         hi = getattr(self.conv, f"slew_upper_threshold_pct_{edge}")
         return slew * self.conv.time * self.conv.slew_derate_from_library / ((hi - lo) / 100.0)
+
+    def after_ramp(self, slew: float | None = None) -> float:
+        """How long a measured window runs after its input ramp (s): `settle`, long enough for the
+        slowest output edge at the largest load; or, for a window in which no output moves (hidden
+        power, at this index value `slew`), four ramps of it and at least HIDDEN_SETTLE x the slew
+        scale. Times settle_stretch. Whether the supply current settled is checked on every window
+        (check_settled), never assumed."""
+        base = self.settle if slew is None else max(HIDDEN_SETTLE * self.slew_scale, 4 * slew * self.conv.time)
+        return base * self.settle_stretch
 
     def tmax(self, ramp: float) -> float:
         """Largest time step: a twentieth of the ramp, between 0.5 ps and TMAX_CAP x the slew scale."""
@@ -119,16 +176,17 @@ DEFAULT_ENERGY = EnergyMethod()
 
 
 def window_energy(setup: "Setup", res: dict, w: int, ws: float, we: float,
-                  method: EnergyMethod = DEFAULT_ENERGY) -> float:
-    """Energy drawn from the supplies in window w of one point (J), leakage taken out if asked."""
+                  method: EnergyMethod = DEFAULT_ENERGY, part: str = "") -> float:
+    """Energy drawn from the supplies in window w of one point (J), leakage taken out if asked.
+    part "s": the window cut at its settling check (window_meas), its own settled current taken out."""
     tag = "" if method.window == "full" else method.window
     if tag:
         ws, we = res[f"a{tag}_{w}"], res[f"b{tag}_{w}"]
     v = setup.vdd
     power = ground = 0.0
     for src in setup.kit.pg_pins:
-        q = res[f"q{tag}_{src}_{w}".lower()]
-        il = res[f"il_{src}_{w}".lower()] if method.subtract_leakage else 0.0
+        q = res[f"q{part or tag}_{src}_{w}".lower()]
+        il = res[f"{'is' if part else 'il'}_{src}_{w}".lower()] if method.subtract_leakage else 0.0
         vs = setup.kit.pg_voltage(src, setup.corner)
         if vs > 0:
             power += -vs * (q - il * (we - ws))   # source current is negative when delivering
@@ -139,6 +197,56 @@ def window_energy(setup: "Setup", res: dict, w: int, ws: float, we: float,
     if method.input_energy:
         energy += method.input_energy * -res[f"ein{tag}_{w}"]
     return energy
+
+
+def _load_charge(setup: Setup, res: dict, w: int, edges, loads: dict, v_end: str, v_before: str | None,
+                 tail: float, length: float) -> float:
+    """What a reading of window w owes its switching outputs' loads, in the kit's reading of the
+    supplies (a rising output's charge comes from the powered pins, a falling one's goes into the
+    grounded pins, half of each on the mean reading): the charge still to move after the reading
+    (output voltages res[<v_end>_<output>_<w>]), and, with v_before (the voltages a tail earlier), the
+    load current in that tail times the reading's length, which the tail's settled current took out
+    as if it were leakage. J."""
+    v = setup.vdd
+    share = {"power": (1.0, 0.0), "ground": (0.0, 1.0), "mean": (0.5, 0.5)}[setup.kit.energy_reading]
+    owed = 0.0
+    for o, edge in edges:
+        k = share[0] if edge == "rise" else share[1]
+        vt = res[f"{v_end}_{o}_{w}".lower()]
+        owed += k * loads[o] * v * ((v - vt) if edge == "rise" else vt)
+        if v_before:
+            moved = abs(vt - res[f"{v_before}_{o}_{w}".lower()])
+            owed += k * loads[o] * v * moved / tail * length
+    return owed
+
+
+def settled_energy(setup: Setup, res: dict, w: int, ws: float, we: float, edges, loads: dict) -> float:
+    """The window's energy as the engine writes it (J): the kit's reading of the supplies less the
+    settled current x the window, where the settled current is the last tail's less what its outputs'
+    loads still drew in it, and with the load charge still to move after the window. Where every
+    output has settled both are nil; where an edge into a large load still runs at the window's end,
+    taking its load current for leakage took it out over the whole window: sky130 inv_1's rise into
+    181 fJ at the fastest slew wrote 282.7 fJ in a 6 ns window, 301.1 fJ settled (1.58 uA still
+    charging the load at 6 ns, the output 4 mV short of the rail)."""
+    return (window_energy(setup, res, w, ws, we)
+            + _load_charge(setup, res, w, edges, loads, "v", "vl", _tail(ws, we), we - ws))
+
+
+def check_settled(setup: Setup, res: dict, w: int, ws: float, we: float, ramp: float, edges, loads: dict,
+                  internal: float, where: str) -> None:
+    """Unsettled unless the window's energy read at its end and at its settling check agree within
+    SETTLE_SHARE of it or of the internal energy written from it (J; where the load's C*V^2/2 taken out
+    makes that the larger: a falling output's window can read near 0), or SETTLE_FLOOR. The check's reading is given what its outputs' loads still
+    owed it (_load_charge), so that an output edge still running into a large load at the check is not
+    taken for an unsettled supply (edges: (output, rise|fall); loads: F)."""
+    wc = settle_check_time(ws, we, ramp)
+    whole = settled_energy(setup, res, w, ws, we, edges, loads)
+    part = (window_energy(setup, res, w, ws, wc, part="s")
+            + _load_charge(setup, res, w, edges, loads, "vs", "vt", _tail(ws, wc), wc - ws))
+    if abs(whole - part) > max(SETTLE_SHARE * max(abs(whole), abs(internal)), SETTLE_FLOOR):
+        raise Unsettled(f"the supply current had not settled in window {w} ({(we - ws) * 1e9:.3g} ns): its energy "
+                        f"{whole * 1e15:.4g} fJ, {part * 1e15:.4g} fJ at {SETTLE_CHECK:.0%} of its settling "
+                        f"(allowed {SETTLE_SHARE:.0%} or {SETTLE_FLOOR * 1e15:g} fJ); {where}")
 
 
 def load_energy(method: EnergyMethod, edges, loads: dict, v: float) -> float:
@@ -164,9 +272,10 @@ def edge_meas(setup: Setup, pin: str, out: str, w: int, in_edge: str, out_edge: 
     ]
 
 
-# Which charge through the input source makes the pin capacitance: "ramp" (during the input ramp)
-# or "edge" (the whole window). Both are measured in every deck.
-PIN_CAP_WINDOW = "ramp"
+# Which charge through the input source makes the pin capacitance: "edge" (the whole window, settled)
+# or "ramp" (during the input ramp; the pin-capacitance study's other window). Both are measured in
+# every deck.
+PIN_CAP_WINDOW = "edge"
 
 
 def pin_charge(res: dict, w: int) -> float:
@@ -174,22 +283,36 @@ def pin_charge(res: dict, w: int) -> float:
     return abs(res[f"{'qramp' if PIN_CAP_WINDOW == 'ramp' else 'qin'}_{w}"])
 
 
+def settle_check_time(ws: float, we: float, ramp: float) -> float:
+    """Where a window's energy is read a second time (check_settled): three quarters of the way
+    through its settling (SETTLE_CHECK)."""
+    return ws + ramp + SETTLE_CHECK * (we - ws - ramp)
+
+
+def _tail(ws: float, we: float) -> float:
+    """The end of a window over which its settled current is averaged."""
+    return min(1e-9, 0.1 * (we - ws))
+
+
 def window_meas(setup: Setup, pin: str, outputs, w: int, ws: float, we: float, ramp: float):
     """Per-window charge and settling measurements common to switching and hidden decks; the input
-    ramp runs from ws to ws + ramp."""
-    tail = min(1e-9, 0.1 * (we - ws))
+    ramp runs from ws to ws + ramp. The supply charge and settled current are read to the window's
+    end (q, il) and to its settling check (qs, is: check_settled)."""
+    wc = settle_check_time(ws, we, ramp)
     items = []
     for src in setup.kit.pg_pins:
-        q, il = f"q_{src}_{w}".lower(), f"il_{src}_{w}".lower()
-        items.append((q, f"{q} integ i(V{src}) from={ws:.9g} to={we:.9g}"))
-        items.append((il, f"{il} avg i(V{src}) from={we - tail:.9g} to={we:.9g}"))
+        for q, il, end in ((f"q_{src}_{w}", f"il_{src}_{w}", we), (f"qs_{src}_{w}", f"is_{src}_{w}", wc)):
+            q, il = q.lower(), il.lower()
+            items.append((q, f"{q} integ i(V{src}) from={ws:.9g} to={end:.9g}"))
+            items.append((il, f"{il} avg i(V{src}) from={end - _tail(ws, end):.9g} to={end:.9g}"))
     qin = f"qin_{w}"
     items.append((qin, f"{qin} integ i(V{pin}) from={ws:.9g} to={we:.9g}"))
     qramp = f"qramp_{w}"
     items.append((qramp, f"{qramp} integ i(V{pin}) from={ws:.9g} to={ws + ramp:.9g}"))
     for o in outputs:
-        vf = f"v_{o}_{w}".lower()
-        items.append((vf, f"{vf} find v({o}) at={we - 1e-12:.9g}"))
+        for vf, at in ((f"v_{o}_{w}", we - 1e-12), (f"vl_{o}_{w}", we - _tail(ws, we)), (f"vs_{o}_{w}", wc),
+                       (f"vt_{o}_{w}", wc - _tail(ws, wc))):
+            items.append((vf.lower(), f"{vf.lower()} find v({o}) at={at:.9g}"))
     return items
 
 
@@ -202,9 +325,10 @@ def arc_points(setup: Setup, pin: str, all_outputs, senses: tuple, slews,
     for i, slew in enumerate(slews):
         for j in range(n_loads):
             r_rise, r_fall = setup.ramp(slew, "rise"), setup.ramp(slew, "fall")
+            after = setup.after_ramp()
             t1 = T_START
-            t2 = t1 + r_rise + setup.settle
-            tstop = t2 + r_fall + setup.settle
+            t2 = t1 + r_rise + after
+            tstop = t2 + r_fall + after
             windows = []
             for w, (ws, we, in_edge) in enumerate(((t1, t2, "rise"), (t2, tstop, "fall")), start=1):
                 items = []
@@ -258,7 +382,12 @@ def reduce_arc(setup: Setup, cell: str, pin: str, all_outputs, senses: tuple, si
                         raise HapgemError(
                             f"output {o} did not switch rail to rail (ends at {vf:.4g} V, expected "
                             f"{target:.4g} V) at point {pt['id']} window {w}; {where}")
-            energy = window_energy(setup, res, w, ws, we, energy_method)
+            edges = [(o, "rise" if (in_edge == "rise") == (sense == "positive_unate") else "fall")
+                     for o, sense in switching.items()]
+            energy = settled_energy(setup, res, w, ws, we, edges, loads) if energy_method == DEFAULT_ENERGY \
+                else window_energy(setup, res, w, ws, we, energy_method)
+            check_settled(setup, res, w, ws, we, pt["ramp"] if w == 1 else pt["ramp_fall"], edges, loads,
+                          energy - load_energy(DEFAULT_ENERGY, edges, loads, v), f"point {pt['id']}; {where}")
             rows.append({**base, "pin": pin, "table": f"pin_charge_{in_edge}", "index_2": np.nan,
                          "value": pin_charge(res, w) / v / c.cap})
             if not switching:
@@ -270,8 +399,6 @@ def reduce_arc(setup: Setup, cell: str, pin: str, all_outputs, senses: tuple, si
                 rows.append({**base, "pin": pin, "table": f"{in_edge}_power", "index_2": np.nan,
                              "value": energy / c.energy})
                 continue
-            edges = [(o, "rise" if (in_edge == "rise") == (sense == "positive_unate") else "fall")
-                     for o, sense in switching.items()]
             internal = (energy - load_energy(energy_method, edges, loads, v)) / len(switching)
             for o, sense in switching.items():
                 rising = (in_edge == "rise") == (sense == "positive_unate")

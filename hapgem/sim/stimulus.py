@@ -24,6 +24,13 @@ from hapgem.sim.measure import Setup
 # Preconditioning steps settle this long (x the operating condition's slew scale): enough for a
 # clock-to-output edge at the small preconditioning load, and checked at every step end.
 PREP_SETTLE = 0.5e-9
+# The last preconditioning step before a measured toggle or a constraint's two edges settles this
+# long (x the slew scale): the internal nodes it moves must be still when the measurement starts,
+# which the outputs' check cannot see. The independent check of issue 21 found sky130 dfxtp_1's
+# hold_rising rise_constraint at sensor-sleep -112 ps after 0.5 ns (x 8.70) of settling after the
+# clock's fall that loads the master, -151 ps after 0.6, 1.2 and 2.4 ns alike (+187 ps after 0.4 ns),
+# -27.6 against -31.7 ps at signoff-check, and the de-embedded Q fall_power 3.1% / 6.4% high.
+LAST_PREP_SETTLE = 1.2e-9
 # The time-step cap is set a little off the engine's (round) value. With every breakpoint on round
 # decimals, steps of exactly 2 ps landed 2.5e-24 s short of the final time and ngspice 45 stopped
 # with "timestep too small" (sky130 dfxtp_1 hold_rising D fall, point 1_2, tstop 18.6 ns); a cap
@@ -51,7 +58,8 @@ def timeline(setup: Setup, steps: list[Step]):
         st, prev = steps[k], steps[k - 1]
         pins = changed(prev.vector, st.vector)
         ramp = max([setup.ramp(st.slew, "rise" if st.vector[p] else "fall") for p in pins] or [0.0])
-        settle = st.settle if st.settle is not None else PREP_SETTLE * setup.slew_scale * setup.prep_stretch
+        settle = st.settle if st.settle is not None else \
+            (LAST_PREP_SETTLE if st.last_prep else PREP_SETTLE) * setup.slew_scale * setup.prep_stretch
         out.append((t, ramp, t + ramp + settle))
         t += ramp + settle
     return out
@@ -161,14 +169,16 @@ def reduce_windows(setup: Setup, cell: str, res: dict, pt: dict, where: str) -> 
         base = {"cell": cell, "related_pin": pin, "arc": win["arc"], "when": win["when"],
                 "i": pt.get("i", 0), "j": pt.get("j", 0), "index_1": win["slew"]}
         # The engine's energy convention (the library header states it), read the engine's way.
-        energy = measure.window_energy(setup, res, w, win["ws"], win["we"])
+        energy = measure.settled_energy(setup, res, w, win["ws"], win["we"], win["switching"], loads)
+        load = measure.load_energy(measure.DEFAULT_ENERGY, win["switching"], loads, v)
+        measure.check_settled(setup, res, w, win["ws"], win["we"], win["ramp"], win["switching"], loads,
+                              energy - load, f"point {pt['id']} ({win['arc']}); {where}")
         rows.append({**base, "pin": pin, "table": f"pin_charge_{in_edge}", "index_2": np.nan,
                      "value": measure.pin_charge(res, w) / v / c.cap})
         if not win["switching"]:
             rows.append({**base, "pin": pin, "table": f"{in_edge}_power", "index_2": np.nan,
                          "value": energy / c.energy})
             continue
-        load = measure.load_energy(measure.DEFAULT_ENERGY, win["switching"], loads, v)
         internal = (energy - load) / len(win["switching"])
         for o, edge in win["switching"]:
             out = {**base, "pin": o, "index_2": loads[o] / c.cap}

@@ -5,8 +5,13 @@
  * slew grid as shipped; total_output_net_capacitance index refined: 2 geometric point(s) in interval(s) 0 (0 = first); input_net_transition index refined: 1 geometric point(s) in interval(s) 0 (0 = first); CI sample: sequential cells on the first point of every delay, power and hidden-power index and the first point of every constraint index only (fastest slews, smallest loads), not a library to sign off with.
  * Energy (internal_power), as the kit's own tables book it (sg13g2's TOML [energy], reading "mean"):
  * the mean of the charge drawn from the powered pg_pins and the charge returned to the grounded ones, times the supply,
- * from the start of the input ramp to the start of the next ramp, less settled leakage x window, less C*V^2/2
- * on every output edge; divided among the outputs that switch together.
+ * from the start of the input ramp to the start of the next ramp, less settled leakage x window (the supply current
+ * at the window's end less what the outputs' loads still draw; the load charge still to move added), less C*V^2/2
+ * on every output edge; divided among the outputs that switch together. A window runs 10.0296 ns after its input ramp
+ * (a sequential cell's input edge that moves no output: 2 ns or four of its ramps, the longer) and is checked
+ * settled: its energy read again at 75% of its settling (with the load charge its outputs still had to move)
+ * agrees within 5% (or 0.02 fJ), else the cell is measured again with every window twice as long (at
+ * most 3 times; the cell then says so).
  * Hidden power (internal_power on input pins): the same reading of an input edge that moves no output.
  * A sequential cell's clocked output arc (clock -> Q, enable -> Q, CLK -> GCLK) books the clock's edge as the
  * kit's tables do (sg13g2's TOML [energy.clocked]: ff whole, latch de-embedded, clock_gate de-embedded):
@@ -16,7 +21,9 @@
  * the data pins and the first output (whole), `when`s that sum to one. A data, scan or enable pin's toggle is
  * measured with the latch that captures it open (the capture rides on the toggle, not on the clock edge that
  * opens the latch later), one group per state of the other data pins (`when`s that sum to one; none: no
- * `when`), the mean over the state; clear and preset pins one group without `when`.
+ * `when`), the mean over the state; clear and preset pins one group without `when`. A clear or preset arc (timing
+ * and internal_power) is measured in one state, the plainest in which the pin moves the output (other inputs low
+ * where they can be); its internal_power group's `when` names that state, its timing group has none.
  * A gate's output has one internal_power group per related pin, without `when`: the mean over the pin's
  * sensitising side states (each state's own energies are in the measurement table). OpenSTA's report_power
  * gives every group of a related pin the pin's whole weight where the output's function holds the pin (its
@@ -25,8 +32,13 @@
  * sky130 o21ai_2 -5.84% with a group per side state, -1.03% with the mean).
  * leakage_power (per `when`): the power every source delivers into the cell in the held state (powered
  * pg_pins, and inputs held high: their gate current), gmin 1e-18 S; cell_leakage_power: their mean.
+ * Pin capacitance, the same for every cell: the settled input charge (through the input source from the start of
+ * its ramp to the start of the next) over the supply, rise_capacitance from a rising input and fall_capacitance
+ * from a falling one, at the middle slew of the cell's written grid and the smallest load, in the pin's first
+ * measured arc (its first hidden-power toggle where it moves no output); capacitance is their mean.
  * netlist view: extracted from the kit's layouts by magic 8.3.629 (device AD/AS/PD/PS, capacitance to ground and coupling)
- * Setup, hold, recovery, removal, min_pulse_width: bisection to 1 ps on a 10% clock-to-output delay pushout (the shipped library states none), or the output failing to switch, or glitching through its threshold where it should hold.
+ * Setup, hold, recovery, removal, min_pulse_width: bisection to 1 ps on a 10% clock-to-output delay pushout (the shipped library states none), or the output failing to switch, or glitching through its threshold where it should hold; min_pulse_width the larger of the searches with the output ending high and low.
+ * Limits as the kit's header and pins give them: each pin's max_transition and max_capacitance, the library's default_max_transition, default_max_capacitance, default_max_fanout; every max_transition x the slew grid's scale where the grid is scaled.
  */
 library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
   technology (cmos);
@@ -49,7 +61,9 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
   nom_process : 1;
   nom_voltage : 1.2;
   nom_temperature : 25;
-  default_max_transition : 0.0186;
+  default_max_transition : 2.5074;
+  default_max_capacitance : 0.3;
+  default_max_fanout : 8;
   default_fanout_load : 1;
   default_cell_leakage_power : 0;
   default_inout_pin_cap : 0;
@@ -159,19 +173,19 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
       clock : true;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00316026;
-      rise_capacitance : 0.00319836;
-      fall_capacitance : 0.00312216;
+      capacitance : 0.00440662;
+      rise_capacitance : 0.00440567;
+      fall_capacitance : 0.00440757;
       max_transition : 2.5074;
       internal_power () {
         when : "!D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.0137408");
+          values ("0.0137335");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.0134328");
+          values ("0.0134273");
         }
       }
       internal_power () {
@@ -182,7 +196,7 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.01342");
+          values ("0.0134181");
         }
       }
       internal_power () {
@@ -193,18 +207,18 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.01342");
+          values ("0.0134181");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.0138639");
+          values ("0.0138612");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.0134072");
+          values ("0.013409");
         }
       }
       timing () {
@@ -212,11 +226,11 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
         timing_type : min_pulse_width;
         rise_constraint ("hapgem_mpw_1") {
           index_1 ("0.0186");
-          values ("0.0766328");
+          values ("0.0989307");
         }
         fall_constraint ("hapgem_mpw_1") {
           index_1 ("0.0186");
-          values ("0.200049");
+          values ("0.200567");
         }
       }
     }
@@ -225,18 +239,18 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
       nextstate_type : data;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00172691;
-      rise_capacitance : 0.00168489;
-      fall_capacitance : 0.00176893;
+      capacitance : 0.00253392;
+      rise_capacitance : 0.00253349;
+      fall_capacitance : 0.00253436;
       max_transition : 2.5074;
       internal_power () {
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.016933");
+          values ("0.0169261");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.0130634");
+          values ("0.0130571");
         }
       }
       timing () {
@@ -264,7 +278,7 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
           index_1 ("0.0186");
           index_2 ("0.0186");
           values ( \
-            "-0.0362227" \
+            "-0.0367715" \
             );
         }
         fall_constraint ("hapgem_constraint_1x1") {
@@ -280,18 +294,18 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00669014;
-      rise_capacitance : 0.00668744;
-      fall_capacitance : 0.00669283;
+      capacitance : 0.00694385;
+      rise_capacitance : 0.00680821;
+      fall_capacitance : 0.00707949;
       max_transition : 2.5074;
       internal_power () {
         rise_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00555668");
+          values ("0.00556312");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.0186");
-          values ("0.00479697");
+          values ("0.0047981");
         }
       }
       timing () {
@@ -321,7 +335,7 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
         timing_type : min_pulse_width;
         fall_constraint ("hapgem_mpw_1") {
           index_1 ("0.0186");
-          values ("0.102042");
+          values ("0.102561");
         }
       }
     }
@@ -340,28 +354,28 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
           index_1 ("0.0186");
           index_2 ("0.001");
           values ( \
-            "0.169299" \
+            "0.169303" \
             );
         }
         rise_transition ("hapgem_delay_1x1") {
           index_1 ("0.0186");
           index_2 ("0.001");
           values ( \
-            "0.0198229" \
+            "0.0198206" \
             );
         }
         cell_fall ("hapgem_delay_1x1") {
           index_1 ("0.0186");
           index_2 ("0.001");
           values ( \
-            "0.17857" \
+            "0.178541" \
             );
         }
         fall_transition ("hapgem_delay_1x1") {
           index_1 ("0.0186");
           index_2 ("0.001");
           values ( \
-            "0.0169292" \
+            "0.0169264" \
             );
         }
       }
@@ -373,14 +387,14 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
           index_1 ("0.0186");
           index_2 ("0.001");
           values ( \
-            "0.236349" \
+            "0.236811" \
             );
         }
         fall_transition ("hapgem_delay_1x1") {
           index_1 ("0.0186");
           index_2 ("0.001");
           values ( \
-            "0.0180312" \
+            "0.0180479" \
             );
         }
       }
@@ -390,24 +404,25 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20__ci_sample") {
           index_1 ("0.0186");
           index_2 ("0.001");
           values ( \
-            "0.030488" \
+            "0.0304849" \
             );
         }
         fall_power ("hapgem_power_1x1") {
           index_1 ("0.0186");
           index_2 ("0.001");
           values ( \
-            "0.0319576" \
+            "0.0319237" \
             );
         }
       }
       internal_power () {
         related_pin : "RESET_B";
+        when : "!CLK&!D";
         fall_power ("hapgem_power_1x1") {
           index_1 ("0.0186");
           index_2 ("0.001");
           values ( \
-            "0.0185734" \
+            "0.0185665" \
             );
         }
       }

@@ -1,6 +1,9 @@
 {# One cell group, for gates and sequential cells alike (hapgem/liberty/write.py builds `c`). #}
 {% from "tables.j2" import lut %}
   cell ("{{ c.name }}") {
+{% if c.note %}
+    /* {{ c.note }} */
+{% endif %}
     area : {{ c.area | num }};
 {% if c.clock_gating_integrated_cell %}
     clock_gating_integrated_cell : "{{ c.clock_gating_integrated_cell }}";

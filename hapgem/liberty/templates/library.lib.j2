@@ -5,8 +5,13 @@
  * {{ grid_note }}
  * Energy (internal_power), as the kit's own tables book it ({{ kit.name }}'s TOML [energy], reading "{{ energy_reading }}"):
  * {{ energy_text }},
- * from the start of the input ramp to the start of the next ramp, less settled leakage x window, less C*V^2/2
- * on every output edge; divided among the outputs that switch together.
+ * from the start of the input ramp to the start of the next ramp, less settled leakage x window (the supply current
+ * at the window's end less what the outputs' loads still draw; the load charge still to move added), less C*V^2/2
+ * on every output edge; divided among the outputs that switch together. A window runs {{ '%g' % settle.after_ns }} ns after its input ramp
+ * (a sequential cell's input edge that moves no output: {{ '%g' % settle.hidden_ns }} ns or four of its ramps, the longer) and is checked
+ * settled: its energy read again at {{ '%g' % (100 * settle.check) }}% of its settling (with the load charge its outputs still had to move)
+ * agrees within {{ '%g' % (100 * settle.share) }}% (or {{ '%g' % settle.floor_fj }} fJ), else the cell is measured again with every window twice as long (at
+ * most {{ settle.doublings }} times; the cell then says so).
  * Hidden power (internal_power on input pins): the same reading of an input edge that moves no output.
  * A sequential cell's clocked output arc (clock -> Q, enable -> Q, CLK -> GCLK) books the clock's edge as the
  * kit's tables do ({{ kit.name }}'s TOML [energy.clocked]: {% for kind, way in clocked_energy.items() %}{{ kind }} {{ way }}{{ ", " if not loop.last }}{% endfor %}):
@@ -17,7 +22,9 @@
  * the data pins and the first output (whole), `when`s that sum to one. A data, scan or enable pin's toggle is
  * measured with the latch that captures it open (the capture rides on the toggle, not on the clock edge that
  * opens the latch later), one group per state of the other data pins (`when`s that sum to one; none: no
- * `when`), the mean over the state; clear and preset pins one group without `when`.
+ * `when`), the mean over the state; clear and preset pins one group without `when`. A clear or preset arc (timing
+ * and internal_power) is measured in one state, the plainest in which the pin moves the output (other inputs low
+ * where they can be); its internal_power group's `when` names that state, its timing group has none.
  * A gate's output has one internal_power group per related pin, without `when`: the mean over the pin's
  * sensitising side states (each state's own energies are in the measurement table). OpenSTA's report_power
  * gives every group of a related pin the pin's whole weight where the output's function holds the pin (its
@@ -26,6 +33,10 @@
  * sky130 o21ai_2 -5.84% with a group per side state, -1.03% with the mean).
  * leakage_power (per `when`): the power every source delivers into the cell in the held state (powered
  * pg_pins, and inputs held high: their gate current), gmin {{ '%g' % gmin }} S; cell_leakage_power: their mean.
+ * Pin capacitance, the same for every cell: the settled input charge (through the input source from the start of
+ * its ramp to the start of the next) over the supply, rise_capacitance from a rising input and fall_capacitance
+ * from a falling one, at the middle slew of the cell's written grid and the smallest load, in the pin's first
+ * measured arc (its first hidden-power toggle where it moves no output); capacitance is their mean.
 {% for line in notes %}
  * {{ line }}
 {% endfor %}
@@ -51,7 +62,9 @@ library ("{{ name }}") {
   nom_process : 1;
   nom_voltage : {{ corner.voltage | num }};
   nom_temperature : {{ corner.temperature | num }};
-  default_max_transition : {{ default_max_transition | num }};
+{% for name, value in limits %}
+  {{ name }} : {{ value | num }};
+{% endfor %}
   default_fanout_load : 1;
   default_cell_leakage_power : 0;
   default_inout_pin_cap : 0;

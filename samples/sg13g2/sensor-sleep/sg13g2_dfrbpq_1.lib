@@ -5,8 +5,13 @@
  * slew grid = shipped typ_1p20V_25C grid x 2.5993, the ratio of sg13g2_inv_1 output transition (mean of rise and fall, input 0.3294, load 0.0648) at 0.8 V to that at 1.2 V; total_output_net_capacitance index refined: 2 geometric point(s) in interval(s) 0 (0 = first); input_net_transition index refined: 1 geometric point(s) in interval(s) 0 (0 = first); CI sample: sequential cells on the first point of every delay, power and hidden-power index and the first point of every constraint index only (fastest slews, smallest loads), not a library to sign off with.
  * Energy (internal_power), as the kit's own tables book it (sg13g2's TOML [energy], reading "mean"):
  * the mean of the charge drawn from the powered pg_pins and the charge returned to the grounded ones, times the supply,
- * from the start of the input ramp to the start of the next ramp, less settled leakage x window, less C*V^2/2
- * on every output edge; divided among the outputs that switch together.
+ * from the start of the input ramp to the start of the next ramp, less settled leakage x window (the supply current
+ * at the window's end less what the outputs' loads still draw; the load charge still to move added), less C*V^2/2
+ * on every output edge; divided among the outputs that switch together. A window runs 26.07 ns after its input ramp
+ * (a sequential cell's input edge that moves no output: 5.1986 ns or four of its ramps, the longer) and is checked
+ * settled: its energy read again at 75% of its settling (with the load charge its outputs still had to move)
+ * agrees within 5% (or 0.02 fJ), else the cell is measured again with every window twice as long (at
+ * most 3 times; the cell then says so).
  * Hidden power (internal_power on input pins): the same reading of an input edge that moves no output.
  * A sequential cell's clocked output arc (clock -> Q, enable -> Q, CLK -> GCLK) books the clock's edge as the
  * kit's tables do (sg13g2's TOML [energy.clocked]: ff whole, latch de-embedded, clock_gate de-embedded):
@@ -16,7 +21,9 @@
  * the data pins and the first output (whole), `when`s that sum to one. A data, scan or enable pin's toggle is
  * measured with the latch that captures it open (the capture rides on the toggle, not on the clock edge that
  * opens the latch later), one group per state of the other data pins (`when`s that sum to one; none: no
- * `when`), the mean over the state; clear and preset pins one group without `when`.
+ * `when`), the mean over the state; clear and preset pins one group without `when`. A clear or preset arc (timing
+ * and internal_power) is measured in one state, the plainest in which the pin moves the output (other inputs low
+ * where they can be); its internal_power group's `when` names that state, its timing group has none.
  * A gate's output has one internal_power group per related pin, without `when`: the mean over the pin's
  * sensitising side states (each state's own energies are in the measurement table). OpenSTA's report_power
  * gives every group of a related pin the pin's whole weight where the output's function holds the pin (its
@@ -25,8 +32,13 @@
  * sky130 o21ai_2 -5.84% with a group per side state, -1.03% with the mean).
  * leakage_power (per `when`): the power every source delivers into the cell in the held state (powered
  * pg_pins, and inputs held high: their gate current), gmin 1e-18 S; cell_leakage_power: their mean.
+ * Pin capacitance, the same for every cell: the settled input charge (through the input source from the start of
+ * its ramp to the start of the next) over the supply, rise_capacitance from a rising input and fall_capacitance
+ * from a falling one, at the middle slew of the cell's written grid and the smallest load, in the pin's first
+ * measured arc (its first hidden-power toggle where it moves no output); capacitance is their mean.
  * netlist view: schematic, /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
- * Setup, hold, recovery, removal, min_pulse_width: bisection to 2.6 ps on a 10% clock-to-output delay pushout (the shipped library states none), or the output failing to switch, or glitching through its threshold where it should hold.
+ * Setup, hold, recovery, removal, min_pulse_width: bisection to 2.6 ps on a 10% clock-to-output delay pushout (the shipped library states none), or the output failing to switch, or glitching through its threshold where it should hold; min_pulse_width the larger of the searches with the output ending high and low.
+ * Limits as the kit's header and pins give them: each pin's max_transition and max_capacitance, the library's default_max_transition, default_max_capacitance, default_max_fanout; every max_transition x the slew grid's scale where the grid is scaled.
  */
 library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
   technology (cmos);
@@ -49,7 +61,9 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
   nom_process : 1;
   nom_voltage : 0.8;
   nom_temperature : 25;
-  default_max_transition : 0.048347;
+  default_max_transition : 6.51749;
+  default_max_capacitance : 0.3;
+  default_max_fanout : 8;
   default_fanout_load : 1;
   default_cell_leakage_power : 0;
   default_inout_pin_cap : 0;
@@ -159,19 +173,19 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
       clock : true;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00251679;
-      rise_capacitance : 0.00253314;
-      fall_capacitance : 0.00250044;
+      capacitance : 0.00355331;
+      rise_capacitance : 0.00355268;
+      fall_capacitance : 0.00355395;
       max_transition : 6.51749;
       internal_power () {
         when : "!D&!Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00440431");
+          values ("0.00440681");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00430771");
+          values ("0.00430772");
         }
       }
       internal_power () {
@@ -182,7 +196,7 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00428269");
+          values ("0.00428308");
         }
       }
       internal_power () {
@@ -193,18 +207,18 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00428269");
+          values ("0.00428308");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00450299");
+          values ("0.00450619");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00425767");
+          values ("0.00425843");
         }
       }
       timing () {
@@ -212,11 +226,11 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
         timing_type : min_pulse_width;
         rise_constraint ("hapgem_mpw_1") {
           index_1 ("0.048347");
-          values ("0.195148");
+          values ("0.259846");
         }
         fall_constraint ("hapgem_mpw_1") {
           index_1 ("0.048347");
-          values ("0.488986");
+          values ("0.490334");
         }
       }
     }
@@ -225,18 +239,18 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
       nextstate_type : data;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00111743;
-      rise_capacitance : 0.00108789;
-      fall_capacitance : 0.00114698;
+      capacitance : 0.00162827;
+      rise_capacitance : 0.00162811;
+      fall_capacitance : 0.00162844;
       max_transition : 6.51749;
       internal_power () {
         rise_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00411066");
+          values ("0.00411043");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00378007");
+          values ("0.0037815");
         }
       }
       timing () {
@@ -280,18 +294,18 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00336444;
-      rise_capacitance : 0.00334336;
-      fall_capacitance : 0.00338551;
+      capacitance : 0.00357682;
+      rise_capacitance : 0.00342867;
+      fall_capacitance : 0.00372496;
       max_transition : 6.51749;
       internal_power () {
         rise_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00136914");
+          values ("0.0013729");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.048347");
-          values ("0.00124499");
+          values ("0.00126185");
         }
       }
       timing () {
@@ -301,7 +315,7 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
           index_1 ("0.048347");
           index_2 ("0.048347");
           values ( \
-            "0.492167" \
+            "0.493593" \
             );
         }
       }
@@ -312,7 +326,7 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
           index_1 ("0.048347");
           index_2 ("0.048347");
           values ( \
-            "-0.368055" \
+            "-0.369482" \
             );
         }
       }
@@ -321,7 +335,7 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
         timing_type : min_pulse_width;
         fall_constraint ("hapgem_mpw_1") {
           index_1 ("0.048347");
-          values ("0.251759");
+          values ("0.253107");
         }
       }
     }
@@ -340,28 +354,28 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
           index_1 ("0.048347");
           index_2 ("0.001");
           values ( \
-            "0.456629" \
+            "0.456647" \
             );
         }
         rise_transition ("hapgem_delay_1x1") {
           index_1 ("0.048347");
           index_2 ("0.001");
           values ( \
-            "0.0424182" \
+            "0.0424145" \
             );
         }
         cell_fall ("hapgem_delay_1x1") {
           index_1 ("0.048347");
           index_2 ("0.001");
           values ( \
-            "0.455202" \
+            "0.45513" \
             );
         }
         fall_transition ("hapgem_delay_1x1") {
           index_1 ("0.048347");
           index_2 ("0.001");
           values ( \
-            "0.0399721" \
+            "0.0399735" \
             );
         }
       }
@@ -373,14 +387,14 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
           index_1 ("0.048347");
           index_2 ("0.001");
           values ( \
-            "0.655869" \
+            "0.657208" \
             );
         }
         fall_transition ("hapgem_delay_1x1") {
           index_1 ("0.048347");
           index_2 ("0.001");
           values ( \
-            "0.043348" \
+            "0.0433856" \
             );
         }
       }
@@ -390,24 +404,25 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80__ci_sample") {
           index_1 ("0.048347");
           index_2 ("0.001");
           values ( \
-            "0.0105256" \
+            "0.0105267" \
             );
         }
         fall_power ("hapgem_power_1x1") {
           index_1 ("0.048347");
           index_2 ("0.001");
           values ( \
-            "0.0106727" \
+            "0.0106749" \
             );
         }
       }
       internal_power () {
         related_pin : "RESET_B";
+        when : "!CLK&!D";
         fall_power ("hapgem_power_1x1") {
           index_1 ("0.048347");
           index_2 ("0.001");
           values ( \
-            "0.00673799" \
+            "0.00674898" \
             );
         }
       }

@@ -5,8 +5,13 @@
  * slew grid = shipped typ_1p20V_25C grid x 2.5993, the ratio of sg13g2_inv_1 output transition (mean of rise and fall, input 0.3294, load 0.0648) at 0.8 V to that at 1.2 V; total_output_net_capacitance index refined: 2 geometric point(s) in interval(s) 0 (0 = first); input_net_transition index refined: 1 geometric point(s) in interval(s) 0 (0 = first)
  * Energy (internal_power), as the kit's own tables book it (sg13g2's TOML [energy], reading "mean"):
  * the mean of the charge drawn from the powered pg_pins and the charge returned to the grounded ones, times the supply,
- * from the start of the input ramp to the start of the next ramp, less settled leakage x window, less C*V^2/2
- * on every output edge; divided among the outputs that switch together.
+ * from the start of the input ramp to the start of the next ramp, less settled leakage x window (the supply current
+ * at the window's end less what the outputs' loads still draw; the load charge still to move added), less C*V^2/2
+ * on every output edge; divided among the outputs that switch together. A window runs 26.07 ns after its input ramp
+ * (a sequential cell's input edge that moves no output: 5.1986 ns or four of its ramps, the longer) and is checked
+ * settled: its energy read again at 75% of its settling (with the load charge its outputs still had to move)
+ * agrees within 5% (or 0.02 fJ), else the cell is measured again with every window twice as long (at
+ * most 3 times; the cell then says so).
  * Hidden power (internal_power on input pins): the same reading of an input edge that moves no output.
  * A sequential cell's clocked output arc (clock -> Q, enable -> Q, CLK -> GCLK) books the clock's edge as the
  * kit's tables do (sg13g2's TOML [energy.clocked]: ff whole, latch de-embedded, clock_gate de-embedded):
@@ -16,7 +21,9 @@
  * the data pins and the first output (whole), `when`s that sum to one. A data, scan or enable pin's toggle is
  * measured with the latch that captures it open (the capture rides on the toggle, not on the clock edge that
  * opens the latch later), one group per state of the other data pins (`when`s that sum to one; none: no
- * `when`), the mean over the state; clear and preset pins one group without `when`.
+ * `when`), the mean over the state; clear and preset pins one group without `when`. A clear or preset arc (timing
+ * and internal_power) is measured in one state, the plainest in which the pin moves the output (other inputs low
+ * where they can be); its internal_power group's `when` names that state, its timing group has none.
  * A gate's output has one internal_power group per related pin, without `when`: the mean over the pin's
  * sensitising side states (each state's own energies are in the measurement table). OpenSTA's report_power
  * gives every group of a related pin the pin's whole weight where the output's function holds the pin (its
@@ -25,8 +32,13 @@
  * sky130 o21ai_2 -5.84% with a group per side state, -1.03% with the mean).
  * leakage_power (per `when`): the power every source delivers into the cell in the held state (powered
  * pg_pins, and inputs held high: their gate current), gmin 1e-18 S; cell_leakage_power: their mean.
+ * Pin capacitance, the same for every cell: the settled input charge (through the input source from the start of
+ * its ramp to the start of the next) over the supply, rise_capacitance from a rising input and fall_capacitance
+ * from a falling one, at the middle slew of the cell's written grid and the smallest load, in the pin's first
+ * measured arc (its first hidden-power toggle where it moves no output); capacitance is their mean.
  * netlist view: schematic, /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
- * Setup, hold, recovery, removal, min_pulse_width: bisection to 2.6 ps on a 10% clock-to-output delay pushout (the shipped library states none), or the output failing to switch, or glitching through its threshold where it should hold.
+ * Setup, hold, recovery, removal, min_pulse_width: bisection to 2.6 ps on a 10% clock-to-output delay pushout (the shipped library states none), or the output failing to switch, or glitching through its threshold where it should hold; min_pulse_width the larger of the searches with the output ending high and low.
+ * Limits as the kit's header and pins give them: each pin's max_transition and max_capacitance, the library's default_max_transition, default_max_capacitance, default_max_fanout; every max_transition x the slew grid's scale where the grid is scaled.
  */
 library ("sg13g2_stdcell__hapgem_tt_025C_0v80") {
   technology (cmos);
@@ -50,6 +62,8 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80") {
   nom_voltage : 0.8;
   nom_temperature : 25;
   default_max_transition : 6.51749;
+  default_max_capacitance : 0.3;
+  default_max_fanout : 8;
   default_fanout_load : 1;
   default_cell_leakage_power : 0;
   default_inout_pin_cap : 0;
@@ -99,9 +113,9 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80") {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00354505;
-      rise_capacitance : 0.00354646;
-      fall_capacitance : 0.00354364;
+      capacitance : 0.00355338;
+      rise_capacitance : 0.00355312;
+      fall_capacitance : 0.00355363;
       max_transition : 6.51749;
     }
     pin ("Y") {
@@ -192,14 +206,14 @@ library ("sg13g2_stdcell__hapgem_tt_025C_0v80") {
           index_1 ("0.048347, 0.11018, 0.251093, 0.452279, 0.85621, 1.66563, 3.28292, 6.51749");
           index_2 ("0.001, 0.00286, 0.008181, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.000674872, 0.000739441, 0.000806335, 0.000846856, 0.000857446, 0.000864142, 0.000868343, 0.000871046, 0.000872601", \
-            "0.000599931, 0.000662629, 0.000744927, 0.000813794, 0.000834846, 0.000848889, 0.000857955, 0.000863791, 0.000867143", \
-            "0.000572029, 0.000598899, 0.00067062, 0.000760279, 0.000796176, 0.000822797, 0.000841196, 0.000853104, 0.000860955", \
-            "0.000543206, 0.000571336, 0.000622762, 0.00071082, 0.000755079, 0.000792516, 0.000820792, 0.000840302, 0.000853195", \
-            "0.000540072, 0.000554414, 0.000589771, 0.000656318, 0.00070057, 0.000745519, 0.000785146, 0.000815873, 0.000837489", \
-            "0.000566571, 0.000566824, 0.000578622, 0.000617578, 0.000649422, 0.000690084, 0.000734652, 0.000775998, 0.000808963", \
-            "0.0006549, 0.000637566, 0.00061866, 0.000617029, 0.000629159, 0.000651751, 0.000685418, 0.000726234, 0.000767124", \
-            "0.000871698, 0.000830184, 0.000767674, 0.000703363, 0.000681866, 0.00067209, 0.000676339, 0.000695371, 0.000726694" \
+            "0.000674872, 0.000739441, 0.000806335, 0.000846857, 0.000857447, 0.000864144, 0.000868347, 0.000871052, 0.00087261", \
+            "0.000599931, 0.000662629, 0.000744927, 0.000813795, 0.000834847, 0.000848891, 0.000857959, 0.000863797, 0.000867152", \
+            "0.000572029, 0.000598899, 0.00067062, 0.00076028, 0.000796177, 0.000822799, 0.000841199, 0.00085311, 0.000860965", \
+            "0.000543206, 0.000571336, 0.000622762, 0.000710821, 0.00075508, 0.000792518, 0.000820795, 0.000840308, 0.000853204", \
+            "0.000540072, 0.000554414, 0.000589771, 0.000656319, 0.000700572, 0.000745521, 0.00078515, 0.000815878, 0.000837498", \
+            "0.000566571, 0.000566824, 0.000578622, 0.000617579, 0.000649423, 0.000690086, 0.000734655, 0.000776003, 0.000808972", \
+            "0.0006549, 0.000637566, 0.00061866, 0.00061703, 0.00062916, 0.000651753, 0.000685421, 0.000726239, 0.000767133", \
+            "0.000871698, 0.000830184, 0.000767674, 0.000703363, 0.000681867, 0.000672092, 0.000676342, 0.000695376, 0.000726703" \
             );
         }
       }

@@ -5,8 +5,13 @@
  * slew grid as shipped; total_output_net_capacitance index refined: 2 geometric point(s) in interval(s) 0 (0 = first); input_net_transition index refined: 1 geometric point(s) in interval(s) 0 (0 = first)
  * Energy (internal_power), as the kit's own tables book it (sg13g2's TOML [energy], reading "mean"):
  * the mean of the charge drawn from the powered pg_pins and the charge returned to the grounded ones, times the supply,
- * from the start of the input ramp to the start of the next ramp, less settled leakage x window, less C*V^2/2
- * on every output edge; divided among the outputs that switch together.
+ * from the start of the input ramp to the start of the next ramp, less settled leakage x window (the supply current
+ * at the window's end less what the outputs' loads still draw; the load charge still to move added), less C*V^2/2
+ * on every output edge; divided among the outputs that switch together. A window runs 10.0296 ns after its input ramp
+ * (a sequential cell's input edge that moves no output: 2 ns or four of its ramps, the longer) and is checked
+ * settled: its energy read again at 75% of its settling (with the load charge its outputs still had to move)
+ * agrees within 5% (or 0.02 fJ), else the cell is measured again with every window twice as long (at
+ * most 3 times; the cell then says so).
  * Hidden power (internal_power on input pins): the same reading of an input edge that moves no output.
  * A sequential cell's clocked output arc (clock -> Q, enable -> Q, CLK -> GCLK) books the clock's edge as the
  * kit's tables do (sg13g2's TOML [energy.clocked]: ff whole, latch de-embedded, clock_gate de-embedded):
@@ -16,7 +21,9 @@
  * the data pins and the first output (whole), `when`s that sum to one. A data, scan or enable pin's toggle is
  * measured with the latch that captures it open (the capture rides on the toggle, not on the clock edge that
  * opens the latch later), one group per state of the other data pins (`when`s that sum to one; none: no
- * `when`), the mean over the state; clear and preset pins one group without `when`.
+ * `when`), the mean over the state; clear and preset pins one group without `when`. A clear or preset arc (timing
+ * and internal_power) is measured in one state, the plainest in which the pin moves the output (other inputs low
+ * where they can be); its internal_power group's `when` names that state, its timing group has none.
  * A gate's output has one internal_power group per related pin, without `when`: the mean over the pin's
  * sensitising side states (each state's own energies are in the measurement table). OpenSTA's report_power
  * gives every group of a related pin the pin's whole weight where the output's function holds the pin (its
@@ -25,8 +32,13 @@
  * sky130 o21ai_2 -5.84% with a group per side state, -1.03% with the mean).
  * leakage_power (per `when`): the power every source delivers into the cell in the held state (powered
  * pg_pins, and inputs held high: their gate current), gmin 1e-18 S; cell_leakage_power: their mean.
+ * Pin capacitance, the same for every cell: the settled input charge (through the input source from the start of
+ * its ramp to the start of the next) over the supply, rise_capacitance from a rising input and fall_capacitance
+ * from a falling one, at the middle slew of the cell's written grid and the smallest load, in the pin's first
+ * measured arc (its first hidden-power toggle where it moves no output); capacitance is their mean.
  * netlist view: schematic, /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
- * Setup, hold, recovery, removal, min_pulse_width: bisection to 1 ps on a 10% clock-to-output delay pushout (the shipped library states none), or the output failing to switch, or glitching through its threshold where it should hold.
+ * Setup, hold, recovery, removal, min_pulse_width: bisection to 1 ps on a 10% clock-to-output delay pushout (the shipped library states none), or the output failing to switch, or glitching through its threshold where it should hold; min_pulse_width the larger of the searches with the output ending high and low.
+ * Limits as the kit's header and pins give them: each pin's max_transition and max_capacitance, the library's default_max_transition, default_max_capacitance, default_max_fanout; every max_transition x the slew grid's scale where the grid is scaled.
  */
 library ("sg13g2_stdcell__hapgem_tt_025C_1v20") {
   technology (cmos);
@@ -50,6 +62,8 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20") {
   nom_voltage : 1.2;
   nom_temperature : 25;
   default_max_transition : 2.5074;
+  default_max_capacitance : 0.3;
+  default_max_fanout : 8;
   default_fanout_load : 1;
   default_cell_leakage_power : 0;
   default_inout_pin_cap : 0;
@@ -99,9 +113,9 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20") {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0037373;
-      rise_capacitance : 0.00374081;
-      fall_capacitance : 0.0037338;
+      capacitance : 0.00374728;
+      rise_capacitance : 0.00374828;
+      fall_capacitance : 0.00374629;
       max_transition : 2.5074;
     }
     pin ("Y") {
@@ -192,14 +206,14 @@ library ("sg13g2_stdcell__hapgem_tt_025C_1v20") {
           index_1 ("0.0186, 0.042388, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.00286, 0.008181, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00145023, 0.0016051, 0.00179418, 0.00192166, 0.00195615, 0.00197828, 0.00199211, 0.00200056, 0.00200614", \
-            "0.0013394, 0.00142439, 0.00162868, 0.0018248, 0.00188966, 0.00193403, 0.00196301, 0.00198124, 0.001993", \
-            "0.00135441, 0.00138537, 0.00148409, 0.00169051, 0.00178577, 0.00186087, 0.00191505, 0.00195111, 0.00197352", \
-            "0.00152879, 0.00149828, 0.0015068, 0.00161884, 0.00170911, 0.00179577, 0.00186711, 0.00191893, 0.00195396", \
-            "0.00201517, 0.0019009, 0.00175933, 0.00168869, 0.00170966, 0.00176297, 0.00182715, 0.00188568, 0.00192963", \
-            "0.00317724, 0.00293921, 0.00257134, 0.00218194, 0.00203977, 0.00195294, 0.00192173, 0.00192674, 0.00194636", \
-            "0.00574026, 0.00533826, 0.00462622, 0.00370335, 0.00325687, 0.00286221, 0.0025474, 0.00232852, 0.00219419", \
-            "0.011149, 0.0105514, 0.00937805, 0.0075905, 0.00660408, 0.00562931, 0.00471444, 0.00392625, 0.00330618" \
+            "0.00145023, 0.0016051, 0.00179418, 0.00192166, 0.00195615, 0.00197828, 0.00199211, 0.00200057, 0.00200615", \
+            "0.0013394, 0.00142439, 0.00162868, 0.0018248, 0.00188966, 0.00193404, 0.00196302, 0.00198124, 0.00199301", \
+            "0.00135441, 0.00138537, 0.00148409, 0.00169051, 0.00178577, 0.00186087, 0.00191505, 0.00195111, 0.00197353", \
+            "0.00152879, 0.00149828, 0.0015068, 0.00161885, 0.00170911, 0.00179577, 0.00186712, 0.00191894, 0.00195397", \
+            "0.00201517, 0.0019009, 0.00175933, 0.00168869, 0.00170966, 0.00176297, 0.00182716, 0.00188568, 0.00192964", \
+            "0.00317724, 0.00293921, 0.00257134, 0.00218194, 0.00203977, 0.00195294, 0.00192174, 0.00192675, 0.00194637", \
+            "0.00574026, 0.00533826, 0.00462622, 0.00370335, 0.00325687, 0.00286221, 0.0025474, 0.00232853, 0.0021942", \
+            "0.011149, 0.0105514, 0.00937805, 0.0075905, 0.00660409, 0.00562931, 0.00471444, 0.00392626, 0.00330619" \
             );
         }
       }

@@ -5,8 +5,13 @@
  * slew grid = shipped tt_025C_1v80 grid x 8.7020, the ratio of sky130_fd_sc_hd__inv_1 output transition (mean of rise and fall, input 0.122474, load 0.00952062) at 1 V to that at 1.8 V; input_net_transition index refined: 1 geometric point(s) in interval(s) 3, 4 (0 = first); input_net_transition index refined: 3 geometric point(s) in interval(s) 5 (0 = first); total_output_net_capacitance index refined: 1 geometric point(s) in interval(s) 0, 1, 2 (0 = first); total_output_net_capacitance index refined: 3 geometric point(s) in interval(s) 5 (0 = first); CI sample: sequential cells on the first point of every delay, power and hidden-power index and the first point of every constraint index only (fastest slews, smallest loads), not a library to sign off with.
  * Energy (internal_power), as the kit's own tables book it (sky130's TOML [energy], reading "power"):
  * the charge drawn from the powered pg_pins times their voltage,
- * from the start of the input ramp to the start of the next ramp, less settled leakage x window, less C*V^2/2
- * on every output edge; divided among the outputs that switch together.
+ * from the start of the input ramp to the start of the next ramp, less settled leakage x window (the supply current
+ * at the window's end less what the outputs' loads still draw; the load charge still to move added), less C*V^2/2
+ * on every output edge; divided among the outputs that switch together. A window runs 52.2121 ns after its input ramp
+ * (a sequential cell's input edge that moves no output: 17.404 ns or four of its ramps, the longer) and is checked
+ * settled: its energy read again at 75% of its settling (with the load charge its outputs still had to move)
+ * agrees within 5% (or 0.02 fJ), else the cell is measured again with every window twice as long (at
+ * most 3 times; the cell then says so).
  * Hidden power (internal_power on input pins): the same reading of an input edge that moves no output.
  * A sequential cell's clocked output arc (clock -> Q, enable -> Q, CLK -> GCLK) books the clock's edge as the
  * kit's tables do (sky130's TOML [energy.clocked]: ff de-embedded, latch de-embedded, clock_gate de-embedded):
@@ -15,7 +20,9 @@
  * the data pins and the first output (whole), `when`s that sum to one. A data, scan or enable pin's toggle is
  * measured with the latch that captures it open (the capture rides on the toggle, not on the clock edge that
  * opens the latch later), one group per state of the other data pins (`when`s that sum to one; none: no
- * `when`), the mean over the state; clear and preset pins one group without `when`.
+ * `when`), the mean over the state; clear and preset pins one group without `when`. A clear or preset arc (timing
+ * and internal_power) is measured in one state, the plainest in which the pin moves the output (other inputs low
+ * where they can be); its internal_power group's `when` names that state, its timing group has none.
  * A gate's output has one internal_power group per related pin, without `when`: the mean over the pin's
  * sensitising side states (each state's own energies are in the measurement table). OpenSTA's report_power
  * gives every group of a related pin the pin's whole weight where the output's function holds the pin (its
@@ -24,8 +31,13 @@
  * sky130 o21ai_2 -5.84% with a group per side state, -1.03% with the mean).
  * leakage_power (per `when`): the power every source delivers into the cell in the held state (powered
  * pg_pins, and inputs held high: their gate current), gmin 1e-18 S; cell_leakage_power: their mean.
+ * Pin capacitance, the same for every cell: the settled input charge (through the input source from the start of
+ * its ramp to the start of the next) over the supply, rise_capacitance from a rising input and fall_capacitance
+ * from a falling one, at the middle slew of the cell's written grid and the smallest load, in the pin's first
+ * measured arc (its first hidden-power toggle where it moves no output); capacitance is their mean.
  * netlist view: extracted from the kit's layouts by magic 8.3.629 (device AD/AS/PD/PS, capacitance to ground and coupling)
- * Setup, hold, recovery, removal, min_pulse_width: bisection to 8.7 ps on a 10% clock-to-output delay pushout (as the shipped library's violation_delay_degrade_pct), or the output failing to switch, or glitching through its threshold where it should hold.
+ * Setup, hold, recovery, removal, min_pulse_width: bisection to 8.7 ps on a 10% clock-to-output delay pushout (as the shipped library's violation_delay_degrade_pct), or the output failing to switch, or glitching through its threshold where it should hold; min_pulse_width the larger of the searches with the output ending high and low.
+ * Limits as the kit's header and pins give them: each pin's max_transition and max_capacitance, the library's default_max_transition; every max_transition x the slew grid's scale where the grid is scaled.
  */
 library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00__ci_sample") {
   technology (cmos);
@@ -48,7 +60,7 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00__ci_sample") {
   nom_process : 1;
   nom_voltage : 1;
   nom_temperature : 25;
-  default_max_transition : 0.08702;
+  default_max_transition : 13.053;
   default_fanout_load : 1;
   default_cell_leakage_power : 0;
   default_inout_pin_cap : 0;
@@ -151,18 +163,18 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00__ci_sample") {
       clock : true;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00138367;
-      rise_capacitance : 0.00139946;
-      fall_capacitance : 0.00136787;
+      capacitance : 0.00179698;
+      rise_capacitance : 0.00179653;
+      fall_capacitance : 0.00179743;
       max_transition : 13.053;
       internal_power () {
         rise_power ("hapgem_passive_1") {
           index_1 ("0.08702");
-          values ("0.00511414");
+          values ("0.00581001");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.08702");
-          values ("0.00148921");
+          values ("0.00711158");
         }
       }
       timing () {
@@ -170,7 +182,7 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00__ci_sample") {
         timing_type : min_pulse_width;
         rise_constraint ("hapgem_mpw_1") {
           index_1 ("0.08702");
-          values ("1.17245");
+          values ("1.79592");
         }
         fall_constraint ("hapgem_mpw_1") {
           index_1 ("0.08702");
@@ -183,18 +195,18 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00__ci_sample") {
       nextstate_type : data;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00137494;
-      rise_capacitance : 0.00139857;
-      fall_capacitance : 0.00135131;
+      capacitance : 0.00164494;
+      rise_capacitance : 0.00164775;
+      fall_capacitance : 0.00164212;
       max_transition : 13.053;
       internal_power () {
         rise_power ("hapgem_passive_1") {
           index_1 ("0.08702");
-          values ("0.0038576");
+          values ("0.00397102");
         }
         fall_power ("hapgem_passive_1") {
           index_1 ("0.08702");
-          values ("0.00113506");
+          values ("0.0049847");
         }
       }
       timing () {
@@ -222,14 +234,14 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00__ci_sample") {
           index_1 ("0.08702");
           index_2 ("0.08702");
           values ( \
-            "-0.104243" \
+            "-0.145033" \
             );
         }
         fall_constraint ("hapgem_constraint_1x1") {
           index_1 ("0.08702");
           index_2 ("0.08702");
           values ( \
-            "-0.249276" \
+            "-0.253809" \
             );
         }
       }
@@ -249,28 +261,28 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00__ci_sample") {
           index_1 ("0.08702");
           index_2 ("0.0005");
           values ( \
-            "2.69822" \
+            "2.70917" \
             );
         }
         rise_transition ("hapgem_delay_1x1") {
           index_1 ("0.08702");
           index_2 ("0.0005");
           values ( \
-            "0.258101" \
+            "0.258251" \
             );
         }
         cell_fall ("hapgem_delay_1x1") {
           index_1 ("0.08702");
           index_2 ("0.0005");
           values ( \
-            "2.75228" \
+            "2.76032" \
             );
         }
         fall_transition ("hapgem_delay_1x1") {
           index_1 ("0.08702");
           index_2 ("0.0005");
           values ( \
-            "0.143893" \
+            "0.144168" \
             );
         }
       }
@@ -280,14 +292,14 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00__ci_sample") {
           index_1 ("0.08702");
           index_2 ("0.0005");
           values ( \
-            "0.00598986" \
+            "0.00599061" \
             );
         }
         fall_power ("hapgem_power_1x1") {
           index_1 ("0.08702");
           index_2 ("0.0005");
           values ( \
-            "0.00635437" \
+            "0.0059836" \
             );
         }
       }

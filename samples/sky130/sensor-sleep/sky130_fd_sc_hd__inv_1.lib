@@ -5,8 +5,13 @@
  * slew grid = shipped tt_025C_1v80 grid x 8.7020, the ratio of sky130_fd_sc_hd__inv_1 output transition (mean of rise and fall, input 0.122474, load 0.00952062) at 1 V to that at 1.8 V; input_net_transition index refined: 1 geometric point(s) in interval(s) 3, 4 (0 = first); input_net_transition index refined: 3 geometric point(s) in interval(s) 5 (0 = first); total_output_net_capacitance index refined: 1 geometric point(s) in interval(s) 0, 1, 2 (0 = first); total_output_net_capacitance index refined: 3 geometric point(s) in interval(s) 5 (0 = first)
  * Energy (internal_power), as the kit's own tables book it (sky130's TOML [energy], reading "power"):
  * the charge drawn from the powered pg_pins times their voltage,
- * from the start of the input ramp to the start of the next ramp, less settled leakage x window, less C*V^2/2
- * on every output edge; divided among the outputs that switch together.
+ * from the start of the input ramp to the start of the next ramp, less settled leakage x window (the supply current
+ * at the window's end less what the outputs' loads still draw; the load charge still to move added), less C*V^2/2
+ * on every output edge; divided among the outputs that switch together. A window runs 52.2121 ns after its input ramp
+ * (a sequential cell's input edge that moves no output: 17.404 ns or four of its ramps, the longer) and is checked
+ * settled: its energy read again at 75% of its settling (with the load charge its outputs still had to move)
+ * agrees within 5% (or 0.02 fJ), else the cell is measured again with every window twice as long (at
+ * most 3 times; the cell then says so).
  * Hidden power (internal_power on input pins): the same reading of an input edge that moves no output.
  * A sequential cell's clocked output arc (clock -> Q, enable -> Q, CLK -> GCLK) books the clock's edge as the
  * kit's tables do (sky130's TOML [energy.clocked]: ff de-embedded, latch de-embedded, clock_gate de-embedded):
@@ -15,7 +20,9 @@
  * the data pins and the first output (whole), `when`s that sum to one. A data, scan or enable pin's toggle is
  * measured with the latch that captures it open (the capture rides on the toggle, not on the clock edge that
  * opens the latch later), one group per state of the other data pins (`when`s that sum to one; none: no
- * `when`), the mean over the state; clear and preset pins one group without `when`.
+ * `when`), the mean over the state; clear and preset pins one group without `when`. A clear or preset arc (timing
+ * and internal_power) is measured in one state, the plainest in which the pin moves the output (other inputs low
+ * where they can be); its internal_power group's `when` names that state, its timing group has none.
  * A gate's output has one internal_power group per related pin, without `when`: the mean over the pin's
  * sensitising side states (each state's own energies are in the measurement table). OpenSTA's report_power
  * gives every group of a related pin the pin's whole weight where the output's function holds the pin (its
@@ -24,8 +31,13 @@
  * sky130 o21ai_2 -5.84% with a group per side state, -1.03% with the mean).
  * leakage_power (per `when`): the power every source delivers into the cell in the held state (powered
  * pg_pins, and inputs held high: their gate current), gmin 1e-18 S; cell_leakage_power: their mean.
+ * Pin capacitance, the same for every cell: the settled input charge (through the input source from the start of
+ * its ramp to the start of the next) over the supply, rise_capacitance from a rising input and fall_capacitance
+ * from a falling one, at the middle slew of the cell's written grid and the smallest load, in the pin's first
+ * measured arc (its first hidden-power toggle where it moves no output); capacitance is their mean.
  * netlist view: extracted from the kit's layouts by magic 8.3.629 (device AD/AS/PD/PS, capacitance to ground and coupling)
- * Setup, hold, recovery, removal, min_pulse_width: bisection to 8.7 ps on a 10% clock-to-output delay pushout (as the shipped library's violation_delay_degrade_pct), or the output failing to switch, or glitching through its threshold where it should hold.
+ * Setup, hold, recovery, removal, min_pulse_width: bisection to 8.7 ps on a 10% clock-to-output delay pushout (as the shipped library's violation_delay_degrade_pct), or the output failing to switch, or glitching through its threshold where it should hold; min_pulse_width the larger of the searches with the output ending high and low.
+ * Limits as the kit's header and pins give them: each pin's max_transition and max_capacitance, the library's default_max_transition; every max_transition x the slew grid's scale where the grid is scaled.
  */
 library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00") {
   technology (cmos);
@@ -108,9 +120,9 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00200503;
-      rise_capacitance : 0.00205535;
-      fall_capacitance : 0.00195471;
+      capacitance : 0.00205495;
+      rise_capacitance : 0.00205658;
+      fall_capacitance : 0.00205332;
       max_transition : 13.053;
     }
     pin ("Y") {
@@ -203,18 +215,18 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v00") {
           index_1 ("0.08702, 0.200587, 0.462363, 1.06577, 1.6181, 2.45667, 3.72982, 5.66277, 6.9775, 8.59746, 10.5935, 13.053");
           index_2 ("0.0005, 0.000817, 0.00133517, 0.002182, 0.00356533, 0.005826, 0.00952062, 0.0254232, 0.0678883, 0.086783, 0.110937, 0.141814, 0.181284");
           values ( \
-            "0.00215421, 0.00232055, 0.00259003, 0.00302603, 0.00373124, 0.00487439, 0.0067325, 0.0146976, 0.0359363, 0.0453845, 0.0574585, 0.0726958, 0.0875598", \
-            "0.00211853, 0.00228369, 0.00255215, 0.00298808, 0.00369519, 0.00484269, 0.00670672, 0.0146835, 0.0359292, 0.0453784, 0.0574534, 0.0726913, 0.0875629", \
-            "0.00208732, 0.0022508, 0.00251727, 0.0029505, 0.00365511, 0.00480163, 0.00666781, 0.0146563, 0.0359136, 0.045365, 0.0574414, 0.0726814, 0.0875505", \
-            "0.00206778, 0.00223053, 0.0024956, 0.00292709, 0.00362906, 0.00477231, 0.00663533, 0.0146257, 0.0358959, 0.0453506, 0.0574308, 0.0726749, 0.0875722", \
-            "0.002059, 0.00222098, 0.00248606, 0.00291694, 0.00361816, 0.00476019, 0.00662147, 0.0146089, 0.0358827, 0.0453391, 0.0574209, 0.0726693, 0.0875792", \
-            "0.00204873, 0.00221198, 0.00247685, 0.0029073, 0.00360783, 0.00474885, 0.00660886, 0.0145925, 0.0358664, 0.0453242, 0.057408, 0.0726589, 0.0875814", \
-            "0.00204273, 0.00220545, 0.00246755, 0.00289804, 0.00359795, 0.00473814, 0.00659708, 0.0145774, 0.0358486, 0.0453067, 0.0573912, 0.0726488, 0.0876173", \
-            "0.00203416, 0.00219622, 0.00246028, 0.00289016, 0.00358842, 0.00472819, 0.00658619, 0.0145638, 0.0358312, 0.0452888, 0.0573734, 0.0726366, 0.0876592", \
-            "0.00203006, 0.00219194, 0.00245573, 0.00288551, 0.00358385, 0.00472315, 0.00658079, 0.0145572, 0.0358227, 0.0452799, 0.0573643, 0.0726322, 0.0877028", \
-            "0.00202673, 0.00218848, 0.00245203, 0.00288131, 0.00358049, 0.00471861, 0.00657609, 0.0145514, 0.0358152, 0.0452718, 0.0573556, 0.0726282, 0.0877646", \
-            "0.00202334, 0.00218493, 0.00244831, 0.00287733, 0.00357604, 0.00471475, 0.00657129, 0.0145457, 0.0358078, 0.0452639, 0.0573478, 0.0726267, 0.0878603", \
-            "0.0020202, 0.00218163, 0.0024448, 0.00287359, 0.00357198, 0.00471043, 0.0065666, 0.0145402, 0.0358008, 0.0452565, 0.05734, 0.0726264, 0.0879776" \
+            "0.00215421, 0.00232055, 0.00259003, 0.00302603, 0.00373124, 0.00487439, 0.0067325, 0.0146976, 0.0359363, 0.0453845, 0.0574644, 0.0728999, 0.0925957", \
+            "0.00211853, 0.00228369, 0.00255215, 0.00298808, 0.00369519, 0.00484269, 0.00670672, 0.0146835, 0.0359292, 0.0453784, 0.0574594, 0.0728961, 0.0925954", \
+            "0.00208732, 0.0022508, 0.00251727, 0.0029505, 0.00365511, 0.00480163, 0.00666781, 0.0146563, 0.0359136, 0.045365, 0.0574474, 0.0728801, 0.0925802", \
+            "0.00206778, 0.00223053, 0.0024956, 0.00292709, 0.00362906, 0.00477231, 0.00663533, 0.0146257, 0.0358959, 0.0453506, 0.0574369, 0.072877, 0.0925857", \
+            "0.002059, 0.00222098, 0.00248606, 0.00291694, 0.00361816, 0.00476019, 0.00662147, 0.0146089, 0.0358827, 0.0453391, 0.0574271, 0.0728665, 0.0925863", \
+            "0.00204873, 0.00221198, 0.00247685, 0.0029073, 0.00360783, 0.00474885, 0.00660886, 0.0145925, 0.0358664, 0.0453242, 0.0574144, 0.0728604, 0.0925652", \
+            "0.00204273, 0.00220545, 0.00246755, 0.00289804, 0.00359795, 0.00473814, 0.00659708, 0.0145774, 0.0358486, 0.0453067, 0.0573978, 0.0728406, 0.0925615", \
+            "0.00203416, 0.00219622, 0.00246028, 0.00289016, 0.00358842, 0.00472819, 0.00658619, 0.0145638, 0.0358312, 0.0452888, 0.0573735, 0.0728288, 0.0925261", \
+            "0.00203006, 0.00219194, 0.00245573, 0.00288551, 0.00358385, 0.00472315, 0.00658079, 0.0145572, 0.0358227, 0.0452799, 0.0573644, 0.0728124, 0.0925341", \
+            "0.00202673, 0.00218848, 0.00245203, 0.00288131, 0.00358049, 0.00471861, 0.00657609, 0.0145514, 0.0358152, 0.0452718, 0.0573557, 0.0728057, 0.0925201", \
+            "0.00202334, 0.00218493, 0.00244831, 0.00287733, 0.00357604, 0.00471475, 0.00657129, 0.0145457, 0.0358078, 0.0452639, 0.0573479, 0.0727924, 0.0925189", \
+            "0.0020202, 0.00218163, 0.0024448, 0.00287359, 0.00357198, 0.00471043, 0.0065666, 0.0145402, 0.0358008, 0.0452565, 0.0573401, 0.0727901, 0.0924998" \
             );
         }
         fall_power ("hapgem_power_12x13") {

@@ -5,8 +5,13 @@
  * slew grid as shipped; input_net_transition index refined: 1 geometric point(s) in interval(s) 3, 4 (0 = first); input_net_transition index refined: 3 geometric point(s) in interval(s) 5 (0 = first); total_output_net_capacitance index refined: 1 geometric point(s) in interval(s) 0, 1, 2 (0 = first); total_output_net_capacitance index refined: 3 geometric point(s) in interval(s) 5 (0 = first)
  * Energy (internal_power), as the kit's own tables book it (sky130's TOML [energy], reading "power"):
  * the charge drawn from the powered pg_pins times their voltage,
- * from the start of the input ramp to the start of the next ramp, less settled leakage x window, less C*V^2/2
- * on every output edge; divided among the outputs that switch together.
+ * from the start of the input ramp to the start of the next ramp, less settled leakage x window (the supply current
+ * at the window's end less what the outputs' loads still draw; the load charge still to move added), less C*V^2/2
+ * on every output edge; divided among the outputs that switch together. A window runs 6 ns after its input ramp
+ * (a sequential cell's input edge that moves no output: 2 ns or four of its ramps, the longer) and is checked
+ * settled: its energy read again at 75% of its settling (with the load charge its outputs still had to move)
+ * agrees within 5% (or 0.02 fJ), else the cell is measured again with every window twice as long (at
+ * most 3 times; the cell then says so).
  * Hidden power (internal_power on input pins): the same reading of an input edge that moves no output.
  * A sequential cell's clocked output arc (clock -> Q, enable -> Q, CLK -> GCLK) books the clock's edge as the
  * kit's tables do (sky130's TOML [energy.clocked]: ff de-embedded, latch de-embedded, clock_gate de-embedded):
@@ -15,7 +20,9 @@
  * the data pins and the first output (whole), `when`s that sum to one. A data, scan or enable pin's toggle is
  * measured with the latch that captures it open (the capture rides on the toggle, not on the clock edge that
  * opens the latch later), one group per state of the other data pins (`when`s that sum to one; none: no
- * `when`), the mean over the state; clear and preset pins one group without `when`.
+ * `when`), the mean over the state; clear and preset pins one group without `when`. A clear or preset arc (timing
+ * and internal_power) is measured in one state, the plainest in which the pin moves the output (other inputs low
+ * where they can be); its internal_power group's `when` names that state, its timing group has none.
  * A gate's output has one internal_power group per related pin, without `when`: the mean over the pin's
  * sensitising side states (each state's own energies are in the measurement table). OpenSTA's report_power
  * gives every group of a related pin the pin's whole weight where the output's function holds the pin (its
@@ -24,8 +31,13 @@
  * sky130 o21ai_2 -5.84% with a group per side state, -1.03% with the mean).
  * leakage_power (per `when`): the power every source delivers into the cell in the held state (powered
  * pg_pins, and inputs held high: their gate current), gmin 1e-18 S; cell_leakage_power: their mean.
+ * Pin capacitance, the same for every cell: the settled input charge (through the input source from the start of
+ * its ramp to the start of the next) over the supply, rise_capacitance from a rising input and fall_capacitance
+ * from a falling one, at the middle slew of the cell's written grid and the smallest load, in the pin's first
+ * measured arc (its first hidden-power toggle where it moves no output); capacitance is their mean.
  * netlist view: extracted from the kit's layouts by magic 8.3.629 (device AD/AS/PD/PS, capacitance to ground and coupling)
- * Setup, hold, recovery, removal, min_pulse_width: bisection to 1 ps on a 10% clock-to-output delay pushout (as the shipped library's violation_delay_degrade_pct), or the output failing to switch, or glitching through its threshold where it should hold.
+ * Setup, hold, recovery, removal, min_pulse_width: bisection to 1 ps on a 10% clock-to-output delay pushout (as the shipped library's violation_delay_degrade_pct), or the output failing to switch, or glitching through its threshold where it should hold; min_pulse_width the larger of the searches with the output ending high and low.
+ * Limits as the kit's header and pins give them: each pin's max_transition and max_capacitance, the library's default_max_transition; every max_transition x the slew grid's scale where the grid is scaled.
  */
 library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80") {
   technology (cmos);
@@ -108,9 +120,9 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80") {
       direction : input;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.0024185;
-      rise_capacitance : 0.00242238;
-      fall_capacitance : 0.00241462;
+      capacitance : 0.00242384;
+      rise_capacitance : 0.00242464;
+      fall_capacitance : 0.00242303;
       max_transition : 1.5;
     }
     pin ("Y") {
@@ -203,18 +215,18 @@ library ("sky130_fd_sc_hd__hapgem_tt_025C_1v80") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.185946, 0.282311, 0.428616, 0.650743, 0.801826, 0.987985, 1.21737, 1.5");
           index_2 ("0.0005, 0.000817, 0.00133517, 0.002182, 0.00356533, 0.005826, 0.00952062, 0.0254232, 0.0678883, 0.086783, 0.110937, 0.141814, 0.181284");
           values ( \
-            "0.00762172, 0.00819385, 0.00910999, 0.0105724, 0.0129076, 0.0166556, 0.0227101, 0.0485591, 0.11739, 0.147998, 0.186963, 0.234831, 0.283003", \
-            "0.00740019, 0.00795912, 0.00886407, 0.0103244, 0.0126742, 0.0164547, 0.0225523, 0.048479, 0.117354, 0.147969, 0.186941, 0.234818, 0.283018", \
-            "0.00725844, 0.00779952, 0.00868203, 0.0101129, 0.0124367, 0.0162073, 0.0223201, 0.0483294, 0.117281, 0.147909, 0.186894, 0.234799, 0.283089", \
-            "0.00725798, 0.00777981, 0.00863658, 0.0100309, 0.0123142, 0.0160408, 0.0221165, 0.0481299, 0.117166, 0.147815, 0.186823, 0.234772, 0.283175", \
-            "0.00730147, 0.00781701, 0.00866248, 0.0100459, 0.0123066, 0.0160051, 0.022052, 0.0480216, 0.117076, 0.147736, 0.186758, 0.234746, 0.283268", \
-            "0.00740797, 0.00791546, 0.00874782, 0.0101139, 0.012354, 0.016025, 0.0220369, 0.0479383, 0.116977, 0.147645, 0.18668, 0.23472, 0.283425", \
-            "0.00761213, 0.00810918, 0.00892677, 0.0102723, 0.0124858, 0.0161243, 0.0220967, 0.0479076, 0.116886, 0.147552, 0.186597, 0.234702, 0.283665", \
-            "0.00797116, 0.00845399, 0.00925211, 0.0105718, 0.0127517, 0.0163483, 0.0222717, 0.0479647, 0.116834, 0.147485, 0.18653, 0.234716, 0.284031", \
-            "0.00823855, 0.00871208, 0.0094975, 0.0108007, 0.0129599, 0.0165312, 0.0224242, 0.0480445, 0.11684, 0.147477, 0.186517, 0.234756, 0.284353", \
-            "0.00858552, 0.00904768, 0.00981764, 0.011101, 0.0132358, 0.0167776, 0.0226356, 0.0481715, 0.116878, 0.147493, 0.186525, 0.234829, 0.284783", \
-            "0.00903379, 0.00948215, 0.0102332, 0.0114923, 0.0135977, 0.017105, 0.0229223, 0.0483594, 0.116957, 0.14755, 0.186566, 0.234939, 0.285312", \
-            "0.00961098, 0.0100428, 0.0107709, 0.0120004, 0.0140697, 0.0175356, 0.0233054, 0.0486266, 0.117093, 0.147655, 0.186653, 0.23511, 0.286044" \
+            "0.00762172, 0.00819385, 0.00910999, 0.0105724, 0.0129076, 0.0166556, 0.0227101, 0.0485591, 0.11739, 0.147998, 0.187149, 0.237129, 0.300973", \
+            "0.00740019, 0.00795912, 0.00886407, 0.0103244, 0.0126742, 0.0164547, 0.0225523, 0.048479, 0.117354, 0.147969, 0.187127, 0.237113, 0.300949", \
+            "0.00725844, 0.00779952, 0.00868203, 0.0101129, 0.0124367, 0.0162073, 0.0223201, 0.0483294, 0.117281, 0.147909, 0.187059, 0.237091, 0.300935", \
+            "0.00725798, 0.00777981, 0.00863658, 0.0100309, 0.0123142, 0.0160408, 0.0221165, 0.0481299, 0.117166, 0.147815, 0.186989, 0.237033, 0.30091", \
+            "0.00730147, 0.00781701, 0.00866248, 0.0100459, 0.0123066, 0.0160051, 0.022052, 0.0480216, 0.117076, 0.147736, 0.186924, 0.236977, 0.300866", \
+            "0.00740797, 0.00791546, 0.00874782, 0.0101139, 0.012354, 0.016025, 0.0220369, 0.0479383, 0.116977, 0.147645, 0.186826, 0.236895, 0.300801", \
+            "0.00761213, 0.00810918, 0.00892677, 0.0102723, 0.0124858, 0.0161243, 0.0220967, 0.0479076, 0.116886, 0.147552, 0.186761, 0.236816, 0.30076", \
+            "0.00797116, 0.00845399, 0.00925211, 0.0105718, 0.0127517, 0.0163483, 0.0222717, 0.0479647, 0.116834, 0.147485, 0.186673, 0.23674, 0.300621", \
+            "0.00823855, 0.00871208, 0.0094975, 0.0108007, 0.0129599, 0.0165312, 0.0224242, 0.0480445, 0.11684, 0.147477, 0.18664, 0.236698, 0.300577", \
+            "0.00858552, 0.00904768, 0.00981764, 0.011101, 0.0132358, 0.0167776, 0.0226356, 0.0481715, 0.116878, 0.147493, 0.186649, 0.236711, 0.30057", \
+            "0.00903379, 0.00948215, 0.0102332, 0.0114923, 0.0135977, 0.017105, 0.0229223, 0.0483594, 0.116957, 0.14755, 0.186688, 0.236685, 0.300551", \
+            "0.00961098, 0.0100428, 0.0107709, 0.0120004, 0.0140697, 0.0175356, 0.0233054, 0.0486266, 0.117093, 0.147655, 0.186755, 0.236744, 0.300597" \
             );
         }
         fall_power ("hapgem_power_12x13") {

@@ -40,4 +40,5 @@ extracted netlists are 10% for delay, transition and pin capacitance, 15% for in
 | `naive-speedup` | ours against one ngspice process per point, same cells and points: at least 20x on wall (issue 13) | 20x | sky130 o21ai_2 arc (156 points): 15.8x CPU, 3.5x wall at 8 jobs (ours 2 processes against 156 on 8 workers), 27x against the naive processes run one after another; sky130 dfxtp_1 setup table (9 points): 4.6x CPU; sg13g2 a21oi_1 arc: 1.4x CPU, sg13g2 dfrbpq_1 setup table: 1.9x CPU (make bench, 2026-12-16) | what one process per point costs is the model load: sky130 3.65 CPU s against about 0.3 s a point, sg13g2 0.11 s against 0.3-0.5 s a point, so sg13g2 cannot gain more than (load + point) / point, about 1.3x, on combinational arcs; the bisection gains from the neighbour-started search, 1.9-4.6x in CPU. The wall ratio at equal jobs compares one busy worker with eight | `make bench` (reports/performance.md) |
 | `sg13g2-extracted-internal-power` | sg13g2 `internal_power` `rise_power` / `fall_power` median error on the CI sample's extracted netlists (issues 19, 20: 15%) | 15% | CI sample, 2026-12-17: combinational (inv_1, buf_1, nand2_1, a21oi_1, full grids) and sequential (dfrbpq_1, dlhq_1, slgcp_1, first grid point) together 19.8% / 21.8% (n=724 / 725; median abs diff 0.58 / 0.81 fJ on the gates); the sequential ones alone 24.8% / 23.1% (n=4 / 5: dlhq_1 D->Q +45%, dfrbpq_1 Q +21% / +18%, slgcp_1 GCLK +11% / +3%) | the extracted wiring capacitance: sg13g2's tables hold none (the schematic view meets it: all default cells 8.7% / 9.4%, and `make` characterises sg13g2 from the schematic, its TOML's view) | CI: `pytest tests/test_accuracy.py -k 'median and sg13g2-internal_power'`; `pytest tests/test_power.py -k 'sequential_power and sg13g2'` |
 | `sky130-xor2-energy-1fj` | sky130 `xor2_1`: every point of the tables of the sensitisation the kit's describe (the other input high) within 1 fJ of the kit's (issue 19) | 1 fJ | full grids, extracted, 2026-12-17: 139 of 624 points over 1 fJ, worst 3.72 fJ (B related, rise_power, largest load 0.077 pF, 2.7% of the point's 139 fJ); median 0.37 fJ fall, 0.91 fJ rise; on the CI sample's grid (first two slews and loads) 1.47 fJ worst (B related, rise_power), A's within 0.90 fJ | ours lower on the rising edge of B, by 1.5 fJ at the smallest loads and 2.7-3.7 fJ of 135-139 fJ at the largest; not studied | `make compare` after `make` with xor2_1 in the cells; CI: `pytest tests/test_power.py -k xor2` |
-| `unbuilt-sequential-leakage-check` | sequential cells' `leakage_power` against an independent simulation (issue 19's 2% per state is built for gates: `hapgem leakage`) | built, and within 2% per state | 0 of the 9 sequential default cells checked; their leakage is held against the kits' tables only (2026-12-17: sg13g2 6.5% median, n=42; sky130 54.8%, n=64, whose tables were not made with these models) | not built: a flop's or latch's held state needs the clocked preconditioning of the engine's leakage decks, which an independent deck would have to repeat | `hapgem leakage` (leaves sequential cells out today) |
+| `unbuilt-sequential-leakage-check` | sequential cells' `leakage_power` against an independent simulation (issue 19's 2% per state is built for gates: `hapgem leakage`) | built, and within 2% per state | built since issue 21 (`hapgem independent`, its own 1 ms hold and settled read): the samples' flops (sky130 dfxtp_1, sg13g2 dfrbpq_1) within 0.0-0.5% in every state at signoff-check and sensor-sleep, 2 of the 9 sequential default cells; the other 7 not run on their full libraries | not run: the default cells' libraries need `make` (hours) | `hapgem independent build/lib/<kit>/signoff-check --kit K --corner signoff-check --points 1` after `make` |
+| `unbuilt-verify-independent` | `hapgem verify` re-simulating on-grid points and sequential cells with the independent check of issue 21 instead of the characterisation's own decks and result cache | built | not built (0 of 2 parts: on-grid points, sequential cells): verify still runs the characterisation's decks at grid points (from the cache where characterisation filled it) and only its off-grid points afresh; the independent check stands apart as `hapgem independent` (every entry type, tests/test_independent.py on the samples) | time: the planted-fault tests (tests/test_faults.py) call verify on the sequential CI sample about ten times, and the independent check of those seven cells costs some 10 CPU minutes, which CI's 60 minutes on 2 cores do not hold; it needs the check to reuse its simulations across planted copies of one file (`independent.recheck` does, for one file) | `hapgem verify LIB --kit K --corner C` |

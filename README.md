@@ -64,7 +64,9 @@ tags `vx.y.z`; while `GAPS.md` holds a row it stops with
 per kit and operating condition `inv_1` on its full grids and the flop (`sky130_fd_sc_hd__dfxtp_1`,
 `sg13g2_dfrbpq_1`) on the CI sample's grids (`--sample 1`: the first point of every index, stated in its
 header). Each file's header comment says how it was made (conditions, grids, slew scale, criteria).
-`tests/test_samples.py` reads them in OpenSTA and Yosys and allows no warning.
+`tests/test_samples.py` reads them in OpenSTA and Yosys and allows no warning; `tests/test_independent.py`
+holds every entry type of each against `hapgem independent` (issue 21: the first and last point of every
+index, two leakage states a cell), each type to a stated tolerance with the cases just past it.
 
 Outputs go to `build/lib/` (per-cell files in `build/lib/<kit>/<corner>/`, each with the writer's input beside it:
 measurement table, description and header, `--tables`, which `compare` reads; merged libraries beside them,
@@ -118,6 +120,13 @@ hapgem seq-playback LIB --kit K --corner C --cell CELL [--data PIN] [--stream ra
 hapgem compare LIB|DIR ... --kit K --corner SHIPPED [--report MD] [--check]   # vs the kit's tables of that corner
 hapgem compare DIR ... --kit K --corner SHIPPED --timing-report MD   # sequential timing vs shipped
 hapgem verify LIB|DIR ... --kit K --corner C [--jobs N] [--netlist F]   # re-simulate grid and off-grid points
+hapgem independent LIB|DIR ... --kit K --corner C [--cells ...] [--points N] [--holding] [--jobs N]
+                    [--report MD] [--csv F] [--work DIR]
+    # every entry type of a written Liberty against decks, stimulus, measurement and searches of its own
+    # (hapgem/checks/independent/, issue 21): delay, transition, internal and hidden power, leakage per
+    # state and cell_leakage_power, pin capacitance, setup/hold/recovery/removal/min_pulse_width (every
+    # output polarity), timing_type/timing_sense/function by logic, units and limits against the kit's
+    # header; N points per index axis, first to last; one row per value (tests/test_independent.py)
 hapgem leakage LIB|DIR ... --kit K --corner C [--cells ...] [--report MD] [--check] [--jobs N]
     # every leakage_power state against an independent DC run of the same netlist (2% per state, no
     # floor; its own deck, gmin 1e-20 S), split by source: VPWR, VPB / VDD, ground pins, inputs, and
@@ -230,8 +239,16 @@ against `tests/golden/*.lib`, so that a change of format shows as a diff.
 - **Energy** (`internal_power`, in voltage_unit × capacitive_load_unit), as each kit's own tables book it
   (issue 19; the kit's TOML `[energy]` says which, with the measurement behind it, and every library
   header states it): each transient has two windows, the input rising then falling, each from the start
-  of the input ramp to the start of the next ramp (long enough for the output to settle, which is
-  checked). sky130 (`reading = "power"`) books the charge drawn from the powered pins (VPWR + VPB) times
+  of the input ramp to the start of the next ramp. Every window is checked settled (issue 21): its energy
+  is read again at three quarters of its settling time, and where the two readings differ by more than
+  5% of the internal energy (or 0.02 fJ) the cell is measured again with every window twice as long, at
+  most three times, then it is an error naming the point (`measure.check_settled`: for a current that
+  settles exponentially no window that misses more than about 2.5% of the edge's charge passes; at
+  1.0 V sky130's supply needs 1.4-4.1 ns after a flop's clock edge, and a fixed 2 ns window had written
+  the clock's hidden `fall_power` 74-84% low). A node the edge leaves floating (between stacked
+  transistors) relaxes with a 1/t current for microseconds and adds 1-2.5% of the energy at every
+  doubling of the window: no window takes it whole, so the header states each window's length.
+  sky130 (`reading = "power"`) books the charge drawn from the powered pins (VPWR + VPB) times
   the supply; sg13g2 (`reading = "mean"`) the mean of that and the charge returned to the grounded pins
   (VSS). Each pin less its settled current at the window's end times the window (leakage); then C·V²/2
   of the external load is taken out of every output edge, rising or falling. No share is fitted from a
@@ -242,11 +259,18 @@ against `tests/golden/*.lib`, so that a change of format shows as a diff.
   C·V² is the cycle's energy whichever reading a kit uses. Where one toggle switches two outputs
   (`fa_1`), the internal energy is split equally between them. Hidden power (no output moves, so no
   load term) is the same reading of the input's window.
-- **Pin capacitance** by charge integration: the charge through the input source during the input
-  ramp of each window, at the middle slew and smallest load of the pin's default arc, over the supply
-  voltage (`rise_capacitance`, `fall_capacitance`, `capacitance` their mean). The whole window also
-  holds the Miller charge of the output's swing; the pin-capacitance study
-  (`reports/extraction.md`) chose the ramp on every default cell of both kits.
+- **Pin capacitance** by charge integration, one convention for every cell (issue 21, stated in every
+  header): the settled input charge, through the input source from the start of its ramp to the start
+  of the next, over the supply voltage, at the middle slew and smallest load of the pin's first measured
+  arc (`rise_capacitance` from a rising input, `fall_capacitance` from a falling one, `capacitance`
+  their mean). The charge during the input ramp alone, which the pin-capacitance study of issue 11
+  (`reports/extraction.md`) had found 0.7-4 points closer to the kits' tables, depends on the slew: a
+  flop's clock and data stages switch after a fast ramp ends, so at the CI sample's fastest slew it came
+  out 15-33% below the settled charge, while a gate's middle slew gave the settled charge.
+- **Limits**: each pin's `max_transition` and `max_capacitance`, and the library's
+  `default_max_transition`, `default_max_capacitance` and `default_max_fanout`, as the kit's Liberty
+  gives them (where it states them), every `max_transition` times the slew grid's scale where the grid
+  is scaled (our low supply); the header says so.
 - **Liberty** also carries `pg_pin` groups (`voltage_name`, `pg_type`), `related_power_pin`/
   `related_ground_pin` on every pin, `voltage_map`, `area` from the kit's LEF.
 
@@ -317,13 +341,18 @@ the model. Then (`cells/seqarcs.py`, `characterize/sequential.py`, `sim/constrai
   pin measured with the latch that captures it open, so that the capture rides on the pin's own toggle
   rather than on the clock edge that would open the latch later, in one group per state of the other
   data pins (none: without `when`); clear and preset pins in one group without `when`. No `when` names
-  a clear or preset pin.
+  a clear or preset pin. A clear or preset arc (its timing and `internal_power`) is measured in one
+  state, the plainest in which the pin moves the output (other inputs low where they can be); its
+  `internal_power` group's `when` names that state (sg13g2 `dfrbpq_1` RESET_B → Q: `!CLK&!D`; the
+  states with CLK or D high draw 51-65% more, issue 21), its timing group has none.
 - **Leakage**: every input vector with every state the cell can hold, set by a clocked
   preconditioning and held 1 ms (stacked nodes settle through leakage itself), checked settled; the
   same sources and `gmin` as the combinational cells.
 - **Constraints** by bisection on the kit's constraint grids (`related_pin_transition` ×
   `constrained_pin_transition`): setup/hold of every data, scan and enable pin, recovery/removal of
-  asynchronous pins, `min_pulse_width` where the kit's library has it. Criterion: the constrained edge
+  asynchronous pins, `min_pulse_width` where the kit's library has it, searched once for each level the
+  output can end at and written as the larger (a flop's high clock pulse with Q rising needs 32-53%
+  more than with Q falling, issue 21). Criterion: the constrained edge
   moves toward the clock until the clock-to-output delay exceeds its relaxed value by the kit's
   `violation_delay_degrade_pct` (sky130 states 10; sg13g2 states none, so 10), or the output fails to
   switch (or glitches through its threshold where it should hold). Step: 1 ps on the shipped slew
