@@ -1,7 +1,7 @@
 """The conventions issue 21 fixed, held on their own, and on the sequential CI sample as written:
 
 - every measured window's energy is checked settled (measure.check_settled): its bound, 5% of the
-  window's energy or 0.02 fJ, with the cases just past it on each side;
+  window's energy or 0.03 fJ per volt of supply, with the cases just past it on each side;
 - min_pulse_width is searched for each level the output can end at, and the larger is written;
 - the library's limits are the kit's (default_max_transition x the slew grid's scale where it is
   scaled), each pin's max_transition and max_capacitance too;
@@ -59,12 +59,14 @@ def _window(setup, whole_j: float, part_j: float, ws=0.0, we=10e-9, ramp=1e-9, o
     (10.0, 1 - 1.01 * measure.SETTLE_SHARE, False),    # just past it, below
     (10.0, 1 + 0.99 * measure.SETTLE_SHARE, True),     # just inside, above
     (10.0, 1 + 1.01 * measure.SETTLE_SHARE, False),    # just past, above
-    (0.1, 1 - 0.99 * measure.SETTLE_FLOOR / 0.1e-15, True),    # an energy near zero: the 0.02 fJ floor
-    (0.1, 1 - 1.01 * measure.SETTLE_FLOOR / 0.1e-15, False),
+    (0.1, None, True),     # an energy near zero: the floor, 0.03 fJ per volt of supply, just inside
+    (0.1, None, False),    # and just past it
 ])
 def test_window_settling_bound_and_its_edges(kit, energy_fj, part_share, settled):
     setup = _setup(kit)
     whole = energy_fj * 1e-15
+    if part_share is None:
+        part_share = 1 - (0.99 if settled else 1.01) * measure.SETTLE_FLOOR_PER_VOLT * setup.vdd / whole
     res, ws, we, ramp = _window(setup, whole, whole * part_share)
     if settled:
         measure.check_settled(setup, res, 1, ws, we, ramp, [], {}, whole, "test")

@@ -259,6 +259,7 @@ def match(ours: lr.CellInfo, shipped: lr.CellInfo, kit: str = "") -> list[tuple[
         if exact:
             out.append((t, exact[0], "exact"))
         elif default and t.table in POWER_TABLES and t.related_pin and len(cands) == 1 and \
+                ours.kind == "combinational" and \
                 (side := described_side(shipped, t.pin, t.related_pin)) is not None and \
                 when_states(logic.when_string(side), shipped) == when_states(t.when, shipped):
             out.append((t, default[0], "sensitisation"))

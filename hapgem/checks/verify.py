@@ -369,10 +369,6 @@ def _window_rows(df: pd.DataFrame, plan, senses: dict, c) -> pd.DataFrame:
 
 def _constraint_rows(df: pd.DataFrame, setup) -> pd.DataFrame:
     c = setup.conv
-    # min_pulse_width is searched per output polarity; the larger is the one written.
-    mpw = df.timing_type == "min_pulse_width"
-    widest = df[mpw].sort_values("value").groupby(["pin", "table", "j"]).tail(1)
-    df = pd.concat([df[~mpw], widest], ignore_index=True)
     mpw = df.timing_type == "min_pulse_width"
     df = df.assign(candidate=df.timing_type + ":" + df.pin, side=[()] * len(df), sense="", where="grid",
                    bound=CONSTRAINT_STEPS * constraint.bisection_step(setup))
@@ -426,6 +422,12 @@ def plan_sequential(ctx: Context, info: lr.CellInfo):
             for g in groups:
                 for where_, rows in measured[measured.related_pin == pin].groupby("where"):
                     frames.append(_window_rows(sequential.hidden_group_rows(rows, pin, g), plan, senses, c))
+        # min_pulse_width is searched per output polarity (a deck each); the larger is the one written.
+        frames = [f for f in frames if not f.empty]
+        rows = pd.concat(frames, ignore_index=True)
+        mpw = rows.timing_type == "min_pulse_width"
+        widest = rows[mpw].sort_values("value").groupby(["pin", "table", "where", "j"]).tail(1)
+        frames = [rows[~mpw], widest]
         grid = pd.concat(windows, ignore_index=True)
         cap = {}
         for pin in sub.inputs:
@@ -493,7 +495,8 @@ def _candidates(m: Measured, rows: pd.DataFrame, when: str, related: str | None)
     out = []
     for cand, side in rows.groupby("candidate").side.first().items():
         side = dict(side)
-        if not when or any(_holds(when, _state_values(m, side, related, b)) for b in (0, 1)):
+        # A sequential arc's rows carry no side state: it is measured in the one its `when` names.
+        if not when or not side or any(_holds(when, _state_values(m, side, related, b)) for b in (0, 1)):
             out.append(cand)
     return out
 

@@ -60,7 +60,7 @@ LEAKAGE_GMIN = 1e-18
 # supply needs 1.4-4.1 ns to settle in). A window passes when the two differ by at most SETTLE_SHARE of
 # the window's energy or of the internal energy written from it, whichever is larger (a falling output's
 # window reads near 0 where the load's C*V^2/2 is taken out: sky130 xor2_1 A rising, B high, -0.39 fJ
-# against -1.2 fJ written), or SETTLE_FLOOR. A cell with a window that does not pass is measured again with
+# against -1.2 fJ written), or SETTLE_FLOOR_PER_VOLT x the supply. A cell with a window that does not pass is measured again with
 # every window twice as long, up to SETTLE_DOUBLINGS times (a count, never a time); then it is an error
 # naming the point.
 # Where the check is read and how close: for a current settling as exp(-t/tau), the energy so read
@@ -76,11 +76,13 @@ LEAKAGE_GMIN = 1e-18
 # window's energy at each doubling at signoff-check, 1.1% between the two readings; sg13g2 dfrbpq_1's D
 # toggle with CLK high +0.7-1.5% a doubling (1.660, 1.672, 1.689, 1.710, 1.735 fJ as the window doubles
 # from 2 to 32 ns); its RESET_B toggle that moves no output, extracted, +0.013-0.014 fJ on 0.05-0.08
-# fJ. The header states each window's length, so that such a tail is written as stated; the floor sits
-# under the smallest energy that relaxes so.
+# fJ; sky130 xor2_1 B rising (A high, third slew, smallest load) 0.036 fJ between the two readings of a
+# 0.63 fJ window at signoff-check. The header states each window's length, so that such a tail is
+# written as stated. The floor is that tail's size, C*Vt*V*ln(4/3) for a few fF, per volt of supply:
+# 0.054 fJ at 1.8 V, 0.036 at 1.2, 0.024 at 0.8; an edge that has not settled differs by fJ.
 SETTLE_CHECK = 0.75
 SETTLE_SHARE = 0.05
-SETTLE_FLOOR = 0.02e-15
+SETTLE_FLOOR_PER_VOLT = 0.03e-15
 SETTLE_DOUBLINGS = 3
 # A hidden-power window runs at least this long after its ramp (x the condition's slew scale).
 HIDDEN_SETTLE = 2e-9
@@ -236,17 +238,18 @@ def check_settled(setup: Setup, res: dict, w: int, ws: float, we: float, ramp: f
                   internal: float, where: str) -> None:
     """Unsettled unless the window's energy read at its end and at its settling check agree within
     SETTLE_SHARE of it or of the internal energy written from it (J; where the load's C*V^2/2 taken out
-    makes that the larger: a falling output's window can read near 0), or SETTLE_FLOOR. The check's reading is given what its outputs' loads still
+    makes that the larger: a falling output's window can read near 0), or SETTLE_FLOOR_PER_VOLT x the supply. The check's reading is given what its outputs' loads still
     owed it (_load_charge), so that an output edge still running into a large load at the check is not
     taken for an unsettled supply (edges: (output, rise|fall); loads: F)."""
     wc = settle_check_time(ws, we, ramp)
     whole = settled_energy(setup, res, w, ws, we, edges, loads)
     part = (window_energy(setup, res, w, ws, wc, part="s")
             + _load_charge(setup, res, w, edges, loads, "vs", "vt", _tail(ws, wc), wc - ws))
-    if abs(whole - part) > max(SETTLE_SHARE * max(abs(whole), abs(internal)), SETTLE_FLOOR):
+    floor = SETTLE_FLOOR_PER_VOLT * setup.vdd
+    if abs(whole - part) > max(SETTLE_SHARE * max(abs(whole), abs(internal)), floor):
         raise Unsettled(f"the supply current had not settled in window {w} ({(we - ws) * 1e9:.3g} ns): its energy "
                         f"{whole * 1e15:.4g} fJ, {part * 1e15:.4g} fJ at {SETTLE_CHECK:.0%} of its settling "
-                        f"(allowed {SETTLE_SHARE:.0%} or {SETTLE_FLOOR * 1e15:g} fJ); {where}")
+                        f"(allowed {SETTLE_SHARE:.0%} or {floor * 1e15:.3g} fJ); {where}")
 
 
 def load_energy(method: EnergyMethod, edges, loads: dict, v: float) -> float:

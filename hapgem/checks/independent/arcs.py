@@ -313,15 +313,19 @@ def capacitance_requests(lib: Library, b: Behaviour) -> list[Request]:
             continue
         # As the header states it: in the pin's first measured arc (its plainest state), else its
         # plainest toggle that moves no output; at the middle slew of the written grid.
-        arcs = [t for t in info.tables if t.related_pin == pin and t.table in DELAYS]
-        first_rises = True
-        if arcs:
+        first_rises, sit = True, None
+        # The pin's first arc by the logic (outputs in order, rising first), not by the written tables.
+        for out, way in ((o, w) for o in b.outputs for w in ("rise", "fall")):
+            try:
+                sit = arc_situations(b, out, pin, "", way)[0]
+            except HapgemError:
+                continue
             # The arc's own edge first (a clear pin's fall), then back: the pin's other edge.
-            sit = arc_situations(b, arcs[0].pin, pin, arcs[0].when, DELAYS[arcs[0].table])[0]
             before = dict(sit.vector)[pin]
             first_rises = before == 0
             sit = _situation(b, dict(sit.vector), sit.iq, [(pin, 1 - before), (pin, before)], 0)
-        else:
+            break
+        if sit is None:
             hidden = [s for s, h, _ in hidden_candidates(b, pin) if h]
             if not hidden:
                 raise HapgemError(f"cell {b.name}: pin {pin} neither toggles unseen nor has an arc to measure it on")

@@ -241,7 +241,7 @@ against `tests/golden/*.lib`, so that a change of format shows as a diff.
   header states it): each transient has two windows, the input rising then falling, each from the start
   of the input ramp to the start of the next ramp. Every window is checked settled (issue 21): its energy
   is read again at three quarters of its settling time, and where the two readings differ by more than
-  5% of the internal energy (or 0.02 fJ) the cell is measured again with every window twice as long, at
+  5% of the window's energy (or 0.03 fJ per volt of supply) the cell is measured again with every window twice as long, at
   most three times, then it is an error naming the point (`measure.check_settled`: for a current that
   settles exponentially no window that misses more than about 2.5% of the edge's charge passes; at
   1.0 V sky130's supply needs 1.4-4.1 ns after a flop's clock edge, and a fixed 2 ns window had written
