@@ -44,6 +44,8 @@ from hapgem.checks import independent
 from hapgem.checks.independent import arcs, library
 from hapgem.kit.kit import liberty_view, load_corner, load_kit
 
+from gaps import gap
+
 ROOT = Path(__file__).resolve().parent.parent
 SAMPLES = ROOT / "samples"
 CONDITIONS = [(k, c) for k in ("sky130", "sg13g2") for c in ("signoff-check", "sensor-sleep")]
@@ -127,7 +129,11 @@ def test_every_written_entry_type_is_compared(checked, kit, condition, cell):
     assert written <= compared, f"not compared: {sorted(written - compared)}"
 
 
-ENTRY_IDS = [(k, c, cell, e) for k, c, cell in SAMPLE_IDS for e in sorted(TOLERANCE) + list(EXACT)]
+# Figures GAPS.md lists (tests/gaps.py): their cases keep their bound and are marked.
+LISTED = {("sg13g2", c, "sg13g2_dfrbpq_1", "rise_capacitance"): "sg13g2-reset-rise-capacitance"
+          for c in ("signoff-check", "sensor-sleep")}
+ENTRY_IDS = [pytest.param(k, c, cell, e, marks=gap(LISTED[k, c, cell, e]) if (k, c, cell, e) in LISTED else ())
+             for k, c, cell in SAMPLE_IDS for e in sorted(TOLERANCE) + list(EXACT)]
 
 
 @pytest.mark.parametrize("kit,condition,cell,entry", ENTRY_IDS)

@@ -315,9 +315,9 @@ def capacitance_requests(lib: Library, b: Behaviour) -> list[Request]:
         # plainest toggle that moves no output; at the middle slew of the written grid.
         first_rises, sit = True, None
         # The pin's first arc by the logic (outputs in order, rising first), not by the written tables.
-        for out, way in ((o, w) for o in b.outputs for w in ("rise", "fall")):
+        for output, way in ((o, w) for o in b.outputs for w in ("rise", "fall")):
             try:
-                sit = arc_situations(b, out, pin, "", way)[0]
+                sit = arc_situations(b, output, pin, "", way)[0]
             except HapgemError:
                 continue
             # The arc's own edge first (a clear pin's fall), then back: the pin's other edge.

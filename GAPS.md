@@ -42,3 +42,4 @@ extracted netlists are 10% for delay, transition and pin capacitance, 15% for in
 | `sky130-xor2-energy-1fj` | sky130 `xor2_1`: every point of the tables of the sensitisation the kit's describe (the other input high) within 1 fJ of the kit's (issue 19) | 1 fJ | full grids, extracted, 2026-12-17: 139 of 624 points over 1 fJ, worst 3.72 fJ (B related, rise_power, largest load 0.077 pF, 2.7% of the point's 139 fJ); median 0.37 fJ fall, 0.91 fJ rise; on the CI sample's grid (first two slews and loads) 1.47 fJ worst (B related, rise_power), A's within 0.90 fJ | ours lower on the rising edge of B, by 1.5 fJ at the smallest loads and 2.7-3.7 fJ of 135-139 fJ at the largest; not studied | `make compare` after `make` with xor2_1 in the cells; CI: `pytest tests/test_power.py -k xor2` |
 | `unbuilt-sequential-leakage-check` | sequential cells' `leakage_power` against an independent simulation (issue 19's 2% per state is built for gates: `hapgem leakage`) | built, and within 2% per state | built since issue 21 (`hapgem independent`, its own 1 ms hold and settled read): the samples' flops (sky130 dfxtp_1, sg13g2 dfrbpq_1) within 0.0-0.5% in every state at signoff-check and sensor-sleep, 2 of the 9 sequential default cells; the other 7 not run on their full libraries | not run: the default cells' libraries need `make` (hours) | `hapgem independent build/lib/<kit>/signoff-check --kit K --corner signoff-check --points 1` after `make` |
 | `unbuilt-verify-independent` | `hapgem verify` re-simulating on-grid points and sequential cells with the independent check of issue 21 instead of the characterisation's own decks and result cache | built | not built (0 of 2 parts: on-grid points, sequential cells): verify still runs the characterisation's decks at grid points (from the cache where characterisation filled it) and only its off-grid points afresh; the independent check stands apart as `hapgem independent` (every entry type, tests/test_independent.py on the samples) | time: the planted-fault tests (tests/test_faults.py) call verify on the sequential CI sample about ten times, and the independent check of those seven cells costs some 10 CPU minutes, which CI's 60 minutes on 2 cores do not hold; it needs the check to reuse its simulations across planted copies of one file (`independent.recheck` does, for one file) | `hapgem verify LIB --kit K --corner C` |
+| `sg13g2-reset-rise-capacitance` | sg13g2 dfrbpq_1 RESET_B `rise_capacitance` against the independent check (issue 21, tests/test_independent.py) | 2% (the pin capacitances' tolerance there) | -2.9% at signoff-check, -2.7% at sensor-sleep (written 0.003760 / 0.003429 pF against 0.003873 / 0.003523); every other pin capacitance of the samples within 1.1% | ours from the engine's first hidden RESET_B toggle (a 2 ns hidden-power window), the check's from the release right after the clear arc, in the same state; not studied further | `pytest tests/test_independent.py -k 'dfrbpq_1-rise_capacitance'`; `hapgem independent samples/sg13g2/signoff-check --kit sg13g2 --corner signoff-check` |
