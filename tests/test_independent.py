@@ -9,29 +9,28 @@ cell_leakage_power is the same states' mean, held in `hapgem independent` runs, 
 
 Each entry type is held to TOLERANCE, tight enough to catch a factor of 2, a swapped rise/fall table,
 a flipped timing_sense and min for max (each planted into a copy of a sample below, and each bound
-fed values just past it on both sides). The disagreement measured on the samples as committed
-(05f65c2; `hapgem independent --points 2`, every leakage state; worst |error| over the eight files;
-"fails today" where the engine's errors put it past the bound):
+fed values just past it on both sides). The disagreement measured on the samples re-made with issue
+21's fixes (`hapgem independent --points 2`, 2026-12-17; worst |error| over the eight files), and on
+the samples before them (05f65c2), which the check was first run on and which it failed where noted:
 
-| entry | tolerance | measured on the committed samples |
-|---|---|---|
-| cell_rise, cell_fall | 1.5% | 0.0-0.4%; sg13g2 dfrbpq_1 RESET_B->Q cell_fall -4.2% at signoff (fails today: the when-less group is the state D=0, CLK=0, not the slowest of the four) |
-| rise_transition, fall_transition | 3% | 0.0-1.9%; that RESET_B->Q fall_transition +8.9% at signoff (fails today, the same state) |
-| internal_power | 3% | 0.0-1.3%; sky130 inv_1 rise_power at the largest load -6.0% / -5.5% (fails today: its window ends before Y settles), dfxtp_1 Q fall_power +3.1% / +6.4% (fails today: the preconditioning, see decks.SETTLE), sg13g2 RESET_B->Q fall_power -31% (fails today: error 5) |
-| hidden_power | 3% | 0.0-0.8% at signoff and on sg13g2; sky130 sensor-sleep dfxtp_1 CLK fall -79%, D fall -77%, CLK rise -12% (fails today: error 1) |
-| capacitance, rise_ / fall_capacitance | 2% | inverters 0.0-0.4%, but sky130 sensor-sleep inv_1 fall_capacitance -4.9% (fails today); flops -16% to -33% (fails today: error 3) |
-| leakage_power, cell_leakage_power | 2% | 0.0-0.5% |
-| constraints (setup, hold, recovery, removal, min_pulse_width) | 5% of the value, floor 1 ps x the slew scale | 0.0-2.0%; min_pulse_width high pulse -24% to -35% (fails today: error 2); sky130 dfxtp_1 hold_rising rise_constraint +11.8% / +29.4% (fails today: the preconditioning) |
-| units, thresholds, timing_type, timing_sense, function | equal | equal |
-| default_max_*, max_transition, max_capacitance | 0.01% (six digits) | pins equal; the flops' default_max_transition -99% and sg13g2's missing default_max_capacitance / default_max_fanout (fail today: error 4) |
+| entry | tolerance | measured now | before the fixes (05f65c2) |
+|---|---|---|---|
+| cell_rise, cell_fall | 1.5% | 0.0-0.4% | sg13g2 dfrbpq_1 RESET_B->Q cell_fall -4.2% against the slowest state |
+| rise_transition, fall_transition | 3% | 0.0-1.9% | 0.0-1.9%; RESET_B->Q fall_transition +8.9% against the slowest state |
+| internal_power | 3% | 0.0-1.3% | sky130 inv_1 rise_power at the largest load -6.0% / -5.5% (window), dfxtp_1 Q fall_power +3.1% / +6.4% (preconditioning), sg13g2 RESET_B->Q fall_power -31% (error 5) |
+| hidden_power | 3% | 0.0-0.5% (sky130 sensor-sleep dfxtp_1 within 0.07%) | sky130 sensor-sleep dfxtp_1 CLK fall -79%, D fall -77%, CLK rise -12% (error 1) |
+| capacitance, rise_ / fall_capacitance | 2% | 0.0-1.2%, but sg13g2 dfrbpq_1 RESET_B rise_capacitance -2.9% / -2.7% (GAPS.md `sg13g2-reset-rise-capacitance`) | flops -16% to -33% (error 3) |
+| leakage_power, cell_leakage_power | 2% | 0.0-0.5% | 0.0-0.5% |
+| constraints (setup, hold, recovery, removal, min_pulse_width) | 5% of the value, floor 1 ps x the slew scale | 0.0-2.2% | min_pulse_width high pulse -24% to -35% (error 2); sky130 dfxtp_1 hold_rising rise_constraint +11.8% / +29.4% (preconditioning) |
+| units, thresholds, timing_type, timing_sense, function | equal | equal | equal |
+| default_max_*, max_transition, max_capacitance | 0.01% (six digits) | equal | the flops' default_max_transition -99%, sg13g2's default_max_capacitance / default_max_fanout missing (error 4) |
 
 The floors (independent.floor) sit below what they guard: 0.01 fJ under energies of 0.2 fJ and up
 (0 written where the header books a clock edge on the output's arc), 1 ps x the slew scale under
 constraints of 20 ps and up.
 
-ngspice work (test_ngspice_cpu prints it): 110 decks, 1100 CPU s (18.3 min) on this machine on
-2026-12-17 with 5 to 7 of its 8 cores busy, where a sky130 model load took 9.9 CPU s against 6 s
-when it was quiet (so about 11 min quiet): over the 6 minutes asked.
+ngspice work: 711 CPU s, 6 min 45 s on 2 cores (2026-12-17, the re-made samples, the machine's other
+cores busy); 1100-1400 CPU s on the samples before the fixes with more of the machine busy.
 """
 import dataclasses
 import re
