@@ -40,7 +40,8 @@ make        # installs what is missing (a venv in .venv), characterises the defa
             # more, not yet timed as a whole; a re-run with nothing changed is cache hits, 26 s)
 make test   # installs what is missing and runs the tests (what CI runs, through .ci/run;
             # pytest 50 min 5 s on 2 cores from a clean clone, 2026-12-17, issue 20's
-            # playbacks included; 13 min 23 s on 8 cores before them)
+            # playbacks included; with issue 21's independent check, 30 min 41 s on 8 cores
+            # from a clean clone (its own test 5 min of that, at 2 jobs), 2 cores not yet timed)
 ```
 
 Other set-up targets: `make samples` writes the committed Liberty samples (below); `make release
