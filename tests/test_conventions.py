@@ -69,10 +69,10 @@ def test_window_settling_bound_and_its_edges(kit, energy_fj, part_share, settled
         part_share = 1 - (0.99 if settled else 1.01) * measure.SETTLE_FLOOR_PER_VOLT * setup.vdd / whole
     res, ws, we, ramp = _window(setup, whole, whole * part_share)
     if settled:
-        measure.check_settled(setup, res, 1, ws, we, ramp, [], {}, whole, "test")
+        measure.check_settled(setup, res, 1, ws, we, ramp, [], {}, whole, whole, "test")
     else:
         with pytest.raises(measure.Unsettled, match="had not settled in window 1"):
-            measure.check_settled(setup, res, 1, ws, we, ramp, [], {}, whole, "test")
+            measure.check_settled(setup, res, 1, ws, we, ramp, [], {}, whole, whole, "test")
 
 
 @pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
@@ -85,9 +85,9 @@ def test_an_output_edge_still_running_at_the_check_is_not_unsettled(kit):
     owed = {"power": 1.0, "mean": 0.5}[setup.kit.energy_reading] * c * v * v / 2
     whole = 200e-15
     res, ws, we, ramp = _window(setup, whole, whole - owed, out_v=(v, v / 2))
-    measure.check_settled(setup, res, 1, ws, we, ramp, [("Y", "rise")], {"Y": c}, whole, "test")
+    measure.check_settled(setup, res, 1, ws, we, ramp, [("Y", "rise")], {"Y": c}, whole, whole, "test")
     with pytest.raises(measure.Unsettled):
-        measure.check_settled(setup, res, 1, ws, we, ramp, [], {}, whole, "test")
+        measure.check_settled(setup, res, 1, ws, we, ramp, [], {}, whole, whole, "test")
 
 
 def test_settling_check_sits_three_quarters_through_the_settling():

@@ -201,50 +201,50 @@ def window_energy(setup: "Setup", res: dict, w: int, ws: float, we: float,
     return energy
 
 
-def _load_charge(setup: Setup, res: dict, w: int, edges, loads: dict, v_end: str, v_before: str | None,
+def _load_charge(setup: Setup, res: dict, w: int, edges, loads: dict, v_end: str, v_before: str,
                  tail: float, length: float) -> float:
     """What a reading of window w owes its switching outputs' loads, in the kit's reading of the
     supplies (a rising output's charge comes from the powered pins, a falling one's goes into the
     grounded pins, half of each on the mean reading): the charge still to move after the reading
-    (output voltages res[<v_end>_<output>_<w>]), and, with v_before (the voltages a tail earlier), the
-    load current in that tail times the reading's length, which the tail's settled current took out
-    as if it were leakage. J."""
+    (output voltages res[<v_end>_<output>_<w>]), and the load current in the reading's last tail
+    (from the voltages res[<v_before>_...] a tail earlier) times the reading's length, which the
+    tail's settled current took out as if it were leakage. J."""
     v = setup.vdd
     share = {"power": (1.0, 0.0), "ground": (0.0, 1.0), "mean": (0.5, 0.5)}[setup.kit.energy_reading]
     owed = 0.0
     for o, edge in edges:
         k = share[0] if edge == "rise" else share[1]
         vt = res[f"{v_end}_{o}_{w}".lower()]
-        owed += k * loads[o] * v * ((v - vt) if edge == "rise" else vt)
-        if v_before:
-            moved = abs(vt - res[f"{v_before}_{o}_{w}".lower()])
-            owed += k * loads[o] * v * moved / tail * length
+        moved = abs(vt - res[f"{v_before}_{o}_{w}".lower()])
+        owed += k * loads[o] * v * (((v - vt) if edge == "rise" else vt) + moved / tail * length)
     return owed
 
 
-def settled_energy(setup: Setup, res: dict, w: int, ws: float, we: float, edges, loads: dict) -> float:
-    """The window's energy as the engine writes it (J): the kit's reading of the supplies less the
-    settled current x the window, where the settled current is the last tail's less what its outputs'
-    loads still drew in it, and with the load charge still to move after the window. Where every
-    output has settled both are nil; where an edge into a large load still runs at the window's end,
-    taking its load current for leakage took it out over the whole window: sky130 inv_1's rise into
-    181 fJ at the fastest slew wrote 282.7 fJ in a 6 ns window, 301.1 fJ settled (1.58 uA still
-    charging the load at 6 ns, the output 4 mV short of the rail)."""
-    return (window_energy(setup, res, w, ws, we)
-            + _load_charge(setup, res, w, edges, loads, "v", "vl", _tail(ws, we), we - ws))
+def settled_energy(setup: Setup, res: dict, w: int, ws: float, end: float, edges, loads: dict,
+                   check: bool = False) -> float:
+    """The window's energy as the engine writes it (J), read to `end` (the window's end; check: its
+    settling check, window_meas's second reading): the kit's reading of the supplies less the settled
+    current x the window, where the settled current is the last tail's less what its outputs' loads
+    still drew in it, and with the load charge still to move after the reading. Where every output
+    has settled both are nil; where an edge into a large load still runs at the window's end, taking
+    its load current for leakage took it out over the whole window: sky130 inv_1's rise into 181 fJ at
+    the fastest slew wrote 282.7 fJ in a 6 ns window, 301.1 fJ settled (1.58 uA still charging the
+    load at 6 ns, the output 4 mV short of the rail)."""
+    part, v_end, v_before = ("s", "vs", "vt") if check else ("", "v", "vl")
+    return (window_energy(setup, res, w, ws, end, part=part)
+            + _load_charge(setup, res, w, edges, loads, v_end, v_before, _tail(ws, end), end - ws))
 
 
 def check_settled(setup: Setup, res: dict, w: int, ws: float, we: float, ramp: float, edges, loads: dict,
-                  internal: float, where: str) -> None:
-    """Unsettled unless the window's energy read at its end and at its settling check agree within
-    SETTLE_SHARE of it or of the internal energy written from it (J; where the load's C*V^2/2 taken out
-    makes that the larger: a falling output's window can read near 0), or SETTLE_FLOOR_PER_VOLT x the supply. The check's reading is given what its outputs' loads still
-    owed it (_load_charge), so that an output edge still running into a large load at the check is not
-    taken for an unsettled supply (edges: (output, rise|fall); loads: F)."""
+                  whole: float, internal: float, where: str) -> None:
+    """Unsettled unless the window's energy `whole` (settled_energy to its end) and the same read at
+    its settling check agree within SETTLE_SHARE of it or of the internal energy written from it
+    (where the load's C*V^2/2 taken out makes that the larger: a falling output's window can read
+    near 0), or SETTLE_FLOOR_PER_VOLT x the supply (J). Both readings take what their outputs' loads
+    still owed (_load_charge), so that an output edge still running into a large load at the check
+    is not taken for an unsettled supply (edges: (output, rise|fall); loads: F)."""
     wc = settle_check_time(ws, we, ramp)
-    whole = settled_energy(setup, res, w, ws, we, edges, loads)
-    part = (window_energy(setup, res, w, ws, wc, part="s")
-            + _load_charge(setup, res, w, edges, loads, "vs", "vt", _tail(ws, wc), wc - ws))
+    part = settled_energy(setup, res, w, ws, wc, edges, loads, check=True)
     floor = SETTLE_FLOOR_PER_VOLT * setup.vdd
     if abs(whole - part) > max(SETTLE_SHARE * max(abs(whole), abs(internal)), floor):
         raise Unsettled(f"the supply current had not settled in window {w} ({(we - ws) * 1e9:.3g} ns): its energy "
@@ -387,10 +387,10 @@ def reduce_arc(setup: Setup, cell: str, pin: str, all_outputs, senses: tuple, si
                             f"{target:.4g} V) at point {pt['id']} window {w}; {where}")
             edges = [(o, "rise" if (in_edge == "rise") == (sense == "positive_unate") else "fall")
                      for o, sense in switching.items()]
-            energy = settled_energy(setup, res, w, ws, we, edges, loads) if energy_method == DEFAULT_ENERGY \
-                else window_energy(setup, res, w, ws, we, energy_method)
-            check_settled(setup, res, w, ws, we, pt["ramp"] if w == 1 else pt["ramp_fall"], edges, loads,
-                          energy - load_energy(DEFAULT_ENERGY, edges, loads, v), f"point {pt['id']}; {where}")
+            settled = settled_energy(setup, res, w, ws, we, edges, loads)
+            energy = settled if energy_method == DEFAULT_ENERGY else window_energy(setup, res, w, ws, we, energy_method)
+            check_settled(setup, res, w, ws, we, pt["ramp"] if w == 1 else pt["ramp_fall"], edges, loads, settled,
+                          settled - load_energy(DEFAULT_ENERGY, edges, loads, v), f"point {pt['id']}; {where}")
             rows.append({**base, "pin": pin, "table": f"pin_charge_{in_edge}", "index_2": np.nan,
                          "value": pin_charge(res, w) / v / c.cap})
             if not switching:

@@ -172,7 +172,7 @@ def reduce_windows(setup: Setup, cell: str, res: dict, pt: dict, where: str) -> 
         energy = measure.settled_energy(setup, res, w, win["ws"], win["we"], win["switching"], loads)
         load = measure.load_energy(measure.DEFAULT_ENERGY, win["switching"], loads, v)
         measure.check_settled(setup, res, w, win["ws"], win["we"], win["ramp"], win["switching"], loads,
-                              energy - load, f"point {pt['id']} ({win['arc']}); {where}")
+                              energy, energy - load, f"point {pt['id']} ({win['arc']}); {where}")
         rows.append({**base, "pin": pin, "table": f"pin_charge_{in_edge}", "index_2": np.nan,
                      "value": measure.pin_charge(res, w) / v / c.cap})
         if not win["switching"]:
