@@ -10,7 +10,7 @@
  * on every output edge; divided among the outputs that switch together. A window runs 52.2121 ns after its input ramp
  * (a sequential cell's input edge that moves no output: 17.404 ns or four of its ramps, the longer) and is checked
  * settled: its energy read again at 75% of its settling (with the load charge its outputs still had to move)
- * agrees within 5% (or 0.02 fJ), else the cell is measured again with every window twice as long (at
+ * agrees within 5% (or 0.03 fJ), else the cell is measured again with every window twice as long (at
  * most 3 times; the cell then says so).
  * Hidden power (internal_power on input pins): the same reading of an input edge that moves no output.
  * A sequential cell's clocked output arc (clock -> Q, enable -> Q, CLK -> GCLK) books the clock's edge as the
